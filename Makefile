@@ -1,0 +1,29 @@
+# Every target runs a Tcl script; build/ holds what they make.
+
+CONFIG := signoff/pll.toml
+CORNER ?= tt
+
+.PHONY: all netlists model test lock check plots clean
+
+all: netlists model
+
+netlists:
+	tclsh scripts/netlist.tcl
+
+model:
+	tclsh scripts/model.tcl
+
+test:
+	tclsh tests/run.tcl
+
+lock: all
+	tclsh scripts/sim.tcl $(CONFIG) loop $(CORNER)
+
+check: all
+	tclsh scripts/check.tcl
+
+plots: all
+	tclsh scripts/plots.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+outbuf from a tank source at 3.92 and 4.08 GHz into 200 fF
+
+* The tank at resonance looks like about 300 ohm differential (1.2 nH, 3 ohm series,
+* Q = 10), so each side is driven through 150 ohm around the VDD/2 common mode.
+.param fin=4e9 swing=0.8 rtank=150
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vss vss 0 0
+vbias bias 0 {vdd}
+ibias bias ib 100u
+
+* TANK SOURCE
+vp tankp 0 sin({vdd/2} {swing/2} {fin}) ac 1
+vn tankn 0 sin({vdd/2} {-swing/2} {fin})
+rp tankp inp {rtank}
+rn tankn inn {rtank}
+
+* BUFFER INTO 200 fF
+xbuffer vdd vss inp inn out ib outbuf
+cload out 0 200f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* INPUT CAPACITANCE
+ac lin 1 4e9 4e9
+let admittance = (v(tankp) - v(inp)) / 150 / v(inp)
+let cin_ff = 1e15 * imag(admittance) / (2 * pi * 4e9)
+echo "buffer_cin_ff = $&cin_ff"
+
+* DUTY AND POWER
+* The duty loop settles within 20 ns; buffer_measure.tcl takes the last 10 ns.
+foreach frequency 3.92e9 4.08e9
+  foreach peak 0.5 0.8 1.3
+    alterparam fin = $frequency
+    alterparam swing = $peak
+    reset
+    tran 1p 30n 0 2p
+    wrdata buffer_{$frequency}_{$peak}.txt v(out) v(vdd) i(vdd)
+  end
+end
+
+rusage all
+.endc
+
+.end

@@ -1,0 +1,678 @@
+# Loop and model benches: block fits at this corner, then the behavioural loop settling (model)
+# or 40 reference cycles of the transistor loop beside the same step in the model (loop).
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib loop_measure.tcl]
+
+set mode [lindex $argv 0]
+if {$mode ni {loop model}} {
+    puts stderr "usage: tclsh benches/loop.tcl loop|model"
+    exit 2
+}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists ::env($name)]} {
+        puts stderr "$mode: $name is not set"
+        exit 1
+    }
+}
+set header $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set folder $::env(SIGNOFF_DIR)
+set vdd $::env(SIGNOFF_VDD)
+
+# SETTINGS
+set period 4e-9
+set reference [expr {1.0 / $period}]
+set ratio 16
+set prescale 4
+set target [expr {$ratio * $reference}]
+set edge 50e-12
+set reference_ohm 50
+set control_ohm 1000
+set step_max 2.5e-12
+set parallel 2
+set trim 7
+set output_load 200e-15
+set logic_load 10e-15
+set mid [expr {$vdd / 2}]
+set window_low 0.4
+set window_high [expr {$vdd - 0.4}]
+
+# Fit points: VCTRL starts at each level and floats on the filter with vforce released and
+# the pump off, as in the loop. V_mid comes first, because the band search reads it.
+set fit_levels [list mid $mid low $window_low lowmid [expr {($window_low + $mid) / 2}] \
+    highmid [expr {($mid + $window_high) / 2}] high $window_high]
+set search_start {8 7}
+
+# oscillator fits: read after the tank, the dividers and the varactor bias have settled
+set fit_stop 24e-9
+set fit_from 14e-9
+
+# control capacitance: paired runs with +I and -I from step_at, read between two windows
+set cap_levels [list [expr {$window_low + 0.1}] $mid [expr {$window_high - 0.1}]]
+set cap_current 3e-6
+set cap_hold_ohm 10e6
+set cap_step_at 8e-9
+set cap_first 16e-9
+set cap_last 27e-9
+set cap_window 1e-9
+set cap_stop [expr {$cap_last + $cap_window}]
+
+# pump: REF leads FB by pump_offset for pump_cycles, then lags by as much
+set pump_offset 1e-9
+set pump_cycles 4
+set pump_start 1e-9
+
+# loop: pre-run to read the FB phase with the pump off, then the step run
+set preset 250e-12
+set enable_after 30e-9
+set loop_cycles 40
+set ratio_cycles 10
+set first_cycles 4
+set reference_delay 1e-9
+
+# model settling
+set model_error 1e-9
+set settle_stop 12e-6
+set settle_tolerance 10e-12
+set settle_final 1e-6
+set settle_sample 0.5e-9
+set model_edge_gain 25
+set model_delay 10e-12
+set pump_ramp 1e-15
+
+proc cpu_seconds {} {
+    set f [open /proc/self/stat]
+    set stat [read $f]
+    close $f
+    # user and system time of this process and its waited-for children, in ticks
+    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end] " "]
+    set ticks [expr {[lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]}]
+    return [expr {$ticks / 100.0}]
+}
+
+proc fail {message} {
+    global mode
+    puts stderr "$mode: $message"
+    exit 1
+}
+
+proc has_cell {cell} {
+    global netlist
+    set f [open $netlist]
+    set text [read $f]
+    close $f
+    return [regexp -line -nocase "^\\.subckt\\s+$cell\\s" $text]
+}
+
+# BLOCKS PRESENT
+foreach cell {bias vco_core div2_cml cml2cmos tspc_div2 refbuf pfd cp lpf vforce outbuf} {
+    if {![has_cell $cell]} {
+        fail "no $cell in $netlist"
+    }
+}
+foreach level {vco div16 div4 pll_analog} {
+    if {![file exists [file join $root spice $level.spice]]} {
+        fail "no spice/$level.spice"
+    }
+}
+if {![file exists [file join $root build model vco_model.osdi]]} {
+    fail "no build/model/vco_model.osdi; run make model"
+}
+
+# RUNS
+# The kit's varactor model leaves its range (cosh, or a product) in its B source while
+# ngspice steps gmin for the operating point, and ngspice recovers. Those messages are
+# not failures before the initial transient solution; any later one is.
+proc log_problem {name} {
+    global folder
+    set f [open [file join $folder $name.log]]
+    set output [read $f]
+    close $f
+    set start [string first "Initial Transient Solution" $output]
+    if {$start > 0} {
+        set operating [string range $output 0 [expr {$start - 1}]]
+        regsub -all -line {^Error: [^\n]* out of range for \S+\n\s*in line b\.\S+\.bcg$} $operating {} operating
+        set output "$operating[string range $output $start end]"
+    }
+    if {[regexp -line {^.*(Error|ERROR|[Ii]nterrupted|[Tt]imestep too small|[Ss]ingular matrix|aborted).*$} $output line]} {
+        return "$name: $line (see [file join $folder $name.log])"
+    }
+    if {![regexp {Transient timepoints|No. of Data Rows} $output]} {
+        return "$name: no transient ran (see [file join $folder $name.log])"
+    }
+    return ""
+}
+
+proc finished {channel name log} {
+    global running failures
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close $log
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend failures "$name: $message"
+    }
+    incr running -1
+}
+
+proc run_all {decks {tolerant 0}} {
+    global folder parallel running failures
+    set running 0
+    set failures {}
+    foreach {name text} $decks {
+        while {$running >= $parallel} {
+            vwait running
+        }
+        set deck [file join $folder $name.sp]
+        set f [open $deck w]
+        puts $f $text
+        close $f
+        set log [open [file join $folder $name.log] w]
+        set channel [open "|ngspice -b [list $deck] 2>@1" r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list finished $channel $name $log]
+        incr running
+    }
+    while {$running > 0} {
+        vwait running
+    }
+    foreach {name text} $decks {
+        set problem [log_problem $name]
+        if {$problem ne ""} {
+            lappend failures $problem
+        }
+    }
+    if {[llength $failures] > 0} {
+        if {$tolerant} {
+            return [join $failures {; }]
+        }
+        fail "ngspice failed: [join $failures {; }]"
+    }
+    return ""
+}
+
+proc read_run {name} {
+    global folder
+    if {[catch {wave::read [file join $folder $name.txt]} data]} {
+        fail "$name: $data"
+    }
+    return $data
+}
+
+# DECKS
+proc bits {prefix value count} {
+    global vdd control_ohm
+    set text ""
+    for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+        set level [expr {(($value >> $bit) & 1) ? "hi" : "0"}]
+        append text "r$prefix$bit $level $prefix$bit $control_ohm\n"
+    }
+    return $text
+}
+
+proc preamble {title} {
+    global header netlist root control_ohm
+    set text "$title\n[list .include $header]\n[list .include $netlist]\n"
+    append text "[list .include [file join $root spice pll_analog.spice]]\n"
+    append text ".option method=trap klu\n"
+    append text "vdd vdd 0 {vdd}\nvhi hi 0 {vdd}\nren hi en $control_ohm\n"
+    return $text
+}
+
+# The whole loop with band, trim and SEL preset; enable is the CP_EN source and ref the REF source.
+proc loop_deck {title band select enable ref ic} {
+    global trim control_ohm reference_ohm output_load logic_load
+    set text [preamble $title]
+    append text [bits b $band 4] [bits t $trim 4] [bits sel $select 3]
+    append text "vcpen cpensrc 0 $enable\nrcpen cpensrc cp_en $control_ohm\n"
+    append text "vref refsrc 0 $ref\nrref refsrc ref $reference_ohm\n"
+    append text "xpll vdd 0 en ref b3 b2 b1 b0 t3 t2 t1 t0 sel2 sel1 sel0 cp_en clkout pre clk fb pll_analog\n"
+    append text "cout clkout 0 $output_load\ncpre pre 0 $logic_load\ncclk clk 0 $logic_load\n"
+    # an unequal start lets the tank leave its balanced DC point at once
+    append text ".ic v(xpll.tp)=1.2 v(xpll.tn)=1.0 $ic\n"
+    return $text
+}
+
+proc control {stop vectors file} {
+    global folder step_max
+    set text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append text "save [join $vectors]\n"
+    append text "tran $step_max $stop 0 $step_max\n"
+    append text "let vd = v(xpll.tp) - v(xpll.tn)\n"
+    append text "wrdata [file join $folder $file.txt] vd [join [lrange $vectors 2 end]]\n"
+    append text "rusage all\n.endc\n.end\n"
+    return $text
+}
+
+set stage_vectors {v(xpll.xdiv.d2p) v(xpll.xdiv.d2n) v(xpll.xdiv.c2) v(xpll.xdiv.q4) v(xpll.xdiv.q8) v(fb) v(xpll.xpre.q2) v(pre)}
+
+proc fit_deck {band name level} {
+    global fit_stop stage_vectors
+    set text [loop_deck "loop fit band $band at $level V" $band 0 0 0 "v(xpll.vctrl)=$level"]
+    append text [control $fit_stop [list v(xpll.tp) v(xpll.tn) v(xpll.vctrl) {*}$stage_vectors] fit_b${band}_$name]
+    return $text
+}
+
+# Oscillator, dividers, outbuf, pump (off) and vforce (released) on VCTRL, without the filter,
+# held through a large resistor and stepped by a bench current.
+proc cap_deck {band level current} {
+    global trim control_ohm output_load logic_load cap_hold_ohm cap_step_at cap_stop step_max folder
+    set text [preamble "loop control capacitance $level V [expr {$current > 0 ? "up" : "down"}]"]
+    append text [bits b $band 4] [bits t $trim 4] [bits sel 0 3]
+    append text "rcpen 0 cp_en $control_ohm\nrup 0 up $control_ohm\nrupb hi upb $control_ohm\n"
+    append text "rdn 0 dn $control_ohm\nrdnb hi dnb $control_ohm\n"
+    append text "xbias vdd 0 en ib_vco ib_cml ib_buf iu_cp iu_vf bias\n"
+    append text "xcp vdd 0 up upb dn dnb cp_en t3 t2 t1 t0 iu_cp vctrl cp\n"
+    append text "xforce vdd 0 vctrl sel2 sel1 sel0 iu_vf vforce\n"
+    append text "xvco vdd 0 tp tn vctrl b3 b2 b1 b0 ib_vco vco\n"
+    append text "xdiv vdd 0 tp tn ib_cml fb div16\nxpre vdd 0 fb pre div4\n"
+    append text "xout vdd 0 tp tn clkout ib_buf outbuf\n"
+    append text "cout clkout 0 $output_load\ncpre pre 0 $logic_load\n"
+    append text "vhold hold 0 $level\nrhold hold vctrl $cap_hold_ohm\n"
+    append text "istep 0 vctrl pwl(0 0 $cap_step_at 0 [expr {$cap_step_at + 10e-12}] $current)\n"
+    append text ".ic v(tp)=1.2 v(tn)=1.0\n"
+    set name cap_[format %.3f $level]_[expr {$current > 0 ? "up" : "down"}]
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(vctrl)\n"
+    append text "tran $step_max $cap_stop 0 $step_max\n"
+    append text "wrdata [file join $folder $name.txt] v(vctrl)\nrusage all\n.endc\n.end\n"
+    return [list $name $text]
+}
+
+# Detector and pump with VCTRL held at level: REF leads FB, then lags it.
+proc pump_deck {level} {
+    global trim period edge reference_ohm control_ohm pump_offset pump_cycles pump_start step_max folder vdd
+    set text [preamble "loop pump at $level V"]
+    append text [bits t $trim 4]
+    append text "rcpen hi cp_en $control_ohm\n"
+    set high [expr {$period / 2 - $edge}]
+    append text "vref refsrc 0 pulse(0 {vdd} $pump_start $edge $edge $high $period)\n"
+    set points "0 0"
+    for {set k 0} {$k < 2 * $pump_cycles} {incr k} {
+        set shift [expr {$k < $pump_cycles ? $pump_offset : -$pump_offset}]
+        set rise [expr {$pump_start + $k * $period + $shift}]
+        # a short FB pulse keeps the PWL rising where the offset turns over
+        set fall [expr {$rise + $edge + $period / 4}]
+        append points " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
+    }
+    append text "vfb fbsrc 0 pwl($points)\n"
+    append text "rref refsrc refin $reference_ohm\nrfb fbsrc fbin $reference_ohm\n"
+    append text "xbias vdd 0 en ib_vco ib_cml ib_buf iu_cp iu_vf bias\n"
+    append text "xrefbuf vdd 0 refin refd refbuf\nxfbbuf vdd 0 fbin fbd refbuf\n"
+    append text "xpfd vdd 0 refd fbd up upb dn dnb pfd\n"
+    append text "xcp vdd 0 up upb dn dnb cp_en t3 t2 t1 t0 iu_cp vctrl cp\n"
+    append text "vhold vctrl 0 $level\n"
+    set stop [expr {$pump_start + 2 * $pump_cycles * $period}]
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append text "save v(refd) v(fbd) v(up) v(dn) i(vhold)\ntran $step_max $stop 0 $step_max\n"
+    append text "wrdata [file join $folder pump.txt] v(refd) v(fbd) v(up) v(dn) i(vhold)\nrusage all\n.endc\n.end\n"
+    return $text
+}
+
+# Behavioural loop: the fitted oscillator, XSPICE detector with the measured reset delay,
+# pump of the measured currents and the kit's filter.
+proc model_deck {title fit start error first stop sample file} {
+    global header netlist period edge vdd ratio prescale reference model_edge_gain model_delay pump_ramp folder step_max
+    set high [expr {$period / 2 - $edge}]
+    set text "$title\n[list .include $header]\n[list .include $netlist]\n"
+    append text ".option method=trap\n"
+    if {$sample > 0} {
+        append text ".option interp\n"
+    }
+    append text "vref ref 0 pulse(0 {vdd} $first $edge $edge $high $period)\n"
+    append text "nvco vctrl 0 fb pre perr oscillator\n"
+    append text ".model oscillator vco_model"
+    foreach name {f0 f1 f2 f3 vcenter vlow vhigh c0 c1 c2 divider_delay prescaler_delay} {
+        append text " $name=[dict get $fit $name]"
+    }
+    append text " ratio=$ratio prescale=$prescale reference_frequency=$reference"
+    append text " reference_edge=[expr {$first + $edge / 2}] error_start=$error vdd=$vdd edge_gain=$model_edge_gain\n"
+    set and_delay [expr {[dict get $fit reset_delay] - $model_delay}]
+    if {$and_delay <= 0} {
+        fail "reset delay [dict get $fit reset_delay] s is shorter than the model's flip-flop delay"
+    }
+    append text "aadc \[ref fb\] \[refd fbd\] detector_input\n"
+    append text ".model detector_input adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=$model_delay fall_delay=$model_delay)\n"
+    append text "aone one logic_high\n.model logic_high d_pullup(load=0)\n"
+    append text "aup one refd NULL reset up upb detector_flop\nadn one fbd NULL reset dn dnb detector_flop\n"
+    append text ".model detector_flop d_dff(clk_delay=$model_delay set_delay=$model_delay reset_delay=$model_delay"
+    append text " rise_delay=$model_delay fall_delay=$model_delay ic=0)\n"
+    append text "areset \[up dn\] reset detector_and\n"
+    append text ".model detector_and d_and(rise_delay=$and_delay fall_delay=$model_delay)\n"
+    append text "adac \[up dn\] \[upa dna\] pump_switch\n"
+    # The pump switches in 1 fs. Ramps of 20 and 50 ps each stalled ngspice's time step at
+    # some detector edge, as their end breakpoints met other events.
+    append text ".model pump_switch dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=$pump_ramp t_fall=$pump_ramp)\n"
+    append text "gup 0 vctrl upa 0 [dict get $fit pump_up]\ngdn vctrl 0 dna 0 [dict get $fit pump_down]\n"
+    append text "xlpf vctrl 0 lpf\n"
+    append text ".ic v(vctrl)=$start\n"
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append text "save v(perr) v(vctrl) v(fb) v(ref)\n"
+    append text "tran [expr {$sample > 0 ? $sample : $step_max}] $stop 0 $step_max\n"
+    append text "wrdata [file join $folder $file.txt] v(perr) v(vctrl) v(fb) v(ref)\nrusage all\n.endc\n.end\n"
+    return $text
+}
+
+# BAND SEARCH
+proc fit_point {band name} {
+    global fit_from fit_stop vdd
+    set data [read_run fit_b${band}_$name]
+    set times [wave::column $data time]
+    set edges [wave::window [wave::crossings $times [wave::column $data vd] 0 rise] $fit_from $fit_stop]
+    if {[llength $edges] < 10} {
+        fail "band $band at $name: the oscillator gave [llength $edges] cycles"
+    }
+    set first [lindex $edges 0]
+    set last [lindex $edges end]
+    return [dict create f [wave::frequency $edges] \
+        vctrl [loop::mean $times [wave::column $data v(xpll.vctrl)] $first $last] data $data]
+}
+
+set mid_frequency [dict create]
+set wanted $search_start
+while {1} {
+    set decks {}
+    foreach band $wanted {
+        lappend decks fit_b${band}_mid [fit_deck $band mid $mid]
+    }
+    run_all $decks
+    foreach band $wanted {
+        set point [fit_point $band mid]
+        dict set mid_frequency $band [dict get $point f]
+        set points($band,mid) $point
+    }
+    if {[catch {loop::band_step $mid_frequency $target} step]} {
+        fail "band search: $step"
+    }
+    lassign $step action value
+    if {$action eq "done"} {
+        set band $value
+        break
+    }
+    set wanted $value
+}
+
+# TUNING AND CAPACITANCE FITS
+set decks {}
+foreach {name level} $fit_levels {
+    if {![info exists points($band,$name)]} {
+        lappend decks fit_b${band}_$name [fit_deck $band $name $level]
+    }
+}
+set cap_runs {}
+foreach level $cap_levels {
+    foreach current [list $cap_current [expr {-$cap_current}]] {
+        lassign [cap_deck $band $level $current] name text
+        lappend decks $name $text
+        lappend cap_runs $name
+    }
+}
+run_all $decks
+
+set volts {}
+set hertz {}
+foreach {name level} $fit_levels {
+    if {![info exists points($band,$name)]} {
+        set points($band,$name) [fit_point $band $name]
+    }
+    lappend volts [dict get $points($band,$name) vctrl]
+    lappend hertz [dict get $points($band,$name) f]
+}
+set sorted [lsort -real $volts]
+set vlow [lindex $sorted 0]
+set vhigh [lindex $sorted end]
+if {[catch {
+    set tuning [loop::polyfit [lmap v $volts {expr {$v - $mid}}] $hertz 3]
+    set lock_vctrl [loop::solve $tuning $mid $target $vlow $vhigh]
+} message]} {
+    fail "band $band tuning: $message"
+}
+set gain [expr {[loop::polyval $tuning [expr {$vhigh - $mid}]] - [loop::polyval $tuning [expr {$vlow - $mid}]]}]
+if {$gain <= 0} {
+    fail "band $band: frequency falls as VCTRL rises"
+}
+set kvco [expr {[lindex $tuning 1] + ($lock_vctrl - $mid) * (2 * [lindex $tuning 2] + 3 * [lindex $tuning 3] * ($lock_vctrl - $mid))}]
+
+# divider delays from the stage edges at mid window
+set data [dict get $points($band,mid) data]
+set times [wave::column $data time]
+proc edges_of {data times vector direction from} {
+    global vdd
+    return [wave::window [wave::crossings $times [wave::column $data $vector] [expr {$vdd / 2}] $direction] $from [lindex $times end]]
+}
+if {[catch {
+    set tank [wave::crossings $times [wave::column $data vd] 0 both]
+    set split [lmap p [wave::column $data v(xpll.xdiv.d2p)] n [wave::column $data v(xpll.xdiv.d2n)] {expr {$p - $n}}]
+    set halves [wave::crossings $times $split 0 both]
+    set from $fit_from
+    # the CML latch is taken to switch within half an oscillator period of its clock edge
+    set divider_delay [loop::chain_delay [list $tank $halves \
+        [edges_of $data $times v(xpll.xdiv.c2) rise $from] \
+        [edges_of $data $times v(xpll.xdiv.q4) rise $from] \
+        [edges_of $data $times v(xpll.xdiv.q8) rise $from] \
+        [edges_of $data $times v(fb) rise $from]]]
+    # PRE toggles once in a fit run, so either of its edges serves
+    set prescaler_delay [expr {[loop::chain_delay [list [edges_of $data $times v(fb) rise 0] \
+        [edges_of $data $times v(xpll.xpre.q2) rise 0]]] + [loop::chain_delay [list \
+        [edges_of $data $times v(xpll.xpre.q2) rise 0] [edges_of $data $times v(pre) both 0]]]}]
+} message]} {
+    fail "divider delay: $message"
+}
+if {$divider_delay > $period / 2 || $prescaler_delay > $period / 4} {
+    fail "divider delays of [format %.3g $divider_delay] and [format %.3g $prescaler_delay] s are not single edges"
+}
+
+set capacitance {}
+foreach level $cap_levels {
+    set name [format %.3f $level]
+    set up [read_run cap_${name}_up]
+    set down [read_run cap_${name}_down]
+    set spread {}
+    foreach at [list $cap_first $cap_last] {
+        set from [expr {$at - $cap_window / 2}]
+        set to [expr {$at + $cap_window / 2}]
+        lappend spread [expr {[loop::mean [wave::column $up time] [wave::column $up v(vctrl)] $from $to] \
+            - [loop::mean [wave::column $down time] [wave::column $down v(vctrl)] $from $to]}]
+    }
+    set moved [expr {[lindex $spread 1] - [lindex $spread 0]}]
+    if {$moved <= 0} {
+        fail "control capacitance at $level V: the current steps moved VCTRL by [format %.3g $moved] V"
+    }
+    lappend capacitance [expr {2 * $cap_current * ($cap_last - $cap_first) / $moved}]
+}
+set cap_fit [loop::polyfit [lmap v $cap_levels {expr {$v - $mid}}] $capacitance 2]
+
+# PUMP AND DETECTOR
+run_all [list pump [pump_deck $lock_vctrl]]
+set data [read_run pump]
+set times [wave::column $data time]
+set current [wave::column $data i(vhold)]
+set level [expr {$vdd / 2}]
+if {[catch {
+    set up_edges [edges_of $data $times v(up) rise 0]
+    set dn_edges [edges_of $data $times v(dn) rise 0]
+    set ref_edges [edges_of $data $times v(refd) rise 0]
+    set fb_edges [edges_of $data $times v(fbd) rise 0]
+    set widths {}
+    set ups {}
+    set downs {}
+    # the last two cycles of each half, after the reference buffers and the detector have started
+    foreach k [list [expr {$pump_cycles - 2}] [expr {$pump_cycles - 1}] [expr {2 * $pump_cycles - 2}] [expr {2 * $pump_cycles - 1}]] {
+        set ref_edge [loop::earliest_from $ref_edges [expr {$pump_start + $k * $period}]]
+        if {$ref_edge eq "" || $ref_edge > $pump_start + ($k + 0.5) * $period} {
+            error "no REF edge at the detector in cycle $k"
+        }
+        set fb_edge [loop::earliest_from $fb_edges [expr {$ref_edge - $period / 2}]]
+        set later [expr {max($ref_edge, $fb_edge)}]
+        set earlier [expr {min($ref_edge, $fb_edge)}]
+        # the late pulse lasts the reset delay
+        set short [expr {$k < $pump_cycles ? "v(dn)" : "v(up)"}]
+        set rise [loop::earliest_from [edges_of $data $times $short rise 0] $earlier]
+        set fall [loop::earliest_from [edges_of $data $times $short fall 0] $rise]
+        lappend widths [expr {$fall - $rise}]
+        set plateau [loop::mean $times $current [expr {$earlier + 0.4 * ($later - $earlier)}] [expr {$later - 0.1 * ($later - $earlier)}]]
+        if {$k < $pump_cycles} {
+            lappend ups $plateau
+        } else {
+            lappend downs [expr {-$plateau}]
+        }
+    }
+} message]} {
+    fail "pump: $message"
+}
+set reset_delay [expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}]
+set pump_up [expr {[tcl::mathop::+ {*}$ups] / [llength $ups]}]
+set pump_down [expr {[tcl::mathop::+ {*}$downs] / [llength $downs]}]
+if {$pump_up <= 0 || $pump_down <= 0 || $reset_delay <= 0} {
+    fail "pump: up [format %.3g $pump_up] A, down [format %.3g $pump_down] A, reset delay [format %.3g $reset_delay] s"
+}
+
+set fit [dict create f0 [lindex $tuning 0] f1 [lindex $tuning 1] f2 [lindex $tuning 2] f3 [lindex $tuning 3] \
+    vcenter $mid vlow $vlow vhigh $vhigh c0 [lindex $cap_fit 0] c1 [lindex $cap_fit 1] c2 [lindex $cap_fit 2] \
+    divider_delay $divider_delay prescaler_delay $prescaler_delay reset_delay $reset_delay pump_up $pump_up pump_down $pump_down]
+
+proc print_fit {} {
+    global band trim lock_vctrl kvco fit capacitance mid_frequency
+    puts "band = $band"
+    puts "trim = $trim"
+    puts [format "fit_band_mid_ghz = %.5f" [expr {[dict get $mid_frequency $band] / 1e9}]]
+    puts [format "fit_lock_vctrl_v = %.4f" $lock_vctrl]
+    puts [format "fit_kvco_mhz_v = %.1f" [expr {$kvco / 1e6}]]
+    puts [format "fit_vctrl_cap_ff = %.1f" [expr {[loop::polyval [list [dict get $fit c0] [dict get $fit c1] [dict get $fit c2]] [expr {$lock_vctrl - [dict get $fit vcenter]}]] * 1e15}]]
+    puts [format "fit_divider_delay_ps = %.1f" [expr {[dict get $fit divider_delay] * 1e12}]]
+    puts [format "fit_prescaler_delay_ps = %.1f" [expr {[dict get $fit prescaler_delay] * 1e12}]]
+    puts [format "fit_pump_up_ua = %.1f" [expr {[dict get $fit pump_up] * 1e6}]]
+    puts [format "fit_pump_down_ua = %.1f" [expr {[dict get $fit pump_down] * 1e6}]]
+    puts [format "fit_reset_delay_ps = %.1f" [expr {[dict get $fit reset_delay] * 1e12}]]
+}
+
+# MODEL SETTLING
+if {$mode eq "model"} {
+    run_all [list settle [model_deck "model settling from band $band, trim $trim, V_mid" $fit $mid $model_error \
+        $reference_delay $settle_stop $settle_sample settle]]
+    set data [read_run settle]
+    set times [wave::column $data time]
+    set errors [lmap v [wave::column $data v(perr)] {expr {$v * 1e-9}}]
+    if {abs([lindex $errors 0] - $model_error) > 1e-12} {
+        fail "settle: the model started [format %.4g [lindex $errors 0]] s from REF, not $model_error s"
+    }
+    lassign [loop::settle_time $times $errors $settle_tolerance $settle_final] settle final
+    if {$settle > $settle_stop - $settle_final} {
+        fail "settle: the phase error never stayed within [expr {$settle_tolerance * 1e12}] ps"
+    }
+    print_fit
+    puts [format "settle_us = %.3f" [expr {$settle * 1e6}]]
+    puts [format "settle_final_error_ps = %.2f" [expr {$final * 1e12}]]
+    puts [format "cpu_s = %.1f" [cpu_seconds]]
+    exit 0
+}
+
+# TRANSISTOR LOOP
+set high [expr {$period / 2 - $edge}]
+set pre_stop [expr {$enable_after + 2 * $period}]
+set ic "v(xpll.vctrl)=$lock_vctrl"
+set loop_vectors {v(xpll.tp) v(xpll.tn) v(xpll.vctrl) v(xpll.refi) v(fb) v(ref) i(vdd)}
+set text [loop_deck "loop pre-run, pump off" $band 0 0 "pulse(0 {vdd} $reference_delay $edge $edge $high $period)" $ic]
+append text [control $pre_stop $loop_vectors prerun]
+run_all [list prerun $text]
+
+set data [read_run prerun]
+set times [wave::column $data time]
+set ref_edges [edges_of $data $times v(xpll.refi) rise 0]
+set source_edges [edges_of $data $times v(ref) rise 0]
+set fb_edges [edges_of $data $times v(fb) rise 0]
+set fb_first [loop::earliest_from $fb_edges [expr {$enable_after + $period / 2}]]
+set buffer_delay [expr {[lindex $ref_edges end] - [lindex $source_edges end]}]
+if {$fb_first eq "" || $buffer_delay < 0 || $buffer_delay > $period / 2} {
+    fail "pre-run: no FB edge after [expr {$enable_after * 1e9}] ns, or no REF edge through refbuf"
+}
+set tank_edges [wave::crossings $times [wave::column $data vd] 0 rise]
+set free_frequency [wave::frequency [wave::window $tank_edges [expr {$enable_after - 2 * $period}] $enable_after]]
+set free_vctrl [loop::mean $times [wave::column $data v(xpll.vctrl)] [expr {$enable_after - 2 * $period}] $enable_after]
+
+# REF moved so that its edge at the detector leads this FB edge by the preset step
+set wanted_source [expr {$fb_first - $preset - $buffer_delay - $edge / 2}]
+set delay [expr {fmod($wanted_source, $period)}]
+if {$delay < 0.5e-9} {
+    set delay [expr {$delay + $period}]
+}
+set enable_at [expr {$fb_first - $preset - $period / 2}]
+set main_stop [expr {$fb_first + $loop_cycles * $period}]
+# The kit's varactor charge (log cosh) can overflow in a Newton iteration at a REF corner and
+# stall the time step; the run is then repeated once with REF and CP_EN 1 ps later.
+foreach shift {0 1e-12} {
+    set enable "pwl(0 0 [expr {$enable_at + $shift}] 0 [expr {$enable_at + $shift + $edge}] {vdd})"
+    set text [loop_deck "loop step of $preset s from lock" $band 0 $enable \
+        "pulse(0 {vdd} [expr {$delay + $shift}] $edge $edge $high $period)" $ic]
+    append text [control $main_stop $loop_vectors step]
+    set problem [run_all [list step $text] 1]
+    if {$problem eq ""} {
+        break
+    }
+    puts stderr "loop: $problem"
+}
+if {$problem ne ""} {
+    fail "ngspice failed: $problem"
+}
+set enable_at [expr {$enable_at + $shift}]
+
+set data [read_run step]
+set times [wave::column $data time]
+set ref_edges [wave::window [edges_of $data $times v(xpll.refi) rise 0] $enable_at $main_stop]
+set fb_edges [edges_of $data $times v(fb) rise 0]
+set pairs [lrange [loop::phase_errors $ref_edges $fb_edges $period] 0 [expr {$loop_cycles - 1}]]
+if {[llength $pairs] < $loop_cycles} {
+    fail "step: [llength $pairs] detector cycles, not $loop_cycles"
+}
+set loop_errors [lmap pair $pairs {lindex $pair 1}]
+set cycle_times [lmap pair $pairs {lindex $pair 0}]
+set start_error [lindex $loop_errors 0]
+set vctrl [wave::column $data v(xpll.vctrl)]
+set start_vctrl [loop::mean $times $vctrl [expr {$enable_at - $period}] $enable_at]
+set tank_edges [wave::crossings $times [wave::column $data vd] 0 rise]
+set last_from [lindex $cycle_times [expr {$loop_cycles - 1 - $ratio_cycles}]]
+set last_to [lindex $cycle_times end]
+if {[catch {
+    set ratio_ppm [loop::ratio_ppm $tank_edges [wave::window $ref_edges $last_from $last_to] $ratio $last_from $last_to]
+    set power [expr {-$vdd * [loop::mean $times [wave::column $data i(vdd)] $last_from $last_to]}]
+    set rise [expr {[loop::value_at $times $vctrl [expr {[lindex $cycle_times $first_cycles] - 0.1e-9}]] \
+        - [loop::value_at $times $vctrl [expr {[lindex $cycle_times 0] - 0.1e-9}]]}]
+    set correction_ok [loop::correction_ok $rise $kvco $start_error]
+} message]} {
+    fail "step: $message"
+}
+
+# same step in the model, started at the transistor loop's first detector cycle
+set first [expr {$period / 2}]
+set model_stop [expr {$first + $loop_cycles * $period}]
+run_all [list model_step [model_deck "model step of $preset s from lock" $fit $start_vctrl $start_error \
+    $first $model_stop 0 model_step]]
+set data [read_run model_step]
+set times [wave::column $data time]
+set model_pairs [lrange [loop::phase_errors [edges_of $data $times v(ref) rise 0] \
+    [edges_of $data $times v(fb) rise 0] $period] 0 [expr {$loop_cycles - 1}]]
+if {[llength $model_pairs] < $loop_cycles} {
+    fail "model step: [llength $model_pairs] detector cycles, not $loop_cycles"
+}
+set model_errors [lmap pair $model_pairs {lindex $pair 1}]
+set agreement [loop::agreement_pct $loop_errors $model_errors $preset]
+
+set table [open [file join $folder step_errors.csv] w]
+puts $table "cycle,transistor_ps,model_ps"
+set k 0
+foreach a $loop_errors b $model_errors {
+    puts $table [format "%d,%.2f,%.2f" [incr k] [expr {$a * 1e12}] [expr {$b * 1e12}]]
+}
+close $table
+
+print_fit
+puts [format "free_running_error_ppm = %.0f" [expr {([loop::polyval $tuning [expr {$free_vctrl - $mid}]] / $free_frequency - 1) * 1e6}]]
+puts [format "start_error_ps = %.1f" [expr {$start_error * 1e12}]]
+puts [format "ratio_ppm = %.1f" $ratio_ppm]
+puts [format "residual_pct = %.1f" [expr {100 * abs([lindex $loop_errors end]) / $preset}]]
+puts "correction_ok = $correction_ok"
+puts [format "agreement_pct = %.1f" $agreement]
+puts [format "power_mw = %.2f" [expr {$power * 1e3}]]
+puts [format "cpu_s = %.1f" [cpu_seconds]]

@@ -1,0 +1,368 @@
+# Oscillator bench: each band stepped across the control window with its real loads, and the VCTRL capacitance.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib wave.tcl]
+source [file join $root lib vco_measure.tcl]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists ::env($name)]} {
+        puts stderr "vco: $name is not set"
+        exit 1
+    }
+}
+set header $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set folder $::env(SIGNOFF_DIR)
+set vdd $::env(SIGNOFF_VDD)
+
+# SETTINGS
+set bands 16
+set parallel 2
+set window_low 0.4
+set window_high [expr {$vdd - 0.4}]
+set mid [expr {$vdd / 2}]
+set intervals 10
+# Each point starts from its own operating point, because the varactor bias network takes
+# about 13 ns to follow a moving VCTRL. Every point is read over the same span after the
+# start, so the start-up's small pull on the frequency is common to all; the middle point
+# runs on until its amplitude has settled for the swing.
+set point_settle 6e-9
+set point_read 3e-9
+set swing_from 8e-9
+set swing_to 12e-9
+# The end run holds the low end, then the high end, long enough for the dividers to
+# start and give a whole half period of PRE at each end; the high end's frequency comes
+# from its own point, because the step leaves the varactor bias moving.
+set end_switch 30e-9
+set end_stop 50e-9
+set step_max 2.5e-12
+set control_ohm 1000
+set bit_ohm 100
+set bias_current 100e-6
+set output_load 200e-15
+# div2_cml and outbuf inputs until their netlists exist
+set stand_in_load 30e-15
+set target 4.0e9
+set cap_band 8
+set cap_levels [list low $window_low mid $mid high $window_high]
+set cap_current 5e-6
+set cap_hold_ohm 1e6
+set cap_settle 10e-9
+set cap_step 10e-9
+set cap_window 1e-9
+
+proc cpu_seconds {} {
+    set f [open /proc/self/stat]
+    set stat [read $f]
+    close $f
+    # user and system time of this process and its waited-for children, in ticks
+    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end] " "]
+    set ticks [expr {[lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]}]
+    return [expr {$ticks / 100.0}]
+}
+
+proc fail {message} {
+    puts stderr "vco: $message"
+    exit 1
+}
+
+proc has_cell {netlist cell} {
+    set f [open $netlist]
+    set text [read $f]
+    close $f
+    return [regexp -line -nocase "^\\.subckt\\s+$cell\\s" $text]
+}
+
+# BLOCKS PRESENT
+set use_bias [has_cell $netlist bias]
+set use_dividers [expr {[has_cell $netlist div2_cml] && [has_cell $netlist cml2cmos] \
+    && [has_cell $netlist tspc_div2] && [file exists [file join $root spice div16.spice]] \
+    && [file exists [file join $root spice div4.spice]]}]
+set use_outbuf [has_cell $netlist outbuf]
+if {![has_cell $netlist vco_core]} {
+    fail "no vco_core in $netlist"
+}
+
+# DECKS
+proc common {band} {
+    global header netlist root vdd use_bias use_dividers use_outbuf bit_ohm bias_current output_load stand_in_load
+    set text "[list .include $header]\n[list .include $netlist]\n"
+    append text "[list .include [file join $root spice vco.spice]]\n"
+    if {$use_dividers} {
+        append text "[list .include [file join $root spice div16.spice]]\n"
+        append text "[list .include [file join $root spice div4.spice]]\n"
+    }
+    append text ".option method=trap\n"
+    append text "vdd vdd 0 {vdd}\nvddvco vddvco 0 {vdd}\n"
+    foreach bit {3 2 1 0} {
+        set level [expr {(($band >> $bit) & 1) * $vdd}]
+        append text "vb$bit b${bit}src 0 $level\nrb$bit b${bit}src b$bit $bit_ohm\n"
+    }
+    if {$use_bias} {
+        append text "xbias vdd 0 vdd ibvco ibcml ibbuf iucp iuvf bias\n"
+        append text "riucp iucp 0 5k\nriuvf iuvf 0 5k\n"
+    } else {
+        foreach port {ibvco ibcml ibbuf} {
+            append text "i$port vdd $port $bias_current\n"
+        }
+    }
+    append text "xvco vddvco 0 tp tn vctrl b3 b2 b1 b0 ibvco vco\n"
+    if {$use_dividers} {
+        append text "xdiv16 vdd 0 tp tn ibcml fb div16\nxdiv4 vdd 0 fb pre div4\n"
+    } else {
+        append text "cstandp tp 0 $stand_in_load\ncstandn tn 0 $stand_in_load\n"
+    }
+    if {$use_outbuf} {
+        append text "xbuf vdd 0 tp tn clkout ibbuf outbuf\ncout clkout 0 $output_load\n"
+    } else {
+        append text "cbufp tp 0 $stand_in_load\ncbufn tn 0 $stand_in_load\n"
+    }
+    # an unequal start lets the tank leave its balanced DC point at once
+    append text ".ic v(tp)=1.2 v(tn)=1.0\n"
+    return $text
+}
+
+proc point_level {i} {
+    global window_low window_high intervals
+    return [expr {$window_low + $i * ($window_high - $window_low) / $intervals}]
+}
+
+proc band_deck {band} {
+    global folder window_low window_high intervals point_settle point_read swing_to
+    global end_switch end_stop step_max control_ohm use_dividers
+    set text "vco band $band\n[common $band]"
+    append text ".param start=$window_low end=$window_high switch=$end_switch\n"
+    append text "vcs vcsrc 0 PWL(0 {start} {switch} {start} {switch + 20p} {end} 1 {end})\n"
+    append text "rcs vcsrc vctrl $control_ohm\n"
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    set saved {vd v(vctrl) vcm i(vddvco)}
+    if {$use_dividers} {
+        lappend saved v(fb) v(pre)
+    }
+    append text "tran $step_max $end_stop 0 $step_max\n"
+    append text "let vd = v(tp) - v(tn)\nlet vcm = (v(tp) + v(tn)) / 2\n"
+    append text "wrdata [file join $folder band${band}_ends.txt] [join $saved]\n"
+    for {set i 1} {$i <= $intervals} {incr i} {
+        set level [point_level $i]
+        set stop [expr {$i == $intervals / 2 ? $swing_to : $point_settle + $point_read}]
+        append text "alterparam start=$level\nalterparam end=$level\nreset\n"
+        append text "tran $step_max $stop 0 $step_max\n"
+        append text "let vd = v(tp) - v(tn)\nlet vcm = (v(tp) + v(tn)) / 2\n"
+        append text "wrdata [file join $folder band${band}_point$i.txt] vd v(vctrl) vcm i(vddvco)\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc cap_deck {} {
+    global folder cap_band cap_levels cap_current cap_hold_ohm cap_settle cap_step step_max
+    set stop [expr {$cap_settle + $cap_step + 1e-9}]
+    set on [expr {$cap_settle + $cap_step}]
+    set text "vco control capacitance\n[common $cap_band]"
+    append text ".param level=[lindex $cap_levels 1]\n"
+    append text "vhold holdsrc 0 {level}\nrhold holdsrc vctrl $cap_hold_ohm\n"
+    append text "istep 0 vctrl PWL(0 0 $cap_settle 0 [expr {$cap_settle + 10e-12}] $cap_current $on $cap_current [expr {$on + 10e-12}] 0)\n"
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    foreach {name level} $cap_levels {
+        append text "alterparam level=$level\nreset\n"
+        append text "tran $step_max $stop 0 $step_max\n"
+        append text "wrdata [file join $folder cap_$name.txt] v(vctrl)\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# RUNS
+proc check_log {name} {
+    global folder
+    set f [open [file join $folder $name.log]]
+    set output [read $f]
+    close $f
+    if {[regexp -line {^.*(Error|[Ii]nterrupted|[Tt]imestep too small|[Ss]ingular).*$} $output line]} {
+        fail "$name: $line"
+    }
+}
+
+proc finished {channel name log} {
+    global running failures
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close $log
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend failures "$name: $message"
+    }
+    incr running -1
+}
+
+proc run_all {decks} {
+    global folder parallel running failures
+    set running 0
+    set failures {}
+    foreach {name text} $decks {
+        while {$running >= $parallel} {
+            vwait running
+        }
+        set deck [file join $folder $name.sp]
+        set f [open $deck w]
+        puts $f $text
+        close $f
+        set log [open [file join $folder $name.log] w]
+        set channel [open "|ngspice -b [list $deck] 2>@1" r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list finished $channel $name $log]
+        incr running
+    }
+    while {$running > 0} {
+        vwait running
+    }
+    if {[llength $failures] > 0} {
+        fail "ngspice failed: [join $failures {; }]"
+    }
+    foreach {name text} $decks {
+        check_log $name
+    }
+}
+
+set decks [list cap [cap_deck]]
+for {set band 0} {$band < $bands} {incr band} {
+    lappend decks band$band [band_deck $band]
+}
+run_all $decks
+
+# TUNING CURVES
+proc read_point {file from to} {
+    set data [wave::read $file]
+    set times [wave::column $data time]
+    set difference [wave::column $data vd]
+    set edges [wave::window [wave::crossings $times $difference 0 rise] $from $to]
+    return [dict create \
+        f [wave::frequency $edges] \
+        vctrl [vco::mean $times [wave::column $data v(vctrl)] $from $to] \
+        swing [vco::swing $times $difference $from $to] \
+        current [expr {-[vco::mean $times [wave::column $data i(vddvco)] $from $to]}] \
+        common [vco::mean $times [wave::column $data vcm] $from $to] \
+        data $data edges $edges]
+}
+
+# Divider half periods at one end: a toggle output spends ratio/2 oscillator cycles high
+# and as many low, so both edges count.
+proc end_errors {data oscillator from to} {
+    global vdd
+    set times [wave::column $data time]
+    set bad 0
+    foreach {divider ratio} {v(fb) 16 v(pre) 64} {
+        set divider_edges [wave::window [wave::crossings $times [wave::column $data $divider] [expr {$vdd / 2}] both] \
+            [expr {max($from, [lindex $oscillator 0])}] $to]
+        lassign [vco::divider_check $oscillator $divider_edges [expr {$ratio / 2}]] wrong checked
+        if {$wrong > 0 || $checked == 0} {
+            set bad 1
+        }
+    }
+    return $bad
+}
+
+set half [expr {$intervals / 2}]
+set table [open [file join $folder vco_table.csv] w]
+puts $table "band,vctrl,f_hz,swing"
+set summary [open [file join $folder vco_bands.csv] w]
+puts $summary "band,f_low_hz,f_mid_hz,f_high_hz,kvco_hz_v,spread_mid_pct,spread_wide_pct,swing_mid_v,current_a,common_mode_v"
+set wide_margin [expr {0.1 * ($window_high - $window_low)}]
+set tolerance 1e-6
+set spans {}
+set triples {}
+set swings {}
+set gains {}
+set spreads_mid {}
+set spreads_wide {}
+set divider_errors 0
+for {set band 0} {$band < $bands} {incr band} {
+    if {[catch {
+        set ends [file join $folder band${band}_ends.txt]
+        set low [read_point $ends $point_settle [expr {$point_settle + $point_read}]]
+        set points [list $low]
+        for {set i 1} {$i <= $intervals} {incr i} {
+            lappend points [read_point [file join $folder band${band}_point$i.txt] $point_settle [expr {$point_settle + $point_read}]]
+        }
+        set settled [read_point [file join $folder band${band}_point$half.txt] $swing_from $swing_to]
+        set high [lindex $points end]
+        set volts {}
+        set hertz {}
+        foreach point $points {
+            lappend volts [dict get $point vctrl]
+            lappend hertz [dict get $point f]
+            puts $table [format "%d,%.4f,%.6e,%.4f" $band [dict get $point vctrl] [dict get $point f] [dict get $point swing]]
+        }
+        set middle [lindex $points $half]
+        lassign [vco::point_spread $volts $hertz [expr {$mid - 0.3 - $tolerance}] [expr {$mid + 0.3 + $tolerance}]] spread_mid
+        lassign [vco::point_spread $volts $hertz [expr {$window_low + $wide_margin - $tolerance}] \
+            [expr {$window_high - $wide_margin + $tolerance}]] spread_wide
+        set f_low [dict get $low f]
+        set f_high [dict get $high f]
+        set gain [expr {($f_high - $f_low) / ([dict get $high vctrl] - [dict get $low vctrl])}]
+        if {$gain <= 0} {
+            error "frequency falls as VCTRL rises"
+        }
+        if {$use_dividers} {
+            set data [dict get $low data]
+            set oscillator [wave::window [wave::crossings [wave::column $data time] [wave::column $data vd] 0 rise] 3e-9 $end_stop]
+            incr divider_errors [end_errors $data $oscillator 0 $end_switch]
+            incr divider_errors [end_errors $data $oscillator $end_switch $end_stop]
+        }
+    } message]} {
+        fail "band $band: $message"
+    }
+    lappend spans [list $f_low $f_high]
+    lappend triples [list $f_low [dict get $middle f] $f_high]
+    lappend swings [dict get $settled swing]
+    lappend gains $gain
+    lappend spreads_mid $spread_mid
+    lappend spreads_wide $spread_wide
+    puts $summary [format "%d,%.6e,%.6e,%.6e,%.4e,%.2f,%.2f,%.4f,%.4e,%.4f" $band $f_low [dict get $middle f] $f_high \
+        $gain $spread_mid $spread_wide [dict get $settled swing] [dict get $settled current] [dict get $settled common]]
+}
+close $table
+close $summary
+
+# CONTROL CAPACITANCE
+set on [expr {$cap_settle + $cap_step}]
+set capacitances {}
+foreach {name level} $cap_levels {
+    if {[catch {
+        set data [wave::read [file join $folder cap_$name.txt]]
+        lappend capacitances $name [vco::step_capacitance [wave::column $data time] [wave::column $data v(vctrl)] \
+            $cap_current $cap_settle $on $cap_window $cap_hold_ohm $level]
+    } message]} {
+        fail "control capacitance at $name: $message"
+    }
+}
+
+# FIGURES
+if {[catch {
+    lassign [vco::cover $spans $target] cover_low cover_high
+    lassign [vco::overlap_min $triples] overlap overlap_band
+} message]} {
+    fail $message
+}
+proc mean_of {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+puts [format "cover_low_ghz = %.4f" [expr {$cover_low / 1e9}]]
+puts [format "cover_high_ghz = %.4f" [expr {$cover_high / 1e9}]]
+puts [format "overlap_min_pct = %.1f" $overlap]
+puts [format "swing_min_v = %.3f" [tcl::mathfunc::min {*}$swings]]
+puts [format "swing_max_v = %.3f" [tcl::mathfunc::max {*}$swings]]
+if {$use_dividers} {
+    puts "divider_errors = $divider_errors"
+} else {
+    puts stderr "vco: dividers not built yet; tank loaded with [expr {$stand_in_load * 1e15}] fF a side and no divider count"
+}
+puts [format "kvco_mhz_v = %.1f" [expr {[mean_of $gains] / 1e6}]]
+puts [format "slope_spread_mid_pct = %.1f" [tcl::mathfunc::max {*}$spreads_mid]]
+puts [format "slope_spread_wide_pct = %.1f" [tcl::mathfunc::max {*}$spreads_wide]]
+foreach {name value} $capacitances {
+    puts [format "vctrl_cap_%s_ff = %.1f" $name [expr {$value * 1e15}]]
+}
+puts [format "cpu_s = %.1f" [cpu_seconds]]

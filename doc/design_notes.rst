@@ -1,0 +1,75 @@
+Design notes
+============
+
+Each entry is a design failure met while building a block: what failed, its cause and the fix. Figures are
+from schematic (transistor) runs unless an entry says otherwise.
+
+Dividers and reference receiver
+-------------------------------
+
+- div2_cml held OUTP equal to OUTN and never toggled. A perfectly symmetric latch stays balanced in a
+  noiseless simulation, so one load resistor was made 3% longer than the other.
+- The div2_cml tail sat in triode at 0.04 V and the block drew about 0.6 mA. With the clock common mode
+  at VDD/2, nfet_01v8 needs about 0.85 V of Vgs at L = 0.15 um. The clock is now AC-coupled and biased at
+  0.64 VDD, the pairs are LVT, and the tail is 104/0.3.
+- No division with 2 and 4 um track and latch pairs, because the latch had too little gain to regenerate.
+  The pairs are now 8 um LVT.
+- ngspice stopped with a negative Eta0 at ff on multi-finger devices, from the model bins for nf > 1 at
+  some widths. Every device now uses nf = 1 with mult.
+- cml2cmos swung only 0 to 0.6 V at 2.6 GHz at ss, because its 1/0.5 um first inverters were too slow.
+  They are now 2/1 um (0.18 mA).
+- The divide-by-16 delay was 736 ps at tt, because the TSPC output inverter (1/0.5 um) drove about 30 fF
+  on FB. It is now 2/1 um and the delay is 578 ps.
+- The divider bench sat for over 13 minutes in the transient operating point at ff. The self-biased
+  refbuf settled mid-rail at DC and left the detector with no DC solution. Its second stage is now skewed
+  so that OUT sits high with no reference.
+
+Bias, vforce and output buffer
+------------------------------
+
+- The outbuf duty cycle was 30 to 38% at ss with a 0.5 V input. The inverter chain was too slow at
+  4 GHz, so its edges never reached the rails and each stage's mean drifted off the next trip point. The
+  CML loads are now 1.1 kohm with 100 fF coupling, and a duty loop (the mean of OUT against VDD/2) feeds
+  the first inverter's input.
+- Feedback from OUT straight into an odd-length chain dropped cycles, because the loop oscillated
+  through the bias resistor. The first inverter keeps its own bias resistor and a slow correction
+  amplifier closes the duty loop.
+- The duty loop swallowed pulses (output at half rate) at ss, 4.08 GHz and 0.5 V input, because its
+  correction range was too wide. The correction tail is now 7.5 uA, and the duty measurement checks
+  the edge rate.
+- outbuf missed pulses at ss, -40 C, 1.71 V with a 0.5 V input, because standard-Vt NMOS were too slow
+  there. Every inverter now has LVT NMOS at 3:1 P/N.
+- The bias I_u loop did not regulate (its node sat 40 mV low). The amplifier output could not reach the
+  follower's gate, since standard PMOS |Vt| is about 1 V there. The output stage is now an LVT PMOS at
+  VDD/2 driven by an NMOS-input amplifier.
+- vforce gave V_mid 50 mV low, because an enable switch in a mirror's source cut the reference by 8% and
+  the source and sink mismatch flowed into the mid node. The switches moved to the drain side.
+- vforce took 824 ns for its first step at ss with a 60 uA output stage. The stages are now 120 uA and
+  are on only while forcing.
+- Early scratch runs left out the kit's specialised-cell models and ngspice's hsa mode and misread the
+  duty cycle by about 2 points. Every figure since uses the header and start-up file that signoff writes.
+
+Detector, pump and filter
+-------------------------
+
+- The pump's replica loop lost control above VCTRL = 1.2 V. The five-transistor amplifier's output could
+  not reach the source gate (0.62 V) above its NMOS tail. The amplifier now has NMOS and PMOS LVT pairs
+  feeding one full-swing output.
+- The PMOS steering switch dropped 0.16 V at 410 uA near the top of the window, since the regular PMOS
+  threshold is about 1 V there. The steering switches are now transmission gates.
+- The static offset was 25 to 43 ps, worst at the window ends. The NMOS and PMOS switch thresholds gave
+  unequal effective UP and DN widths across the window, and the detector outputs had unequal loads. All
+  four outputs now see equal gate loads, and the UP reset device is 1.8 um against 4 um to centre it.
+- The charge per cycle drifted for tens of ns in the bench. The detector's dynamic nodes have no DC
+  state, drain kicks disturbed the pump's bias nodes, and the dummy-node loop was too weak. The bench
+  sets an idle initial state, the source gate and IU carry 4 pF of MIM each, and the dummy-node
+  amplifier runs at 200 uA with 4 pF.
+- The charge never crossed zero once the real refbuf was in, because of about 150 ps of REF path delay.
+  The bench now measures that delay first and times FB from it.
+- The ripple measurement showed a false second harmonic, because a straight-line detrend leaked 3%. The
+  drift is now taken from the means of the first and last periods.
+- I_up and I_dn taken from the charge slope differed by up to 70%, because the dummy node moves inside
+  the pulse. The model's currents now come from a DC operating point.
+- Open: the reset delay is 254 ps at ss and 143.5 ps at ff, against a plan of 150 to 250 ps. Under
+  mismatch the DC up/down mismatch reaches 8.3% (sample 15 at VDD - 0.4 V) against a plan of 3%; the
+  static phase error still meets its row in every sample.

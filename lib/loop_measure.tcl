@@ -1,0 +1,349 @@
+# Fits, phase error, ratio, settling and agreement of the loop and model runs.
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+namespace eval loop {}
+
+proc loop::require_numbers {what args} {
+    foreach values $args {
+        if {[llength $values] == 0} {
+            error "loop: $what is empty"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "loop: $what holds '$value', not a number"
+            }
+        }
+    }
+}
+
+# Latest edge strictly before t in a rising list, or an empty string.
+proc loop::latest_before {edges t} {
+    set low 0
+    set high [expr {[llength $edges] - 1}]
+    set found ""
+    while {$low <= $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $edges $middle] < $t} {
+            set found [lindex $edges $middle]
+            set low [expr {$middle + 1}]
+        } else {
+            set high [expr {$middle - 1}]
+        }
+    }
+    return $found
+}
+
+# Earliest edge at or after t in a rising list, or an empty string.
+proc loop::earliest_from {edges t} {
+    set low 0
+    set high [expr {[llength $edges] - 1}]
+    set found ""
+    while {$low <= $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $edges $middle] >= $t} {
+            set found [lindex $edges $middle]
+            set high [expr {$middle - 1}]
+        } else {
+            set low [expr {$middle + 1}]
+        }
+    }
+    return $found
+}
+
+# Delay through a chain of stages given their edge lists, input first. Each stage's delay is
+# the mean time from its output edges back to the latest input edge before each, so it
+# must be shorter than the spacing of the input edges it is given.
+proc loop::chain_delay {stages} {
+    if {[llength $stages] < 2} {
+        error "loop: a chain needs an input and at least one stage"
+    }
+    set total 0.0
+    foreach inputs [lrange $stages 0 end-1] outputs [lrange $stages 1 end] {
+        loop::require_numbers "stage edges" $inputs $outputs
+        set sum 0.0
+        set count 0
+        foreach output $outputs {
+            set input [loop::latest_before $inputs $output]
+            if {$input ne ""} {
+                set sum [expr {$sum + $output - $input}]
+                incr count
+            }
+        }
+        if {$count == 0} {
+            error "loop: no stage output follows an input edge"
+        }
+        set total [expr {$total + $sum / $count}]
+    }
+    return $total
+}
+
+# Time-weighted mean over [from, to], trapezoidal with the window's ends interpolated.
+proc loop::mean {times values from to} {
+    loop::require_numbers waveform $times $values
+    if {[llength $times] != [llength $values]} {
+        error "loop: times and values differ in length"
+    }
+    if {$to <= $from || $from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "loop: window $from to $to s lies outside the run"
+    }
+    set sum 0.0
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$t1 > $from && $t0 < $to && $t1 > $t0} {
+            set a [expr {max($t0, $from)}]
+            set b [expr {min($t1, $to)}]
+            set va [expr {$v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
+            set vb [expr {$v0 + ($v1 - $v0) * ($b - $t0) / ($t1 - $t0)}]
+            set sum [expr {$sum + 0.5 * ($va + $vb) * ($b - $a)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return [expr {$sum / ($to - $from)}]
+}
+
+# Value at time t, linear between samples.
+proc loop::value_at {times values t} {
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "loop: time $t s lies outside the run"
+    }
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 $times v1 $values {
+        if {$t1 >= $t} {
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+}
+
+# Least-squares polynomial, coefficients from the constant term up.
+proc loop::polyfit {xs ys order} {
+    loop::require_numbers "fit points" $xs $ys
+    set n [expr {$order + 1}]
+    if {[llength $xs] != [llength $ys] || [llength $xs] < $n} {
+        error "loop: [llength $xs] points cannot fit order $order"
+    }
+    # normal equations, solved by Gaussian elimination with partial pivoting
+    set rows {}
+    for {set i 0} {$i < $n} {incr i} {
+        set row {}
+        for {set j 0} {$j < $n} {incr j} {
+            set sum 0.0
+            foreach x $xs {
+                set sum [expr {$sum + pow($x, $i + $j)}]
+            }
+            lappend row $sum
+        }
+        set sum 0.0
+        foreach x $xs y $ys {
+            set sum [expr {$sum + $y * pow($x, $i)}]
+        }
+        lappend row $sum
+        lappend rows $row
+    }
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs([lindex $rows $i $k]) > abs([lindex $rows $pivot $k])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $rows $pivot $k]) < 1e-300} {
+            error "loop: fit points are degenerate"
+        }
+        set swap [lindex $rows $k]
+        lset rows $k [lindex $rows $pivot]
+        lset rows $pivot $swap
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set factor [expr {[lindex $rows $i $k] / [lindex $rows $k $k]}]
+            for {set j $k} {$j <= $n} {incr j} {
+                lset rows $i $j [expr {[lindex $rows $i $j] - $factor * [lindex $rows $k $j]}]
+            }
+        }
+    }
+    set coefficients [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $rows $i $n]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set sum [expr {$sum - [lindex $rows $i $j] * [lindex $coefficients $j]}]
+        }
+        lset coefficients $i [expr {$sum / [lindex $rows $i $i]}]
+    }
+    return $coefficients
+}
+
+proc loop::polyval {coefficients x} {
+    set value 0.0
+    foreach c [lreverse $coefficients] {
+        set value [expr {$value * $x + $c}]
+    }
+    return $value
+}
+
+# Control voltage at which the fitted frequency reaches target, by bisection inside [low, high].
+proc loop::solve {coefficients center target low high} {
+    set f_low [expr {[loop::polyval $coefficients [expr {$low - $center}]] - $target}]
+    set f_high [expr {[loop::polyval $coefficients [expr {$high - $center}]] - $target}]
+    if {$f_low * $f_high > 0} {
+        error "loop: the fit does not reach [format %.6g $target] between $low and $high V"
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        set f_middle [expr {[loop::polyval $coefficients [expr {$middle - $center}]] - $target}]
+        if {$f_middle * $f_low > 0} {
+            set low $middle
+            set f_low $f_middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# Band search on frequencies measured at mid window (dict band -> Hz, falling as the code rises).
+# Returns {done BAND} once the target is bracketed by adjacent bands or an end band, else
+# {run BANDS} with the bands still to measure.
+proc loop::band_step {frequencies target {last 15}} {
+    if {[dict size $frequencies] == 0} {
+        error "loop: no band measured"
+    }
+    set bands [lsort -integer [dict keys $frequencies]]
+    foreach a [lrange $bands 0 end-1] b [lrange $bands 1 end] {
+        if {[dict get $frequencies $b] >= [dict get $frequencies $a]} {
+            error "loop: band $b is not below band $a in frequency"
+        }
+    }
+    set above {}
+    set below {}
+    foreach band $bands {
+        if {[dict get $frequencies $band] >= $target} {
+            set above $band
+        } elseif {$below eq ""} {
+            set below $band
+        }
+    }
+    if {$above ne "" && $below ne "" && $below == $above + 1} {
+        set up [expr {[dict get $frequencies $above] - $target}]
+        set down [expr {$target - [dict get $frequencies $below]}]
+        return [list done [expr {$up <= $down ? $above : $below}]]
+    }
+    if {$above eq "" && [lindex $bands 0] == 0} {
+        return {done 0}
+    }
+    if {$below eq "" && [lindex $bands end] == $last} {
+        return [list done $last]
+    }
+    if {[llength $bands] < 2} {
+        set next [expr {$above eq "" ? [lindex $bands 0] - 1 : [lindex $bands 0] + 1}]
+        return [list run [list $next]]
+    }
+
+    # estimate the crossing from the nearest two measured bands
+    if {$above ne "" && $below ne ""} {
+        set a $above
+        set b $below
+    } elseif {$above eq ""} {
+        set a [lindex $bands 0]
+        set b [lindex $bands 1]
+    } else {
+        set a [lindex $bands end-1]
+        set b [lindex $bands end]
+    }
+    set fa [dict get $frequencies $a]
+    set fb [dict get $frequencies $b]
+    set estimate [expr {$a + ($fa - $target) * ($b - $a) / ($fa - $fb)}]
+    set low [expr {int(floor($estimate))}]
+    set wanted {}
+    foreach band [list $low [expr {$low + 1}]] {
+        if {$above ne ""} {
+            set band [expr {max($band, $above)}]
+        }
+        if {$below ne ""} {
+            set band [expr {min($band, $below)}]
+        }
+        set band [expr {min(max($band, 0), $last)}]
+        if {![dict exists $frequencies $band] && $band ni $wanted} {
+            lappend wanted $band
+        }
+    }
+    if {[llength $wanted] == 0} {
+        # the estimate sits on measured bands: close the bracket by one step
+        set band [expr {$above eq "" ? [lindex $bands 0] - 1 : ($below eq "" ? [lindex $bands end] + 1 : $above + 1)}]
+        lappend wanted $band
+    }
+    return [list run $wanted]
+}
+
+# Phase error per reference edge: the nearest FB edge less the REF edge, so a positive error is
+# FB lagging REF. Returns a list of {reference_time error}; reference edges with no FB edge
+# within half a period are left out.
+proc loop::phase_errors {reference feedback period} {
+    loop::require_numbers "edges" $reference $feedback
+    set errors {}
+    foreach edge $reference {
+        set best ""
+        foreach candidate [list [loop::latest_before $feedback $edge] [loop::earliest_from $feedback $edge]] {
+            if {$candidate ne "" && ($best eq "" || abs($candidate - $edge) < abs($best - $edge))} {
+                set best $candidate
+            }
+        }
+        if {$best ne "" && abs($best - $edge) < $period / 2.0} {
+            lappend errors [list $edge [expr {$best - $edge}]]
+        }
+    }
+    return $errors
+}
+
+# Deviation in ppm of the oscillator to reference frequency ratio from ratio, over [from, to].
+proc loop::ratio_ppm {oscillator reference ratio from to} {
+    set f_oscillator [wave::frequency [wave::window $oscillator $from $to]]
+    set f_reference [wave::frequency [wave::window $reference $from $to]]
+    return [expr {abs($f_oscillator / $f_reference / $ratio - 1) * 1e6}]
+}
+
+# Settling of a waveform: its final value is the mean over the last span, and the settle time is
+# the last time it lies beyond tolerance from that value (0 when it never does).
+proc loop::settle_time {times values tolerance span} {
+    set end [lindex $times end]
+    set final [loop::mean $times $values [expr {$end - $span}] $end]
+    set settle 0.0
+    foreach t $times v $values {
+        if {abs($v - $final) > $tolerance} {
+            set settle $t
+        }
+    }
+    return [list $settle $final]
+}
+
+# Largest difference of two phase-error lists over the same cycles, as a share of step in %.
+proc loop::agreement_pct {first second step} {
+    loop::require_numbers "phase errors" $first $second
+    if {[llength $first] != [llength $second]} {
+        error "loop: [llength $first] cycles against [llength $second]"
+    }
+    if {$step == 0} {
+        error "loop: zero step"
+    }
+    set worst 0.0
+    foreach a $first b $second {
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    return [expr {100.0 * $worst / abs($step)}]
+}
+
+# 1 when a control-voltage change of rise, through an oscillator gain of sign gain, moves
+# the oscillator toward lock from a phase error error (positive when FB lags REF).
+proc loop::correction_ok {rise gain error} {
+    loop::require_numbers "correction inputs" [list $rise $gain $error]
+    if {$rise == 0 || $gain == 0 || $error == 0} {
+        return 0
+    }
+    return [expr {($rise > 0) == ($gain > 0) ? $error > 0 : $error < 0}]
+}

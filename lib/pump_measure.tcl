@@ -1,0 +1,123 @@
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+namespace eval pump {}
+
+# Integral of values over [from, to], trapezoidal in time with the ends interpolated.
+proc pump::integral {times values from to} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "pump: times and values differ in length or are too short"
+    }
+    if {$to <= $from || $from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "pump: window $from to $to s lies outside the run"
+    }
+    set sum 0.0
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t1, $to)}]
+        if {$b > $a && $t1 > $t0} {
+            set va [expr {$v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
+            set vb [expr {$v0 + ($v1 - $v0) * ($b - $t0) / ($t1 - $t0)}]
+            set sum [expr {$sum + 0.5 * ($va + $vb) * ($b - $a)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $sum
+}
+
+# First rising crossing of level inside [from, to].
+proc pump::edge {times values level from to} {
+    set edges [wave::window [wave::crossings $times $values $level rise] $from $to]
+    if {[llength $edges] == 0} {
+        error "pump: no rising edge between $from and $to s"
+    }
+    return [lindex $edges 0]
+}
+
+# Width of the first high pulse that starts inside [from, to].
+proc pump::pulse_width {times values level from to} {
+    set start [pump::edge $times $values $level $from $to]
+    set falls [wave::window [wave::crossings $times $values $level fall] $start [lindex $times end]]
+    if {[llength $falls] == 0} {
+        error "pump: pulse at $start s never ends"
+    }
+    return [expr {[lindex $falls 0] - $start}]
+}
+
+# Offset at which the net charge crosses zero, linear between the two bracketing points.
+# Offsets must rise; the charge must rise with the offset where it crosses.
+proc pump::zero_offset {offsets charges} {
+    if {[llength $offsets] != [llength $charges] || [llength $offsets] < 2} {
+        error "pump: need at least two offsets with one charge each"
+    }
+    foreach a [lrange $offsets 0 end-1] b [lrange $offsets 1 end] {
+        if {$b <= $a} {
+            error "pump: offsets do not rise"
+        }
+    }
+    foreach x0 [lrange $offsets 0 end-1] x1 [lrange $offsets 1 end] \
+            q0 [lrange $charges 0 end-1] q1 [lrange $charges 1 end] {
+        if {$q0 <= 0 && $q1 > 0} {
+            return [expr {$x0 - $q0 * ($x1 - $x0) / ($q1 - $q0)}]
+        }
+    }
+    error "pump: net charge does not cross zero upward over the offsets"
+}
+
+proc pump::mismatch_pct {up down} {
+    return [expr {200.0 * ($up - $down) / ($up + $down)}]
+}
+
+# Amplitude of the component at frequency over whole periods from from. A small net charge
+# leaves a straight drift, taken from the means of the first and the last period so that
+# the harmonics do not leak into it.
+proc pump::first_harmonic {times values frequency from periods} {
+    set period [expr {1.0 / $frequency}]
+    set to [expr {$from + $periods * $period}]
+    if {$periods < 2 || $to > [lindex $times end] || $from < [lindex $times 0]} {
+        error "pump: $periods periods from $from s do not fit the run"
+    }
+    set span [expr {$to - $from}]
+    set first [expr {[pump::integral $times $values $from [expr {$from + $period}]] / $period}]
+    set last [expr {[pump::integral $times $values [expr {$to - $period}] $to] / $period}]
+    set slope [expr {($last - $first) / ($span - $period)}]
+    set cosine {}
+    set sine {}
+    set w [expr {2 * acos(-1) * $frequency}]
+    foreach t $times v $values {
+        set rest [expr {$v - $slope * ($t - $from)}]
+        lappend cosine [expr {$rest * cos($w * $t)}]
+        lappend sine [expr {$rest * sin($w * $t)}]
+    }
+    set a [expr {2.0 * [pump::integral $times $cosine $from $to] / $span}]
+    set b [expr {2.0 * [pump::integral $times $sine $from $to] / $span}]
+    return [expr {hypot($a, $b)}]
+}
+
+# First reference sideband in dBc for a ripple amplitude in V and a gain in Hz/V.
+proc pump::spur_dbc {kvco amplitude fref} {
+    if {$kvco <= 0 || $amplitude <= 0 || $fref <= 0} {
+        error "pump: spur needs a positive gain, ripple and reference"
+    }
+    return [expr {20.0 * log10($kvco * $amplitude / (2.0 * $fref))}]
+}
+
+# Worst (largest) value of a list, or of its magnitudes.
+proc pump::worst {values {magnitude 0}} {
+    if {[llength $values] == 0} {
+        error "pump: nothing to take the worst of"
+    }
+    set worst {}
+    foreach v $values {
+        if {![string is double -strict $v]} {
+            error "pump: '$v' is not a number"
+        }
+        set x [expr {$magnitude ? abs($v) : $v}]
+        if {$worst eq {} || $x > $worst} {
+            set worst $x
+        }
+    }
+    return $worst
+}

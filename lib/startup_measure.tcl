@@ -1,0 +1,165 @@
+# Oscillator start-up time and bias settling after the enable edge.
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+namespace eval startup {
+    variable tolerance 0.005
+    variable bias_tolerance 0.01
+    variable cycles 16
+    variable final_span 50e-9
+}
+
+# Mean of values over [from, to], trapezoidal in time.
+proc startup::mean {times values from to} {
+    set sum 0.0
+    set previous {}
+    foreach t $times v $values {
+        if {$previous ne {}} {
+            lassign $previous t0 v0
+            set a [expr {max($t0, $from)}]
+            set b [expr {min($t, $to)}]
+            if {$b > $a} {
+                set sum [expr {$sum + 0.5 * ($v0 + $v) * ($b - $a)}]
+            }
+        }
+        set previous [list $t $v]
+    }
+    if {$to <= $from || $from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "startup: window $from to $to s lies outside the run"
+    }
+    return [expr {$sum / ($to - $from)}]
+}
+
+# Time at which the enable input first crosses half its final level.
+proc startup::edge {times enable} {
+    set level [expr {[lindex $enable end] / 2.0}]
+    if {$level <= 0} {
+        error "startup: enable never rises"
+    }
+    set rises [wave::crossings $times $enable $level rise]
+    if {[llength $rises] == 0} {
+        error "startup: enable never rises"
+    }
+    return [lindex $rises 0]
+}
+
+# End of the first group of cycles after which every group runs within tolerance of the
+# final frequency (the mean over the last final_span). Returns {time final_frequency}.
+proc startup::oscillator {times differential from} {
+    variable tolerance
+    variable cycles
+    variable final_span
+    set end [lindex $times end]
+    set edges [wave::window [wave::crossings $times $differential 0 rise] $from $end]
+    set tail [wave::window $edges [expr {$end - $final_span}] $end]
+    if {[llength $tail] < $cycles} {
+        error "startup: [llength $tail] cycles in the last [expr {$final_span * 1e9}] ns, the oscillator is not running"
+    }
+    set final [wave::frequency $tail]
+    set middle [expr {$end - $final_span / 2}]
+    set early [wave::frequency [wave::window $tail 0 $middle]]
+    set late [wave::frequency [wave::window $tail $middle $end]]
+    if {abs($late / $early - 1) > $tolerance / 10} {
+        error "startup: the frequency is still moving in the last [expr {$final_span * 1e9}] ns"
+    }
+    set settled {}
+    for {set k 0} {$k + $cycles < [llength $edges]} {incr k} {
+        set start [lindex $edges $k]
+        set stop [lindex $edges [expr {$k + $cycles}]]
+        set frequency [expr {$cycles / ($stop - $start)}]
+        if {abs($frequency / $final - 1) > $tolerance} {
+            set settled {}
+        } elseif {$settled eq {}} {
+            set settled $stop
+        }
+    }
+    if {$settled eq {} || $settled > $end - $final_span} {
+        error "startup: the frequency is still moving in the last [expr {$final_span * 1e9}] ns"
+    }
+    return [list $settled $final]
+}
+
+# End of the last window whose mean strays more than the relative tolerance from the final
+# mean. Windows of 2 ns average out the oscillator's ripple on the bias current; each
+# time step is given to the window that holds its midpoint.
+proc startup::settle {times values from tolerance} {
+    variable final_span
+    set end [lindex $times end]
+    set final [mean $times $values [expr {$end - $final_span}] $end]
+    if {$final == 0} {
+        error "startup: the bias current ends at zero"
+    }
+    set width 2e-9
+    set integral [dict create]
+    set span [dict create]
+    set previous {}
+    foreach t $times v $values {
+        if {$previous ne {}} {
+            lassign $previous t0 v0
+            set middle [expr {0.5 * ($t0 + $t)}]
+            if {$middle > $from} {
+                set k [expr {int(($middle - $from) / $width)}]
+                if {![dict exists $integral $k]} {
+                    dict set integral $k 0.0
+                    dict set span $k 0.0
+                }
+                dict set integral $k [expr {[dict get $integral $k] + 0.5 * ($v0 + $v) * ($t - $t0)}]
+                dict set span $k [expr {[dict get $span $k] + $t - $t0}]
+            }
+        }
+        set previous [list $t $v]
+    }
+    set last $from
+    dict for {k area} $integral {
+        set duration [dict get $span $k]
+        if {$duration > 0 && abs($area / $duration / $final - 1) > $tolerance} {
+            set last [expr {max($last, $from + ($k + 1) * $width)}]
+        }
+    }
+    if {$last > $end - $final_span} {
+        error "startup: the bias current is still moving in the last [expr {$final_span * 1e9}] ns"
+    }
+    return $last
+}
+
+proc startup::measure {path} {
+    variable bias_tolerance
+    set data [wave::read $path]
+    set times [wave::column $data time]
+    set edge [edge $times [wave::column $data v(en)]]
+    set differential {}
+    foreach p [wave::column $data v(tp)] n [wave::column $data v(tn)] {
+        lappend differential [expr {$p - $n}]
+    }
+    lassign [oscillator $times $differential $edge] running frequency
+    set current [wave::column $data i(vprobe)]
+    set bias [settle $times $current $edge $bias_tolerance]
+    return [dict create startup_ns [expr {1e9 * ($running - $edge)}] \
+                bias_settle_ns [expr {1e9 * ($bias - $edge)}] \
+                startup_ghz [expr {1e-9 * $frequency}]]
+}
+
+# ngspice's closing usage report gives the run time of the single-threaded deck.
+proc startup::cpu_seconds {log} {
+    set f [open $log]
+    set text [read $f]
+    close $f
+    if {![regexp {Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
+        error "startup: no run time in $log"
+    }
+    return $seconds
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
+    if {[catch {
+        set figures [startup::measure [file join $folder startup.txt]]
+        dict set figures cpu_s [startup::cpu_seconds [file join $folder run.log]]
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+    dict for {name value} $figures {
+        puts [format "%s = %.4g" $name $value]
+    }
+}

@@ -1,0 +1,137 @@
+source [file join $::root lib loop_measure.tcl]
+
+proc ramp {from to points} {
+    set values {}
+    for {set i 0} {$i <= $points} {incr i} {
+        lappend values [expr {$from + ($to - $from) * $i / double($points)}]
+    }
+    return $values
+}
+
+proc close_to {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# FITS
+
+test loop-polyfit-1 {a cubic through five points comes back exactly} -body {
+    set xs {-0.5 -0.25 0 0.25 0.5}
+    set ys [lmap x $xs {expr {4.0e9 + 160e6 * $x - 30e6 * $x * $x + 12e6 * $x * $x * $x}}]
+    lassign [loop::polyfit $xs $ys 3] c0 c1 c2 c3
+    list [close_to $c0 4.0e9 1] [close_to $c1 160e6 1] [close_to $c2 -30e6 1] [close_to $c3 12e6 1]
+} -result {1 1 1 1}
+
+test loop-polyfit-2 {too few points for the order fail} -body {
+    loop::polyfit {0 1 2} {1 2 3} 3
+} -returnCodes error -match glob -result {*cannot fit order 3}
+
+test loop-polyfit-3 {a garbled point fails} -body {
+    loop::polyfit {0 1 x 3} {1 2 3 4} 1
+} -returnCodes error -match glob -result {*'x', not a number}
+
+test loop-solve-1 {the lock voltage of a rising fit} -body {
+    set v [loop::solve {3.9e9 200e6} 0.9 4.0e9 0.4 1.4]
+    close_to $v 1.4 1e-9
+} -result 1
+
+test loop-solve-2 {a target outside the fit's reach fails} -body {
+    loop::solve {3.9e9 100e6} 0.9 4.0e9 0.4 1.4
+} -returnCodes error -match glob -result {*does not reach*}
+
+# BAND SEARCH
+
+test loop-band-1 {adjacent bands around the target pick the nearer, in both orders} -body {
+    list [loop::band_step {6 4.02e9 7 3.97e9} 4.0e9] [loop::band_step {6 4.04e9 7 3.99e9} 4.0e9]
+} -result {{done 6} {done 7}}
+
+test loop-band-2 {two bands above the target ask for higher codes} -body {
+    loop::band_step {7 4.20e9 8 4.14e9} 4.0e9
+} -result {run {10 11}}
+
+test loop-band-3 {two bands below the target ask for lower codes} -body {
+    loop::band_step {7 3.90e9 8 3.85e9} 4.0e9
+} -result {run {5 6}}
+
+test loop-band-4 {a bracket wider than one band is narrowed} -body {
+    loop::band_step {4 4.10e9 9 3.85e9} 4.0e9
+} -result {run {6 7}}
+
+test loop-band-5 {band 0 below the target ends the search} -body {
+    loop::band_step {0 3.95e9 1 3.9e9} 4.0e9
+} -result {done 0}
+
+test loop-band-6 {frequency rising with the code fails} -body {
+    loop::band_step {7 3.9e9 8 3.95e9} 4.0e9
+} -returnCodes error -match glob -result {*not below band 7*}
+
+# EDGES AND DELAYS
+
+test loop-chain-1 {stage delays add up} -body {
+    set input {0 1e-9 2e-9 3e-9}
+    set middle [lmap t $input {expr {$t + 100e-12}}]
+    set output [lmap t $middle {expr {$t + 250e-12}}]
+    close_to [loop::chain_delay [list $input $middle $output]] 350e-12 1e-15
+} -result 1
+
+test loop-chain-2 {an output with no input before it is skipped, none at all fails} -body {
+    loop::chain_delay [list {5e-9 6e-9} {1e-9 2e-9}]
+} -returnCodes error -match glob -result {*no stage output follows*}
+
+test loop-errors-1 {FB lagging REF gives a positive error, leading a negative one} -body {
+    set ref {1e-9 5e-9 9e-9}
+    set lag [loop::phase_errors $ref {1.25e-9 5.25e-9 9.25e-9} 4e-9]
+    set lead [loop::phase_errors $ref {0.9e-9 4.9e-9 8.9e-9} 4e-9]
+    list [lmap p $lag {format %.0f [expr {[lindex $p 1] * 1e12}]}] [lmap p $lead {format %.0f [expr {[lindex $p 1] * 1e12}]}]
+} -result {{250 250 250} {-100 -100 -100}}
+
+test loop-errors-2 {REF edges with no FB edge near them are left out} -body {
+    llength [loop::phase_errors {1e-9 5e-9 9e-9 13e-9} {1.1e-9 5.1e-9} 4e-9]
+} -result 2
+
+test loop-ratio-1 {16 oscillator cycles a reference cycle read 0 ppm, a 1e-3 offset 1000 ppm} -body {
+    set reference [ramp 0 40e-9 10]
+    set exact [ramp 0 40e-9 160]
+    set fast [ramp 0 [expr {40e-9 / 1.001}] 160]
+    list [format %.1f [loop::ratio_ppm $exact $reference 16 0 40e-9]] \
+        [format %.0f [loop::ratio_ppm [lmap t $fast {expr {$t}}] $reference 16 0 [expr {40e-9 / 1.001}]]]
+} -result {0.0 1000}
+
+# SETTLING AND AGREEMENT
+
+test loop-settle-1 {a decaying error settles where it enters the tolerance} -body {
+    set times [ramp 0 10e-6 10000]
+    set values [lmap t $times {expr {1e-9 * exp(-$t / 1e-6) + 5e-12}}]
+    lassign [loop::settle_time $times $values 10e-12 1e-6] settle final
+    # 1 ns e^(-t/1 us) = 10 ps at t = ln(100) us
+    list [close_to $settle [expr {log(100) * 1e-6}] 20e-9] [close_to $final 5e-12 1e-13]
+} -result {1 1}
+
+test loop-settle-2 {an error that never settles reports the end of its run} -body {
+    set times [ramp 0 10e-6 1000]
+    set values [lmap t $times {expr {20e-12 * sin(2 * acos(-1) * $t / 1e-6)}}]
+    lassign [loop::settle_time $times $values 10e-12 1e-6] settle
+    expr {$settle > 9.5e-6}
+} -result 1
+
+test loop-agreement-1 {the largest difference counts, whichever list holds it} -body {
+    set transistor {250e-12 200e-12 150e-12}
+    set model {250e-12 180e-12 160e-12}
+    list [format %.1f [loop::agreement_pct $transistor $model 250e-12]] [format %.1f [loop::agreement_pct $model $transistor 250e-12]]
+} -result {8.0 8.0}
+
+test loop-agreement-2 {lists of unequal length fail} -body {
+    loop::agreement_pct {1 2 3} {1 2} 250e-12
+} -returnCodes error -match glob -result {*3 cycles against 2}
+
+test loop-mean-1 {a window outside the run fails} -body {
+    loop::mean {0 1 2} {0 1 2} 1 3
+} -returnCodes error -match glob -result {*outside the run}
+
+test loop-mean-2 {the time-weighted mean of a ramp} -body {
+    close_to [loop::mean {0 1 2 4} {0 1 2 4} 1 3] 2.0 1e-12
+} -result 1
+
+test loop-correction-1 {a rise corrects a lagging FB only with a rising gain} -body {
+    list [loop::correction_ok 0.01 160e6 250e-12] [loop::correction_ok -0.01 160e6 250e-12] \
+        [loop::correction_ok 0.01 -160e6 250e-12] [loop::correction_ok -0.01 160e6 -250e-12] [loop::correction_ok 0 160e6 250e-12]
+} -result {1 0 0 1 0}

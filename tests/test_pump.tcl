@@ -1,0 +1,105 @@
+source [file join $::root lib pump_measure.tcl]
+
+proc sampled {expression {points 4000} {span 16e-9}} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= $points} {incr i} {
+        set t [expr {$span * $i / $points}]
+        lappend times $t
+        lappend values [expr $expression]
+    }
+    return [list $times $values]
+}
+
+# Charge against offset of a pump with 420 uA up, 380 uA down, 200 ps reset and 5 fC injection.
+proc pump_charge {offset} {
+    set reset 200e-12
+    set up [expr {$reset + max($offset, 0)}]
+    set down [expr {$reset + max(-$offset, 0)}]
+    return [expr {420e-6 * $up - 380e-6 * $down + 5e-15}]
+}
+
+test pump-integral-1 {a 400 uA pulse of 250 ps gives 100 fC} -body {
+    set times {0 1e-9 1e-9 1.25e-9 1.25e-9 4e-9}
+    set values {0 0 400e-6 400e-6 0 0}
+    expr {abs([pump::integral $times $values 0 4e-9] / 100e-15 - 1) < 1e-9}
+} -result 1
+
+test pump-integral-2 {window ends inside a sample are interpolated} -body {
+    lassign [sampled {1.0} 10 10e-9] times values
+    expr {abs([pump::integral $times $values 2.5e-9 7.25e-9] - 4.75e-9) < 1e-18}
+} -result 1
+
+test pump-integral-3 {a window outside the run fails} -body {
+    pump::integral {0 1e-9} {1 1} 0 2e-9
+} -returnCodes error -match glob -result {*outside the run}
+
+test pump-zero-1 {zero crossing of a mismatched pump lies where up and down charge balance} -body {
+    set offsets {-80e-12 -40e-12 0 40e-12 80e-12}
+    set charges {}
+    foreach x $offsets {
+        lappend charges [pump_charge $x]
+    }
+    # 13 fC left at zero offset is taken back by the down current, so the crossing is early
+    set expected [expr {-(420e-6 * 200e-12 - 380e-6 * 200e-12 + 5e-15) / 380e-6}]
+    expr {abs([pump::zero_offset $offsets $charges] - $expected) < 1e-15}
+} -result 1
+
+test pump-zero-2 {a later crossing is found with its sign} -body {
+    set offsets {-40e-12 0 40e-12}
+    set charges {-30e-15 -8e-15 8e-15}
+    expr {abs([pump::zero_offset $offsets $charges] - 20e-12) < 1e-18}
+} -result 1
+
+test pump-zero-3 {charge that never crosses zero fails} -body {
+    pump::zero_offset {-40e-12 0 40e-12} {1e-15 2e-15 3e-15}
+} -returnCodes error -match glob -result {*does not cross zero*}
+
+test pump-zero-4 {offsets out of order fail} -body {
+    pump::zero_offset {0 -40e-12 40e-12} {-1e-15 -2e-15 3e-15}
+} -returnCodes error -match glob -result {*do not rise}
+
+test pump-mismatch-1 {mismatch is positive when up is larger} -body {
+    list [format %.3f [pump::mismatch_pct 420e-6 380e-6]] [format %.3f [pump::mismatch_pct 380e-6 420e-6]]
+} -result {10.000 -10.000}
+
+test pump-ripple-1 {the first harmonic is taken apart from the second and a drift} -body {
+    lassign [sampled {0.9 + 2e-3 * sin(2 * acos(-1) * 250e6 * $t) + 0.5e-3 * cos(4 * acos(-1) * 250e6 * $t) + 1e5 * $t}] times values
+    expr {abs([pump::first_harmonic $times $values 250e6 2e-9 3] / 2e-3 - 1) < 0.01}
+} -result 1
+
+test pump-ripple-2 {a ripple at twice the reference is not read as its first harmonic} -body {
+    lassign [sampled {0.9 + 2e-3 * sin(4 * acos(-1) * 250e6 * $t)}] times values
+    expr {[pump::first_harmonic $times $values 250e6 2e-9 3] < 2e-5}
+} -result 1
+
+test pump-ripple-3 {periods beyond the run fail} -body {
+    lassign [sampled {0.9}] times values
+    pump::first_harmonic $times $values 250e6 2e-9 4
+} -returnCodes error -match glob -result {*do not fit the run}
+
+test pump-spur-1 {2.2 mV at 160 MHz/V and 250 MHz gives -63 dBc} -body {
+    format %.2f [pump::spur_dbc 160e6 2.2e-3 250e6]
+} -result -63.05
+
+test pump-spur-2 {a zero ripple fails rather than giving minus infinity} -body {
+    pump::spur_dbc 160e6 0 250e6
+} -returnCodes error -match glob -result {*positive*}
+
+test pump-worst-1 {the worst magnitude is found in either order} -body {
+    list [pump::worst {12.5 -31.0 4} 1] [pump::worst {-31.0 12.5 4} 1] [pump::worst {-63 -48} 0] [pump::worst {-48 -63} 0]
+} -result {31.0 31.0 -48 -48}
+
+test pump-worst-2 {a garbled value fails} -body {
+    pump::worst {12.5 nan?}
+} -returnCodes error -match glob -result {*is not a number}
+
+test pump-edge-1 {pulse width of a 200 ps pulse, rising and falling edges not swapped} -body {
+    set times {0 1e-9 1.02e-9 1.2e-9 1.22e-9 4e-9}
+    set values {0 0 1.8 1.8 0 0}
+    format %.1f [expr {[pump::pulse_width $times $values 0.9 0 4e-9] * 1e12}]
+} -result 200.0
+
+test pump-edge-2 {no edge in the window fails} -body {
+    pump::edge {0 1e-9 2e-9} {0 0 0} 0.9 0 2e-9
+} -returnCodes error -match glob -result {*no rising edge*}

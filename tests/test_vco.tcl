@@ -1,0 +1,157 @@
+source [file join $::root lib wave.tcl]
+source [file join $::root lib vco_measure.tcl]
+
+proc vco_quadratic {a {step 0.1}} {
+    set volts {}
+    set hertz {}
+    for {set v 0.0} {$v < 1.0 + $step / 2} {set v [expr {$v + $step}]} {
+        lappend volts $v
+        lappend hertz [expr {1e9 * ($v + $a * $v * $v)}]
+    }
+    return [list $volts $hertz]
+}
+
+test vco-spread-1 {rising slope: 10% at the ends of 0.2 to 0.8 V} -body {
+    lassign [vco_quadratic 0.25] volts hertz
+    lassign [vco::point_spread $volts $hertz 0.19 0.81] spread chord
+    list [format %.2f $spread] [format %.4g $chord]
+} -result {10.00 1.25e+09}
+
+test vco-spread-2 {falling slope: the same bend against a lower chord} -body {
+    lassign [vco_quadratic -0.25] volts hertz
+    format %.2f [lindex [vco::point_spread $volts $hertz 0.19 0.81] 0]
+} -result 16.67
+
+test vco-spread-3 {a straight curve has no spread, points in any order} -body {
+    lassign [vco_quadratic 0] volts hertz
+    format %.3f [lindex [vco::point_spread [lreverse $volts] [lreverse $hertz] 0.19 0.81] 0]
+} -result 0.000
+
+test vco-spread-4 {one bent interval inside a straight curve is found} -body {
+    lassign [vco_quadratic 0] volts hertz
+    lset hertz 5 [expr {[lindex $hertz 5] + 0.02e9}]
+    format %.1f [lindex [vco::point_spread $volts $hertz 0.19 0.81] 0]
+} -result 20.0
+
+test vco-spread-5 {a curve with no points in the range fails} -body {
+    lassign [vco_quadratic 0.25] volts hertz
+    vco::point_spread $volts $hertz 1.5 2.0
+} -returnCodes error -match glob -result {*fewer than three points*}
+
+test vco-spread-6 {a garbled frequency fails} -body {
+    vco::point_spread {0.4 0.5 0.6} {4e9 x 4.1e9} 0.4 0.6
+} -returnCodes error -match glob -result {*not a number}
+
+test vco-cover-1 {the gapless range around 4 GHz, bands in any order} -body {
+    lmap f [vco::cover {{4.2e9 4.5e9} {3.5e9 3.7e9} {3.95e9 4.3e9} {3.65e9 3.9e9}} 4.0e9] {format %.3g $f}
+} -result {3.95e+09 4.5e+09}
+
+test vco-cover-2 {overlapping bands join into one range} -body {
+    lmap f [vco::cover {{3.5e9 3.7e9} {3.65e9 3.96e9} {3.95e9 4.3e9}} 4.0e9] {format %.3g $f}
+} -result {3.5e+09 4.3e+09}
+
+test vco-cover-3 {4 GHz in a gap fails} -body {
+    vco::cover {{3.5e9 3.98e9} {4.02e9 4.5e9}} 4.0e9
+} -returnCodes error -match glob -result {*no band reaches 4.0 GHz}
+
+test vco-cover-4 {a garbled band fails} -body {
+    vco::cover {{3.5e9} {4.0e9 4.5e9}} 4.0e9
+} -returnCodes error -match glob -result {*is not {low high}}
+
+test vco-overlap-1 {the worse pair second} -body {
+    set result [vco::overlap_min {{4.3e9 4.4e9 4.5e9} {4.2e9 4.3e9 4.42e9} {4.1e9 4.2e9 4.25e9}}]
+    list [format %.1f [lindex $result 0]] [lindex $result 1]
+} -result {50.0 1}
+
+test vco-overlap-2 {the worse pair first} -body {
+    set result [vco::overlap_min {{4.3e9 4.4e9 4.5e9} {4.2e9 4.3e9 4.33e9} {4.1e9 4.2e9 4.32e9}}]
+    list [format %.1f [lindex $result 0]] [lindex $result 1]
+} -result {30.0 0}
+
+test vco-overlap-3 {a gap between bands is a negative overlap} -body {
+    format %.1f [lindex [vco::overlap_min {{4.3e9 4.4e9 4.5e9} {4.1e9 4.2e9 4.25e9}}] 0]
+} -result -25.0
+
+test vco-overlap-4 {bands in rising order fail} -body {
+    vco::overlap_min {{4.1e9 4.2e9 4.25e9} {4.3e9 4.4e9 4.5e9}}
+} -returnCodes error -match glob -result {*is not below band 0*}
+
+test vco-swing-1 {peak amplitude of an offset sine} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        lappend times [expr {$i * 1e-12}]
+        lappend values [expr {0.1 + 0.7 * sin(2 * acos(-1) * 4e9 * $i * 1e-12)}]
+    }
+    format %.3f [vco::swing $times $values 0 1e-9]
+} -result 0.700
+
+test vco-swing-2 {no points in the window fails} -body {
+    vco::swing {0 1e-9} {0 1} 5e-9 6e-9
+} -returnCodes error -match glob -result {*too few points*}
+
+proc vco_held_node {capacitance resistance current start span {ripple 0.005}} {
+    set times {}
+    set values {}
+    set tau [expr {$resistance * $capacitance}]
+    for {set i 0} {$i <= 30000} {incr i} {
+        set t [expr {$i * 1e-12}]
+        set v 0.9
+        if {$t > $start && $t <= $start + $span} {
+            set v [expr {0.9 + $current * $resistance * (1 - exp(-($t - $start) / $tau))}]
+        }
+        lappend times $t
+        lappend values [expr {$v + $ripple * sin(2 * acos(-1) * 8e9 * $t)}]
+    }
+    return [list $times $values]
+}
+
+test vco-capacitance-1 {1 pF held through 1 Mohm} -body {
+    lassign [vco_held_node 1e-12 1e6 10e-6 15e-9 15e-9] times values
+    set c [vco::step_capacitance $times $values 10e-6 15e-9 25e-9 1e-9 1e6 0.9]
+    expr {abs($c / 1e-12 - 1) < 0.01}
+} -result 1
+
+test vco-capacitance-2 {0.5 pF held through 20 kohm, where leakage is large} -body {
+    lassign [vco_held_node 0.5e-12 2e4 10e-6 15e-9 15e-9] times values
+    set c [vco::step_capacitance $times $values 10e-6 15e-9 25e-9 1e-9 2e4 0.9]
+    expr {abs($c / 0.5e-12 - 1) < 0.02}
+} -result 1
+
+test vco-capacitance-3 {a node that moves against the current fails} -body {
+    lassign [vco_held_node 1e-12 1e6 -10e-6 15e-9 15e-9] times values
+    vco::step_capacitance $times $values 10e-6 15e-9 25e-9 1e-9 1e6 0.9
+} -returnCodes error -match glob -result {*the step moved the node*}
+
+test vco-capacitance-4 {a record that ends before the step fails} -body {
+    lassign [vco_held_node 1e-12 1e6 10e-6 15e-9 15e-9] times values
+    vco::step_capacitance [lrange $times 0 9000] [lrange $values 0 9000] 10e-6 15e-9 25e-9 1e-9 1e6 0.9
+} -returnCodes error -match glob -result {*no points*}
+
+proc vco_edges {from period count} {
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [expr {$from + $i * $period}]
+    }
+    return $result
+}
+
+test vco-divider-1 {divide by 16 counts right} -body {
+    vco::divider_check [vco_edges 0 1e-9 100] [vco_edges 0.5e-9 16e-9 6] 16
+} -result {0 5}
+
+test vco-divider-2 {a missed divider edge is one bad period} -body {
+    vco::divider_check [vco_edges 0 1e-9 100] {0.5e-9 16.5e-9 48.5e-9 64.5e-9} 16
+} -result {1 3}
+
+test vco-divider-3 {an edge on the boundary moves one count, which is no error} -body {
+    vco::divider_check [vco_edges 0 1e-9 100] {0.5e-9 16.5e-9 33.5e-9 48.5e-9 64.5e-9} 16
+} -result {0 4}
+
+test vco-divider-4 {a divider that runs one count short every period fails} -body {
+    lindex [vco::divider_check [vco_edges 0 1e-9 100] [vco_edges 0.5e-9 15e-9 6] 16] 0
+} -result 1
+
+test vco-divider-5 {divide by 16 is not divide by 64} -body {
+    lindex [vco::divider_check [vco_edges 0 1e-9 200] [vco_edges 0.5e-9 16e-9 10] 64] 0
+} -result 9
