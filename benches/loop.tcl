@@ -1,6 +1,3 @@
-# Loop and model benches: block fits at this corner, then the behavioural loop settling (model)
-# or 40 reference cycles of the transistor loop beside the same step in the model (loop).
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib loop_measure.tcl]
 
@@ -158,7 +155,7 @@ proc finished {channel name log} {
     incr running -1
 }
 
-proc run_all {decks {tolerant 0}} {
+proc run_all {decks} {
     global folder parallel running failures
     set running 0
     set failures {}
@@ -186,12 +183,8 @@ proc run_all {decks {tolerant 0}} {
         }
     }
     if {[llength $failures] > 0} {
-        if {$tolerant} {
-            return [join $failures {; }]
-        }
         fail "ngspice failed: [join $failures {; }]"
     }
-    return ""
 }
 
 proc read_run {name} {
@@ -222,13 +215,27 @@ proc preamble {title} {
     return $text
 }
 
-# The whole loop with band, trim and SEL preset; enable is the CP_EN source and ref the REF source.
+# Smooth REF and CP_EN waveforms with edges of about edge (10 to 90%). Pulse and PWL corners are
+# breakpoints, and at those the kit's varactor charge (log cosh) overflowed in a Newton iteration
+# and stalled the whole loop's time step.
+proc reference_wave {first} {
+    global reference edge
+    set gain [expr {2.2 / (2 * acos(-1) * $reference * $edge)}]
+    return "{vdd / 2} * (1 + tanh($gain * sin([expr {2 * acos(-1) * $reference}] * (time - $first))))"
+}
+
+proc enable_wave {at} {
+    global edge
+    return "{vdd / 2} * (1 + tanh((time - $at) / [expr {$edge / 2.2}]))"
+}
+
+# The whole loop with band, trim and SEL preset; enable is the CP_EN waveform and ref the REF one.
 proc loop_deck {title band select enable ref ic} {
     global trim control_ohm reference_ohm output_load logic_load
     set text [preamble $title]
     append text [bits b $band 4] [bits t $trim 4] [bits sel $select 3]
-    append text "vcpen cpensrc 0 $enable\nrcpen cpensrc cp_en $control_ohm\n"
-    append text "vref refsrc 0 $ref\nrref refsrc ref $reference_ohm\n"
+    append text "bcpen cpensrc 0 v = $enable\nrcpen cpensrc cp_en $control_ohm\n"
+    append text "bref refsrc 0 v = $ref\nrref refsrc ref $reference_ohm\n"
     append text "xpll vdd 0 en ref b3 b2 b1 b0 t3 t2 t1 t0 sel2 sel1 sel0 cp_en clkout pre clk fb pll_analog\n"
     append text "cout clkout 0 $output_load\ncpre pre 0 $logic_load\ncclk clk 0 $logic_load\n"
     # an unequal start lets the tank leave its balanced DC point at once
@@ -570,11 +577,10 @@ if {$mode eq "model"} {
 }
 
 # TRANSISTOR LOOP
-set high [expr {$period / 2 - $edge}]
 set pre_stop [expr {$enable_after + 2 * $period}]
 set ic "v(xpll.vctrl)=$lock_vctrl"
 set loop_vectors {v(xpll.tp) v(xpll.tn) v(xpll.vctrl) v(xpll.refi) v(fb) v(ref) i(vdd)}
-set text [loop_deck "loop pre-run, pump off" $band 0 0 "pulse(0 {vdd} $reference_delay $edge $edge $high $period)" $ic]
+set text [loop_deck "loop pre-run, pump off" $band 0 0 [reference_wave $reference_delay] $ic]
 append text [control $pre_stop $loop_vectors prerun]
 run_all [list prerun $text]
 
@@ -593,30 +599,12 @@ set free_frequency [wave::frequency [wave::window $tank_edges [expr {$enable_aft
 set free_vctrl [loop::mean $times [wave::column $data v(xpll.vctrl)] [expr {$enable_after - 2 * $period}] $enable_after]
 
 # REF moved so that its edge at the detector leads this FB edge by the preset step
-set wanted_source [expr {$fb_first - $preset - $buffer_delay - $edge / 2}]
-set delay [expr {fmod($wanted_source, $period)}]
-if {$delay < 0.5e-9} {
-    set delay [expr {$delay + $period}]
-}
+set delay [expr {fmod($fb_first - $preset - $buffer_delay, $period)}]
 set enable_at [expr {$fb_first - $preset - $period / 2}]
 set main_stop [expr {$fb_first + $loop_cycles * $period}]
-# The kit's varactor charge (log cosh) can overflow in a Newton iteration at a REF corner and
-# stall the time step; the run is then repeated once with REF and CP_EN 1 ps later.
-foreach shift {0 1e-12} {
-    set enable "pwl(0 0 [expr {$enable_at + $shift}] 0 [expr {$enable_at + $shift + $edge}] {vdd})"
-    set text [loop_deck "loop step of $preset s from lock" $band 0 $enable \
-        "pulse(0 {vdd} [expr {$delay + $shift}] $edge $edge $high $period)" $ic]
-    append text [control $main_stop $loop_vectors step]
-    set problem [run_all [list step $text] 1]
-    if {$problem eq ""} {
-        break
-    }
-    puts stderr "loop: $problem"
-}
-if {$problem ne ""} {
-    fail "ngspice failed: $problem"
-}
-set enable_at [expr {$enable_at + $shift}]
+set text [loop_deck "loop step of $preset s from lock" $band 0 [enable_wave $enable_at] [reference_wave $delay] $ic]
+append text [control $main_stop $loop_vectors step]
+run_all [list step $text]
 
 set data [read_run step]
 set times [wave::column $data time]

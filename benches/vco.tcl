@@ -1,4 +1,4 @@
-# Oscillator bench: each band stepped across the control window with its real loads, and the VCTRL capacitance.
+# Oscillator bench: each band read at static points across the control window with its real loads, and the VCTRL capacitance.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib wave.tcl]
@@ -17,25 +17,29 @@ set vdd $::env(SIGNOFF_VDD)
 
 # SETTINGS
 set bands 16
-set parallel 2
+set parallel 3
 set window_low 0.4
 set window_high [expr {$vdd - 0.4}]
 set mid [expr {$vdd / 2}]
 set intervals 10
-# Each point starts from its own operating point, because the varactor bias network takes
-# about 13 ns to follow a moving VCTRL. Every point is read over the same span after the
-# start, so the start-up's small pull on the frequency is common to all; the middle point
-# runs on until its amplitude has settled for the swing.
+# Each point starts from its own operating point: after a VCTRL step the varactor bias
+# network still holds the frequency 1.9 MHz low 10 ns later and 0.4 MHz low 34 ns later,
+# so a staircase would cost more than a restart. Every point is read over the same span
+# after the start, so the start-up's small pull on the frequency is common to all.
 set point_settle 6e-9
 set point_read 3e-9
+set point_stop [expr {$point_settle + $point_read}]
+# the middle point runs on until its amplitude has settled for the swing
 set swing_from 8e-9
 set swing_to 12e-9
-# The end run holds the low end, then the high end, long enough for the dividers to
-# start and give a whole half period of PRE at each end; the high end's frequency comes
-# from its own point, because the step leaves the varactor bias moving.
-set end_switch 30e-9
-set end_stop 50e-9
-set step_max 2.5e-12
+# The end points run on until PRE has made two edges after the dividers start, which
+# gives a whole half period of PRE at 3.4 GHz.
+set end_stop 22e-9
+# Frequencies are corrected for the trapezoidal rule's phase error, so the step needs
+# only the 50 points a cycle; the check holds it to that. With the correction, 4 ps and
+# 2.5 ps steps agree within 0.1 MHz.
+set step_max 4e-12
+set cycle_points 50
 set control_ohm 1000
 set bit_ohm 100
 set bias_current 100e-6
@@ -50,6 +54,8 @@ set cap_hold_ohm 1e6
 set cap_settle 10e-9
 set cap_step 10e-9
 set cap_window 1e-9
+# a 4 ps step moves the capacitance by 0.8%
+set cap_step_max 2.5e-12
 
 proc cpu_seconds {} {
     set f [open /proc/self/stat]
@@ -92,7 +98,8 @@ proc common {band} {
         append text "[list .include [file join $root spice div16.spice]]\n"
         append text "[list .include [file join $root spice div4.spice]]\n"
     }
-    append text ".option method=trap\n"
+    # at ff the operating point failed on the varactor's inner node until every node had a 1 Tohm shunt
+    append text ".option method=trap rshunt=1e12\n"
     append text "vdd vdd 0 {vdd}\nvddvco vddvco 0 {vdd}\n"
     foreach bit {3 2 1 0} {
         set level [expr {(($band >> $bit) & 1) * $vdd}]
@@ -128,34 +135,34 @@ proc point_level {i} {
 }
 
 proc band_deck {band} {
-    global folder window_low window_high intervals point_settle point_read swing_to
-    global end_switch end_stop step_max control_ohm use_dividers
+    global folder window_low intervals point_stop swing_to end_stop step_max control_ohm use_dividers
     set text "vco band $band\n[common $band]"
-    append text ".param start=$window_low end=$window_high switch=$end_switch\n"
-    append text "vcs vcsrc 0 PWL(0 {start} {switch} {start} {switch + 20p} {end} 1 {end})\n"
-    append text "rcs vcsrc vctrl $control_ohm\n"
+    append text ".param level=$window_low\n"
+    append text "vcs vcsrc 0 {level}\nrcs vcsrc vctrl $control_ohm\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    set saved {vd v(vctrl) vcm i(vddvco)}
-    if {$use_dividers} {
-        lappend saved v(fb) v(pre)
-    }
-    append text "tran $step_max $end_stop 0 $step_max\n"
-    append text "let vd = v(tp) - v(tn)\nlet vcm = (v(tp) + v(tn)) / 2\n"
-    append text "wrdata [file join $folder band${band}_ends.txt] [join $saved]\n"
-    for {set i 1} {$i <= $intervals} {incr i} {
-        set level [point_level $i]
-        set stop [expr {$i == $intervals / 2 ? $swing_to : $point_settle + $point_read}]
-        append text "alterparam start=$level\nalterparam end=$level\nreset\n"
+    for {set i 0} {$i <= $intervals} {incr i} {
+        set saved {vd v(vctrl) vcm i(vddvco)}
+        set stop $point_stop
+        if {$i == $intervals / 2} {
+            set stop $swing_to
+        }
+        if {$i == 0 || $i == $intervals} {
+            set stop $end_stop
+            if {$use_dividers} {
+                lappend saved v(fb) v(pre)
+            }
+        }
+        append text "alterparam level=[point_level $i]\nreset\n"
         append text "tran $step_max $stop 0 $step_max\n"
         append text "let vd = v(tp) - v(tn)\nlet vcm = (v(tp) + v(tn)) / 2\n"
-        append text "wrdata [file join $folder band${band}_point$i.txt] vd v(vctrl) vcm i(vddvco)\n"
+        append text "wrdata [file join $folder band${band}_point$i.txt] [join $saved]\n"
     }
     append text ".endc\n.end\n"
     return $text
 }
 
 proc cap_deck {} {
-    global folder cap_band cap_levels cap_current cap_hold_ohm cap_settle cap_step step_max
+    global folder cap_band cap_levels cap_current cap_hold_ohm cap_settle cap_step cap_step_max
     set stop [expr {$cap_settle + $cap_step + 1e-9}]
     set on [expr {$cap_settle + $cap_step}]
     set text "vco control capacitance\n[common $cap_band]"
@@ -165,7 +172,7 @@ proc cap_deck {} {
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     foreach {name level} $cap_levels {
         append text "alterparam level=$level\nreset\n"
-        append text "tran $step_max $stop 0 $step_max\n"
+        append text "tran $cap_step_max $stop 0 $cap_step_max\n"
         append text "wrdata [file join $folder cap_$name.txt] v(vctrl)\n"
     }
     append text ".endc\n.end\n"
@@ -178,7 +185,7 @@ proc check_log {name} {
     set f [open [file join $folder $name.log]]
     set output [read $f]
     close $f
-    if {[regexp -line {^.*(Error|[Ii]nterrupted|[Tt]imestep too small|[Ss]ingular).*$} $output line]} {
+    if {[regexp -line {^.*(Error|[Ii]nterrupted|[Tt]imestep too small|[Ss]ingular|aborted).*$} $output line]} {
         fail "$name: $line"
     }
 }
@@ -234,12 +241,18 @@ run_all $decks
 
 # TUNING CURVES
 proc read_point {file from to} {
+    global cycle_points
     set data [wave::read $file]
     set times [wave::column $data time]
     set difference [wave::column $data vd]
     set edges [wave::window [wave::crossings $times $difference 0 rise] $from $to]
+    set step [vco::mean_step $times $from $to]
+    set simulated [wave::frequency $edges]
+    if {$simulated * $step > 1.0 / $cycle_points} {
+        error "[format %.0f [expr {1 / ($simulated * $step)}]] points a cycle in [file tail $file]"
+    }
     return [dict create \
-        f [wave::frequency $edges] \
+        f [vco::trap_frequency $simulated $step] \
         vctrl [vco::mean $times [wave::column $data v(vctrl)] $from $to] \
         swing [vco::swing $times $difference $from $to] \
         current [expr {-[vco::mean $times [wave::column $data i(vddvco)] $from $to]}] \
@@ -280,12 +293,11 @@ set spreads_wide {}
 set divider_errors 0
 for {set band 0} {$band < $bands} {incr band} {
     if {[catch {
-        set ends [file join $folder band${band}_ends.txt]
-        set low [read_point $ends $point_settle [expr {$point_settle + $point_read}]]
-        set points [list $low]
-        for {set i 1} {$i <= $intervals} {incr i} {
-            lappend points [read_point [file join $folder band${band}_point$i.txt] $point_settle [expr {$point_settle + $point_read}]]
+        set points {}
+        for {set i 0} {$i <= $intervals} {incr i} {
+            lappend points [read_point [file join $folder band${band}_point$i.txt] $point_settle $point_stop]
         }
+        set low [lindex $points 0]
         set settled [read_point [file join $folder band${band}_point$half.txt] $swing_from $swing_to]
         set high [lindex $points end]
         set volts {}
@@ -306,10 +318,12 @@ for {set band 0} {$band < $bands} {incr band} {
             error "frequency falls as VCTRL rises"
         }
         if {$use_dividers} {
-            set data [dict get $low data]
-            set oscillator [wave::window [wave::crossings [wave::column $data time] [wave::column $data vd] 0 rise] 3e-9 $end_stop]
-            incr divider_errors [end_errors $data $oscillator 0 $end_switch]
-            incr divider_errors [end_errors $data $oscillator $end_switch $end_stop]
+            foreach end [list $low $high] {
+                set data [dict get $end data]
+                set oscillator [wave::window [wave::crossings [wave::column $data time] [wave::column $data vd] 0 rise] \
+                    3e-9 $end_stop]
+                incr divider_errors [end_errors $data $oscillator 0 $end_stop]
+            }
         }
     } message]} {
         fail "band $band: $message"

@@ -73,3 +73,48 @@ Detector, pump and filter
 - Open: the reset delay is 254 ps at ss and 143.5 ps at ff, against a plan of 150 to 250 ps. Under
   mismatch the DC up/down mismatch reaches 8.3% (sample 15 at VDD - 0.4 V) against a plan of 3%; the
   static phase error still meets its row in every sample.
+
+Oscillator
+----------
+
+- The swing was 0.45 to 0.53 V at tt, because cap_var_lvt has a Q of only 2 to 4 through its turn-over
+  at 4 GHz. The slices are now cap_var_hvt at L = 0.25 um, with a Q above 15.
+- The varactor came out 22 times too large in the netlist. The kit's xschem symbol writes both VM and m,
+  and ngspice multiplies them. Each varactor instance overrides the format to write VM alone.
+- The swing was 0.39 V at ss in band 15. The pfet_01v8 pair was too weak, the tank common mode sat at
+  0.87 V and the tail was in triode. The pair is now pfet_01v8_lvt 96/0.35 and the tail units are 3 um
+  wide.
+- A bank branch had a Q of 12 at 4.4 GHz with a 12 um switch and 20 kohm of switch bias. The switches are
+  now 24 x 2^i um with 60 kohm, for a Q of 25.
+- A tuning curve read from a VCTRL ramp was 16 MHz low, with a slope spread of 15% (mid) and 20% (wide).
+  The slice taps were 25 to 40 kohm with no decoupling, so the network settled in about 66 ns. The taps
+  are now 2.3 kohm with 5 kohm to each gate, and the bench reads static points.
+- The bench counted 7 divider errors at tt, because the count window's edge landed on an oscillator
+  edge (17 then 15). The bench now counts half periods, allows one cycle per period, and holds the
+  total exactly.
+- The ff run stopped in its DC operating point, singular at the varactor's inner node. The bench sets
+  rshunt = 1e12.
+- Open: the VCTRL capacitance is 0.78 to 1.40 pF at tt, about three times the plan's 0.2 to 0.45 pF, which
+  lowers the filter's effective capacitor ratio (see the design review, R1).
+- Open: the drift at band 8 is 87 MHz from -40 C to 125 C, 1.83 band steps. With a fine range of about
+  3.8 steps and up to 0.8 step of search error, one calibration holds about 80 C either side of its own
+  temperature (see the design review, S2).
+
+Behavioural model and loop bench
+--------------------------------
+
+- The transistor pre-run and step stopped with "Timestep too small" at the corners of the REF pulse. The
+  kit varactor's log(cosh) charge overflows in a Newton iteration at a breakpoint. REF and CP_EN are now
+  smooth tanh sources with 50 ps edges, which have no breakpoints.
+- The behavioural loop stalled ngspice's time step at a detector edge, first with 1 ps XSPICE delays and
+  then with 20 and 50 ps pump ramps, from the interplay of breakpoints in the bridges. The XSPICE delays
+  are now 10 ps and the model pump switches in 1 fs.
+- The pump fit read the wrong cycles. refbuf drops the first edge at start-up, and overlapping FB pulses
+  let the detector slip a cycle. The fit now picks cycles by time and uses 1 ns FB pulses.
+- Oscillator fits with VCTRL forced by vforce read 2.5 MHz higher than with VCTRL floating on the filter.
+  The fits now preset VCTRL by an initial condition with vforce released, as in the loop.
+- The first 40-cycle transistor loop at tt locked with the right sign but was underdamped: ratio 1184 ppm
+  and model agreement 44%. VCTRL carries 1.27 pF of oscillator, pump and vforce capacitance besides the
+  filter's 0.9 pF, so C1/C2 was about 16, the trim was left at its reset code (f_c about 5.7 MHz), and the
+  oscillator follows VCTRL with a lag of several ns through the varactor slices' bias network, which the
+  model did not have.

@@ -215,3 +215,32 @@ proc vco::divider_check {oscillator divider ratio} {
     }
     return [list $bad $checked]
 }
+
+# The trapezoidal rule at a fixed step turns a tank at f through each cycle at
+# atan(pi f h) / (pi h), a little slow (0.03% at 4 GHz and 2.5 ps). Returns the tank's
+# frequency from the simulated one and the step.
+proc vco::trap_frequency {frequency step} {
+    vco::require_lists "frequency and step" [list $frequency $step]
+    if {$frequency <= 0 || $step <= 0} {
+        error "vco: frequency $frequency and step $step must be positive"
+    }
+    set angle [expr {acos(-1) * $frequency * $step}]
+    if {$angle >= acos(-1) / 2} {
+        error "vco: step $step is too long for $frequency Hz"
+    }
+    return [expr {tan($angle) / (acos(-1) * $step)}]
+}
+
+# Mean time step within [from, to].
+proc vco::mean_step {times from to} {
+    set inside {}
+    foreach t $times {
+        if {$t >= $from && $t <= $to} {
+            lappend inside $t
+        }
+    }
+    if {[llength $inside] < 2} {
+        error "vco: fewer than two time points between $from and $to"
+    }
+    return [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1)}]
+}

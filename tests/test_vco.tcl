@@ -155,3 +155,35 @@ test vco-divider-4 {a divider that runs one count short every period fails} -bod
 test vco-divider-5 {divide by 16 is not divide by 64} -body {
     lindex [vco::divider_check [vco_edges 0 1e-9 200] [vco_edges 0.5e-9 16e-9 10] 64] 0
 } -result 9
+
+test vco-trap-1 {a simulated 4 GHz tank at 2.5 ps comes back to 4 GHz} -body {
+    set step 2.5e-12
+    set simulated [expr {atan(acos(-1) * 4e9 * $step) / (acos(-1) * $step)}]
+    list [format %.4e $simulated] [format %.6e [vco::trap_frequency $simulated $step]]
+} -result {3.9987e+09 4.000000e+09}
+
+test vco-trap-2 {an eighth of a turn a step: tan(pi/8) against pi/8} -body {
+    format %.5e [vco::trap_frequency 5e9 25e-12]
+} -result 5.27393e+09
+
+test vco-trap-3 {the longer step takes the larger correction} -body {
+    set coarse [vco::trap_frequency 4e9 4e-12]
+    set fine [vco::trap_frequency 4e9 2.5e-12]
+    list [expr {$coarse > $fine && $fine > 4e9}] [format %.2f [expr {($coarse - 4e9) / ($fine - 4e9)}]]
+} -result {1 2.56}
+
+test vco-trap-4 {a step of half a cycle or more fails} -body {
+    vco::trap_frequency 4e9 125e-12
+} -returnCodes error -match glob -result {*too long*}
+
+test vco-trap-5 {a garbled or negative step fails} -body {
+    list [catch {vco::trap_frequency 4e9 x}] [catch {vco::trap_frequency 4e9 -1e-12}]
+} -result {1 1}
+
+test vco-step-1 {mean step of a uniform record within the window} -body {
+    format %.3e [vco::mean_step [vco_edges 0 4e-12 1000] 1e-9 2e-9]
+} -result 4.000e-12
+
+test vco-step-2 {a window with one point fails} -body {
+    vco::mean_step {0 1e-9 2e-9} 0.9e-9 1.1e-9
+} -returnCodes error -match glob -result {*fewer than two*}
