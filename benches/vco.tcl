@@ -168,12 +168,17 @@ proc cap_deck {} {
     set text "vco control capacitance\n[common $cap_band]"
     append text ".param level=[lindex $cap_levels 1]\n"
     append text "vhold holdsrc 0 {level}\nrhold holdsrc vctrl $cap_hold_ohm\n"
-    append text "istep 0 vctrl PWL(0 0 $cap_settle 0 [expr {$cap_settle + 10e-12}] $cap_current $on $cap_current [expr {$on + 10e-12}] 0)\n"
+    append text ".param scale=1\n"
+    append text "istep 0 vctrl PWL(0 0 $cap_settle 0 [expr {$cap_settle + 10e-12}] {scale*$cap_current} $on {scale*$cap_current} [expr {$on + 10e-12}] 0)\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    # Each level runs again with no step: VCTRL still drifts while the oscillator settles
+    # (at ff by as much as the step moves it), and the run alike but for the step cancels that.
     foreach {name level} $cap_levels {
-        append text "alterparam level=$level\nreset\n"
-        append text "tran $cap_step_max $stop 0 $cap_step_max\n"
-        append text "wrdata [file join $folder cap_$name.txt] v(vctrl)\n"
+        foreach {run scale} {step 1 still 0} {
+            append text "alterparam level=$level\nalterparam scale=$scale\nreset\n"
+            append text "tran $cap_step_max $stop 0 $cap_step_max\n"
+            append text "wrdata [file join $folder cap_${name}_$run.txt] v(vctrl)\n"
+        }
     }
     append text ".endc\n.end\n"
     return $text
@@ -345,9 +350,13 @@ set on [expr {$cap_settle + $cap_step}]
 set capacitances {}
 foreach {name level} $cap_levels {
     if {[catch {
-        set data [wave::read [file join $folder cap_$name.txt]]
-        lappend capacitances $name [vco::step_capacitance [wave::column $data time] [wave::column $data v(vctrl)] \
-            $cap_current $cap_settle $on $cap_window $cap_hold_ohm $level]
+        set step [wave::read [file join $folder cap_${name}_step.txt]]
+        set still [wave::read [file join $folder cap_${name}_still.txt]]
+        set times [wave::column $step time]
+        set moved [lmap v [wave::column $step v(vctrl)] r [wave::resample [wave::column $still time] \
+            [wave::column $still v(vctrl)] $times] {expr {$v - $r}}]
+        lappend capacitances $name [vco::step_capacitance $times $moved \
+            $cap_current $cap_settle $on $cap_window $cap_hold_ohm 0]
     } message]} {
         fail "control capacitance at $name: $message"
     }

@@ -94,6 +94,15 @@ Oscillator
   total exactly.
 - The ff run stopped in its DC operating point, singular at the varactor's inner node. The bench sets
   rshunt = 1e12.
+- The oscillator bench cost about 40 CPU-minutes a corner. The step is now 4 ps with each frequency
+  corrected for the trapezoidal rule's known phase error (2.5 ps and 4.4 ps then agree within 0.1 MHz),
+  the divider count moved into the window-end points, and three runs go at once. A VCTRL staircase
+  was measured and rejected, because the frequency is still 1.9 MHz low 10 ns after a 0.1 V step. The
+  bench now takes about 24 CPU-minutes at tt and ss and 37 at ff, where most operating points need
+  source stepping.
+- The VCTRL capacitance read 37 pF at ff at the bottom of the window. VCTRL was still drifting as the
+  oscillator settled, by as much as the 5 uA test step moved it. Each level now runs a second time
+  without the step, and the capacitance is taken from the difference of the two runs.
 - Open: the VCTRL capacitance is 0.78 to 1.40 pF at tt, about three times the plan's 0.2 to 0.45 pF, which
   lowers the filter's effective capacitor ratio (see the design review, R1).
 - Open: the drift at band 8 is 87 MHz from -40 C to 125 C, 1.83 band steps. With a fine range of about

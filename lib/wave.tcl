@@ -94,3 +94,30 @@ proc wave::window {edges from to} {
     }
     return $kept
 }
+
+# Values of a waveform at other times, linearly interpolated; times outside it fail.
+proc wave::resample {times values at} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "wave: times and values differ in length or are too short"
+    }
+    set result {}
+    set index 0
+    set last [expr {[llength $times] - 1}]
+    foreach t $at {
+        if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+            error "wave: time $t is outside the waveform"
+        }
+        if {$t < [lindex $times $index]} {
+            set index 0
+        }
+        while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] < $t} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        lappend result [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    }
+    return $result
+}

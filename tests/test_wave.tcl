@@ -53,3 +53,21 @@ test wave-read-4 {a short row fails} -body {
 test wave-frequency-3 {one edge is not a frequency} -body {
     wave::frequency {1e-9}
 } -returnCodes error -match glob -result {*fewer than two edges}
+
+test wave-resample-1 {a ramp resampled on another grid keeps its slope and sign} -body {
+    set times {0 1e-9 3e-9 4e-9}
+    set values {0 2 6 8}
+    lmap v [wave::resample $times $values {0.5e-9 2e-9 4e-9}] {format %.3f $v}
+} -result {1.000 4.000 8.000}
+
+test wave-resample-2 {a time outside the waveform fails} -body {
+    wave::resample {0 1e-9} {0 1} {2e-9}
+} -returnCodes error -match glob -result {*outside the waveform}
+
+test wave-resample-3 {unequal lengths fail} -body {
+    wave::resample {0 1e-9 2e-9} {0 1} {1e-9}
+} -returnCodes error -match glob -result {*differ in length*}
+
+test wave-resample-4 {times asked out of order are still interpolated} -body {
+    lmap v [wave::resample {0 1e-9 2e-9} {0 1 4} {1.5e-9 0.5e-9}] {format %.2f $v}
+} -result {2.50 0.50}
