@@ -28,7 +28,9 @@ set reference_ohm 50
 set control_ohm 1000
 set step_max 2.5e-12
 set parallel 2
+# the reset code until calibration's code is known from the fits
 set trim 7
+set unit_current 20e-6
 set output_load 200e-15
 set logic_load 10e-15
 set mid [expr {$vdd / 2}]
@@ -45,6 +47,19 @@ set search_start {8 7}
 set fit_stop 24e-9
 set fit_from 14e-9
 
+# tuning lag: a VCTRL step of lag_step about V_mid at lag_at, read in three windows of lag_span
+# from lag_first after it, against the same run without the step, which takes out the
+# oscillator's own start-up drift
+set lag_step 0.1
+set lag_at 20e-9
+set lag_first 2e-9
+set lag_span 11e-9
+set lag_stop 56e-9
+set lag_ohm 10
+
+# V_L and V_H from vforce (SEL 2 and 3), read from its operating point
+set force_stop 1e-9
+
 # control capacitance: paired runs with +I and -I from step_at, read between two windows
 set cap_levels [list [expr {$window_low + 0.1}] $mid [expr {$window_high - 0.1}]]
 set cap_current 3e-6
@@ -60,9 +75,12 @@ set pump_offset 1e-9
 set pump_cycles 4
 set pump_start 1e-9
 
-# loop: pre-run to read the FB phase with the pump off, then the step run
+# loop: pre-run to read the FB phase with the pump off, then the step run, where the pump runs
+# lock_cycles in lock before REF steps. With the step at CP_EN, the first pulse moved VCTRL by
+# about a quarter of what the pump fit predicts, so the loop started late against the model.
 set preset 250e-12
 set enable_after 30e-9
+set lock_cycles 5
 set loop_cycles 40
 set ratio_cycles 10
 set first_cycles 4
@@ -77,6 +95,8 @@ set settle_sample 0.5e-9
 set model_edge_gain 25
 set model_delay 10e-12
 set pump_ramp 1e-15
+set model_steps {2.5e-12 2.1e-12 1.7e-12}
+set model_limit 300
 
 proc cpu_seconds {} {
     set f [open /proc/self/stat]
@@ -142,11 +162,12 @@ proc log_problem {name} {
 }
 
 proc finished {channel name log} {
-    global running failures
+    global running failures timers
     puts -nonewline $log [read $channel]
     if {![eof $channel]} {
         return
     }
+    after cancel $timers($name)
     close $log
     fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
@@ -155,8 +176,15 @@ proc finished {channel name log} {
     incr running -1
 }
 
-proc run_all {decks} {
-    global folder parallel running failures
+proc stalled {channel name} {
+    global failures
+    lappend failures "$name: stalled"
+    catch {exec kill {*}[pid $channel]}
+}
+
+# A limit in seconds ends a run that takes longer; with tolerant set, failures are returned.
+proc run_all {decks {limit 0} {tolerant 0}} {
+    global folder parallel running failures timers
     set running 0
     set failures {}
     foreach {name text} $decks {
@@ -171,6 +199,7 @@ proc run_all {decks} {
         set channel [open "|ngspice -b [list $deck] 2>@1" r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list finished $channel $name $log]
+        set timers($name) [expr {$limit > 0 ? [after [expr {int($limit * 1000)}] [list stalled $channel $name]] : ""}]
         incr running
     }
     while {$running > 0} {
@@ -183,8 +212,26 @@ proc run_all {decks} {
         }
     }
     if {[llength $failures] > 0} {
+        if {$tolerant} {
+            return [join $failures {; }]
+        }
         fail "ngspice failed: [join $failures {; }]"
     }
+    return ""
+}
+
+# The behavioural loop now and then stalls its time step at a detector event; the run is then
+# repeated with a shorter maximum step, which moves the time points.
+proc run_model {name arguments} {
+    global model_limit model_steps
+    foreach step $model_steps {
+        set problem [run_all [list $name [model_deck {*}$arguments $step]] $model_limit 1]
+        if {$problem eq ""} {
+            return
+        }
+        puts stderr "$name: $problem"
+    }
+    fail "ngspice failed: $problem"
 }
 
 proc read_run {name} {
@@ -218,10 +265,12 @@ proc preamble {title} {
 # Smooth REF and CP_EN waveforms with edges of about edge (10 to 90%). Pulse and PWL corners are
 # breakpoints, and at those the kit's varactor charge (log cosh) overflowed in a Newton iteration
 # and stalled the whole loop's time step.
-proc reference_wave {first} {
+# From shift_at on, REF edges come shift earlier; shift_at lies where REF is low.
+proc reference_wave {first {shift_at 0} {shift 0}} {
     global reference edge
     set gain [expr {2.2 / (2 * acos(-1) * $reference * $edge)}]
-    return "{vdd / 2} * (1 + tanh($gain * sin([expr {2 * acos(-1) * $reference}] * (time - $first))))"
+    set phase "time - $first + $shift * 0.5 * (1 + tanh((time - $shift_at) / [expr {$edge / 2.2}]))"
+    return "{vdd / 2} * (1 + tanh($gain * sin([expr {2 * acos(-1) * $reference}] * ($phase))))"
 }
 
 proc enable_wave {at} {
@@ -288,6 +337,48 @@ proc cap_deck {band level current} {
     return [list $name $text]
 }
 
+# Bias, vforce and the pump (off) alone, with vforce driving VCTRL at select.
+proc force_deck {select name} {
+    global trim control_ohm force_stop folder
+    set text [preamble "loop vforce at SEL $select"]
+    append text [bits t $trim 4] [bits sel $select 3]
+    append text "rcpen 0 cp_en $control_ohm\nrup 0 up $control_ohm\nrupb hi upb $control_ohm\n"
+    append text "rdn 0 dn $control_ohm\nrdnb hi dnb $control_ohm\n"
+    append text "xbias vdd 0 en ib_vco ib_cml ib_buf iu_cp iu_vf bias\n"
+    append text "xcp vdd 0 up upb dn dnb cp_en t3 t2 t1 t0 iu_cp vctrl cp\n"
+    append text "xforce vdd 0 vctrl sel2 sel1 sel0 iu_vf vforce\nxlpf vctrl 0 lpf\n"
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(vctrl)\n"
+    append text "tran [expr {$force_stop / 100}] $force_stop\n"
+    append text "wrdata [file join $folder $name.txt] v(vctrl)\nrusage all\n.endc\n.end\n"
+    return $text
+}
+
+# Oscillator, dividers, outbuf, pump (off) and vforce (released), VCTRL set by the bench and
+# stepped when stepped is 1.
+proc lag_deck {band name stepped} {
+    global trim control_ohm output_load logic_load lag_step lag_at lag_stop lag_ohm mid edge step_max folder
+    set text [preamble "loop tuning lag on band $band, [expr {$stepped ? "stepped" : "flat"}]"]
+    append text [bits b $band 4] [bits t $trim 4] [bits sel 0 3]
+    append text "rcpen 0 cp_en $control_ohm\nrup 0 up $control_ohm\nrupb hi upb $control_ohm\n"
+    append text "rdn 0 dn $control_ohm\nrdnb hi dnb $control_ohm\n"
+    append text "xbias vdd 0 en ib_vco ib_cml ib_buf iu_cp iu_vf bias\n"
+    append text "xcp vdd 0 up upb dn dnb cp_en t3 t2 t1 t0 iu_cp vctrl cp\n"
+    append text "xforce vdd 0 vctrl sel2 sel1 sel0 iu_vf vforce\n"
+    append text "xvco vdd 0 tp tn vctrl b3 b2 b1 b0 ib_vco vco\n"
+    append text "xdiv vdd 0 tp tn ib_cml fb div16\nxpre vdd 0 fb pre div4\n"
+    append text "xout vdd 0 tp tn clkout ib_buf outbuf\n"
+    append text "cout clkout 0 $output_load\ncpre pre 0 $logic_load\n"
+    set low [expr {$mid - $lag_step / 2}]
+    append text "bstep stepsrc 0 v = $low + [expr {$stepped * $lag_step / 2}] * (1 + tanh((time - $lag_at) / [expr {$edge / 2.2}]))\n"
+    append text "rstep stepsrc vctrl $lag_ohm\n"
+    # an .ic on VCTRL against the stiff source overflowed the varactor's cosh at the first step
+    append text ".ic v(tp)=1.2 v(tn)=1.0\n"
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(tp) v(tn) v(vctrl)\n"
+    append text "tran $step_max $lag_stop 0 $step_max\nlet vd = v(tp) - v(tn)\n"
+    append text "wrdata [file join $folder $name.txt] vd v(vctrl)\nrusage all\n.endc\n.end\n"
+    return $text
+}
+
 # Detector and pump with VCTRL held at level: REF leads FB, then lags it.
 proc pump_deck {level} {
     global trim period edge reference_ohm control_ohm pump_offset pump_cycles pump_start step_max folder vdd
@@ -320,8 +411,8 @@ proc pump_deck {level} {
 
 # Behavioural loop: the fitted oscillator, XSPICE detector with the measured reset delay,
 # pump of the measured currents and the kit's filter.
-proc model_deck {title fit start error first stop sample file} {
-    global header netlist period edge vdd ratio prescale reference model_edge_gain model_delay pump_ramp folder step_max
+proc model_deck {title fit start error first stop sample file step_max} {
+    global header netlist period edge vdd ratio prescale reference model_edge_gain model_delay pump_ramp folder
     set high [expr {$period / 2 - $edge}]
     set text "$title\n[list .include $header]\n[list .include $netlist]\n"
     append text ".option method=trap\n"
@@ -331,7 +422,7 @@ proc model_deck {title fit start error first stop sample file} {
     append text "vref ref 0 pulse(0 {vdd} $first $edge $edge $high $period)\n"
     append text "nvco vctrl 0 fb pre perr oscillator\n"
     append text ".model oscillator vco_model"
-    foreach name {f0 f1 f2 f3 vcenter vlow vhigh c0 c1 c2 divider_delay prescaler_delay} {
+    foreach name {f0 f1 f2 f3 vcenter vlow vhigh c0 c1 c2 divider_delay prescaler_delay lag_direct lag_time} {
         append text " $name=[dict get $fit $name]"
     }
     append text " ratio=$ratio prescale=$prescale reference_frequency=$reference"
@@ -401,19 +492,11 @@ while {1} {
     set wanted $value
 }
 
-# TUNING AND CAPACITANCE FITS
-set decks {}
+# TUNING FITS
+set decks [list lag_step [lag_deck $band lag_step 1] lag_flat [lag_deck $band lag_flat 0] force_low [force_deck 2 force_low] force_high [force_deck 3 force_high]]
 foreach {name level} $fit_levels {
     if {![info exists points($band,$name)]} {
         lappend decks fit_b${band}_$name [fit_deck $band $name $level]
-    }
-}
-set cap_runs {}
-foreach level $cap_levels {
-    foreach current [list $cap_current [expr {-$cap_current}]] {
-        lassign [cap_deck $band $level $current] name text
-        lappend decks $name $text
-        lappend cap_runs $name
     }
 }
 run_all $decks
@@ -441,6 +524,63 @@ if {$gain <= 0} {
     fail "band $band: frequency falls as VCTRL rises"
 }
 set kvco [expr {[lindex $tuning 1] + ($lock_vctrl - $mid) * (2 * [lindex $tuning 2] + 3 * [lindex $tuning 3] * ($lock_vctrl - $mid))}]
+
+# TUNING LAG
+foreach name {lag_step lag_flat} {
+    set data [read_run $name]
+    set edges [wave::window [wave::crossings [wave::column $data time] [wave::column $data vd] 0 rise] $fit_from $lag_stop]
+    set lag_times($name) {}
+    set lag_frequencies($name) {}
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        lappend lag_times($name) [expr {($a + $b) / 2}]
+        lappend lag_frequencies($name) [expr {1 / ($b - $a)}]
+    }
+}
+set lag_times_used {}
+set lag_moved {}
+if {[catch {
+    foreach t $lag_times(lag_step) f $lag_frequencies(lag_step) {
+        if {$t >= [lindex $lag_times(lag_flat) 0] && $t <= [lindex $lag_times(lag_flat) end]} {
+            lappend lag_times_used $t
+            lappend lag_moved [expr {$f - [loop::value_at $lag_times(lag_flat) $lag_frequencies(lag_flat) $t]}]
+        }
+    }
+} message]} {
+    fail "tuning lag: $message"
+}
+if {[catch {loop::lag_fit $lag_times_used $lag_moved $lag_at $lag_first $lag_span} lag_fit]} {
+    fail "tuning lag: $lag_fit"
+}
+lassign $lag_fit lag_direct lag_time
+if {$lag_direct < 0 || $lag_direct > 1} {
+    fail "tuning lag: direct share [format %.3f $lag_direct] is outside 0 to 1"
+}
+
+# TRIM AS CALIBRATION PICKS IT
+foreach name {force_low force_high} {
+    set data [read_run $name]
+    set forced($name) [loop::mean [wave::column $data time] [wave::column $data v(vctrl)] 0 $force_stop]
+}
+set span_volts [expr {$forced(force_high) - $forced(force_low)}]
+if {$span_volts <= 0} {
+    fail "vforce: V_H [format %.4f $forced(force_high)] V is not above V_L [format %.4f $forced(force_low)] V"
+}
+set span_gain [expr {([loop::polyval $tuning [expr {$forced(force_high) - $mid}]] \
+    - [loop::polyval $tuning [expr {$forced(force_low) - $mid}]]) / $span_volts}]
+if {[catch {loop::trim_code $span_gain $unit_current} trim]} {
+    fail "trim: $trim"
+}
+
+# CAPACITANCE AND PUMP FITS
+set decks {}
+foreach level $cap_levels {
+    foreach current [list $cap_current [expr {-$cap_current}]] {
+        lassign [cap_deck $band $level $current] name text
+        lappend decks $name $text
+    }
+}
+lappend decks pump [pump_deck $lock_vctrl]
+run_all $decks
 
 # divider delays from the stage edges at mid window
 set data [dict get $points($band,mid) data]
@@ -492,7 +632,6 @@ foreach level $cap_levels {
 set cap_fit [loop::polyfit [lmap v $cap_levels {expr {$v - $mid}}] $capacitance 2]
 
 # PUMP AND DETECTOR
-run_all [list pump [pump_deck $lock_vctrl]]
 set data [read_run pump]
 set times [wave::column $data time]
 set current [wave::column $data i(vhold)]
@@ -538,16 +677,21 @@ if {$pump_up <= 0 || $pump_down <= 0 || $reset_delay <= 0} {
 
 set fit [dict create f0 [lindex $tuning 0] f1 [lindex $tuning 1] f2 [lindex $tuning 2] f3 [lindex $tuning 3] \
     vcenter $mid vlow $vlow vhigh $vhigh c0 [lindex $cap_fit 0] c1 [lindex $cap_fit 1] c2 [lindex $cap_fit 2] \
-    divider_delay $divider_delay prescaler_delay $prescaler_delay reset_delay $reset_delay pump_up $pump_up pump_down $pump_down]
+    divider_delay $divider_delay prescaler_delay $prescaler_delay lag_direct $lag_direct lag_time $lag_time reset_delay $reset_delay pump_up $pump_up pump_down $pump_down]
 
 proc print_fit {} {
-    global band trim lock_vctrl kvco fit capacitance mid_frequency
+    global band trim lock_vctrl kvco fit capacitance mid_frequency forced span_gain
     puts "band = $band"
-    puts "trim = $trim"
+    puts "trim_code = $trim"
+    puts [format "fit_v_low_v = %.4f" $forced(force_low)]
+    puts [format "fit_v_high_v = %.4f" $forced(force_high)]
+    puts [format "fit_span_gain_mhz_v = %.1f" [expr {$span_gain / 1e6}]]
     puts [format "fit_band_mid_ghz = %.5f" [expr {[dict get $mid_frequency $band] / 1e9}]]
     puts [format "fit_lock_vctrl_v = %.4f" $lock_vctrl]
     puts [format "fit_kvco_mhz_v = %.1f" [expr {$kvco / 1e6}]]
     puts [format "fit_vctrl_cap_ff = %.1f" [expr {[loop::polyval [list [dict get $fit c0] [dict get $fit c1] [dict get $fit c2]] [expr {$lock_vctrl - [dict get $fit vcenter]}]] * 1e15}]]
+    puts [format "fit_lag_direct = %.3f" [dict get $fit lag_direct]]
+    puts [format "fit_lag_ns = %.2f" [expr {[dict get $fit lag_time] * 1e9}]]
     puts [format "fit_divider_delay_ps = %.1f" [expr {[dict get $fit divider_delay] * 1e12}]]
     puts [format "fit_prescaler_delay_ps = %.1f" [expr {[dict get $fit prescaler_delay] * 1e12}]]
     puts [format "fit_pump_up_ua = %.1f" [expr {[dict get $fit pump_up] * 1e6}]]
@@ -557,8 +701,8 @@ proc print_fit {} {
 
 # MODEL SETTLING
 if {$mode eq "model"} {
-    run_all [list settle [model_deck "model settling from band $band, trim $trim, V_mid" $fit $mid $model_error \
-        $reference_delay $settle_stop $settle_sample settle]]
+    run_model settle [list "model settling from band $band, trim $trim, V_mid" $fit $mid $model_error \
+        $reference_delay $settle_stop $settle_sample settle]
     set data [read_run settle]
     set times [wave::column $data time]
     set errors [lmap v [wave::column $data v(perr)] {expr {$v * 1e-9}}]
@@ -598,17 +742,20 @@ set tank_edges [wave::crossings $times [wave::column $data vd] 0 rise]
 set free_frequency [wave::frequency [wave::window $tank_edges [expr {$enable_after - 2 * $period}] $enable_after]]
 set free_vctrl [loop::mean $times [wave::column $data v(xpll.vctrl)] [expr {$enable_after - 2 * $period}] $enable_after]
 
-# REF moved so that its edge at the detector leads this FB edge by the preset step
-set delay [expr {fmod($fb_first - $preset - $buffer_delay, $period)}]
-set enable_at [expr {$fb_first - $preset - $period / 2}]
-set main_stop [expr {$fb_first + $loop_cycles * $period}]
-set text [loop_deck "loop step of $preset s from lock" $band 0 [enable_wave $enable_at] [reference_wave $delay] $ic]
+# REF at the detector on this FB edge until the step, then leading it by the preset step
+set delay [expr {fmod($fb_first - $buffer_delay, $period)}]
+set enable_at [expr {$fb_first - $period / 2}]
+set step_edge [expr {$fb_first + $lock_cycles * $period}]
+set shift_at [expr {$step_edge - $buffer_delay - $period / 4}]
+set main_stop [expr {$step_edge + $loop_cycles * $period}]
+set text [loop_deck "loop step of $preset s from lock" $band 0 [enable_wave $enable_at] \
+    [reference_wave $delay $shift_at $preset] $ic]
 append text [control $main_stop $loop_vectors step]
 run_all [list step $text]
 
 set data [read_run step]
 set times [wave::column $data time]
-set ref_edges [wave::window [edges_of $data $times v(xpll.refi) rise 0] $enable_at $main_stop]
+set ref_edges [wave::window [edges_of $data $times v(xpll.refi) rise 0] [expr {$step_edge - $period / 2}] $main_stop]
 set fb_edges [edges_of $data $times v(fb) rise 0]
 set pairs [lrange [loop::phase_errors $ref_edges $fb_edges $period] 0 [expr {$loop_cycles - 1}]]
 if {[llength $pairs] < $loop_cycles} {
@@ -618,7 +765,7 @@ set loop_errors [lmap pair $pairs {lindex $pair 1}]
 set cycle_times [lmap pair $pairs {lindex $pair 0}]
 set start_error [lindex $loop_errors 0]
 set vctrl [wave::column $data v(xpll.vctrl)]
-set start_vctrl [loop::mean $times $vctrl [expr {$enable_at - $period}] $enable_at]
+set start_vctrl [loop::mean $times $vctrl [expr {[lindex $cycle_times 0] - $period}] [lindex $cycle_times 0]]
 set tank_edges [wave::crossings $times [wave::column $data vd] 0 rise]
 set last_from [lindex $cycle_times [expr {$loop_cycles - 1 - $ratio_cycles}]]
 set last_to [lindex $cycle_times end]
@@ -635,8 +782,8 @@ if {[catch {
 # same step in the model, started at the transistor loop's first detector cycle
 set first [expr {$period / 2}]
 set model_stop [expr {$first + $loop_cycles * $period}]
-run_all [list model_step [model_deck "model step of $preset s from lock" $fit $start_vctrl $start_error \
-    $first $model_stop 0 model_step]]
+run_model model_step [list "model step of $preset s from lock" $fit $start_vctrl $start_error \
+    $first $model_stop 0 model_step]
 set data [read_run model_step]
 set times [wave::column $data time]
 set model_pairs [lrange [loop::phase_errors [edges_of $data $times v(ref) rise 0] \

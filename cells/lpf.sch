@@ -20,7 +20,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 60 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30
 C {lab_pin.sym} 0 30 0 0 {name=l6 sig_type=std_logic lab=ZERO}
 C {lab_pin.sym} 0 90 0 0 {name=l7 sig_type=std_logic lab=VSS}
 T {30x30 um x19: 34 pF} 50 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 0 0 0 {name=C2 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 0 0 0 {name=C2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 250 -30 0 0 {name=l8 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 250 30 0 0 {name=l9 sig_type=std_logic lab=VSS}
-T {21x21 um: 0.9 pF, with the varactor 1.1 to 1.35 pF; C1/C2 above 25} 300 -20 0 0 0.16 0.16 {}
+T {11x11 um: 0.25 pF; with the 1.27 pF on VCTRL at lock, C1/C2 is 23 and the pole 17 MHz} 300 -20 0 0 0.16 0.16 {}

@@ -347,3 +347,58 @@ proc loop::correction_ok {rise gain error} {
     }
     return [expr {($rise > 0) == ($gain > 0) ? $error > 0 : $error < 0}]
 }
+
+# Trim code calibration picks: the pump current that makes its product with the oscillator gain
+# over V_L to V_H equal the nominal one, in steps of 1.5 unit currents above 10.
+proc loop::trim_code {span_gain unit {nominal_current 400e-6} {nominal_gain 160e6}} {
+    loop::require_numbers "trim inputs" [list $span_gain $unit]
+    if {$span_gain <= 0 || $unit <= 0} {
+        error "loop: gain [format %.3g $span_gain] Hz/V or unit [format %.3g $unit] A is not positive"
+    }
+    set current [expr {$nominal_current * $nominal_gain / $span_gain}]
+    set code [expr {round(($current / $unit - 10) / 1.5)}]
+    return [expr {min(15, max(0, $code))}]
+}
+
+# Step response of frequency samples to a control step at time at, fitted as a direct share and
+# a first-order lag: y = start + (final - start) (1 - (1 - direct) exp(-(t - at) / lag)). Samples
+# before at give the start value; the lag comes from the means over three windows of span, the
+# first beginning at at + first, whose differences fall by exp(-span / lag) from one to the next.
+proc loop::lag_fit {times values at first span} {
+    loop::require_numbers "step samples" $times $values [list $at $first $span]
+    if {$span <= 0 || $first < 0} {
+        error "loop: windows of [format %.3g $span] s from [format %.3g $first] s"
+    }
+    set before {}
+    set sums {0 0 0}
+    set counts {0 0 0}
+    set from [expr {$at + $first}]
+    foreach t $times v $values {
+        if {$t < $at} {
+            lappend before $v
+            continue
+        }
+        set k [expr {int(floor(($t - $from) / $span))}]
+        if {$k >= 0 && $k < 3} {
+            lset sums $k [expr {[lindex $sums $k] + $v}]
+            lset counts $k [expr {[lindex $counts $k] + 1}]
+        }
+    }
+    if {[llength $before] < 2 || [lindex [lsort -integer $counts] 0] < 2} {
+        error "loop: the step needs samples before [format %.3g $at] s and in three windows of [format %.3g $span] s"
+    }
+    set start [expr {[tcl::mathop::+ {*}$before] / [llength $before]}]
+    lassign [lmap sum $sums count $counts {expr {$sum / $count}}] m1 m2 m3
+    set ratio [expr {($m3 - $m2) / ($m2 - $m1)}]
+    if {!($ratio > 0 && $ratio < 1)} {
+        error "loop: the step response does not settle as one lag"
+    }
+    set lag [expr {-$span / log($ratio)}]
+    set decay [expr {exp(-$first / $lag) * (1 - $ratio) * $lag / $span}]
+    set slow [expr {($m2 - $m1) / ($decay * (1 - $ratio))}]
+    set final [expr {$m1 + $slow * $decay}]
+    if {$final == $start} {
+        error "loop: the step moved nothing"
+    }
+    return [list [expr {1 - $slow / ($final - $start)}] $lag $start $final]
+}

@@ -6,7 +6,7 @@
 module vco_model(vctrl, vss, fb, pre, perr);
     inout vctrl, vss, fb, pre, perr;
     electrical vctrl, vss, fb, pre, perr;
-    electrical phase;
+    electrical phase, tuned;
 
     // f(VCTRL) = f0 + f1 x + f2 x^2 + f3 x^3 with x = VCTRL - vcenter, straight beyond vlow and vhigh
     parameter real f0 = 4.0e9 from (0:inf);
@@ -16,6 +16,10 @@ module vco_model(vctrl, vss, fb, pre, perr);
     parameter real vcenter = 0.9;
     parameter real vlow = 0.4;
     parameter real vhigh = 1.4;
+
+    // Tuning lag of the varactor slices: a direct share of a VCTRL step, the rest through a first-order lag
+    parameter real lag_direct = 1 from [0:1];
+    parameter real lag_time = 0 from [0:inf);
 
     // VCTRL input capacitance C = c0 + c1 x + c2 x^2
     parameter real c0 = 0.3e-12 from [0:inf);
@@ -56,7 +60,9 @@ module vco_model(vctrl, vss, fb, pre, perr);
 
     analog begin
         fnominal = ratio * reference_frequency;
-        f = frequency(V(vctrl, vss), f0, f1, f2, f3, vcenter, vlow, vhigh);
+        // TUNING LAG
+        I(tuned, vss) <+ lag_time * ddt(V(tuned, vss)) + V(tuned, vss) - V(vctrl, vss);
+        f = frequency(lag_direct * V(vctrl, vss) + (1 - lag_direct) * V(tuned, vss), f0, f1, f2, f3, vcenter, vlow, vhigh);
 
         // INPUT CAPACITANCE
         x = V(vctrl, vss) - vcenter;

@@ -135,3 +135,49 @@ test loop-correction-1 {a rise corrects a lagging FB only with a rising gain} -b
     list [loop::correction_ok 0.01 160e6 250e-12] [loop::correction_ok -0.01 160e6 250e-12] \
         [loop::correction_ok 0.01 -160e6 250e-12] [loop::correction_ok -0.01 160e6 -250e-12] [loop::correction_ok 0 160e6 250e-12]
 } -result {1 0 0 1 0}
+
+# TRIM
+
+test loop-trim-1 {the nominal gain gives code 7, a higher gain a lower code} -body {
+    list [loop::trim_code 160e6 20e-6] [loop::trim_code 213.5e6 20e-6] [loop::trim_code 110e6 20e-6]
+} -result {7 3 13}
+
+test loop-trim-2 {codes clamp at both ends} -body {
+    list [loop::trim_code 400e6 20e-6] [loop::trim_code 80e6 20e-6]
+} -result {0 15}
+
+test loop-trim-3 {a falling or garbled gain fails} -body {
+    list [catch {loop::trim_code -213e6 20e-6}] [catch {loop::trim_code abc 20e-6}]
+} -result {1 1}
+
+# OSCILLATOR LAG
+
+proc lag_samples {direct lag at} {
+    set times {}
+    set values {}
+    for {set k 0} {$k < 400} {incr k} {
+        set t [expr {$k * 0.25e-9}]
+        lappend times $t
+        if {$t < $at} {
+            lappend values 4.0e9
+        } else {
+            lappend values [expr {4.0e9 + 20e6 * (1 - (1 - $direct) * exp(-($t - $at) / $lag))}]
+        }
+    }
+    return [list $times $values]
+}
+
+test loop-lag-1 {a known direct share and lag come back, rising and falling} -body {
+    lassign [lag_samples 0.4 4e-9 20e-9] times values
+    lassign [loop::lag_fit $times $values 20e-9 2e-9 12e-9] direct lag start final
+    set falling [lmap v $values {expr {8.0e9 - $v}}]
+    lassign [loop::lag_fit $times $falling 20e-9 2e-9 12e-9] direct_falling lag_falling
+    list [close_to $direct 0.4 0.03] [close_to $lag 4e-9 0.1e-9] [close_to $final 4.02e9 0.1e6] \
+        [close_to $direct_falling 0.4 0.03] [close_to $lag_falling 4e-9 0.1e-9]
+} -result {1 1 1 1 1}
+
+test loop-lag-2 {a flat step, windows beyond the run or no samples fail} -body {
+    lassign [lag_samples 0.4 4e-9 20e-9] times values
+    list [catch {loop::lag_fit $times [lmap v $values {expr {4e9}}] 20e-9 2e-9 12e-9}] \
+        [catch {loop::lag_fit $times $values 20e-9 2e-9 40e-9}] [catch {loop::lag_fit {} {} 20e-9 2e-9 12e-9}]
+} -result {1 1 1}
