@@ -127,3 +127,37 @@ Behavioural model and loop bench
   filter's 0.9 pF, so C1/C2 was about 16, the trim was left at its reset code (f_c about 5.7 MHz), and the
   oscillator follows VCTRL with a lag of several ns through the varactor slices' bias network, which the
   model did not have.
+- The loop bench left the trim at its reset code, so f_c was 5.07 MHz at tt with a phase margin of about
+  51 deg once the oscillator's lag is counted. The bench now picks the trim as calibration would: two
+  short vforce runs measure V_L and V_H, the fit gives the gain between them, and the code makes I_cp
+  times that gain equal its nominal (code 3 at tt, f_c 3.92 MHz).
+- The drawn C2 was 0.9 pF, so with the 1.27 pF on VCTRL at lock the effective C1/C2 was about 16. C2 is
+  now 0.25 pF (C1/C2 of 23 with the oscillator, 138 drawn), which moves the pole from 12.0 to 16.8 MHz
+  and the calculated phase margin from 55.1 to 59.6 deg.
+- The step came at the moment the pump was enabled, and the first pulses moved VCTRL about a quarter as
+  far as expected. The pump now runs five cycles in lock before REF steps by 250 ps, and the first 12
+  cycles then track the model within about 10 ps.
+- The model had no VCTRL-to-frequency lag. It now has a direct share of a VCTRL step plus a first-order
+  lag (0.86 and 17.9 ns at tt), fitted from a 0.1 V step against the same run without it. Lowering the
+  slice bias resistance from 5 to 1.5 kohm changed the lag little (20.1 to 14.4 ns) and cost 0.07 to
+  0.09 V of swing, so the oscillator was left as it was.
+- An initial condition on VCTRL against the 10 ohm step source overflowed the varactor model at the first
+  time step and voided a whole bench run. It was removed.
+- The behavioural loop's time step sometimes stalls at a detector event, and hysteresis on the detector
+  input did not cure it. The model run is stopped after 300 s and rerun with a shorter maximum step.
+- Open: the transistor phase error after the 250 ps step settles toward about -110 ps and is still
+  falling about 1 ps a cycle at cycle 40, where the model stands at -56 ps, so the residual is 43.2%
+  against 40 and the agreement 21.2% against 20 (attempt 2; attempt 1 with the reset trim gave a
+  residual of 34.2% and a ratio of 1184 ppm). In the CI run of the same state the transistor curve is flat
+  near -105 ps from cycle 25 on (doc/plots/lock_tt.png), which looks more like a static offset of the
+  whole loop than a slow tail; the pump bench alone gives 15.5 ps. The source is not found yet; the
+  up/down mismatch the loop bench fits at trim code 3 (309 against 283 uA) and VCTRL ripple at 4 GHz of
+  about 6 mV are candidates.
+- Open: with C2 at 0.25 pF the pump bench reads a spur of -43.1 dBc at tt and a static phase error of
+  41.2 ps in one of 16 mismatch samples. Its ripple run loads VCTRL with the filter alone, without the
+  oscillator's 0.8 to 1.4 pF that the loop has there, so it overstates the ripple.
+- Open: at ff (1.89 V, -40 C) the whole loop finds no DC operating point. Gmin stepping, source stepping
+  and the transient operating point all fail, with the varactor model's log(cosh) overflowing at the
+  slices (the oscillator alone converges there by source stepping with rshunt = 1e12, which did not help
+  the whole loop). The loop and model benches therefore fail at ff, and the rows that hold at every
+  corner stay open.

@@ -24,7 +24,7 @@ what it showed.
        (400 uA, about 6.5 kohm, 34 pF, 1.13 pF in all).
      - vco bench (VCTRL capacitance at three voltages); model carries it; rows phase_margin,
        model_agreement
-     - STATUS_R1
+     - run in part: the vco bench reads 0.78 to 1.41 pF on VCTRL at tt, three times the plan; C2 drawn is now 0.25 pF and the loop and model benches carry the measured value; phase_margin is not computed yet
    * - R2
      - A gain count synchronised to PRE is always even, so D had an error of 14 to 19% and the
        bandwidth error summed to 33 to 37% against 25.
@@ -39,7 +39,7 @@ what it showed.
      - Varactor in AC-coupled slices at stepped biases; slope within 10% over V_mid +- 0.3 V and
        15% over the middle 80% of the window; model keeps f(VCTRL) per band.
      - vco bench (slope spread per band); model f_c at the locked VCTRL
-     - STATUS_R3
+     - run: the spread is within plan at tt and ss; at ff the wide spread is 22.9% against 15% (open)
    * - R4
      - A beta-multiplier current gives I_u R from 0.75 to 1.41 times nominal over corners, so the
        trim clamps, and warming after trim moves f_c to 6 MHz.
@@ -47,7 +47,7 @@ what it showed.
      - I_u is a fraction of VDD forced across a res_high_po copy, so I_u R tracks VDD only; trim
        spans 0.5 to 1.625 times nominal in 7.5% steps.
      - bias block's own runs (I_u R over corners); model trim table at each corner
-     - STATUS_R4
+     - run in part: scratch runs of the bias block give I_u R / VDD within 0.3% over tt, ss and ff; the trim table is not printed yet
    * - R5
      - At ss and VCTRL = 0.4 V the sink has 0.35 V of headroom; 12% mismatch of a 300 ps on-time
        gives 49 ps of static phase error against 40.
@@ -55,14 +55,14 @@ what it showed.
      - A replica amplifier holds up and down within 3% over the window; long-channel sources.
      - pump bench at 0.4 V, mid and VDD - 0.4 V, 16 mismatch samples; rows static_phase_error,
        static_phase_error_mismatch
-     - STATUS_R5
+     - run: see rows static_phase_error and static_phase_error_mismatch in the last CI log
    * - R6
      - A fixed ratio from the V_L..V_H span to the window misjudges the end bands by 65 to 99 MHz,
        so ERROR is missed or false.
      - moderate
      - vforce has V_min and V_max taps; the logic counts there at band 0 or 15.
      - logic bench with ss and ff windows and targets 85 MHz beyond each end band
-     - not run yet: the logic is not built; the vforce taps exist (STATUS_R6)
+     - not run yet: the logic is not built; the vforce taps exist (0.43 and 1.37 V at tt, scratch runs)
    * - R7
      - The fine range leaves about 0.7 band step for drift, 100 C; a calibration at -40 C then
        warming to 125 C needs about one step.
@@ -77,24 +77,24 @@ what it showed.
      - The loop bench presets the band and trim that calibration picks; fits and loop share one
        maximum step of 2.5 ps.
      - loop bench at every corner; rows lock_ratio, lock_residual, model_agreement
-     - STATUS_R8
+     - run at tt: band 5 and trim 3 as calibration picks them; ratio met, residual 43.2% against 40 (open)
    * - R9
      - The plan's own rate put the benches at about 250 CPU-minutes, 45 to 60 minutes of CI.
      - moderate
      - A 5 ns slice of the whole loop is timed first; every bench prints its CPU time.
      - CI log, bench by bench
-     - STATUS_R9
+     - run: the 5 ns slice took 1.94 s per simulated ns; every bench prints cpu_s
    * - S1
      - No bench starts bias and oscillator from off; a slow start makes the first count read slow
        and the search ends four bands high with no ERROR.
      - serious
      - A transistor start-up bench from a discharged state; the delay goes into the model.
      - startup bench
-     - STATUS_S1
+     - run: startup bench and row startup, 175 to 259 ns against a 1 us wait; the model does not use the delay yet
    * - S2
      - One calibration covers about 100 C of drift, the range is 165 C; calibrating at -40 C and
        warming to 125 C leaves the window.
      - moderate
      - Size the fine range for the search error plus 165 C of drift.
      - vco bench drift figure; model case calibrating at one end and running at the other
-     - STATUS_S2
+     - open: the drift is 1.83 band steps over 165 C at band 8 and the fine range 3.7 to 3.95 steps, so one calibration holds about 80 C either side; not resized yet

@@ -1,7 +1,8 @@
-# Tuning curves and the lock transient at tt, drawn from the newest bench runs under build/signoff.
-# Run `signoff sim signoff/pll.toml vco --corner tt` and the same for loop first.
+# Tuning curves and the lock transient at tt, drawn from the newest bench runs under build/signoff
+# (or the runs folder given). Run `signoff sim signoff/pll.toml vco --corner tt` and the same for loop first.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+set runs [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build signoff]}]]
 cd $root
 
 proc newest {pattern} {
@@ -24,7 +25,7 @@ proc gnuplot {script} {
 file mkdir doc/plots
 
 # TUNING CURVES
-set table [newest build/signoff/*/spec/vco/tt/vco_table.csv]
+set table [newest $runs/*/spec/vco/tt/vco_table.csv]
 set run [file dirname [file dirname [file dirname [file dirname $table]]]]
 gnuplot [string map [list @TABLE@ $table @RUN@ [file tail $run]] {
 set terminal pngcairo size 720,480 font ",10"
@@ -42,7 +43,7 @@ plot for [band=0:15] "@TABLE@" using ($1 == band ? $2 : NaN):($3 / 1e9) skip 1 w
 puts "plots: doc/plots/tuning_tt.png from $table"
 
 # LOCK TRANSIENT
-set table [newest build/signoff/*/spec/loop/tt/step_errors.csv]
+set table [newest $runs/*/spec/loop/tt/step_errors.csv]
 set run [file dirname [file dirname [file dirname [file dirname $table]]]]
 gnuplot [string map [list @TABLE@ $table @RUN@ [file tail $run]] {
 set terminal pngcairo size 720,480 font ",10"
