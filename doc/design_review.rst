@@ -55,7 +55,7 @@ what it showed.
      - A replica amplifier holds up and down within 3% over the window; long-channel sources.
      - pump bench at 0.4 V, mid and VDD - 0.4 V, 16 mismatch samples; rows static_phase_error,
        static_phase_error_mismatch
-     - run: see rows static_phase_error and static_phase_error_mismatch in the last CI log
+     - run: 15.5, 21.2 and 16.6 ps at tt, ss and ff; 7.9 to 41.2 ps over 16 mismatch samples at tt, one sample over 40 (open)
    * - R6
      - A fixed ratio from the V_L..V_H span to the window misjudges the end bands by 65 to 99 MHz,
        so ERROR is missed or false.
@@ -77,7 +77,7 @@ what it showed.
      - The loop bench presets the band and trim that calibration picks; fits and loop share one
        maximum step of 2.5 ps.
      - loop bench at every corner; rows lock_ratio, lock_residual, model_agreement
-     - run at tt: band 5 and trim 3 as calibration picks them; ratio met, residual 43.2% against 40 (open)
+     - run at tt and ss with the band and trim calibration picks (5 and 3 at tt, 3 and 4 at ss): ratio 201 and 432 ppm, residual 43.2% (open) and 24.2%; at ff the whole loop finds no operating point yet (open)
    * - R9
      - The plan's own rate put the benches at about 250 CPU-minutes, 45 to 60 minutes of CI.
      - moderate
