@@ -1,0 +1,235 @@
+Control logic
+=============
+
+pll_ctrl calibrates the oscillator and watches the lock. It runs on CLK, the reference divided by four
+(61.25 to 63.75 MHz), and counts the prescaler output PRE (oscillator/64) and the loop divider output FB
+(oscillator/16) in their own clock domains. After reset it waits for the bias and oscillator to start,
+picks the band by a binary search at V_mid, checks the range at an end band, measures the oscillator gain
+between V_L and V_H, sets the pump trim from that gain, and then releases VCTRL to the loop. The RTL is in
+rtl/, one module a file, with pll_ctrl at the top.
+
+Ports
+-----
+
+========== ========== ====================================================================
+Port       Direction  Use
+========== ========== ====================================================================
+CLK        in         REF/4, the logic's clock
+RST_N      in         active-low reset, asserted at once and released in each domain
+PRE        in         oscillator/64, counted by the band search and the lock detector
+FB         in         oscillator/16, counted by the gain measurement
+REG_ADDR   in [2:0]   register address
+REG_WRITE  in         write strobe, sampled on CLK
+REG_WDATA  in [15:0]  write data
+REG_RDATA  out [15:0] read data of the addressed register, combinational from the registers
+BAND       out [3:0]  bank code, 0 is the highest band
+TRIM       out [3:0]  pump trim code
+SEL        out [2:0]  vforce tap: 0 released, 1 V_mid, 2 V_L, 3 V_H, 4 V_min, 5 V_max
+CP_EN      out        pump enable
+LOCK       out        loop locked
+ERROR      out        target outside the bank
+========== ========== ====================================================================
+
+Every output but REG_RDATA and LOCK comes straight from a flop, and every output has a defined value
+while RST_N is low: BAND 8, TRIM 7,
+SEL 1 (V_mid), CP_EN, LOCK and ERROR low. LOCK is the AND of the lock flag on CLK and the inverted
+watchdog flag on PRE, two flop outputs, so it cannot glitch high.
+
+Registers
+---------
+
+All registers are on CLK. The register block stays in reset for two CLK edges after RST_N rises, so a
+write in that time is lost.
+
+======= =========== ====== ======= ===========================================================
+Address Name        Bits   Reset   Contents
+======= =========== ====== ======= ===========================================================
+0       CONTROL     0      1       enable; low holds the sequence idle at band 8 and V_mid
+0       CONTROL     1      0       restart; writing 1 starts the sequence again, reads 0
+0       CONTROL     2      1       auto-restart after a loss of lock
+0       CONTROL     3      0       manual override; taken at the end of the start-up wait
+1       OVERRIDE    3:0    8       band used under manual override
+1       OVERRIDE    7:4    7       trim used under manual override
+2       THRESHOLD   9:0    254     search threshold, W_s less half a band step
+3       TRIM_TARGET 15:0   1800    nominal product of pump current (10 uA units) and D
+4       STATUS      0      0       lock (read only)
+4       STATUS      1      0       sticky loss of lock; writing 1 clears it
+4       STATUS      2      0       error (read only)
+4       STATUS      7:4    1       sequencer state (read only)
+5       RESULT      3:0    8       band in use (read only)
+5       RESULT      7:4    7       trim in use (read only)
+6       GAIN        11:0   0       D from the last gain measurement (read only)
+======= =========== ====== ======= ===========================================================
+
+The states are 0 idle, 1 start-up, 2 search, 3 range at V_min, 4 range at V_max, 5 gain at V_L, 6 gain at
+V_H, 7 trim, 8 acquire and 9 locked. Under manual override the sequence skips the search, the range
+check and the gain measurement, and goes straight to acquisition with the override codes.
+
+Calibration sequence
+--------------------
+
+Each count uses the same handshake. The CLK domain opens a window for W cycles, and a two-flop
+synchroniser carries it into the counting domain, whose counter runs while the synchronised window is
+open. When the window closes, the counting domain holds the count and toggles a done flag, which crosses
+back through two flops. The count has been stable for at least one edge of its own clock before the flag
+toggles, so the CLK domain reads it once the flag has crossed. If the flag does not arrive within twice
+the window from its opening, the count is taken as zero, which covers a stopped oscillator.
+
+The band search starts at band 8 with VCTRL forced to V_mid. Each step sets the next bit, MSB first,
+waits 8 cycles, counts PRE over W_s = 256 cycles and clears the bit again if the count is below the
+threshold (the band is too slow). A band at 16 times the reference counts exactly W_s, so the search
+keeps the slowest band that counts at least 254, which leaves the target within about 0.8 band step of
+the band's centre at V_mid.
+
+At band 0 or 15 alone, the logic forces V_min and then V_max, waits 64 cycles at each and counts PRE over
+W_s. ERROR is raised when the count at V_max is below W_s or the count at V_min is above it. The sequence
+goes on and the loop is still closed at that band, but it cannot lock there.
+
+The gain measurement forces V_L, waits 64 cycles, counts FB over W_g = 512 cycles, and does the same at
+V_H. D is the difference (zero if negative). One count of D is one FB period, and D is 128 times the
+frequency difference over the reference, about 60 at tt with the tables below.
+
+The trim picks the code whose pump current times D lies nearest TRIM_TARGET. The pump gives
+(20 + 3 x code) x 10 uA, so code k wins over k - 1 once (37 + 6k) x D is at most twice the target. One
+adder steps through the fifteen products in 15 cycles. The target of 1800 is 400 uA at the plan's D of
+45 (160 MHz/V over 0.55 V at 250 MHz). A D of zero, from a stopped FB, takes code 15.
+
+======================= ========== =============== ===============
+Step                    CLK cycles us at 63.75 MHz us at 61.25 MHz
+======================= ========== =============== ===============
+reset release           2          0.03            0.03
+start-up wait           64         1.00            1.04
+band search, 4 x 269    1077       16.89           17.58
+range check, 2 x 325    650        10.20           10.61
+gain, 2 x 579           1158       18.16           18.91
+trim                    17         0.27            0.28
+acquisition, 2 x 262    524        8.22            8.56
+to LOCK, no range check 2842       44.58           46.40
+to LOCK, end band       3492       54.78           57.01
+======================= ========== =============== ===============
+
+Each window adds about five cycles for the done flag to cross (two edges of the counting clock and two of
+CLK). The range check runs only at band 0 or 15, where the target is near the edge of the bank. The
+model's lock time is counted from reset release until the phase error settles, which can be before
+LOCK rises at the end of the two acquisition windows.
+
+Trim table
+----------
+
+==== ======= ============ ================ ===========
+Code I_cp uA Share of 400 Step from code-1 D range
+==== ======= ============ ================ ===========
+0    200     0.500                         84 and up
+1    230     0.575        15.0%            74 to 83
+2    260     0.650        13.0%            66 to 73
+3    290     0.725        11.5%            60 to 65
+4    320     0.800        10.3%            54 to 59
+5    350     0.875        9.4%             50 to 53
+6    380     0.950        8.6%             46 to 49
+7    410     1.025        7.9%             43 to 45
+8    440     1.100        7.3%             40 to 42
+9    470     1.175        6.8%             38 to 39
+10   500     1.250        6.4%             35 to 37
+11   530     1.325        6.0%             34
+12   560     1.400        5.7%             32 to 33
+13   590     1.475        5.4%             30 to 31
+14   620     1.550        5.1%             29
+15   650     1.625        4.8%             0 to 28
+==== ======= ============ ================ ===========
+
+The plan asks for 0.5 to 1.6 times nominal in steps of at most 7.5%. The pump's legs (a 200 uA base and
+binary legs of 30, 60, 120 and 240 uA) give equal 30 uA steps, which are 7.5% only at 400 uA. Below code 8
+the steps are 7.9 to 15%, and the codes that calibration picks at tt (2 to 4) sit at 10 to 13%. No 4-bit
+trim can meet the plan as written, because 15 steps of 7.5% span only 2.96 to 1 against the 3.2 to 1 from
+0.5 to 1.6. Steps in equal ratio of about 8.1% would span it.
+
+Lock and loss of lock
+---------------------
+
+After the trim, SEL goes to 0 and CP_EN rises. The lock detector counts PRE over windows of 256 cycles
+and raises LOCK after two windows in a row with the count within one of 256. While locked it counts over
+windows of 1024 cycles and clears LOCK at the first count outside 1024 plus or minus one. A locked loop
+counts exactly the window or one either side, and one count in 1024 cycles is 3.9 MHz of oscillator
+frequency, so a loop held 20 MHz off at the edge of its fine range reads five counts off. A loss of lock
+sets the sticky bit and, with auto-restart set, runs the whole sequence again from the start-up wait.
+Without auto-restart the detector goes back to acquisition.
+
+If CLK stops, a watchdog in the PRE domain clears LOCK. The CLK domain toggles a heartbeat every fourth
+cycle, slow enough to be seen by PRE down to 55 MHz, and the watchdog flags CLK as stopped after 64 PRE
+cycles with no change. When CLK returns, the flag crosses into the CLK domain, which sets the sticky bit
+and restarts the sequence. If PRE or FB stops, each count times out and reads zero, so the search ends at
+band 0, the range check raises ERROR, D is zero and LOCK stays low.
+
+Clock crossings
+---------------
+
+=========================== ========== ========== ==================================================
+Signal                      From       To         Scheme
+=========================== ========== ========== ==================================================
+RST_N release               pad        CLK, PRE,  asynchronous assert, two-flop release in each domain
+                                       FB
+PRE window                  CLK        PRE        two-flop synchroniser
+FB window                   CLK        FB         two-flop synchroniser
+PRE done flag               PRE        CLK        toggle, two-flop synchroniser
+FB done flag                FB         CLK        toggle, two-flop synchroniser
+PRE and FB counts (12 bits) PRE, FB    CLK        held, read after the done flag has crossed
+heartbeat                   CLK        PRE        toggle every fourth cycle, two-flop synchroniser
+watchdog flag               PRE        CLK        two-flop synchroniser, and gated straight into LOCK
+=========================== ========== ========== ==================================================
+
+Verification
+------------
+
+The logic bench (benches/logic.tcl, `logic.*`) runs the RTL in Icarus around a model of the analog
+blocks: per-band tuning tables f(VCTRL), vforce taps at V_mid, V_L, V_H, V_min and V_max, and a loop that
+pulls VCTRL toward the lock voltage with a 300 ns time constant once CP_EN is high, held within the window
+when the band cannot reach. FB and PRE come from the integrated oscillator frequency. The tables are
+written by tests/cases/make_analog_tables.tcl from the oscillator bench's static points. V_L and V_H are
+VDD/3 and 2 VDD/3, the loop bench's tt reading of about 0.6 and 1.2 V scaled with VDD, and V_min and V_max
+are 0.4 V and VDD - 0.4 V.
+
+The expected band, range result, D and trim come from lib/calibration.tcl on the same tables and
+references. Where a count can fall either side of the threshold, both results are accepted. The cases
+are:
+
+- references of 245, 250 and 255 MHz at tt, ss and ff, each held locked over four 1024-cycle windows;
+- targets 85 MHz beyond band 0 and beyond band 15 at each corner (ERROR set, LOCK low);
+- a stopped oscillator and a stopped reference;
+- reset in the second search step, with every output checked while reset is held;
+- manual override of band and trim;
+- the loop drifted so that, with VCTRL at the window edge, it runs 20 or 45 MHz fast or slow;
+- the FB start phase swept over one FB period in 16 steps, D spreading by at most one count.
+
+The reset test (benches/reset.tcl, `reset.*`) holds RST_N low with PRE and FB stopped, releases it, reads
+every register and starts the oscillator 5 us later, and counts the output bits that were ever unknown.
+
+Results
+-------
+
+The logic bench on the RTL, with the tables from the oscillator bench's schematic runs at tt, ss and ff.
+
+====== ============= ==== ==== == =============
+Corner Reference MHz Band Trim D  LOCK after us
+====== ============= ==== ==== == =============
+tt     245           7    3    62 46.4
+tt     250           6    3    63 45.5
+tt     255           4    2    68 44.6
+ss     245           5    4    57 46.4
+ss     250           4    4    58 45.5
+ss     255           2    3    61 44.6
+ff     245           9    3    63 46.4
+ff     250           8    3    65 45.5
+ff     255           6    2    68 44.6
+====== ============= ==== ==== == =============
+
+Every band, range result, D and trim agrees with the calibration rules on the same tables. At tt and
+250 MHz, band 6 counts 253.7 at V_mid, so the rules allow band 5 or 6 and the logic keeps band 6 in all
+16 FB start phases. Targets 85 MHz beyond band 0 and band 15 end at that band with ERROR set and LOCK
+low at every corner. A stopped oscillator ends at band 0 with ERROR set, D of zero and code 15. A stopped
+reference clears LOCK 67 PRE cycles after the last CLK edge, and the sequence runs again and relocks
+when CLK returns, with the sticky bit set. A loop moved 20 or 45 MHz off, fast or slow, with VCTRL at
+the window edge clears LOCK 1031 CLK cycles after the move, within the first hold window.
+
+One case misses. Over the 16 FB start phases, D reads 62 to 64 at tt, a spread of two counts. Each of
+the two counts is quantised to one FB period on its own, so their difference can move by up to two. The
+reset test finds no unknown output bit.

@@ -1,0 +1,151 @@
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root lib wave.tcl]
+source [file join $root lib vco_measure.tcl]
+
+set corners {tt ss ff}
+set supply {tt 1.8 ss 1.71 ff 1.89}
+set bands 16
+set points 11
+# the vco bench reads each static point 6 to 9 ns after its start
+set read_from 6e-9
+set read_to 9e-9
+set cycle_points 50
+set output [file join $root tests cases analog_tables.svh]
+
+# TYPED TABLE
+# tt ends of each band at 0.4 V and 1.4 V in GHz, read by eye from the plotted tt tuning
+# curves of the oscillator bench and joined by straight lines
+set typed_ends {
+    4.195 4.452  4.133 4.378  4.075 4.310  4.020 4.243  3.968 4.180  3.915 4.120  3.866 4.062  3.818 4.007
+    3.775 3.955  3.732 3.905  3.688 3.856  3.648 3.808  3.608 3.763  3.570 3.720  3.533 3.680  3.497 3.637
+}
+
+proc fail {message} {
+    puts stderr "make_analog_tables: $message"
+    exit 1
+}
+
+# The loop bench reads V_L and V_H near 0.6 V and 1.2 V at tt, and I_u R tracks only VDD.
+proc force_levels {vdd} {
+    return [list [expr {$vdd / 3.0}] [expr {2.0 * $vdd / 3.0}]]
+}
+
+proc typed_table {} {
+    global typed_ends bands points
+    set table {}
+    for {set band 0} {$band < $bands} {incr band} {
+        set low [expr {[lindex $typed_ends [expr {2 * $band}]] * 1e9}]
+        set high [expr {[lindex $typed_ends [expr {2 * $band + 1}]] * 1e9}]
+        set row {}
+        for {set i 0} {$i < $points} {incr i} {
+            set v [expr {0.4 + $i * 0.1}]
+            lappend row [list $v [expr {$low + ($high - $low) * ($v - 0.4)}]]
+        }
+        lappend table $row
+    }
+    return $table
+}
+
+proc read_point {file} {
+    global read_from read_to cycle_points
+    set data [wave::read $file]
+    set times [wave::column $data time]
+    set edges [wave::window [wave::crossings $times [wave::column $data vd] 0 rise] $read_from $read_to]
+    set step [vco::mean_step $times $read_from $read_to]
+    set simulated [wave::frequency $edges]
+    if {$simulated * $step > 1.0 / $cycle_points} {
+        error "[format %.0f [expr {1 / ($simulated * $step)}]] points a cycle in [file tail $file]"
+    }
+    return [list [vco::mean $times [wave::column $data v(vctrl)] $read_from $read_to] \
+        [vco::trap_frequency $simulated $step]]
+}
+
+proc run_table {folder} {
+    global bands points
+    set table {}
+    for {set band 0} {$band < $bands} {incr band} {
+        set row {}
+        for {set i 0} {$i < $points} {incr i} {
+            if {[catch {read_point [file join $folder band${band}_point$i.txt]} point]} {
+                fail "band $band point $i: $point"
+            }
+            lappend row $point
+        }
+        set row [lsort -real -index 0 $row]
+        foreach a [lrange $row 0 end-1] b [lrange $row 1 end] {
+            if {[lindex $b 1] <= [lindex $a 1]} {
+                fail "$folder band $band: the frequency falls between [format %.3f [lindex $a 0]] V and [format %.3f [lindex $b 0]] V"
+            }
+        }
+        lappend table $row
+    }
+    return $table
+}
+
+# SOURCES
+# Each argument is CORNER=FOLDER, a vco bench run folder. A corner with no folder keeps the
+# typed table, and the first line of the output says so.
+set folders [dict create]
+foreach argument $argv {
+    if {![regexp {^(tt|ss|ff)=(.+)$} $argument -> corner folder]} {
+        fail "argument '$argument' is not tt, ss or ff=FOLDER"
+    }
+    if {![file isdirectory $folder]} {
+        fail "no folder $folder"
+    }
+    dict set folders $corner $folder
+}
+
+set sources {}
+set text ""
+set index 0
+foreach corner $corners {
+    set vdd [dict get $supply $corner]
+    if {[dict exists $folders $corner]} {
+        set table [run_table [dict get $folders $corner]]
+        set source "vco bench run at $corner, schematic"
+    } else {
+        set table [typed_table]
+        if {$corner eq "tt"} {
+            set source "typed linear table from the plotted tt tuning curves"
+        } else {
+            set source "no $corner run, the typed tt table stands in"
+        }
+    }
+    lappend sources "$corner: $source"
+    lassign [force_levels $vdd] v_low v_high
+    append text "    table_corner\[$index\] = \"$corner\";\n"
+    append text "    table_source\[$index\] = \"$source\";\n"
+    append text [format "    table_vdd\[%d\] = %.4f;\n" $index $vdd]
+    append text [format "    table_v_low\[%d\] = %.4f;\n" $index $v_low]
+    append text [format "    table_v_high\[%d\] = %.4f;\n" $index $v_high]
+    for {set band 0} {$band < $bands} {incr band} {
+        set i 0
+        foreach point [lindex $table $band] {
+            lassign $point v f
+            append text [format "    table_vctrl\[%d\]\[%d\]\[%d\] = %.5f;\n" $index $band $i $v]
+            append text [format "    table_frequency\[%d\]\[%d\]\[%d\] = %.6e;\n" $index $band $i $f]
+            incr i
+        }
+    }
+    incr index
+}
+
+set f [open $output w]
+puts $f "// Generated by tests/cases/make_analog_tables.tcl, do not edit. [join $sources {; }]."
+puts $f "localparam int TABLE_CORNERS = [llength $corners];"
+puts $f "localparam int TABLE_POINTS = $points;"
+puts $f "string table_corner \[0:[expr {[llength $corners] - 1}]\];"
+puts $f "string table_source \[0:[expr {[llength $corners] - 1}]\];"
+foreach name {vdd v_low v_high} {
+    puts $f "real table_$name \[0:[expr {[llength $corners] - 1}]\];"
+}
+foreach name {vctrl frequency} {
+    puts $f "real table_$name \[0:[expr {[llength $corners] - 1}]\]\[0:[expr {$bands - 1}]\]\[0:[expr {$points - 1}]\];"
+}
+puts $f ""
+puts $f "task automatic load_tables;"
+puts -nonewline $f $text
+puts $f "endtask"
+close $f
+puts "[file tail $output]: [join $sources {; }]"

@@ -1,0 +1,138 @@
+source [file join $::root lib calibration.tcl]
+
+proc close_to {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Mid-window frequencies 50 MHz apart from 4.3 GHz down, as counts against a 250 MHz reference.
+proc ladder_counts {top step reference} {
+    set counts [dict create]
+    for {set band 0} {$band < 16} {incr band} {
+        dict set counts $band [calibration::search_count [expr {$top - $band * $step}] $reference]
+    }
+    return $counts
+}
+
+# COUNTS
+
+test calibration-count-1 {16 times the reference counts the window, 0.4% fast counts 0.4% more} -body {
+    list [format %.3f [calibration::search_count 4.0e9 250e6]] [format %.3f [calibration::search_count 4.016e9 250e6]] \
+        [format %.3f [calibration::search_count 4.0e9 250e6 1024]]
+} -result {256.000 257.024 1024.000}
+
+test calibration-count-2 {a garbled or zero reference fails} -body {
+    list [catch {calibration::search_count 4.0e9 abc}] [catch {calibration::search_count 4.0e9 0}]
+} -result {1 1}
+
+test calibration-gain-1 {90 MHz between V_L and V_H at 250 MHz gives D = 46.08, 245 MHz more} -body {
+    list [format %.2f [calibration::gain_count 3.96e9 4.05e9 250e6]] [format %.2f [calibration::gain_count 3.96e9 4.05e9 245e6]]
+} -result {46.08 47.02}
+
+test calibration-gain-2 {a frequency at V_H below that at V_L fails} -body {
+    calibration::gain_count 4.05e9 3.96e9 250e6
+} -returnCodes error -match glob -result {*is below that at V_L*}
+
+# SEARCH
+
+test calibration-search-1 {the target in band 6 ends there, and each step's decision} -body {
+    set counts [ladder_counts 4.3e9 50e6 250e6]
+    list [calibration::search_bands $counts] [calibration::decisions [dict get $counts 6]] \
+        [calibration::decisions [dict get $counts 7]]
+} -result {6 1 0}
+
+test calibration-search-2 {a count exactly at the threshold keeps the bit} -body {
+    list [calibration::keep_bit 254] [calibration::keep_bit 253] [calibration::decisions 254.0] [calibration::decisions 253.0]
+} -result {1 0 1 0}
+
+test calibration-search-3 {a count between whole numbers either side of the threshold can go both ways} -body {
+    set counts [ladder_counts 4.3e9 50e6 250e6]
+    dict set counts 7 253.7
+    list [calibration::decisions 253.7] [calibration::search_bands $counts]
+} -result {{1 0} {6 7}}
+
+test calibration-search-4 {a target above the bank ends at band 0, below it at band 15} -body {
+    list [calibration::search_bands [ladder_counts 3.8e9 20e6 250e6]] \
+        [calibration::search_bands [ladder_counts 4.9e9 20e6 250e6]]
+} -result {0 15}
+
+test calibration-search-5 {the search on whole counts picks one band in the order of its steps} -body {
+    set counts [dict create]
+    for {set band 0} {$band < 16} {incr band} {
+        dict set counts $band [expr {270 - 3 * $band}]
+    }
+    # 270 - 3 b >= 254 up to band 5
+    calibration::search_band $counts
+} -result 5
+
+test calibration-search-6 {counts that rise with the code or are missing fail} -body {
+    set rising [dict create]
+    for {set band 0} {$band < 16} {incr band} {
+        dict set rising $band [expr {240 + $band}]
+    }
+    list [catch {calibration::search_bands $rising} message] $message [catch {calibration::search_bands {0 256}}]
+} -result {1 {calibration: band 1 is not slower than band 0} 1}
+
+# RANGE CHECK
+
+test calibration-range-1 {the target inside the span raises no error, beyond either end it does} -body {
+    list [calibration::range_error 250 260] [calibration::range_error 250 255] [calibration::range_error 257 270] \
+        [calibration::range_error 256 256]
+} -result {0 1 1 0}
+
+test calibration-range-2 {counts given the wrong way round or garbled fail} -body {
+    list [catch {calibration::range_error 260 250}] [catch {calibration::range_error 250 x}] [catch {calibration::range_error 250.5 260}]
+} -result {1 1 1}
+
+test calibration-range-3 {expected counts near the edge give both outcomes} -body {
+    list [calibration::range_errors 240.2 255.4] [calibration::range_errors 240.2 262.0] [calibration::range_errors 240.0 250.0]
+} -result {{0 1} 0 1}
+
+# TRIM
+
+test calibration-trim-1 {the plan's D of 45 gives code 7, the measured tt gain of about 67 code 2} -body {
+    list [calibration::trim_code 45] [calibration::trim_code 67] [calibration::trim_code 90]
+} -result {7 2 0}
+
+test calibration-trim-2 {a midpoint goes to the higher current, whichever side it is reached from} -body {
+    # (37 + 6 x 7) x 50 = 3950 = 2 x 1975, the midpoint of codes 6 and 7
+    list [calibration::trim_code 50 1975] [calibration::trim_code 50 1974] [calibration::trim_code 51 1975]
+} -result {7 6 6}
+
+test calibration-trim-3 {no gain takes code 15, a very large gain code 0} -body {
+    list [calibration::trim_code 0] [calibration::trim_code 4095]
+} -result {15 0}
+
+test calibration-trim-4 {the code's current times D lies nearest the target} -body {
+    set worst 0
+    foreach gain {30 40 45 52 60 67 75} {
+        set code [calibration::trim_code $gain]
+        set error [expr {abs([calibration::pump_current $code] / 10e-6 * $gain - 1800)}]
+        foreach other {-1 1} {
+            set neighbour [expr {$code + $other}]
+            if {$neighbour >= 0 && $neighbour <= 15} {
+                set other_error [expr {abs([calibration::pump_current $neighbour] / 10e-6 * $gain - 1800)}]
+                if {$other_error < $error} {
+                    set worst 1
+                }
+            }
+        }
+    }
+    set worst
+} -result 0
+
+test calibration-trim-5 {a garbled, negative or fractional gain fails} -body {
+    list [catch {calibration::trim_code abc}] [catch {calibration::trim_code -3}] [catch {calibration::trim_code 45.5}] \
+        [catch {calibration::trim_code 45 0}]
+} -result {1 1 1 1}
+
+test calibration-pump-1 {the legs give 200 uA at code 0 and 650 uA at code 15} -body {
+    list [format %.0f [expr {[calibration::pump_current 0] * 1e6}]] [format %.0f [expr {[calibration::pump_current 15] * 1e6}]] \
+        [catch {calibration::pump_current 16}]
+} -result {200 650 1}
+
+# LOCK
+
+test calibration-lock-1 {within one count of the window is lock, two off is not, in both directions} -body {
+    list [calibration::lock_ok 1023 1024] [calibration::lock_ok 1025 1024] [calibration::lock_ok 1026 1024] \
+        [calibration::lock_ok 1022 1024]
+} -result {1 1 0 0}
