@@ -101,9 +101,12 @@ proc expected {corner reference} {
         }
         set target [expr {16 * $reference}]
         set reachable [expr {[tuning $corner $band $v_min] <= $target && $target <= [tuning $corner $band $v_max]}]
+        set low [tuning $corner $band [dict get $table $corner v_low]]
+        set high [tuning $corner $band [dict get $table $corner v_high]]
+        # The model rounds every FB and CLK half period to the femtosecond, so a count within 0.01
+        # of a whole number may land on either side of it.
         dict set result band $band [dict create errors $errors lock $reachable \
-            gain [calibration::gain_count [tuning $corner $band [dict get $table $corner v_low]] \
-                [tuning $corner $band [dict get $table $corner v_high]] $reference]]
+            gain [calibration::gain_count $low $high $reference] gains [calibration::gain_readings $low $high $reference "" 0.01]]
     }
     return $result
 }
@@ -156,8 +159,8 @@ proc check_calibration {result corner reference} {
         lappend misses "error [dict get $result error], rules give [join [dict get $rule errors] { or }]"
     }
     set gain [dict get $result gain]
-    if {abs($gain - [dict get $rule gain]) >= 2} {
-        lappend misses [format "D %d against %.2f" $gain [dict get $rule gain]]
+    if {$gain ni [dict get $rule gains]} {
+        lappend misses [format "D %d, rules give %s for %.2f" $gain [join [dict get $rule gains] { or }] [dict get $rule gain]]
     }
     set code [calibration::trim_code $gain]
     if {[dict get $result trim] != $code} {

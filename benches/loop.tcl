@@ -1,5 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib loop_measure.tcl]
+source [file join $root lib start_state.tcl]
+source [file join $root lib noise_decks.tcl]
 
 set mode [lindex $argv 0]
 if {$mode ni {loop model}} {
@@ -75,12 +77,15 @@ set pump_offset 1e-9
 set pump_cycles 4
 set pump_start 1e-9
 
-# loop: pre-run to read the FB phase with the pump off, then the step run, where the pump runs
+# loop: pre-run with the pump off to read the FB phase and the free-running frequency over
+# free_span once the oscillator has settled, then the step run and its twin, where the pump runs
 # lock_cycles in lock before REF steps. With the step at CP_EN, the first pulse moved VCTRL by
 # about a quarter of what the pump fit predicts, so the loop started late against the model.
 set preset 250e-12
-set enable_after 30e-9
-set lock_cycles 5
+set enable_after 48e-9
+set free_span 8e-9
+set lock_cycles 8
+set decay_cycles 13
 set loop_cycles 40
 set ratio_cycles 10
 set first_cycles 4
@@ -97,6 +102,15 @@ set model_delay 10e-12
 set pump_ramp 1e-15
 set model_steps {2.5e-12 2.1e-12 1.7e-12}
 set model_limit 300
+
+# jitter estimate: charge kicks on the tank at 200 steps a cycle, and .noise at bias points
+set kick_step 1.25e-12
+set kicks 32
+set kick_first 12e-9
+set kick_charge 2e-15
+set kick_width 3e-12
+set bias_points 8
+set node_load 10e-15
 
 proc cpu_seconds {} {
     set f [open /proc/self/stat]
@@ -136,11 +150,19 @@ foreach level {vco div16 div4 pll_analog} {
 if {![file exists [file join $root build model vco_model.osdi]]} {
     fail "no build/model/vco_model.osdi; run make model"
 }
+# at ff the oscillator with its chain had no DC solution until the chain's state was held
+set chain_files [list $netlist [file join $root spice div16.spice] [file join $root spice div4.spice]]
+if {[catch {start_state::divider_ic $chain_files xpll.xdiv xpll.xpre $vdd xpll.xclk} loop_start]} {
+    fail $loop_start
+}
+if {[catch {start_state::divider_ic $chain_files xdiv xpre $vdd} block_start]} {
+    fail $block_start
+}
 
 # RUNS
 # The kit's varactor model leaves its range (cosh, or a product) in its B source while
-# ngspice steps gmin for the operating point, and ngspice recovers. Those messages are
-# not failures before the initial transient solution; any later one is.
+# ngspice steps gmin or the sources for the operating point, and ngspice recovers. Those
+# messages are not failures before the initial transient solution; any later one is.
 proc log_problem {name} {
     global folder
     set f [open [file join $folder $name.log]]
@@ -150,7 +172,13 @@ proc log_problem {name} {
     if {$start > 0} {
         set operating [string range $output 0 [expr {$start - 1}]]
         regsub -all -line {^Error: [^\n]* out of range for \S+\n\s*in line b\.\S+\.bcg$} $operating {} operating
+        # gmin and source stepping warn on their way to a solution that was then found
+        regsub -all -line {^Warning: (singular matrix|[A-Za-z ]*stepping failed)[^\n]*$} $operating {} operating
         set output "$operating[string range $output $start end]"
+    }
+    # the halt at the stop time, and the word on the step it cut off
+    if {[regexp {condition met: stop\s+when time >} $output]} {
+        regsub {doAnalyses: [^\n]*\n\s*tran simulation interrupted} $output {} output
     }
     if {[regexp -line {^.*(Error|ERROR|[Ii]nterrupted|[Tt]imestep too small|[Ss]ingular matrix|aborted).*$} $output line]} {
         return "$name: $line (see [file join $folder $name.log])"
@@ -280,7 +308,7 @@ proc enable_wave {at} {
 
 # The whole loop with band, trim and SEL preset; enable is the CP_EN waveform and ref the REF one.
 proc loop_deck {title band select enable ref ic} {
-    global trim control_ohm reference_ohm output_load logic_load
+    global trim control_ohm reference_ohm output_load logic_load loop_start
     set text [preamble $title]
     append text [bits b $band 4] [bits t $trim 4] [bits sel $select 3]
     append text "bcpen cpensrc 0 v = $enable\nrcpen cpensrc cp_en $control_ohm\n"
@@ -288,15 +316,22 @@ proc loop_deck {title band select enable ref ic} {
     append text "xpll vdd 0 en ref b3 b2 b1 b0 t3 t2 t1 t0 sel2 sel1 sel0 cp_en clkout pre clk fb pll_analog\n"
     append text "cout clkout 0 $output_load\ncpre pre 0 $logic_load\ncclk clk 0 $logic_load\n"
     # an unequal start lets the tank leave its balanced DC point at once
-    append text ".ic v(xpll.tp)=1.2 v(xpll.tn)=1.0 $ic\n"
+    append text ".ic v(xpll.tp)=1.2 v(xpll.tn)=1.0 $ic\n$loop_start"
     return $text
+}
+
+# A transient is halted by a breakpoint at its first point past the stop time and never takes its
+# own final step. That step, cut short to land on the final time, failed now and then: ngspice
+# cut it 13 more times as the varactor's charge (log cosh) overflowed, and the run was lost.
+proc tran_line {step stop} {
+    return "stop when time > $stop\ntran $step [expr {$stop + 40 * $step}] 0 $step\n"
 }
 
 proc control {stop vectors file} {
     global folder step_max
     set text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "save [join $vectors]\n"
-    append text "tran $step_max $stop 0 $step_max\n"
+    append text [tran_line $step_max $stop]
     append text "let vd = v(xpll.tp) - v(xpll.tn)\n"
     append text "wrdata [file join $folder $file.txt] vd [join [lrange $vectors 2 end]]\n"
     append text "rusage all\n.endc\n.end\n"
@@ -315,7 +350,7 @@ proc fit_deck {band name level} {
 # Oscillator, dividers, outbuf, pump (off) and vforce (released) on VCTRL, without the filter,
 # held through a large resistor and stepped by a bench current.
 proc cap_deck {band level current} {
-    global trim control_ohm output_load logic_load cap_hold_ohm cap_step_at cap_stop step_max folder
+    global trim control_ohm output_load logic_load cap_hold_ohm cap_step_at cap_stop step_max folder block_start
     set text [preamble "loop control capacitance $level V [expr {$current > 0 ? "up" : "down"}]"]
     append text [bits b $band 4] [bits t $trim 4] [bits sel 0 3]
     append text "rcpen 0 cp_en $control_ohm\nrup 0 up $control_ohm\nrupb hi upb $control_ohm\n"
@@ -329,10 +364,10 @@ proc cap_deck {band level current} {
     append text "cout clkout 0 $output_load\ncpre pre 0 $logic_load\n"
     append text "vhold hold 0 $level\nrhold hold vctrl $cap_hold_ohm\n"
     append text "istep 0 vctrl pwl(0 0 $cap_step_at 0 [expr {$cap_step_at + 10e-12}] $current)\n"
-    append text ".ic v(tp)=1.2 v(tn)=1.0\n"
+    append text ".ic v(tp)=1.2 v(tn)=1.0\n$block_start"
     set name cap_[format %.3f $level]_[expr {$current > 0 ? "up" : "down"}]
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(vctrl)\n"
-    append text "tran $step_max $cap_stop 0 $step_max\n"
+    append text [tran_line $step_max $cap_stop]
     append text "wrdata [file join $folder $name.txt] v(vctrl)\nrusage all\n.endc\n.end\n"
     return [list $name $text]
 }
@@ -356,7 +391,7 @@ proc force_deck {select name} {
 # Oscillator, dividers, outbuf, pump (off) and vforce (released), VCTRL set by the bench and
 # stepped when stepped is 1.
 proc lag_deck {band name stepped} {
-    global trim control_ohm output_load logic_load lag_step lag_at lag_stop lag_ohm mid edge step_max folder
+    global trim control_ohm output_load logic_load lag_step lag_at lag_stop lag_ohm mid edge step_max folder block_start
     set text [preamble "loop tuning lag on band $band, [expr {$stepped ? "stepped" : "flat"}]"]
     append text [bits b $band 4] [bits t $trim 4] [bits sel 0 3]
     append text "rcpen 0 cp_en $control_ohm\nrup 0 up $control_ohm\nrupb hi upb $control_ohm\n"
@@ -372,9 +407,10 @@ proc lag_deck {band name stepped} {
     append text "bstep stepsrc 0 v = $low + [expr {$stepped * $lag_step / 2}] * (1 + tanh((time - $lag_at) / [expr {$edge / 2.2}]))\n"
     append text "rstep stepsrc vctrl $lag_ohm\n"
     # an .ic on VCTRL against the stiff source overflowed the varactor's cosh at the first step
-    append text ".ic v(tp)=1.2 v(tn)=1.0\n"
+    append text ".ic v(tp)=1.2 v(tn)=1.0\n$block_start"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(tp) v(tn) v(vctrl)\n"
-    append text "tran $step_max $lag_stop 0 $step_max\nlet vd = v(tp) - v(tn)\n"
+    append text [tran_line $step_max $lag_stop]
+    append text "let vd = v(tp) - v(tn)\n"
     append text "wrdata [file join $folder $name.txt] vd v(vctrl)\nrusage all\n.endc\n.end\n"
     return $text
 }
@@ -404,7 +440,7 @@ proc pump_deck {level} {
     append text "vhold vctrl 0 $level\n"
     set stop [expr {$pump_start + 2 * $pump_cycles * $period}]
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append text "save v(refd) v(fbd) v(up) v(dn) i(vhold)\ntran $step_max $stop 0 $step_max\n"
+    append text "save v(refd) v(fbd) v(up) v(dn) i(vhold)\n" [tran_line $step_max $stop]
     append text "wrdata [file join $folder pump.txt] v(refd) v(fbd) v(up) v(dn) i(vhold)\nrusage all\n.endc\n.end\n"
     return $text
 }
@@ -713,18 +749,45 @@ if {$mode eq "model"} {
     if {$settle > $settle_stop - $settle_final} {
         fail "settle: the phase error never stayed within [expr {$settle_tolerance * 1e12}] ps"
     }
+
+    # JITTER ESTIMATE
+    set setup [dict create corner $::env(SIGNOFF_CORNER) header $header netlist $netlist root $root \
+        folder $folder vdd $vdd band $band trim $trim vctrl $lock_vctrl step_max $kick_step \
+        reference $reference edge $edge ratio $ratio kicks $kicks kick_first $kick_first \
+        kick_charge $kick_charge kick_width $kick_width bias_points $bias_points node_load $node_load \
+        temperature [noise::header_temperature $header] receivers 2 start $block_start]
+    set measured [dict create kvco $kvco pump_up [dict get $fit pump_up] pump_down [dict get $fit pump_down] \
+        reset_delay [dict get $fit reset_delay] vctrl_cap [loop::polyval [list [dict get $fit c0] \
+        [dict get $fit c1] [dict get $fit c2]] [expr {$lock_vctrl - $mid}]]]
+    if {[catch {noise::jitter_inputs $setup $measured} json]} {
+        fail "jitter: $json"
+    }
+    set input [file join $folder jitter_input.json]
+    set f [open $input w]
+    puts $f $json
+    close $f
+    if {[catch {exec python3 [file join $root model jitter_budget.py] --table [file join $folder phase_noise.txt] $input 2>@1} budget]} {
+        fail "jitter: $budget"
+    }
+    if {![regexp -line {^jitter_estimate_ps = (\S+)$} $budget -> jitter] || ![string is double -strict $jitter]} {
+        fail "jitter: no total in the budget's output"
+    }
+
     print_fit
     puts [format "settle_us = %.3f" [expr {$settle * 1e6}]]
     puts [format "settle_final_error_ps = %.2f" [expr {$final * 1e12}]]
+    puts [string trim $budget]
+    puts "jitter_ps = $jitter"
     puts [format "cpu_s = %.1f" [cpu_seconds]]
     exit 0
 }
 
 # TRANSISTOR LOOP
+# The pre-run holds the pump off and reads the free-running frequency at the fitted lock voltage
+# once the oscillator has settled; the fits read it earlier, so the loop would start off lock.
 set pre_stop [expr {$enable_after + 2 * $period}]
-set ic "v(xpll.vctrl)=$lock_vctrl"
-set loop_vectors {v(xpll.tp) v(xpll.tn) v(xpll.vctrl) v(xpll.refi) v(fb) v(ref) i(vdd)}
-set text [loop_deck "loop pre-run, pump off" $band 0 0 [reference_wave $reference_delay] $ic]
+set loop_vectors {v(xpll.tp) v(xpll.tn) v(xpll.vctrl) v(xpll.refi) v(xpll.fbi) v(ref) i(vdd)}
+set text [loop_deck "loop pre-run, pump off" $band 0 0 [reference_wave $reference_delay] "v(xpll.vctrl)=$lock_vctrl"]
 append text [control $pre_stop $loop_vectors prerun]
 run_all [list prerun $text]
 
@@ -732,40 +795,61 @@ set data [read_run prerun]
 set times [wave::column $data time]
 set ref_edges [edges_of $data $times v(xpll.refi) rise 0]
 set source_edges [edges_of $data $times v(ref) rise 0]
-set fb_edges [edges_of $data $times v(fb) rise 0]
+set fb_edges [edges_of $data $times v(xpll.fbi) rise 0]
 set fb_first [loop::earliest_from $fb_edges [expr {$enable_after + $period / 2}]]
 set buffer_delay [expr {[lindex $ref_edges end] - [lindex $source_edges end]}]
 if {$fb_first eq "" || $buffer_delay < 0 || $buffer_delay > $period / 2} {
     fail "pre-run: no FB edge after [expr {$enable_after * 1e9}] ns, or no REF edge through refbuf"
 }
 set tank_edges [wave::crossings $times [wave::column $data vd] 0 rise]
-set free_frequency [wave::frequency [wave::window $tank_edges [expr {$enable_after - 2 * $period}] $enable_after]]
-set free_vctrl [loop::mean $times [wave::column $data v(xpll.vctrl)] [expr {$enable_after - 2 * $period}] $enable_after]
+set free_from [expr {$enable_after - $free_span}]
+set free_frequency [wave::frequency [wave::window $tank_edges $free_from $enable_after]]
+set free_vctrl [loop::mean $times [wave::column $data v(xpll.vctrl)] $free_from $enable_after]
+# VCTRL itself moves in the pre-run as the tank starts, so the preset is corrected, not VCTRL
+if {[catch {loop::start_vctrl $lock_vctrl $free_frequency $target $kvco} start_vctrl]} {
+    fail "pre-run: $start_vctrl"
+}
 
-# REF at the detector on this FB edge until the step, then leading it by the preset step
+# Step and twin: the same deck from the corrected voltage, REF on the FB edge until the step,
+# then leading by the preset step in one and not in the other. Their difference is the loop's
+# own response, free of what the twin does by itself.
 set delay [expr {fmod($fb_first - $buffer_delay, $period)}]
 set enable_at [expr {$fb_first - $period / 2}]
 set step_edge [expr {$fb_first + $lock_cycles * $period}]
 set shift_at [expr {$step_edge - $buffer_delay - $period / 4}]
 set main_stop [expr {$step_edge + $loop_cycles * $period}]
-set text [loop_deck "loop step of $preset s from lock" $band 0 [enable_wave $enable_at] \
+set ic "v(xpll.vctrl)=$start_vctrl"
+set step_text [loop_deck "loop step of $preset s from lock" $band 0 [enable_wave $enable_at] \
     [reference_wave $delay $shift_at $preset] $ic]
-append text [control $main_stop $loop_vectors step]
-run_all [list step $text]
+append step_text [control $main_stop $loop_vectors step]
+set twin_text [loop_deck "loop twin of the step run, no step" $band 0 [enable_wave $enable_at] \
+    [reference_wave $delay] $ic]
+append twin_text [control $main_stop $loop_vectors twin]
+run_all [list step $step_text twin $twin_text]
 
-set data [read_run step]
-set times [wave::column $data time]
-set ref_edges [wave::window [edges_of $data $times v(xpll.refi) rise 0] [expr {$step_edge - $period / 2}] $main_stop]
-set fb_edges [edges_of $data $times v(fb) rise 0]
-set pairs [lrange [loop::phase_errors $ref_edges $fb_edges $period] 0 [expr {$loop_cycles - 1}]]
-if {[llength $pairs] < $loop_cycles} {
-    fail "step: [llength $pairs] detector cycles, not $loop_cycles"
+proc detector_errors {name} {
+    global step_edge period main_stop loop_cycles
+    set data [read_run $name]
+    set times [wave::column $data time]
+    set ref_edges [wave::window [edges_of $data $times v(xpll.refi) rise 0] [expr {$step_edge - $period / 2}] $main_stop]
+    set pairs [lrange [loop::phase_errors $ref_edges [edges_of $data $times v(xpll.fbi) rise 0] $period] 0 [expr {$loop_cycles - 1}]]
+    if {[llength $pairs] < $loop_cycles} {
+        fail "$name: [llength $pairs] detector cycles, not $loop_cycles"
+    }
+    return [list $data $times $ref_edges $pairs]
 }
-set loop_errors [lmap pair $pairs {lindex $pair 1}]
+
+lassign [detector_errors twin] data times ref_edges pairs
+set twin_errors [lmap pair $pairs {lindex $pair 1}]
+lassign [detector_errors step] data times ref_edges pairs
+set step_errors [lmap pair $pairs {lindex $pair 1}]
 set cycle_times [lmap pair $pairs {lindex $pair 0}]
+if {[catch {loop::response $step_errors $twin_errors} loop_errors]} {
+    fail "step against twin: $loop_errors"
+}
 set start_error [lindex $loop_errors 0]
+
 set vctrl [wave::column $data v(xpll.vctrl)]
-set start_vctrl [loop::mean $times $vctrl [expr {[lindex $cycle_times 0] - $period}] [lindex $cycle_times 0]]
 set tank_edges [wave::crossings $times [wave::column $data vd] 0 rise]
 set last_from [lindex $cycle_times [expr {$loop_cycles - 1 - $ratio_cycles}]]
 set last_to [lindex $cycle_times end]
@@ -779,10 +863,10 @@ if {[catch {
     fail "step: $message"
 }
 
-# same step in the model, started at the transistor loop's first detector cycle
+# same step in the model, from its own lock voltage
 set first [expr {$period / 2}]
 set model_stop [expr {$first + $loop_cycles * $period}]
-run_model model_step [list "model step of $preset s from lock" $fit $start_vctrl $start_error \
+run_model model_step [list "model step of $preset s from lock" $fit $lock_vctrl $start_error \
     $first $model_stop 0 model_step]
 set data [read_run model_step]
 set times [wave::column $data time]
@@ -795,17 +879,24 @@ set model_errors [lmap pair $model_pairs {lindex $pair 1}]
 set agreement [loop::agreement_pct $loop_errors $model_errors $preset]
 
 set table [open [file join $folder step_errors.csv] w]
-puts $table "cycle,transistor_ps,model_ps"
+puts $table "cycle,step_ps,twin_ps,response_ps,model_ps"
 set k 0
-foreach a $loop_errors b $model_errors {
-    puts $table [format "%d,%.2f,%.2f" [incr k] [expr {$a * 1e12}] [expr {$b * 1e12}]]
+foreach a $step_errors b $twin_errors c $loop_errors d $model_errors {
+    puts $table [format "%d,%.2f,%.2f,%.2f,%.2f" [incr k] [expr {$a * 1e12}] [expr {$b * 1e12}] [expr {$c * 1e12}] [expr {$d * 1e12}]]
 }
 close $table
 
 print_fit
-puts [format "free_running_error_ppm = %.0f" [expr {([loop::polyval $tuning [expr {$free_vctrl - $mid}]] / $free_frequency - 1) * 1e6}]]
+puts [format "free_running_error_ppm = %.0f" [expr {($free_frequency / $target - 1) * 1e6}]]
+puts [format "free_running_vctrl_v = %.4f" $free_vctrl]
+puts [format "start_vctrl_v = %.4f" $start_vctrl]
+puts [format "twin_first_ps = %.1f" [expr {[lindex $twin_errors 0] * 1e12}]]
+puts [format "twin_drift_ps = %.1f" [expr {([lindex $twin_errors end] - [lindex $twin_errors 0]) * 1e12}]]
 puts [format "start_error_ps = %.1f" [expr {$start_error * 1e12}]]
+puts [format "decay_%d_pct = %.1f" $decay_cycles [expr {100 * [lindex $loop_errors $decay_cycles-1] / $start_error}]]
+puts [format "model_decay_%d_pct = %.1f" $decay_cycles [expr {100 * [lindex $model_errors $decay_cycles-1] / [lindex $model_errors 0]}]]
 puts [format "ratio_ppm = %.1f" $ratio_ppm]
+puts [format "residual_step_run_pct = %.1f" [expr {100 * abs([lindex $step_errors end]) / $preset}]]
 puts [format "residual_pct = %.1f" [expr {100 * abs([lindex $loop_errors end]) / $preset}]]
 puts "correction_ok = $correction_ok"
 puts [format "agreement_pct = %.1f" $agreement]

@@ -38,9 +38,12 @@ cload out 0 200f
 xpump iu_cp iu_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p 1u 0 5p uic
+* The start is over within 300 ns at every corner, so 600 ns leaves the last 50 ns for the
+* final frequency; a start later than that fails the bench rather than passing it.
+tran 1p 600n 0 5p uic
 wrdata startup.txt v(tp) v(tn) v(en) i(vprobe)
 rusage all
 .endc

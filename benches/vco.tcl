@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib wave.tcl]
 source [file join $root lib vco_measure.tcl]
+source [file join $root lib start_state.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists ::env($name)]} {
@@ -18,6 +19,10 @@ set vdd $::env(SIGNOFF_VDD)
 # SETTINGS
 set bands 16
 set parallel 3
+# runs at once on a shared machine
+if {[info exists ::env(VCO_PARALLEL)]} {
+    set parallel $::env(VCO_PARALLEL)
+}
 set window_low 0.4
 set window_high [expr {$vdd - 0.4}]
 set mid [expr {$vdd / 2}]
@@ -42,10 +47,7 @@ set step_max 4e-12
 set cycle_points 50
 set control_ohm 1000
 set bit_ohm 100
-set bias_current 100e-6
 set output_load 200e-15
-# div2_cml and outbuf inputs until their netlists exist
-set stand_in_load 30e-15
 set target 4.0e9
 set cap_band 8
 set cap_levels [list low $window_low mid $mid high $window_high]
@@ -80,24 +82,29 @@ proc has_cell {netlist cell} {
 }
 
 # BLOCKS PRESENT
-set use_bias [has_cell $netlist bias]
-set use_dividers [expr {[has_cell $netlist div2_cml] && [has_cell $netlist cml2cmos] \
-    && [has_cell $netlist tspc_div2] && [file exists [file join $root spice div16.spice]] \
-    && [file exists [file join $root spice div4.spice]]}]
-set use_outbuf [has_cell $netlist outbuf]
-if {![has_cell $netlist vco_core]} {
-    fail "no vco_core in $netlist"
+foreach cell {vco_core bias div2_cml cml2cmos tspc_div2 outbuf} {
+    if {![has_cell $netlist $cell]} {
+        fail "no $cell in $netlist"
+    }
+}
+foreach level {vco div16 div4} {
+    if {![file exists [file join $root spice $level.spice]]} {
+        fail "no spice/$level.spice"
+    }
+}
+# at ff the oscillator with its chain had no DC solution until the chain's state was held
+if {[catch {start_state::divider_ic [list $netlist [file join $root spice div16.spice] \
+        [file join $root spice div4.spice]] xdiv16 xdiv4 $vdd} divider_start]} {
+    fail $divider_start
 }
 
 # DECKS
 proc common {band} {
-    global header netlist root vdd use_bias use_dividers use_outbuf bit_ohm bias_current output_load stand_in_load
+    global header netlist root vdd bit_ohm output_load divider_start
     set text "[list .include $header]\n[list .include $netlist]\n"
     append text "[list .include [file join $root spice vco.spice]]\n"
-    if {$use_dividers} {
-        append text "[list .include [file join $root spice div16.spice]]\n"
-        append text "[list .include [file join $root spice div4.spice]]\n"
-    }
+    append text "[list .include [file join $root spice div16.spice]]\n"
+    append text "[list .include [file join $root spice div4.spice]]\n"
     # at ff the operating point failed on the varactor's inner node until every node had a 1 Tohm shunt
     append text ".option method=trap rshunt=1e12\n"
     append text "vdd vdd 0 {vdd}\nvddvco vddvco 0 {vdd}\n"
@@ -105,27 +112,13 @@ proc common {band} {
         set level [expr {(($band >> $bit) & 1) * $vdd}]
         append text "vb$bit b${bit}src 0 $level\nrb$bit b${bit}src b$bit $bit_ohm\n"
     }
-    if {$use_bias} {
-        append text "xbias vdd 0 vdd ibvco ibcml ibbuf iucp iuvf bias\n"
-        append text "riucp iucp 0 5k\nriuvf iuvf 0 5k\n"
-    } else {
-        foreach port {ibvco ibcml ibbuf} {
-            append text "i$port vdd $port $bias_current\n"
-        }
-    }
+    append text "xbias vdd 0 vdd ibvco ibcml ibbuf iucp iuvf bias\n"
+    append text "riucp iucp 0 5k\nriuvf iuvf 0 5k\n"
     append text "xvco vddvco 0 tp tn vctrl b3 b2 b1 b0 ibvco vco\n"
-    if {$use_dividers} {
-        append text "xdiv16 vdd 0 tp tn ibcml fb div16\nxdiv4 vdd 0 fb pre div4\n"
-    } else {
-        append text "cstandp tp 0 $stand_in_load\ncstandn tn 0 $stand_in_load\n"
-    }
-    if {$use_outbuf} {
-        append text "xbuf vdd 0 tp tn clkout ibbuf outbuf\ncout clkout 0 $output_load\n"
-    } else {
-        append text "cbufp tp 0 $stand_in_load\ncbufn tn 0 $stand_in_load\n"
-    }
+    append text "xdiv16 vdd 0 tp tn ibcml fb div16\nxdiv4 vdd 0 fb pre div4\n"
+    append text "xbuf vdd 0 tp tn clkout ibbuf outbuf\ncout clkout 0 $output_load\n"
     # an unequal start lets the tank leave its balanced DC point at once
-    append text ".ic v(tp)=1.2 v(tn)=1.0\n"
+    append text ".ic v(tp)=1.2 v(tn)=1.0\n$divider_start"
     return $text
 }
 
@@ -135,7 +128,7 @@ proc point_level {i} {
 }
 
 proc band_deck {band} {
-    global folder window_low intervals point_stop swing_to end_stop step_max control_ohm use_dividers
+    global folder window_low intervals point_stop swing_to end_stop step_max control_ohm
     set text "vco band $band\n[common $band]"
     append text ".param level=$window_low\n"
     append text "vcs vcsrc 0 {level}\nrcs vcsrc vctrl $control_ohm\n"
@@ -148,9 +141,7 @@ proc band_deck {band} {
         }
         if {$i == 0 || $i == $intervals} {
             set stop $end_stop
-            if {$use_dividers} {
-                lappend saved v(fb) v(pre)
-            }
+            lappend saved v(fb) v(pre)
         }
         append text "alterparam level=[point_level $i]\nreset\n"
         append text "tran $step_max $stop 0 $step_max\n"
@@ -322,13 +313,11 @@ for {set band 0} {$band < $bands} {incr band} {
         if {$gain <= 0} {
             error "frequency falls as VCTRL rises"
         }
-        if {$use_dividers} {
-            foreach end [list $low $high] {
-                set data [dict get $end data]
-                set oscillator [wave::window [wave::crossings [wave::column $data time] [wave::column $data vd] 0 rise] \
-                    3e-9 $end_stop]
-                incr divider_errors [end_errors $data $oscillator 0 $end_stop]
-            }
+        foreach end [list $low $high] {
+            set data [dict get $end data]
+            set oscillator [wave::window [wave::crossings [wave::column $data time] [wave::column $data vd] 0 rise] \
+                3e-9 $end_stop]
+            incr divider_errors [end_errors $data $oscillator 0 $end_stop]
         }
     } message]} {
         fail "band $band: $message"
@@ -377,11 +366,7 @@ puts [format "cover_high_ghz = %.4f" [expr {$cover_high / 1e9}]]
 puts [format "overlap_min_pct = %.1f" $overlap]
 puts [format "swing_min_v = %.3f" [tcl::mathfunc::min {*}$swings]]
 puts [format "swing_max_v = %.3f" [tcl::mathfunc::max {*}$swings]]
-if {$use_dividers} {
-    puts "divider_errors = $divider_errors"
-} else {
-    puts stderr "vco: dividers not built yet; tank loaded with [expr {$stand_in_load * 1e15}] fF a side and no divider count"
-}
+puts "divider_errors = $divider_errors"
 puts [format "kvco_mhz_v = %.1f" [expr {[mean_of $gains] / 1e6}]]
 puts [format "slope_spread_mid_pct = %.1f" [tcl::mathfunc::max {*}$spreads_mid]]
 puts [format "slope_spread_wide_pct = %.1f" [tcl::mathfunc::max {*}$spreads_wide]]

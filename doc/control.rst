@@ -73,7 +73,8 @@ synchroniser carries it into the counting domain, whose counter runs while the s
 open. When the window closes, the counting domain holds the count and toggles a done flag, which crosses
 back through two flops. The count has been stable for at least one edge of its own clock before the flag
 toggles, so the CLK domain reads it once the flag has crossed. If the flag does not arrive within twice
-the window from its opening, the count is taken as zero, which covers a stopped oscillator.
+the window from its opening, the count is taken as zero, which covers a stopped oscillator. PRE is
+counted in whole cycles and FB in half cycles.
 
 The band search starts at band 8 with VCTRL forced to V_mid. Each step sets the next bit, MSB first,
 waits 8 cycles, counts PRE over W_s = 256 cycles and clears the bit again if the count is below the
@@ -85,9 +86,30 @@ At band 0 or 15 alone, the logic forces V_min and then V_max, waits 64 cycles at
 W_s. ERROR is raised when the count at V_max is below W_s or the count at V_min is above it. The sequence
 goes on and the loop is still closed at that band, but it cannot lock there.
 
-The gain measurement forces V_L, waits 64 cycles, counts FB over W_g = 512 cycles, and does the same at
-V_H. D is the difference (zero if negative). One count of D is one FB period, and D is 128 times the
-frequency difference over the reference, about 60 at tt with the tables below.
+The gain measurement forces V_L, waits 64 cycles, counts FB half cycles over W_g = 512 cycles, and does
+the same at V_H. D is half the difference of the two counts with halves rounded up (zero if negative).
+One count of D is one FB period, and D is 128 times the frequency difference over the reference, about
+60 at tt with the tables below.
+
+A count of whole FB cycles is off by up to one cycle, depending on where the window's CLK edges fall in
+the FB cycle. The two windows fall at unrelated FB phases, so their difference could move by two counts.
+The FB counter therefore also takes the window through a two-flop synchroniser on the falling edge of
+FB. The one that sees a change of the window first tells whether the CLK edge came while FB was high or
+low, and the count is the number of FB edges of either direction between the two CLK edges: twice the
+rising edges, one more if the window opened while FB was high, and one less if it closed while FB was
+high. Each count is then off by less than one half cycle, so D moves by at most one count with the FB
+phase. Each synchroniser decides only for its own edges, so the count stays whole when either goes
+metastable.
+
+The half cycles are equal only for a 50% duty cycle of FB. A duty cycle 1% off (40 ps at 250 MHz)
+widens each count's error by 0.02 half cycle, which lets D spread by two counts in a narrow band of FB
+phases. The duty cycle of FB at the divider output has not been measured.
+
+Windows of 1024 cycles with D halved would also hold D to one count, but they add 1024 CLK cycles,
+16.7 us at 61.25 MHz, and take the lock time to about 63 us. Starting and stopping the count on FB edges,
+or sharing one FB count between the windows, leaves each window's end at a CLK edge that falls at any
+FB phase. A reciprocal count, CLK counted over a whole number of FB cycles, is quantised to one CLK
+period, four FB periods.
 
 The trim picks the code whose pump current times D lies nearest TRIM_TARGET. The pump gives
 (20 + 3 x code) x 10 uA, so code k wins over k - 1 once (37 + 6k) x D is at most twice the target. One
@@ -108,9 +130,9 @@ to LOCK, no range check 2842       44.58           46.40
 to LOCK, end band       3492       54.78           57.01
 ======================= ========== =============== ===============
 
-Each window adds about five cycles for the done flag to cross (two edges of the counting clock and two of
-CLK). The range check runs only at band 0 or 15, where the target is near the edge of the bank. The
-model's lock time is counted from reset release until the phase error settles, which can be before
+Each window adds about five cycles for the done flag to cross (three edges of PRE or four of FB, then
+two of CLK). The range check runs only at band 0 or 15, where the target is near the edge of the bank.
+The model's lock time is counted from reset release until the phase error settles, which can be before
 LOCK rises at the end of the two acquisition windows.
 
 Trim table
@@ -169,10 +191,12 @@ Signal                      From       To         Scheme
 RST_N release               pad        CLK, PRE,  asynchronous assert, two-flop release in each domain
                                        FB
 PRE window                  CLK        PRE        two-flop synchroniser
-FB window                   CLK        FB         two-flop synchroniser
+FB window                   CLK        FB         two-flop synchroniser on each edge of FB, the falling
+                                                  one retimed to the rising edge half a cycle later
 PRE done flag               PRE        CLK        toggle, two-flop synchroniser
 FB done flag                FB         CLK        toggle, two-flop synchroniser
-PRE and FB counts (12 bits) PRE, FB    CLK        held, read after the done flag has crossed
+PRE count (12 bits)         PRE        CLK        held, read after the done flag has crossed
+FB count (13 bits)          FB         CLK        held, read after the done flag has crossed
 heartbeat                   CLK        PRE        toggle every fourth cycle, two-flop synchroniser
 watchdog flag               PRE        CLK        two-flop synchroniser, and gated straight into LOCK
 =========================== ========== ========== ==================================================
@@ -189,8 +213,9 @@ VDD/3 and 2 VDD/3, the loop bench's tt reading of about 0.6 and 1.2 V scaled wit
 are 0.4 V and VDD - 0.4 V.
 
 The expected band, range result, D and trim come from lib/calibration.tcl on the same tables and
-references. Where a count can fall either side of the threshold, both results are accepted. The cases
-are:
+references. Where a count can fall either side of the threshold, both results are accepted. D must be
+one of the readings the rules give for half-cycle counts at the whole numbers next to their expected
+values. The cases are:
 
 - references of 245, 250 and 255 MHz at tt, ss and ff, each held locked over four 1024-cycle windows;
 - targets 85 MHz beyond band 0 and beyond band 15 at each corner (ERROR set, LOCK low);
@@ -212,14 +237,14 @@ The logic bench on the RTL, with the tables from the oscillator bench's schemati
 Corner Reference MHz Band Trim D  LOCK after us
 ====== ============= ==== ==== == =============
 tt     245           7    3    62 46.4
-tt     250           6    3    63 45.5
+tt     250           6    3    64 45.5
 tt     255           4    2    68 44.6
-ss     245           5    4    57 46.4
+ss     245           5    4    56 46.4
 ss     250           4    4    58 45.5
-ss     255           2    3    61 44.6
-ff     245           9    3    63 46.4
+ss     255           2    3    62 44.6
+ff     245           9    3    64 46.4
 ff     250           8    3    65 45.5
-ff     255           6    2    68 44.6
+ff     255           6    2    69 44.6
 ====== ============= ==== ==== == =============
 
 Every band, range result, D and trim agrees with the calibration rules on the same tables. At tt and
@@ -230,6 +255,6 @@ reference clears LOCK 67 PRE cycles after the last CLK edge, and the sequence ru
 when CLK returns, with the sticky bit set. A loop moved 20 or 45 MHz off, fast or slow, with VCTRL at
 the window edge clears LOCK 1031 CLK cycles after the move, within the first hold window.
 
-One case misses. Over the 16 FB start phases, D reads 62 to 64 at tt, a spread of two counts. Each of
-the two counts is quantised to one FB period on its own, so their difference can move by up to two. The
-reset test finds no unknown output bit.
+Every case passes. Over the 16 FB start phases, D reads 63 or 64 at tt and 250 MHz, a spread of one
+count. The latest lock is 46.4 us after reset release, as with counts of whole FB cycles. The reset test
+finds no unknown output bit.

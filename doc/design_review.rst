@@ -31,7 +31,8 @@ what it showed.
      - serious
      - The gain measurement counts FB in its own domain (D about 45, LSB 4.4%).
      - logic bench sweeping the FB start phase; rows bandwidth_low, bandwidth_high
-     - not run yet: the logic is not built
+     - run: the logic bench sweeps 16 FB start phases; with FB counted in half cycles D reads 63 or 64
+       at tt, a spread of one count (row logic_bench); the bandwidth rows are not computed yet
    * - R3
      - A single accumulation varactor turns over within 0.5 V, so the local slope at lock is 0.39
        to 1.55 times the measured one and the trimmed bandwidth lands at 1.6 to 6.2 MHz.
@@ -62,7 +63,8 @@ what it showed.
      - moderate
      - vforce has V_min and V_max taps; the logic counts there at band 0 or 15.
      - logic bench with ss and ff windows and targets 85 MHz beyond each end band
-     - not run yet: the logic is not built; the vforce taps exist (0.43 and 1.37 V at tt, scratch runs)
+     - run: targets 85 MHz beyond band 0 and band 15 end at that band with ERROR set and LOCK low at
+       tt, ss and ff (logic bench on the oscillator bench's tables)
    * - R7
      - The fine range leaves about 0.7 band step for drift, 100 C; a calibration at -40 C then
        warming to 125 C needs about one step.
@@ -77,7 +79,9 @@ what it showed.
      - The loop bench presets the band and trim that calibration picks; fits and loop share one
        maximum step of 2.5 ps.
      - loop bench at every corner; rows lock_ratio, lock_residual, model_agreement
-     - run at tt and ss with the band and trim calibration picks (5 and 3 at tt, 3 and 4 at ss): ratio 201 and 432 ppm, residual 43.2% (open) and 24.2%; at ff the whole loop finds no operating point yet (open)
+     - run at tt and ss with band and trim preset (5 and 3 at tt, 3 and 4 at ss): ratio 172 and 530 ppm
+       (ss open), residual 14.0% and 12.2%; ff is run by CI (L1); the preset is not yet the logic's own
+       choice (L4)
    * - R9
      - The plan's own rate put the benches at about 250 CPU-minutes, 45 to 60 minutes of CI.
      - moderate
@@ -98,3 +102,90 @@ what it showed.
      - Size the fine range for the search error plus 165 C of drift.
      - vco bench drift figure; model case calibrating at one end and running at the other
      - open: the drift is 1.83 band steps over 165 C at band 8 and the fine range 3.7 to 3.95 steps, so one calibration holds about 80 C either side; not resized yet
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was read as it landed, by the same kind of reader, and eight findings
+came back. Figures in the status column are schematic runs of the named bench on 2026-12-22 unless
+they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - At ff (1.89 V, -40 C) the oscillator with its divider chain has no DC operating point, also with
+       linear capacitors in place of the varactors, so the vco, loop and model benches fail at ff.
+     - serious
+     - The divider chain's latches and dynamic nodes are held, for the operating point only, in the
+       state the chain takes by itself at tt and ss (lib/start_state.tcl), and the transient starts
+       from there (design notes, oscillator).
+     - vco, loop and model benches at ff; tests/test_start_state.tcl
+     - run: the vco bench at ff gives every row it gave before, 1190 CPU-s; the loop and model benches
+       get through their fits at ff and are run at ff by CI
+   * - L2
+     - The 40-cycle run started about 300 ppm off, a twin without the step drifted by 90 ps, FB reached
+       the detector with a 275 ps edge, and the transistor step response fell at half the model's rate.
+     - serious
+     - The pre-run reads the free-running frequency and corrects the preset VCTRL; a twin runs beside
+       the step and residual and agreement are read from the difference; FB passes through its own
+       refbuf. The pump bench's FB input from the divider's output stage is not done yet.
+     - loop bench at every corner: free_running_error_ppm, twin_drift_ps, decay_13_pct against
+       model_decay_13_pct; rows lock_residual, model_agreement
+     - run at tt: residual 14.0%, agreement 19.4%, ratio 172 ppm (all met); at ss ratio 530 ppm and
+       agreement 45.1% (open). The transistor response still decays to 34% by cycle 13 against the
+       model's 16%: the gain difference is not found yet (open)
+   * - L3
+     - One PRE count in a 256-cycle window is 15.6 MHz, so loss of lock at +-3 counts misses a loop
+       45 MHz off at the window edge.
+     - serious
+     - While locked, the lock detector counts over 1024 cycles and clears LOCK outside 1024 +- 1
+       (3.9 MHz a count) (doc/control.rst).
+     - logic bench, loop held 20 and 45 MHz off, fast and slow, at the window edge
+     - run: LOCK falls 1031 CLK cycles after each move and the sticky bit sets
+   * - L4
+     - The loop bench picks band 5 by the nearest centre and the trim from Hz/V; the logic keeps band 6
+       at tt and picks code 5 where the bench picks 4 at ss.
+     - moderate
+     - One Tcl procedure set (lib/calibration.tcl) holds the logic's rules for band and code; the logic
+       bench checks the RTL against it.
+     - logic bench (RTL against lib/calibration.tcl); loop and model benches printing its choice
+     - run in part: the logic bench agrees with the procedures in every case; the loop and model
+       benches do not call them yet and still lock band 5 at tt (open)
+   * - L5
+     - The spur is read with the filter alone on VCTRL, at code 7, with K_vco from a 10 ns run; ff
+       misses the row at -41.5 dBc.
+     - serious
+     - Ripple run on the real oscillator load, at the trim table's codes, with K_vco from a settled
+       oscillator; find the ripple at VDD - 0.4 V.
+     - pump bench; row reference_spur
+     - not run on the committed pump: one attempt (design notes, pump) met the row at every corner but
+       cost 20 CPU-minutes a run and raised the static phase error, and was not adopted (open)
+   * - L6
+     - 41.2 ps static phase error in sample 4 of 16 at tt; trim steps of 9 to 10% at codes 3 and 4.
+     - moderate
+     - Better matching in the pump; a trim recentred on the measured gain.
+     - row static_phase_error_mismatch over 16 samples; trim table at every corner
+     - not run since the review; open
+   * - L7
+     - The model run is stopped after 300 s and rerun with a shorter step; the pump bench falls back to
+       a bench source; the buffer bench takes an ideal 100 uA bias.
+     - moderate
+     - Bound or remove the stall; a missing cell fails; bias from the bias block.
+     - model bench on a loaded machine; pump bench with a cell removed; buffer rows
+     - open: not changed yet
+   * - L8
+     - At ss, 1.71 V, -40 C with resistors and capacitors high the swing is 0.42 V and the dividers
+       miscount 32 times; 0.39 V at ff, 1.89 V, -40 C.
+     - serious
+     - A swing independent of mobility and resistor corner; dividers that count at the lowest swing;
+       the crossing cases as project rows.
+     - project rows on a short oscillator bench at the crossings
+     - not run yet; open

@@ -61,6 +61,60 @@ proc calibration::gain_count {low high reference {window ""}} {
     return [expr {double($window) * ($high - $low) / $feedback_ratio / ($reference / $clock_ratio)}]
 }
 
+# FB half cycles in a window of CLK cycles, the count the gain measurement reads at each tap.
+proc calibration::half_cycle_count {oscillator reference {window ""}} {
+    variable feedback_ratio
+    variable clock_ratio
+    variable gain_window
+    if {$window eq ""} {
+        set window $gain_window
+    }
+    calibration::require_numbers "half-cycle count inputs" [list $oscillator $reference $window]
+    if {$oscillator < 0 || $reference <= 0 || $window <= 0} {
+        error "calibration: oscillator $oscillator Hz, reference $reference Hz, window $window"
+    }
+    return [expr {2.0 * $window * $oscillator / $feedback_ratio / ($reference / $clock_ratio)}]
+}
+
+# D from the half-cycle counts at V_L and V_H: half their difference with halves rounded up,
+# and zero when the count at V_H is not the higher.
+proc calibration::gain_reading {count_low count_high} {
+    calibration::require_count "half-cycle count at V_L" $count_low
+    calibration::require_count "half-cycle count at V_H" $count_high
+    if {$count_high <= $count_low} {
+        return 0
+    }
+    return [expr {($count_high - $count_low + 1) / 2}]
+}
+
+# Every D the logic can read from the frequencies at V_L and V_H, with each count the whole
+# number on either side of its expected value, or any whole number within slack of it.
+proc calibration::gain_readings {low high reference {window ""} {slack 0}} {
+    # inputs checked as for the expected D
+    calibration::gain_count $low $high $reference $window
+    calibration::require_numbers slack [list $slack]
+    if {$slack < 0} {
+        error "calibration: slack $slack is negative"
+    }
+    set choices {}
+    foreach frequency [list $low $high] {
+        set expected [calibration::half_cycle_count $frequency $reference $window]
+        set counts {}
+        set last [expr {int(ceil($expected + $slack))}]
+        for {set count [expr {int(floor($expected - $slack))}]} {$count <= $last} {incr count} {
+            lappend counts $count
+        }
+        lappend choices $counts
+    }
+    set readings {}
+    foreach count_low [lindex $choices 0] {
+        foreach count_high [lindex $choices 1] {
+            lappend readings [calibration::gain_reading $count_low $count_high]
+        }
+    }
+    return [lsort -integer -unique $readings]
+}
+
 # SEARCH
 
 # One step's decision on a measured count, 1 to keep the bit and 0 to clear it (too slow).

@@ -322,6 +322,25 @@ proc loop::settle_time {times values tolerance span} {
     return [list $settle $final]
 }
 
+# Control voltage at which an oscillator that runs at frequency at vctrl runs at target instead,
+# through the local gain (Hz/V).
+proc loop::start_vctrl {vctrl frequency target gain} {
+    loop::require_numbers "start inputs" [list $vctrl $frequency $target $gain]
+    if {$gain <= 0 || $frequency <= 0} {
+        error "loop: gain [format %.3g $gain] Hz/V or frequency [format %.3g $frequency] Hz is not positive"
+    }
+    return [expr {$vctrl + ($target - $frequency) / $gain}]
+}
+
+# The loop's own response to a step: the step run's phase errors less its twin's, cycle by cycle.
+proc loop::response {step twin} {
+    loop::require_numbers "phase errors" $step $twin
+    if {[llength $step] != [llength $twin] || [llength $step] == 0} {
+        error "loop: [llength $step] step cycles against [llength $twin] twin cycles"
+    }
+    return [lmap a $step b $twin {expr {$a - $b}}]
+}
+
 # Largest difference of two phase-error lists over the same cycles, as a share of step in %.
 proc loop::agreement_pct {first second step} {
     loop::require_numbers "phase errors" $first $second

@@ -27,7 +27,7 @@ module calibration_sequencer #(
     input  logic [11:0] pre_count,
     output logic        fb_window,
     input  logic        fb_done,
-    input  logic [11:0] fb_count,
+    input  logic [12:0] fb_count,
     input  logic        clock_dead,
 
     output logic [3:0]  band,
@@ -76,7 +76,7 @@ module calibration_sequencer #(
     logic [11:0] timer;
     logic done_seen;
     logic [1:0] position;
-    logic [11:0] first_count;
+    logic [12:0] first_count;
     logic good;
     logic manual_mode;
     logic [3:0] searched_band;
@@ -100,11 +100,12 @@ module calibration_sequencer #(
     logic [11:0] settle_cycles;
     logic [11:0] window_cycles;
     logic done_now;
-    logic [11:0] count_now;
+    logic [12:0] count_now;
     logic arrived;
     logic finished;
-    logic [11:0] measured;
-    logic [11:0] error_count;
+    logic [12:0] measured;
+    logic [12:0] error_count;
+    logic [12:0] half_cycles;
     logic [3:0] final_band;
 
     always_comb begin
@@ -121,15 +122,17 @@ module calibration_sequencer #(
             default: window_cycles = 12'(SEARCH_WINDOW);
         endcase
         done_now = use_fb ? fb_done : pre_done;
-        count_now = use_fb ? fb_count : pre_count;
+        count_now = use_fb ? fb_count : {1'b0, pre_count};
         arrived = done_now != done_seen;
         // a stopped PRE or FB reads as a count of zero after twice the window
         finished = phase == WAIT && (arrived || timer == 2 * window_cycles - 1);
-        measured = arrived ? count_now : 12'd0;
-        error_count = measured > window_cycles ? measured - window_cycles : window_cycles - measured;
+        measured = arrived ? count_now : 13'd0;
+        error_count = measured > 13'(window_cycles) ? measured - 13'(window_cycles)
+                                                    : 13'(window_cycles) - measured;
+        half_cycles = measured > first_count ? measured - first_count : 13'd0;
     end
 
-    assign final_band = {searched_band[3:1], measured >= 12'(threshold)};
+    assign final_band = {searched_band[3:1], measured >= 13'(threshold)};
 
     // SEQUENCE
     task automatic begin_measurement;
@@ -246,7 +249,7 @@ module calibration_sequencer #(
                             case (current)
                                 SEARCH: begin
                                     // too slow, so a lower code is wanted
-                                    if (measured < 12'(threshold)) begin
+                                    if (measured < 13'(threshold)) begin
                                         searched_band[position] <= 1'b0;
                                     end
                                     if (position == 2'd0) begin
@@ -265,7 +268,7 @@ module calibration_sequencer #(
                                     current <= RANGE_HIGH;
                                 end
                                 RANGE_HIGH: begin
-                                    error <= measured < 12'(SEARCH_WINDOW) || first_count > 12'(SEARCH_WINDOW);
+                                    error <= measured < 13'(SEARCH_WINDOW) || first_count > 13'(SEARCH_WINDOW);
                                     current <= GAIN_LOW;
                                 end
                                 GAIN_LOW: begin
@@ -273,12 +276,13 @@ module calibration_sequencer #(
                                     current <= GAIN_HIGH;
                                 end
                                 GAIN_HIGH: begin
-                                    gain <= measured > first_count ? measured - first_count : 12'd0;
+                                    // half the difference of two half-cycle counts, halves rounded up
+                                    gain <= 12'((14'(half_cycles) + 14'd1) >> 1);
                                     trim_start <= 1'b1;
                                     current <= TRIM;
                                 end
                                 ACQUIRE: begin
-                                    if (error_count <= 12'd1) begin
+                                    if (error_count <= 13'd1) begin
                                         good <= 1'b1;
                                         if (good) begin
                                             lock <= 1'b1;
@@ -289,7 +293,7 @@ module calibration_sequencer #(
                                     end
                                 end
                                 LOCKED: begin
-                                    if (error_count > 12'd1) begin
+                                    if (error_count > 13'd1) begin
                                         lock <= 1'b0;
                                         lost <= 1'b1;
                                         if (auto_restart) begin

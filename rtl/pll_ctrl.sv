@@ -73,7 +73,7 @@ module pll_ctrl (
     logic pre_done;
     logic pre_done_synced;
     logic fb_window;
-    logic [11:0] fb_count;
+    logic [12:0] fb_count;
     logic fb_done;
     logic fb_done_synced;
 
@@ -85,7 +85,7 @@ module pll_ctrl (
         .done   (pre_done)
     );
 
-    window_counter fb_counter (
+    half_cycle_counter fb_counter (
         .clock  (FB),
         .reset_n(fb_reset_n),
         .window (fb_window),

@@ -6,4 +6,12 @@ if {$corner eq ""} {
     exit 2
 }
 cd [file normalize [file join [file dirname [info script]] ..]]
-exec signoff sim $config $bench --corner $corner >@stdout 2>@stderr
+# The table of rows is the last thing shown; a missed row ends with signoff's own exit status.
+if {[catch {exec signoff sim $config $bench --corner $corner >@stdout 2>@stderr} message options]} {
+    set code [lindex [dict get $options -errorcode] 0]
+    if {$code eq "CHILDSTATUS"} {
+        exit [lindex [dict get $options -errorcode] 2]
+    }
+    puts stderr "sim: $message"
+    exit 1
+}

@@ -11,7 +11,9 @@ xbias VDD VSS EN IB_VCO IB_CML IB_BUF IU_CP IU_VF bias
 
 * REFERENCE AND DETECTOR
 xref VDD VSS REF REFI refbuf
-xpfd VDD VSS REFI FB UP UPB DN DNB pfd
+* FB through its own receiver, so both detector inputs have the same edge and delay
+xfbbuf VDD VSS FB FBI refbuf
+xpfd VDD VSS REFI FBI UP UPB DN DNB pfd
 xclk VDD VSS REFI CLK div4
 
 * PUMP, FILTER AND FORCE

@@ -32,6 +32,26 @@ test calibration-gain-2 {a frequency at V_H below that at V_L fails} -body {
     calibration::gain_count 4.05e9 3.96e9 250e6
 } -returnCodes error -match glob -result {*is below that at V_L*}
 
+test calibration-gain-3 {4 GHz gives 4096 FB half cycles in the gain window at 250 MHz, 245 MHz more} -body {
+    list [format %.3f [calibration::half_cycle_count 4.0e9 250e6]] [format %.3f [calibration::half_cycle_count 4.0e9 245e6]] \
+        [format %.3f [calibration::half_cycle_count 4.0e9 250e6 256]]
+} -result {4096.000 4179.592 2048.000}
+
+test calibration-gain-4 {D is half the difference of the half-cycle counts, halves rounded up, and zero when V_H counts fewer} -body {
+    list [calibration::gain_reading 3996 4122] [calibration::gain_reading 3995 4122] [calibration::gain_reading 4122 3995] \
+        [calibration::gain_reading 4000 4000]
+} -result {63 64 0 0}
+
+test calibration-gain-5 {90 MHz apart reads 46 or 47, whole counts read one D, and slack adds the counts either side} -body {
+    list [calibration::gain_readings 3.96e9 4.05e9 250e6] [calibration::gain_readings 4.0e9 4.0625e9 250e6] \
+        [calibration::gain_readings 4.0e9 4.0625e9 250e6 "" 0.01]
+} -result {{46 47} 32 {31 32 33}}
+
+test calibration-gain-6 {garbled or fractional counts, a negative slack and V_H below V_L fail} -body {
+    list [catch {calibration::gain_reading abc 4000}] [catch {calibration::gain_reading 3995.5 4122}] \
+        [catch {calibration::gain_readings 3.96e9 4.05e9 250e6 "" -1}] [catch {calibration::gain_readings 4.05e9 3.96e9 250e6}]
+} -result {1 1 1 1}
+
 # SEARCH
 
 test calibration-search-1 {the target in band 6 ends there, and each step's decision} -body {

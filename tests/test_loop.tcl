@@ -123,6 +123,24 @@ test loop-agreement-2 {lists of unequal length fail} -body {
     loop::agreement_pct {1 2 3} {1 2} 250e-12
 } -returnCodes error -match glob -result {*3 cycles against 2}
 
+test loop-start-1 {a fast oscillator starts lower, by the error over the gain} -body {
+    # 1 MHz fast at 217 MHz/V is 4.608 mV too high
+    list [format %.5f [loop::start_vctrl 0.8313 4001e6 4000e6 217e6]] [format %.5f [loop::start_vctrl 0.8313 3999e6 4000e6 217e6]]
+} -result {0.82669 0.83591}
+
+test loop-start-2 {a falling or missing gain fails} -body {
+    list [catch {loop::start_vctrl 0.8 4001e6 4000e6 -217e6}] [catch {loop::start_vctrl 0.8 4001e6 4000e6 {}}] \
+        [catch {loop::start_vctrl 0.8 x 4000e6 217e6}]
+} -result {1 1 1}
+
+test loop-response-1 {the twin comes off cycle by cycle, with its sign} -body {
+    lmap e [loop::response {250e-12 160e-12 -90e-12} {-10e-12 -20e-12 -30e-12}] {format %.0f [expr {$e * 1e12}]}
+} -result {260 180 -60}
+
+test loop-response-2 {unequal, empty or garbled runs fail} -body {
+    list [catch {loop::response {1 2 3} {1 2}}] [catch {loop::response {} {}}] [catch {loop::response {1 y} {1 2}}]
+} -result {1 1 1}
+
 test loop-mean-1 {a window outside the run fails} -body {
     loop::mean {0 1 2} {0 1 2} 1 3
 } -returnCodes error -match glob -result {*outside the run}

@@ -1,0 +1,107 @@
+namespace eval start_state {}
+
+# Instance, cell and the nodes held in it, for each stage of div16 and div4.
+set start_state::stages {
+    div16 xdiv2 div2_cml {mp mn}
+    div16 xconv cml2cmos {cp cn}
+    div16 xff1 tspc_div2 {s1 s2 s3 s4 s5}
+    div16 xff2 tspc_div2 {s1 s2 s3 s4 s5}
+    div16 xff3 tspc_div2 {s1 s2 s3 s4 s5}
+    div4 xff1 tspc_div2 {s1 s2 s3 s4 s5}
+    div4 xff2 tspc_div2 {s1 s2 s3 s4 s5}
+}
+
+# Subcircuits of the given files: name -> {nodes {...} instances {name cell ...}}
+proc start_state::read_cells {files} {
+    set cells [dict create]
+    foreach file $files {
+        if {[catch {open $file} f]} {
+            error "start_state: cannot read $file"
+        }
+        set text [read $f]
+        close $f
+        regsub -all {\n\+} $text { } text
+        set name ""
+        foreach line [split [string tolower $text] \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
+                continue
+            }
+            set first [lindex $words 0]
+            if {$first eq ".subckt"} {
+                set name [lindex $words 1]
+                dict set cells $name nodes [lrange $words 2 end]
+                dict set cells $name instances {}
+            } elseif {$first eq ".ends"} {
+                set name ""
+            } elseif {$name ne ""} {
+                set pins [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+                dict with cells $name {
+                    lappend nodes {*}$pins
+                    if {[string index $first 0] eq "x"} {
+                        lappend instances $first [lindex $pins end]
+                    }
+                }
+            }
+        }
+    }
+    return $cells
+}
+
+# With the clock frozen at DC the TSPC nodes are held by leakage alone and the CML pair sits
+# balanced, and at ff the operating point with the oscillator was not found. The chain is
+# held, for the operating point only, in the state it takes by itself at tt and ss.
+# .ic lines for a div16 instance, the div4 that it drives and any further div4 instances
+# (the loop's reference divider), checked against the cells in files (the cell netlist and
+# the two divider files), for a supply of vdd.
+proc start_state::divider_ic {files divider prescaler vdd args} {
+    variable stages
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "start_state: supply '$vdd' is not a positive number"
+    }
+    foreach path [list $divider $prescaler {*}$args] {
+        if {![regexp {^[a-z][a-z0-9_]*(\.[a-z][a-z0-9_]*)*$} $path]} {
+            error "start_state: '$path' is not an instance path"
+        }
+    }
+    set cells [start_state::read_cells $files]
+    foreach {parent instance cell held} $stages {
+        if {![dict exists $cells $parent]} {
+            error "start_state: no $parent in [join $files {, }]"
+        }
+        if {![dict exists [dict get $cells $parent instances] $instance]} {
+            error "start_state: no $instance in $parent"
+        }
+        if {[dict get [dict get $cells $parent instances] $instance] ne $cell} {
+            error "start_state: $parent.$instance is not a $cell"
+        }
+        if {![dict exists $cells $cell]} {
+            error "start_state: no $cell in [join $files {, }]"
+        }
+        foreach node $held {
+            if {$node ni [dict get $cells $cell nodes]} {
+                error "start_state: $cell has no node $node"
+            }
+        }
+    }
+    foreach node {d2p d2n c2} {
+        if {$node ni [dict get $cells div16 nodes]} {
+            error "start_state: div16 has no node $node"
+        }
+    }
+    set low [format %.4g [expr {$vdd - 0.5}]]
+    set text ".ic v($divider.xdiv2.mp)=$vdd v($divider.xdiv2.mn)=$low v($divider.d2p)=$vdd v($divider.d2n)=$low\n"
+    append text ".ic v($divider.xconv.cp)=$vdd v($divider.xconv.cn)=0 v($divider.c2)=$vdd\n"
+    set toggles [list $divider.xff1 $divider.xff2 $divider.xff3]
+    foreach path [list $prescaler {*}$args] {
+        lappend toggles $path.xff1 $path.xff2
+    }
+    foreach path $toggles {
+        append text ".ic"
+        foreach {node level} [list s1 $vdd s2 0 s3 0 s4 $vdd s5 0] {
+            append text " v($path.$node)=$level"
+        }
+        append text "\n"
+    }
+    return $text
+}

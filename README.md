@@ -15,17 +15,20 @@ window.
                                      FB --> div4 --> PRE
 ```
 
-The band, trim, force select and pump enable pins are driven by the control logic, which is not built
-yet; the benches preset them.
+The control logic (rtl/, SystemVerilog) runs start-up, the counting band search, the gain count and
+trim, and lock detection, and is checked in Icarus against a table model of the analog blocks
+(doc/control.rst). It is not yet joined to the transistor loop: the loop and model benches still preset
+the band, trim, force select and pump enable pins.
 
 ## Results
 
 Figures at the typical corner (tt, 1.8 V, 27 C) from the schematics with junction areas and wire-load
-estimates, each from `signoff sim signoff/pll.toml BENCH --corner tt` on 2026-12-21; the model rows run the
-behavioural loop fitted to those schematics. The ss and ff figures are in the CI log. At ss every
-oscillator, buffer and start-up row holds and the loop meets ratio (432 ppm), residual (24.2%) and sign;
-at ff the whole transistor loop finds no DC operating point yet, so the loop and model benches fail
-there. signoff/pending lists every open row with its best figure.
+estimates, each from `signoff sim signoff/pll.toml BENCH --corner tt`: the oscillator, pump, buffer and
+start-up rows on 2026-12-21, the loop rows on 2026-12-22, the model rows from an earlier run before the
+latest bench changes (the CI log holds the current figures). The model rows run the behavioural
+loop fitted to those schematics. The ss and ff figures are in the CI log and signoff/pending lists every
+open row with its best figure. At ss the loop misses the lock ratio (530 ppm against 500) and the model
+agreement (45%).
 
 | row | limit | tt | source |
 |---|---|---|---|
@@ -39,16 +42,20 @@ there. signoff/pending lists every open row with its best figure.
 | output duty into 200 fF | 45 to 55% | 50.6 to 50.9% | buffer bench, schematic |
 | output duty, 16 mismatch samples | 45 to 55% | 50.2 to 52.0% | buffer bench, schematic |
 | start-up of bias and oscillator | <= 1000 ns | 214 ns | startup bench, schematic |
-| lock ratio after 40 cycles | <= 500 ppm | 201 ppm | loop bench, schematic |
-| residual after 40 cycles | <= 40% | 43.2% (open) | loop bench, schematic |
+| lock ratio after 40 cycles | <= 500 ppm | 172 ppm | loop bench, schematic |
+| residual after 40 cycles, against the run without the step | <= 40% | 14.0% | loop bench, schematic |
 | correction sign | 1 | 1 | loop bench, schematic |
-| model agreement | <= 20% | 21.2% (open) | loop bench, schematic against model |
-| power in lock, 200 fF load | <= 36 mW | 18.9 mW | loop bench, schematic |
-| settling from presets, 1 ns step | <= 10 us | 0.74 us | model bench, model |
+| model agreement | <= 20% | 19.4% | loop bench, schematic against model |
+| power in lock, 200 fF load | <= 36 mW | 19.0 mW | loop bench, schematic |
+| settling from presets, 1 ns step | <= 10 us | 0.74 us | model bench, model, earlier tt run |
+| random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.18 ps | model bench, model fitted to schematic .noise, earlier tt run |
+| control logic cases | 0 failures | 0 of 40 | logic bench, RTL |
+| outputs unknown after reset | 0 | 0 | reset bench, RTL |
 
-At tt the loop bench picks band 5 and trim code 3, as calibration would, and locks at VCTRL = 0.83 V
-with an oscillator gain of 217 MHz/V. Lock time from reset, bandwidth, phase margin and jitter are not
-measured yet, and the control logic, the vco_core layout and the planted faults are not built yet.
+At tt the loop bench presets band 5 and trim code 3 and starts at the control voltage where its own
+oscillator runs at 16 times the reference. The logic's own rules keep band 6 there, so the loop is not
+yet run at the logic's choice. Lock time from reset, bandwidth and phase margin are not computed yet,
+and the vco_core layout, the logic's OpenROAD flow and the planted faults are not built yet.
 
 ## Use
 
@@ -61,9 +68,10 @@ make check     # what CI runs: measurement tests, then signoff run on every conf
 
 ## Tools
 
-The project needs, on the machine: `signoff` (the sign-off command), ngspice 45, xschem, OpenVAF, Tcl 8.6
-with tcllib, and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages it uses (make,
-tcl, tcllib) and checks that the rest is present. `make plots` also needs gnuplot (Debian gnuplot-nox).
+The project needs, on the machine: `signoff` (the sign-off command), ngspice 45, xschem, OpenVAF, Icarus
+Verilog (`iverilog`), Tcl 8.6 with tcllib, Python 3 with numpy (the jitter budget), and the sky130A PDK
+under `$PDK_ROOT`. `.ci/run` installs the Debian packages it uses (make, tcl, tcllib, python3,
+python3-numpy) and checks that the rest is present. `make plots` also needs gnuplot (Debian gnuplot-nox).
 No package had to be substituted.
 
 `signoff run signoff/pll.toml` judges every row of the specification against the benches at tt, ss and
@@ -76,9 +84,10 @@ listed in signoff/pending, which CI prints.
 |---|---|
 | cells/ | xschem leaf cells, netlisted to build/netlist/ by `make netlists` |
 | spice/ | hand-written levels above the leaves: coil, vco, div16, div4, pll_analog |
-| model/ | Verilog-A oscillator of the behavioural loop |
+| rtl/ | SystemVerilog control logic, one module a file |
+| model/ | Verilog-A oscillator of the behavioural loop; the jitter budget |
 | benches/ | ngspice decks and Tcl bench scripts named in signoff/pll.toml |
 | lib/ | measurement code used by the benches |
-| tests/ | tests of the measurement code (`tclsh tests/run.tcl`) |
+| tests/ | tests of the measurement code (`tclsh tests/run.tcl`), cases and planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, design notes and plots |
