@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib loop_measure.tcl]
+source [file join $root lib calibration.tcl]
 source [file join $root lib start_state.tcl]
 source [file join $root lib noise_decks.tcl]
 
@@ -32,7 +33,6 @@ set step_max 2.5e-12
 set parallel 2
 # the reset code until calibration's code is known from the fits
 set trim 7
-set unit_current 20e-6
 set output_load 200e-15
 set logic_load 10e-15
 set mid [expr {$vdd / 2}]
@@ -43,7 +43,6 @@ set window_high [expr {$vdd - 0.4}]
 # the pump off, as in the loop. V_mid comes first, because the band search reads it.
 set fit_levels [list mid $mid low $window_low lowmid [expr {($window_low + $mid) / 2}] \
     highmid [expr {($mid + $window_high) / 2}] high $window_high]
-set search_start {8 7}
 
 # oscillator fits: read after the tank, the dividers and the varactor bias have settled
 set fit_stop 24e-9
@@ -72,9 +71,14 @@ set cap_last 27e-9
 set cap_window 1e-9
 set cap_stop [expr {$cap_last + $cap_window}]
 
-# pump: REF leads FB by pump_offset for pump_cycles, then lags by as much
-set pump_offset 1e-9
-set pump_cycles 4
+# pump: the pump drives the filter and the oscillator's fitted capacitance, as in the loop. REF sits
+# on FB for pump_settle cycles, leads FB by pump_offset for pump_cycles, sits on it again and then
+# lags by as much. A bench source holds VCTRL until pump_release cycles, through the pump's start.
+set pump_offset 200e-12
+set pump_cycles 5
+set pump_settle 10
+set pump_release 4
+set pump_hold_ohm 100
 set pump_start 1e-9
 
 # loop: pre-run with the pump off to read the FB phase and the free-running frequency over
@@ -101,7 +105,8 @@ set model_edge_gain 25
 set model_delay 10e-12
 set pump_ramp 1e-15
 set model_steps {2.5e-12 2.1e-12 1.7e-12}
-set model_limit 300
+set model_points 3
+set model_watchdog 3600
 
 # jitter estimate: charge kicks on the tank at 200 steps a cycle, and .noise at bias points
 set kick_step 1.25e-12
@@ -248,16 +253,20 @@ proc run_all {decks {limit 0} {tolerant 0}} {
     return ""
 }
 
-# The behavioural loop now and then stalls its time step at a detector event; the run is then
+# The behavioural loop now and then stalls its time step at a detector event. ngspice then stops
+# the run after model_points time points per maximum step of the run's length, and the run is
 # repeated with a shorter maximum step, which moves the time points.
 proc run_model {name arguments} {
-    global model_limit model_steps
+    global model_steps model_watchdog
     foreach step $model_steps {
-        set problem [run_all [list $name [model_deck {*}$arguments $step]] $model_limit 1]
+        set problem [run_all [list $name [model_deck {*}$arguments $step]] $model_watchdog 1]
         if {$problem eq ""} {
             return
         }
-        puts stderr "$name: $problem"
+        if {![regexp {simulation interrupted} $problem]} {
+            break
+        }
+        puts stderr "$name: stopped by its count of time points at a maximum step of $step s"
     }
     fail "ngspice failed: $problem"
 }
@@ -415,40 +424,53 @@ proc lag_deck {band name stepped} {
     return $text
 }
 
-# Detector and pump with VCTRL held at level: REF leads FB, then lags it.
-proc pump_deck {level} {
-    global trim period edge reference_ohm control_ohm pump_offset pump_cycles pump_start step_max folder vdd
-    set text [preamble "loop pump at $level V"]
+# FB offsets of the pump run, one a cycle: settle, lead, settle again, lag
+proc pump_offsets {} {
+    global pump_settle pump_cycles pump_offset
+    set offsets [lrepeat $pump_settle 0.0]
+    lappend offsets {*}[lrepeat $pump_cycles $pump_offset] {*}[lrepeat $pump_cycles 0.0] \
+        {*}[lrepeat $pump_cycles [expr {-$pump_offset}]]
+    return $offsets
+}
+
+# Detector and pump into the filter and capacitance on VCTRL, through an ammeter.
+proc pump_deck {level capacitance} {
+    global trim period edge reference_ohm control_ohm pump_start pump_release pump_hold_ohm step_max folder vdd
+    set text [preamble "loop pump from $level V"]
     append text [bits t $trim 4]
     append text "rcpen hi cp_en $control_ohm\n"
     set high [expr {$period / 2 - $edge}]
     append text "vref refsrc 0 pulse(0 {vdd} $pump_start $edge $edge $high $period)\n"
     set points "0 0"
-    for {set k 0} {$k < 2 * $pump_cycles} {incr k} {
-        set shift [expr {$k < $pump_cycles ? $pump_offset : -$pump_offset}]
+    set k 0
+    foreach shift [pump_offsets] {
         set rise [expr {$pump_start + $k * $period + $shift}]
         # a short FB pulse keeps the PWL rising where the offset turns over
         set fall [expr {$rise + $edge + $period / 4}]
         append points " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
+        incr k
     }
     append text "vfb fbsrc 0 pwl($points)\n"
     append text "rref refsrc refin $reference_ohm\nrfb fbsrc fbin $reference_ohm\n"
     append text "xbias vdd 0 en ib_vco ib_cml ib_buf iu_cp iu_vf bias\n"
     append text "xrefbuf vdd 0 refin refd refbuf\nxfbbuf vdd 0 fbin fbd refbuf\n"
     append text "xpfd vdd 0 refd fbd up upb dn dnb pfd\n"
-    append text "xcp vdd 0 up upb dn dnb cp_en t3 t2 t1 t0 iu_cp vctrl cp\n"
-    append text "vhold vctrl 0 $level\n"
-    set stop [expr {$pump_start + 2 * $pump_cycles * $period}]
+    append text "xcp vdd 0 up upb dn dnb cp_en t3 t2 t1 t0 iu_cp pump cp\n"
+    append text "vpump pump vctrl 0\nxlpf vctrl 0 lpf\ncload vctrl 0 $capacitance\n"
+    set release [expr {$pump_start + $pump_release * $period}]
+    append text "bhold vctrl 0 i = (v(vctrl) - $level) / $pump_hold_ohm * 0.5 * (1 - tanh((time - $release) / [expr {$edge / 2.2}]))\n"
+    append text ".ic v(vctrl)=$level v(xlpf.zero)=$level\n"
+    set stop [expr {$pump_start + [llength [pump_offsets]] * $period}]
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append text "save v(refd) v(fbd) v(up) v(dn) i(vhold)\n" [tran_line $step_max $stop]
-    append text "wrdata [file join $folder pump.txt] v(refd) v(fbd) v(up) v(dn) i(vhold)\nrusage all\n.endc\n.end\n"
+    append text "save v(refd) v(fbd) v(up) v(dn) i(vpump)\n" [tran_line $step_max $stop]
+    append text "wrdata [file join $folder pump.txt] v(refd) v(fbd) v(up) v(dn) i(vpump)\nrusage all\n.endc\n.end\n"
     return $text
 }
 
 # Behavioural loop: the fitted oscillator, XSPICE detector with the measured reset delay,
 # pump of the measured currents and the kit's filter.
 proc model_deck {title fit start error first stop sample file step_max} {
-    global header netlist period edge vdd ratio prescale reference model_edge_gain model_delay pump_ramp folder
+    global header netlist period edge vdd ratio prescale reference model_edge_gain model_delay pump_ramp folder model_points
     set high [expr {$period / 2 - $edge}]
     set text "$title\n[list .include $header]\n[list .include $netlist]\n"
     append text ".option method=trap\n"
@@ -484,6 +506,7 @@ proc model_deck {title fit start error first stop sample file step_max} {
     append text ".ic v(vctrl)=$start\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "save v(perr) v(vctrl) v(fb) v(ref)\n"
+    append text "stop after [expr {int(ceil($model_points * $stop / $step_max))}]\n"
     append text "tran [expr {$sample > 0 ? $sample : $step_max}] $stop 0 $step_max\n"
     append text "wrdata [file join $folder $file.txt] v(perr) v(vctrl) v(fb) v(ref)\nrusage all\n.endc\n.end\n"
     return $text
@@ -504,28 +527,27 @@ proc fit_point {band name} {
         vctrl [loop::mean $times [wave::column $data v(xpll.vctrl)] $first $last] data $data]
 }
 
+# BAND SEARCH AS CALIBRATION RUNS IT
+# The logic's binary search from band 8 (lib/calibration.tcl): each step runs the band it tries at
+# V_mid and keeps or clears the bit on the count the logic reads there, the nearest whole count.
 set mid_frequency [dict create]
-set wanted $search_start
-while {1} {
-    set decks {}
-    foreach band $wanted {
-        lappend decks fit_b${band}_mid [fit_deck $band mid $mid]
+set search_counts {}
+set band 0
+for {set bit 3} {$bit >= 0} {incr bit -1} {
+    set trial [expr {$band | (1 << $bit)}]
+    run_all [list fit_b${trial}_mid [fit_deck $trial mid $mid]]
+    set points($trial,mid) [fit_point $trial mid]
+    dict set mid_frequency $trial [dict get $points($trial,mid) f]
+    if {[catch {
+        set expected [calibration::search_count [dict get $mid_frequency $trial] $reference]
+        set keep [calibration::keep_bit [expr {round($expected)}]]
+    } message]} {
+        fail "band search: $message"
     }
-    run_all $decks
-    foreach band $wanted {
-        set point [fit_point $band mid]
-        dict set mid_frequency $band [dict get $point f]
-        set points($band,mid) $point
+    lappend search_counts $expected
+    if {$keep} {
+        set band $trial
     }
-    if {[catch {loop::band_step $mid_frequency $target} step]} {
-        fail "band search: $step"
-    }
-    lassign $step action value
-    if {$action eq "done"} {
-        set band $value
-        break
-    }
-    set wanted $value
 }
 
 # TUNING FITS
@@ -603,11 +625,21 @@ if {$span_volts <= 0} {
 }
 set span_gain [expr {([loop::polyval $tuning [expr {$forced(force_high) - $mid}]] \
     - [loop::polyval $tuning [expr {$forced(force_low) - $mid}]]) / $span_volts}]
-if {[catch {loop::trim_code $span_gain $unit_current} trim]} {
-    fail "trim: $trim"
+# The logic's gain count D from its half-cycle counts at V_L and V_H, each read as the nearest
+# whole count, and its code.
+if {[catch {
+    set gain_counts {}
+    foreach name {force_low force_high} {
+        set expected [calibration::half_cycle_count [loop::polyval $tuning [expr {$forced($name) - $mid}]] $reference]
+        lappend gain_counts [expr {round($expected)}]
+    }
+    set gain_reading [calibration::gain_reading {*}$gain_counts]
+    set trim [calibration::trim_code $gain_reading]
+} message]} {
+    fail "trim: $message"
 }
 
-# CAPACITANCE AND PUMP FITS
+# CAPACITANCE FITS
 set decks {}
 foreach level $cap_levels {
     foreach current [list $cap_current [expr {-$cap_current}]] {
@@ -615,7 +647,6 @@ foreach level $cap_levels {
         lappend decks $name $text
     }
 }
-lappend decks pump [pump_deck $lock_vctrl]
 run_all $decks
 
 # divider delays from the stage edges at mid window
@@ -667,47 +698,80 @@ foreach level $cap_levels {
 }
 set cap_fit [loop::polyfit [lmap v $cap_levels {expr {$v - $mid}}] $capacitance 2]
 
+set lock_capacitance [loop::polyval $cap_fit [expr {$lock_vctrl - $mid}]]
+if {$lock_capacitance <= 0} {
+    fail "control capacitance at the lock voltage is [format %.3g $lock_capacitance] F"
+}
+
 # PUMP AND DETECTOR
+# The transistor loop's pre-run needs no pump fit, so it runs beside the pump.
+set decks [list pump [pump_deck $lock_vctrl $lock_capacitance]]
+set pre_stop [expr {$enable_after + 2 * $period}]
+set loop_vectors {v(xpll.tp) v(xpll.tn) v(xpll.vctrl) v(xpll.refi) v(xpll.fbi) v(ref) i(vdd)}
+if {$mode eq "loop"} {
+    set text [loop_deck "loop pre-run, pump off" $band 0 0 [reference_wave $reference_delay] "v(xpll.vctrl)=$lock_vctrl"]
+    append text [control $pre_stop $loop_vectors prerun]
+    lappend decks prerun $text
+}
+run_all $decks
+
 set data [read_run pump]
 set times [wave::column $data time]
-set current [wave::column $data i(vhold)]
-set level [expr {$vdd / 2}]
+set current [wave::column $data i(vpump)]
+set offsets [pump_offsets]
+set lead_from $pump_settle
+set lag_from [expr {$pump_settle + 2 * $pump_cycles}]
 if {[catch {
     set up_edges [edges_of $data $times v(up) rise 0]
     set dn_edges [edges_of $data $times v(dn) rise 0]
     set ref_edges [edges_of $data $times v(refd) rise 0]
     set fb_edges [edges_of $data $times v(fbd) rise 0]
     set widths {}
-    set ups {}
-    set downs {}
-    # the last two cycles of each half, after the reference buffers and the detector have started
-    foreach k [list [expr {$pump_cycles - 2}] [expr {$pump_cycles - 1}] [expr {2 * $pump_cycles - 2}] [expr {2 * $pump_cycles - 1}]] {
+    # the cycles while VCTRL is held are not read; refbuf drops the first edge at start-up
+    for {set k $pump_release} {$k < [llength $offsets]} {incr k} {
         set ref_edge [loop::earliest_from $ref_edges [expr {$pump_start + $k * $period}]]
         if {$ref_edge eq "" || $ref_edge > $pump_start + ($k + 0.5) * $period} {
             error "no REF edge at the detector in cycle $k"
         }
         set fb_edge [loop::earliest_from $fb_edges [expr {$ref_edge - $period / 2}]]
-        set later [expr {max($ref_edge, $fb_edge)}]
-        set earlier [expr {min($ref_edge, $fb_edge)}]
+        set pump_errors($k) [expr {$fb_edge - $ref_edge}]
+        set pump_charges($k) [expr {$period * [loop::mean $times $current [expr {$ref_edge - $period / 4}] \
+            [expr {$ref_edge + 3 * $period / 4}]]}]
         # the late pulse lasts the reset delay
-        set short [expr {$k < $pump_cycles ? "v(dn)" : "v(up)"}]
-        set rise [loop::earliest_from [edges_of $data $times $short rise 0] $earlier]
-        set fall [loop::earliest_from [edges_of $data $times $short fall 0] $rise]
-        lappend widths [expr {$fall - $rise}]
-        set plateau [loop::mean $times $current [expr {$earlier + 0.4 * ($later - $earlier)}] [expr {$later - 0.1 * ($later - $earlier)}]]
-        if {$k < $pump_cycles} {
-            lappend ups $plateau
-        } else {
-            lappend downs [expr {-$plateau}]
+        if {$k in [list [expr {$lag_from - $pump_cycles - 2}] [expr {$lag_from - $pump_cycles - 1}] \
+                [expr {[llength $offsets] - 2}] [expr {[llength $offsets] - 1}]]} {
+            set short [expr {$k < $lag_from ? "v(dn)" : "v(up)"}]
+            set rise [loop::earliest_from [edges_of $data $times $short rise 0] [expr {min($ref_edge, $fb_edge)}]]
+            set fall [loop::earliest_from [edges_of $data $times $short fall 0] $rise]
+            lappend widths [expr {$fall - $rise}]
         }
     }
 } message]} {
     fail "pump: $message"
 }
+# Charge per cycle against the error at the detector pins, lead and lag each against the last two
+# cycles of the settle spans. Every cycle of a lead or lag counts, the first ones too, since the
+# dummy node still moves there as it does after the loop's step.
+proc pump_mean {name from count} {
+    upvar $name values
+    set sum 0.0
+    for {set k $from} {$k < $from + $count} {incr k} {
+        set sum [expr {$sum + $values($k)}]
+    }
+    return [expr {$sum / $count}]
+}
+set settled [list [expr {$lead_from - 2}] [expr {$lag_from - 2}]]
+set lock_charge [expr {([pump_mean pump_charges [lindex $settled 0] 2] + [pump_mean pump_charges [lindex $settled 1] 2]) / 2}]
+set lock_error [expr {([pump_mean pump_errors [lindex $settled 0] 2] + [pump_mean pump_errors [lindex $settled 1] 2]) / 2}]
+set lead_error [expr {[pump_mean pump_errors $lead_from $pump_cycles] - $lock_error}]
+set lag_error [expr {$lock_error - [pump_mean pump_errors $lag_from $pump_cycles]}]
+if {$lead_error < $pump_offset / 2 || $lag_error < $pump_offset / 2} {
+    fail "pump: the detector saw [format %.3g $lead_error] and [format %.3g $lag_error] s for offsets of $pump_offset s"
+}
+set pump_up [expr {([pump_mean pump_charges $lead_from $pump_cycles] - $lock_charge) / $lead_error}]
+set pump_down [expr {($lock_charge - [pump_mean pump_charges $lag_from $pump_cycles]) / $lag_error}]
 set reset_delay [expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}]
-set pump_up [expr {[tcl::mathop::+ {*}$ups] / [llength $ups]}]
-set pump_down [expr {[tcl::mathop::+ {*}$downs] / [llength $downs]}]
-if {$pump_up <= 0 || $pump_down <= 0 || $reset_delay <= 0} {
+if {[llength $widths] != 4 || $pump_up <= 0 || $pump_down <= 0 || $reset_delay <= 0} {
     fail "pump: up [format %.3g $pump_up] A, down [format %.3g $pump_down] A, reset delay [format %.3g $reset_delay] s"
 }
 
@@ -716,9 +780,13 @@ set fit [dict create f0 [lindex $tuning 0] f1 [lindex $tuning 1] f2 [lindex $tun
     divider_delay $divider_delay prescaler_delay $prescaler_delay lag_direct $lag_direct lag_time $lag_time reset_delay $reset_delay pump_up $pump_up pump_down $pump_down]
 
 proc print_fit {} {
-    global band trim lock_vctrl kvco fit capacitance mid_frequency forced span_gain
+    global band trim lock_vctrl kvco fit capacitance mid_frequency forced span_gain search_counts gain_reading
     puts "band = $band"
     puts "trim_code = $trim"
+    foreach count $search_counts step {1 2 3 4} {
+        puts [format "search_count_%d = %.2f" $step $count]
+    }
+    puts "gain_count = $gain_reading"
     puts [format "fit_v_low_v = %.4f" $forced(force_low)]
     puts [format "fit_v_high_v = %.4f" $forced(force_high)]
     puts [format "fit_span_gain_mhz_v = %.1f" [expr {$span_gain / 1e6}]]
@@ -785,12 +853,6 @@ if {$mode eq "model"} {
 # TRANSISTOR LOOP
 # The pre-run holds the pump off and reads the free-running frequency at the fitted lock voltage
 # once the oscillator has settled; the fits read it earlier, so the loop would start off lock.
-set pre_stop [expr {$enable_after + 2 * $period}]
-set loop_vectors {v(xpll.tp) v(xpll.tn) v(xpll.vctrl) v(xpll.refi) v(xpll.fbi) v(ref) i(vdd)}
-set text [loop_deck "loop pre-run, pump off" $band 0 0 [reference_wave $reference_delay] "v(xpll.vctrl)=$lock_vctrl"]
-append text [control $pre_stop $loop_vectors prerun]
-run_all [list prerun $text]
-
 set data [read_run prerun]
 set times [wave::column $data time]
 set ref_edges [edges_of $data $times v(xpll.refi) rise 0]

@@ -26,7 +26,6 @@ set ripple_periods 4
 set points [list low 0.4 mid [expr {$vdd / 2}] high [expr {$vdd - 0.4}]]
 set gain_step 0.05
 set vco_band {1 0 0 0}
-set vco_bias 100e-6
 
 proc cpu_seconds {} {
     set f [open /proc/self/stat]
@@ -68,13 +67,16 @@ proc run_deck {name text} {
     }
 }
 
-# Blocks that are not built yet are replaced by a bench source impedance (REF) or a bench
-# current (IU), so the detector and pump can be judged before the rest of the chip exists.
-set use_refbuf [has_cell $netlist refbuf]
-set use_bias [has_cell $netlist bias]
-set use_divider [has_cell $netlist tspc_div2]
+# REQUIRED CELLS
+foreach cell {refbuf bias tspc_div2 pfd cp vco_core} {
+    if {![has_cell $netlist $cell]} {
+        fail "the netlist has no $cell"
+    }
+}
 set vco_deck [file join $root spice vco.spice]
-set use_vco [expr {[has_cell $netlist vco_core] && [file exists $vco_deck]}]
+if {![file exists $vco_deck]} {
+    fail "no $vco_deck"
+}
 
 proc supplies {} {
     global header netlist
@@ -83,22 +85,10 @@ proc supplies {} {
 
 # REF through refbuf, loaded by the detector and a div4 stage, and the unit current from bias.
 proc front {k} {
-    global use_refbuf use_bias use_divider source_ohm
-    set text ""
-    if {$use_refbuf} {
-        append text "rrefsrc$k refsrc refin$k 50\nxrefbuf$k vdd 0 refin$k ref$k refbuf\n"
-        if {$use_divider} {
-            append text "xdiv$k vdd 0 ref$k divq$k divqb$k tspc_div2\n"
-        }
-    } else {
-        append text "rrefsrc$k refsrc ref$k $source_ohm\n"
-    }
-    if {$use_bias} {
-        append text [bias_block $k iu$k ibvco$k]
-        append text "ribvco$k ibvco$k 0 5k\n"
-    } else {
-        append text "iiu$k vdd iu$k 20u\n"
-    }
+    set text "rrefsrc$k refsrc refin$k 50\nxrefbuf$k vdd 0 refin$k ref$k refbuf\n"
+    append text "xdiv$k vdd 0 ref$k divq$k divqb$k tspc_div2\n"
+    append text [bias_block $k iu$k ibvco$k]
+    append text "ribvco$k ibvco$k 0 5k\n"
     return $text
 }
 
@@ -129,22 +119,19 @@ proc pulse_wave {delay} {
 
 # REFERENCE PATH DELAY
 # FB is timed against REF at the detector pin, so the delay of the REF path is measured first.
-set ref_delay 0.0
-if {$use_refbuf} {
-    set cycles 10
-    set text "reference path delay\n[supplies]vref refsrc 0 [pulse_wave $start]\n[front 0]"
-    append text "xpfd0 vdd 0 ref0 0 up0 upb0 dn0 dnb0 pfd\n"
-    set delay_file [file join $folder delay.txt]
-    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append text "tran 2p [expr {$start + $cycles * $period}] 0 10p\nwrdata $delay_file v(refsrc) v(ref0)\n.endc\n.end\n"
-    run_deck delay $text
-    set data [wave::read $delay_file]
-    set times [wave::column $data time]
-    set from [expr {$start + ($cycles - 2) * $period - $period / 4}]
-    set to [expr {$from + $period}]
-    set ref_delay [expr {[pump::edge $times [wave::column $data v(ref0)] [expr {$vdd / 2}] $from $to] \
-        - [pump::edge $times [wave::column $data v(refsrc)] [expr {$vdd / 2}] $from $to]}]
-}
+set cycles 10
+set text "reference path delay\n[supplies]vref refsrc 0 [pulse_wave $start]\n[front 0]"
+append text "xpfd0 vdd 0 ref0 0 up0 upb0 dn0 dnb0 pfd\n"
+set delay_file [file join $folder delay.txt]
+append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+append text "tran 2p [expr {$start + $cycles * $period}] 0 10p\nwrdata $delay_file v(refsrc) v(ref0)\n.endc\n.end\n"
+run_deck delay $text
+set data [wave::read $delay_file]
+set times [wave::column $data time]
+set from [expr {$start + ($cycles - 2) * $period - $period / 4}]
+set to [expr {$from + $period}]
+set ref_delay [expr {[pump::edge $times [wave::column $data v(ref0)] [expr {$vdd / 2}] $from $to] \
+    - [pump::edge $times [wave::column $data v(refsrc)] [expr {$vdd / 2}] $from $to]}]
 
 # CHARGE AGAINST OFFSET
 # The warm-up runs at the first offset, so every step after it is one offset step.
@@ -232,12 +219,8 @@ set k 0
 foreach {point vctrl} $points {
     foreach side {up down} steering [list "vdd 0 0 vdd" "0 vdd vdd 0"] {
         set copy $side$k
-        if {$use_bias} {
-            append text [bias_block $copy iu$copy ibvco$copy]
-            append text "ribvco$copy ibvco$copy 0 5k\n"
-        } else {
-            append text "iiu$copy vdd iu$copy 20u\n"
-        }
+        append text [bias_block $copy iu$copy ibvco$copy]
+        append text "ribvco$copy ibvco$copy 0 5k\n"
         append text "xcp$copy vdd 0 $steering en t3 t2 t1 t0 iu$copy out$copy cp\n"
         append text "vm$copy out$copy vc$k 0\n"
     }
@@ -314,10 +297,6 @@ foreach {point vctrl} $points {
 }
 
 # OSCILLATOR GAIN
-if {!$use_vco} {
-    puts [format "cpu_s = %.1f" [cpu_seconds]]
-    fail "no oscillator (vco_core and spice/vco.spice) to measure the gain for spur_dbc"
-}
 set text "oscillator gain at the three control voltages\n[supplies][list .include $vco_deck]\n"
 lassign $vco_band b3 b2 b1 b0
 append text "vb3 b3 0 [expr {$b3 * $vdd}]\nvb2 b2 0 [expr {$b2 * $vdd}]\nvb1 b1 0 [expr {$b1 * $vdd}]\nvb0 b0 0 [expr {$b0 * $vdd}]\n"
@@ -328,12 +307,8 @@ foreach {point vctrl} $points {
     set high [expr {$low + 2 * $gain_step}]
     foreach v [list $low $high] {
         append text "vvc$copy vc$copy 0 $v\n"
-        if {$use_bias} {
-            append text [bias_block $copy iucp$copy ib$copy]
-            append text "riucp$copy iucp$copy 0 20k\n"
-        } else {
-            append text "ivb$copy vdd ib$copy $vco_bias\n"
-        }
+        append text [bias_block $copy iucp$copy ib$copy]
+        append text "riucp$copy iucp$copy 0 20k\n"
         append text "ikick$copy 0 tp$copy PULSE(0 200u 0 10p 10p 100p 1)\n"
         append text "xvco$copy vdd 0 tp$copy tn$copy vc$copy b3 b2 b1 b0 ib$copy vco\n"
         lappend saved v(tp$copy) v(tn$copy)

@@ -46,6 +46,11 @@ Bias, vforce and output buffer
   the source and sink mismatch flowed into the mid node. The switches moved to the drain side.
 - vforce took 824 ns for its first step at ss with a 60 uA output stage. The stages are now 120 uA and
   are on only while forcing.
+- Open: the buffer bench feeds outbuf from an ideal 100 uA source, so its corners and mismatch samples
+  miss the bias block's own spread. With IB_BUF taken from the bias block the duty cycle at tt was 50.6
+  to 50.9%, and 49.9 to 51.5% over 16 mismatch samples (buffer bench, schematic), but each run cost
+  about 280 CPU-s against about 30, 87 CPU-minutes over the 19 runs of a CI pass. The bench keeps the
+  ideal source until the bias block's share of that cost is found.
 - Early scratch runs left out the kit's specialised-cell models and ngspice's hsa mode and misread the
   duty cycle by about 2 points. Every figure since uses the header and start-up file that signoff writes.
 
@@ -144,7 +149,11 @@ Behavioural model and loop bench
 - An initial condition on VCTRL against the 10 ohm step source overflowed the varactor model at the first
   time step and voided a whole bench run. It was removed.
 - The behavioural loop's time step sometimes stalls at a detector event, and hysteresis on the detector
-  input did not cure it. The model run is stopped after 300 s and rerun with a shorter maximum step.
+  input did not cure it. The model run was stopped after 300 s and rerun with a shorter maximum step,
+  so a slower machine could get other time points and figures. Each model run now carries a breakpoint
+  after three times as many time points as its length has maximum steps (stop after N), and only a run
+  stopped there is rerun with the next shorter step. The watchdog in seconds remains, at an hour, and
+  only fails a run.
 - The transistor phase error after the 250 ps step settled toward about -110 ps, so the residual read
   43.2% against 40 and the agreement 21.2% against 20 (attempt 2; attempt 1 with the reset trim gave a
   residual of 34.2% and a ratio of 1184 ppm). Three causes were found, and attempt 3 mends each.
@@ -163,10 +172,24 @@ Behavioural model and loop bench
   - FB reached the detector with a 275 ps edge against 114 ps for REF through refbuf, so the detector
     tripped the two inputs at different points. FB now passes through its own refbuf, as REF does.
 
-  At tt the loop bench now gives a residual of 14.0% (23.1% in the step run alone), an agreement of
-  19.4% and a ratio of 172 ppm. The transistor response still falls at half the model's rate over the
-  first four cycles after the step (decay to 34% by cycle 13 against the model's 16%), and the
-  agreement is taken at cycles 10 to 12, where that lag shows most.
+  At tt the loop bench then gave a residual of 14.0% (23.1% in the step run alone), an agreement of
+  19.4% and a ratio of 172 ppm. The transistor response still fell at half the model's rate (decay to
+  34% by cycle 13 against the model's 16%).
+- That gap came from the model's pump, which was fitted with VCTRL held by a source. Schematic runs of
+  bias, refbuf, pfd and cp at code 3, with REF leading FB by 175 ps, gave a charge slope of 313 uA with
+  VCTRL held and 222 uA on the filter with 1.1 pF of oscillator load (177 to 192 uA in the first two
+  cycles). The charge is lost only while VCTRL moves fast: held at 0.90 V, or with 30 pF on VCTRL, the
+  pump gives its full charge. On the filter each pulse lifts VCTRL by about 35 mV while the source node
+  stays at 1.11 V, so the steering gate's 0.22 V drop shrinks and the current in the pulse falls from
+  about 310 to 265 uA. The dummy node has a small share (tied to VCTRL by an ideal source in a scratch
+  run, the charge did not rise), and halving the drain capacitance at the source node raised the slope
+  only to 240 and 256 uA. After a step the dummy-node loop sags by about 18 mV and rings at about
+  40 MHz for five cycles, which deepens the loss in the first cycles. The model's pump fit now drives
+  the kit filter and the fitted VCTRL capacitance through an ammeter and reads the charge per cycle
+  against the error at the detector pins over five cycles of 200 ps lead and lag: 222.6 and 225.9 uA
+  at tt against about 296 uA held. The loop bench at tt (band 5, code 3) then gave a decay to 34.4% by
+  cycle 13 against the model's 38.7%, an agreement of 10.7%, a residual of 14.0% and 197 ppm. The loop
+  gain is therefore about 0.75 of the plan's, and the trim target has not been recentred for it yet.
 - An attempt on the pump's first-cycle charge and the spur, not adopted. In the loop the pump delivered
   about half its charge in the first cycles after the step. The attempt took the cause to be the trim
   legs and the replica starting from off when CP_EN rises, kept every enabled trim leg conducting and let CP_EN steer the current between the

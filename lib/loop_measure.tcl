@@ -207,80 +207,6 @@ proc loop::solve {coefficients center target low high} {
     return [expr {($low + $high) / 2}]
 }
 
-# Band search on frequencies measured at mid window (dict band -> Hz, falling as the code rises).
-# Returns {done BAND} once the target is bracketed by adjacent bands or an end band, else
-# {run BANDS} with the bands still to measure.
-proc loop::band_step {frequencies target {last 15}} {
-    if {[dict size $frequencies] == 0} {
-        error "loop: no band measured"
-    }
-    set bands [lsort -integer [dict keys $frequencies]]
-    foreach a [lrange $bands 0 end-1] b [lrange $bands 1 end] {
-        if {[dict get $frequencies $b] >= [dict get $frequencies $a]} {
-            error "loop: band $b is not below band $a in frequency"
-        }
-    }
-    set above {}
-    set below {}
-    foreach band $bands {
-        if {[dict get $frequencies $band] >= $target} {
-            set above $band
-        } elseif {$below eq ""} {
-            set below $band
-        }
-    }
-    if {$above ne "" && $below ne "" && $below == $above + 1} {
-        set up [expr {[dict get $frequencies $above] - $target}]
-        set down [expr {$target - [dict get $frequencies $below]}]
-        return [list done [expr {$up <= $down ? $above : $below}]]
-    }
-    if {$above eq "" && [lindex $bands 0] == 0} {
-        return {done 0}
-    }
-    if {$below eq "" && [lindex $bands end] == $last} {
-        return [list done $last]
-    }
-    if {[llength $bands] < 2} {
-        set next [expr {$above eq "" ? [lindex $bands 0] - 1 : [lindex $bands 0] + 1}]
-        return [list run [list $next]]
-    }
-
-    # estimate the crossing from the nearest two measured bands
-    if {$above ne "" && $below ne ""} {
-        set a $above
-        set b $below
-    } elseif {$above eq ""} {
-        set a [lindex $bands 0]
-        set b [lindex $bands 1]
-    } else {
-        set a [lindex $bands end-1]
-        set b [lindex $bands end]
-    }
-    set fa [dict get $frequencies $a]
-    set fb [dict get $frequencies $b]
-    set estimate [expr {$a + ($fa - $target) * ($b - $a) / ($fa - $fb)}]
-    set low [expr {int(floor($estimate))}]
-    set wanted {}
-    foreach band [list $low [expr {$low + 1}]] {
-        if {$above ne ""} {
-            set band [expr {max($band, $above)}]
-        }
-        if {$below ne ""} {
-            set band [expr {min($band, $below)}]
-        }
-        set band [expr {min(max($band, 0), $last)}]
-        if {![dict exists $frequencies $band] && $band ni $wanted} {
-            lappend wanted $band
-        }
-    }
-    if {[llength $wanted] == 0} {
-        # the estimate sits on measured bands: close the bracket by one step
-        set band [expr {$above eq "" ? [lindex $bands 0] - 1 : ($below eq "" ? [lindex $bands end] + 1 : $above + 1)}]
-        lappend wanted $band
-    }
-    return [list run $wanted]
-}
-
 # Phase error per reference edge: the nearest FB edge less the REF edge, so a positive error is
 # FB lagging REF. Returns a list of {reference_time error}; reference edges with no FB edge
 # within half a period are left out.
@@ -365,18 +291,6 @@ proc loop::correction_ok {rise gain error} {
         return 0
     }
     return [expr {($rise > 0) == ($gain > 0) ? $error > 0 : $error < 0}]
-}
-
-# Trim code calibration picks: the pump current that makes its product with the oscillator gain
-# over V_L to V_H equal the nominal one, in steps of 1.5 unit currents above 10.
-proc loop::trim_code {span_gain unit {nominal_current 400e-6} {nominal_gain 160e6}} {
-    loop::require_numbers "trim inputs" [list $span_gain $unit]
-    if {$span_gain <= 0 || $unit <= 0} {
-        error "loop: gain [format %.3g $span_gain] Hz/V or unit [format %.3g $unit] A is not positive"
-    }
-    set current [expr {$nominal_current * $nominal_gain / $span_gain}]
-    set code [expr {round(($current / $unit - 10) / 1.5)}]
-    return [expr {min(15, max(0, $code))}]
 }
 
 # Step response of frequency samples to a control step at time at, fitted as a direct share and

@@ -38,32 +38,6 @@ test loop-solve-2 {a target outside the fit's reach fails} -body {
     loop::solve {3.9e9 100e6} 0.9 4.0e9 0.4 1.4
 } -returnCodes error -match glob -result {*does not reach*}
 
-# BAND SEARCH
-
-test loop-band-1 {adjacent bands around the target pick the nearer, in both orders} -body {
-    list [loop::band_step {6 4.02e9 7 3.97e9} 4.0e9] [loop::band_step {6 4.04e9 7 3.99e9} 4.0e9]
-} -result {{done 6} {done 7}}
-
-test loop-band-2 {two bands above the target ask for higher codes} -body {
-    loop::band_step {7 4.20e9 8 4.14e9} 4.0e9
-} -result {run {10 11}}
-
-test loop-band-3 {two bands below the target ask for lower codes} -body {
-    loop::band_step {7 3.90e9 8 3.85e9} 4.0e9
-} -result {run {5 6}}
-
-test loop-band-4 {a bracket wider than one band is narrowed} -body {
-    loop::band_step {4 4.10e9 9 3.85e9} 4.0e9
-} -result {run {6 7}}
-
-test loop-band-5 {band 0 below the target ends the search} -body {
-    loop::band_step {0 3.95e9 1 3.9e9} 4.0e9
-} -result {done 0}
-
-test loop-band-6 {frequency rising with the code fails} -body {
-    loop::band_step {7 3.9e9 8 3.95e9} 4.0e9
-} -returnCodes error -match glob -result {*not below band 7*}
-
 # EDGES AND DELAYS
 
 test loop-chain-1 {stage delays add up} -body {
@@ -153,20 +127,6 @@ test loop-correction-1 {a rise corrects a lagging FB only with a rising gain} -b
     list [loop::correction_ok 0.01 160e6 250e-12] [loop::correction_ok -0.01 160e6 250e-12] \
         [loop::correction_ok 0.01 -160e6 250e-12] [loop::correction_ok -0.01 160e6 -250e-12] [loop::correction_ok 0 160e6 250e-12]
 } -result {1 0 0 1 0}
-
-# TRIM
-
-test loop-trim-1 {the nominal gain gives code 7, a higher gain a lower code} -body {
-    list [loop::trim_code 160e6 20e-6] [loop::trim_code 213.5e6 20e-6] [loop::trim_code 110e6 20e-6]
-} -result {7 3 13}
-
-test loop-trim-2 {codes clamp at both ends} -body {
-    list [loop::trim_code 400e6 20e-6] [loop::trim_code 80e6 20e-6]
-} -result {0 15}
-
-test loop-trim-3 {a falling or garbled gain fails} -body {
-    list [catch {loop::trim_code -213e6 20e-6}] [catch {loop::trim_code abc 20e-6}]
-} -result {1 1}
 
 # OSCILLATOR LAG
 
