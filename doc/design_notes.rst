@@ -199,6 +199,12 @@ Behavioural model and loop bench
   188 against 293 uA held (147 before), but a static phase error of 27.4, 29.8 and 29.6 ps against
   15.5, 21.2 and 16.6, and each run with the oscillator took 20 to 21 CPU-minutes, so 19 runs would
   not fit CI. It was not run in the whole loop. The pump and its bench stay as they were.
+- Open (attempt 4 on the agreement row): with the pump fitted on the filter and band and code from the
+  logic's rules (6 and 4 at tt, 4 and 5 at ss, 8 and 4 at ff), the loop bench gives an agreement of
+  20.7, 33.3 and 4.5% and a ratio of 103.9, 776.8 and 371.3 ppm. The model now decays more slowly than
+  the transistor loop (39.9 against 29.4% by cycle 13 at tt, 54.7 against 43% at ss), and at ss the
+  model's crossover is 2.74 MHz: the trim aims at the plan's pump current, which the pump gives only
+  when VCTRL is held, so the trim target must be recentred on the charge the pump gives on the filter.
 - Open: with C2 at 0.25 pF the pump bench reads a spur of -43.1 dBc at tt and a static phase error of
   41.2 ps in one of 16 mismatch samples. Its ripple run loads VCTRL with the filter alone, without the
   oscillator's 0.8 to 1.4 pF that the loop has there, so it overstates the ripple.

@@ -136,12 +136,13 @@ they say otherwise.
      - serious
      - The pre-run reads the free-running frequency and corrects the preset VCTRL; a twin runs beside
        the step and residual and agreement are read from the difference; FB passes through its own
-       refbuf. The pump bench's FB input from the divider's output stage is not done yet.
+       refbuf. The model's pump is fitted on the real filter and VCTRL load, where it gives about 0.75 of
+       its held charge (design notes). The pump bench's FB input still comes from a bench source.
      - loop bench at every corner: free_running_error_ppm, twin_drift_ps, decay_13_pct against
        model_decay_13_pct; rows lock_residual, model_agreement
-     - run at tt: residual 14.0%, agreement 19.4%, ratio 172 ppm (all met); at ss ratio 530 ppm and
-       agreement 45.1% (open). The transistor response still decays to 34% by cycle 13 against the
-       model's 16%: the gain difference is not found yet (open)
+     - run at tt, ss and ff (2026-12-22): residual 13.8, 14.3 and 13.7%; ratio 103.9, 776.8 (open) and
+       371.3 ppm; agreement 20.7, 33.3 and 4.5% (tt and ss open). With the pump fitted on the filter the
+       model now decays more slowly than the transistor loop; the pump bench's FB input is not done (open)
    * - L3
      - One PRE count in a 256-cycle window is 15.6 MHz, so loss of lock at +-3 counts misses a loop
        45 MHz off at the window edge.
@@ -154,11 +155,12 @@ they say otherwise.
      - The loop bench picks band 5 by the nearest centre and the trim from Hz/V; the logic keeps band 6
        at tt and picks code 5 where the bench picks 4 at ss.
      - moderate
-     - One Tcl procedure set (lib/calibration.tcl) holds the logic's rules for band and code; the logic
-       bench checks the RTL against it.
-     - logic bench (RTL against lib/calibration.tcl); loop and model benches printing its choice
-     - run in part: the logic bench agrees with the procedures in every case; the loop and model
-       benches do not call them yet and still lock band 5 at tt (open)
+     - One Tcl procedure set (lib/calibration.tcl) holds the logic's rules for band and code. The logic
+       bench checks the RTL against it, and the loop and model benches run its binary search from band
+       8 on the counts the logic reads at V_mid and its trim rule on the half-cycle counts at V_L and V_H.
+     - logic bench; loop and model benches print band, search counts, gain count and code
+     - run: the loop and model benches pick band 6, 4 and 8 and codes 4, 5 and 4 at tt, ss and ff
+       (gain counts 57, 51, 59), as the logic's rules do on the same fits
    * - L5
      - The spur is read with the filter alone on VCTRL, at code 7, with K_vco from a 10 ns run; ff
        misses the row at -41.5 dBc.
@@ -179,8 +181,12 @@ they say otherwise.
        a bench source; the buffer bench takes an ideal 100 uA bias.
      - moderate
      - Bound or remove the stall; a missing cell fails; bias from the bias block.
-     - model bench on a loaded machine; pump bench with a cell removed; buffer rows
-     - open: not changed yet
+     - model bench (stop after a count of time points); pump bench with a cell removed; buffer rows
+     - run in part: a model run now stops after three times its count of maximum steps (the tt settle
+       run took 4.85 million points against a bound of 14.4 million) and only then reruns with a
+       shorter step, and the watchdog only fails; the pump bench fails on a missing cell (not run with
+       one removed). The buffer bench keeps its ideal bias: with the bias block a run cost about 280
+       CPU-s against 30 (open)
    * - L8
      - At ss, 1.71 V, -40 C with resistors and capacitors high the swing is 0.42 V and the dividers
        miscount 32 times; 0.39 V at ff, 1.89 V, -40 C.

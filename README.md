@@ -17,18 +17,20 @@ window.
 
 The control logic (rtl/, SystemVerilog) runs start-up, the counting band search, the gain count and
 trim, and lock detection, and is checked in Icarus against a table model of the analog blocks
-(doc/control.rst). It is not yet joined to the transistor loop: the loop and model benches still preset
-the band, trim, force select and pump enable pins.
+(doc/control.rst). It is not yet joined to the transistor loop. The loop and model benches preset the
+band and trim that the logic's own rules (lib/calibration.tcl) pick from the corner's fits: bands 6, 4
+and 8 at tt, ss and ff for a 250 MHz reference.
 
 ## Results
 
 Figures at the typical corner (tt, 1.8 V, 27 C) from the schematics with junction areas and wire-load
 estimates, each from `signoff sim signoff/pll.toml BENCH --corner tt`: the oscillator, pump, buffer and
-start-up rows on 2026-12-21, the loop rows on 2026-12-22, the model rows from an earlier run before the
-latest bench changes (the CI log holds the current figures). The model rows run the behavioural
-loop fitted to those schematics. The ss and ff figures are in the CI log and signoff/pending lists every
-open row with its best figure. At ss the loop misses the lock ratio (530 ppm against 500) and the model
-agreement (45%).
+start-up rows on 2026-12-21 (pump rerun on 2026-12-22 with the same figures), the loop and model rows
+on 2026-12-22 with band and trim from the logic's rules and the model's pump fitted on the real filter.
+The model rows run the behavioural loop fitted to those schematics. signoff/pending lists every open
+row with its best figure. The model's own loop figures at the band used at 250 MHz are a crossover of
+3.38 MHz and 65.4 deg at tt and 2.74 MHz and 68 deg at ss, so the trim, aimed at the plan's pump
+current, leaves the loop slow now that the pump is read on the real filter.
 
 | row | limit | tt | source |
 |---|---|---|---|
@@ -42,20 +44,18 @@ agreement (45%).
 | output duty into 200 fF | 45 to 55% | 50.6 to 50.9% | buffer bench, schematic |
 | output duty, 16 mismatch samples | 45 to 55% | 50.2 to 52.0% | buffer bench, schematic |
 | start-up of bias and oscillator | <= 1000 ns | 214 ns | startup bench, schematic |
-| lock ratio after 40 cycles | <= 500 ppm | 172 ppm | loop bench, schematic |
-| residual after 40 cycles, against the run without the step | <= 40% | 14.0% | loop bench, schematic |
+| lock ratio after 40 cycles | <= 500 ppm | 103.9 ppm (ss 776.8, open; ff 371.3) | loop bench, schematic |
+| residual after 40 cycles, against the run without the step | <= 40% | 13.8% (ss 14.3, ff 13.7) | loop bench, schematic |
 | correction sign | 1 | 1 | loop bench, schematic |
-| model agreement | <= 20% | 19.4% | loop bench, schematic against model |
-| power in lock, 200 fF load | <= 36 mW | 19.0 mW | loop bench, schematic |
-| settling from presets, 1 ns step | <= 10 us | 0.74 us | model bench, model, earlier tt run |
-| random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.18 ps | model bench, model fitted to schematic .noise, earlier tt run |
+| model agreement | <= 20% | 20.7% (ss 33.3, ff 4.5; open) | loop bench, schematic against model |
+| power in lock, 200 fF load | <= 36 mW | 19.2 mW (ss 16.9, ff 21.8) | loop bench, schematic |
+| settling from presets, 1 ns step | <= 10 us | 0.55 us (ss 0.83, ff 0.16) | model bench, model |
+| random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.195 ps (ss 0.279, ff 0.140) | model bench, model fitted to schematic .noise and kicks |
 | control logic cases | 0 failures | 0 of 40 | logic bench, RTL |
 | outputs unknown after reset | 0 | 0 | reset bench, RTL |
 
-At tt the loop bench presets band 5 and trim code 3 and starts at the control voltage where its own
-oscillator runs at 16 times the reference. The logic's own rules keep band 6 there, so the loop is not
-yet run at the logic's choice. Lock time from reset, bandwidth and phase margin are not computed yet,
-and the vco_core layout, the logic's OpenROAD flow and the planted faults are not built yet.
+Lock time from reset, bandwidth and phase margin are not computed yet, and the vco_core layout, the
+logic's OpenROAD flow and two of the three planted faults are not built yet.
 
 ## Use
 
