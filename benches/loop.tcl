@@ -722,8 +722,6 @@ set offsets [pump_offsets]
 set lead_from $pump_settle
 set lag_from [expr {$pump_settle + 2 * $pump_cycles}]
 if {[catch {
-    set up_edges [edges_of $data $times v(up) rise 0]
-    set dn_edges [edges_of $data $times v(dn) rise 0]
     set ref_edges [edges_of $data $times v(refd) rise 0]
     set fb_edges [edges_of $data $times v(fbd) rise 0]
     set widths {}

@@ -49,6 +49,19 @@ proc has_cell {netlist cell} {
     return [regexp -line -nocase "^\\.subckt\\s+$cell\\s" $text]
 }
 
+# A transient of the deck with its tran arguments, and the vectors it wrote.
+proc run_transient {name text arguments vectors} {
+    global folder
+    set file [file join $folder $name.txt]
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append text "tran $arguments\nwrdata $file [join $vectors]\n.endc\n.end\n"
+    run_deck $name $text
+    if {[catch {wave::read $file} data]} {
+        fail "$name: $data"
+    }
+    return $data
+}
+
 proc run_deck {name text} {
     global folder
     set deck [file join $folder $name.sp]
@@ -122,11 +135,7 @@ proc pulse_wave {delay} {
 set cycles 10
 set text "reference path delay\n[supplies]vref refsrc 0 [pulse_wave $start]\n[front 0]"
 append text "xpfd0 vdd 0 ref0 0 up0 upb0 dn0 dnb0 pfd\n"
-set delay_file [file join $folder delay.txt]
-append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-append text "tran 2p [expr {$start + $cycles * $period}] 0 10p\nwrdata $delay_file v(refsrc) v(ref0)\n.endc\n.end\n"
-run_deck delay $text
-set data [wave::read $delay_file]
+set data [run_transient delay $text "2p [expr {$start + $cycles * $period}] 0 10p" {v(refsrc) v(ref0)}]
 set times [wave::column $data time]
 set from [expr {$start + ($cycles - 2) * $period - $period / 4}]
 set to [expr {$from + $period}]
@@ -170,13 +179,8 @@ foreach {point level} $points {
     lappend saved i(vm$k) v(ref$k) v(fb$k) v(up$k) v(dn$k)
     incr k
 }
-set charge_file [file join $folder charge.txt]
 append text ".ic [join [concat [idle_detector 0] [idle_detector 1] [idle_detector 2]]]\n"
-append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-append text "tran 1p $stop 0 10p\nwrdata $charge_file [join $saved]\n.endc\n.end\n"
-run_deck charge $text
-
-set data [wave::read $charge_file]
+set data [run_transient charge $text "1p $stop 0 10p" $saved]
 set times [wave::column $data time]
 set level [expr {$vdd / 2}]
 set results {}
@@ -279,13 +283,8 @@ foreach {point vctrl} $points {
     lappend saved v(vc$k)
     incr k
 }
-set ripple_file [file join $folder ripple.txt]
 append text ".ic [join $ics]\n"
-append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-append text "tran 1p $stop 0 10p\nwrdata $ripple_file [join $saved]\n.endc\n.end\n"
-run_deck ripple $text
-
-set data [wave::read $ripple_file]
+set data [run_transient ripple $text "1p $stop 0 10p" $saved]
 set times [wave::column $data time]
 set from [expr {$start + ($lock_cycles - $ripple_periods) * $period - $period / 4}]
 set k 0
@@ -316,12 +315,7 @@ foreach {point vctrl} $points {
     }
     dict set results $point span [list $low $high]
 }
-set gain_file [file join $folder gain.txt]
-append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-append text "tran 1p 10n 0 2.5p\nwrdata $gain_file [join $saved]\n.endc\n.end\n"
-run_deck gain $text
-
-set data [wave::read $gain_file]
+set data [run_transient gain $text "1p 10n 0 2.5p" $saved]
 set times [wave::column $data time]
 set spurs {}
 set copy 0
