@@ -229,6 +229,19 @@ Behavioural model and loop bench
   runs 40 maximum steps past its stop time and is halted by a breakpoint (stop when time > stop) at the
   first point beyond it, so the shortened final step is never taken.
 
+- Open: CI cost. The loop and model benches ran 6304 and 3610 CPU-s at tt, 6179 and 3605 at ss, and
+  7084 and 4195 at ff (signoff sim, schematic, 2026-12-22, on a machine loaded by other runs). That is
+  about 520 CPU-minutes against the 200 planned for the whole of CI. The cost is the transistor oscillator
+  with its dividers, at 2.5 ps steps: about 400 steps a nanosecond and about 3 Newton iterations a step.
+  The device load takes 75% of the analysis time. Per corner the loop bench simulates about 1020 ns of
+  it: search 4 x 24 ns, tuning 4 x 24 ns, lag 2 x 56 ns, control capacitance 6 x 28 ns, pre-run 56 ns,
+  and step and twin 2 x 245 ns. The model bench repeats every fit, since the two benches share no
+  results.
+  An attempt with ``.option bypass=1``, which skips a device's evaluation while its voltages stand
+  still, ran an 8 ns fit deck of band 6 at V_mid in 25.7 s against 35.8 s. It moved the band's
+  frequency from 3.9673 to 3.9065 GHz (-1.5%), so it was not adopted. The idle vforce (114 devices)
+  and the pump (104) are still evaluated at every step of the oscillator fits.
+
 Control logic
 -------------
 
