@@ -3,7 +3,7 @@
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: all netlists model test lock check plots clean
+.PHONY: all netlists model test lock curves check plots clean
 
 all: netlists model
 
@@ -18,6 +18,9 @@ test:
 
 lock: all
 	tclsh scripts/sim.tcl $(CONFIG) loop $(CORNER)
+
+curves: all
+	tclsh scripts/sim.tcl $(CONFIG) curves $(CORNER)
 
 check: all
 	tclsh scripts/check.tcl

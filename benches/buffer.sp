@@ -4,11 +4,17 @@ outbuf from a tank source at 3.92 and 4.08 GHz into 200 fF
 * Q = 10), so each side is driven through 150 ohm around the VDD/2 common mode.
 .param fin=4e9 swing=0.8 rtank=150
 
-* SUPPLY AND BIAS
+* SUPPLY AND BIAS BLOCK
 vdd vdd 0 {vdd}
 vss vss 0 0
-vbias bias 0 {vdd}
-ibias bias ib 100u
+* The bias block on its own supply, so that i(vdd) is the buffer's; its outputs for the other
+* blocks each go into a resistor at about a diode's voltage.
+vddb vddb 0 {vdd}
+xbias vddb vss vddb ibvco ibcml ib iucp iuvf bias
+ribvco ibvco 0 5k
+ribcml ibcml 0 5k
+riucp iucp 0 5k
+riuvf iuvf 0 5k
 
 * TANK SOURCE
 vp tankp 0 sin({vdd/2} {swing/2} {fin}) ac 1

@@ -64,6 +64,8 @@ set force_stop 1e-9
 # control capacitance: paired runs with +I and -I from step_at, read between two windows
 set cap_levels [list [expr {$window_low + 0.1}] $mid [expr {$window_high - 0.1}]]
 set cap_current 3e-6
+# the pump and vforce alone have about 100 fF, so a smaller current keeps their step as small
+set cap_load_current 0.5e-6
 set cap_hold_ohm 10e6
 set cap_step_at 8e-9
 set cap_first 16e-9
@@ -80,6 +82,9 @@ set pump_settle 10
 set pump_release 4
 set pump_hold_ohm 100
 set pump_start 1e-9
+# no oscillator in the pump run: at tt a 10 ps step moved the fitted currents by under 0.05%
+# from a 2.5 ps step, in a third of the time
+set pump_step 10e-12
 
 # loop: pre-run with the pump off to read the FB phase and the free-running frequency over
 # free_span once the oscillator has settled, then the step run and its twin, where the pump runs
@@ -336,47 +341,89 @@ proc tran_line {step stop} {
     return "stop when time > $stop\ntran $step [expr {$stop + 40 * $step}] 0 $step\n"
 }
 
+# The first two vectors are the tank's, written as their difference vd.
 proc control {stop vectors file} {
     global folder step_max
     set text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "save [join $vectors]\n"
     append text [tran_line $step_max $stop]
-    append text "let vd = v(xpll.tp) - v(xpll.tn)\n"
+    append text "let vd = [lindex $vectors 0] - [lindex $vectors 1]\n"
     append text "wrdata [file join $folder $file.txt] vd [join [lrange $vectors 2 end]]\n"
     append text "rusage all\n.endc\n.end\n"
     return $text
 }
 
-set stage_vectors {v(xpll.xdiv.d2p) v(xpll.xdiv.d2n) v(xpll.xdiv.c2) v(xpll.xdiv.q4) v(xpll.xdiv.q8) v(fb) v(xpll.xpre.q2) v(pre)}
+set stage_vectors {v(xdiv.d2p) v(xdiv.d2n) v(xdiv.c2) v(xdiv.q4) v(xdiv.q8) v(fb) v(xpre.q2) v(pre)}
 
-proc fit_deck {band name level} {
-    global fit_stop stage_vectors
-    set text [loop_deck "loop fit band $band at $level V" $band 0 0 0 "v(xpll.vctrl)=$level"]
-    append text [control $fit_stop [list v(xpll.tp) v(xpll.tn) v(xpll.vctrl) {*}$stage_vectors] fit_b${band}_$name]
-    return $text
-}
-
-# Oscillator, dividers, outbuf, pump (off) and vforce (released) on VCTRL, without the filter,
-# held through a large resistor and stepped by a bench current.
-proc cap_deck {band level current} {
-    global trim control_ohm output_load logic_load cap_hold_ohm cap_step_at cap_stop step_max folder block_start
-    set text [preamble "loop control capacitance $level V [expr {$current > 0 ? "up" : "down"}]"]
-    append text [bits b $band 4] [bits t $trim 4] [bits sel 0 3]
-    append text "rcpen 0 cp_en $control_ohm\nrup 0 up $control_ohm\nrupb hi upb $control_ohm\n"
-    append text "rdn 0 dn $control_ohm\nrdnb hi dnb $control_ohm\n"
+# The oscillator on band with its bias block, the divider chain and the output buffer, each
+# loaded as in the loop, for the decks that read the oscillator alone.
+proc oscillator_blocks {band} {
+    global output_load logic_load block_start
+    set text [bits b $band 4]
     append text "xbias vdd 0 en ib_vco ib_cml ib_buf iu_cp iu_vf bias\n"
-    append text "xcp vdd 0 up upb dn dnb cp_en t3 t2 t1 t0 iu_cp vctrl cp\n"
-    append text "xforce vdd 0 vctrl sel2 sel1 sel0 iu_vf vforce\n"
     append text "xvco vdd 0 tp tn vctrl b3 b2 b1 b0 ib_vco vco\n"
     append text "xdiv vdd 0 tp tn ib_cml fb div16\nxpre vdd 0 fb pre div4\n"
     append text "xout vdd 0 tp tn clkout ib_buf outbuf\n"
     append text "cout clkout 0 $output_load\ncpre pre 0 $logic_load\n"
+    # an unequal start lets the tank leave its balanced DC point at once
+    append text ".ic v(tp)=1.2 v(tn)=1.0\n$block_start"
+    return $text
+}
+
+# The pump, off, and vforce, released, on VCTRL at the present trim, as the oscillator sees them.
+proc released_pump_and_force {} {
+    global trim control_ohm
+    set text [bits t $trim 4][bits sel 0 3]
+    append text "rcpen 0 cp_en $control_ohm\nrup 0 up $control_ohm\nrupb hi upb $control_ohm\n"
+    append text "rdn 0 dn $control_ohm\nrdnb hi dnb $control_ohm\n"
+    append text "xcp vdd 0 up upb dn dnb cp_en t3 t2 t1 t0 iu_cp vctrl cp\n"
+    append text "xforce vdd 0 vctrl sel2 sel1 sel0 iu_vf vforce\n"
+    return $text
+}
+
+# Bias outputs that a deck leaves unused, each into a resistor at about a diode's voltage.
+proc idle_bias_outputs {} {
+    return "riucp iu_cp 0 5k\nriuvf iu_vf 0 5k\n"
+}
+
+# VCTRL starts at level and floats on the filter, as with the pump off and vforce released in the
+# loop. Those two are left out: they only leak into the filter. Band 4 at tt read 61 ppm (V_mid)
+# and 83 ppm (0.4 V) higher at equal mean VCTRL than in the whole idle loop, against a scatter of
+# 12 to 56 ppm between decks that differ only in idle blocks, at 0.37 of the CPU time (design
+# notes, CI cost).
+proc fit_deck {band name level} {
+    global fit_stop stage_vectors
+    set text [preamble "loop fit band $band at $level V"]
+    append text [oscillator_blocks $band] [idle_bias_outputs]
+    append text "xlpf vctrl 0 lpf\n.ic v(vctrl)=$level v(xlpf.zero)=$level\n"
+    append text [control $fit_stop [list v(tp) v(tn) v(vctrl) {*}$stage_vectors] fit_b${band}_$name]
+    return $text
+}
+
+# VCTRL without the filter, held through a large resistor and stepped by a bench current, in two
+# parts. Part oscillator: the oscillator with its loads; part loads: the pump (off) and vforce
+# (released) with their bias block. The two are in parallel on VCTRL, so their capacitances add, and the
+# pump and vforce, as many devices as the oscillator and its dividers, are not evaluated at the
+# oscillator's step. Their run has no oscillator and takes the pump run's step.
+proc cap_deck {part band level current} {
+    global cap_hold_ohm cap_step_at cap_stop step_max pump_step folder
+    set text [preamble "loop control capacitance, $part, $level V [expr {$current > 0 ? "up" : "down"}]"]
+    if {$part eq "oscillator"} {
+        append text [oscillator_blocks $band] [idle_bias_outputs]
+        set step $step_max
+    } else {
+        append text "xbias vdd 0 en ib_vco ib_cml ib_buf iu_cp iu_vf bias\n"
+        foreach port {ib_vco ib_cml ib_buf} {
+            append text "r$port $port 0 5k\n"
+        }
+        append text [released_pump_and_force]
+        set step $pump_step
+    }
     append text "vhold hold 0 $level\nrhold hold vctrl $cap_hold_ohm\n"
     append text "istep 0 vctrl pwl(0 0 $cap_step_at 0 [expr {$cap_step_at + 10e-12}] $current)\n"
-    append text ".ic v(tp)=1.2 v(tn)=1.0\n$block_start"
-    set name cap_[format %.3f $level]_[expr {$current > 0 ? "up" : "down"}]
+    set name cap_${part}_[format %.3f $level]_[expr {$current > 0 ? "up" : "down"}]
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(vctrl)\n"
-    append text [tran_line $step_max $cap_stop]
+    append text [tran_line $step $cap_stop]
     append text "wrdata [file join $folder $name.txt] v(vctrl)\nrusage all\n.endc\n.end\n"
     return [list $name $text]
 }
@@ -397,26 +444,16 @@ proc force_deck {select name} {
     return $text
 }
 
-# Oscillator, dividers, outbuf, pump (off) and vforce (released), VCTRL set by the bench and
-# stepped when stepped is 1.
+# Oscillator, dividers and outbuf, VCTRL set by the bench through lag_ohm and stepped when
+# stepped is 1. The pump and vforce would only leak into that source, so they are left out.
 proc lag_deck {band name stepped} {
-    global trim control_ohm output_load logic_load lag_step lag_at lag_stop lag_ohm mid edge step_max folder block_start
+    global lag_step lag_at lag_stop lag_ohm mid edge step_max folder
     set text [preamble "loop tuning lag on band $band, [expr {$stepped ? "stepped" : "flat"}]"]
-    append text [bits b $band 4] [bits t $trim 4] [bits sel 0 3]
-    append text "rcpen 0 cp_en $control_ohm\nrup 0 up $control_ohm\nrupb hi upb $control_ohm\n"
-    append text "rdn 0 dn $control_ohm\nrdnb hi dnb $control_ohm\n"
-    append text "xbias vdd 0 en ib_vco ib_cml ib_buf iu_cp iu_vf bias\n"
-    append text "xcp vdd 0 up upb dn dnb cp_en t3 t2 t1 t0 iu_cp vctrl cp\n"
-    append text "xforce vdd 0 vctrl sel2 sel1 sel0 iu_vf vforce\n"
-    append text "xvco vdd 0 tp tn vctrl b3 b2 b1 b0 ib_vco vco\n"
-    append text "xdiv vdd 0 tp tn ib_cml fb div16\nxpre vdd 0 fb pre div4\n"
-    append text "xout vdd 0 tp tn clkout ib_buf outbuf\n"
-    append text "cout clkout 0 $output_load\ncpre pre 0 $logic_load\n"
+    append text [oscillator_blocks $band] [idle_bias_outputs]
     set low [expr {$mid - $lag_step / 2}]
     append text "bstep stepsrc 0 v = $low + [expr {$stepped * $lag_step / 2}] * (1 + tanh((time - $lag_at) / [expr {$edge / 2.2}]))\n"
     append text "rstep stepsrc vctrl $lag_ohm\n"
     # an .ic on VCTRL against the stiff source overflowed the varactor's cosh at the first step
-    append text ".ic v(tp)=1.2 v(tn)=1.0\n$block_start"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(tp) v(tn) v(vctrl)\n"
     append text [tran_line $step_max $lag_stop]
     append text "let vd = v(tp) - v(tn)\n"
@@ -435,7 +472,7 @@ proc pump_offsets {} {
 
 # Detector and pump into the filter and capacitance on VCTRL, through an ammeter.
 proc pump_deck {level capacitance} {
-    global trim period edge reference_ohm control_ohm pump_start pump_release pump_hold_ohm step_max folder vdd
+    global trim period edge reference_ohm control_ohm pump_start pump_release pump_hold_ohm pump_step folder vdd
     set text [preamble "loop pump from $level V"]
     append text [bits t $trim 4]
     append text "rcpen hi cp_en $control_ohm\n"
@@ -462,7 +499,7 @@ proc pump_deck {level capacitance} {
     append text ".ic v(vctrl)=$level v(xlpf.zero)=$level\n"
     set stop [expr {$pump_start + [llength [pump_offsets]] * $period}]
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append text "save v(refd) v(fbd) v(up) v(dn) i(vpump)\n" [tran_line $step_max $stop]
+    append text "save v(refd) v(fbd) v(up) v(dn) i(vpump)\n" [tran_line $pump_step $stop]
     append text "wrdata [file join $folder pump.txt] v(refd) v(fbd) v(up) v(dn) i(vpump)\nrusage all\n.endc\n.end\n"
     return $text
 }
@@ -524,7 +561,7 @@ proc fit_point {band name} {
     set first [lindex $edges 0]
     set last [lindex $edges end]
     return [dict create f [wave::frequency $edges] \
-        vctrl [loop::mean $times [wave::column $data v(xpll.vctrl)] $first $last] data $data]
+        vctrl [loop::mean $times [wave::column $data v(vctrl)] $first $last] data $data]
 }
 
 # BAND SEARCH AS CALIBRATION RUNS IT
@@ -642,9 +679,11 @@ if {[catch {
 # CAPACITANCE FITS
 set decks {}
 foreach level $cap_levels {
-    foreach current [list $cap_current [expr {-$cap_current}]] {
-        lassign [cap_deck $band $level $current] name text
-        lappend decks $name $text
+    foreach {part size} [list oscillator $cap_current loads $cap_load_current] {
+        foreach current [list $size [expr {-$size}]] {
+            lassign [cap_deck $part $band $level $current] name text
+            lappend decks $name $text
+        }
     }
 }
 run_all $decks
@@ -658,19 +697,19 @@ proc edges_of {data times vector direction from} {
 }
 if {[catch {
     set tank [wave::crossings $times [wave::column $data vd] 0 both]
-    set split [lmap p [wave::column $data v(xpll.xdiv.d2p)] n [wave::column $data v(xpll.xdiv.d2n)] {expr {$p - $n}}]
+    set split [lmap p [wave::column $data v(xdiv.d2p)] n [wave::column $data v(xdiv.d2n)] {expr {$p - $n}}]
     set halves [wave::crossings $times $split 0 both]
     set from $fit_from
     # the CML latch is taken to switch within half an oscillator period of its clock edge
     set divider_delay [loop::chain_delay [list $tank $halves \
-        [edges_of $data $times v(xpll.xdiv.c2) rise $from] \
-        [edges_of $data $times v(xpll.xdiv.q4) rise $from] \
-        [edges_of $data $times v(xpll.xdiv.q8) rise $from] \
+        [edges_of $data $times v(xdiv.c2) rise $from] \
+        [edges_of $data $times v(xdiv.q4) rise $from] \
+        [edges_of $data $times v(xdiv.q8) rise $from] \
         [edges_of $data $times v(fb) rise $from]]]
     # PRE toggles once in a fit run, so either of its edges serves
     set prescaler_delay [expr {[loop::chain_delay [list [edges_of $data $times v(fb) rise 0] \
-        [edges_of $data $times v(xpll.xpre.q2) rise 0]]] + [loop::chain_delay [list \
-        [edges_of $data $times v(xpll.xpre.q2) rise 0] [edges_of $data $times v(pre) both 0]]]}]
+        [edges_of $data $times v(xpre.q2) rise 0]]] + [loop::chain_delay [list \
+        [edges_of $data $times v(xpre.q2) rise 0] [edges_of $data $times v(pre) both 0]]]}]
 } message]} {
     fail "divider delay: $message"
 }
@@ -678,11 +717,13 @@ if {$divider_delay > $period / 2 || $prescaler_delay > $period / 4} {
     fail "divider delays of [format %.3g $divider_delay] and [format %.3g $prescaler_delay] s are not single edges"
 }
 
-set capacitance {}
-foreach level $cap_levels {
+# The capacitance of one part at one level from its paired runs: the spread between the +I and
+# -I runs grows by 2 I (last - first) / C between the two windows.
+proc part_capacitance {part level current} {
+    global cap_first cap_last cap_window
     set name [format %.3f $level]
-    set up [read_run cap_${name}_up]
-    set down [read_run cap_${name}_down]
+    set up [read_run cap_${part}_${name}_up]
+    set down [read_run cap_${part}_${name}_down]
     set spread {}
     foreach at [list $cap_first $cap_last] {
         set from [expr {$at - $cap_window / 2}]
@@ -692,9 +733,16 @@ foreach level $cap_levels {
     }
     set moved [expr {[lindex $spread 1] - [lindex $spread 0]}]
     if {$moved <= 0} {
-        fail "control capacitance at $level V: the current steps moved VCTRL by [format %.3g $moved] V"
+        fail "control capacitance of the $part at $level V: the current steps moved VCTRL by [format %.3g $moved] V"
     }
-    lappend capacitance [expr {2 * $cap_current * ($cap_last - $cap_first) / $moved}]
+    return [expr {2 * $current * ($cap_last - $cap_first) / $moved}]
+}
+set capacitance {}
+set load_capacitance {}
+foreach level $cap_levels {
+    set loads [part_capacitance loads $level $cap_load_current]
+    lappend load_capacitance $loads
+    lappend capacitance [expr {[part_capacitance oscillator $level $cap_current] + $loads}]
 }
 set cap_fit [loop::polyfit [lmap v $cap_levels {expr {$v - $mid}}] $capacitance 2]
 
@@ -750,24 +798,16 @@ if {[catch {
 # Charge per cycle against the error at the detector pins, lead and lag each against the last two
 # cycles of the settle spans. Every cycle of a lead or lag counts, the first ones too, since the
 # dummy node still moves there as it does after the loop's step.
-proc pump_mean {name from count} {
-    upvar $name values
-    set sum 0.0
-    for {set k $from} {$k < $from + $count} {incr k} {
-        set sum [expr {$sum + $values($k)}]
-    }
-    return [expr {$sum / $count}]
+if {[catch {loop::pump_fit [array get pump_errors] [array get pump_charges] $lead_from $lag_from $pump_cycles} pump_gain]} {
+    fail "pump: $pump_gain"
 }
-set settled [list [expr {$lead_from - 2}] [expr {$lag_from - 2}]]
-set lock_charge [expr {([pump_mean pump_charges [lindex $settled 0] 2] + [pump_mean pump_charges [lindex $settled 1] 2]) / 2}]
-set lock_error [expr {([pump_mean pump_errors [lindex $settled 0] 2] + [pump_mean pump_errors [lindex $settled 1] 2]) / 2}]
-set lead_error [expr {[pump_mean pump_errors $lead_from $pump_cycles] - $lock_error}]
-set lag_error [expr {$lock_error - [pump_mean pump_errors $lag_from $pump_cycles]}]
+set lead_error [dict get $pump_gain lead_error]
+set lag_error [dict get $pump_gain lag_error]
 if {$lead_error < $pump_offset / 2 || $lag_error < $pump_offset / 2} {
     fail "pump: the detector saw [format %.3g $lead_error] and [format %.3g $lag_error] s for offsets of $pump_offset s"
 }
-set pump_up [expr {([pump_mean pump_charges $lead_from $pump_cycles] - $lock_charge) / $lead_error}]
-set pump_down [expr {($lock_charge - [pump_mean pump_charges $lag_from $pump_cycles]) / $lag_error}]
+set pump_up [dict get $pump_gain up]
+set pump_down [dict get $pump_gain down]
 set reset_delay [expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}]
 if {[llength $widths] != 4 || $pump_up <= 0 || $pump_down <= 0 || $reset_delay <= 0} {
     fail "pump: up [format %.3g $pump_up] A, down [format %.3g $pump_down] A, reset delay [format %.3g $reset_delay] s"
@@ -778,7 +818,7 @@ set fit [dict create f0 [lindex $tuning 0] f1 [lindex $tuning 1] f2 [lindex $tun
     divider_delay $divider_delay prescaler_delay $prescaler_delay lag_direct $lag_direct lag_time $lag_time reset_delay $reset_delay pump_up $pump_up pump_down $pump_down]
 
 proc print_fit {} {
-    global band trim lock_vctrl kvco fit capacitance mid_frequency forced span_gain search_counts gain_reading
+    global band trim lock_vctrl kvco fit capacitance mid_frequency forced span_gain search_counts gain_reading load_capacitance
     puts "band = $band"
     puts "trim_code = $trim"
     foreach count $search_counts step {1 2 3 4} {
@@ -792,6 +832,7 @@ proc print_fit {} {
     puts [format "fit_lock_vctrl_v = %.4f" $lock_vctrl]
     puts [format "fit_kvco_mhz_v = %.1f" [expr {$kvco / 1e6}]]
     puts [format "fit_vctrl_cap_ff = %.1f" [expr {[loop::polyval [list [dict get $fit c0] [dict get $fit c1] [dict get $fit c2]] [expr {$lock_vctrl - [dict get $fit vcenter]}]] * 1e15}]]
+    puts [format "fit_vctrl_load_cap_mid_ff = %.1f" [expr {[lindex $load_capacitance 1] * 1e15}]]
     puts [format "fit_lag_direct = %.3f" [dict get $fit lag_direct]]
     puts [format "fit_lag_ns = %.2f" [expr {[dict get $fit lag_time] * 1e9}]]
     puts [format "fit_divider_delay_ps = %.1f" [expr {[dict get $fit divider_delay] * 1e12}]]

@@ -1,4 +1,6 @@
-# Oscillator bench: each band read at static points across the control window with its real loads, and the VCTRL capacitance.
+# Oscillator bench: each band read at static points across the control window with its real loads.
+# "rows" reads the three points a band that the rows need; "curves" reads eleven points a band,
+# the slope spreads and the VCTRL capacitance, for the tuning plot (make curves).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib wave.tcl]
@@ -15,6 +17,11 @@ set header $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)
 set folder $::env(SIGNOFF_DIR)
 set vdd $::env(SIGNOFF_VDD)
+set mode [lindex $argv 0]
+if {$mode ni {rows curves}} {
+    puts stderr "usage: tclsh benches/vco.tcl rows|curves"
+    exit 2
+}
 
 # SETTINGS
 set bands 16
@@ -26,7 +33,9 @@ if {[info exists ::env(VCO_PARALLEL)]} {
 set window_low 0.4
 set window_high [expr {$vdd - 0.4}]
 set mid [expr {$vdd / 2}]
-set intervals 10
+# The ends and the middle give coverage, overlap, swing and the divider count. The slope spreads
+# need the eleven points: read over five at tt they came out at 1.8% against 2.8 and 8.3%.
+set intervals [expr {$mode eq "rows" ? 2 : 10}]
 # Each point starts from its own operating point: after a VCTRL step the varactor bias
 # network still holds the frequency 1.9 MHz low 10 ns later and 0.4 MHz low 34 ns later,
 # so a staircase would cost more than a restart. Every point is read over the same span
@@ -229,7 +238,10 @@ proc run_all {decks} {
     }
 }
 
-set decks [list cap [cap_deck]]
+set decks {}
+if {$mode eq "curves"} {
+    lappend decks cap [cap_deck]
+}
 for {set band 0} {$band < $bands} {incr band} {
     lappend decks band$band [band_deck $band]
 }
@@ -304,9 +316,14 @@ for {set band 0} {$band < $bands} {incr band} {
             puts $table [format "%d,%.4f,%.6e,%.4f" $band [dict get $point vctrl] [dict get $point f] [dict get $point swing]]
         }
         set middle [lindex $points $half]
-        lassign [vco::point_spread $volts $hertz [expr {$mid - 0.3 - $tolerance}] [expr {$mid + 0.3 + $tolerance}]] spread_mid
-        lassign [vco::point_spread $volts $hertz [expr {$window_low + $wide_margin - $tolerance}] \
-            [expr {$window_high - $wide_margin + $tolerance}]] spread_wide
+        # left empty in the table where not read
+        set spread_mid ""
+        set spread_wide ""
+        if {$mode eq "curves"} {
+            lassign [vco::point_spread $volts $hertz [expr {$mid - 0.3 - $tolerance}] [expr {$mid + 0.3 + $tolerance}]] spread_mid
+            lassign [vco::point_spread $volts $hertz [expr {$window_low + $wide_margin - $tolerance}] \
+                [expr {$window_high - $wide_margin + $tolerance}]] spread_wide
+        }
         set f_low [dict get $low f]
         set f_high [dict get $high f]
         set gain [expr {($f_high - $f_low) / ([dict get $high vctrl] - [dict get $low vctrl])}]
@@ -328,16 +345,18 @@ for {set band 0} {$band < $bands} {incr band} {
     lappend gains $gain
     lappend spreads_mid $spread_mid
     lappend spreads_wide $spread_wide
-    puts $summary [format "%d,%.6e,%.6e,%.6e,%.4e,%.2f,%.2f,%.4f,%.4e,%.4f" $band $f_low [dict get $middle f] $f_high \
-        $gain $spread_mid $spread_wide [dict get $settled swing] [dict get $settled current] [dict get $settled common]]
+    set spread_fields [lmap spread [list $spread_mid $spread_wide] {expr {$spread eq "" ? "" : [format %.2f $spread]}}]
+    puts $summary [format "%d,%.6e,%.6e,%.6e,%.4e,%s,%.4f,%.4e,%.4f" $band $f_low [dict get $middle f] $f_high \
+        $gain [join $spread_fields ,] [dict get $settled swing] [dict get $settled current] [dict get $settled common]]
 }
 close $table
 close $summary
 
 # CONTROL CAPACITANCE
+# in curves mode only; the loop bench reads the capacitance on the locked band for its model
 set on [expr {$cap_settle + $cap_step}]
 set capacitances {}
-foreach {name level} $cap_levels {
+foreach {name level} [expr {$mode eq "curves" ? $cap_levels : {}}] {
     if {[catch {
         set step [wave::read [file join $folder cap_${name}_step.txt]]
         set still [wave::read [file join $folder cap_${name}_still.txt]]
@@ -368,8 +387,10 @@ puts [format "swing_min_v = %.3f" [tcl::mathfunc::min {*}$swings]]
 puts [format "swing_max_v = %.3f" [tcl::mathfunc::max {*}$swings]]
 puts "divider_errors = $divider_errors"
 puts [format "kvco_mhz_v = %.1f" [expr {[mean_of $gains] / 1e6}]]
-puts [format "slope_spread_mid_pct = %.1f" [tcl::mathfunc::max {*}$spreads_mid]]
-puts [format "slope_spread_wide_pct = %.1f" [tcl::mathfunc::max {*}$spreads_wide]]
+if {$mode eq "curves"} {
+    puts [format "slope_spread_mid_pct = %.1f" [tcl::mathfunc::max {*}$spreads_mid]]
+    puts [format "slope_spread_wide_pct = %.1f" [tcl::mathfunc::max {*}$spreads_wide]]
+}
 foreach {name value} $capacitances {
     puts [format "vctrl_cap_%s_ff = %.1f" $name [expr {$value * 1e15}]]
 }

@@ -46,11 +46,12 @@ Bias, vforce and output buffer
   the source and sink mismatch flowed into the mid node. The switches moved to the drain side.
 - vforce took 824 ns for its first step at ss with a 60 uA output stage. The stages are now 120 uA and
   are on only while forcing.
-- Open: the buffer bench feeds outbuf from an ideal 100 uA source, so its corners and mismatch samples
-  miss the bias block's own spread. With IB_BUF taken from the bias block the duty cycle at tt was 50.6
-  to 50.9%, and 49.9 to 51.5% over 16 mismatch samples (buffer bench, schematic), but each run cost
-  about 280 CPU-s against about 30, 87 CPU-minutes over the 19 runs of a CI pass. The bench keeps the
-  ideal source until the bias block's share of that cost is found.
+- The buffer bench fed outbuf from an ideal 100 uA source, so its corners and mismatch samples missed
+  the bias block's own spread. It now takes IB_BUF from the bias block, on a supply of its own so that
+  the buffer's power is read alone. The duty cycle at tt is 50.58 to 50.90%, and 49.88 to 51.46% over 16
+  mismatch samples; a run costs 63 to 86 CPU-s on a loaded machine (buffer bench, schematic, signoff sim,
+  2026-12-22). An earlier try had cost about 280 CPU-s a run; its deck was not kept, so that cost is not
+  explained, and a single transient with the bias block costs 2.3 times one with the ideal source.
 - Early scratch runs left out the kit's specialised-cell models and ngspice's hsa mode and misread the
   duty cycle by about 2 points. Every figure since uses the header and start-up file that signoff writes.
 
@@ -229,18 +230,46 @@ Behavioural model and loop bench
   runs 40 maximum steps past its stop time and is halted by a breakpoint (stop when time > stop) at the
   first point beyond it, so the shortened final step is never taken.
 
-- Open: CI cost. The loop and model benches ran 6304 and 3610 CPU-s at tt, 6179 and 3605 at ss, and
-  7084 and 4195 at ff (signoff sim, schematic, 2026-12-22, on a machine loaded by other runs). That is
-  about 520 CPU-minutes against the 200 planned for the whole of CI. The cost is the transistor oscillator
-  with its dividers, at 2.5 ps steps: about 400 steps a nanosecond and about 3 Newton iterations a step.
-  The device load takes 75% of the analysis time. Per corner the loop bench simulates about 1020 ns of
-  it: search 4 x 24 ns, tuning 4 x 24 ns, lag 2 x 56 ns, control capacitance 6 x 28 ns, pre-run 56 ns,
-  and step and twin 2 x 245 ns. The model bench repeats every fit, since the two benches share no
-  results.
-  An attempt with ``.option bypass=1``, which skips a device's evaluation while its voltages stand
-  still, ran an 8 ns fit deck of band 6 at V_mid in 25.7 s against 35.8 s. It moved the band's
-  frequency from 3.9673 to 3.9065 GHz (-1.5%), so it was not adopted. The idle vforce (114 devices)
-  and the pump (104) are still evaluated at every step of the oscillator fits.
+- CI cost. The clean-clone CI of 2026-12-22 (commit 93e082b) ran the loop and model benches at 26,345
+  CPU-s over the three corners (about 440 CPU-minutes; a first count from loaded single runs had said
+  about 520), the vco bench at 9,350 and the pump bench at about 8,830 over its 19 runs: at least 740
+  CPU-minutes against the 200 planned. The cost is the transistor oscillator with its dividers at a
+  2.5 ps step, about 400 steps a nanosecond and 3 Newton iterations a step, with the device load taking
+  75% of the time. An attempt with ``.option bypass=1`` ran an 8 ns fit deck of band 6 at V_mid in
+  25.7 s against 35.8 s but moved the band's frequency from 3.9673 to 3.9065 GHz (-1.5%), so it was not
+  adopted. A 4 ps step in place of 2.5 ps cut a fit's Newton iterations by a third (20,082 against
+  30,253 for band 8 at V_mid), but the trapezoidal rule's frequency error grows from about 330 to 840
+  ppm at 4 GHz and the band search at tt chose band 5 in place of 6, so it was not adopted either. The
+  changes made, each checked at tt with ``signoff sim`` (schematic, 2026-12-22):
+
+  - The loop's oscillator fits and lag runs ran the whole loop with the pump off, vforce released and
+    the detector idle: a 24 ns fit of band 4 at V_mid cost 67 s, against 25 s for the oscillator with
+    its bias, dividers, output buffer and filter alone (46 s with the pump and vforce kept). Those
+    decks now hold only those blocks. At equal mean VCTRL the frequency read 61 and 83 ppm higher than
+    in the whole loop (band 4 at V_mid and at 0.4 V, tt); two decks that differ only in idle blocks
+    scatter by 12 to 56 ppm, and VCTRL itself moves by about 15 mV in a fit as the oscillator starts.
+  - The capacitance on VCTRL is read in two parts that add: the oscillator with its loads, and the pump
+    and vforce with their bias block, whose run has no oscillator (about 8 s against 35 s). At band 6
+    and 0.5 V, tt, the sum was 1525 fF against 1493 fF from the old single deck (+2.1%); at the lock
+    voltage 1121.2 fF against 1119.6 fF.
+  - The pump run has no oscillator and now takes a 10 ps step, as the pump bench does: the fitted
+    currents moved by under 0.05% (317.7 and 320.4 uA against 317.7 and 320.6 uA at code 7) in a third
+    of the time.
+  - The vco bench in CI reads three points a band (the ends and V_mid), which is all its rows use;
+    ``make curves`` reads the eleven points, the slope spreads and the VCTRL capacitance. Coverage,
+    overlap, swing and divider count are the same runs as before (tt: 3.4966 to 4.4519 GHz, 275.1%,
+    0.735 to 0.877 V, 0 errors).
+  - A mismatch sample of the pump bench stops after the static phase error, the only figure its row
+    reads; the ripple and gain runs that give the spur run at the corners. A sample costs about 175
+    CPU-s against about 350 for a corner (tt, machine loaded), and sample 4 still reads 41.18 ps.
+
+  With these, the loop bench at tt ran 3,879 CPU-s (before the capacitance split) and the model bench
+  1,360 CPU-s, against 5,375 and 3,160 in the CI above, with every row within 1.7 ppm, 0.2 points
+  or 0.001 us of before (lock ratio 105.6 against 103.9 ppm, residual 13.9 against 13.8%, agreement
+  20.5 against 20.7%, settle 0.581 against 0.58 us, jitter 0.1952 ps). The step and twin runs of the
+  whole loop, about 1,300 CPU-s each a corner, and its pre-run, about 300, are now three quarters of
+  the loop bench, and the loop and model benches still repeat every fit, since benches share no results.
+  The total is still above the plan.
 
 Control logic
 -------------

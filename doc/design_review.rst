@@ -22,8 +22,8 @@ what it showed.
      - serious
      - Every capacitance on VCTRL counts as part of C2, and the filter impedance was lowered
        (400 uA, about 6.5 kohm, 34 pF, 1.13 pF in all).
-     - vco bench (VCTRL capacitance at three voltages); model carries it; rows phase_margin,
-       model_agreement
+     - loop and model benches (VCTRL capacitance on the locked band at three voltages, in CI);
+       make curves (band 8, outside CI); model carries it; rows phase_margin, model_agreement
      - run in part: the vco bench reads 0.78 to 1.41 pF on VCTRL at tt, three times the plan; C2 drawn is now 0.25 pF and the loop and model benches carry the measured value; phase_margin is not computed yet
    * - R2
      - A gain count synchronised to PRE is always even, so D had an error of 14 to 19% and the
@@ -39,8 +39,11 @@ what it showed.
      - serious
      - Varactor in AC-coupled slices at stepped biases; slope within 10% over V_mid +- 0.3 V and
        15% over the middle 80% of the window; model keeps f(VCTRL) per band.
-     - vco bench (slope spread per band); model f_c at the locked VCTRL
-     - run: the spread is within plan at tt and ss; at ff the wide spread is 22.9% against 15% (open)
+     - make curves (slope spread per band, eleven points a band, outside CI); model f_c at the
+       locked VCTRL
+     - run: the spread is within plan at tt and ss; at ff the wide spread is 22.9% against 15% (open).
+       Since the vco bench in CI reads three points a band, the spreads come from make curves only;
+       it ran at tt on 2026-12-22 (2.8% and 8.3%), not at ss or ff since
    * - R4
      - A beta-multiplier current gives I_u R from 0.75 to 1.41 times nominal over corners, so the
        trim clamps, and warming after trim moves f_c to 6 MHz.
@@ -185,8 +188,8 @@ they say otherwise.
      - run in part: a model run now stops after three times its count of maximum steps (the tt settle
        run took 4.85 million points against a bound of 14.4 million) and only then reruns with a
        shorter step, and the watchdog only fails; the pump bench fails on a missing cell (not run with
-       one removed). The buffer bench keeps its ideal bias: with the bias block a run cost about 280
-       CPU-s against 30 (open)
+       one removed). The buffer bench takes IB_BUF from the bias block: duty rows met at tt and over 16
+       mismatch samples (signoff sim, 2026-12-22), ss and ff in CI
    * - L8
      - At ss, 1.71 V, -40 C with resistors and capacitors high the swing is 0.42 V and the dividers
        miscount 32 times; 0.39 V at ff, 1.89 V, -40 C.

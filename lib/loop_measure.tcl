@@ -335,3 +335,40 @@ proc loop::lag_fit {times values at first span} {
     }
     return [list [expr {1 - $slow / ($final - $start)}] $lag $start $final]
 }
+
+# Pump gain from a run where REF sits on FB, leads it for cycles, sits on it again and lags it
+# for as many. errors and charges are dicts of the cycle number to the detector's error (FB less
+# REF, s) and the charge into VCTRL over that cycle (C). The two cycles before lead_from and the
+# two before lag_from are the settled ones; each gain is its span's mean charge less the settled
+# charge, over its mean error less the settled error. Returns up and down in A and the lead and
+# lag errors the detector saw, each positive for a run that went as planned.
+proc loop::pump_fit {errors charges lead_from lag_from cycles} {
+    if {$cycles < 1 || $lead_from < 2 || $lag_from < $lead_from + $cycles + 2} {
+        error "loop: spans of $cycles cycles from $lead_from and $lag_from do not fit a settle, lead, settle and lag"
+    }
+    set means {}
+    foreach {name values} [list errors $errors charges $charges] {
+        foreach {span from count} [list lead_settled [expr {$lead_from - 2}] 2 lead $lead_from $cycles \
+                lag_settled [expr {$lag_from - 2}] 2 lag $lag_from $cycles] {
+            set sum 0.0
+            for {set k $from} {$k < $from + $count} {incr k} {
+                if {![dict exists $values $k]} {
+                    error "loop: no $name value in cycle $k"
+                }
+                loop::require_numbers "pump $name" [list [dict get $values $k]]
+                set sum [expr {$sum + [dict get $values $k]}]
+            }
+            dict set means $name,$span [expr {$sum / $count}]
+        }
+    }
+    set lock_error [expr {([dict get $means errors,lead_settled] + [dict get $means errors,lag_settled]) / 2}]
+    set lock_charge [expr {([dict get $means charges,lead_settled] + [dict get $means charges,lag_settled]) / 2}]
+    set lead_error [expr {[dict get $means errors,lead] - $lock_error}]
+    set lag_error [expr {$lock_error - [dict get $means errors,lag]}]
+    if {$lead_error == 0 || $lag_error == 0} {
+        error "loop: the detector saw no lead or no lag"
+    }
+    return [dict create up [expr {([dict get $means charges,lead] - $lock_charge) / $lead_error}] \
+        down [expr {($lock_charge - [dict get $means charges,lag]) / $lag_error}] \
+        lead_error $lead_error lag_error $lag_error]
+}

@@ -1,5 +1,5 @@
 # Tuning curves and the lock transient at tt, drawn from the newest bench runs under build/signoff
-# (or the runs folder given). Run `signoff sim signoff/pll.toml vco --corner tt` and the same for loop first.
+# (or the runs folder given). Run `make curves` and `make lock` first.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set runs [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build signoff]}]]
@@ -25,7 +25,7 @@ proc gnuplot {script} {
 file mkdir doc/plots
 
 # TUNING CURVES
-set table [newest $runs/*/spec/vco/tt/vco_table.csv]
+set table [newest $runs/*/spec/curves/tt/vco_table.csv]
 set run [file dirname [file dirname [file dirname [file dirname $table]]]]
 gnuplot [string map [list @TABLE@ $table @RUN@ [file tail $run]] {
 set terminal pngcairo size 720,480 font ",10"

@@ -159,3 +159,53 @@ test loop-lag-2 {a flat step, windows beyond the run or no samples fail} -body {
     list [catch {loop::lag_fit $times [lmap v $values {expr {4e9}}] 20e-9 2e-9 12e-9}] \
         [catch {loop::lag_fit $times $values 20e-9 2e-9 40e-9}] [catch {loop::lag_fit {} {} 20e-9 2e-9 12e-9}]
 } -result {1 1 1}
+
+# PUMP FIT
+
+# A pump of 300 uA up and 250 uA down with a 40 ps error and 5 fC in lock: settle cycles 0 to 9,
+# lead of 200 ps from 10 to 14, settle 15 to 19, lag of 200 ps from 20 to 24.
+proc pump_run {up down {lead 200e-12}} {
+    set errors {}
+    set charges {}
+    for {set k 0} {$k < 25} {incr k} {
+        set offset [expr {$k >= 10 && $k < 15 ? $lead : ($k >= 20 ? -200e-12 : 0.0)}]
+        dict set errors $k [expr {40e-12 + $offset}]
+        set current [expr {$offset > 0 ? $up : $down}]
+        dict set charges $k [expr {5e-15 + $current * $offset}]
+    }
+    return [list $errors $charges]
+}
+
+test loop-pump-fit-1 {unequal up and down currents come back each on its own side} -body {
+    lassign [pump_run 300e-6 250e-6] errors charges
+    set fit [loop::pump_fit $errors $charges 10 20 5]
+    list [close_to [dict get $fit up] 300e-6 1e-9] [close_to [dict get $fit down] 250e-6 1e-9] \
+        [close_to [dict get $fit lead_error] 200e-12 1e-15] [close_to [dict get $fit lag_error] 200e-12 1e-15]
+} -result {1 1 1 1}
+
+test loop-pump-fit-2 {the same currents in the other order} -body {
+    lassign [pump_run 250e-6 300e-6] errors charges
+    set fit [loop::pump_fit $errors $charges 10 20 5]
+    list [close_to [dict get $fit up] 250e-6 1e-9] [close_to [dict get $fit down] 300e-6 1e-9]
+} -result {1 1}
+
+test loop-pump-fit-3 {a half-sized lead halves its error and keeps its gain} -body {
+    lassign [pump_run 300e-6 250e-6 100e-12] errors charges
+    set fit [loop::pump_fit $errors $charges 10 20 5]
+    list [close_to [dict get $fit up] 300e-6 1e-9] [close_to [dict get $fit lead_error] 100e-12 1e-15]
+} -result {1 1}
+
+test loop-pump-fit-4 {a missing cycle fails} -body {
+    lassign [pump_run 300e-6 250e-6] errors charges
+    loop::pump_fit $errors [dict remove $charges 12] 10 20 5
+} -returnCodes error -match glob -result {*no charges value in cycle 12}
+
+test loop-pump-fit-5 {a garbled value fails} -body {
+    lassign [pump_run 300e-6 250e-6] errors charges
+    loop::pump_fit [dict replace $errors 21 nan?] $charges 10 20 5
+} -returnCodes error -match glob -result {*pump errors*}
+
+test loop-pump-fit-6 {spans that overlap fail} -body {
+    lassign [pump_run 300e-6 250e-6] errors charges
+    loop::pump_fit $errors $charges 10 14 5
+} -returnCodes error -match glob -result {*do not fit*}
