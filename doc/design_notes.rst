@@ -263,13 +263,21 @@ Behavioural model and loop bench
     reads; the ripple and gain runs that give the spur run at the corners. A sample costs about 175
     CPU-s against about 350 for a corner (tt, machine loaded), and sample 4 still reads 41.18 ps.
 
-  With these, the loop bench at tt ran 3,879 CPU-s (before the capacitance split) and the model bench
-  1,360 CPU-s, against 5,375 and 3,160 in the CI above, with every row within 1.7 ppm, 0.2 points
+  With these, the loop bench at tt ran 3,879 CPU-s before the capacitance split and 3,691 after it, and
+  the model bench 1,360 CPU-s, against 5,375 and 3,160 in the CI above, with every row within 1.7 ppm, 0.2 points
   or 0.001 us of before (lock ratio 105.6 against 103.9 ppm, residual 13.9 against 13.8%, agreement
   20.5 against 20.7%, settle 0.581 against 0.58 us, jitter 0.1952 ps). The step and twin runs of the
   whole loop, about 1,300 CPU-s each a corner, and its pre-run, about 300, are now three quarters of
   the loop bench, and the loop and model benches still repeat every fit, since benches share no results.
-  The total is still above the plan.
+  The clean-clone CI of these changes (commit bdd1d01, 2026-12-22, empty HOME) took 4,010 s wall
+  against 6,755 s before, with every row within 6.4 ppm (lock ratio at ff, 364.9 against 371.3),
+  0.6 points and 0.013 us of before. Its CPU by bench, as each bench printed it (the startup bench
+  prints none; its figure is ngspice's analysis time): loop 3,771, 3,715 and 4,144 CPU-s at tt, ss
+  and ff; model 1,600, 1,575 and 1,629; vco 1,065, 1,037 and 1,086; pump 401, 399 and 435 at the
+  corners and 3,181 over 16 samples; startup 829, 1,442 and 1,386; buffer 1,093 over 19 runs; logic
+  108. That is about 480 CPU-minutes, still above the 200 planned. The levers left are the loop's step
+  and twin (about 2,600 CPU-s a corner), the startup bench's 600 ns at a 5 ps step (about 1,200 a
+  corner, for a start that is over within 260 ns), and the fits that the model bench repeats.
 
 Control logic
 -------------

@@ -143,8 +143,9 @@ they say otherwise.
        its held charge (design notes). The pump bench's FB input still comes from a bench source.
      - loop bench at every corner: free_running_error_ppm, twin_drift_ps, decay_13_pct against
        model_decay_13_pct; rows lock_residual, model_agreement
-     - run at tt, ss and ff (2026-12-22): residual 13.8, 14.3 and 13.7%; ratio 103.9, 776.8 (open) and
-       371.3 ppm; agreement 20.7, 33.3 and 4.5% (tt and ss open). With the pump fitted on the filter the
+     - run at tt, ss and ff (clean-clone CI of 2026-12-22 at bdd1d01, with the fits on the
+       oscillator's own blocks): residual 13.9, 14.3 and 13.7%; ratio 105.6, 775.9 (open) and 364.9
+       ppm; agreement 20.5, 32.9 and 5.1% (tt and ss open). With the pump fitted on the filter the
        model now decays more slowly than the transistor loop; the pump bench's FB input is not done (open)
    * - L3
      - One PRE count in a 256-cycle window is 15.6 MHz, so loss of lock at +-3 counts misses a loop

@@ -27,8 +27,7 @@ Figures at the typical corner (tt, 1.8 V, 27 C) from the schematics with junctio
 estimates, each from `signoff sim signoff/pll.toml BENCH --corner tt`: the start-up row on 2026-12-21,
 the oscillator, pump, buffer, loop and model rows on 2026-12-22, with band and trim from the logic's
 rules and the model's pump fitted on the real filter. Figures in brackets for ss and ff come from the
-clean-clone CI of 2026-12-22 at commit 93e082b, before the loop benches' fits moved to the oscillator's
-own blocks (doc/design_notes.rst, CI cost).
+clean-clone CI of 2026-12-22 at commit bdd1d01, whose tt figures are the same.
 The model rows run the behavioural loop fitted to those schematics. signoff/pending lists every open
 row with its best figure. The model's own loop figures at the band used at 250 MHz are a crossover of
 3.38 MHz and 65.4 deg at tt and 2.74 MHz and 68 deg at ss, so the trim, aimed at the plan's pump
@@ -46,12 +45,12 @@ current, leaves the loop slow now that the pump is read on the real filter.
 | output duty into 200 fF | 45 to 55% | 50.6 to 50.9% | buffer bench, schematic |
 | output duty, 16 mismatch samples | 45 to 55% | 49.9 to 51.5% | buffer bench, schematic |
 | start-up of bias and oscillator | <= 1000 ns | 214 ns | startup bench, schematic |
-| lock ratio after 40 cycles | <= 500 ppm | 105.6 ppm (ss 776.8, open; ff 371.3) | loop bench, schematic |
+| lock ratio after 40 cycles | <= 500 ppm | 105.6 ppm (ss 775.9, open; ff 364.9) | loop bench, schematic |
 | residual after 40 cycles, against the run without the step | <= 40% | 13.9% (ss 14.3, ff 13.7) | loop bench, schematic |
 | correction sign | 1 | 1 | loop bench, schematic |
-| model agreement | <= 20% | 20.5% (ss 33.3, ff 4.5; open) | loop bench, schematic against model |
+| model agreement | <= 20% | 20.5% (ss 32.9, ff 5.1; open) | loop bench, schematic against model |
 | power in lock, 200 fF load | <= 36 mW | 19.2 mW (ss 16.9, ff 21.8) | loop bench, schematic |
-| settling from presets, 1 ns step | <= 10 us | 0.58 us (ss 0.83, ff 0.16) | model bench, model |
+| settling from presets, 1 ns step | <= 10 us | 0.58 us (ss 0.82, ff 0.16) | model bench, model |
 | random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.195 ps (ss 0.279, ff 0.140) | model bench, model fitted to schematic .noise and kicks |
 | control logic cases | 0 failures | 0 of 40 | logic bench, RTL |
 | outputs unknown after reset | 0 | 0 | reset bench, RTL |
