@@ -32,7 +32,13 @@ set control_ohm 1000
 set step_max 2.5e-12
 set parallel 2
 # the reset code until calibration's code is known from the fits
-set trim 7
+set reset_trim 7
+set trim $reset_trim
+# the trim table's limits: the step at a code in use, and the codes to spare at each end
+set trim_step_limit 7.5
+set trim_spare 2
+# open-loop unity-gain frequency the trim aims at, MHz
+set bandwidth_target 4.0
 set output_load 200e-15
 set logic_load 10e-15
 set mid [expr {$vdd / 2}]
@@ -517,7 +523,7 @@ proc model_deck {title fit start error first stop sample file step_max} {
     append text "vref ref 0 pulse(0 {vdd} $first $edge $edge $high $period)\n"
     append text "nvco vctrl 0 fb pre perr oscillator\n"
     append text ".model oscillator vco_model"
-    foreach name {f0 f1 f2 f3 vcenter vlow vhigh c0 c1 c2 divider_delay prescaler_delay lag_direct lag_time} {
+    foreach name {f0 f1 f2 f3 vcenter vlow vhigh c0 c1 c2 s0 s1 s2 divider_delay prescaler_delay lag_direct lag_time} {
         append text " $name=[dict get $fit $name]"
     }
     append text " ratio=$ratio prescale=$prescale reference_frequency=$reference"
@@ -567,58 +573,98 @@ proc fit_point {band name} {
 # BAND SEARCH AS CALIBRATION RUNS IT
 # The logic's binary search from band 8 (lib/calibration.tcl): each step runs the band it tries at
 # V_mid and keeps or clears the bit on the count the logic reads there, the nearest whole count.
+# The model bench searches at every reference of the trim table side by side.
+set table_references [expr {$mode eq "model" ? [list 245e6 $reference 255e6] : [list $reference]}]
 set mid_frequency [dict create]
-set search_counts {}
-set band 0
+foreach at $table_references {
+    set found($at) 0
+    set counts($at) {}
+}
 for {set bit 3} {$bit >= 0} {incr bit -1} {
-    set trial [expr {$band | (1 << $bit)}]
-    run_all [list fit_b${trial}_mid [fit_deck $trial mid $mid]]
-    set points($trial,mid) [fit_point $trial mid]
-    dict set mid_frequency $trial [dict get $points($trial,mid) f]
-    if {[catch {
-        set expected [calibration::search_count [dict get $mid_frequency $trial] $reference]
-        set keep [calibration::keep_bit [expr {round($expected)}]]
-    } message]} {
-        fail "band search: $message"
+    set decks {}
+    foreach at $table_references {
+        set trial [expr {$found($at) | (1 << $bit)}]
+        if {![dict exists $mid_frequency $trial] && ![dict exists $decks fit_b${trial}_mid]} {
+            dict set decks fit_b${trial}_mid [fit_deck $trial mid $mid]
+        }
     }
-    lappend search_counts $expected
-    if {$keep} {
-        set band $trial
+    if {[dict size $decks] > 0} {
+        run_all $decks
+    }
+    foreach at $table_references {
+        set trial [expr {$found($at) | (1 << $bit)}]
+        if {![dict exists $mid_frequency $trial]} {
+            set points($trial,mid) [fit_point $trial mid]
+            dict set mid_frequency $trial [dict get $points($trial,mid) f]
+        }
+        if {[catch {
+            set expected [calibration::search_count [dict get $mid_frequency $trial] $at]
+            set keep [calibration::keep_bit [expr {round($expected)}]]
+        } message]} {
+            fail "band search: $message"
+        }
+        lappend counts($at) $expected
+        if {$keep} {
+            set found($at) $trial
+        }
     }
 }
+set band $found($reference)
+set search_counts $counts($reference)
+set table_bands [lsort -integer -unique [lmap at $table_references {set found($at)}]]
 
 # TUNING FITS
 set decks [list lag_step [lag_deck $band lag_step 1] lag_flat [lag_deck $band lag_flat 0] force_low [force_deck 2 force_low] force_high [force_deck 3 force_high]]
-foreach {name level} $fit_levels {
-    if {![info exists points($band,$name)]} {
-        lappend decks fit_b${band}_$name [fit_deck $band $name $level]
+foreach used $table_bands {
+    foreach {name level} $fit_levels {
+        if {![info exists points($used,$name)]} {
+            lappend decks fit_b${used}_$name [fit_deck $used $name $level]
+        }
     }
 }
 run_all $decks
 
-set volts {}
-set hertz {}
-foreach {name level} $fit_levels {
-    if {![info exists points($band,$name)]} {
-        set points($band,$name) [fit_point $band $name]
+# f(VCTRL) of a band as a cubic about V_mid over its fit points
+proc tuning_fit {used} {
+    global fit_levels points mid
+    set volts {}
+    set hertz {}
+    foreach {name level} $fit_levels {
+        if {![info exists points($used,$name)]} {
+            set points($used,$name) [fit_point $used $name]
+        }
+        lappend volts [dict get $points($used,$name) vctrl]
+        lappend hertz [dict get $points($used,$name) f]
     }
-    lappend volts [dict get $points($band,$name) vctrl]
-    lappend hertz [dict get $points($band,$name) f]
+    set sorted [lsort -real $volts]
+    if {[catch {loop::polyfit [lmap v $volts {expr {$v - $mid}}] $hertz 3} tuning]} {
+        fail "band $used tuning: $tuning"
+    }
+    return [dict create tuning $tuning vlow [lindex $sorted 0] vhigh [lindex $sorted end]]
 }
-set sorted [lsort -real $volts]
-set vlow [lindex $sorted 0]
-set vhigh [lindex $sorted end]
-if {[catch {
-    set tuning [loop::polyfit [lmap v $volts {expr {$v - $mid}}] $hertz 3]
-    set lock_vctrl [loop::solve $tuning $mid $target $vlow $vhigh]
-} message]} {
-    fail "band $band tuning: $message"
+
+# lock voltage and local gain of a band's fit at an oscillator target
+proc lock_point {used curve target} {
+    global mid
+    set tuning [dict get $curve tuning]
+    if {[catch {loop::solve $tuning $mid $target [dict get $curve vlow] [dict get $curve vhigh]} vctrl]} {
+        fail "band $used tuning: $vctrl"
+    }
+    set x [expr {$vctrl - $mid}]
+    return [list $vctrl [expr {[lindex $tuning 1] + $x * (2 * [lindex $tuning 2] + 3 * [lindex $tuning 3] * $x)}]]
 }
+
+foreach used $table_bands {
+    set curves($used) [tuning_fit $used]
+}
+set tuning [dict get $curves($band) tuning]
+set vlow [dict get $curves($band) vlow]
+set vhigh [dict get $curves($band) vhigh]
+lassign [lock_point $band $curves($band) $target] lock_vctrl kvco
 set gain [expr {[loop::polyval $tuning [expr {$vhigh - $mid}]] - [loop::polyval $tuning [expr {$vlow - $mid}]]}]
 if {$gain <= 0} {
     fail "band $band: frequency falls as VCTRL rises"
 }
-set kvco [expr {[lindex $tuning 1] + ($lock_vctrl - $mid) * (2 * [lindex $tuning 2] + 3 * [lindex $tuning 3] * ($lock_vctrl - $mid))}]
 
 # TUNING LAG
 foreach name {lag_step lag_flat} {
@@ -664,17 +710,22 @@ set span_gain [expr {([loop::polyval $tuning [expr {$forced(force_high) - $mid}]
     - [loop::polyval $tuning [expr {$forced(force_low) - $mid}]]) / $span_volts}]
 # The logic's gain count D from its half-cycle counts at V_L and V_H, each read as the nearest
 # whole count, and its code.
-if {[catch {
-    set gain_counts {}
-    foreach name {force_low force_high} {
-        set expected [calibration::half_cycle_count [loop::polyval $tuning [expr {$forced($name) - $mid}]] $reference]
-        lappend gain_counts [expr {round($expected)}]
+proc trim_pick {curve at} {
+    global forced mid
+    if {[catch {
+        set gain_counts {}
+        foreach name {force_low force_high} {
+            set expected [calibration::half_cycle_count [loop::polyval [dict get $curve tuning] [expr {$forced($name) - $mid}]] $at]
+            lappend gain_counts [expr {round($expected)}]
+        }
+        set reading [calibration::gain_reading {*}$gain_counts]
+        set code [calibration::trim_code $reading]
+    } message]} {
+        fail "trim: $message"
     }
-    set gain_reading [calibration::gain_reading {*}$gain_counts]
-    set trim [calibration::trim_code $gain_reading]
-} message]} {
-    fail "trim: $message"
+    return [list $reading $code]
 }
+lassign [trim_pick $curves($band) $reference] gain_reading trim
 
 # CAPACITANCE FITS
 set decks {}
@@ -717,20 +768,31 @@ if {$divider_delay > $period / 2 || $prescaler_delay > $period / 4} {
     fail "divider delays of [format %.3g $divider_delay] and [format %.3g $prescaler_delay] s are not single edges"
 }
 
-# The capacitance of one part at one level from its paired runs: the spread between the +I and
-# -I runs grows by 2 I (last - first) / C between the two windows.
-proc part_capacitance {part level current} {
-    global cap_first cap_last cap_window
+# Spread between the +I and -I runs of one part at one level, in windows centred at times.
+proc part_spreads {part level times} {
+    global cap_window
     set name [format %.3f $level]
     set up [read_run cap_${part}_${name}_up]
     set down [read_run cap_${part}_${name}_down]
     set spread {}
-    foreach at [list $cap_first $cap_last] {
-        set from [expr {$at - $cap_window / 2}]
-        set to [expr {$at + $cap_window / 2}]
-        lappend spread [expr {[loop::mean [wave::column $up time] [wave::column $up v(vctrl)] $from $to] \
-            - [loop::mean [wave::column $down time] [wave::column $down v(vctrl)] $from $to]}]
+    if {[catch {
+        foreach at $times {
+            set from [expr {$at - $cap_window / 2}]
+            set to [expr {$at + $cap_window / 2}]
+            lappend spread [expr {[loop::mean [wave::column $up time] [wave::column $up v(vctrl)] $from $to] \
+                - [loop::mean [wave::column $down time] [wave::column $down v(vctrl)] $from $to]}]
+        }
+    } message]} {
+        fail "control capacitance of the $part at $level V: $message"
     }
+    return $spread
+}
+
+# The capacitance of one part at one level from its paired runs: the spread between the +I and
+# -I runs grows by 2 I (last - first) / C between the two windows.
+proc part_capacitance {part level current} {
+    global cap_first cap_last
+    set spread [part_spreads $part $level [list $cap_first $cap_last]]
     set moved [expr {[lindex $spread 1] - [lindex $spread 0]}]
     if {$moved <= 0} {
         fail "control capacitance of the $part at $level V: the current steps moved VCTRL by [format %.3g $moved] V"
@@ -745,6 +807,25 @@ foreach level $cap_levels {
     lappend capacitance [expr {[part_capacitance oscillator $level $cap_current] + $loads}]
 }
 set cap_fit [loop::polyfit [lmap v $cap_levels {expr {$v - $mid}}] $capacitance 2]
+
+# The oscillator's share read once a nanosecond from the step on: the part VCTRL sees at once
+# (with the pump and vforce) and the part behind the slices' lag, each as a quadratic in VCTRL
+set ages {}
+for {set age $cap_window} {$cap_step_at + $age <= $cap_last + 1e-15} {set age [expr {$age + $cap_window}]} {
+    lappend ages $age
+}
+set fast_capacitance {}
+set slow_capacitance {}
+foreach level $cap_levels loads $load_capacitance {
+    set spreads [part_spreads oscillator $level [lmap age $ages {expr {$cap_step_at + $age}}]]
+    if {[catch {loop::slice_fit $ages $spreads $cap_current $lag_time} split]} {
+        fail "control capacitance of the oscillator at $level V: $split"
+    }
+    lappend fast_capacitance [expr {[dict get $split high] + $loads}]
+    lappend slow_capacitance [dict get $split slow]
+}
+set fast_fit [loop::polyfit [lmap v $cap_levels {expr {$v - $mid}}] $fast_capacitance 2]
+set slow_fit [loop::polyfit [lmap v $cap_levels {expr {$v - $mid}}] $slow_capacitance 2]
 
 set lock_capacitance [loop::polyval $cap_fit [expr {$lock_vctrl - $mid}]]
 if {$lock_capacitance <= 0} {
@@ -814,11 +895,117 @@ if {[llength $widths] != 4 || $pump_up <= 0 || $pump_down <= 0 || $reset_delay <
 }
 
 set fit [dict create f0 [lindex $tuning 0] f1 [lindex $tuning 1] f2 [lindex $tuning 2] f3 [lindex $tuning 3] \
-    vcenter $mid vlow $vlow vhigh $vhigh c0 [lindex $cap_fit 0] c1 [lindex $cap_fit 1] c2 [lindex $cap_fit 2] \
+    vcenter $mid vlow $vlow vhigh $vhigh c0 [lindex $fast_fit 0] c1 [lindex $fast_fit 1] c2 [lindex $fast_fit 2] \
+    s0 [lindex $slow_fit 0] s1 [lindex $slow_fit 1] s2 [lindex $slow_fit 2] \
     divider_delay $divider_delay prescaler_delay $prescaler_delay lag_direct $lag_direct lag_time $lag_time reset_delay $reset_delay pump_up $pump_up pump_down $pump_down]
+
+# TRIM TABLE
+# Pump current per code as the loop sees it: the fitted currents scaled from the fitted code by
+# the nominal table, so the pump's delivered share of the held current stands for every code.
+proc loop_pump {code} {
+    global fit trim
+    set scale [expr {[calibration::pump_current $code] / [calibration::pump_current $trim]}]
+    return [list [expr {$scale * [dict get $fit pump_up]}] [expr {$scale * [dict get $fit pump_down]}]]
+}
+
+# The loop of a band and code locked at a reference, as the margin script reads it.
+proc margin_case {name used at code} {
+    global curves fast_fit slow_fit mid ratio fit filter_rc
+    lassign [lock_point $used $curves($used) [expr {$ratio * $at}]] vctrl gain
+    lassign [loop_pump $code] up down
+    set x [expr {$vctrl - $mid}]
+    set loop [dict merge $fit [dict create kvco $gain pump_up $up pump_down $down \
+        vctrl_cap [loop::polyval $fast_fit $x] slice_cap [loop::polyval $slow_fit $x]]]
+    if {[dict get $loop vctrl_cap] <= 0 || [dict get $loop slice_cap] < 0} {
+        fail "margin $name: control capacitance [format %.3g [dict get $loop vctrl_cap]] F at once, [format %.3g [dict get $loop slice_cap]] F behind the slices"
+    }
+    if {[catch {noise::loop_json $at $ratio $loop {*}$filter_rc} json]} {
+        fail "margin $name: $json"
+    }
+    return [list $vctrl $gain $loop "{\"name\": \"$name\", \"loop\": $json}"]
+}
+
+proc margins {cases} {
+    global folder root
+    set path [file join $folder margins.json]
+    set f [open $path w]
+    puts $f "{\"cases\": \[[join $cases ",\n"]\]}"
+    close $f
+    if {[catch {exec python3 [file join $root model jitter_budget.py] --margins $path 2>@1} output]} {
+        fail "margins: $output"
+    }
+    set result [dict create]
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^(\S+)\.(crossover_mhz|phase_margin_deg) = (\S+)$} $line -> name what value] || ![string is double -strict $value]} {
+            fail "margins: unread line '$line'"
+        }
+        dict set result $name $what $value
+    }
+    return $result
+}
+
+proc print_table {} {
+    global table_references found table_gain table_code table_vctrl table_kvco table_loop table_margins trim fit
+    global trim_step_limit trim_spare bandwidth_target
+    lassign $::filter_rc resistance c1 c2
+    puts [format "fit_filter_r_kohm = %.3f" [expr {$resistance / 1e3}]]
+    puts [format "fit_filter_c1_pf = %.2f" [expr {$c1 * 1e12}]]
+    puts [format "fit_filter_c2_pf = %.3f" [expr {$c2 * 1e12}]]
+    puts [format "trim_pump_share = %.3f" [expr {([dict get $fit pump_up] + [dict get $fit pump_down]) / 2 / [calibration::pump_current $trim]}]]
+    for {set code 0} {$code < 16} {incr code} {
+        lassign [loop_pump $code] up down
+        puts [format "trim_current_ua_%02d = %.1f" $code [expr {($up + $down) / 2 * 1e6}]]
+        puts [format "trim_step_pct_%02d = %.2f" $code [calibration::trim_step_pct $code]]
+    }
+    set crossings {}
+    set margins {}
+    set deviations {}
+    set codes {}
+    foreach at $table_references {
+        set name r[expr {round($at / 1e6)}]
+        set loop $table_loop($at)
+        set crossing [dict get $table_margins $name crossover_mhz]
+        set margin [dict get $table_margins $name phase_margin_deg]
+        set reset [dict get $table_margins ${name}_reset crossover_mhz]
+        lappend crossings $crossing
+        lappend margins $margin
+        lappend deviations [expr {abs($reset - $bandwidth_target) / $bandwidth_target * 100}]
+        lappend codes $table_code($at)
+        puts "${name}_band = $found($at)"
+        puts "${name}_gain_count = $table_gain($at)"
+        puts "${name}_trim_code = $table_code($at)"
+        puts [format "${name}_lock_vctrl_v = %.4f" $table_vctrl($at)]
+        puts [format "${name}_kvco_mhz_v = %.1f" [expr {$table_kvco($at) / 1e6}]]
+        puts [format "${name}_pump_ua = %.1f" [expr {([dict get $loop pump_up] + [dict get $loop pump_down]) / 2 * 1e6}]]
+        puts [format "${name}_vctrl_cap_ff = %.1f" [expr {[dict get $loop vctrl_cap] * 1e15}]]
+        puts [format "${name}_slice_cap_ff = %.1f" [expr {[dict get $loop slice_cap] * 1e15}]]
+        set curve [dict get $::curves($found($at)) tuning]
+        set span [expr {([loop::polyval $curve [expr {$::forced(force_high) - $::mid}]] \
+            - [loop::polyval $curve [expr {$::forced(force_low) - $::mid}]]) / ($::forced(force_high) - $::forced(force_low))}]
+        puts [format "${name}_kvco_over_span = %.3f" [expr {$table_kvco($at) / $span}]]
+        puts [format "${name}_trim_product_pct = %.1f" [expr {([calibration::pump_current $table_code($at)] / $calibration::pump_unit \
+            * $table_gain($at) / $calibration::trim_target - 1) * 100}]]
+        puts [format "${name}_fc_mhz = %.3f" $crossing]
+        puts [format "${name}_pm_deg = %.2f" $margin]
+        puts [format "${name}_fc_reset_mhz = %.3f" $reset]
+        puts [format "${name}_pm_reset_deg = %.2f" [dict get $table_margins ${name}_reset phase_margin_deg]]
+    }
+    set low [tcl::mathfunc::min {*}$crossings]
+    set high [tcl::mathfunc::max {*}$crossings]
+    lassign [calibration::table_check $codes $trim_step_limit $trim_spare] worst fewest ok
+    puts [format "bw_min_mhz = %.3f" $low]
+    puts [format "bw_max_mhz = %.3f" $high]
+    puts [format "bw_spread_pct = %.1f" [expr {($high - $low) / $high * 100}]]
+    puts [format "pm_min_deg = %.2f" [tcl::mathfunc::min {*}$margins]]
+    puts [format "bw_spread_untrimmed_pct = %.1f" [tcl::mathfunc::max {*}$deviations]]
+    puts [format "trim_step_max_pct = %.2f" $worst]
+    puts "trim_spare_codes = $fewest"
+    puts "trim_table_ok = $ok"
+}
 
 proc print_fit {} {
     global band trim lock_vctrl kvco fit capacitance mid_frequency forced span_gain search_counts gain_reading load_capacitance
+    global fast_fit slow_fit mid
     puts "band = $band"
     puts "trim_code = $trim"
     foreach count $search_counts step {1 2 3 4} {
@@ -831,8 +1018,10 @@ proc print_fit {} {
     puts [format "fit_band_mid_ghz = %.5f" [expr {[dict get $mid_frequency $band] / 1e9}]]
     puts [format "fit_lock_vctrl_v = %.4f" $lock_vctrl]
     puts [format "fit_kvco_mhz_v = %.1f" [expr {$kvco / 1e6}]]
-    puts [format "fit_vctrl_cap_ff = %.1f" [expr {[loop::polyval [list [dict get $fit c0] [dict get $fit c1] [dict get $fit c2]] [expr {$lock_vctrl - [dict get $fit vcenter]}]] * 1e15}]]
+    puts [format "fit_vctrl_cap_ff = %.1f" [expr {$::lock_capacitance * 1e15}]]
     puts [format "fit_vctrl_load_cap_mid_ff = %.1f" [expr {[lindex $load_capacitance 1] * 1e15}]]
+    puts [format "fit_vctrl_fast_cap_ff = %.1f" [expr {[loop::polyval $fast_fit [expr {$lock_vctrl - $mid}]] * 1e15}]]
+    puts [format "fit_vctrl_slice_cap_ff = %.1f" [expr {[loop::polyval $slow_fit [expr {$lock_vctrl - $mid}]] * 1e15}]]
     puts [format "fit_lag_direct = %.3f" [dict get $fit lag_direct]]
     puts [format "fit_lag_ns = %.2f" [expr {[dict get $fit lag_time] * 1e9}]]
     puts [format "fit_divider_delay_ps = %.1f" [expr {[dict get $fit divider_delay] * 1e12}]]
@@ -844,6 +1033,25 @@ proc print_fit {} {
 
 # MODEL SETTLING
 if {$mode eq "model"} {
+    set setup [dict create corner $::env(SIGNOFF_CORNER) header $header netlist $netlist root $root \
+        folder $folder vdd $vdd band $band trim $trim vctrl $lock_vctrl step_max $kick_step \
+        reference $reference edge $edge ratio $ratio kicks $kicks kick_first $kick_first \
+        kick_charge $kick_charge kick_width $kick_width bias_points $bias_points node_load $node_load \
+        temperature [noise::header_temperature $header] receivers 2 start $block_start]
+    if {[catch {lrange [noise::filter_fit $setup "dec 1 1e3 1e4"] 1 end} filter_rc]} {
+        fail "filter: $filter_rc"
+    }
+
+    # Every reference of the table at its own band and code, then at the reset code.
+    set cases {}
+    foreach at $table_references {
+        set name r[expr {round($at / 1e6)}]
+        lassign [trim_pick $curves($found($at)) $at] table_gain($at) table_code($at)
+        lassign [margin_case $name $found($at) $at $table_code($at)] table_vctrl($at) table_kvco($at) table_loop($at) text
+        lappend cases $text
+        lappend cases [lindex [margin_case ${name}_reset $found($at) $at $reset_trim] 3]
+    }
+    set table_margins [margins $cases]
     run_model settle [list "model settling from band $band, trim $trim, V_mid" $fit $mid $model_error \
         $reference_delay $settle_stop $settle_sample settle]
     set data [read_run settle]
@@ -858,15 +1066,7 @@ if {$mode eq "model"} {
     }
 
     # JITTER ESTIMATE
-    set setup [dict create corner $::env(SIGNOFF_CORNER) header $header netlist $netlist root $root \
-        folder $folder vdd $vdd band $band trim $trim vctrl $lock_vctrl step_max $kick_step \
-        reference $reference edge $edge ratio $ratio kicks $kicks kick_first $kick_first \
-        kick_charge $kick_charge kick_width $kick_width bias_points $bias_points node_load $node_load \
-        temperature [noise::header_temperature $header] receivers 2 start $block_start]
-    set measured [dict create kvco $kvco pump_up [dict get $fit pump_up] pump_down [dict get $fit pump_down] \
-        reset_delay [dict get $fit reset_delay] vctrl_cap [loop::polyval [list [dict get $fit c0] \
-        [dict get $fit c1] [dict get $fit c2]] [expr {$lock_vctrl - $mid}]]]
-    if {[catch {noise::jitter_inputs $setup $measured} json]} {
+    if {[catch {noise::jitter_inputs $setup $table_loop($reference)} json]} {
         fail "jitter: $json"
     }
     set input [file join $folder jitter_input.json]
@@ -881,6 +1081,7 @@ if {$mode eq "model"} {
     }
 
     print_fit
+    print_table
     puts [format "settle_us = %.3f" [expr {$settle * 1e6}]]
     puts [format "settle_final_error_ps = %.2f" [expr {$final * 1e12}]]
     puts [string trim $budget]

@@ -257,6 +257,35 @@ proc calibration::trim_code {gain {target ""}} {
     return $code
 }
 
+# The larger step to a neighbouring code, as a share of the current at code, in %.
+proc calibration::trim_step_pct {code} {
+    set current [calibration::pump_current $code]
+    set step 0.0
+    foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+        if {$neighbour >= 0 && $neighbour <= 15} {
+            set step [expr {max($step, abs([calibration::pump_current $neighbour] - $current) / $current * 100)}]
+        }
+    }
+    return $step
+}
+
+# Whether the codes in use each step by at most limit % and leave spare codes at both ends of
+# the table. Returns the worst step, the fewest codes to spare at either end, and 1 or 0.
+proc calibration::table_check {codes limit spare} {
+    if {[llength $codes] == 0} {
+        error "calibration: no code in use"
+    }
+    calibration::require_numbers "step limit" [list $limit]
+    calibration::require_count "codes to spare" $spare
+    set worst 0.0
+    set fewest 15
+    foreach code $codes {
+        set worst [expr {max($worst, [calibration::trim_step_pct $code])}]
+        set fewest [expr {min($fewest, $code, 15 - $code)}]
+    }
+    return [list $worst $fewest [expr {$worst <= $limit && $fewest >= $spare}]]
+}
+
 # LOCK
 
 # A window counts lock when the count is within one of its length.

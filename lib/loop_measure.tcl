@@ -372,3 +372,54 @@ proc loop::pump_fit {errors charges lead_from lag_from cycles} {
         down [expr {($lock_charge - [dict get $means charges,lag]) / $lag_error}] \
         lead_error $lead_error lag_error $lag_error]
 }
+
+# Capacitance on VCTRL behind the slices' bias network, from the spread of two runs driven by
+# +current and -current from the same state. VCTRL sees high at once and slow more through the
+# network's lag, C(s) = high + slow / (1 + s lag), so the spread at age u after the step is
+# 2 current / low (u + (1 - r) lag (1 - exp(-u / (r lag)))) with low = high + slow and r = high / low.
+# Returns low, high and slow.
+proc loop::slice_fit {ages spreads current lag} {
+    loop::require_numbers "spread samples" $ages $spreads [list $current $lag]
+    if {[llength $ages] != [llength $spreads] || [llength $ages] < 4} {
+        error "loop: [llength $ages] ages against [llength $spreads] spreads, at least 4 needed"
+    }
+    if {$current <= 0 || $lag <= 0} {
+        error "loop: current [format %.3g $current] A, lag [format %.3g $lag] s"
+    }
+    foreach age $ages {
+        if {$age <= 0} {
+            error "loop: a spread at age [format %.3g $age] s is not after the step"
+        }
+    }
+    # r from 0.2 to 1 in steps of 0.0005, each with its least-squares scale
+    set best ""
+    set steps 1600
+    for {set k 0} {$k <= $steps} {incr k} {
+        set r [expr {0.2 + 0.8 * $k / $steps}]
+        set shape [lmap u $ages {expr {$u + (1 - $r) * $lag * (1 - exp(-$u / ($r * $lag)))}}]
+        set num 0.0
+        set den 0.0
+        foreach g $shape y $spreads {
+            set num [expr {$num + $g * $y}]
+            set den [expr {$den + $g * $g}]
+        }
+        set scale [expr {$num / $den}]
+        set residual 0.0
+        foreach g $shape y $spreads {
+            set residual [expr {$residual + ($y - $scale * $g) ** 2}]
+        }
+        if {$best eq "" || $residual < [lindex $best 0]} {
+            set best [list $residual $r $scale $k]
+        }
+    }
+    lassign $best residual r scale k
+    if {$scale <= 0} {
+        error "loop: the spread does not grow with the current"
+    }
+    if {$k == 0 || $k == $steps} {
+        error "loop: the spread is best met at r = [format %.2f $r], the end of the range, so it does not follow one lag"
+    }
+    set low [expr {2 * $current / $scale}]
+    set high [expr {$r * $low}]
+    return [dict create low $low high $high slow [expr {$low - $high}]]
+}

@@ -228,6 +228,23 @@ proc noise::refbuf_deck {setup sweep name} {
     return $text
 }
 
+# The filter's noise by block, and its R, C1 and C2 from the same run's admittance.
+proc noise::filter_fit {setup {sweep "dec 10 1e3 1e9"}} {
+    set filter [noise::by_block [noise::run $setup filter [noise::filter_deck $setup $sweep 1e3 1e9 filter]]]
+    set f [open [file join [dict get $setup folder] filter_admittance.txt]]
+    set lines [lrange [split [string trim [read $f]] \n] 1 end]
+    close $f
+    set samples {}
+    foreach line $lines {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != 3} {
+            error "noise: filter admittance line '$line' is not f, re, im"
+        }
+        lappend samples {*}$values
+    }
+    return [list $filter {*}[noise::filter_values $samples]]
+}
+
 # READING
 # Noise densities of a noise1 file by block, as a dict from block to A^2/Hz per frequency, with
 # the frequencies under "frequency" and the whole under "total". A device is a vector that no
@@ -514,13 +531,14 @@ proc noise::run {setup name text} {
 
 # ESTIMATE
 # Runs every deck for one corner and returns the budget's input as JSON. The fit dict carries
-# the loop bench's fitted kvco (Hz/V), pump_up and pump_down (A), vctrl_cap (F) and
-# reset_delay (s) at the lock point. The tank noise is taken at the oscillation frequency only,
-# so the oscillator's flicker upconversion is not in the estimate.
+# the loop bench's fitted kvco (Hz/V), pump_up and pump_down (A), vctrl_cap and slice_cap (F),
+# lag_direct, lag_time, divider_delay and reset_delay (s) at the lock point. The tank noise is
+# taken at the oscillation frequency only, so the oscillator's flicker upconversion is not in the
+# estimate.
 proc noise::jitter_inputs {setup fit} {
     variable boltzmann
     noise::require $setup {corner folder vdd reference ratio kicks kick_first kick_charge kick_width bias_points node_load temperature receivers}
-    foreach key {kvco pump_up pump_down vctrl_cap reset_delay} {
+    foreach key {kvco pump_up pump_down vctrl_cap slice_cap lag_direct lag_time divider_delay reset_delay} {
         if {![dict exists $fit $key]} {
             error "noise: fit has no $key"
         }
@@ -575,19 +593,7 @@ proc noise::jitter_inputs {setup fit} {
     foreach state {on off} {
         set pump($state) [noise::by_block [noise::run $setup pump_$state [noise::pump_deck $setup $state $sweep pump_$state]]]
     }
-    set filter [noise::by_block [noise::run $setup filter [noise::filter_deck $setup $sweep 1e3 1e9 filter]]]
-    set f [open [file join [dict get $setup folder] filter_admittance.txt]]
-    set lines [lrange [split [string trim [read $f]] \n] 1 end]
-    close $f
-    set samples {}
-    foreach line $lines {
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != 3} {
-            error "noise: filter admittance line '$line' is not f, re, im"
-        }
-        lappend samples {*}$values
-    }
-    lassign [noise::filter_values $samples] resistance c1 c2
+    lassign [noise::filter_fit $setup $sweep] filter resistance c1 c2
 
     # reference receiver and divider edges
     set receiver [noise::by_block [noise::run $setup refbuf [noise::refbuf_deck $setup "dec 10 1e3 1e11" refbuf]]]
@@ -628,11 +634,30 @@ proc noise::json_table {frequency density} {
     return "{\"frequency_hz\": [noise::json_list $frequency], \"density\": [noise::json_list $density]}"
 }
 
-# The budget's input. The pump current is the mean of UP and DN, the pump's on-time share of a
-# cycle is the reset delay times f_ref, and the detector samples half a reference period late.
+# The loop as the budget and the margin read it. The pump current is the mean of UP and DN, the
+# detector samples half a reference period late, and the divider and the pump's reset delay
+# delay the loop further. vctrl_cap is the capacitance on VCTRL outside the slices, slice_cap the
+# slices' own, both at the lock point.
+proc noise::loop_json {reference ratio fit resistance c1 c2} {
+    foreach key {kvco pump_up pump_down vctrl_cap slice_cap lag_direct lag_time divider_delay reset_delay} {
+        if {![dict exists $fit $key]} {
+            error "noise: fit has no $key"
+        }
+        noise::require_numbers $key [list [dict get $fit $key]]
+    }
+    noise::require_numbers "loop inputs" [list $reference $ratio $resistance $c1 $c2]
+    set pump_current [expr {([dict get $fit pump_up] + [dict get $fit pump_down]) / 2.0}]
+    return "{\"reference_hz\": $reference, \"ratio\": $ratio, \"pump_a\": $pump_current,\
+ \"kvco_hz_v\": [dict get $fit kvco], \"r_ohm\": $resistance, \"c1_f\": $c1, \"c2_f\": $c2,\
+ \"vctrl_cap_f\": [dict get $fit vctrl_cap], \"slice_cap_f\": [dict get $fit slice_cap],\
+ \"lag_direct\": [dict get $fit lag_direct], \"lag_time_s\": [dict get $fit lag_time],\
+ \"sampling_delay_s\": [expr {0.5 / $reference}],\
+ \"loop_delay_s\": [expr {[dict get $fit divider_delay] + [dict get $fit reset_delay]}]}"
+}
+
+# The budget's input. The pump's on-time share of a cycle is the reset delay times f_ref.
 proc noise::budget_json {setup fit measured} {
     set reference [dict get $setup reference]
-    set pump_current [expr {([dict get $fit pump_up] + [dict get $fit pump_down]) / 2.0}]
     set duty [expr {[dict get $fit reset_delay] * $reference}]
     set on [dict get $measured pump_on]
     set off [dict get $measured pump_off]
@@ -641,9 +666,8 @@ proc noise::budget_json {setup fit measured} {
     set json "\{\n"
     append json "  \"corner\": \"[dict get $setup corner]\",\n"
     append json "  \"band_hz\": {\"low\": 1e4, \"high\": 1e8},\n"
-    append json "  \"loop\": {\"reference_hz\": $reference, \"ratio\": [dict get $setup ratio], \"pump_a\": $pump_current,\
- \"kvco_hz_v\": [dict get $fit kvco], \"r_ohm\": [dict get $measured resistance], \"c1_f\": [dict get $measured c1],\
- \"c2_f\": [dict get $measured c2], \"vctrl_cap_f\": [dict get $fit vctrl_cap], \"sampling_delay_s\": [expr {0.5 / $reference}]},\n"
+    append json "  \"loop\": [noise::loop_json $reference [dict get $setup ratio] $fit [dict get $measured resistance]\
+        [dict get $measured c1] [dict get $measured c2]],\n"
     append json "  \"pump\": {\n"
     set rows {}
     foreach {name block} {pump xcp bias_pump xbias} {

@@ -113,17 +113,29 @@ def phase_to_jitter(frequency, density, carrier):
 
 
 # LOOP
+# Share of a VCTRL change that reaches the varactors: the direct share at once, the rest through
+# the slices' bias network, a first-order lag.
+def slice_response(s, loop):
+    return loop["lag_direct"] + (1 - loop["lag_direct"]) / (1 + s * loop["lag_time_s"])
+
+
+def oscillator_gain(s, loop):
+    return 2 * math.pi * loop["kvco_hz_v"] / s * slice_response(s, loop)
+
+
+# VCTRL sees vctrl_cap_f at once and slice_cap_f more through the slices' bias network, behind
+# the same lag as their tuning.
 def filter_impedance(s, loop):
     branch = loop["r_ohm"] + 1 / (s * loop["c1_f"])
-    shunt = 1 / (s * (loop["c2_f"] + loop["vctrl_cap_f"]))
+    shunt = 1 / (s * (loop["c2_f"] + loop["vctrl_cap_f"] + loop["slice_cap_f"] / (1 + s * loop["lag_time_s"])))
     return branch * shunt / (branch + shunt)
 
 
-# Open-loop gain of the detector (I_cp/2pi), the filter, the oscillator (2pi K_vco/s), the
-# divider (1/N) and the detector's sampling delay.
+# Open-loop gain of the detector (I_cp/2pi), the filter, the oscillator with the slices' lag, the
+# divider (1/N), the detector's sampling delay and the divider and pump delay.
 def open_loop(s, loop):
-    return (loop["pump_a"] / (2 * math.pi) * filter_impedance(s, loop) * 2 * math.pi * loop["kvco_hz_v"]
-            / s / loop["ratio"] * np.exp(-s * loop["sampling_delay_s"]))
+    return (loop["pump_a"] / (2 * math.pi) * filter_impedance(s, loop) * oscillator_gain(s, loop)
+            / loop["ratio"] * np.exp(-s * (loop["sampling_delay_s"] + loop["loop_delay_s"])))
 
 
 # Low-pass from an input time error to the output time error, high-pass from the oscillator.
@@ -147,9 +159,13 @@ def crossover(loop):
 def loop_parameters(tree):
     loop = {name: number(tree, "loop", name) for name in
             ("reference_hz", "ratio", "pump_a", "kvco_hz_v", "r_ohm", "c1_f", "c2_f", "vctrl_cap_f")}
-    loop["sampling_delay_s"] = number(tree, "loop", "sampling_delay_s", positive=False)
-    if loop["sampling_delay_s"] < 0:
-        raise BudgetError("loop.sampling_delay_s is negative")
+    for name in ("sampling_delay_s", "loop_delay_s", "slice_cap_f", "lag_time_s"):
+        loop[name] = number(tree, "loop", name, positive=False)
+        if loop[name] < 0:
+            raise BudgetError(f"loop.{name} is negative")
+    loop["lag_direct"] = number(tree, "loop", "lag_direct")
+    if loop["lag_direct"] > 1:
+        raise BudgetError(f"loop.lag_direct is {loop['lag_direct']}, above 1")
     loop["carrier_hz"] = loop["reference_hz"] * loop["ratio"]
     return loop
 
@@ -245,13 +261,15 @@ def contributions(tree, frequency):
     s = 2j * math.pi * frequency
     gain = open_loop(s, loop)
     low_pass, high_pass = closed_loop(gain)
-    oscillator_gain = 2 * math.pi * loop["kvco_hz_v"] / s
+    through_slices = oscillator_gain(s, loop)
+    # the slice bias noise enters behind the lag, so the direct gain bounds it
+    direct = 2 * math.pi * loop["kvco_hz_v"] / s
     carrier = loop["carrier_hz"]
     result = {}
     bounds = {}
 
     # currents into VCTRL
-    to_output = np.abs(filter_impedance(s, loop) * oscillator_gain * high_pass) ** 2
+    to_output = np.abs(filter_impedance(s, loop) * through_slices * high_pass) ** 2
     pump = entry(tree, "pump")
     if not isinstance(pump, dict) or not pump:
         raise BudgetError("pump is empty")
@@ -271,7 +289,7 @@ def contributions(tree, frequency):
         raise BudgetError("vctrl_voltage is not an object")
     for name, node in voltages.items():
         table = density_table(node, f"vctrl_voltage.{name}")
-        result[name] = interpolate(table, frequency, f"vctrl_voltage.{name}") * np.abs(oscillator_gain * high_pass) ** 2
+        result[name] = interpolate(table, frequency, f"vctrl_voltage.{name}") * np.abs(direct * high_pass) ** 2
 
     # white edge jitter at the detector, seen up to half the reference
     edges = entry(tree, "edge_jitter_s")
@@ -304,6 +322,26 @@ def budget(tree, points_per_decade=50):
     total = math.sqrt(sum(value ** 2 for value in jitter.values()))
     return {"loop": loop, "frequency": frequency, "output": result, "diffusion": diffusion, "jitter": jitter,
             "duty_weighted": duty_weighted, "total": total}
+
+
+# Crossover and phase margin of each loop in a list of cases, each {"name": ..., "loop": {...}}.
+def margins(tree):
+    cases = entry(tree, "cases")
+    if not isinstance(cases, list) or not cases:
+        raise BudgetError("cases is not a list of loops")
+    result = []
+    for index, case in enumerate(cases):
+        if not isinstance(case, dict):
+            raise BudgetError(f"case {index} is not an object")
+        name = case.get("name")
+        if not isinstance(name, str) or not name or any(c.isspace() for c in name):
+            raise BudgetError(f"case {index} has no name")
+        try:
+            loop = loop_parameters(case)
+        except BudgetError as error:
+            raise BudgetError(f"case {name}: {error}")
+        result.append((name, *crossover(loop)))
+    return result
 
 
 def free_density(diffusion, frequency):
@@ -339,6 +377,13 @@ def main(arguments):
     table = None
     paths = []
     it = iter(arguments)
+    if arguments[:1] == ["--margins"]:
+        if len(arguments) != 2:
+            raise BudgetError("usage: jitter_budget.py --margins CASES.json")
+        for name, crossing, margin in margins(read_input(arguments[1])):
+            print(f"{name}.crossover_mhz = {crossing / 1e6:.4f}")
+            print(f"{name}.phase_margin_deg = {margin:.2f}")
+        return
     for argument in it:
         if argument == "--table":
             table = next(it, None)
@@ -347,7 +392,7 @@ def main(arguments):
         else:
             paths.append(argument)
     if not paths:
-        raise BudgetError("usage: jitter_budget.py [--table FILE] INPUT.json ...")
+        raise BudgetError("usage: jitter_budget.py [--table FILE] INPUT.json ... | --margins CASES.json")
     if table is not None and len(paths) > 1:
         raise BudgetError("--table takes one input")
     totals = {}

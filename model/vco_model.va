@@ -6,7 +6,7 @@
 module vco_model(vctrl, vss, fb, pre, perr);
     inout vctrl, vss, fb, pre, perr;
     electrical vctrl, vss, fb, pre, perr;
-    electrical phase, tuned;
+    electrical phase, tuned, slow;
 
     // f(VCTRL) = f0 + f1 x + f2 x^2 + f3 x^3 with x = VCTRL - vcenter, straight beyond vlow and vhigh
     parameter real f0 = 4.0e9 from (0:inf);
@@ -21,10 +21,13 @@ module vco_model(vctrl, vss, fb, pre, perr);
     parameter real lag_direct = 1 from [0:1];
     parameter real lag_time = 0 from [0:inf);
 
-    // VCTRL input capacitance C = c0 + c1 x + c2 x^2
+    // VCTRL input capacitance C = c0 + c1 x + c2 x^2 at once, and s0 + s1 x + s2 x^2 more behind the slices' lag
     parameter real c0 = 0.3e-12 from [0:inf);
     parameter real c1 = 0;
     parameter real c2 = 0;
+    parameter real s0 = 0 from [0:inf);
+    parameter real s1 = 0;
+    parameter real s2 = 0;
 
     parameter real ratio = 16 from (0:inf);
     parameter real prescale = 4 from (0:inf);
@@ -39,7 +42,7 @@ module vco_model(vctrl, vss, fb, pre, perr);
     parameter real vdd = 1.8 from (0:inf);
     parameter real edge_gain = 25 from (0:inf);
 
-    real x, f, q;
+    real x, xs, f, q, qs;
     real fnominal, excess, phase_fb, phase_pre;
 
     analog function real frequency;
@@ -68,6 +71,14 @@ module vco_model(vctrl, vss, fb, pre, perr);
         x = V(vctrl, vss) - vcenter;
         q = x * (c0 + x * (c1 / 2 + x * c2 / 3));
         I(vctrl, vss) <+ ddt(q);
+        // The slow part charges through a resistance of lag_time / s0, so it sees VCTRL behind the lag.
+        xs = V(slow, vss) - vcenter;
+        qs = xs * (s0 + xs * (s1 / 2 + xs * s2 / 3));
+        if (s0 > 0 && lag_time > 0) begin
+            I(vctrl, slow) <+ V(vctrl, slow) * s0 / lag_time;
+            I(slow, vss) <+ ddt(qs);
+        end else
+            I(slow, vss) <+ V(slow, vss) - V(vctrl, vss);
 
         // PHASE
         // The node holds the oscillator phase in cycles less fnominal * t, so it stays small and keeps

@@ -150,6 +150,22 @@ test calibration-pump-1 {the legs give 200 uA at code 0 and 650 uA at code 15} -
         [catch {calibration::pump_current 16}]
 } -result {200 650 1}
 
+test calibration-step-1 {a step of 30 uA is 9.4% at code 4, 7.3% at code 7 and 4.6% at code 15} -body {
+    lmap code {4 7 15} {format %.1f [calibration::trim_step_pct $code]}
+} -result {9.4 7.3 4.6}
+
+test calibration-table-1 {the worst code sets the step and the nearest end the spare, in either order} -body {
+    list [lmap v [calibration::table_check {4 9} 7.5 2] {format %.2f $v}] \
+        [lmap v [calibration::table_check {9 4} 7.5 2] {format %.2f $v}] \
+        [lmap v [calibration::table_check {7 12} 7.5 2] {format %.2f $v}] \
+        [lmap v [calibration::table_check {7 14} 7.5 2] {format %.2f $v}]
+} -result {{9.38 4.00 0.00} {9.38 4.00 0.00} {7.32 3.00 1.00} {7.32 1.00 0.00}}
+
+test calibration-table-2 {no code, a code off the table or a garbled limit fails} -body {
+    list [catch {calibration::table_check {} 7.5 2}] [catch {calibration::table_check {3 16} 7.5 2}] \
+        [catch {calibration::table_check {3} x 2}]
+} -result {1 1 1}
+
 # LOCK
 
 test calibration-lock-1 {within one count of the window is lock, two off is not, in both directions} -body {

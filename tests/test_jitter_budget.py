@@ -37,15 +37,17 @@ def white(level, low=1e3, high=1e9):
     return {"frequency_hz": [low, high], "density": [level, level]}
 
 
-# A case with round numbers: 300 uA, 217 MHz/V, 6.5 kOhm, 34 pF, 0.25 pF drawn and 1 pF of
-# varactor, N = 16 at 250 MHz, half a reference period of sampling delay.
+# A case with round numbers: 300 uA, 217 MHz/V, 6.5 kOhm, 34 pF, 0.25 pF drawn, 1.0 pF on VCTRL at
+# once and 0.3 pF more behind the slices' lag (0.86 of the tuning direct, 18 ns), N = 16 at
+# 250 MHz, half a reference period of sampling delay and 0.5 ns of divider and pump delay.
 def case():
     return {
         "corner": "tt",
         "band_hz": {"low": 1e4, "high": 1e8},
         "loop": {"reference_hz": 250e6, "ratio": 16, "pump_a": 300e-6, "kvco_hz_v": 217e6,
                  "r_ohm": 6.5e3, "c1_f": 34e-12, "c2_f": 0.25e-12, "vctrl_cap_f": 1.0e-12,
-                 "sampling_delay_s": 2e-9},
+                 "slice_cap_f": 0.3e-12, "lag_direct": 0.86, "lag_time_s": 18e-9,
+                 "sampling_delay_s": 2e-9, "loop_delay_s": 0.5e-9},
         "pump": {"pump": {"duty": 0.05, "on": white(1e-22), "off": white(1e-26)}},
         "vctrl_current": {"filter": white(1e-24)},
         "vctrl_voltage": {"varactor_bias": white(1e-16)},
@@ -104,7 +106,8 @@ def first_order_loop_at_its_corner():
 @test
 def pump_and_capacitor_alone_cross_where_expected():
     loop = jb.loop_parameters(case())
-    loop.update(r_ohm=1e-3, c2_f=1e-30, vctrl_cap_f=1e-30, sampling_delay_s=0.0)
+    loop.update(r_ohm=1e-3, c2_f=1e-30, vctrl_cap_f=1e-30, slice_cap_f=0.0, lag_direct=1.0,
+                sampling_delay_s=0.0, loop_delay_s=0.0)
     # G = I K / (N C1 s^2), unity at w = sqrt(I K / (N C1))
     expected = math.sqrt(300e-6 * 217e6 / (16 * 34e-12)) / (2 * math.pi)
     crossing, margin = jb.crossover(loop)
@@ -120,12 +123,82 @@ def the_case_loop_has_a_sensible_bandwidth_and_margin():
 
 
 @test
-def sampling_delay_costs_its_phase():
+def sampling_delay_and_the_divider_and_pump_delay_cost_their_phase():
+    for name, delay in (("sampling_delay_s", 2e-9), ("loop_delay_s", 0.5e-9)):
+        loop = jb.loop_parameters(case())
+        crossing, margin = jb.crossover(loop)
+        loop[name] = 0.0
+        _, undelayed = jb.crossover(loop)
+        close(undelayed - margin, 360 * crossing * delay, 0.05)
+
+
+# At w = 1 / lag a share d direct and 1 - d behind the lag gives d + (1 - d)(1 - j) / 2, so 0.9 - 0.1j
+# for d = 0.8; a swapped share gives 0.6 - 0.4j, a lead 0.9 + 0.1j and a lag twice as long 0.84 - 0.08j.
+@test
+def the_slices_lag_the_tuning_by_their_share_and_time_constant():
+    loop = jb.loop_parameters(case())
+    loop.update(lag_direct=0.8, lag_time_s=20e-9)
+    s = 1j / 20e-9
+    response = complex(jb.slice_response(s, loop))
+    close(response.real, 0.9, 1e-12)
+    close(response.imag, -0.1, 1e-12)
+    ratio = complex(jb.oscillator_gain(s, loop) / (2 * math.pi * loop["kvco_hz_v"] / s))
+    close(ratio.real, 0.9, 1e-12)
+    close(ratio.imag, -0.1, 1e-12)
+
+
+@test
+def the_slices_load_vctrl_through_their_lag():
+    loop = jb.loop_parameters(case())
+    loop.update(lag_time_s=20e-9, r_ohm=1e-3, c1_f=1e-30)
+    # with C1 gone the filter is the shunt alone, c2 + vctrl_cap + slice / (1 + s lag): at w = 1 / lag
+    # the slices give (1 - j) / 2 of theirs, a lead (1 + j) / 2, a lag twice as long (1 - 2j) / 5
+    for w, expected in ((1 / 20e-9, complex(0.25e-12 + 1.0e-12 + 0.15e-12, -0.15e-12)),
+                        (1e3, complex(1.55e-12, 0)), (1e12, complex(1.25e-12, 0))):
+        s = 1j * w
+        capacitance = complex(1 / (s * jb.filter_impedance(s, loop)))
+        assert abs(capacitance - expected) <= 1e-4 * abs(expected), (w, capacitance, expected)
+
+
+@test
+def the_slices_cost_phase_margin_and_a_faster_bias_network_returns_it():
     loop = jb.loop_parameters(case())
     crossing, margin = jb.crossover(loop)
-    loop["sampling_delay_s"] = 0.0
-    _, undelayed = jb.crossover(loop)
-    close(undelayed - margin, 360 * crossing * 2e-9, 0.05)
+    static = dict(loop, lag_direct=1.0, slice_cap_f=0.0, vctrl_cap_f=1.3e-12)
+    _, static_margin = jb.crossover(static)
+    faster = dict(loop, lag_time_s=5e-9)
+    _, faster_margin = jb.crossover(faster)
+    assert 1.0 < static_margin - margin < 6.0, (static_margin, margin)
+    assert margin < faster_margin < static_margin, (margin, faster_margin, static_margin)
+
+
+@test
+def a_negative_lag_or_delay_fails():
+    for name in ("lag_time_s", "loop_delay_s", "slice_cap_f"):
+        tree = case()
+        tree["loop"][name] = -1e-9
+        fails(lambda: jb.loop_parameters(tree), f"loop.{name} is negative")
+    tree = case()
+    tree["loop"]["lag_direct"] = 1.2
+    fails(lambda: jb.loop_parameters(tree), "above 1")
+    tree = case()
+    del tree["loop"]["lag_time_s"]
+    fails(lambda: jb.loop_parameters(tree), "no loop.lag_time_s")
+
+
+@test
+def margins_of_every_case_come_out_in_order_and_a_garbled_case_fails():
+    low = {"name": "low", "loop": dict(case()["loop"], pump_a=200e-6)}
+    high = {"name": "high", "loop": dict(case()["loop"], pump_a=400e-6)}
+    for cases in ([low, high], [high, low]):
+        result = {name: (crossing, margin) for name, crossing, margin in jb.margins({"cases": cases})}
+        assert [name for name, *_ in jb.margins({"cases": cases})] == [case["name"] for case in cases]
+        assert result["low"][0] < result["high"][0]
+        close(result["high"][0], jb.crossover(jb.loop_parameters(high))[0], 1e-12)
+    broken = {"name": "broken", "loop": dict(case()["loop"], kvco_hz_v="217M")}
+    fails(lambda: jb.margins({"cases": [low, broken]}), "case broken: loop.kvco_hz_v")
+    fails(lambda: jb.margins({"cases": []}), "not a list")
+    fails(lambda: jb.margins({"cases": [{"loop": case()["loop"]}]}), "no name")
 
 
 @test
@@ -136,7 +209,7 @@ def pump_noise_at_vctrl_equals_input_referred_pump_noise():
     s = 2j * math.pi * frequency
     gain = jb.open_loop(s, loop)
     low_pass, high_pass = jb.closed_loop(gain)
-    direct = np.abs(jb.filter_impedance(s, loop) * 2 * math.pi * loop["kvco_hz_v"] / s * high_pass)
+    direct = np.abs(jb.filter_impedance(s, loop) * jb.oscillator_gain(s, loop) * high_pass)
     referred = np.abs(16 * 2 * math.pi / 300e-6 * low_pass)
     for a, b in zip(direct, referred):
         close(a, b, 1e-9)
@@ -320,6 +393,25 @@ def a_garbled_file_fails_from_the_command_line():
         run = subprocess.run([sys.executable, os.path.join(os.path.dirname(here), "model", "jitter_budget.py"),
                               os.path.join(folder, "none.json")], capture_output=True, text=True)
         assert run.returncode == 1 and "cannot read" in run.stderr, run
+
+
+@test
+def the_command_prints_the_margin_of_each_case():
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "cases.json")
+        with open(path, "w") as handle:
+            json.dump({"cases": [{"name": "tt_250", "loop": case()["loop"]}]}, handle)
+        script = os.path.join(os.path.dirname(here), "model", "jitter_budget.py")
+        run = subprocess.run([sys.executable, script, "--margins", path], capture_output=True, text=True)
+        assert run.returncode == 0, run.stderr
+        lines = dict(line.split(" = ") for line in run.stdout.splitlines())
+        crossing, margin = jb.crossover(jb.loop_parameters(case()))
+        close(float(lines["tt_250.crossover_mhz"]), crossing / 1e6, 1e-4)
+        close(float(lines["tt_250.phase_margin_deg"]), margin, 1e-3)
+        with open(path, "w") as handle:
+            json.dump({"cases": [{"name": "tt_250", "loop": dict(case()["loop"], lag_direct=None)}]}, handle)
+        run = subprocess.run([sys.executable, script, "--margins", path], capture_output=True, text=True)
+        assert run.returncode == 1 and "lag_direct" in run.stderr and run.stdout == "", run
 
 
 @test

@@ -209,3 +209,47 @@ test loop-pump-fit-6 {spans that overlap fail} -body {
     lassign [pump_run 300e-6 250e-6] errors charges
     loop::pump_fit $errors $charges 10 14 5
 } -returnCodes error -match glob -result {*do not fit*}
+
+# SLICE CAPACITANCE
+
+# Spread of +3 uA and -3 uA runs on a capacitance high at once and slow more behind a lag of 18 ns,
+# at 1 to 19 ns after the step.
+proc slice_spread {high slow {lag 18e-9}} {
+    set low [expr {$high + $slow}]
+    set r [expr {$high / $low}]
+    set ages {}
+    set spreads {}
+    for {set k 1} {$k <= 19} {incr k} {
+        set u [expr {$k * 1e-9}]
+        lappend ages $u
+        lappend spreads [expr {2 * 3e-6 / $low * ($u + (1 - $r) * $lag * (1 - exp(-$u / ($r * $lag))))}]
+    }
+    return [list $ages $spreads]
+}
+
+test loop-slice-1 {a fast and a slow capacitance come back, in either proportion} -body {
+    set result {}
+    foreach {high slow} {1.2e-12 0.3e-12 0.5e-12 0.9e-12} {
+        lassign [slice_spread $high $slow] ages spreads
+        set fit [loop::slice_fit $ages $spreads 3e-6 18e-9]
+        lappend result [close_to [dict get $fit high] $high 0.005e-12] [close_to [dict get $fit slow] $slow 0.005e-12]
+    }
+    set result
+} -result {1 1 1 1}
+
+test loop-slice-2 {the same spread read with the lag halved or doubled splits otherwise} -body {
+    lassign [slice_spread 1.2e-12 0.3e-12] ages spreads
+    set result {}
+    foreach lag {9e-9 36e-9} {
+        lappend result [close_to [dict get [loop::slice_fit $ages $spreads 3e-6 $lag] slow] 0.3e-12 0.03e-12]
+    }
+    set result
+} -result {0 0}
+
+test loop-slice-3 {a straight spread, a falling one, or garbled samples fail} -body {
+    set ages {1e-9 2e-9 3e-9 4e-9 5e-9}
+    list [catch {loop::slice_fit $ages [lmap u $ages {expr {$u * 6e-6 / 1e-12}}] 3e-6 18e-9}] \
+        [catch {loop::slice_fit $ages [lmap u $ages {expr {-$u * 6e-6 / 1e-12}}] 3e-6 18e-9}] \
+        [catch {loop::slice_fit $ages {1 2 x 4 5} 3e-6 18e-9}] \
+        [catch {loop::slice_fit {0 1e-9 2e-9 3e-9} {0 1 2 3} 3e-6 18e-9}]
+} -result {1 1 1 1}

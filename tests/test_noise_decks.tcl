@@ -215,20 +215,39 @@ proc noise_measured {} {
         sensitivity {1e12 0 -1e12 0} tank_positions {0 0.5} core {2e-22 2e-22} tail {1e-25 1e-25} coil 5e-23]
 }
 
+proc noise_fit {} {
+    return [dict create kvco 217e6 pump_up 290e-6 pump_down 310e-6 vctrl_cap 0.3e-12 slice_cap 0.7e-12 \
+        lag_direct 0.86 lag_time 18e-9 divider_delay 300e-12 reset_delay 200e-12]
+}
+
 test noise-json-1 {duty, pump current and sampling delay come from the fits} -body {
-    set fit [dict create kvco 217e6 pump_up 290e-6 pump_down 310e-6 vctrl_cap 1e-12 reset_delay 200e-12]
+    set fit [noise_fit]
     set json [noise::budget_json [dict merge $noise_setup {ratio 16}] $fit [noise_measured]]
     regexp {"pump_a": ([^,]+),} $json -> current
     regexp {"duty": ([^,]+),} $json -> duty
-    regexp {"sampling_delay_s": ([^\}]+)\}} $json -> delay
+    regexp {"sampling_delay_s": ([^,\}]+)} $json -> delay
     list [noise_close $current 300e-6 1e-12] [noise_close $duty 0.05 1e-12] [noise_close $delay 2e-9 1e-18] \
         [regexp {"on": \{"frequency_hz": \[1e3, 1e9\], "density": \[1e-21, 1e-22\]\}} $json]
 } -result {1 1 1 1}
 
 test noise-json-2 {a garbled measurement fails rather than reaching the budget} -body {
-    set fit [dict create kvco 217e6 pump_up 290e-6 pump_down 310e-6 vctrl_cap 1e-12 reset_delay 200e-12]
+    set fit [noise_fit]
     noise::budget_json [dict merge $noise_setup {ratio 16}] $fit [dict replace [noise_measured] core {2e-22 nan}]
 } -returnCodes error -match glob -result {*'nan', not a number}
+
+test noise-json-4 {the slices' lag and capacitance and the loop delay reach the budget unchanged} -body {
+    set json [noise::loop_json 245e6 16 [dict replace [noise_fit] reset_delay 150e-12] 6.5e3 34e-12 0.25e-12]
+    foreach key {vctrl_cap_f slice_cap_f lag_direct lag_time_s loop_delay_s sampling_delay_s} {
+        regexp "\"$key\": (\[^,\}\]+)" $json -> value($key)
+    }
+    list [noise_close $value(vctrl_cap_f) 0.3e-12 1e-20] [noise_close $value(slice_cap_f) 0.7e-12 1e-20] \
+        [noise_close $value(lag_direct) 0.86 1e-12] [noise_close $value(lag_time_s) 18e-9 1e-20] \
+        [noise_close $value(loop_delay_s) 450e-12 1e-18] [noise_close $value(sampling_delay_s) [expr {0.5 / 245e6}] 1e-18]
+} -result {1 1 1 1 1 1}
+
+test noise-json-5 {a fit without the slices' lag fails} -body {
+    noise::loop_json 250e6 16 [dict remove [noise_fit] lag_time] 6.5e3 34e-12 0.25e-12
+} -returnCodes error -match glob -result {*fit has no lag_time}
 
 test noise-json-3 {a table of unequal lengths fails} -body {
     noise::json_table {1e3 1e6 1e9} {1 2}
