@@ -49,6 +49,9 @@ set window_high [expr {$vdd - 0.4}]
 # the pump off, as in the loop. V_mid comes first, because the band search reads it.
 set fit_levels [list mid $mid low $window_low lowmid [expr {($window_low + $mid) / 2}] \
     highmid [expr {($mid + $window_high) / 2}] high $window_high]
+# The trim table's other bands are read at three of them and take the first band's shape: at ff
+# their lock gains came within 0.2% of a cubic through all five.
+set scaled_levels {low mid high}
 
 # oscillator fits: read after the tank, the dividers and the varactor bias have settled
 set fit_stop 24e-9
@@ -617,19 +620,23 @@ set table_bands [lsort -integer -unique [lmap at $table_references {set found($a
 set decks [list lag_step [lag_deck $band lag_step 1] lag_flat [lag_deck $band lag_flat 0] force_low [force_deck 2 force_low] force_high [force_deck 3 force_high]]
 foreach used $table_bands {
     foreach {name level} $fit_levels {
-        if {![info exists points($used,$name)]} {
+        if {($used == $band || $name in $scaled_levels) && ![info exists points($used,$name)]} {
             lappend decks fit_b${used}_$name [fit_deck $used $name $level]
         }
     }
 }
 run_all $decks
 
-# f(VCTRL) of a band as a cubic about V_mid over its fit points
-proc tuning_fit {used} {
-    global fit_levels points mid
+# f(VCTRL) of a band about V_mid: a cubic over its fit points, or for another band of the table the
+# first band's cubic offset and scaled through its three points
+proc tuning_fit {used {shape ""}} {
+    global fit_levels scaled_levels points mid
     set volts {}
     set hertz {}
     foreach {name level} $fit_levels {
+        if {$shape ne "" && $name ni $scaled_levels} {
+            continue
+        }
         if {![info exists points($used,$name)]} {
             set points($used,$name) [fit_point $used $name]
         }
@@ -637,8 +644,20 @@ proc tuning_fit {used} {
         lappend hertz [dict get $points($used,$name) f]
     }
     set sorted [lsort -real $volts]
-    if {[catch {loop::polyfit [lmap v $volts {expr {$v - $mid}}] $hertz 3} tuning]} {
-        fail "band $used tuning: $tuning"
+    set xs [lmap v $volts {expr {$v - $mid}}]
+    if {$shape eq ""} {
+        if {[catch {loop::polyfit $xs $hertz 3} tuning]} {
+            fail "band $used tuning: $tuning"
+        }
+    } else {
+        if {[catch {loop::scaled_fit $shape $xs $hertz} scaled]} {
+            fail "band $used tuning: $scaled"
+        }
+        lassign $scaled tuning worst
+        set span [expr {[tcl::mathfunc::max {*}$hertz] - [tcl::mathfunc::min {*}$hertz]}]
+        if {$worst > $span / 100} {
+            fail "band $used tuning: the first band's shape misses a fit point by [format %.3g $worst] Hz"
+        }
     }
     return [dict create tuning $tuning vlow [lindex $sorted 0] vhigh [lindex $sorted end]]
 }
@@ -654,8 +673,11 @@ proc lock_point {used curve target} {
     return [list $vctrl [expr {[lindex $tuning 1] + $x * (2 * [lindex $tuning 2] + 3 * [lindex $tuning 3] * $x)}]]
 }
 
+set curves($band) [tuning_fit $band]
 foreach used $table_bands {
-    set curves($used) [tuning_fit $used]
+    if {$used != $band} {
+        set curves($used) [tuning_fit $used [dict get $curves($band) tuning]]
+    }
 }
 set tuning [dict get $curves($band) tuning]
 set vlow [dict get $curves($band) vlow]

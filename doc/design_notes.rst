@@ -279,6 +279,55 @@ Behavioural model and loop bench
   and twin (about 2,600 CPU-s a corner), the startup bench's 600 ns at a 5 ps step (about 1,200 a
   corner, for a start that is over within 260 ns), and the fits that the model bench repeats.
 
+- The phase-margin script took a static K_vco and the VCTRL capacitance read 8 to 19 ns after a current
+  step, and had no delay but the detector's sampling, so it overstated the margin. Read once a
+  nanosecond, the same paired current-step runs show the capacitance that the oscillator puts on
+  VCTRL growing from 1.17 pF over the first nanosecond to 1.35 pF over 19 ns (band 6 at 0.5 V, tt),
+  more than the tuning's direct share of 0.86 explains, because slices deep in accumulation load
+  VCTRL through their bias resistors while tuning little. The script now takes 0.86 of the tuning at once and the rest behind the 17.6 ns lag,
+  splits the capacitance at the lock point into 1021 fF at once and 181 fF behind the same lag
+  (loop::slice_fit), and adds the 519 ps divider delay and the 195 ps reset delay to the sampling
+  delay. The model bench at tt (band 6, code 4, schematic fits, 2026-12-23) gives 3.300 MHz and
+  61.7 deg, where the old form gives 3.379 MHz and 65.4 deg from the same fits; the tuning lag
+  costs 2.6 deg and the delays 0.85 deg. The oscillator model now loads VCTRL the same way. A free
+  time constant met the spread as well (7.5 ns, rms 0.24 mV against 0.25 mV) with less slow
+  capacitance, so the tuning's own lag, the more cautious of the two, is used for both.
+
+- Attempt 5 on the agreement row, not adopted as a fix: with the model's VCTRL load split into the
+  part seen at once and the part behind the slices' lag, the loop bench at tt (band 6, code 4,
+  2026-12-23) gives an agreement of 20.6% against 20.5% with the static load, the model decaying to
+  40.3% by cycle 13 against the transistors' 29.4%. The split stays, since it is what the
+  oscillator measures, but the gap lies elsewhere, and the pump's history-dependent charge remains
+  the lead (design review, T1).
+- The trim table was used at one end. The model bench now runs the band search and the trim rule at
+  245, 250 and 255 MHz and prints the table (model bench, schematic fits, 2026-12-23): calibration
+  picks codes 3 and 4 at tt (bands 7, 6 and 4), 4 and 5 at ss (bands 5, 4 and 2) and 3 and 4 at ff
+  (bands 9, 8 and 6), where one step is 8.6 to 10.3% of the current, against 7.5%, with three codes to
+  spare at the low end and none of the upper half in use. The other bands of the table are read at
+  0.4 V, V_mid and VDD - 0.4 V and take the first band's cubic, offset and scaled. Against a cubic
+  through all five points their lock gains came within 0.2% at ff (201.1 against 201.2 and 229.4
+  against 229.9 MHz/V) and at tt (201.8 against 201.7 and 227.9 against 228.2 MHz/V), where D at
+  255 MHz read 61 against 60 and f_c moved by 0.1%. This saves four fits, and the model bench ran
+  755 CPU-s at tt against 865 with five points a band.
+- The trim left the corners apart (model bench, 2026-12-23, schematic fits): at 250 MHz f_c is
+  2.692 MHz at ss, 3.300 at tt and 3.898 at ff, and over the three references 2.681 to 3.898 MHz.
+  f_c goes as the delivered pump current times R times the slope at the lock point, while the trim
+  equalises the nominal current times D, and D goes as the slope over the V_L to V_H span times the
+  span, which the bias block makes track R. The ratio of f_c to its tt value therefore splits into
+  three factors, each from the bench's own fits:
+
+  - The pump as the loop sees it, against the trim's scale (delivered share of the nominal table
+    times R over the V_L to V_H span): 0.865 at ss and 1.088 at ff. The delivered share alone is
+    0.564, 0.821 and 1.124 at ss, tt and ff (185 to 366 uA fitted on the filter), and R over the span
+    is 15.2, 12.1 and 9.6 kohm/V.
+  - The slope at the lock point over the span's slope: 0.951 at ss (band 4 locks at 1.031 V), 1.002 at
+    tt and 1.055 at ff (band 8 at 1.098 V).
+  - The code's own rounding: -0.8, +1.3 and +4.9% of the target.
+
+  Their products, 0.804 at ss and 1.186 at ff, match the f_c ratios of 0.816 and 1.181 within 1.5%,
+  and the rest is the filter and the lag. The pump's charge on the filter is the main cause and the
+  slope at the lock point the second, so the target waits for the repaired pump.
+
 Control logic
 -------------
 

@@ -423,3 +423,21 @@ proc loop::slice_fit {ages spreads current lag} {
     set high [expr {$r * $low}]
     return [dict create low $low high $high slow [expr {$low - $high}]]
 }
+
+# Another band's tuning as a + s shape(x), with shape a polynomial (constant term first), by least
+# squares through the points. Returns the scaled polynomial and the largest residual.
+proc loop::scaled_fit {shape xs ys} {
+    loop::require_numbers "scaled fit" $shape $xs $ys
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "loop: [llength $xs] points cannot scale a shape"
+    }
+    set gs [lmap x $xs {loop::polyval $shape $x}]
+    lassign [loop::polyfit $gs $ys 1] offset scale
+    set scaled [lmap c $shape {expr {$scale * $c}}]
+    lset scaled 0 [expr {[lindex $scaled 0] + $offset}]
+    set worst 0.0
+    foreach g $gs y $ys {
+        set worst [expr {max($worst, abs($y - $offset - $scale * $g))}]
+    }
+    return [list $scaled $worst]
+}

@@ -253,3 +253,27 @@ test loop-slice-3 {a straight spread, a falling one, or garbled samples fail} -b
         [catch {loop::slice_fit $ages {1 2 x 4 5} 3e-6 18e-9}] \
         [catch {loop::slice_fit {0 1e-9 2e-9 3e-9} {0 1 2 3} 3e-6 18e-9}]
 } -result {1 1 1 1}
+
+# SCALED TUNING
+
+test loop-scaled-1 {a band that is an offset and scaled copy of the shape comes back exactly} -body {
+    set shape {4.0e9 205e6 -30e6 40e6}
+    set xs {-0.5 0 0.5}
+    set ys [lmap x $xs {expr {-0.08e9 + 0.9 * [loop::polyval $shape $x]}}]
+    lassign [loop::scaled_fit $shape $xs $ys] scaled worst
+    list [close_to [lindex $scaled 0] [expr {-0.08e9 + 0.9 * 4.0e9}] 1] [close_to [lindex $scaled 1] [expr {0.9 * 205e6}] 1e-3] \
+        [close_to [lindex $scaled 3] [expr {0.9 * 40e6}] 1e-3] [close_to $worst 0 1e-3]
+} -result {1 1 1 1}
+
+test loop-scaled-2 {a band of another shape leaves a residual} -body {
+    set shape {4.0e9 205e6 -30e6 40e6}
+    set xs {-0.5 0 0.5}
+    set ys [lmap x $xs {expr {[loop::polyval $shape $x] + 5e6 * ($x == 0)}}]
+    lassign [loop::scaled_fit $shape $xs $ys] scaled worst
+    expr {$worst > 2e6}
+} -result 1
+
+test loop-scaled-3 {one point, unequal lists or a garbled value fail} -body {
+    list [catch {loop::scaled_fit {4e9 2e8} {0} {4e9}}] [catch {loop::scaled_fit {4e9 2e8} {0 1} {4e9}}] \
+        [catch {loop::scaled_fit {4e9 2e8} {0 x} {4e9 4.1e9}}]
+} -result {1 1 1}
