@@ -109,8 +109,8 @@ test calibration-range-3 {expected counts near the edge give both outcomes} -bod
 
 # TRIM
 
-test calibration-trim-1 {the plan's D of 45 gives code 7, the measured tt gain of about 67 code 2} -body {
-    list [calibration::trim_code 45] [calibration::trim_code 67] [calibration::trim_code 90]
+test calibration-trim-1 {a target of 1800 takes the plan's D of 45 to code 7, a D of 67 to code 2} -body {
+    list [calibration::trim_code 45 1800] [calibration::trim_code 67 1800] [calibration::trim_code 90 1800]
 } -result {7 2 0}
 
 test calibration-trim-2 {a midpoint goes to the higher current, whichever side it is reached from} -body {
@@ -126,11 +126,11 @@ test calibration-trim-4 {the code's current times D lies nearest the target} -bo
     set worst 0
     foreach gain {30 40 45 52 60 67 75} {
         set code [calibration::trim_code $gain]
-        set error [expr {abs([calibration::pump_current $code] / 10e-6 * $gain - 1800)}]
+        set error [expr {abs([calibration::pump_current $code] / $calibration::pump_unit * $gain - $calibration::trim_target)}]
         foreach other {-1 1} {
             set neighbour [expr {$code + $other}]
             if {$neighbour >= 0 && $neighbour <= 15} {
-                set other_error [expr {abs([calibration::pump_current $neighbour] / 10e-6 * $gain - 1800)}]
+                set other_error [expr {abs([calibration::pump_current $neighbour] / $calibration::pump_unit * $gain - $calibration::trim_target)}]
                 if {$other_error < $error} {
                     set worst 1
                 }
