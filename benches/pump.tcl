@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib pump_measure.tcl]
+source [file join $root lib loop_measure.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_SEED} {
     if {![info exists ::env($name)]} {
@@ -28,6 +29,32 @@ set ripple_periods 4
 set points [list low 0.4 mid [expr {$vdd / 2}] high [expr {$vdd - 0.4}]]
 set gain_step 0.05
 set vco_band {1 0 0 0}
+# the oscillator fits read the tank after it has settled, at their 2.5 ps step
+set gain_stop 24e-9
+set gain_from 14e-9
+set gain_max_step 2.5e-12
+# the static phase error row reads the reset trim code (7, as in supplies); the trains and the
+# spur run at the code calibration is to pick at typical (the mid-table code 8 until the trim
+# target is recentred) and the trains also at the highest code
+set reset_code 7
+set spur_code 8
+set train_codes {8 15}
+set held_codes {6 7 8 9 10 11 12 13 14 15}
+# trains: VCTRL is held for train_hold cycles while the oscillator starts, then REF sits on FB for
+# train_settle cycles, FB lags REF by train_offset for train_cycles (lead), sits on it again
+# for train_settle cycles, and leads by as much (lag)
+set train_offset 250e-12
+set train_cycles 10
+set train_hold 6
+set train_settle 5
+set hold_ohm 100
+# Runs that only load VCTRL with the oscillator (trains, ripple) take a 10 ps maximum step, as the
+# pump runs without it do: no frequency is read from them, and the oscillator there is a load. The
+# code 8 trains at tt at 2.5 ps read q1 278.4 and 304.3 uA and q10 385.0 and 380.7 uA (up and down)
+# against 272.9, 296.1, 390.2 and 376.5 uA at 10 ps, within 3%, in 2.6 times the time. The gain
+# run, which reads frequencies, keeps the fits' 2.5 ps.
+set load_step 10e-12
+set ripple_hold 5
 
 proc cpu_seconds {} {
     set f [open /proc/self/stat]
@@ -96,6 +123,41 @@ if {![file exists $vco_deck]} {
 proc supplies {} {
     global header netlist
     return "[list .include $header]\n[list .include $netlist]\nvdd vdd 0 {vdd}\nven en 0 {vdd}\nvt3 t3 0 0\nvt2 t2 0 {vdd}\nvt1 t1 0 {vdd}\nvt0 t0 0 {vdd}\n"
+}
+
+# Trim bits for a code on nets t3SUFFIX to t0SUFFIX, and the four nets for a pump instance.
+proc trim_sources {code suffix} {
+    set text ""
+    foreach bit {3 2 1 0} {
+        append text "vt$bit$suffix t$bit$suffix 0 [expr {(($code >> $bit) & 1) ? "{vdd}" : 0}]\n"
+    }
+    return $text
+}
+proc trim_nets {suffix} {
+    return "t3$suffix t2$suffix t1$suffix t0$suffix"
+}
+
+# The oscillator with its own bias block on a control node, band bits from vco_band, as the gain
+# run uses it; an unequal start lets the tank leave its balanced point at once.
+proc band_sources {} {
+    global vco_band vdd
+    lassign $vco_band b3 b2 b1 b0
+    return "vb3 b3 0 [expr {$b3 * $vdd}]\nvb2 b2 0 [expr {$b2 * $vdd}]\nvb1 b1 0 [expr {$b1 * $vdd}]\nvb0 b0 0 [expr {$b0 * $vdd}]\n"
+}
+proc oscillator_load {k node} {
+    set text [bias_block osc$k iucposc$k ibosc$k]
+    append text "riucposc$k iucposc$k 0 20k\n"
+    append text "xvco$k vdd 0 tp$k tn$k $node b3 b2 b1 b0 ibosc$k vco\n"
+    return $text
+}
+proc oscillator_ics {k} {
+    return [list "v(tp$k)=1.2" "v(tn$k)=1.0"]
+}
+
+# A bench current that holds node at level through hold_ohm until release, then lets go smoothly.
+proc release_hold {name node level release} {
+    global hold_ohm edge
+    return "b$name $node 0 i = (v($node) - $level) / $hold_ohm * 0.5 * (1 - tanh((time - $release) / [expr {$edge / 2.2}]))\n"
 }
 
 # REF through refbuf, loaded by the detector and a div4 stage, and the unit current from bias.
@@ -178,7 +240,7 @@ foreach {point level} $points {
     append text "vm$k out$k vc$k 0\n"
     append text "xlpf$k vc$k 0 lpf\n"
     append text "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
-    lappend saved i(vm$k) v(ref$k) v(fb$k) v(up$k) v(dn$k)
+    lappend saved i(vm$k) v(ref$k) v(fb$k) v(up$k) v(dn$k) v(vc$k) v(xcp$k.vd)
     incr k
 }
 append text ".ic [join [concat [idle_detector 0] [idle_detector 1] [idle_detector 2]]]\n"
@@ -204,6 +266,12 @@ foreach {point vctrl} $points {
         lappend pin_offsets [expr {$fb_edge - $ref_edge}]
         # ngspice counts a source's current from its + node, the pump pin, into the source
         lappend charges [pump::integral $times $current $from $to]
+        if {$offset == 0} {
+            # the dummy node against VCTRL over the last cycle in lock (review T9)
+            set follower [expr {([pump::integral $times [wave::column $data v(xcp$k.vd)] $from $to] \
+                - [pump::integral $times [wave::column $data v(vc$k)] $from $to]) / ($to - $from)}]
+            set follower_at($point) $follower
+        }
         if {$point eq "mid" && $offset == 0} {
             set up_width [pump::pulse_width $times [wave::column $data v(up$k)] $level $from $to]
             set dn_width [pump::pulse_width $times [wave::column $data v(dn$k)] $level $from $to]
@@ -233,9 +301,28 @@ foreach {point vctrl} $points {
     append text "vhold$k vc$k 0 $vctrl\n"
     incr k
 }
+# At a corner, the held currents of the trim table at mid window, for the trains and the trim.
+if {!$sample} {
+    append text "vholdcodes vccodes 0 [dict get $points mid]\n"
+    foreach code $held_codes {
+        append text [trim_sources $code c$code]
+        foreach side {up down} steering [list "vdd 0 0 vdd" "0 vdd vdd 0"] {
+            set copy ${side}c$code
+            append text [bias_block $copy iu$copy ibvco$copy]
+            append text "ribvco$copy ibvco$copy 0 5k\n"
+            append text "xcp$copy vdd 0 $steering en [trim_nets c$code] iu$copy out$copy cp\n"
+            append text "vm$copy out$copy vccodes 0\n"
+        }
+    }
+}
 append text ".control\nset num_threads=1\nop\n"
 for {set k 0} {$k < [llength $points] / 2} {incr k} {
     append text "print i(vmup$k) i(vmdown$k)\n"
+}
+if {!$sample} {
+    foreach code $held_codes {
+        append text "print i(vmupc$code) i(vmdownc$code)\n"
+    }
 }
 append text ".endc\n.end\n"
 run_deck steady $text
@@ -261,22 +348,142 @@ foreach {point vctrl} $points {
     incr k
 }
 puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
+set followers {}
+foreach {point vctrl} $points {
+    set follower [expr {$follower_at($point) * 1e3}]
+    puts [format "follower_error_%s_mv = %.3f" $point $follower]
+    lappend followers $follower
+}
+puts [format "follower_error_mv = %.3f" [pump::worst $followers 1]]
 puts [format "i_up_ua = %.1f" [expr {[dict get $results mid up] * 1e6}]]
 puts [format "i_dn_ua = %.1f" [expr {[dict get $results mid down] * 1e6}]]
 puts [format "reset_delay_ps = %.1f" [expr {$reset_delay * 1e12}]]
+if {!$sample} {
+    foreach code $held_codes {
+        foreach side {up down} sign {1 -1} {
+            if {![regexp -line "^i\\(vm${side}c$code\\) = (\\S+)" $log -> value] || ![string is double -strict $value]} {
+                fail "no held $side current at code $code"
+            }
+            set held($side,$code) [expr {$sign * $value}]
+        }
+        puts [format "held_up_code%d_ua = %.1f" $code [expr {$held(up,$code) * 1e6}]]
+        puts [format "held_dn_code%d_ua = %.1f" $code [expr {$held(down,$code) * 1e6}]]
+    }
+}
 
-# A mismatch sample is judged on its static phase error alone; the spur row is read at the
-# corners, so a sample stops here and leaves out the ripple and gain runs.
+# A mismatch sample is judged on its static phase error and its follower error alone; the spur
+# and train rows are read at the corners, so a sample stops here and leaves out the runs with
+# the oscillator.
 if {$sample} {
     puts [format "cpu_s = %.1f" [cpu_seconds]]
     exit 0
 }
 
+# TRAINS
+# Ten cycles of lead and ten of lag on the real filter with the oscillator on VCTRL, from V_mid, at
+# each train code. REF and FB each pass through refbuf. The charge per cycle against the error at
+# the detector pins is fitted by the loop and model benches' procedure, for the first and the
+# tenth cycle of each train alone (review T1).
+proc train_offsets {} {
+    global train_hold train_settle train_cycles train_offset
+    set offsets [lrepeat [expr {$train_hold + $train_settle}] 0.0]
+    lappend offsets {*}[lrepeat $train_cycles $train_offset] {*}[lrepeat $train_settle 0.0] \
+        {*}[lrepeat $train_cycles [expr {-$train_offset}]] 0.0 0.0
+    return $offsets
+}
+set mid [dict get $points mid]
+set lead_from [expr {$train_hold + $train_settle}]
+set lag_from [expr {$lead_from + $train_cycles + $train_settle}]
+set train_figures {}
+foreach code $train_codes {
+    set pwl "0 0"
+    set n 0
+    foreach offset [train_offsets] {
+        set rise [expr {$start + $n * $period + $offset}]
+        set fall [expr {$rise + $period / 2}]
+        append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
+        incr n
+    }
+    set stop [expr {$start + [llength [train_offsets]] * $period}]
+    set release [expr {$start + $train_hold * $period}]
+    set text "pump trains at code $code\n[supplies][trim_sources $code c][band_sources][list .include $vco_deck]\n"
+    append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 PWL($pwl)\n"
+    append text [front 0]
+    append text "rfbsrc0 fbsrc fbin0 50\nxfbbuf0 vdd 0 fbin0 fb0 refbuf\n"
+    append text "xpfd0 vdd 0 ref0 fb0 up0 upb0 dn0 dnb0 pfd\n"
+    append text "xcp0 vdd 0 up0 upb0 dn0 dnb0 en [trim_nets c] iu0 out0 cp\nvm0 out0 vc0 0\nxlpf0 vc0 0 lpf\n"
+    append text [oscillator_load 0 vc0]
+    append text [release_hold hold0 vc0 $mid $release]
+    append text ".ic [join [concat [list "v(vc0)=$mid" "v(xlpf0.zero)=$mid"] [idle_detector 0] [oscillator_ics 0]]]\n"
+    set data [run_transient train_code$code $text "1p $stop 0 $load_step" {i(vm0) v(ref0) v(fb0) v(vc0) v(xcp0.vd)}]
+    set times [wave::column $data time]
+    set current [wave::column $data i(vm0)]
+    set level [expr {$vdd / 2}]
+    set ref_edges [wave::crossings $times [wave::column $data v(ref0)] $level rise]
+    set fb_edges [wave::crossings $times [wave::column $data v(fb0)] $level rise]
+    set errors {}
+    set charges {}
+    if {[catch {
+        for {set k $train_hold} {$k < [llength [train_offsets]] - 1} {incr k} {
+            set ref_edge [loop::earliest_from $ref_edges [expr {$start + $k * $period}]]
+            if {$ref_edge eq "" || $ref_edge > $start + ($k + 0.5) * $period} {
+                error "no REF edge at the detector in cycle $k"
+            }
+            set fb_edge [loop::earliest_from $fb_edges [expr {$ref_edge - $period / 2}]]
+            if {$fb_edge eq ""} {
+                error "no FB edge at the detector in cycle $k"
+            }
+            dict set errors $k [expr {$fb_edge - $ref_edge}]
+            dict set charges $k [pump::integral $times $current [expr {$ref_edge - $period / 4}] [expr {$ref_edge + 3 * $period / 4}]]
+        }
+        set first [loop::pump_fit $errors $charges $lead_from $lag_from 1]
+        set tenth [loop::pump_fit $errors $charges $lead_from $lag_from 1 [expr {$train_cycles - 1}]]
+    } message]} {
+        fail "trains at code $code: $message"
+    }
+    foreach {name fit} [list first $first tenth $tenth] {
+        foreach side {lead lag} {
+            if {[dict get $fit ${side}_error] < $train_offset / 2} {
+                fail "trains at code $code: the detector saw [format %.3g [dict get $fit ${side}_error]] s in the $name $side cycle"
+            }
+        }
+    }
+    foreach {name fit} [list first $first tenth $tenth] cycle {1 10} {
+        foreach side {up down} short {up dn} {
+            set value [dict get $fit $side]
+            puts [format "train_q%d_%s_code%d_ua = %.1f" $cycle $short $code [expr {$value * 1e6}]]
+            dict set train_figures $code $side $cycle $value
+        }
+    }
+    # the dummy node against VCTRL just before the first REF edge of each train and at its end
+    foreach {name k} [list lead [expr {$lead_from + $train_cycles}] lag [expr {$lag_from + $train_cycles}]] {
+        set at [expr {[loop::earliest_from $ref_edges [expr {$start + $k * $period}]] - 0.1e-9}]
+        set walk [expr {[loop::value_at $times [wave::column $data v(xcp0.vd)] $at] - [loop::value_at $times [wave::column $data v(vc0)] $at]}]
+        puts [format "train_vd_walk_%s_code%d_mv = %.2f" $name $code [expr {$walk * 1e3}]]
+    }
+}
+set spreads {}
+set helds {}
+foreach code $train_codes {
+    foreach side {up down} {
+        set q1 [dict get $train_figures $code $side 1]
+        set q10 [dict get $train_figures $code $side 10]
+        lappend spreads [expr {100.0 * abs($q1 - $q10) / abs($q10)}]
+        foreach q [list $q1 $q10] {
+            lappend helds [expr {100.0 * abs($q / $held($side,$code) - 1)}]
+        }
+    }
+}
+puts [format "train_first_tenth_pct = %.2f" [pump::worst $spreads]]
+puts [format "train_held_pct = %.2f" [pump::worst $helds]]
+
 # RIPPLE IN LOCK
-# Each copy runs free on its own filter with FB at its static offset, from the control
-# voltage of that point; the varactor is left off VCTRL, which makes the ripple larger.
-set stop [expr {$start + $lock_cycles * $period}]
-set text "pump ripple in lock\n[supplies]"
+# Each copy runs free on its own filter, with the oscillator on VCTRL as in the loop (review L5)
+# and the pump at the spur code, FB at the static offset of that point. VCTRL is held at its
+# point while the oscillators start, then released for lock_cycles.
+set stop [expr {$start + ($ripple_hold + $lock_cycles) * $period}]
+set release [expr {$start + $ripple_hold * $period}]
+set text "pump ripple in lock\n[supplies][trim_sources $spur_code s][band_sources][list .include $vco_deck]\n"
 append text "vref refsrc 0 [pulse_wave $start]\n"
 set ics {}
 set saved {}
@@ -286,16 +493,18 @@ foreach {point vctrl} $points {
     append text [front $k]
     append text "vfb$k fbsrc$k 0 [pulse_wave $delay]\nrfbsrc$k fbsrc$k fb$k $source_ohm\n"
     append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
-    append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k en t3 t2 t1 t0 iu$k vc$k cp\n"
+    append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k en [trim_nets s] iu$k vc$k cp\n"
     append text "xlpf$k vc$k 0 lpf\n"
-    lappend ics "v(vc$k)=$vctrl" "v(xlpf$k.zero)=$vctrl" {*}[idle_detector $k]
+    append text [oscillator_load $k vc$k]
+    append text [release_hold hold$k vc$k $vctrl $release]
+    lappend ics "v(vc$k)=$vctrl" "v(xlpf$k.zero)=$vctrl" {*}[idle_detector $k] {*}[oscillator_ics $k]
     lappend saved v(vc$k)
     incr k
 }
 append text ".ic [join $ics]\n"
-set data [run_transient ripple $text "1p $stop 0 10p" $saved]
+set data [run_transient ripple $text "1p $stop 0 $load_step" $saved]
 set times [wave::column $data time]
-set from [expr {$start + ($lock_cycles - $ripple_periods) * $period - $period / 4}]
+set from [expr {$start + ($ripple_hold + $lock_cycles - $ripple_periods) * $period - $period / 4}]
 set k 0
 foreach {point vctrl} $points {
     set amplitude [pump::first_harmonic $times [wave::column $data v(vc$k)] $fref $from $ripple_periods]
@@ -303,11 +512,13 @@ foreach {point vctrl} $points {
     puts [format "ripple_%s_uv = %.1f" $point [expr {$amplitude * 1e6}]]
     incr k
 }
+# review T2: the ripple at the top of the window against mid window
+puts [format "ripple_high_to_mid = %.2f" [expr {[dict get $results high ripple] / [dict get $results mid ripple]}]]
 
 # OSCILLATOR GAIN
-set text "oscillator gain at the three control voltages\n[supplies][list .include $vco_deck]\n"
-lassign $vco_band b3 b2 b1 b0
-append text "vb3 b3 0 [expr {$b3 * $vdd}]\nvb2 b2 0 [expr {$b2 * $vdd}]\nvb1 b1 0 [expr {$b1 * $vdd}]\nvb0 b0 0 [expr {$b0 * $vdd}]\n"
+# Each oscillator runs gain_stop from an ideal control voltage at the fits' step, and its frequency
+# is read once it has settled, from gain_from (review L5; a 10 ns run had read 10 MHz/V).
+set text "oscillator gain at the three control voltages\n[supplies][list .include $vco_deck]\n[band_sources]"
 set saved {}
 set copy 0
 foreach {point vctrl} $points {
@@ -324,7 +535,7 @@ foreach {point vctrl} $points {
     }
     dict set results $point span [list $low $high]
 }
-set data [run_transient gain $text "1p 10n 0 2.5p" $saved]
+set data [run_transient gain $text "1p $gain_stop 0 $gain_max_step" $saved]
 set times [wave::column $data time]
 set spurs {}
 set copy 0
@@ -335,7 +546,7 @@ foreach {point vctrl} $points {
         foreach p [wave::column $data v(tp$copy)] n [wave::column $data v(tn$copy)] {
             lappend difference [expr {$p - $n}]
         }
-        set edges [wave::window [wave::crossings $times $difference 0 rise] 4e-9 10e-9]
+        set edges [wave::window [wave::crossings $times $difference 0 rise] $gain_from $gain_stop]
         lappend frequencies [wave::frequency $edges]
         incr copy
     }

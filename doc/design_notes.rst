@@ -80,6 +80,59 @@ Detector, pump and filter
   mismatch the DC up/down mismatch reaches 8.3% (sample 15 at VDD - 0.4 V) against a plan of 3%; the
   static phase error still meets its row in every sample.
 
+- The dummy node VD walked 40 to 80 mV from VCTRL through ten-cycle lead and lag trains (review T1):
+  at code 15 and tt, on the kit filter with 1 pF for the oscillator and ideal UP and DN, VD stood
+  +60 to +71 mV off in a lead and -56 to -81 mV in a lag, and the charge per unit error went from 431
+  to 718 uA (lead) against 625 uA held. VD was held by amplifier D (10 uA tails) through one PMOS
+  against a fixed 200 uA sink, a two-stage loop whose second pole (the PMOS into 4 pF) held its
+  bandwidth near 50 MHz, so each pulse's charge was not restored before the next edge. VD now has a
+  fast follower beside that DC loop: an NMOS pair that sees VD and VCTRL through 0.2 pF each (biased
+  at VDD/2 through 340 kohm, so it needs no common-mode range), 3.3 kohm loads, and an output XO
+  coupled through 0.4 pF to the gates of a PMOS (48/0.35 LVT) and an NMOS (8/0.15 LVT) that push
+  and pull VD together, their standing currents set by replica diodes through 340 kohm. Amplifier D
+  keeps nulling the DC difference through its PMOS, now against a 240 uA sink so that its output
+  sits where its two halves balance. With the same deck VD stays within +26/-28 mV at code 15 and
+  the charge goes from 437 to 604 uA (lead) and 456 to 542 uA (lag). The standing error in lock is
+  0.1 to 1.2 mV at 0.4 V, V_mid and VDD - 0.4 V at tt, ss and ff (DC, code 15), and the pump bench
+  reads it in every run (pump.follower_error_mv).
+
+  Three forms were tried on the way, each in the same scratch deck at code 7, tt. (1) The coupling
+  resistors at 340 kohm with the DC loop as fast as before: VD still walked +23 mV in a lead, since a
+  fast path that only sees VD through a high-pass acts below its corner as a large capacitance
+  (G_f times the corner's time constant, about 400 pF), which with the DC loop's integrator rings
+  near 5 MHz with a Q of about 3. (2) Coupling resistors of 2.3 Mohm: the ring grew (Q about 6) and
+  VD walked +37 mV. (3) A slow DC loop (a 4/1 PMOS and 1.8 pF of compensation): no ring, but the
+  amplifier's output left its balanced point and the standing error reached 6.7 mV. The adopted form
+  keeps the DC loop's speed and gives it its old operating point.
+- Where the first cycle's shortfall comes from (review T1). In the scratch deck at code 8, tt, with
+  VD held on VCTRL by an ideal source the first lead cycle gave 0.74 of the held current and the
+  tenth 1.04, so most of it is not the follower's. With 30 pF on VCTRL in place of the oscillator's
+  1 pF, the pump's own follower gave 0.98 and 1.03 (lead) and 0.96 and 0.98 (lag) of the held
+  current: the shortfall is the switch nodes' charge sharing with VCTRL's own step inside each pulse.
+  A 250 ps error lifts VCTRL by 60 to 80 mV within the pulse on about 1.3 pF (C2 and the oscillator);
+  PS (about 0.5 pF, mostly the drains and gate overlap of the 65 source units) must follow it, and
+  that charge returns to VD, not VCTRL, when the pulse ends, and NS meets a VCTRL that has already
+  moved when DN turns on. That share is about C_PS over the VCTRL capacitance, a third of the charge,
+  and moves with the error's history as VCTRL and VD move. No change inside the pump's headroom
+  removes it (a cascode between the array and the switches needs the 0.13 V left at VDD - 0.4 V);
+  it needs a larger capacitance at VCTRL (the filter's C2) or a smaller source array. The enable
+  transient is separate: with EN rising 23 ns before the first lead cycle, the 65 source and sink
+  units' channel charge kicked PB up by 70 mV and IU down by 33 mV, and the replica amplifier (5 uA
+  tails into 4 pF) took about 100 ns to restore PB, so the charge rose from 0.74 to 1.36 of held over
+  the ten cycles. The loop bench enables the pump 8 cycles before its step, inside that transient.
+  Neither is mended here; both are in signoff/pending.
+- The source left saturation at the top of the window (review T2). At code 15 and VDD - 0.4 V the
+  PMOS halves of the steering switches (16/0.15) dropped 0.20 V, leaving the source array 23 to 28 mV
+  above its saturation voltage at tt, ss and ff, and nothing for the 60 to 80 mV step of VCTRL inside
+  a pulse. The PMOS halves are now 40 um (20/0.15 with two fingers, twice) and drop 0.08 to 0.09 V,
+  which leaves 134 to 141 mV; the replica's steering copies keep their 4/41 scale (3.9 um). The sink
+  keeps 0.10 to 0.18 V at 0.4 V.
+- Wire loads on the pump's long nets (review T5), from a floorplan of two rows of 65 units at a 2 um
+  pitch with the switches at the array end: PS 40 fF, NS 35 fF, PB 35 fF, VD 30 fF and the leg-3 gate
+  nets 12 fF each, at about 0.14 fF/um of metal 2; each value's reason is beside it in cp.sch.
+- A scratch held-current deck wrote the switch gates as "1.8 0 0 1.8", which ngspice reads as a node
+  named 1.8, so the gates floated and the held currents and the follower's DC error were wrong (43 mV
+  at ss, 0.4 V). The bench's own deck names vdd; the figures above come from the corrected deck.
 Oscillator
 ----------
 

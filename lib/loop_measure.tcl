@@ -341,15 +341,17 @@ proc loop::lag_fit {times values at first span} {
 # REF, s) and the charge into VCTRL over that cycle (C). The two cycles before lead_from and the
 # two before lag_from are the settled ones; each gain is its span's mean charge less the settled
 # charge, over its mean error less the settled error. Returns up and down in A and the lead and
-# lag errors the detector saw, each positive for a run that went as planned.
-proc loop::pump_fit {errors charges lead_from lag_from cycles} {
-    if {$cycles < 1 || $lead_from < 2 || $lag_from < $lead_from + $cycles + 2} {
+# lag errors the detector saw, each positive for a run that went as planned. With skip, each span
+# read starts skip cycles into its lead or lag (the pump bench reads the first and the tenth cycle
+# of a train alone), against the same settled cycles.
+proc loop::pump_fit {errors charges lead_from lag_from cycles {skip 0}} {
+    if {$cycles < 1 || $skip < 0 || $lead_from < 2 || $lag_from < $lead_from + $skip + $cycles + 2} {
         error "loop: spans of $cycles cycles from $lead_from and $lag_from do not fit a settle, lead, settle and lag"
     }
     set means {}
     foreach {name values} [list errors $errors charges $charges] {
-        foreach {span from count} [list lead_settled [expr {$lead_from - 2}] 2 lead $lead_from $cycles \
-                lag_settled [expr {$lag_from - 2}] 2 lag $lag_from $cycles] {
+        foreach {span from count} [list lead_settled [expr {$lead_from - 2}] 2 lead [expr {$lead_from + $skip}] $cycles \
+                lag_settled [expr {$lag_from - 2}] 2 lag [expr {$lag_from + $skip}] $cycles] {
             set sum 0.0
             for {set k $from} {$k < $from + $count} {incr k} {
                 if {![dict exists $values $k]} {

@@ -209,3 +209,24 @@ test loop-pump-fit-6 {spans that overlap fail} -body {
     lassign [pump_run 300e-6 250e-6] errors charges
     loop::pump_fit $errors $charges 10 14 5
 } -returnCodes error -match glob -result {*do not fit*}
+
+test loop-pump-fit-7 {a train read cycle by cycle: the first and the last cycle of each span alone} -body {
+    # the lead gives 280 uA in its first cycle and 300 uA after, the lag 240 then 250 uA
+    set errors {}
+    set charges {}
+    for {set k 0} {$k < 25} {incr k} {
+        set offset [expr {$k >= 10 && $k < 15 ? 200e-12 : ($k >= 20 ? -200e-12 : 0.0)}]
+        dict set errors $k [expr {40e-12 + $offset}]
+        set current [expr {$offset > 0 ? ($k == 10 ? 280e-6 : 300e-6) : ($k == 20 ? 240e-6 : 250e-6)}]
+        dict set charges $k [expr {5e-15 + $current * $offset}]
+    }
+    set first [loop::pump_fit $errors $charges 10 20 1]
+    set last [loop::pump_fit $errors $charges 10 20 1 4]
+    list [close_to [dict get $first up] 280e-6 1e-9] [close_to [dict get $first down] 240e-6 1e-9] \
+        [close_to [dict get $last up] 300e-6 1e-9] [close_to [dict get $last down] 250e-6 1e-9]
+} -result {1 1 1 1}
+
+test loop-pump-fit-8 {a skip past the lead span fails} -body {
+    lassign [pump_run 300e-6 250e-6] errors charges
+    loop::pump_fit $errors $charges 10 20 1 8
+} -returnCodes error -match glob -result {*do not fit*}
