@@ -130,6 +130,31 @@ Detector, pump and filter
 - Wire loads on the pump's long nets (review T5), from a floorplan of two rows of 65 units at a 2 um
   pitch with the switches at the array end: PS 40 fF, NS 35 fF, PB 35 fF, VD 30 fF and the leg-3 gate
   nets 12 fF each, at about 0.14 fF/um of metal 2; each value's reason is beside it in cp.sch.
+- The follower's standing error under mismatch is amplifier D's offset (review T9). Eight seeds of the
+  scratch operating point at tt, code 7, with the pump idle at 0.4 V, V_mid and 1.4 V gave VD - VCTRL
+  a sigma of 7.9 mV (worst 17.5 mV), against 0.1 to 1.3 mV at the corners; the fast path is coupled
+  through MIM and adds none. The amplifier's pairs are 2/1 (NMOS LVT) and 4/1 (PMOS LVT) and its
+  mirrors 4/1 and 1/1, as when it first held VD. Larger devices, each tried on the same eight seeds:
+  pairs 8/2 and mirrors twice as long, 3.3 mV; pairs 16/4, loads 16/4 and NMOS mirrors 4/4, 1.5 mV;
+  pairs 32/4, 1.15 mV; PMOS loads 32/8 and NMOS mirrors 8/8 as well, 0.85 mV; pairs 64/4 with those,
+  0.64 mV (worst 1.5 mV), with a standing error under 0.35 mV at tt, ss and ff. But the large
+  mirrors put the amplifier's inner poles near 5 MHz, and in the code 15 trains VD then walked +140
+  mV (a lag) where it walks +26 mV today; with mirrors 16/2 and 4/2 and twice the tail current the
+  DC loop rang (+-50 mV) and the sigma was 1.5 mV. A 64/4 pair would also hang about 2 pF of gate on
+  VCTRL, eight times the drawn C2. None was adopted: the offset needs a DC loop whose accuracy does
+  not rest on the size of devices on VCTRL, for example an auto-zeroed or chopped amplifier D, or
+  its input taken from a replica of VCTRL (pending).
+- The static phase error under mismatch got worse: 15.6 to 49.2 ps over the 16 samples at tt, three
+  above 40 (49.2, 40.3 and 40.1 ps in samples 3, 14 and 15), against 7.9 to 41.2 ps before, while the
+  corners read 13.2, 10.7 and 21.9 ps at tt, ss and ff (15.5, 21.2 and 16.6 before). The follower's
+  standing error, now printed in every sample, is 3.4 to 20.5 mV (16.7 mV in sample 3); the up/down
+  current mismatch spread is as before (sigma 2.4 to 3.4%). The 40 um switches of T2 raise the charge
+  per mV of VD - VCTRL, and amplifier D's offset was already the largest term; see the entry above.
+  The rows are pending (review L6 and T9).
+- The pump bench's cost with the oscillator runs: 667, 709 and 789 CPU-s at tt, ss and ff (by wall time at tt,
+  the trains took about 90 s each, the ripple run with three oscillators about 270 s and the settled
+  gain run about 170 s, on a machine loaded by other benches), and 99 to 196 CPU-s a mismatch sample (mean 127), which still
+  stops after the charge and held-current runs.
 - A scratch held-current deck wrote the switch gates as "1.8 0 0 1.8", which ngspice reads as a node
   named 1.8, so the gates floated and the held currents and the follower's DC error were wrong (43 mV
   at ss, 0.4 V). The bench's own deck names vdd; the figures above come from the corrected deck.

@@ -39,9 +39,12 @@ current, leaves the loop slow now that the pump is read on the real filter.
 | adjacent band overlap | >= 30% of a step | 275% | vco bench, schematic |
 | tank swing, differential peak | 0.5 to 1.3 V | 0.735 to 0.877 V | vco bench, schematic |
 | divider miscounts | 0 | 0 | vco bench, schematic |
-| reference spur | <= -42 dBc | -43.1 dBc | pump bench, schematic |
-| static phase error | <= 40 ps | 15.5 ps | pump bench, schematic |
-| static phase error, 16 mismatch samples | <= 40 ps | 7.9 to 41.2 ps (one miss) | pump bench, schematic |
+| reference spur | <= -42 dBc | -53.0 dBc (ss -53.6, ff -52.7), oscillator on VCTRL, code 8 | pump bench, schematic |
+| static phase error | <= 40 ps | 13.2 ps (ss 10.7, ff 21.9) | pump bench, schematic |
+| static phase error, 16 mismatch samples | <= 40 ps | 15.6 to 49.2 ps (three misses) | pump bench, schematic |
+| pump charge, first against tenth cycle of a train | <= 5% | 30.8% (ss 46.6, ff 22.3) | pump bench, schematic |
+| pump charge against held current | <= 5% | 38.3% (ss 50.3, ff 29.2) | pump bench, schematic |
+| dummy-node standing error | <= 3 mV | 1.26 mV (ss 0.84, ff 1.35); 3.4 to 20.5 mV in 16 samples | pump bench, schematic |
 | output duty into 200 fF | 45 to 55% | 50.6 to 50.9% | buffer bench, schematic |
 | output duty, 16 mismatch samples | 45 to 55% | 49.9 to 51.5% | buffer bench, schematic |
 | start-up of bias and oscillator | <= 1000 ns | 214 ns | startup bench, schematic |
