@@ -248,6 +248,7 @@ set data [run_transient charge $text "1p $stop 0 10p" $saved]
 set times [wave::column $data time]
 set level [expr {$vdd / 2}]
 set results {}
+set static_failures {}
 set k 0
 foreach {point vctrl} $points {
     set current [wave::column $data i(vm$k)]
@@ -279,11 +280,31 @@ foreach {point vctrl} $points {
         }
         incr j
     }
-    set static [pump::zero_offset $pin_offsets $charges]
+    if {[catch {pump::zero_offset $pin_offsets $charges} static]} {
+        lappend static_failures "$point: $static"
+        incr k
+        continue
+    }
     # FB source time that puts the pins at the static offset, from the last (most settled) group
     set drive [expr {$static + $ref_delay + [lindex $offsets end] - [lindex $pin_offsets end]}]
     dict set results $point [dict create static $static drive $drive]
     incr k
+}
+
+# A pump whose charge never balances has no static error; its follower error is still printed.
+proc print_followers {} {
+    global points follower_at
+    set followers {}
+    foreach {point vctrl} $points {
+        set follower [expr {$follower_at($point) * 1e3}]
+        puts [format "follower_error_%s_mv = %.3f" $point $follower]
+        lappend followers $follower
+    }
+    puts [format "follower_error_mv = %.3f" [pump::worst $followers 1]]
+}
+if {[llength $static_failures] > 0} {
+    print_followers
+    fail [join $static_failures "; "]
 }
 
 # STEADY UP AND DOWN CURRENTS
@@ -348,13 +369,7 @@ foreach {point vctrl} $points {
     incr k
 }
 puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
-set followers {}
-foreach {point vctrl} $points {
-    set follower [expr {$follower_at($point) * 1e3}]
-    puts [format "follower_error_%s_mv = %.3f" $point $follower]
-    lappend followers $follower
-}
-puts [format "follower_error_mv = %.3f" [pump::worst $followers 1]]
+print_followers
 puts [format "i_up_ua = %.1f" [expr {[dict get $results mid up] * 1e6}]]
 puts [format "i_dn_ua = %.1f" [expr {[dict get $results mid down] * 1e6}]]
 puts [format "reset_delay_ps = %.1f" [expr {$reset_delay * 1e12}]]
