@@ -83,7 +83,7 @@ proc run_deck {name text} {
 }
 
 # REQUIRED CELLS
-foreach cell {refbuf bias tspc_div2 pfd cp vco_core} {
+foreach cell {refbuf bias tspc_div2 pfd cp vco_core swing_ctrl} {
     if {![has_cell $netlist $cell]} {
         fail "the netlist has no $cell"
     }

@@ -1,6 +1,7 @@
 # Oscillator bench: each band read at static points across the control window with its real loads.
 # "rows" reads the three points a band that the rows need; "curves" reads eleven points a band,
-# the slope spreads and the VCTRL capacitance, for the tuning plot (make curves).
+# the slope spreads and the VCTRL capacitance, for the tuning plot (make curves); "crossing" reads
+# the swing and divider count of the lowest and highest band at both window ends.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib wave.tcl]
@@ -18,8 +19,8 @@ set netlist $::env(SIGNOFF_NETLIST)
 set folder $::env(SIGNOFF_DIR)
 set vdd $::env(SIGNOFF_VDD)
 set mode [lindex $argv 0]
-if {$mode ni {rows curves}} {
-    puts stderr "usage: tclsh benches/vco.tcl rows|curves"
+if {$mode ni {rows curves crossing}} {
+    puts stderr "usage: tclsh benches/vco.tcl rows|curves|crossing"
     exit 2
 }
 
@@ -35,17 +36,19 @@ set window_high [expr {$vdd - 0.4}]
 set mid [expr {$vdd / 2}]
 # The ends and the middle give coverage, overlap, swing and the divider count. The slope spreads
 # need the eleven points: read over five at tt they came out at 1.8% against 2.8 and 8.3%.
-set intervals [expr {$mode eq "rows" ? 2 : 10}]
+set intervals [dict get {rows 2 curves 10 crossing 1} $mode]
+set band_list [expr {$mode eq "crossing" ? {0 15} : [lsearch -all [lrepeat $bands x] x]}]
 # Each point starts from its own operating point: after a VCTRL step the varactor bias
 # network still holds the frequency 1.9 MHz low 10 ns later and 0.4 MHz low 34 ns later,
 # so a staircase would cost more than a restart. Every point is read over the same span
 # after the start, so the start-up's small pull on the frequency is common to all.
-set point_settle 6e-9
+# The amplitude loop starts from the preset below and settles within 2% by about 14 ns.
+set point_settle 14e-9
 set point_read 3e-9
 set point_stop [expr {$point_settle + $point_read}]
 # the middle point runs on until its amplitude has settled for the swing
-set swing_from 8e-9
-set swing_to 12e-9
+set swing_from 15e-9
+set swing_to 20e-9
 # The end points run on until PRE has made two edges after the dividers start, which
 # gives a whole half period of PRE at 3.4 GHz.
 set end_stop 22e-9
@@ -67,6 +70,12 @@ set cap_step 10e-9
 set cap_window 1e-9
 # a 4 ps step moves the capacitance by 0.8%
 set cap_step_max 2.5e-12
+# From a DC start the amplitude loop's integrator sits at its low rail and takes about 30 ns to
+# reach its working point, so one run at band 8 and V_mid gives the preset for every deck.
+set preset_band 8
+set preset_stop 40e-9
+set preset_span 5e-9
+set integrator xvco.xswing.vz
 
 proc cpu_seconds {} {
     set f [open /proc/self/stat]
@@ -91,7 +100,7 @@ proc has_cell {netlist cell} {
 }
 
 # BLOCKS PRESENT
-foreach cell {vco_core bias div2_cml cml2cmos tspc_div2 outbuf} {
+foreach cell {vco_core swing_ctrl bias div2_cml cml2cmos tspc_div2 outbuf} {
     if {![has_cell $netlist $cell]} {
         fail "no $cell in $netlist"
     }
@@ -109,7 +118,7 @@ if {[catch {start_state::divider_ic [list $netlist [file join $root spice div16.
 
 # DECKS
 proc common {band} {
-    global header netlist root vdd bit_ohm output_load divider_start
+    global header netlist root vdd bit_ohm output_load divider_start integrator preset
     set text "[list .include $header]\n[list .include $netlist]\n"
     append text "[list .include [file join $root spice vco.spice]]\n"
     append text "[list .include [file join $root spice div16.spice]]\n"
@@ -128,6 +137,9 @@ proc common {band} {
     append text "xbuf vdd 0 tp tn clkout ibbuf outbuf\ncout clkout 0 $output_load\n"
     # an unequal start lets the tank leave its balanced DC point at once
     append text ".ic v(tp)=1.2 v(tn)=1.0\n$divider_start"
+    if {[info exists preset]} {
+        append text ".ic v($integrator)=$preset\n"
+    }
     return $text
 }
 
@@ -238,14 +250,34 @@ proc run_all {decks} {
     }
 }
 
+proc preset_deck {} {
+    global folder preset_band mid preset_stop step_max control_ohm integrator
+    set text "vco amplitude preset\n[common $preset_band]"
+    append text "vcs vcsrc 0 $mid\nrcs vcsrc vctrl $control_ohm\n"
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append text "tran $step_max $preset_stop 0 $step_max\n"
+    append text "wrdata [file join $folder preset.txt] v($integrator)\n.endc\n.end\n"
+    return $text
+}
+
+run_all [list preset [preset_deck]]
+if {[catch {
+    set data [wave::read [file join $folder preset.txt]]
+    set preset [vco::mean [wave::column $data time] [wave::column $data v($integrator)] \
+        [expr {$preset_stop - $preset_span}] $preset_stop]
+} message]} {
+    fail "amplitude preset: $message"
+}
+
 set decks {}
 if {$mode eq "curves"} {
     lappend decks cap [cap_deck]
 }
-for {set band 0} {$band < $bands} {incr band} {
+foreach band $band_list {
     lappend decks band$band [band_deck $band]
 }
 run_all $decks
+
 
 # TUNING CURVES
 proc read_point {file from to} {
@@ -283,6 +315,43 @@ proc end_errors {data oscillator from to} {
         }
     }
     return $bad
+}
+
+# divider errors of an end point, counted once the oscillator runs
+proc point_errors {point} {
+    global end_stop
+    set data [dict get $point data]
+    set oscillator [wave::window [wave::crossings [wave::column $data time] [wave::column $data vd] 0 rise] \
+        3e-9 $end_stop]
+    return [end_errors $data $oscillator 0 $end_stop]
+}
+
+# CROSSING
+# The swing is read over the last part of each end point, after the amplitude loop has settled.
+if {$mode eq "crossing"} {
+    set swings {}
+    set divider_errors 0
+    foreach band $band_list {
+        foreach i {0 1} {
+            if {[catch {
+                set file [file join $folder band${band}_point$i.txt]
+                set point [read_point $file [expr {$end_stop - $point_read}] $end_stop]
+                set errors [point_errors $point]
+            } message]} {
+                fail "band $band point $i: $message"
+            }
+            lappend swings [dict get $point swing]
+            incr divider_errors $errors
+            puts [format "band %d at %.3f V: swing %.3f V, %.4f GHz, divider %s" $band [dict get $point vctrl] \
+                [dict get $point swing] [expr {[dict get $point f] / 1e9}] [expr {$errors ? "miscounts" : "counts right"}]]
+        }
+    }
+    puts [format "swing_min_v = %.3f" [tcl::mathfunc::min {*}$swings]]
+    puts [format "swing_max_v = %.3f" [tcl::mathfunc::max {*}$swings]]
+    puts "divider_errors = $divider_errors"
+    puts [format "integrator_preset_v = %.3f" $preset]
+    puts [format "cpu_s = %.1f" [cpu_seconds]]
+    exit 0
 }
 
 set half [expr {$intervals / 2}]
@@ -331,10 +400,7 @@ for {set band 0} {$band < $bands} {incr band} {
             error "frequency falls as VCTRL rises"
         }
         foreach end [list $low $high] {
-            set data [dict get $end data]
-            set oscillator [wave::window [wave::crossings [wave::column $data time] [wave::column $data vd] 0 rise] \
-                3e-9 $end_stop]
-            incr divider_errors [end_errors $data $oscillator 0 $end_stop]
+            incr divider_errors [point_errors $end]
         }
     } message]} {
         fail "band $band: $message"
@@ -394,4 +460,5 @@ if {$mode eq "curves"} {
 foreach {name value} $capacitances {
     puts [format "vctrl_cap_%s_ff = %.1f" $name [expr {$value * 1e15}]]
 }
+puts [format "integrator_preset_v = %.3f" $preset]
 puts [format "cpu_s = %.1f" [cpu_seconds]]

@@ -1,8 +1,9 @@
-* Oscillator: vco_core with its coil
+* Oscillator: vco_core with its swing control and coil
 
 .include coil.spice
 
 .subckt vco VDD VSS TP TN VCTRL B3 B2 B1 B0 IB
-XCORE VDD VSS TP TN VCTRL B3 B2 B1 B0 IB vco_core
+XSWING VDD VSS TP TN IB IT swing_ctrl
+XCORE VDD VSS TP TN VCTRL B3 B2 B1 B0 IT vco_core
 XCOIL TP TN VSS coil
 .ends vco
