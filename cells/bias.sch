@@ -331,3 +331,24 @@ C {opin.sym} -200 160 0 0 {name=p5 lab=IB_CML}
 C {opin.sym} -200 200 0 0 {name=p6 lab=IB_BUF}
 C {opin.sym} -200 240 0 0 {name=p7 lab=IU_CP}
 C {opin.sym} -200 280 0 0 {name=p8 lab=IU_VF}
+C {capa.sym} 1980 1560 0 0 {name=CW7 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1980 1530 0 1 {name=l151 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1980 1590 0 1 {name=l152 sig_type=std_logic lab=VSS}
+T {wire load estimate, ~150 um: gate line of the beta multiplier top and the three oscillator, divider and buffer outputs} 2020 1610 0 0 0.15 0.15 {}
+C {capa.sym} 2260 1560 0 0 {name=CW8 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2260 1530 0 1 {name=l153 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 2260 1590 0 1 {name=l154 sig_type=std_logic lab=VSS}
+T {wire load estimate, ~50 um: gate line of the beta multiplier foot and the start-up sense device} 2300 1610 0 0 0.15 0.15 {}
+C {capa.sym} 2540 1560 0 0 {name=CW9 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2540 1530 0 1 {name=l155 sig_type=std_logic lab=GU}
+C {lab_pin.sym} 2540 1590 0 1 {name=l156 sig_type=std_logic lab=VSS}
+T {wire load estimate, ~100 um: gate line from the unit-current loop to the pump and vforce outputs} 2580 1610 0 0 0.15 0.15 {}
+C {capa.sym} 2820 1560 0 0 {name=CW10 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2820 1530 0 1 {name=l157 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 2820 1590 0 1 {name=l158 sig_type=std_logic lab=VSS}
+T {wire load estimate, ~50 um: divider tap to the unit-current amplifier input} 2860 1610 0 0 0.15 0.15 {}
+C {capa.sym} 3100 1560 0 0 {name=CW11 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3100 1530 0 1 {name=l159 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 3100 1590 0 1 {name=l160 sig_type=std_logic lab=VSS}
+T {wire load estimate, ~50 um: top of the unit-current string to the amplifier input} 3140 1610 0 0 0.15 0.15 {}
+T {The ladder taps D1, D3, DB and RU1 to RU6 join neighbouring resistors only, shorter than a cell, so they carry no estimate.} -40 1680 0 0 0.15 0.15 {}

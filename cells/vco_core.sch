@@ -600,7 +600,43 @@ C {capa.sym} 3360 920 0 0 {name=CW3 m=1 value=10f footprint=1206 device="ceramic
 C {lab_pin.sym} 3360 890 0 1 {name=l278 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 3360 950 0 1 {name=l279 sig_type=std_logic lab=VSS}
 T {wire load estimate, ~100 um} 3400 900 0 0 0.15 0.15 {}
-C {capa.sym} 3360 1060 0 0 {name=CW4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 3360 1060 0 0 {name=CW4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 3360 1030 0 1 {name=l280 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 3360 1090 0 1 {name=l281 sig_type=std_logic lab=VSS}
-T {wire load estimate, ~50 um} 3400 1040 0 0 0.15 0.15 {}
+T {wire load estimate, ~200 um: the mirror gate runs along the base tail and all four leg tails} 3400 1040 0 0 0.15 0.15 {}
+C {capa.sym} 3360 1200 0 0 {name=CW5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3360 1170 0 1 {name=l282 sig_type=std_logic lab=S0}
+C {lab_pin.sym} 3360 1230 0 1 {name=l283 sig_type=std_logic lab=VSS}
+T {wire load estimate, ~200 um: the base tail node joins the 320 tail units and both 64 um pair devices} 3400 1180 0 0 0.15 0.15 {}
+C {capa.sym} 3360 1340 0 0 {name=CW6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3360 1310 0 1 {name=l284 sig_type=std_logic lab=SL0}
+C {lab_pin.sym} 3360 1370 0 1 {name=l285 sig_type=std_logic lab=VSS}
+T {wire load estimate, ~20 um: leg 0 joins 15 tail units and its pair} 3400 1320 0 0 0.15 0.15 {}
+C {capa.sym} 3360 1480 0 0 {name=CW7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3360 1450 0 1 {name=l286 sig_type=std_logic lab=SL1}
+C {lab_pin.sym} 3360 1510 0 1 {name=l287 sig_type=std_logic lab=VSS}
+T {wire load estimate, ~30 um: leg 1 joins 30 tail units and its pair} 3400 1460 0 0 0.15 0.15 {}
+C {capa.sym} 3360 1620 0 0 {name=CW8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3360 1590 0 1 {name=l288 sig_type=std_logic lab=SL2}
+C {lab_pin.sym} 3360 1650 0 1 {name=l289 sig_type=std_logic lab=VSS}
+T {wire load estimate, ~50 um: leg 2 joins 60 tail units and its pair} 3400 1600 0 0 0.15 0.15 {}
+C {capa.sym} 3360 1760 0 0 {name=CW9 m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3360 1730 0 1 {name=l290 sig_type=std_logic lab=SL3}
+C {lab_pin.sym} 3360 1790 0 1 {name=l291 sig_type=std_logic lab=VSS}
+T {wire load estimate, ~80 um: leg 3 joins 120 tail units and its pair} 3400 1740 0 0 0.15 0.15 {}
+C {capa.sym} 3360 1900 0 0 {name=CW10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3360 1870 0 1 {name=l292 sig_type=std_logic lab=GL0}
+C {lab_pin.sym} 3360 1930 0 1 {name=l293 sig_type=std_logic lab=VSS}
+T {wire load estimate, ~50 um: from the switch beside the bias input to leg 0 tail gates} 3400 1880 0 0 0.15 0.15 {}
+C {capa.sym} 3360 2040 0 0 {name=CW11 m=1 value=6f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3360 2010 0 1 {name=l294 sig_type=std_logic lab=GL1}
+C {lab_pin.sym} 3360 2070 0 1 {name=l295 sig_type=std_logic lab=VSS}
+T {wire load estimate, ~60 um: from the switch to leg 1 tail gates} 3400 2020 0 0 0.15 0.15 {}
+C {capa.sym} 3360 2180 0 0 {name=CW12 m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3360 2150 0 1 {name=l296 sig_type=std_logic lab=GL2}
+C {lab_pin.sym} 3360 2210 0 1 {name=l297 sig_type=std_logic lab=VSS}
+T {wire load estimate, ~80 um: from the switch to leg 2 tail gates} 3400 2160 0 0 0.15 0.15 {}
+C {capa.sym} 3360 2320 0 0 {name=CW13 m=1 value=11f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3360 2290 0 1 {name=l298 sig_type=std_logic lab=GL3}
+C {lab_pin.sym} 3360 2350 0 1 {name=l299 sig_type=std_logic lab=VSS}
+T {wire load estimate, ~110 um: from the switch to leg 3 tail gates} 3400 2300 0 0 0.15 0.15 {}
