@@ -1,7 +1,9 @@
 start-up of bias and oscillator from a discharged state
 
-* All nodes start at 0 V with the supply up. EN rises at 10 ns; the oscillator sits
-* in band 8 with VCTRL forced to V_mid (SEL = 1) by vforce.
+* All nodes start at 0 V with the supply up, but for the tank nodes at VDD and the amplitude
+* loop's integrator at 0 V. EN rises at 10 ns; the oscillator sits in band 8 with VCTRL forced
+* to V_mid (SEL = 1) by vforce. From 380 to 580 ns a switch takes the oscillator's bias current,
+* which holds the tail off, and the oscillator must start again.
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
@@ -22,6 +24,11 @@ rband0 vss b0 1k
 xbias vdd vss en ib_vco ib_cml ib_buf iu_cp iu_vf bias
 vprobe ib_vco ib_vco_core 0
 
+* TAIL-OFF PULSE
+voff off_source 0 pwl(0 0 380n 0 380.1n {vdd} 580n {vdd} 580.1n 0)
+roff off_source off 1k
+xoff ib_vco_core off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+
 * CONTROL VOLTAGE
 xforce vdd vss vctrl sel2 sel1 sel0 iu_vf vforce
 xfilter vctrl vss lpf
@@ -37,14 +44,17 @@ cload out 0 200f
 * The pump is off during start-up; a kit diode of its size stands in for its I_u input.
 xpump iu_cp iu_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 
+.ic v(tp)={vdd} v(tn)={vdd} v(xvco.xswing.vz)=0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* The start is over within 300 ns at every corner, so 600 ns leaves the last 50 ns for the
-* final frequency; a start later than that fails the bench rather than passing it.
-tran 1p 600n 0 5p uic
-wrdata startup.txt v(tp) v(tn) v(en) i(vprobe)
+* VCTRL still moves the frequency by 0.2% at 280 ns, so the pulse waits until 380 ns. The
+* restart must settle within the 140 ns after it; each start keeps 50 ns for its final
+* frequency, and a later start fails the bench rather than passing it.
+tran 1p 720n 0 5p uic
+wrdata startup.txt v(tp) v(tn) v(en) i(vprobe) v(off) v(div_out)
 rusage all
 .endc
 

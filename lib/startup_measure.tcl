@@ -1,6 +1,8 @@
-# Oscillator start-up time and bias settling after the enable edge.
+# Oscillator start-up time and bias settling after the enable edge, and the restart after the
+# tail is held off for a while.
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
+source [file join [file dirname [file normalize [info script]]] vco_measure.tcl]
 
 namespace eval startup {
     variable tolerance 0.005
@@ -43,13 +45,26 @@ proc startup::edge {times enable} {
     return [lindex $rises 0]
 }
 
+# Rising and falling edge of the tail-off pulse, at half its peak.
+proc startup::pulse {times gate} {
+    set level [expr {[tcl::mathfunc::max {*}$gate] / 2.0}]
+    if {$level <= 0} {
+        error "startup: the tail-off pulse never rises"
+    }
+    set rises [wave::crossings $times $gate $level rise]
+    set falls [wave::crossings $times $gate $level fall]
+    if {[llength $rises] != 1 || [llength $falls] != 1 || [lindex $falls 0] <= [lindex $rises 0]} {
+        error "startup: expected one tail-off pulse, found [llength $rises] rises and [llength $falls] falls"
+    }
+    return [list [lindex $rises 0] [lindex $falls 0]]
+}
+
 # End of the first group of cycles after which every group runs within tolerance of the
-# final frequency (the mean over the last final_span). Returns {time final_frequency}.
-proc startup::oscillator {times differential from} {
+# final frequency (the mean over the last final_span before end). Returns {time final_frequency}.
+proc startup::oscillator {times differential from end} {
     variable tolerance
     variable cycles
     variable final_span
-    set end [lindex $times end]
     set edges [wave::window [wave::crossings $times $differential 0 rise] $from $end]
     set tail [wave::window $edges [expr {$end - $final_span}] $end]
     if {[llength $tail] < $cycles} {
@@ -82,9 +97,8 @@ proc startup::oscillator {times differential from} {
 # End of the last window whose mean strays more than the relative tolerance from the final
 # mean. Windows of 2 ns average out the oscillator's ripple on the bias current; each
 # time step is given to the window that holds its midpoint.
-proc startup::settle {times values from tolerance} {
+proc startup::settle {times values from end tolerance} {
     variable final_span
-    set end [lindex $times end]
     set final [mean $times $values [expr {$end - $final_span}] $end]
     if {$final == 0} {
         error "startup: the bias current ends at zero"
@@ -97,7 +111,7 @@ proc startup::settle {times values from tolerance} {
         if {$previous ne {}} {
             lassign $previous t0 v0
             set middle [expr {0.5 * ($t0 + $t)}]
-            if {$middle > $from} {
+            if {$middle > $from && $middle < $end} {
                 set k [expr {int(($middle - $from) / $width)}]
                 if {![dict exists $integral $k]} {
                     dict set integral $k 0.0
@@ -111,6 +125,9 @@ proc startup::settle {times values from tolerance} {
     }
     set last $from
     dict for {k area} $integral {
+        if {$from + ($k + 1) * $width > $end} {
+            continue
+        }
         set duration [dict get $span $k]
         if {$duration > 0 && abs($area / $duration / $final - 1) > $tolerance} {
             set last [expr {max($last, $from + ($k + 1) * $width)}]
@@ -122,21 +139,47 @@ proc startup::settle {times values from tolerance} {
     return $last
 }
 
+# Divider half periods against oscillator cycles over the final span before end: the
+# divide-by-2 output toggles once a cycle. Returns the number of wrong half periods.
+proc startup::divider {times differential divided end} {
+    variable final_span
+    set from [expr {$end - $final_span}]
+    set oscillator [wave::window [wave::crossings $times $differential 0 rise] $from $end]
+    set level [expr {([tcl::mathfunc::max {*}$divided] + [tcl::mathfunc::min {*}$divided]) / 2.0}]
+    set edges [wave::window [wave::crossings $times $divided $level both] $from $end]
+    lassign [vco::divider_check $oscillator $edges 1] wrong checked
+    if {$checked == 0} {
+        error "startup: the divider output does not toggle"
+    }
+    return $wrong
+}
+
 proc startup::measure {path} {
     variable bias_tolerance
+    variable final_span
     set data [wave::read $path]
     set times [wave::column $data time]
+    set end [lindex $times end]
     set edge [edge $times [wave::column $data v(en)]]
+    lassign [pulse $times [wave::column $data v(off)]] off on
     set differential {}
     foreach p [wave::column $data v(tp)] n [wave::column $data v(tn)] {
         lappend differential [expr {$p - $n}]
     }
-    lassign [oscillator $times $differential $edge] running frequency
+    set divided [wave::column $data v(div_out)]
+    lassign [oscillator $times $differential $edge $off] running frequency
+    lassign [oscillator $times $differential $on $end] restarted refrequency
     set current [wave::column $data i(vprobe)]
-    set bias [settle $times $current $edge $bias_tolerance]
+    set bias [settle $times $current $edge $off $bias_tolerance]
     return [dict create startup_ns [expr {1e9 * ($running - $edge)}] \
                 bias_settle_ns [expr {1e9 * ($bias - $edge)}] \
-                startup_ghz [expr {1e-9 * $frequency}]]
+                startup_ghz [expr {1e-9 * $frequency}] \
+                swing_v [vco::swing $times $differential [expr {$off - $final_span}] $off] \
+                divider_errors [divider $times $differential $divided $off] \
+                restart_ns [expr {1e9 * ($restarted - $on)}] \
+                restart_ghz [expr {1e-9 * $refrequency}] \
+                restart_swing_v [vco::swing $times $differential [expr {$end - $final_span}] $end] \
+                restart_divider_errors [divider $times $differential $divided $end]]
 }
 
 # ngspice's closing usage report gives the run time of the single-threaded deck.
