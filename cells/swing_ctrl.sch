@@ -148,16 +148,16 @@ C {lab_pin.sym} 700 870 0 1 {name=l62 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 700 930 0 1 {name=l63 sig_type=std_logic lab=VSS}
 T {matches CDET} 760 880 0 0 0.15 0.15 {}
 T {REFERENCE OFFSET FROM VDD} 1280 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1340 -500 0 0 {name=RA W=0.35 L=175 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1340 -500 0 0 {name=RA W=0.35 L=181.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1340 -530 0 1 {name=l64 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1340 -470 0 1 {name=l65 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1320 -500 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {160 kohm: VREF - RS = 0.2 (VDD - RS)} 1400 -520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1340 -360 0 0 {name=RB W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
+T {166 kohm: VREF - RS = 0.17 (VDD - RS), a swing near 0.9 V at tt} 1400 -520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1340 -360 0 0 {name=RB W=0.35 L=28.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1340 -390 0 1 {name=l67 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1340 -330 0 1 {name=l68 sig_type=std_logic lab=VFL}
 C {lab_pin.sym} 1320 -360 0 0 {name=l69 sig_type=std_logic lab=VSS}
-T {32 kohm} 1400 -380 0 0 0.15 0.15 {}
+T {26 kohm} 1400 -380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1340 -220 0 0 {name=RC W=0.35 L=8.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1340 -250 0 1 {name=l70 sig_type=std_logic lab=VFL}
 C {lab_pin.sym} 1340 -190 0 1 {name=l71 sig_type=std_logic lab=RS}
