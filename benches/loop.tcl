@@ -558,6 +558,31 @@ proc model_deck {title fit start error first stop sample file step_max} {
     return $text
 }
 
+# AMPLITUDE PRESET
+# From a DC start the amplitude loop's integrator takes about 30 ns to reach its working point, past
+# the fits' read window. One run at band 8 and V_mid, as the vco bench does, gives the preset that
+# every later oscillator deck starts from.
+set preset_stop 40e-9
+set preset_span 5e-9
+proc preset_deck {} {
+    global mid preset_stop step_max folder
+    set text [preamble "loop amplitude preset, band 8 at V_mid"]
+    append text [oscillator_blocks 8] [idle_bias_outputs]
+    append text "xlpf vctrl 0 lpf\n.ic v(vctrl)=$mid v(xlpf.zero)=$mid\n"
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(xvco.xswing.vz)\n"
+    append text [tran_line $step_max $preset_stop]
+    append text "wrdata [file join $folder preset.txt] v(xvco.xswing.vz)\nrusage all\n.endc\n.end\n"
+    return $text
+}
+run_all [list preset [preset_deck]]
+set data [read_run preset]
+if {[catch {loop::mean [wave::column $data time] [wave::column $data v(xvco.xswing.vz)] \
+        [expr {$preset_stop - $preset_span}] $preset_stop} preset]} {
+    fail "amplitude preset: $preset"
+}
+append block_start ".ic v(xvco.xswing.vz)=$preset\n"
+append loop_start ".ic v(xpll.xvco.xswing.vz)=$preset\n"
+
 # BAND SEARCH
 proc fit_point {band name} {
     global fit_from fit_stop vdd
@@ -1030,6 +1055,7 @@ proc print_fit {} {
     global fast_fit slow_fit mid
     puts "band = $band"
     puts "trim_code = $trim"
+    puts [format "fit_amplitude_preset_v = %.4f" $::preset]
     foreach count $search_counts step {1 2 3 4} {
         puts [format "search_count_%d = %.2f" $step $count]
     }

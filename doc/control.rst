@@ -51,7 +51,7 @@ Address Name        Bits   Reset   Contents
 1       OVERRIDE    3:0    8       band used under manual override
 1       OVERRIDE    7:4    7       trim used under manual override
 2       THRESHOLD   9:0    254     search threshold, W_s less half a band step
-3       TRIM_TARGET 15:0   1800    nominal product of pump current (10 uA units) and D
+3       TRIM_TARGET 15:0   2750    nominal product of pump current (10 uA units) and D
 4       STATUS      0      0       lock (read only)
 4       STATUS      1      0       sticky loss of lock; writing 1 clears it
 4       STATUS      2      0       error (read only)
@@ -113,8 +113,12 @@ period, four FB periods.
 
 The trim picks the code whose pump current times D lies nearest TRIM_TARGET. The pump gives
 (20 + 3 x code) x 10 uA, so code k wins over k - 1 once (37 + 6k) x D is at most twice the target. One
-adder steps through the fifteen products in 15 cycles. The target of 1800 is 400 uA at the plan's D of
-45 (160 MHz/V over 0.55 V at 250 MHz). A D of zero, from a stopped FB, takes code 15.
+adder steps through the fifteen products in 15 cycles. The target of 2750 puts tt at 250 MHz on code 9
+and every corner and reference from 245 to 255 MHz on codes 8 to 12, where one step is at most 6.8% of
+the current. This rests on D of 56, 60 and 61 at 245, 250 and 255 MHz in the model bench at tt
+(schematic fits of the regulated oscillator, 2026-12-23), and on the ss and ff D taken in the same
+proportion to tt as in that bench's runs before the regulated oscillator (50 to 55 at ss, 58 to 63 at
+ff). A D of zero, from a stopped FB, takes code 15.
 
 ======================= ========== =============== ===============
 Step                    CLK cycles us at 63.75 MHz us at 61.25 MHz

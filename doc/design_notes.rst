@@ -406,6 +406,22 @@ Behavioural model and loop bench
   and the rest is the filter and the lag. The pump's charge on the filter is the main cause and the
   slope at the lock point the second, so the target waits for the repaired pump.
 
+- After the regulated oscillator and the repaired pump came in, the model bench at tt (schematic fits,
+  2026-12-23) found band 5 at 250 MHz, D of 56, 60 and 61 at 245, 250 and 255 MHz, codes 4, 3 and 3,
+  and a pump that gives 0.773 of its nominal table on the filter (224 uA at code 3, against 0.821
+  before), so f_c was 3.03 to 3.17 MHz with a phase margin of 60.7 deg. The trim target is now 2750,
+  which puts tt on codes 8 to 10 and, with the ss and ff D in their earlier proportion to tt, every
+  corner and reference on codes 8 to 12, where a step is at most 6.8%. At the 10 uA pump unit that
+  target takes f_c to about 4.6 MHz at tt (calculated from the same fits, phase margin 57.4 deg), and
+  the ff and tt ratio before the merge (1.18) would take ff over the 5 MHz row. A unit of about
+  8.25 uA (I_u to the pump 16.5 uA) gives 3.86 to 3.90 MHz and 59.3 deg at tt by the same
+  calculation, and about 4.6 MHz and 56 deg at ff from the ff fits before the merge. That change is
+  in the bias block and is not made here.
+- The loop and model benches read their oscillator fits from 14 ns on, but the regulated core's
+  amplitude loop takes about 30 ns from a DC start to reach its working point. Both benches now run
+  the vco bench's preset once (band 8 at V_mid for 40 ns, the integrator read over its last 5 ns,
+  1.2328 V at tt) and start every oscillator deck from it.
+
 Control logic
 -------------
 

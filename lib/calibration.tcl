@@ -5,8 +5,9 @@ namespace eval calibration {
     variable search_window 256
     variable gain_window 512
     variable threshold 254
-    # The pump gives (20 + 3 code) x 10 uA. The target is 400 uA (40 units) times the plan's D of 45.
-    variable trim_target 1800
+    # The pump gives (20 + 3 code) x 10 uA. The target puts tt at 250 MHz on code 9 and every
+    # corner and reference on codes 7 to 13, where a step is at most 7.5%.
+    variable trim_target 2750
     variable pump_unit 10e-6
     variable pump_base 20
     variable pump_step 3
