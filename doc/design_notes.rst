@@ -413,7 +413,8 @@ Behavioural model and loop bench
   which puts tt on codes 8 to 10 and, with the ss and ff D in their earlier proportion to tt, every
   corner and reference on codes 8 to 12, where a step is at most 6.8%. At the 10 uA pump unit that
   target takes f_c to about 4.6 MHz at tt (calculated from the same fits, phase margin 57.4 deg), and
-  the ff and tt ratio before the merge (1.18) would take ff over the 5 MHz row. A unit of about
+  the ff and tt ratio before the merge (1.18) would take ff to about 5.5 MHz, over the 5 MHz row, with
+  54.7 to 55.0 deg from the ff fits before the merge. A unit of about
   8.25 uA (I_u to the pump 16.5 uA) gives 3.86 to 3.90 MHz and 59.3 deg at tt by the same
   calculation, and about 4.6 MHz and 56 deg at ff from the ff fits before the merge. That change is
   in the bias block and is not made here.
