@@ -51,7 +51,7 @@ Address Name        Bits   Reset   Contents
 1       OVERRIDE    3:0    8       band used under manual override
 1       OVERRIDE    7:4    7       trim used under manual override
 2       THRESHOLD   9:0    254     search threshold, W_s less half a band step
-3       TRIM_TARGET 15:0   2750    nominal product of pump current (10 uA units) and D
+3       TRIM_TARGET 15:0   2750    nominal product of pump current (8.25 uA units) and D
 4       STATUS      0      0       lock (read only)
 4       STATUS      1      0       sticky loss of lock; writing 1 clears it
 4       STATUS      2      0       error (read only)
@@ -112,7 +112,7 @@ FB phase. A reciprocal count, CLK counted over a whole number of FB cycles, is q
 period, four FB periods.
 
 The trim picks the code whose pump current times D lies nearest TRIM_TARGET. The pump gives
-(20 + 3 x code) x 10 uA, so code k wins over k - 1 once (37 + 6k) x D is at most twice the target. One
+(20 + 3 x code) x 8.25 uA, so code k wins over k - 1 once (37 + 6k) x D is at most twice the target. One
 adder steps through the fifteen products in 15 cycles. The target of 2750 puts tt at 250 MHz on code 9
 and every corner and reference from 245 to 255 MHz on codes 8 to 12, where one step is at most 6.8% of
 the current. This rests on D of 56, 60 and 61 at 245, 250 and 255 MHz in the model bench at tt

@@ -5,10 +5,10 @@ namespace eval calibration {
     variable search_window 256
     variable gain_window 512
     variable threshold 254
-    # The pump gives (20 + 3 code) x 10 uA. The target puts tt at 250 MHz on code 9 and every
+    # The pump gives (20 + 3 code) x 8.25 uA. The target puts tt at 250 MHz on code 9 and every
     # corner and reference on codes 7 to 13, where a step is at most 7.5%.
     variable trim_target 2750
-    variable pump_unit 10e-6
+    variable pump_unit 8.25e-6
     variable pump_base 20
     variable pump_step 3
 }

@@ -145,10 +145,10 @@ test calibration-trim-5 {a garbled, negative or fractional gain fails} -body {
         [catch {calibration::trim_code 45 0}]
 } -result {1 1 1 1}
 
-test calibration-pump-1 {the legs give 200 uA at code 0 and 650 uA at code 15} -body {
+test calibration-pump-1 {the legs give 20 units at code 0 and 65 at code 15, 8.25 uA each} -body {
     list [format %.0f [expr {[calibration::pump_current 0] * 1e6}]] [format %.0f [expr {[calibration::pump_current 15] * 1e6}]] \
         [catch {calibration::pump_current 16}]
-} -result {200 650 1}
+} -result {165 536 1}
 
 test calibration-step-1 {a step of 30 uA is 9.4% at code 4, 7.3% at code 7 and 4.6% at code 15} -body {
     lmap code {4 7 15} {format %.1f [calibration::trim_step_pct $code]}
