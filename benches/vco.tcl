@@ -52,6 +52,11 @@ set swing_to 20e-9
 # The end points run on until PRE has made two edges after the dividers start, which
 # gives a whole half period of PRE at 3.4 GHz.
 set end_stop 22e-9
+# At ss, -40 C, 1.71 V the divider chain makes its first FB edge only at 17 ns, so the
+# crossing runs go on to 40 ns for two whole PRE half periods.
+if {$mode eq "crossing"} {
+    set end_stop 40e-9
+}
 # Frequencies are corrected for the trapezoidal rule's phase error, so the step needs
 # only the 50 points a cycle; the check holds it to that. With the correction, 4 ps and
 # 2.5 ps steps agree within 0.1 MHz.

@@ -109,6 +109,75 @@ Oscillator
 - The VCTRL capacitance read 37 pF at ff at the bottom of the window. VCTRL was still drifting as the
   oscillator settled, by as much as the 5 uA test step moved it. Each level now runs a second time
   without the step, and the capacitance is taken from the difference of the two runs.
+- The swing followed the tail's beta-multiplier bias, whose current falls with higher mobility and
+  higher res_high_po while the coil's loss does not move: 0.39 to 0.43 V with 6 divider miscounts at tt,
+  1.71 V, -40 C with resistors and capacitors high, 0.42 V with 32 miscounts at ss, 1.71 V, -40 C with
+  them high, and 1.08 to 1.10 V at ss, 125 C with them low (design review, L8 and T4). The tail is now
+  regulated by swing_ctrl, a leaf beside vco_core that drives the tail mirror's input. NMOS peak
+  followers on TP and TN are compared with a replica on the tank's own common-mode tap, so a stopped
+  core with both nodes at VDD reads no swing (design review, T10). The reference adds 0.2 of VDD less
+  the replica's source, from a resistor divider. A PMOS-input integrating amplifier (20 kohm and 0.1 pF)
+  drives a degenerated device that takes current from the tail input, and a switch in series with it
+  stays open, holding the tail at its clamp of 1.75 times the plain bias, until the detector passes a
+  floor.
+- With a reference offset of 0.4 of VDD less the replica's source and a 250 uA clamp, the loop sat at
+  its clamp with 1.37 V of swing (scratch deck at tt, band 8). The followers lose about 0.2 V to their
+  short conduction near each peak at 4 GHz, so the detector read 0.48 V against 0.63 V. The offset is
+  now 0.2 of it and the followers are 8/0.15.
+- The amplifier's PMOS of regular threshold left its tail no headroom (about 1 V of threshold, the tail
+  node at VDD), so it delivered about 1.5 uA of its 25 uA and the integrator moved at 15 mV/ns. Its
+  pair, tail and bias mirror are now lvt.
+- From a DC start the integrator sat at 0 V and took about 50 ns to reach the threshold of the device it
+  drives (scratch deck at tt, band 8), while the vco bench reads its points 6 to 12 ns after the start.
+  A replica of that device now holds the integrator near its threshold, and the loop settles within
+  25 to 35 ns from DC. The vco bench runs one 40 ns preset at band 8 and V_mid and starts every deck
+  with the integrator at that run's final value, then reads the points from 14 ns and the swing from 15
+  to 20 ns.
+- The loop ran in a limit cycle at ff in band 15, the swing moving between 0.36 and 1.17 V every 13 ns
+  (scratch deck from DC), because the current-taking device's gain grows at ff. A 1.5 kohm resistor
+  in its source now sets that gain, and the same start settles at 0.91 V after one dip to 0.76 V.
+- With the offset at 0.2 the swing rose with temperature, from 0.85 V at tt, 1.71 V, -40 C to 1.23 V at tt,
+  1.89 V, 125 C (crossing bench, schematic, 2026-12-23) and 1.13 to 1.21 V at ss, 1.71 V, 125 C with
+  resistors and capacitors low (the same bench run by hand on that model set), against 0.92 to 1.00 V at
+  tt. The followers' loss grows as their mobility falls, so the loop asks for more swing hot. The offset
+  is now 0.17, which centres the swing nearer 0.9 V; the detector's temperature term is not cancelled.
+  The vco bench then gives 0.839 to 0.914 V at tt, 0.930 to 0.973 V at ss and 0.850 to 0.900 V at ff with
+  no divider miscount, in 725, 620 and 714 CPU-s on a shared machine (schematic, signoff sim,
+  2026-12-23).
+- The amplitude loop was checked at tt, V_mid, in bands 0 and 15 with a 10 fC kick into its integrator
+  (scratch deck with the bench's settings). The swing dipped by 61 and 43 mV and recovered within about
+  15 ns with no overshoot beyond 1 mV, so the loop is well damped in both bands. The frequency moved by
+  about 34 and 20 MHz per volt of swing; with the swing moving by 0.07 V per volt of VCTRL in band 15
+  (crossing bench, tt) this is about 1.0% of K_vco (137 MHz/V there), and less in band 0, where the
+  swing is flat across the window.
+- The start-up bench began from all nodes at 0 V, which never meets the dead state of design review T10.
+  It now starts with both tank nodes at VDD and the integrator at 0 V, and from 380 ns a kit switch on
+  the oscillator's bias input holds the tail off for 200 ns. A first try put the pulse at 300 ns, and the
+  bench failed because the frequency was still moving by 0.2% over the 50 ns before it, as VCTRL settles
+  from vforce until about 280 ns. The run is now 720 ns at the same 5 ps step.
+- The crossings of design review L8 and T4 are held by the crossing mode of the vco bench, which runs
+  bands 0 and 15 at both window ends after the same 40 ns preset, each for 22 ns at 4 ps, and reads the
+  swing over the last 3 ns and the divider count over the whole run. Its rows run at -40 and 125 C and
+  1.71 and 1.89 V at every corner. Each run cost 80 to 115 CPU-s at 22 ns (2026-12-23).
+- The crossing bench counted divider errors at all four points at ss, -40 C, 1.71 V, with a swing of
+  0.79 to 0.97 V. The dividers there make their first FB edge only at 17 ns, so PRE had no whole half
+  period in the 22 ns run; over 40 ns (scratch deck, band 15 at 0.4 V) FB gives 8 cycles a half period
+  from 17.3 ns and PRE 32 from 24.6 ns. The crossing runs now go to 40 ns, at 142 to 169 CPU-s a run.
+  Why the chain starts late there was not found.
+- Open: with 40 ns runs the dividers still miscount at ss, -40 C, 1.71 V in band 0 at both window ends
+  and in band 15 at the top (3 points of 4, swing 0.79 to 0.98 V, crossing bench, 2026-12-23), so the
+  chain is too slow there at 3.5 GHz and above whatever the swing. The tt and ff crossings counted right
+  in 22 ns runs. Raising the divider's bias (IB_CML) or speeding the chain is left open.
+- signoff's at cannot pair a process with the other resistor and capacitor corner, so three crossings
+  of design review L8 and T4 were run once by hand with the crossing mode on the kit's model sets
+  (schematic, 2026-12-23): tt, 1.71 V, -40 C with resistors and capacitors high gave 0.761 to 0.834 V
+  and no miscount (40 ns runs); ss, 1.71 V, 125 C with them low gave 1.125 to 1.198 V and no miscount
+  (22 ns runs).
+- Open: at ff, 125 C, 1.89 V the swing reached 1.40 V in band 15 at the top of the window (1.19 to 1.40 V
+  over the four points, crossing bench, 2026-12-23), over the 1.3 V limit, and 1.20 V at tt with the
+  same temperature and supply. The integrator sat at 1.40 V there, near the top of its range, so the
+  loop probably runs out of range where the plain bias is strongest. A wider range for the device that
+  takes the tail current, or a clamp that does not follow the beta multiplier, are the candidates.
 - Open: the VCTRL capacitance is 0.78 to 1.40 pF at tt, about three times the plan's 0.2 to 0.45 pF, which
   lowers the filter's effective capacitor ratio (see the design review, R1).
 - Open: the drift at band 8 is 87 MHz from -40 C to 125 C, 1.83 band steps. With a fine range of about
