@@ -148,8 +148,8 @@ Oscillator
   (scratch deck with the bench's settings). The swing dipped by 61 and 43 mV and recovered within about
   15 ns with no overshoot beyond 1 mV, so the loop is well damped in both bands. The frequency moved by
   about 34 and 20 MHz per volt of swing; with the swing moving by 0.07 V per volt of VCTRL in band 15
-  (crossing bench, tt) this is about 1.0% of K_vco (137 MHz/V there), and less in band 0, where the
-  swing is flat across the window.
+  (crossing bench at tt, -40 C, 1.71 V, offset 0.2) this is about 1.0% of K_vco (137 MHz/V there), and
+  less in band 0, where the swing was flat across the window.
 - The start-up bench began from all nodes at 0 V, which never meets the dead state of design review T10.
   It now starts with both tank nodes at VDD and the integrator at 0 V, and from 380 ns a kit switch on
   the oscillator's bias input holds the tail off for 200 ns. A first try put the pulse at 300 ns, and the
@@ -171,8 +171,8 @@ Oscillator
 - signoff's at cannot pair a process with the other resistor and capacitor corner, so three crossings
   of design review L8 and T4 were run once by hand with the crossing mode on the kit's model sets
   (schematic, 2026-12-23): tt, 1.71 V, -40 C with resistors and capacitors high gave 0.761 to 0.834 V
-  and no miscount (40 ns runs); ss, 1.71 V, 125 C with them low gave 1.125 to 1.198 V and no miscount
-  (22 ns runs).
+  and no miscount, and ff, 1.89 V, -40 C with them high 0.715 to 0.785 V and no miscount (40 ns runs);
+  ss, 1.71 V, 125 C with them low gave 1.125 to 1.198 V and no miscount (22 ns runs).
 - Open: at ff, 125 C, 1.89 V the swing reached 1.40 V in band 15 at the top of the window (1.19 to 1.40 V
   over the four points, crossing bench, 2026-12-23), over the 1.3 V limit, and 1.20 V at tt with the
   same temperature and supply. The integrator sat at 1.40 V there, near the top of its range, so the
