@@ -50,7 +50,7 @@ Address Name        Bits   Reset   Contents
 0       CONTROL     3      0       manual override; taken at the end of the start-up wait
 1       OVERRIDE    3:0    8       band used under manual override
 1       OVERRIDE    7:4    7       trim used under manual override
-2       THRESHOLD   9:0    254     search threshold, W_s less half a band step
+2       THRESHOLD   9:0    255     search threshold, W_s less one
 3       TRIM_TARGET 15:0   1800    nominal product of pump current (10 uA units) and D
 4       STATUS      0      0       lock (read only)
 4       STATUS      1      0       sticky loss of lock; writing 1 clears it
@@ -79,8 +79,10 @@ counted in whole cycles and FB in half cycles.
 The band search starts at band 8 with VCTRL forced to V_mid. Each step sets the next bit, MSB first,
 waits 8 cycles, counts PRE over W_s = 256 cycles and clears the bit again if the count is below the
 threshold (the band is too slow). A band at 16 times the reference counts exactly W_s, so the search
-keeps the slowest band that counts at least 254, which leaves the target within about 0.8 band step of
-the band's centre at V_mid.
+keeps the slowest band that counts at least 255. The kept band runs at most two counts (31 MHz) slow
+at V_mid, and because the next slower band read less than 255, at most one band step less one count
+(32 MHz at band 8) fast. A threshold of 254 kept a band 46 MHz slow in a few percent of window phases,
+close to a whole band step of error.
 
 At band 0 or 15 alone, the logic forces V_min and then V_max, waits 64 cycles at each and counts PRE over
 W_s. ERROR is raised when the count at V_max is below W_s or the count at V_min is above it. The sequence
@@ -223,6 +225,7 @@ values. The cases are:
 - reset in the second search step, with every output checked while reset is held;
 - manual override of band and trim;
 - the loop drifted so that, with VCTRL at the window edge, it runs 20 or 45 MHz fast or slow;
+- a target 46 MHz above band 8 at V_mid at tt, at four FB start phases, where band 8 must not be kept;
 - the FB start phase swept over one FB period in 16 steps, D spreading by at most one count.
 
 The reset test (benches/reset.tcl, `reset.*`) holds RST_N low with PRE and FB stopped, releases it, reads
@@ -231,30 +234,32 @@ every register and starts the oscillator 5 us later, and counts the output bits 
 Results
 -------
 
-The logic bench on the RTL, with the tables from the oscillator bench's schematic runs at tt, ss and ff.
+The logic bench on the RTL (signoff sim, 2026-12-23), with the tables from the oscillator bench's
+schematic runs at tt, ss and ff.
 
 ====== ============= ==== ==== == =============
 Corner Reference MHz Band Trim D  LOCK after us
 ====== ============= ==== ==== == =============
 tt     245           7    3    62 46.4
-tt     250           6    3    64 45.5
+tt     250           5    2    66 45.5
 tt     255           4    2    68 44.6
 ss     245           5    4    56 46.4
-ss     250           4    4    58 45.5
+ss     250           3    3    60 45.5
 ss     255           2    3    62 44.6
 ff     245           9    3    64 46.4
-ff     250           8    3    65 45.5
-ff     255           6    2    69 44.6
+ff     250           7    2    67 45.5
+ff     255           5    2    71 44.6
 ====== ============= ==== ==== == =============
 
 Every band, range result, D and trim agrees with the calibration rules on the same tables. At tt and
-250 MHz, band 6 counts 253.7 at V_mid, so the rules allow band 5 or 6 and the logic keeps band 6 in all
-16 FB start phases. Targets 85 MHz beyond band 0 and band 15 end at that band with ERROR set and LOCK
+250 MHz, band 6 counts 253.7 at V_mid and is cleared, so the search ends in band 5 in all 16 FB start
+phases (with the threshold at 254 it kept band 6 in all of them). With the target 46 MHz above band 8 at
+tt (244.458 MHz), the search ends in band 7 at all four start phases. Targets 85 MHz beyond band 0 and band 15 end at that band with ERROR set and LOCK
 low at every corner. A stopped oscillator ends at band 0 with ERROR set, D of zero and code 15. A stopped
 reference clears LOCK 67 PRE cycles after the last CLK edge, and the sequence runs again and relocks
 when CLK returns, with the sticky bit set. A loop moved 20 or 45 MHz off, fast or slow, with VCTRL at
 the window edge clears LOCK 1031 CLK cycles after the move, within the first hold window.
 
-Every case passes. Over the 16 FB start phases, D reads 63 or 64 at tt and 250 MHz, a spread of one
+Every case passes. Over the 16 FB start phases, D reads 66 or 67 at tt and 250 MHz, a spread of one
 count. The latest lock is 46.4 us after reset release, as with counts of whole FB cycles. The reset test
 finds no unknown output bit.

@@ -288,3 +288,10 @@ Control logic
   by two. FB is now counted in half cycles, with a second synchroniser of the window on the falling edge
   of FB, and D is half the difference. D now spreads by at most one count in every case (logic bench on
   the RTL, 40 cases, no failure). This holds for a 50% duty cycle of FB, which is not measured yet.
+- The band search kept a band 46 MHz slow of its target in a few percent of window phases. Such a band
+  reads 253.06 counts at V_mid, so with the threshold at 254 (W_s less half a band step) its count
+  reads 254 whenever the window catches the extra PRE edge, and the search error grew to nearly one band
+  step, which leaves too little of the fine range for drift (design review, T6). The threshold is now
+  W_s - 1 (255), which holds the error within about 0.67 band step. The logic bench adds a target
+  46 MHz above band 8 at tt at four FB start phases, and the search ends in band 7 in each (logic bench
+  on the RTL, tables from the schematic, 44 cases, no failure, 2026-12-23).

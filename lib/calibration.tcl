@@ -4,7 +4,7 @@ namespace eval calibration {
     variable clock_ratio 4
     variable search_window 256
     variable gain_window 512
-    variable threshold 254
+    variable threshold 255
     # The pump gives (20 + 3 code) x 10 uA. The target is 400 uA (40 units) times the plan's D of 45.
     variable trim_target 1800
     variable pump_unit 10e-6

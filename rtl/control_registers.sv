@@ -46,7 +46,7 @@ module control_registers (
             manual <= 1'b0;
             band_override <= 4'd8;
             trim_override <= 4'd7;
-            threshold <= 10'd254;
+            threshold <= 10'd255;
             trim_target <= 16'd1800;
             clear_lost <= 1'b0;
         end else begin

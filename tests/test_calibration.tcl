@@ -61,14 +61,21 @@ test calibration-search-1 {the target in band 6 ends there, and each step's deci
 } -result {6 1 0}
 
 test calibration-search-2 {a count exactly at the threshold keeps the bit} -body {
-    list [calibration::keep_bit 254] [calibration::keep_bit 253] [calibration::decisions 254.0] [calibration::decisions 253.0]
-} -result {1 0 1 0}
+    list [calibration::keep_bit 255] [calibration::keep_bit 254] [calibration::decisions 255.0] [calibration::decisions 254.0] \
+        $calibration::threshold
+} -result {1 0 1 0 255}
 
 test calibration-search-3 {a count between whole numbers either side of the threshold can go both ways} -body {
     set counts [ladder_counts 4.3e9 50e6 250e6]
-    dict set counts 7 253.7
-    list [calibration::decisions 253.7] [calibration::search_bands $counts]
-} -result {{1 0} {6 7}}
+    dict set counts 7 254.7
+    list [calibration::decisions 254.7] [calibration::search_bands $counts] [calibration::decisions 253.7]
+} -result {{1 0} {6 7} 0}
+
+test calibration-search-7 {a band 46 MHz slow of the target is never kept, though 254 would keep it in some phases} -body {
+    # band 8 runs 46 MHz below 16 x 250 MHz, with 47.5 MHz band steps
+    set counts [ladder_counts [expr {4.0e9 - 46e6 + 8 * 47.5e6}] 47.5e6 250e6]
+    list [format %.2f [dict get $counts 8]] [calibration::search_bands $counts] [calibration::search_bands $counts 254]
+} -result {253.06 7 {7 8}}
 
 test calibration-search-4 {a target above the bank ends at band 0, below it at band 15} -body {
     list [calibration::search_bands [ladder_counts 3.8e9 20e6 250e6]] \
@@ -80,9 +87,9 @@ test calibration-search-5 {the search on whole counts picks one band in the orde
     for {set band 0} {$band < 16} {incr band} {
         dict set counts $band [expr {270 - 3 * $band}]
     }
-    # 270 - 3 b >= 254 up to band 5
-    calibration::search_band $counts
-} -result 5
+    # 270 - 3 b >= 255 up to band 5, and 254 would keep band 5 too
+    list [calibration::search_band $counts] [calibration::search_band $counts 258] [calibration::search_band $counts 254]
+} -result {5 4 5}
 
 test calibration-search-6 {counts that rise with the code or are missing fail} -body {
     set rising [dict create]
