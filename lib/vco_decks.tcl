@@ -1,0 +1,176 @@
+# Oscillator decks with their real loads, and the runs that read them.
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+source [file join [file dirname [file normalize [info script]]] vco_measure.tcl]
+
+namespace eval vco {
+    variable bit_ohm 100
+    variable output_load 200e-15
+}
+
+# Header, cells, supplies, bias block, oscillator, divider chain and output buffer, with the
+# band bits as parameters band_bit3 to band_bit0 so that one deck can step through bands.
+# The setup dict holds header, netlist, root, vdd and divider_start (the chain's .ic lines).
+proc vco::deck_common {setup band} {
+    variable bit_ohm
+    variable output_load
+    foreach key {header netlist root vdd divider_start} {
+        if {![dict exists $setup $key]} {
+            error "vco: setup has no $key"
+        }
+    }
+    if {![string is entier -strict $band] || $band < 0 || $band > 15} {
+        error "vco: band '$band' is not 0 to 15"
+    }
+    set root [dict get $setup root]
+    set vdd [dict get $setup vdd]
+    set text "[list .include [dict get $setup header]]\n[list .include [dict get $setup netlist]]\n"
+    foreach level {vco div16 div4} {
+        append text "[list .include [file join $root spice $level.spice]]\n"
+    }
+    # at ff the operating point failed on the varactor's inner node until every node had a 1 Tohm shunt
+    append text ".option method=trap rshunt=1e12\n"
+    append text "vdd vdd 0 {vdd}\nvddvco vddvco 0 {vdd}\n"
+    foreach bit {3 2 1 0} {
+        append text ".param band_bit$bit=[expr {(($band >> $bit) & 1) * $vdd}]\n"
+        append text "vb$bit b${bit}src 0 {band_bit$bit}\nrb$bit b${bit}src b$bit $bit_ohm\n"
+    }
+    append text "xbias vdd 0 vdd ibvco ibcml ibbuf iucp iuvf bias\n"
+    append text "riucp iucp 0 5k\nriuvf iuvf 0 5k\n"
+    append text "xvco vddvco 0 tp tn vctrl b3 b2 b1 b0 ibvco vco\n"
+    append text "xdiv16 vdd 0 tp tn ibcml fb div16\nxdiv4 vdd 0 fb pre div4\n"
+    append text "xbuf vdd 0 tp tn clkout ibbuf outbuf\ncout clkout 0 $output_load\n"
+    # an unequal start lets the tank leave its balanced DC point at once
+    append text ".ic v(tp)=1.2 v(tn)=1.0\n[dict get $setup divider_start]"
+    return $text
+}
+
+# alterparam lines that move a deck written by vco::deck_common to another band.
+proc vco::band_params {band vdd} {
+    if {![string is entier -strict $band] || $band < 0 || $band > 15} {
+        error "vco: band '$band' is not 0 to 15"
+    }
+    set text ""
+    foreach bit {3 2 1 0} {
+        append text "alterparam band_bit$bit=[expr {(($band >> $bit) & 1) * $vdd}]\n"
+    }
+    return $text
+}
+
+proc vco::has_cell {netlist cell} {
+    set f [open $netlist]
+    set text [read $f]
+    close $f
+    return [regexp -line -nocase "^\\.subckt\\s+$cell\\s" $text]
+}
+
+# RUNS
+proc vco::check_log {folder name} {
+    set f [open [file join $folder $name.log]]
+    set output [read $f]
+    close $f
+    if {[regexp -line {^.*(Error|[Ii]nterrupted|[Tt]imestep too small|[Ss]ingular|aborted).*$} $output line]} {
+        error "$name: $line"
+    }
+    return $output
+}
+
+proc vco::finished {channel name log} {
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close $log
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend ::vco::failures "$name: $message"
+    }
+    incr ::vco::running -1
+}
+
+# Writes each deck (a list of name and text) into folder and runs them, at most parallel at once.
+# Returns a dict from name to its log; a failed run or an error in a log fails.
+proc vco::run_decks {folder parallel decks} {
+    set ::vco::running 0
+    set ::vco::failures {}
+    foreach {name text} $decks {
+        while {$::vco::running >= $parallel} {
+            vwait ::vco::running
+        }
+        set deck [file join $folder $name.sp]
+        set f [open $deck w]
+        puts $f $text
+        close $f
+        set log [open [file join $folder $name.log] w]
+        set channel [open "|ngspice -b [list $deck] 2>@1" r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list vco::finished $channel $name $log]
+        incr ::vco::running
+    }
+    while {$::vco::running > 0} {
+        vwait ::vco::running
+    }
+    if {[llength $::vco::failures] > 0} {
+        error "ngspice failed: [join $::vco::failures {; }]"
+    }
+    set logs [dict create]
+    foreach {name text} $decks {
+        dict set logs $name [vco::check_log $folder $name]
+    }
+    return $logs
+}
+
+# One static point from a wrdata file of vd, v(vctrl), vcm and i(vddvco): the tank frequency
+# corrected for the trapezoidal rule, with at least cycle_points steps a cycle, and the means.
+proc vco::read_point {file from to cycle_points} {
+    set data [wave::read $file]
+    set times [wave::column $data time]
+    set difference [wave::column $data vd]
+    set edges [wave::window [wave::crossings $times $difference 0 rise] $from $to]
+    set step [vco::mean_step $times $from $to]
+    set simulated [wave::frequency $edges]
+    if {$simulated * $step > 1.0 / $cycle_points} {
+        error "[format %.0f [expr {1 / ($simulated * $step)}]] points a cycle in [file tail $file]"
+    }
+    return [dict create \
+        f [vco::trap_frequency $simulated $step] \
+        vctrl [vco::mean $times [wave::column $data v(vctrl)] $from $to] \
+        swing [vco::swing $times $difference $from $to] \
+        current [expr {-[vco::mean $times [wave::column $data i(vddvco)] $from $to]}] \
+        common [vco::mean $times [wave::column $data vcm] $from $to] \
+        data $data edges $edges]
+}
+
+# VCTRL held through hold_ohm at each level of levels (name and volts), with a current step from
+# settle to settle + step. Each level runs again with no step: VCTRL still drifts while the
+# oscillator settles (at ff by as much as the step moves it), and the run alike but for the step
+# cancels that. Writes PREFIX_NAME_step.txt and PREFIX_NAME_still.txt.
+proc vco::cap_deck {setup band levels current hold_ohm settle step step_max folder prefix} {
+    set stop [expr {$settle + $step + 1e-9}]
+    set on [expr {$settle + $step}]
+    set text "vco control capacitance\n[vco::deck_common $setup $band]"
+    append text ".param level=[lindex $levels 1]\n"
+    append text "vhold holdsrc 0 {level}\nrhold holdsrc vctrl $hold_ohm\n"
+    append text ".param scale=1\n"
+    append text "istep 0 vctrl PWL(0 0 $settle 0 [expr {$settle + 10e-12}] {scale*$current} $on {scale*$current} [expr {$on + 10e-12}] 0)\n"
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    foreach {name level} $levels {
+        foreach {run scale} {step 1 still 0} {
+            append text "alterparam level=$level\nalterparam scale=$scale\nreset\n"
+            append text "tran $step_max $stop 0 $step_max\n"
+            append text "wrdata [file join $folder ${prefix}_${name}_$run.txt] v(vctrl)\n"
+        }
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Capacitance on VCTRL from one level's step and still runs, as vco::step_capacitance reads it.
+proc vco::read_capacitance {folder stem current settle on window hold_ohm} {
+    set step [wave::read [file join $folder ${stem}_step.txt]]
+    set still [wave::read [file join $folder ${stem}_still.txt]]
+    set times [wave::column $step time]
+    set moved [lmap v [wave::column $step v(vctrl)] r [wave::resample [wave::column $still time] \
+        [wave::column $still v(vctrl)] $times] {expr {$v - $r}}]
+    return [vco::step_capacitance $times $moved $current $settle $on $window $hold_ohm 0]
+}
