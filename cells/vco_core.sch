@@ -583,11 +583,20 @@ C {lab_pin.sym} 2720 1870 0 1 {name=l268 sig_type=std_logic lab=VT2}
 C {lab_pin.sym} 2720 1930 0 1 {name=l269 sig_type=std_logic lab=VT1}
 C {lab_pin.sym} 2700 1900 0 0 {name=l270 sig_type=std_logic lab=VSS}
 T {2.13 kohm: tap VT1 at 0.372 VDD} 2760 1880 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2720 2040 0 0 {name=RD5 W=2.85 L=35.42 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2720 2040 0 0 {name=RD5 W=2.85 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 2010 0 1 {name=l271 sig_type=std_logic lab=VT1}
-C {lab_pin.sym} 2720 2070 0 1 {name=l272 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2720 2070 0 1 {name=l272 sig_type=std_logic lab=VF}
 C {lab_pin.sym} 2700 2040 0 0 {name=l273 sig_type=std_logic lab=VSS}
-T {4.18 kohm: divider foot, 160 uA at 1.8 V} 2760 2020 0 0 0.15 0.15 {}
+T {0.70 kohm: with the foot device, tap VT1 at 0.372 VDD at tt} 2760 2020 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 2200 0 0 {name=MDF L=0.5 W=1000 nf=50 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 2170 0 1 {name=l400 sig_type=std_logic lab=VF}
+C {lab_pin.sym} 2700 2200 0 0 {name=l401 sig_type=std_logic lab=VF}
+C {lab_pin.sym} 2740 2230 0 1 {name=l402 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2740 2200 0 1 {name=l403 sig_type=std_logic lab=VSS}
+T {1000/0.5 in 50 fingers, diode: the foot runs in weak inversion, so its V_GS falls about 0.7 mV/C and pulls the low taps down when hot, against the tank slowing} 2780 2180 0 0 0.15 0.15 {}
 T {WIRE LOADS} 3300 480 0 0 0.3 0.3 {}
 C {capa.sym} 3360 640 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 3360 610 0 1 {name=l274 sig_type=std_logic lab=TP}

@@ -111,9 +111,21 @@ Oscillator
   without the step, and the capacitance is taken from the difference of the two runs.
 - Open: the VCTRL capacitance is 0.78 to 1.40 pF at tt, about three times the plan's 0.2 to 0.45 pF, which
   lowers the filter's effective capacitor ratio (see the design review, R1).
-- Open: the drift at band 8 is 87 MHz from -40 C to 125 C, 1.83 band steps. With a fine range of about
-  3.8 steps and up to 0.8 step of search error, one calibration holds about 80 C either side of its own
-  temperature (see the design review, S2).
+- One calibration did not hold from -40 C to 125 C. The drift bench takes the band and lock VCTRL that
+  the logic's rules pick at one end of the range, for five targets 12 MHz apart around 4.0 GHz and every
+  band the window's phase can leave, and the VCTRL that holds the same frequency at the other end. Its
+  least margin to the window was -74.4 mV at ss and -222.5 mV at ff against 50 mV, and the frequency at
+  V_mid fell 66.1 MHz (ss, band 4) and 101.3 MHz (ff, band 7) from -40 C to 125 C (drift bench,
+  schematic, signoff sim, 2026-12-23, slice ladder 2 um wide). The drift grows with VCTRL: at ff in
+  band 5 it is 92 MHz at 0.4 V and 122 MHz at 1.49 V, which is about the same added capacitance when hot
+  (near 4.6% of the tank) seen against a smaller varactor share. The slices' stepped biases now fall when
+  hot. The ladder's foot is an NMOS diode (1000/0.5) in weak inversion, whose V_GS falls about
+  0.7 mV/C, so from -40 C to 125 C the taps VT1 to VT4 fall by about 0.12, 0.08, 0.05 and 0.01 V
+  (ladder alone, ss and ff), with the taps at tt and 27 C within 3 mV of before. The margin is now
+  7.7 mV at ss and -140.4 mV at ff, and the drift at V_mid 53.2 MHz (ss, band 4) and 88.7 MHz (ff,
+  band 7) (drift bench, schematic, 2026-12-23). The row stays open. The upper taps move little, because
+  a tap's share of the foot's change is the share of the ladder above it, while the drift is largest at
+  high VCTRL.
 
 Behavioural model and loop bench
 --------------------------------
