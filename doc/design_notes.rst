@@ -126,6 +126,14 @@ Oscillator
   band 7) (drift bench, schematic, 2026-12-23). The row stays open. The upper taps move little, because
   a tap's share of the foot's change is the share of the ladder above it, while the drift is largest at
   high VCTRL.
+- Three stronger temperature terms were tried on the ladder alone (DC runs of the ladder at tt, ss and
+  ff, -40 C to 125 C) and not taken into the core. A PMOS in triode above VT4 (gate at VSS) lowered VT4
+  by only 0.02 to 0.03 V more over the range, because VT4 sits 0.105 V below VDD at tt and the PMOS's
+  resistance rises by less than half, and it pulled VT4 50 mV low at tt. Two diodes at the foot would
+  put the foot above VT1's 0.67 V. A second ladder for VT3 and VT4 with two diodes at its foot lowered
+  VT3 by 0.22 V but VT4 by only 0.05 V, so the hot curve would bend, and its taps would no longer scale
+  with VDD (VT3 130 mV low at ff), at 0.15 mA more. What remains must be cancelled in the tank or its
+  bias rather than in the slice ladder.
 
 Behavioural model and loop bench
 --------------------------------
