@@ -14,10 +14,12 @@ set references {245e6 250e6 255e6}
 set beyond 85e6
 set phases 16
 set loss_offsets {20e6 -20e6 45e6 -45e6}
-# band 8 at tt runs this far below the target at V_mid, where a threshold of 254 kept it in a few window phases
+# Band 8 at tt counts as a band 46 MHz slow of 4.0 GHz does at V_mid (253.06), which a threshold of
+# 254 kept in a few window phases.
 set slow_band 8
-set slow_offset 46e6
-set slow_phases {0 5 10 15}
+set slow_count 253.06
+# with 254 the logic kept band 8 in start phases 41 to 44 of 64 (one PRE period)
+set slow_phases {0 21 41 42 43 44}
 
 proc cpu_seconds {} {
     set f [open /proc/self/stat]
@@ -199,7 +201,7 @@ lappend cases [list manual_override bench 0 250e6 [list +scenario=manual +corner
 foreach offset $loss_offsets {
     lappend cases [list loss_[expr {round($offset / 1e6)}]mhz bench 0 250e6 [list +scenario=loss +corner=0 +reference=250e6 +offset=$offset]]
 }
-set slow_reference [expr {([tuning 0 $slow_band [expr {[dict get $table 0 vdd] / 2}]] + $slow_offset) / 16}]
+set slow_reference [expr {16 * [tuning 0 $slow_band [expr {[dict get $table 0 vdd] / 2}]] / $slow_count}]
 foreach phase $slow_phases {
     lappend cases [list slow_band_$phase slow 0 $slow_reference \
         [list +scenario=calibrate +corner=0 +reference=$slow_reference +phase=$phase]]
@@ -232,7 +234,7 @@ foreach case $cases {
         set misses [concat $misses [check_calibration $result $corner $reference]]
     }
     if {$kind eq "slow" && [dict exists $result band] && [dict get $result band] == $slow_band} {
-        lappend misses "kept band $slow_band, $slow_offset Hz slow at V_mid"
+        lappend misses "kept band $slow_band, which counts $slow_count at V_mid"
     } elseif {$kind eq "dead"} {
         if {![dict exists $result band]} {
             lappend misses "no result"

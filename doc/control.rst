@@ -225,7 +225,8 @@ values. The cases are:
 - reset in the second search step, with every output checked while reset is held;
 - manual override of band and trim;
 - the loop drifted so that, with VCTRL at the window edge, it runs 20 or 45 MHz fast or slow;
-- a target 46 MHz above band 8 at V_mid at tt, at four FB start phases, where band 8 must not be kept;
+- a target where band 8 at tt counts 253.06 at V_mid, as a band 46 MHz slow of 4.0 GHz does, at six FB
+  start phases, four of them where a threshold of 254 kept band 8;
 - the FB start phase swept over one FB period in 16 steps, D spreading by at most one count.
 
 The reset test (benches/reset.tcl, `reset.*`) holds RST_N low with PRE and FB stopped, releases it, reads
@@ -253,8 +254,9 @@ ff     255           5    2    71 44.6
 
 Every band, range result, D and trim agrees with the calibration rules on the same tables. At tt and
 250 MHz, band 6 counts 253.7 at V_mid and is cleared, so the search ends in band 5 in all 16 FB start
-phases (with the threshold at 254 it kept band 6 in all of them). With the target 46 MHz above band 8 at
-tt (244.458 MHz), the search ends in band 7 at all four start phases. Targets 85 MHz beyond band 0 and band 15 end at that band with ERROR set and LOCK
+phases (with the threshold at 254 it kept band 6 in all of them). With band 8 at tt counting 253.06
+(244.390 MHz), the search ends in band 7 at all six start phases, while the same RTL with the threshold
+at 254 kept band 8 in start phases 41 to 44 of 64, one PRE period in steps of 1/16 FB period. Targets 85 MHz beyond band 0 and band 15 end at that band with ERROR set and LOCK
 low at every corner. A stopped oscillator ends at band 0 with ERROR set, D of zero and code 15. A stopped
 reference clears LOCK 67 PRE cycles after the last CLK edge, and the sequence runs again and relocks
 when CLK returns, with the sticky bit set. A loop moved 20 or 45 MHz off, fast or slow, with VCTRL at

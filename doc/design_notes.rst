@@ -312,6 +312,8 @@ Control logic
   reads 253.06 counts at V_mid, so with the threshold at 254 (W_s less half a band step) its count
   reads 254 whenever the window catches the extra PRE edge, and the search error grew to nearly one band
   step, which leaves too little of the fine range for drift (design review, T6). The threshold is now
-  W_s - 1 (255), which holds the error within about 0.67 band step. The logic bench adds a target
-  46 MHz above band 8 at tt at four FB start phases, and the search ends in band 7 in each (logic bench
-  on the RTL, tables from the schematic, 44 cases, no failure, 2026-12-23).
+  W_s - 1 (255), which holds the error within about 0.67 band step. With the RTL at 254, a target
+  where band 8 at tt counts 253.06 ended in band 8 in 4 of 64 FB start phases (41 to 44, one PRE
+  period). The logic bench now runs that target at six start phases, those four among them, and the
+  search ends in band 7 in each (logic bench on the RTL, tables from the schematic, 46 cases, no
+  failure, 2026-12-23).

@@ -10,7 +10,8 @@ namespace eval vco {
 
 # Header, cells, supplies, bias block, oscillator, divider chain and output buffer, with the
 # band bits as parameters band_bit3 to band_bit0 so that one deck can step through bands.
-# The setup dict holds header, netlist, root, vdd and divider_start (the chain's .ic lines).
+# The setup dict holds header, netlist, root, vdd and divider_start (the chain's .ic lines), and
+# may hold integrator and preset.
 proc vco::deck_common {setup band} {
     variable bit_ohm
     variable output_load
@@ -42,6 +43,10 @@ proc vco::deck_common {setup band} {
     append text "xbuf vdd 0 tp tn clkout ibbuf outbuf\ncout clkout 0 $output_load\n"
     # an unequal start lets the tank leave its balanced DC point at once
     append text ".ic v(tp)=1.2 v(tn)=1.0\n[dict get $setup divider_start]"
+    # the amplitude loop's integrator, where a preset run has given its working point
+    if {[dict exists $setup preset]} {
+        append text ".ic v([dict get $setup integrator])=[dict get $setup preset]\n"
+    }
     return $text
 }
 
