@@ -119,7 +119,8 @@ proc read_points {temperature wanted} {
         if {[catch {vco::read_point [file join $folder ${name}_$index.txt] $point_settle $stop $cycle_points} read]} {
             fail "$name, band $band at $level V: $read"
         }
-        dict set points [point_key $temperature $band $level] [dict create f [dict get $read f] vctrl [dict get $read vctrl]]
+        dict set points [point_key $temperature $band $level] [dict create f [dict get $read f] vctrl [dict get $read vctrl] \
+            swing [dict get $read swing]]
         incr index
     }
 }
@@ -282,11 +283,11 @@ foreach case $cases {
 }
 close $table
 set f [open [file join $folder drift_points.csv] w]
-puts $f "temperature_c,band,level_v,vctrl_v,f_hz"
+puts $f "temperature_c,band,level_v,vctrl_v,f_hz,swing_v"
 foreach key [lsort [dict keys $points]] {
     lassign $key temperature band level
-    puts $f [format "%d,%d,%.3f,%.4f,%.6e" $temperature $band [expr {$level / 1000.0}] \
-        [dict get $points $key vctrl] [dict get $points $key f]]
+    puts $f [format "%d,%d,%.3f,%.4f,%.6e,%.4f" $temperature $band [expr {$level / 1000.0}] \
+        [dict get $points $key vctrl] [dict get $points $key f] [dict get $points $key swing]]
 }
 close $f
 
