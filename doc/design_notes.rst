@@ -134,11 +134,12 @@ Oscillator
   VT3 by 0.22 V but VT4 by only 0.05 V, so the hot curve would bend, and its taps would no longer scale
   with VDD (VT3 130 mV low at ff), at 0.15 mA more. What remains must be cancelled in the tank or its
   bias rather than in the slice ladder.
-- In the same drift bench points at ss, the differential swing read 6 to 9 ns after each start was 0.34
-  to 0.46 V at -40 C and 0.56 to 0.70 V at 125 C over bands 3 to 8, so the swing rises by about 60%
-  when hot while the core's tail follows the beta multiplier. The varactors' large-signal capacitance
-  follows the swing, so much of the remaining drift is likely the swing's, which the amplitude loop
-  holds (drift bench, ss, schematic, 2026-12-23).
+- In the drift bench's points the differential swing, read 6 to 9 ns after each start, rose when hot:
+  at ss from 0.34 to 0.46 V (-40 C) to 0.56 to 0.70 V (125 C) over bands 3 to 8, at ff from 0.90 to
+  1.05 V to 1.08 to 1.21 V over bands 4 to 12 (drift bench, schematic, 2026-12-23). The core's tail
+  follows the beta multiplier, and the varactors' large-signal capacitance follows the swing. The swing
+  is not the whole cause, though, since ff drifts more (88.7 MHz) with a rise of 18% than ss (53.2 MHz)
+  with a rise of 60%. The drift is to be measured again on the regulated core.
 
 Behavioural model and loop bench
 --------------------------------
