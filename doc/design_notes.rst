@@ -126,6 +126,10 @@ Oscillator
   band 7) (drift bench, schematic, 2026-12-23). The row stays open. The upper taps move little, because
   a tap's share of the foot's change is the share of the ladder above it, while the drift is largest at
   high VCTRL.
+- The drift bench reads five static points a band (0.4 V to VDD - 0.4 V) only for the bands the search
+  tries or keeps, and runs the search one bit at a time, so it costs 255 to 284 CPU-s at ss (35 points)
+  and 351 to 372 CPU-s at ff (45 to 53 points), against about 600 planned. Reading all 16 bands at V_mid
+  at both ends would add 20 to 30 points.
 - Three stronger temperature terms were tried on the ladder alone (DC runs of the ladder at tt, ss and
   ff, -40 C to 125 C) and not taken into the core. A PMOS in triode above VT4 (gate at VSS) lowered VT4
   by only 0.02 to 0.03 V more over the range, because VT4 sits 0.105 V below VDD at tt and the PMOS's
