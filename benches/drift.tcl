@@ -31,8 +31,8 @@ set mid [expr {$vdd / 2}]
 set gain_low [expr {$vdd / 3}]
 set gain_high [expr {2 * $vdd / 3}]
 set intervals 4
-# as the vco bench reads its points
-set point_settle 6e-9
+# as the vco bench reads its points; the amplitude loop settles within 2% by about 14 ns from its preset
+set point_settle 14e-9
 set point_read 3e-9
 set step_max 4e-12
 set cycle_points 50
@@ -44,6 +44,12 @@ set cap_settle 6e-9
 set cap_step 6e-9
 set cap_window 1e-9
 set cap_step_max 2.5e-12
+# From a DC start the amplitude loop's integrator sits at its low rail and takes about 30 ns to reach
+# its working point, so one run at band 8 and V_mid at each end gives the preset for that end's decks.
+set preset_band 8
+set preset_stop 40e-9
+set preset_span 5e-9
+set integrator xvco.xswing.vz
 
 proc fail {message} {
     puts stderr "drift: $message"
@@ -51,7 +57,7 @@ proc fail {message} {
 }
 
 # BLOCKS PRESENT
-foreach cell {vco_core bias div2_cml cml2cmos tspc_div2 outbuf lpf} {
+foreach cell {vco_core swing_ctrl bias div2_cml cml2cmos tspc_div2 outbuf lpf} {
     if {![vco::has_cell $netlist $cell]} {
         fail "no $cell in $netlist"
     }
@@ -66,6 +72,19 @@ foreach temperature $temperatures {
     puts $f "[list .include $header]\n.temp $temperature"
     close $f
     set setup($temperature) [dict create header $file netlist $netlist root $root vdd $vdd divider_start $divider_start]
+    set name preset_[dict get $names $temperature]
+    set text [vco::preset_deck $setup($temperature) $preset_band $mid $control_ohm $preset_stop $step_max $integrator \
+        [file join $folder $name.txt]]
+    if {[catch {
+        vco::run_decks $folder 1 [list $name $text]
+        set data [wave::read [file join $folder $name.txt]]
+        set preset [vco::mean [wave::column $data time] [wave::column $data v($integrator)] \
+            [expr {$preset_stop - $preset_span}] $preset_stop]
+    } message]} {
+        fail "amplitude preset at $temperature C: $message"
+    }
+    dict set setup($temperature) integrator $integrator
+    dict set setup($temperature) preset $preset
 }
 
 # STATIC POINTS

@@ -50,6 +50,16 @@ proc vco::deck_common {setup band} {
     return $text
 }
 
+# One run at band and VCTRL level from a DC start, writing the integrator's voltage into file.
+proc vco::preset_deck {setup band level control_ohm stop step_max integrator file} {
+    set text "vco amplitude preset\n[vco::deck_common $setup $band]"
+    append text "vcs vcsrc 0 $level\nrcs vcsrc vctrl $control_ohm\n"
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append text "tran $step_max $stop 0 $step_max\n"
+    append text "wrdata $file v($integrator)\n.endc\n.end\n"
+    return $text
+}
+
 # alterparam lines that move a deck written by vco::deck_common to another band.
 proc vco::band_params {band vdd} {
     if {![string is entier -strict $band] || $band < 0 || $band > 15} {
