@@ -221,7 +221,14 @@ Oscillator
   1.05 V to 1.08 to 1.21 V over bands 4 to 12 (drift bench, schematic, 2026-12-23). The core's tail
   follows the beta multiplier, and the varactors' large-signal capacitance follows the swing. The swing
   is not the whole cause, though, since ff drifts more (88.7 MHz) with a rise of 18% than ss (53.2 MHz)
-  with a rise of 60%. The drift is to be measured again on the regulated core.
+  with a rise of 60%.
+- On the regulated core (swing control holding the tail, with the diode-footed ladder above) the drift
+  grew at ss: the frequency at V_mid falls 84.6 MHz in band 4 from -40 C to 125 C (64.5 MHz at 0.4 V
+  to 110.9 MHz at 1.31 V over bands 2 to 5), and the least margin is -340.9 mV, while the swing now
+  rises only from 0.80 to 0.95 V to 0.91 to 1.00 V (drift bench, ss, schematic, 2026-12-23,
+  658 CPU-s). The drift that remains does not follow the swing, and the larger swing, which sweeps
+  the varactors over more of their curve, is a likely part of the rise at ss. It must be cancelled in the tank itself (a temperature term with a reach
+  into every slice, or a wider fine range with C1 at least 25 times the VCTRL capacitance).
 
 Behavioural model and loop bench
 --------------------------------
