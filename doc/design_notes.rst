@@ -207,7 +207,8 @@ Oscillator
 - The drift bench reads five static points a band (0.4 V to VDD - 0.4 V) only for the bands the search
   tries or keeps, and runs the search one bit at a time, so it costs 255 to 284 CPU-s at ss (35 points)
   and 351 to 372 CPU-s at ff (45 to 53 points), against about 600 planned. Reading all 16 bands at V_mid
-  at both ends would add 20 to 30 points.
+  at both ends would add 20 to 30 points. On the regulated core each point settles for 14 ns from the
+  amplitude loop's preset instead of 6 ns, and the bench takes 658 CPU-s at ss and 866 at ff.
 - Three stronger temperature terms were tried on the ladder alone (DC runs of the ladder at tt, ss and
   ff, -40 C to 125 C) and not taken into the core. A PMOS in triode above VT4 (gate at VSS) lowered VT4
   by only 0.02 to 0.03 V more over the range, because VT4 sits 0.105 V below VDD at tt and the PMOS's
@@ -223,7 +224,8 @@ Oscillator
   is not the whole cause, though, since ff drifts more (88.7 MHz) with a rise of 18% than ss (53.2 MHz)
   with a rise of 60%.
 - On the regulated core (swing control holding the tail, with the diode-footed ladder above) the drift
-  grew at ss: the frequency at V_mid falls 84.6 MHz in band 4 from -40 C to 125 C (64.5 MHz at 0.4 V
+  grew: at ff the frequency at V_mid falls 133.3 MHz in band 7 and the least margin is -413.7 mV
+  (866 CPU-s), and at ss it falls 84.6 MHz in band 4 from -40 C to 125 C (64.5 MHz at 0.4 V
   to 110.9 MHz at 1.31 V over bands 2 to 5), and the least margin is -340.9 mV, while the swing now
   rises only from 0.80 to 0.95 V to 0.91 to 1.00 V (drift bench, ss, schematic, 2026-12-23,
   658 CPU-s). The drift that remains does not follow the swing, and the larger swing, which sweeps
