@@ -258,9 +258,48 @@ Oscillator
   takes the tail current, or a clamp that does not follow the beta multiplier, are the candidates.
 - Open: the VCTRL capacitance is 0.78 to 1.40 pF at tt, about three times the plan's 0.2 to 0.45 pF, which
   lowers the filter's effective capacitor ratio (see the design review, R1).
-- Open: the drift at band 8 is 87 MHz from -40 C to 125 C, 1.83 band steps. With a fine range of about
-  3.8 steps and up to 0.8 step of search error, one calibration holds about 80 C either side of its own
-  temperature (see the design review, S2).
+- One calibration did not hold from -40 C to 125 C. The drift bench takes the band and lock VCTRL that
+  the logic's rules pick at one end of the range, for five targets 12 MHz apart around 4.0 GHz and every
+  band the window's phase can leave, and the VCTRL that holds the same frequency at the other end. Its
+  least margin to the window was -74.4 mV at ss and -222.5 mV at ff against 50 mV, and the frequency at
+  V_mid fell 66.1 MHz (ss, band 4) and 101.3 MHz (ff, band 7) from -40 C to 125 C (drift bench,
+  schematic, signoff sim, 2026-12-23, slice ladder 2 um wide). The drift grows with VCTRL: at ff in
+  band 5 it is 92 MHz at 0.4 V and 122 MHz at 1.49 V, which is about the same added capacitance when hot
+  (near 4.6% of the tank) seen against a smaller varactor share. The slices' stepped biases now fall when
+  hot. The ladder's foot is an NMOS diode (1000/0.5) in weak inversion, whose V_GS falls about
+  0.7 mV/C, so from -40 C to 125 C the taps VT1 to VT4 fall by about 0.12, 0.08, 0.05 and 0.01 V
+  (ladder alone, ss and ff), with the taps at tt and 27 C within 3 mV of before. The margin is now
+  7.7 mV at ss and -140.4 mV at ff, and the drift at V_mid 53.2 MHz (ss, band 4) and 88.7 MHz (ff,
+  band 7) (drift bench, schematic, 2026-12-23). The row stays open. The upper taps move little, because
+  a tap's share of the foot's change is the share of the ladder above it, while the drift is largest at
+  high VCTRL.
+- The drift bench reads five static points a band (0.4 V to VDD - 0.4 V) only for the bands the search
+  tries or keeps, and runs the search one bit at a time, so it costs 255 to 284 CPU-s at ss (35 points)
+  and 351 to 372 CPU-s at ff (45 to 53 points), against about 600 planned. Reading all 16 bands at V_mid
+  at both ends would add 20 to 30 points. On the regulated core each point settles for 14 ns from the
+  amplitude loop's preset instead of 6 ns, and the bench takes 658 CPU-s at ss and 866 at ff.
+- Three stronger temperature terms were tried on the ladder alone (DC runs of the ladder at tt, ss and
+  ff, -40 C to 125 C) and not taken into the core. A PMOS in triode above VT4 (gate at VSS) lowered VT4
+  by only 0.02 to 0.03 V more over the range, because VT4 sits 0.105 V below VDD at tt and the PMOS's
+  resistance rises by less than half, and it pulled VT4 50 mV low at tt. Two diodes at the foot would
+  put the foot above VT1's 0.67 V. A second ladder for VT3 and VT4 with two diodes at its foot lowered
+  VT3 by 0.22 V but VT4 by only 0.05 V, so the hot curve would bend, and its taps would no longer scale
+  with VDD (VT3 130 mV low at ff), at 0.15 mA more. What remains must be cancelled in the tank or its
+  bias rather than in the slice ladder.
+- In the drift bench's points the differential swing, read 6 to 9 ns after each start, rose when hot:
+  at ss from 0.34 to 0.46 V (-40 C) to 0.56 to 0.70 V (125 C) over bands 3 to 8, at ff from 0.90 to
+  1.05 V to 1.08 to 1.21 V over bands 4 to 12 (drift bench, schematic, 2026-12-23). The core's tail
+  follows the beta multiplier, and the varactors' large-signal capacitance follows the swing. The swing
+  is not the whole cause, though, since ff drifts more (88.7 MHz) with a rise of 18% than ss (53.2 MHz)
+  with a rise of 60%.
+- On the regulated core (swing control holding the tail, with the diode-footed ladder above) the drift
+  grew: at ff the frequency at V_mid falls 133.3 MHz in band 7 and the least margin is -413.7 mV
+  (866 CPU-s), and at ss it falls 84.6 MHz in band 4 from -40 C to 125 C (64.5 MHz at 0.4 V
+  to 110.9 MHz at 1.31 V over bands 2 to 5), and the least margin is -340.9 mV, while the swing now
+  rises only from 0.80 to 0.95 V to 0.91 to 1.00 V (drift bench, ss, schematic, 2026-12-23,
+  658 CPU-s). The drift that remains does not follow the swing, and the larger swing, which sweeps
+  the varactors over more of their curve, is a likely part of the rise at ss. It must be cancelled in the tank itself (a temperature term with a reach
+  into every slice, or a wider fine range with C1 at least 25 times the VCTRL capacitance).
 
 Behavioural model and loop bench
 --------------------------------
@@ -435,3 +474,12 @@ Control logic
   by two. FB is now counted in half cycles, with a second synchroniser of the window on the falling edge
   of FB, and D is half the difference. D now spreads by at most one count in every case (logic bench on
   the RTL, 40 cases, no failure). This holds for a 50% duty cycle of FB, which is not measured yet.
+- The band search kept a band 46 MHz slow of its target in a few percent of window phases. Such a band
+  reads 253.06 counts at V_mid, so with the threshold at 254 (W_s less half a band step) its count
+  reads 254 whenever the window catches the extra PRE edge, and the search error grew to nearly one band
+  step, which leaves too little of the fine range for drift (design review, T6). The threshold is now
+  W_s - 1 (255), which holds the error within about 0.67 band step. With the RTL at 254, a target
+  where band 8 at tt counts 253.06 ended in band 8 in 4 of 64 FB start phases (41 to 44, one PRE
+  period). The logic bench now runs that target at six start phases, those four among them, and the
+  search ends in band 7 in each (logic bench on the RTL, tables from the schematic, 46 cases, no
+  failure, 2026-12-23).
