@@ -4,8 +4,7 @@
 # the swing and divider count of the lowest and highest band at both window ends.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root lib wave.tcl]
-source [file join $root lib vco_measure.tcl]
+source [file join $root lib vco_decks.tcl]
 source [file join $root lib start_state.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
@@ -63,8 +62,6 @@ if {$mode eq "crossing"} {
 set step_max 4e-12
 set cycle_points 50
 set control_ohm 1000
-set bit_ohm 100
-set output_load 200e-15
 set target 4.0e9
 set cap_band 8
 set cap_levels [list low $window_low mid $mid high $window_high]
@@ -97,16 +94,9 @@ proc fail {message} {
     exit 1
 }
 
-proc has_cell {netlist cell} {
-    set f [open $netlist]
-    set text [read $f]
-    close $f
-    return [regexp -line -nocase "^\\.subckt\\s+$cell\\s" $text]
-}
-
 # BLOCKS PRESENT
 foreach cell {vco_core swing_ctrl bias div2_cml cml2cmos tspc_div2 outbuf} {
-    if {![has_cell $netlist $cell]} {
+    if {![vco::has_cell $netlist $cell]} {
         fail "no $cell in $netlist"
     }
 }
@@ -121,41 +111,18 @@ if {[catch {start_state::divider_ic [list $netlist [file join $root spice div16.
     fail $divider_start
 }
 
-# DECKS
-proc common {band} {
-    global header netlist root vdd bit_ohm output_load divider_start integrator preset
-    set text "[list .include $header]\n[list .include $netlist]\n"
-    append text "[list .include [file join $root spice vco.spice]]\n"
-    append text "[list .include [file join $root spice div16.spice]]\n"
-    append text "[list .include [file join $root spice div4.spice]]\n"
-    # at ff the operating point failed on the varactor's inner node until every node had a 1 Tohm shunt
-    append text ".option method=trap rshunt=1e12\n"
-    append text "vdd vdd 0 {vdd}\nvddvco vddvco 0 {vdd}\n"
-    foreach bit {3 2 1 0} {
-        set level [expr {(($band >> $bit) & 1) * $vdd}]
-        append text "vb$bit b${bit}src 0 $level\nrb$bit b${bit}src b$bit $bit_ohm\n"
-    }
-    append text "xbias vdd 0 vdd ibvco ibcml ibbuf iucp iuvf bias\n"
-    append text "riucp iucp 0 5k\nriuvf iuvf 0 5k\n"
-    append text "xvco vddvco 0 tp tn vctrl b3 b2 b1 b0 ibvco vco\n"
-    append text "xdiv16 vdd 0 tp tn ibcml fb div16\nxdiv4 vdd 0 fb pre div4\n"
-    append text "xbuf vdd 0 tp tn clkout ibbuf outbuf\ncout clkout 0 $output_load\n"
-    # an unequal start lets the tank leave its balanced DC point at once
-    append text ".ic v(tp)=1.2 v(tn)=1.0\n$divider_start"
-    if {[info exists preset]} {
-        append text ".ic v($integrator)=$preset\n"
-    }
-    return $text
-}
+set setup [dict create header $header netlist $netlist root $root vdd $vdd divider_start $divider_start \
+    integrator $integrator]
 
+# DECKS
 proc point_level {i} {
     global window_low window_high intervals
     return [expr {$window_low + $i * ($window_high - $window_low) / $intervals}]
 }
 
 proc band_deck {band} {
-    global folder window_low intervals point_stop swing_to end_stop step_max control_ohm
-    set text "vco band $band\n[common $band]"
+    global setup folder window_low intervals point_stop swing_to end_stop step_max control_ohm
+    set text "vco band $band\n[vco::deck_common $setup $band]"
     append text ".param level=$window_low\n"
     append text "vcs vcsrc 0 {level}\nrcs vcsrc vctrl $control_ohm\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
@@ -178,94 +145,15 @@ proc band_deck {band} {
     return $text
 }
 
-proc cap_deck {} {
-    global folder cap_band cap_levels cap_current cap_hold_ohm cap_settle cap_step cap_step_max
-    set stop [expr {$cap_settle + $cap_step + 1e-9}]
-    set on [expr {$cap_settle + $cap_step}]
-    set text "vco control capacitance\n[common $cap_band]"
-    append text ".param level=[lindex $cap_levels 1]\n"
-    append text "vhold holdsrc 0 {level}\nrhold holdsrc vctrl $cap_hold_ohm\n"
-    append text ".param scale=1\n"
-    append text "istep 0 vctrl PWL(0 0 $cap_settle 0 [expr {$cap_settle + 10e-12}] {scale*$cap_current} $on {scale*$cap_current} [expr {$on + 10e-12}] 0)\n"
-    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    # Each level runs again with no step: VCTRL still drifts while the oscillator settles
-    # (at ff by as much as the step moves it), and the run alike but for the step cancels that.
-    foreach {name level} $cap_levels {
-        foreach {run scale} {step 1 still 0} {
-            append text "alterparam level=$level\nalterparam scale=$scale\nreset\n"
-            append text "tran $cap_step_max $stop 0 $cap_step_max\n"
-            append text "wrdata [file join $folder cap_${name}_$run.txt] v(vctrl)\n"
-        }
-    }
-    append text ".endc\n.end\n"
-    return $text
-}
-
-# RUNS
-proc check_log {name} {
-    global folder
-    set f [open [file join $folder $name.log]]
-    set output [read $f]
-    close $f
-    if {[regexp -line {^.*(Error|[Ii]nterrupted|[Tt]imestep too small|[Ss]ingular|aborted).*$} $output line]} {
-        fail "$name: $line"
-    }
-}
-
-proc finished {channel name log} {
-    global running failures
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    close $log
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        lappend failures "$name: $message"
-    }
-    incr running -1
-}
-
 proc run_all {decks} {
-    global folder parallel running failures
-    set running 0
-    set failures {}
-    foreach {name text} $decks {
-        while {$running >= $parallel} {
-            vwait running
-        }
-        set deck [file join $folder $name.sp]
-        set f [open $deck w]
-        puts $f $text
-        close $f
-        set log [open [file join $folder $name.log] w]
-        set channel [open "|ngspice -b [list $deck] 2>@1" r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list finished $channel $name $log]
-        incr running
-    }
-    while {$running > 0} {
-        vwait running
-    }
-    if {[llength $failures] > 0} {
-        fail "ngspice failed: [join $failures {; }]"
-    }
-    foreach {name text} $decks {
-        check_log $name
+    global folder parallel
+    if {[catch {vco::run_decks $folder $parallel $decks} message]} {
+        fail $message
     }
 }
 
-proc preset_deck {} {
-    global folder preset_band mid preset_stop step_max control_ohm integrator
-    set text "vco amplitude preset\n[common $preset_band]"
-    append text "vcs vcsrc 0 $mid\nrcs vcsrc vctrl $control_ohm\n"
-    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append text "tran $step_max $preset_stop 0 $step_max\n"
-    append text "wrdata [file join $folder preset.txt] v($integrator)\n.endc\n.end\n"
-    return $text
-}
-
-run_all [list preset [preset_deck]]
+run_all [list preset [vco::preset_deck $setup $preset_band $mid $control_ohm $preset_stop $step_max \
+    $integrator [file join $folder preset.txt]]]
 if {[catch {
     set data [wave::read [file join $folder preset.txt]]
     set preset [vco::mean [wave::column $data time] [wave::column $data v($integrator)] \
@@ -273,10 +161,12 @@ if {[catch {
 } message]} {
     fail "amplitude preset: $message"
 }
+dict set setup preset $preset
 
 set decks {}
 if {$mode eq "curves"} {
-    lappend decks cap [cap_deck]
+    lappend decks cap [vco::cap_deck $setup $cap_band $cap_levels $cap_current $cap_hold_ohm $cap_settle \
+        $cap_step $cap_step_max $folder cap]
 }
 foreach band $band_list {
     lappend decks band$band [band_deck $band]
@@ -287,22 +177,7 @@ run_all $decks
 # TUNING CURVES
 proc read_point {file from to} {
     global cycle_points
-    set data [wave::read $file]
-    set times [wave::column $data time]
-    set difference [wave::column $data vd]
-    set edges [wave::window [wave::crossings $times $difference 0 rise] $from $to]
-    set step [vco::mean_step $times $from $to]
-    set simulated [wave::frequency $edges]
-    if {$simulated * $step > 1.0 / $cycle_points} {
-        error "[format %.0f [expr {1 / ($simulated * $step)}]] points a cycle in [file tail $file]"
-    }
-    return [dict create \
-        f [vco::trap_frequency $simulated $step] \
-        vctrl [vco::mean $times [wave::column $data v(vctrl)] $from $to] \
-        swing [vco::swing $times $difference $from $to] \
-        current [expr {-[vco::mean $times [wave::column $data i(vddvco)] $from $to]}] \
-        common [vco::mean $times [wave::column $data vcm] $from $to] \
-        data $data edges $edges]
+    return [vco::read_point $file $from $to $cycle_points]
 }
 
 # Divider half periods at one end: a toggle output spends ratio/2 oscillator cycles high
@@ -429,13 +304,8 @@ set on [expr {$cap_settle + $cap_step}]
 set capacitances {}
 foreach {name level} [expr {$mode eq "curves" ? $cap_levels : {}}] {
     if {[catch {
-        set step [wave::read [file join $folder cap_${name}_step.txt]]
-        set still [wave::read [file join $folder cap_${name}_still.txt]]
-        set times [wave::column $step time]
-        set moved [lmap v [wave::column $step v(vctrl)] r [wave::resample [wave::column $still time] \
-            [wave::column $still v(vctrl)] $times] {expr {$v - $r}}]
-        lappend capacitances $name [vco::step_capacitance $times $moved \
-            $cap_current $cap_settle $on $cap_window $cap_hold_ohm 0]
+        lappend capacitances $name [vco::read_capacitance $folder cap_$name $cap_current $cap_settle $on \
+            $cap_window $cap_hold_ohm]
     } message]} {
         fail "control capacitance at $name: $message"
     }
