@@ -45,7 +45,7 @@ T {string unit} 1360 1350 0 0 0.15 0.15 {}
 T {string unit} 1640 1350 0 0 0.15 0.15 {}
 T {string unit} 1920 1350 0 0 0.15 0.15 {}
 T {7 in series, ~45 kohm for 20 uA} 2200 1350 0 0 0.15 0.15 {}
-T {matches M23: I_u to the pump} 2480 1350 0 0 0.15 0.15 {}
+T {W 3.3 against M23's 4: 16.5 uA to the pump, an 8.25 uA unit that puts tt mid-table} 2480 1350 0 0 0.15 0.15 {}
 T {matches M23: I_u to vforce} 2760 1350 0 0 0.15 0.15 {}
 T {WIRE LOADS} -40 1440 0 0 0.3 0.3 {}
 T {wire load estimate, ~200 um} 240 1610 0 0 0.15 0.15 {}
@@ -289,7 +289,7 @@ C {sky130_fd_pr/res_high_po.sym} 2260 1300 0 0 {name=R12 W=1.41 L=27.6 model=res
 C {lab_pin.sym} 2260 1270 0 1 {name=l128 sig_type=std_logic lab=RU6}
 C {lab_pin.sym} 2260 1330 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2240 1300 0 0 {name=l130 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 1300 0 0 {name=M24 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 1300 0 0 {name=M24 L=2 W=3.3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

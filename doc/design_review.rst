@@ -172,14 +172,16 @@ they say otherwise.
      - Ripple run on the real oscillator load, at the trim table's codes, with K_vco from a settled
        oscillator; find the ripple at VDD - 0.4 V.
      - pump bench; row reference_spur
-     - not run on the committed pump: one attempt (design notes, pump) met the row at every corner but
-       cost 20 CPU-minutes a run and raised the static phase error, and was not adopted (open)
+     - run: the ripple run has the oscillator on VCTRL at code 8 and K_vco comes from a 24 ns run read
+       from 14 ns; spur -53.0, -53.6 and -52.7 dBc at tt, ss and ff (pump bench, 2026-12-23, met). The
+       ripple at the top is still 2.7 to 3.5 times that at mid window (T2)
    * - L6
      - 41.2 ps static phase error in sample 4 of 16 at tt; trim steps of 9 to 10% at codes 3 and 4.
      - moderate
      - Better matching in the pump; a trim recentred on the measured gain.
      - row static_phase_error_mismatch over 16 samples; trim table at every corner
-     - not run since the review; open
+     - run: 15.6 to 49.2 ps over 16 samples at tt, three over 40 (open). The follower's offset under
+       mismatch (T9) now dominates, and the 40 um switches of T2 raise its cost a mV
    * - L7
      - The model run is stopped after 300 s and rerun with a shorter step; the pump bench falls back to
        a bench source; the buffer bench takes an ideal 100 uA bias.
@@ -198,4 +200,136 @@ they say otherwise.
      - A swing independent of mobility and resistor corner; dividers that count at the lowest swing;
        the crossing cases as project rows.
      - project rows on a short oscillator bench at the crossings
-     - not run yet; open
+     - run: see T4. The amplitude loop holds 0.839 to 0.973 V at the corners; two crossings stay open
+       (T11, T12)
+
+Review of the calibrating loop
+------------------------------
+
+The calibrating loop was read once more after the control logic landed, with short runs of the pump and
+the oscillator alone, and ten findings came back (T1 to T10). Three more came from the runs made to close
+them (T11 to T13). Figures in the status column are schematic runs of the named bench with
+``signoff sim`` on 2026-12-23 unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - Ten cycles of a 250 ps lead at code 7 deliver 0.80 to 1.27 of the nominal charge, because the
+       dummy-node follower sinks through one unit device while an unbalanced pulse puts the whole
+       pump current into VD, so VD walks up to 60 mV from VCTRL.
+     - serious
+     - A fast follower (AC-coupled pair driving a push-pull output) beside the slow loop of amplifier
+       D, which nulls its DC difference. The first-cycle shortfall that remains is charge sharing at the
+       switch nodes (about 0.5 pF at PS) with VCTRL's own 60 to 80 mV step inside each pulse.
+     - pump bench, ten-cycle lead and lag trains at codes 8 and 15 with the oscillator on VCTRL; rows
+       pump_train_first_tenth, pump_train_held
+     - run: VD walks 26 mV at code 15 against 60 to 80 mV before. First against tenth cycle 30.8, 46.6
+       and 22.3% and against the held current 38.3, 50.3 and 29.2% at tt, ss and ff (limit 5, open)
+   * - T2
+     - The idle switch nodes sit 0.28 V above and 0.18 V below VCTRL at 414 uA, so the source has
+       about 0.12 V at VDD - 0.4 V, and the ripple there is 22 mV at every corner.
+     - serious
+     - PMOS steering halves of 40 um.
+     - pump bench ripple at the three window points with the oscillator on VCTRL; row reference_spur
+     - run: the source keeps 134 to 141 mV above saturation at code 15 and VDD - 0.4 V at every corner
+       (23 to 28 mV before); spur -53.0, -53.6 and -52.7 dBc (met). The ripple at the top is 2.7 to
+       3.5 times that at mid window against twice (open)
+   * - T3
+     - The logic picks codes 2 to 5 out of 0 to 15, so one step is 6 to 10% of the current.
+     - moderate
+     - TRIM_T3_FIX
+     - model bench trim table at tt, ss and ff
+     - TRIM_T3_STATUS
+   * - T4
+     - The swing is 0.39 to 0.43 V with divider miscounts at tt process, 1.71 V, -40 C with resistors
+       and capacitors high; the drift is 87 MHz over 165 C.
+     - serious
+     - The tail is regulated by an amplitude loop (swing_ctrl): peak followers on TP and TN against a
+       replica on the tank's common-mode tap, a reference 0.17 of VDD above the replica, and an
+       integrator that takes current from the tail's input.
+     - vco bench; crossing rows (bands 0 and 15 at both window ends, -40 and 125 C, 1.71 and 1.89 V at
+       every corner)
+     - run: vco rows met at tt, ss and ff (swing 0.839 to 0.973 V, no miscount). Crossing swing 0.718 to
+       1.402 V: 1.402 V at ff, 125 C, 1.89 V misses 1.3 (open, T12); 3 miscounts at ss, -40 C, 1.71 V
+       (open, T11). The three crossings that signoff's at cannot pair were run by hand once: 0.715 to
+       1.198 V, no miscount
+   * - T5
+     - Wire loads sit on the ports only.
+     - moderate
+     - Estimates from floorplan lengths on the pump's PS, NS, PB and VD and its leg-3 gate nets, the
+       core's tail, leg and gate nodes, the bias block's gate lines and ladder ends, and swing_ctrl's
+       nets, each with its reason beside it.
+     - the netlists; every row
+     - done for cp, vco_core, bias and swing_ctrl; vforce and the dividers still carry port loads only
+   * - T6
+     - With the threshold at 254 a band 46 MHz slow is kept in about 6% of window phases, and the
+       drift of 87 MHz does not fit half the fine range.
+     - serious
+     - Threshold 255 in the RTL, the register table and lib/calibration.tcl. A weak-inversion diode at
+       the foot of the slice ladder lowers its low taps when hot.
+     - logic bench case slow_band (band 8 counting 253.06); drift bench, row drift_after_calibration
+       at ss and ff
+     - run: at 254 the slow band was kept in 4 of 64 phases, at 255 in none (logic bench, 46 cases, 0
+       failures). Drift margin -340.9 mV at ss and -413.7 mV at ff on the regulated core against at
+       least 50 (open, T13)
+   * - T7
+     - After trim the model crosses at 3.38 MHz at tt and 2.74 MHz at ss, 19% apart.
+     - serious
+     - TRIM_T7_FIX
+     - model bench, f_c after trim at 245, 250 and 255 MHz at every corner
+     - TRIM_T7_STATUS
+   * - T8
+     - The margin script has no tuning lag and no slice admittance, which overstates the margin by
+       about 3 deg at 4 to 5 MHz.
+     - moderate
+     - The margin script (model/jitter_budget.py) carries the slices' direct share and lag and the
+       capacitance that reaches VCTRL through their bias network, fitted per corner.
+     - tests/test_jitter_budget.py; model bench
+     - TRIM_T8_STATUS
+   * - T9
+     - A standing follower error becomes static phase error at about 1.4 to 1.7 ps a mV.
+     - moderate
+     - The slow loop of amplifier D holds the DC difference; a DC loop whose accuracy does not rest
+       on device size (auto-zeroed or chopped) is not built.
+     - pump bench, VD - VCTRL in lock at three window points in every run; rows pump_follower_error
+       and pump_follower_error_mismatch
+     - run: 1.26, 0.84 and 1.35 mV at tt, ss and ff (met); 3.4 to 20.5 mV over 16 samples (open). The
+       static phase error under mismatch reaches 49.2 ps (open, L6)
+   * - T10
+     - A detector referred to VDD reads a stopped core as a large swing and holds the tail off.
+     - moderate
+     - The detector reads the swing against the tank's own common mode, and the tail is clamped at
+       1.75 times the plain bias until the swing passes a floor.
+     - start-up bench: tank at VDD with the integrator at 0 V, then a 200 ns tail-off pulse; rows
+       startup, restart, startup_swing_low and startup_swing_high
+     - run: start 217.5, 258.7 and 178 ns, restart 23.3, 41.8 and 26.8 ns, swing 0.909, 0.940 and
+       0.802 V at tt, ss and ff, no miscount (met)
+   * - T11
+     - The dividers miscount 3 times at ss, -40 C, 1.71 V in band 0 at both window ends and band 15 at
+       the top, with 0.79 to 0.98 V of swing.
+     - serious
+     - none yet: the chain is too slow there at 3.5 GHz and above (a larger IB_CML or a faster chain)
+     - crossing row crossing_divider_count
+     - open
+   * - T12
+     - The regulated swing rises from 0.72 V cold to 1.40 V hot at ff, 1.89 V, because the followers'
+       loss grows hot.
+     - moderate
+     - none yet
+     - crossing row crossing_swing_high
+     - open
+   * - T13
+     - The regulated core drifts 84.6 MHz (ss, band 4) and 133.3 MHz (ff, band 7) from -40 to 125 C, more
+       than the first core, and a ladder term barely reaches the upper taps.
+     - serious
+     - none yet: a term in the tank itself, or a wider fine range with C1 of at least 60 pF
+     - drift bench
+     - open
