@@ -187,11 +187,119 @@ Oscillator
 - The VCTRL capacitance read 37 pF at ff at the bottom of the window. VCTRL was still drifting as the
   oscillator settled, by as much as the 5 uA test step moved it. Each level now runs a second time
   without the step, and the capacitance is taken from the difference of the two runs.
+- The swing followed the tail's beta-multiplier bias, whose current falls with higher mobility and
+  higher res_high_po while the coil's loss does not move: 0.39 to 0.43 V with 6 divider miscounts at tt,
+  1.71 V, -40 C with resistors and capacitors high, 0.42 V with 32 miscounts at ss, 1.71 V, -40 C with
+  them high, and 1.08 to 1.10 V at ss, 125 C with them low (design review, L8 and T4). The tail is now
+  regulated by swing_ctrl, a leaf beside vco_core that drives the tail mirror's input. NMOS peak
+  followers on TP and TN are compared with a replica on the tank's own common-mode tap, so a stopped
+  core with both nodes at VDD reads no swing (design review, T10). The reference adds 0.2 of VDD less
+  the replica's source, from a resistor divider. A PMOS-input integrating amplifier (20 kohm and 0.1 pF)
+  drives a degenerated device that takes current from the tail input, and a switch in series with it
+  stays open, holding the tail at its clamp of 1.75 times the plain bias, until the detector passes a
+  floor.
+- With a reference offset of 0.4 of VDD less the replica's source and a 250 uA clamp, the loop sat at
+  its clamp with 1.37 V of swing (scratch deck at tt, band 8). The followers lose about 0.2 V to their
+  short conduction near each peak at 4 GHz, so the detector read 0.48 V against 0.63 V. The offset is
+  now 0.2 of it and the followers are 8/0.15.
+- The amplifier's PMOS of regular threshold left its tail no headroom (about 1 V of threshold, the tail
+  node at VDD), so it delivered about 1.5 uA of its 25 uA and the integrator moved at 15 mV/ns. Its
+  pair, tail and bias mirror are now lvt.
+- From a DC start the integrator sat at 0 V and took about 50 ns to reach the threshold of the device it
+  drives (scratch deck at tt, band 8), while the vco bench reads its points 6 to 12 ns after the start.
+  A replica of that device now holds the integrator near its threshold, and the loop settles within
+  25 to 35 ns from DC. The vco bench runs one 40 ns preset at band 8 and V_mid and starts every deck
+  with the integrator at that run's final value, then reads the points from 14 ns and the swing from 15
+  to 20 ns.
+- The loop ran in a limit cycle at ff in band 15, the swing moving between 0.36 and 1.17 V every 13 ns
+  (scratch deck from DC), because the current-taking device's gain grows at ff. A 1.5 kohm resistor
+  in its source now sets that gain, and the same start settles at 0.91 V after one dip to 0.76 V.
+- With the offset at 0.2 the swing rose with temperature, from 0.85 V at tt, 1.71 V, -40 C to 1.23 V at tt,
+  1.89 V, 125 C (crossing bench, schematic, 2026-12-23) and 1.13 to 1.21 V at ss, 1.71 V, 125 C with
+  resistors and capacitors low (the same bench run by hand on that model set), against 0.92 to 1.00 V at
+  tt. The followers' loss grows as their mobility falls, so the loop asks for more swing hot. The offset
+  is now 0.17, which centres the swing nearer 0.9 V; the detector's temperature term is not cancelled.
+  The vco bench then gives 0.839 to 0.914 V at tt, 0.930 to 0.973 V at ss and 0.850 to 0.900 V at ff with
+  no divider miscount, in 725, 620 and 714 CPU-s on a shared machine (schematic, signoff sim,
+  2026-12-23).
+- The amplitude loop was checked at tt, V_mid, in bands 0 and 15 with a 10 fC kick into its integrator
+  (scratch deck with the bench's settings). The swing dipped by 61 and 43 mV and recovered within about
+  15 ns with no overshoot beyond 1 mV, so the loop is well damped in both bands. The frequency moved by
+  about 34 and 20 MHz per volt of swing; with the swing moving by 0.07 V per volt of VCTRL in band 15
+  (crossing bench at tt, -40 C, 1.71 V, offset 0.2) this is about 1.0% of K_vco (137 MHz/V there), and
+  less in band 0, where the swing was flat across the window.
+- The start-up bench began from all nodes at 0 V, which never meets the dead state of design review T10.
+  It now starts with both tank nodes at VDD and the integrator at 0 V, and from 380 ns a kit switch on
+  the oscillator's bias input holds the tail off for 200 ns. A first try put the pulse at 300 ns, and the
+  bench failed because the frequency was still moving by 0.2% over the 50 ns before it, as VCTRL settles
+  from vforce until about 280 ns. The run is now 720 ns at the same 5 ps step.
+- The crossings of design review L8 and T4 are held by the crossing mode of the vco bench, which runs
+  bands 0 and 15 at both window ends after the same 40 ns preset, each for 22 ns at 4 ps, and reads the
+  swing over the last 3 ns and the divider count over the whole run. Its rows run at -40 and 125 C and
+  1.71 and 1.89 V at every corner. Each run cost 80 to 115 CPU-s at 22 ns (2026-12-23).
+- The crossing bench counted divider errors at all four points at ss, -40 C, 1.71 V, with a swing of
+  0.79 to 0.97 V. The dividers there make their first FB edge only at 17 ns, so PRE had no whole half
+  period in the 22 ns run; over 40 ns (scratch deck, band 15 at 0.4 V) FB gives 8 cycles a half period
+  from 17.3 ns and PRE 32 from 24.6 ns. The crossing runs now go to 40 ns, at 142 to 169 CPU-s a run.
+  Why the chain starts late there was not found.
+- Open: with 40 ns runs the dividers still miscount at ss, -40 C, 1.71 V in band 0 at both window ends
+  and in band 15 at the top (3 points of 4, swing 0.79 to 0.98 V, crossing bench, 2026-12-23), so the
+  chain is too slow there at 3.5 GHz and above whatever the swing. The tt and ff crossings counted right
+  in 22 ns runs. Raising the divider's bias (IB_CML) or speeding the chain is left open.
+- signoff's at cannot pair a process with the other resistor and capacitor corner, so three crossings
+  of design review L8 and T4 were run once by hand with the crossing mode on the kit's model sets
+  (schematic, 2026-12-23): tt, 1.71 V, -40 C with resistors and capacitors high gave 0.761 to 0.834 V
+  and no miscount, and ff, 1.89 V, -40 C with them high 0.715 to 0.785 V and no miscount (40 ns runs);
+  ss, 1.71 V, 125 C with them low gave 1.125 to 1.198 V and no miscount (22 ns runs).
+- Open: at ff, 125 C, 1.89 V the swing reached 1.40 V in band 15 at the top of the window (1.19 to 1.40 V
+  over the four points, crossing bench, 2026-12-23), over the 1.3 V limit, and 1.20 V at tt with the
+  same temperature and supply. The integrator sat at 1.40 V there, near the top of its range, so the
+  loop probably runs out of range where the plain bias is strongest. A wider range for the device that
+  takes the tail current, or a clamp that does not follow the beta multiplier, are the candidates.
 - Open: the VCTRL capacitance is 0.78 to 1.40 pF at tt, about three times the plan's 0.2 to 0.45 pF, which
   lowers the filter's effective capacitor ratio (see the design review, R1).
-- Open: the drift at band 8 is 87 MHz from -40 C to 125 C, 1.83 band steps. With a fine range of about
-  3.8 steps and up to 0.8 step of search error, one calibration holds about 80 C either side of its own
-  temperature (see the design review, S2).
+- One calibration did not hold from -40 C to 125 C. The drift bench takes the band and lock VCTRL that
+  the logic's rules pick at one end of the range, for five targets 12 MHz apart around 4.0 GHz and every
+  band the window's phase can leave, and the VCTRL that holds the same frequency at the other end. Its
+  least margin to the window was -74.4 mV at ss and -222.5 mV at ff against 50 mV, and the frequency at
+  V_mid fell 66.1 MHz (ss, band 4) and 101.3 MHz (ff, band 7) from -40 C to 125 C (drift bench,
+  schematic, signoff sim, 2026-12-23, slice ladder 2 um wide). The drift grows with VCTRL: at ff in
+  band 5 it is 92 MHz at 0.4 V and 122 MHz at 1.49 V, which is about the same added capacitance when hot
+  (near 4.6% of the tank) seen against a smaller varactor share. The slices' stepped biases now fall when
+  hot. The ladder's foot is an NMOS diode (1000/0.5) in weak inversion, whose V_GS falls about
+  0.7 mV/C, so from -40 C to 125 C the taps VT1 to VT4 fall by about 0.12, 0.08, 0.05 and 0.01 V
+  (ladder alone, ss and ff), with the taps at tt and 27 C within 3 mV of before. The margin is now
+  7.7 mV at ss and -140.4 mV at ff, and the drift at V_mid 53.2 MHz (ss, band 4) and 88.7 MHz (ff,
+  band 7) (drift bench, schematic, 2026-12-23). The row stays open. The upper taps move little, because
+  a tap's share of the foot's change is the share of the ladder above it, while the drift is largest at
+  high VCTRL.
+- The drift bench reads five static points a band (0.4 V to VDD - 0.4 V) only for the bands the search
+  tries or keeps, and runs the search one bit at a time, so it costs 255 to 284 CPU-s at ss (35 points)
+  and 351 to 372 CPU-s at ff (45 to 53 points), against about 600 planned. Reading all 16 bands at V_mid
+  at both ends would add 20 to 30 points. On the regulated core each point settles for 14 ns from the
+  amplitude loop's preset instead of 6 ns, and the bench takes 658 CPU-s at ss and 866 at ff.
+- Three stronger temperature terms were tried on the ladder alone (DC runs of the ladder at tt, ss and
+  ff, -40 C to 125 C) and not taken into the core. A PMOS in triode above VT4 (gate at VSS) lowered VT4
+  by only 0.02 to 0.03 V more over the range, because VT4 sits 0.105 V below VDD at tt and the PMOS's
+  resistance rises by less than half, and it pulled VT4 50 mV low at tt. Two diodes at the foot would
+  put the foot above VT1's 0.67 V. A second ladder for VT3 and VT4 with two diodes at its foot lowered
+  VT3 by 0.22 V but VT4 by only 0.05 V, so the hot curve would bend, and its taps would no longer scale
+  with VDD (VT3 130 mV low at ff), at 0.15 mA more. What remains must be cancelled in the tank or its
+  bias rather than in the slice ladder.
+- In the drift bench's points the differential swing, read 6 to 9 ns after each start, rose when hot:
+  at ss from 0.34 to 0.46 V (-40 C) to 0.56 to 0.70 V (125 C) over bands 3 to 8, at ff from 0.90 to
+  1.05 V to 1.08 to 1.21 V over bands 4 to 12 (drift bench, schematic, 2026-12-23). The core's tail
+  follows the beta multiplier, and the varactors' large-signal capacitance follows the swing. The swing
+  is not the whole cause, though, since ff drifts more (88.7 MHz) with a rise of 18% than ss (53.2 MHz)
+  with a rise of 60%.
+- On the regulated core (swing control holding the tail, with the diode-footed ladder above) the drift
+  grew: at ff the frequency at V_mid falls 133.3 MHz in band 7 and the least margin is -413.7 mV
+  (866 CPU-s), and at ss it falls 84.6 MHz in band 4 from -40 C to 125 C (64.5 MHz at 0.4 V
+  to 110.9 MHz at 1.31 V over bands 2 to 5), and the least margin is -340.9 mV, while the swing now
+  rises only from 0.80 to 0.95 V to 0.91 to 1.00 V (drift bench, ss, schematic, 2026-12-23,
+  658 CPU-s). The drift that remains does not follow the swing, and the larger swing, which sweeps
+  the varactors over more of their curve, is a likely part of the rise at ss. It must be cancelled in the tank itself (a temperature term with a reach
+  into every slice, or a wider fine range with C1 at least 25 times the VCTRL capacitance).
 
 Behavioural model and loop bench
 --------------------------------
@@ -432,3 +540,12 @@ Control logic
   by two. FB is now counted in half cycles, with a second synchroniser of the window on the falling edge
   of FB, and D is half the difference. D now spreads by at most one count in every case (logic bench on
   the RTL, 40 cases, no failure). This holds for a 50% duty cycle of FB, which is not measured yet.
+- The band search kept a band 46 MHz slow of its target in a few percent of window phases. Such a band
+  reads 253.06 counts at V_mid, so with the threshold at 254 (W_s less half a band step) its count
+  reads 254 whenever the window catches the extra PRE edge, and the search error grew to nearly one band
+  step, which leaves too little of the fine range for drift (design review, T6). The threshold is now
+  W_s - 1 (255), which holds the error within about 0.67 band step. With the RTL at 254, a target
+  where band 8 at tt counts 253.06 ended in band 8 in 4 of 64 FB start phases (41 to 44, one PRE
+  period). The logic bench now runs that target at six start phases, those four among them, and the
+  search ends in band 7 in each (logic bench on the RTL, tables from the schematic, 46 cases, no
+  failure, 2026-12-23).

@@ -4,7 +4,7 @@ namespace eval calibration {
     variable clock_ratio 4
     variable search_window 256
     variable gain_window 512
-    variable threshold 254
+    variable threshold 255
     # The pump gives (20 + 3 code) x 8.25 uA. The target puts tt at 250 MHz on code 9 and every
     # corner and reference on codes 7 to 13, where a step is at most 7.5%.
     variable trim_target 2750
