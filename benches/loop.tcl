@@ -577,11 +577,11 @@ proc preset_deck {} {
 run_all [list preset [preset_deck]]
 set data [read_run preset]
 if {[catch {loop::mean [wave::column $data time] [wave::column $data v(xvco.xswing.vz)] \
-        [expr {$preset_stop - $preset_span}] $preset_stop} preset]} {
-    fail "amplitude preset: $preset"
+        [expr {$preset_stop - $preset_span}] $preset_stop} amplitude_preset]} {
+    fail "amplitude preset: $amplitude_preset"
 }
-append block_start ".ic v(xvco.xswing.vz)=$preset\n"
-append loop_start ".ic v(xpll.xvco.xswing.vz)=$preset\n"
+append block_start ".ic v(xvco.xswing.vz)=$amplitude_preset\n"
+append loop_start ".ic v(xpll.xvco.xswing.vz)=$amplitude_preset\n"
 
 # BAND SEARCH
 proc fit_point {band name} {
@@ -1055,7 +1055,7 @@ proc print_fit {} {
     global fast_fit slow_fit mid
     puts "band = $band"
     puts "trim_code = $trim"
-    puts [format "fit_amplitude_preset_v = %.4f" $::preset]
+    puts [format "fit_amplitude_preset_v = %.4f" $::amplitude_preset]
     foreach count $search_counts step {1 2 3 4} {
         puts [format "search_count_%d = %.2f" $step $count]
     }
