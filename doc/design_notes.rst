@@ -531,7 +531,7 @@ Behavioural model and loop bench
   the vco bench's preset once (band 8 at V_mid for 40 ns, the integrator read over its last 5 ns,
   1.2328 V at tt) and start every oscillator deck from it. Its first form kept the preset in the
   variable that holds the loop bench's 250 ps step, so the loop bench at tt (code 9 at the 10 uA unit,
-  2026-12-23) shifted REF by 1.23 s, modulo the period 1.09 ns, and the step run slipped cycles
+  2026-12-23) shifted REF by 1.23 s, 3.35 ns within the 4 ns period, and the step run slipped cycles
   (ratio 12,224 ppm, agreement and residual read 0.0). The preset has its own name now; the loop
   bench has not been run again since.
 
