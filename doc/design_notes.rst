@@ -527,7 +527,8 @@ Behavioural model and loop bench
   calculation, and about 4.6 MHz and 56 deg at ff from the ff fits before the merge. The bias block
   now gives the pump 16.5 uA of I_u (8.25 uA a unit), and the model bench at tt on it (2026-12-23,
   schematic fits) picks codes 10, 9 and 8 at 245, 250 and 255 MHz with f_c of 3.921, 3.952 and
-  3.906 MHz and phase margins of 59.96, 59.33 and 60.04 deg. ss and ff have not been run on it.
+  3.906 MHz and phase margins of 59.96, 59.33 and 60.04 deg, the worst step in use 6.82% with five
+  codes to spare, in 1,262 CPU-s. ss and ff have not been run on it.
 - The loop and model benches read their oscillator fits from 14 ns on, but the regulated core's
   amplitude loop takes about 30 ns from a DC start to reach its working point. Both benches now run
   the vco bench's preset once (band 8 at V_mid for 40 ns, the integrator read over its last 5 ns,
