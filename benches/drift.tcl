@@ -243,6 +243,8 @@ foreach {calibrated running} [list [lindex $temperatures 0] [lindex $temperature
 # The worst case each way: pump current from the trim the calibration end's D picks, K_vco from
 # the running end's curve, filter and VCTRL capacitance measured at the running end, and the
 # project's margin script. A lock point beyond the window is taken at the window's edge.
+# This bench fits no tuning lag, so the script runs in its static form (all tuning direct, the
+# step capacitance at once, no loop delay), which reads the margin about 3 deg high at 4 to 5 MHz.
 proc filter_values {temperature} {
     global setup folder names
     set name filter_[dict get $names $temperature]
@@ -276,7 +278,8 @@ proc loop_figures {case} {
     set f [open $json w]
     puts $f "{\"loop\": {\"reference_hz\": $reference, \"ratio\": 16, \"pump_a\": [calibration::pump_current $code],\
  \"kvco_hz_v\": [drift::slope_at $volts $hertz $level], \"r_ohm\": $resistance, \"c1_f\": $c1, \"c2_f\": $c2,\
- \"vctrl_cap_f\": $capacitance, \"sampling_delay_s\": [expr {0.5 / $reference}]}}"
+ \"vctrl_cap_f\": $capacitance, \"slice_cap_f\": 0, \"lag_direct\": 1, \"lag_time_s\": 0,\
+ \"loop_delay_s\": 0, \"sampling_delay_s\": [expr {0.5 / $reference}]}}"
     close $f
     set script "import json, sys\nsys.path.insert(0, sys.argv\[1\])\nimport jitter_budget as budget\n"
     append script "loop = budget.loop_parameters(json.load(open(sys.argv\[2\])))\n"
