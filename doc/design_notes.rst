@@ -246,6 +246,21 @@ Oscillator
   and in band 15 at the top (3 points of 4, swing 0.79 to 0.98 V, crossing bench, 2026-12-23), so the
   chain is too slow there at 3.5 GHz and above whatever the swing. The tt and ff crossings counted right
   in 22 ns runs. Raising the divider's bias (IB_CML) or speeding the chain is left open.
+- After the 40 ns runs (the first attempt), two more changes to the divider chain were tried on a
+  copy of the cells, each run with the crossing bench at ss, -40 C, 1.71 V (schematic, 2026-12-23).
+  The first FB edges below were read from the runs' waveforms. Neither change is in the cells yet.
+
+  - Attempt 2 raised the divider's share of the bias block by half (M14 in the bias block from 4 to 6
+    units, so IB_CML and both tails of div2_cml grow 1.5 times). No point miscounted, the swing was
+    0.778 to 0.973 V, and FB made its first edge at 7.5 to 8.0 ns instead of 17 ns. This meets the
+    row at that combination. At ff, 125 C, 1.89 V the same copy also counted right, with a swing of
+    1.192 to 1.398 V as before. From the mirror ratios the divider draws about 0.7 mA more at tt
+    (about 1.3 mW), which was not simulated. It is not adopted yet because its corner runs did not
+    fit this session.
+  - Attempt 3 doubled the first inverters of cml2cmos (M1 to M4 and M11 to M14 from one unit to two)
+    with the bias unchanged. One point still miscounted (band 0 at the top of the window, 4.414 GHz),
+    against three, and FB made its first edge at 8.1 to 11.2 ns. It misses the row and is not adopted.
+
 - signoff's at cannot pair a process with the other resistor and capacitor corner, so three crossings
   of design review L8 and T4 were run once by hand with the crossing mode on the kit's model sets
   (schematic, 2026-12-23): tt, 1.71 V, -40 C with resistors and capacitors high gave 0.761 to 0.834 V
@@ -256,6 +271,22 @@ Oscillator
   same temperature and supply. The integrator sat at 1.40 V there, near the top of its range, so the
   loop probably runs out of range where the plain bias is strongest. A wider range for the device that
   takes the tail current, or a clamp that does not follow the beta multiplier, are the candidates.
+- After the lower reference offset (the first attempt), two more changes to the amplitude loop were
+  tried on a copy of the cells, each run with the crossing bench at ff, 125 C, 1.89 V (schematic,
+  2026-12-23). Neither change is in the cells yet.
+
+  - Attempt 2 doubled the width of the device that takes current from the tail input (MS in
+    swing_ctrl from two units of 2/0.5 to four, RDEG unchanged). The swing was 1.116 to 1.345 V with
+    the preset integrator at 1.379 V, still over the limit, so it is not adopted. The 1.5 kohm in its
+    source probably limits what a wider device can take.
+  - Attempt 3 lowered the tail clamp from 7 to 6 units of MPO (about 150 uA against 175 uA, 1.5 times
+    the plain bias). The swing was 1.057 to 1.291 V with the preset integrator at 1.359 V, which meets
+    the row at that combination by only 9 mV. The lower clamp costs swing where the loop runs near
+    it. At ff, -40 C, 1.71 V the same copy gave 0.733 to 0.803 V and no miscount, and at ss, -40 C,
+    1.71 V it gave 0.655 to 0.853 V (0.79 to 0.98 V with 7 units) and four divider miscounts, so it
+    must be taken with a divider fix. It is not adopted yet because its corner runs did not fit this
+    session.
+
 - Open: the VCTRL capacitance is 0.78 to 1.40 pF at tt, about three times the plan's 0.2 to 0.45 pF, which
   lowers the filter's effective capacitor ratio (see the design review, R1).
 - One calibration did not hold from -40 C to 125 C. The drift bench takes the band and lock VCTRL that
