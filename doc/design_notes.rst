@@ -568,6 +568,16 @@ Behavioural model and loop bench
   2026-12-23) shifted REF by 1.23 s, 3.35 ns within the 4 ns period, and the step run slipped cycles
   (ratio 12,224 ppm, agreement and residual read 0.0). The preset has its own name now; the loop
   bench has not been run again since.
+- The recentred trim broke the tt ratio row. The loop bench on the 8.25 uA unit (code 9 at tt, 12 at ss
+  and 7 at ff, schematic, signoff sim, 2026-12-23) gives a ratio of 1647.8, 1036.8 and 303.1 ppm, a
+  residual of 13.7, 25.2 and 18.9% and an agreement of 22.4, 39.1 and 11.7%. At tt the first 13
+  cycles follow the model (decay 34.5% against 34.8%), then the transistor response undershoots to -56
+  ps where the model reaches -2.9 ps, and the run without the step wanders from +38 ps to -58 ps and
+  back to 0 over the 40 cycles. Both point at the pump: its charge grows over the cycles after a
+  change (design review, T1), and the enable kick on PB has not died out when the step comes 32 ns
+  after enable. The ratio was met at 105.6 ppm with code 4 (f_c 3.3 MHz in the model), where the loop
+  was slower than the trim table allows. The ratio rows stay pending until the pump's charge follows
+  its error.
 
 Control logic
 -------------

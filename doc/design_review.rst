@@ -245,9 +245,12 @@ them (T11 to T13). Figures in the status column are schematic runs of the named 
    * - T3
      - The logic picks codes 2 to 5 out of 0 to 15, so one step is 6 to 10% of the current.
      - moderate
-     - TRIM_T3_FIX
+     - The trim target is 2750 (counts times pump units) and the pump's unit 8.25 uA (16.5 uA of I_u
+       into the pump), so that tt lands on codes 8 to 10 of the table (20 + 3 code) units.
      - model bench trim table at tt, ss and ff
-     - TRIM_T3_STATUS
+     - run (model bench, schematic fits): codes 8 to 10 at tt, 12 and 13 at ss and 7 and 8 at ff for 245
+       to 255 MHz, every code in use stepping at most 7.32%, two codes spare at ss and more elsewhere
+       (trim_table_ok 1 at every corner; met)
    * - T4
      - The swing is 0.39 to 0.43 V with divider miscounts at tt process, 1.71 V, -40 C with resistors
        and capacitors high; the drift is 87 MHz over 165 C.
@@ -283,9 +286,14 @@ them (T11 to T13). Figures in the status column are schematic runs of the named 
    * - T7
      - After trim the model crosses at 3.38 MHz at tt and 2.74 MHz at ss, 19% apart.
      - serious
-     - TRIM_T7_FIX
+     - Cause found from the fits: against tt, ss has 0.865 of the pump's delivered share of its held
+       current (0.564 against 0.821), 0.951 of the slope at the lock point over the V_L to V_H span and
+       0.992 from code rounding, whose product matches the f_c ratio within 1.5%. The pump's share is
+       T1's charge sharing, which is open.
      - model bench, f_c after trim at 245, 250 and 255 MHz at every corner
-     - TRIM_T7_STATUS
+     - run: after the new trim f_c is 3.906 to 3.952 MHz at tt, 3.343 to 3.442 at ss and 3.763 to 4.090
+       at ff (model bench), so tt and ss are still 15% apart, because the pump delivers 0.774, 0.548
+       and 0.988 of its held current at tt, ss and ff (open with T1)
    * - T8
      - The margin script has no tuning lag and no slice admittance, which overstates the margin by
        about 3 deg at 4 to 5 MHz.
@@ -293,7 +301,9 @@ them (T11 to T13). Figures in the status column are schematic runs of the named 
      - The margin script (model/jitter_budget.py) carries the slices' direct share and lag and the
        capacitance that reaches VCTRL through their bias network, fitted per corner.
      - tests/test_jitter_budget.py; model bench
-     - TRIM_T8_STATUS
+     - run: at tt the lag and load cost 2.6 deg and the delays 0.85 deg (61.7 against 65.4 deg in the
+       static form, same fits); after the new trim the worst margin is 59.33, 60.81 and 56.69 deg at
+       tt, ss and ff (phase_margin met). The drift bench still uses the static form, as it fits no lag
    * - T9
      - A standing follower error becomes static phase error at about 1.4 to 1.7 ps a mV.
      - moderate

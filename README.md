@@ -18,48 +18,52 @@ window.
 The control logic (rtl/, SystemVerilog) runs start-up, the counting band search, the gain count and
 trim, and lock detection, and is checked in Icarus against a table model of the analog blocks
 (doc/control.rst). It is not yet joined to the transistor loop. The loop and model benches preset the
-band and trim that the logic's own rules (lib/calibration.tcl) pick from the corner's fits: bands 6, 4
-and 8 at tt, ss and ff for a 250 MHz reference.
+band and trim that the logic's own rules (lib/calibration.tcl) pick from the corner's fits. The tail of
+the oscillator is regulated by an amplitude loop (swing_ctrl) that reads the differential swing against
+the tank's own common mode.
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 C) from the schematics with junction areas and wire-load
-estimates, each from `signoff sim signoff/pll.toml BENCH --corner tt`: the start-up row on 2026-12-21,
-the oscillator, pump, buffer, loop and model rows on 2026-12-22, with band and trim from the logic's
-rules and the model's pump fitted on the real filter. Figures in brackets for ss and ff come from the
-clean-clone CI of 2026-12-22 at commit bdd1d01, whose tt figures are the same.
-The model rows run the behavioural loop fitted to those schematics. signoff/pending lists every open
-row with its best figure. The model's own loop figures at the band used at 250 MHz are a crossover of
-3.38 MHz and 65.4 deg at tt and 2.74 MHz and 68 deg at ss, so the trim, aimed at the plan's pump
-current, leaves the loop slow now that the pump is read on the real filter.
+Figures come from the schematics with junction areas and wire-load estimates, each from
+`signoff sim signoff/pll.toml BENCH --corner C` on 2026-12-23 unless the row says otherwise. The
+model rows run the behavioural loop fitted to those schematics at the same corner. The pump's figures
+at ss and ff were read with a pump unit of 10 uA, before the unit was cut to 8.25 uA to centre the
+trim table; their tt figures are given at 8.25 uA. signoff/pending lists every open row with its best
+figure and the attempts made.
 
-| row | limit | tt | source |
-|---|---|---|---|
-| band cover | 3.92 to 4.08 GHz | 3.497 to 4.452 GHz | vco bench, schematic |
-| adjacent band overlap | >= 30% of a step | 275% | vco bench, schematic |
-| tank swing, differential peak | 0.5 to 1.3 V | 0.735 to 0.877 V | vco bench, schematic |
-| divider miscounts | 0 | 0 | vco bench, schematic |
-| reference spur | <= -42 dBc | -53.0 dBc (ss -53.6, ff -52.7), oscillator on VCTRL, code 8 | pump bench, schematic |
-| static phase error | <= 40 ps | 13.2 ps (ss 10.7, ff 21.9) | pump bench, schematic |
-| static phase error, 16 mismatch samples | <= 40 ps | 15.6 to 49.2 ps (three misses) | pump bench, schematic |
-| pump charge, first against tenth cycle of a train | <= 5% | 30.8% (ss 46.6, ff 22.3) | pump bench, schematic |
-| pump charge against held current | <= 5% | 38.3% (ss 50.3, ff 29.2) | pump bench, schematic |
-| dummy-node standing error | <= 3 mV | 1.26 mV (ss 0.84, ff 1.35); 3.4 to 20.5 mV in 16 samples | pump bench, schematic |
-| output duty into 200 fF | 45 to 55% | 50.6 to 50.9% | buffer bench, schematic |
-| output duty, 16 mismatch samples | 45 to 55% | 49.9 to 51.5% | buffer bench, schematic |
-| start-up of bias and oscillator | <= 1000 ns | 214 ns | startup bench, schematic |
-| lock ratio after 40 cycles | <= 500 ppm | 105.6 ppm (ss 775.9, open; ff 364.9) | loop bench, schematic |
-| residual after 40 cycles, against the run without the step | <= 40% | 13.9% (ss 14.3, ff 13.7) | loop bench, schematic |
-| correction sign | 1 | 1 | loop bench, schematic |
-| model agreement | <= 20% | 20.5% (ss 32.9, ff 5.1; open) | loop bench, schematic against model |
-| power in lock, 200 fF load | <= 36 mW | 19.2 mW (ss 16.9, ff 21.8) | loop bench, schematic |
-| settling from presets, 1 ns step | <= 10 us | 0.58 us (ss 0.82, ff 0.16) | model bench, model |
-| random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.195 ps (ss 0.279, ff 0.140) | model bench, model fitted to schematic .noise and kicks |
-| control logic cases | 0 failures | 0 of 40 | logic bench, RTL |
-| outputs unknown after reset | 0 | 0 | reset bench, RTL |
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| band cover | 3.92 to 4.08 GHz | 3.483 to 4.441 GHz | 3.373 to 4.280 | 3.598 to 4.565 | vco bench, schematic |
+| adjacent band overlap | >= 30% of a step | 274% | 151% | 357% | vco bench, schematic |
+| tank swing, differential peak | 0.5 to 1.3 V | 0.839 to 0.914 V | 0.930 to 0.973 | 0.847 to 0.897 | vco bench, schematic |
+| divider miscounts | 0 | 0 | 0 | 0 | vco bench, schematic |
+| swing at -40 and 125 C, 1.71 and 1.89 V | 0.5 to 1.3 V | 0.718 to 1.201 V | 0.79 to 1.023 | 0.762 to 1.402 (open) | crossing bench, schematic |
+| divider miscounts at those crossings | 0 | 0 | 3 at -40 C, 1.71 V (open) | 0 | crossing bench, schematic |
+| start-up from a stopped tank | <= 1000 ns | 217.5 ns | 258.7 | 178 | startup bench, schematic |
+| restart after a 200 ns tail-off pulse | <= 1000 ns | 23.3 ns | 41.8 | 26.8 | startup bench, schematic |
+| VCTRL margin after 165 C of drift | >= 50 mV | not run | -340.9 mV (open) | -413.7 (open) | drift bench, schematic |
+| reference spur | <= -42 dBc | -53.8 dBc | -53.6 | -52.7 | pump bench, schematic |
+| static phase error | <= 40 ps | 18.2 ps | 10.7 | 21.9 | pump bench, schematic |
+| static phase error, 16 mismatch samples | <= 40 ps | 15.1 to 51.6 ps, one sample unread (open) | | | pump bench, schematic |
+| pump charge, first against tenth train cycle | <= 5% | 30.5% (open) | 46.6 | 22.3 | pump bench, schematic |
+| pump charge against held current | <= 5% | 38.4% (open) | 50.3 | 29.2 | pump bench, schematic |
+| dummy-node standing error | <= 3 mV | 1.46 mV | 0.84 | 1.35 | pump bench, schematic |
+| dummy-node standing error, 16 samples | <= 3 mV | 2.7 to 19.8 mV (open) | | | pump bench, schematic |
+| output duty into 200 fF | 45 to 55% | 50.6 to 50.9% | in CI | in CI | buffer bench, schematic, 2026-12-22 |
+| output duty, 16 mismatch samples | 45 to 55% | 49.9 to 51.5% | | | buffer bench, schematic, 2026-12-22 |
+LOOP_ROWS
+| bandwidth after trim, 245 to 255 MHz | 3.0 to 5.0 MHz | 3.906 to 3.952 MHz | 3.343 to 3.442 | 3.763 to 4.090 | model bench, model |
+| phase margin after trim | >= 55 deg | 59.3 deg | 60.8 | 56.7 | model bench, model |
+| bandwidth spread before trim (stretch) | printed | 18.0% | 38.0 | 9.4 | model bench, model |
+| settling from presets, 1 ns step | <= 10 us | 0.679 us | 0.714 | 0.543 | model bench, model |
+| random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.232 ps | 0.326 | 0.165 | model bench, model fitted to schematic .noise and kicks |
+| control logic cases | 0 failures | 0 of 46 | | | logic bench, RTL |
+| outputs unknown after reset | 0 | 0 | | | reset bench, RTL |
 
-Lock time from reset, bandwidth and phase margin are not computed yet, and the vco_core layout, the
-logic's OpenROAD flow and two of the three planted faults are not built yet.
+The trim table that the model bench prints puts a 250 MHz reference on code 9 at tt, 12 at ss and 7 at
+ff, and 245 to 255 MHz on codes 8 to 10, 12 and 13, and 7 and 8, where each step is at most 7.32% of
+the current. Lock time from reset is not computed yet, and the vco_core layout, the logic's OpenROAD
+flow, a planted fault that moves a model row and the datasheet are not built yet.
 
 ## Use
 
