@@ -51,7 +51,11 @@ figure and the attempts made.
 | dummy-node standing error, 16 samples | <= 3 mV | 2.7 to 19.8 mV (open) | | | pump bench, schematic |
 | output duty into 200 fF | 45 to 55% | 50.6 to 50.9% | in CI | in CI | buffer bench, schematic, 2026-12-22 |
 | output duty, 16 mismatch samples | 45 to 55% | 49.9 to 51.5% | | | buffer bench, schematic, 2026-12-22 |
-LOOP_ROWS
+| lock ratio after 40 cycles | <= 500 ppm | 1647.8 ppm (open) | 1036.8 (open) | 303.1 | loop bench, schematic |
+| residual after 40 cycles, against the run without the step | <= 40% | 13.7% | 25.2 | 18.9 | loop bench, schematic |
+| correction sign | 1 | 1 | 1 | 1 | loop bench, schematic |
+| model agreement | <= 20% | 22.4% (open) | 39.1 (open) | 11.7 | loop bench, schematic against model |
+| power in lock, 200 fF load | <= 36 mW | 20.5 mW | 19.3 | 21.8 | loop bench, schematic |
 | bandwidth after trim, 245 to 255 MHz | 3.0 to 5.0 MHz | 3.906 to 3.952 MHz | 3.343 to 3.442 | 3.763 to 4.090 | model bench, model |
 | phase margin after trim | >= 55 deg | 59.3 deg | 60.8 | 56.7 | model bench, model |
 | bandwidth spread before trim (stretch) | printed | 18.0% | 38.0 | 9.4 | model bench, model |
