@@ -158,6 +158,53 @@ Detector, pump and filter
 - A scratch held-current deck wrote the switch gates as "1.8 0 0 1.8", which ngspice reads as a node
   named 1.8, so the gates floated and the held currents and the follower's DC error were wrong (43 mV
   at ss, 0.4 V). The bench's own deck names vdd; the figures above come from the corrected deck.
+- Cascodes on the pump arrays (review T1, attempt 1 on the train rows). We put a PMOS cascode
+  (120/0.3, eight fingers) between the 65 source units and the steering switches and an NMOS cascode
+  (50/0.3) on the sink side, with gate biases from one-unit diodes (VCBP about 0.35 V, VCBN about 1.0
+  V) held by 0.8 pF each, and cascode copies in the replica at the code 7 density. The array drains
+  then sit on a held node (PS at about VDD - 0.27 V, NS at about 0.18 V) and only the cascode drain and
+  the switches follow VCTRL. The held current is flat within 0.5% from 0.45 to 1.35 V at code 15,
+  where the plain array moved 9%, and it no longer depends on VD - VCTRL. The unit current is about
+  10% lower at V_mid (296 against 331 uA at code 7), since the sink units now run at 0.18 V of drain.
+  On the scratch train deck at tt (code 8 and 15, 2026-12-23, schematic) q1 rose from 0.65 to 0.79
+  of held and q10 from 0.92 to 0.96, a first-to-tenth spread of 18.6% against 29.9%.
+- Amplifier R on a low-passed VCTRL (attempt 2). The replica loop moved PB by 12 mV inside a train
+  to keep REP on VCTRL, which changed the source current of later cycles by several percent. Its
+  input now comes from VCTRL through 1 Mohm (xhigh_po) and 1.8 pF, so PB follows VCTRL over
+  microseconds only. With the cascodes this is acceptable because the output current barely depends
+  on VCTRL. On the same scratch deck the spread fell to 9.0% and q1 and q10 read 0.80 to 0.82 and
+  0.83 to 0.88 of held. The static offsets did not change (within 0.1 ps at tt).
+- A cascode on each path behind the switches (attempt 3, scratch, tt, code 8 and 15). We first
+  placed the switches at the held node and a cascode on each of the VCTRL and VD paths, so no switch
+  node follows VCTRL. The cascode source on the idle path collapses to about VCBP + Vt and recharges
+  at every pulse, and its charge reaches VCTRL over 1 to 2 ns in a subthreshold tail. The settled
+  cycles then carried +19 to +35 fC a cycle (+3 to +4 fC with the plain pump), about 60 to 100 ps of
+  static error, and VD stood 50 to 100 mV off VCTRL. q1 stayed at 0.70 to 0.79 of held. Not adopted.
+- What stays on the switch node PD with the cascode. The held shortfall of about 18% matches
+  C_PD / C_VCTRL with C_PD near 0.23 pF on about 1.3 pF. The cascode drain (120 um) is about a third
+  of it and the four transmission gates (two 40 um PMOS halves and two 6 um NMOS halves) the rest.
+  Halving the cascode (60/0.15) left the figures unchanged (9.5% and 21.1%), so the switches
+  dominate. Because they must drop under 0.1 V at VDD - 0.4 V, they cannot shrink inside the headroom.
+- The cascoded pump of attempts 1 and 2 was not adopted because it misses the static phase error
+  row. The pump bench (signoff sim, 2026-12-23, schematic) gave these figures.
+
+  ======  ==================  ==============  ================================
+  Corner  first to tenth (%)  held (%)        static offset at 0.4 V, V_mid,
+                                              VDD - 0.4 V (ps)
+  ======  ==================  ==============  ================================
+  tt      8.38                19.17           -27.5, -3.7, -39.8
+  ss      14.71               24.88           -33.2, -4.1, -39.5
+  ff      not read            not read        -27.8, -11.4, -57.2
+  ======  ==================  ==============  ================================
+
+  The ss run had the VCBP diode at 1.5 um and VCBN fed from PB. At ff the code 8 train run stopped
+  on an ngspice error (cosh out of range), so the bench exited without train figures. The plain pump reads -6.6, 10.5 and -18.2 ps at tt. The DC up/down
+  mismatch stays under 0.7% at the window ends, so the extra charge (about +10 fC a cycle at both
+  ends) comes from switching transients on the small PD node. Moving the cascode bias did not help
+  (-37.9 to -47.9 ps at the top for VCBP diodes of 0.7 to 3 um, scratch charge runs at tt). A first
+  version fed VCBN from PB, and the bench's held-current operating point then settled with the
+  replica loop and both cascodes off (0.2 to 2 uA), so VCBN was moved to PBF. The cell keeps its
+  plain array until the static error at the window ends is understood.
 Oscillator
 ----------
 
