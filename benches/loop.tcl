@@ -3,6 +3,7 @@ source [file join $root lib loop_measure.tcl]
 source [file join $root lib calibration.tcl]
 source [file join $root lib start_state.tcl]
 source [file join $root lib noise_decks.tcl]
+source [file join $root lib vco_decks.tcl]
 
 set mode [lindex $argv 0]
 if {$mode ni {loop model}} {
@@ -560,28 +561,24 @@ proc model_deck {title fit start error first stop sample file step_max} {
 
 # AMPLITUDE PRESET
 # From a DC start the amplitude loop's integrator takes about 30 ns to reach its working point, past
-# the fits' read window. One run at band 8 and V_mid, as the vco bench does, gives the preset that
-# every later oscillator deck starts from.
+# the fits' read window. One run at band 8 and V_mid, as the vco bench makes it, gives the preset
+# that every later oscillator deck starts from.
 set preset_stop 40e-9
 set preset_span 5e-9
-proc preset_deck {} {
-    global mid preset_stop step_max folder
-    set text [preamble "loop amplitude preset, band 8 at V_mid"]
-    append text [oscillator_blocks 8] [idle_bias_outputs]
-    append text "xlpf vctrl 0 lpf\n.ic v(vctrl)=$mid v(xlpf.zero)=$mid\n"
-    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(xvco.xswing.vz)\n"
-    append text [tran_line $step_max $preset_stop]
-    append text "wrdata [file join $folder preset.txt] v(xvco.xswing.vz)\nrusage all\n.endc\n.end\n"
-    return $text
+set integrator xvco.xswing.vz
+if {[catch {
+    set preset_setup [dict create header $header netlist $netlist root $root vdd $vdd integrator $integrator \
+        divider_start [start_state::divider_ic $chain_files xdiv16 xdiv4 $vdd]]
+    vco::run_decks $folder 1 [list preset [vco::preset_deck $preset_setup 8 $mid $control_ohm $preset_stop \
+        $step_max $integrator [file join $folder preset.txt]]]
+    set data [wave::read [file join $folder preset.txt]]
+    set amplitude_preset [loop::mean [wave::column $data time] [wave::column $data v($integrator)] \
+        [expr {$preset_stop - $preset_span}] $preset_stop]
+} message]} {
+    fail "amplitude preset: $message"
 }
-run_all [list preset [preset_deck]]
-set data [read_run preset]
-if {[catch {loop::mean [wave::column $data time] [wave::column $data v(xvco.xswing.vz)] \
-        [expr {$preset_stop - $preset_span}] $preset_stop} amplitude_preset]} {
-    fail "amplitude preset: $amplitude_preset"
-}
-append block_start ".ic v(xvco.xswing.vz)=$amplitude_preset\n"
-append loop_start ".ic v(xpll.xvco.xswing.vz)=$amplitude_preset\n"
+append block_start ".ic v($integrator)=$amplitude_preset\n"
+append loop_start ".ic v(xpll.$integrator)=$amplitude_preset\n"
 
 # BAND SEARCH
 proc fit_point {band name} {
@@ -714,25 +711,14 @@ if {$gain <= 0} {
 }
 
 # TUNING LAG
-foreach name {lag_step lag_flat} {
-    set data [read_run $name]
-    set edges [wave::window [wave::crossings [wave::column $data time] [wave::column $data vd] 0 rise] $fit_from $lag_stop]
-    set lag_times($name) {}
-    set lag_frequencies($name) {}
-    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
-        lappend lag_times($name) [expr {($a + $b) / 2}]
-        lappend lag_frequencies($name) [expr {1 / ($b - $a)}]
-    }
-}
-set lag_times_used {}
-set lag_moved {}
 if {[catch {
-    foreach t $lag_times(lag_step) f $lag_frequencies(lag_step) {
-        if {$t >= [lindex $lag_times(lag_flat) 0] && $t <= [lindex $lag_times(lag_flat) end]} {
-            lappend lag_times_used $t
-            lappend lag_moved [expr {$f - [loop::value_at $lag_times(lag_flat) $lag_frequencies(lag_flat) $t]}]
-        }
+    foreach name {lag_step lag_flat} {
+        set data [read_run $name]
+        lassign [loop::cycle_frequencies [wave::window [wave::crossings [wave::column $data time] \
+            [wave::column $data vd] 0 rise] $fit_from $lag_stop]] lag_times($name) lag_frequencies($name)
     }
+    lassign [loop::moved_against $lag_times(lag_step) $lag_frequencies(lag_step) \
+        $lag_times(lag_flat) $lag_frequencies(lag_flat)] lag_times_used lag_moved
 } message]} {
     fail "tuning lag: $message"
 }
@@ -840,11 +826,10 @@ proc part_spreads {part level times} {
 proc part_capacitance {part level current} {
     global cap_first cap_last
     set spread [part_spreads $part $level [list $cap_first $cap_last]]
-    set moved [expr {[lindex $spread 1] - [lindex $spread 0]}]
-    if {$moved <= 0} {
-        fail "control capacitance of the $part at $level V: the current steps moved VCTRL by [format %.3g $moved] V"
+    if {[catch {loop::spread_capacitance {*}$spread $current [expr {$cap_last - $cap_first}]} capacitance]} {
+        fail "control capacitance of the $part at $level V: $capacitance"
     }
-    return [expr {2 * $current * ($cap_last - $cap_first) / $moved}]
+    return $capacitance
 }
 set capacitance {}
 set load_capacitance {}
@@ -883,7 +868,7 @@ if {$lock_capacitance <= 0} {
 # The transistor loop's pre-run needs no pump fit, so it runs beside the pump.
 set decks [list pump [pump_deck $lock_vctrl $lock_capacitance]]
 set pre_stop [expr {$enable_after + 2 * $period}]
-set loop_vectors {v(xpll.tp) v(xpll.tn) v(xpll.vctrl) v(xpll.refi) v(xpll.fbi) v(ref) i(vdd)}
+set loop_vectors {v(xpll.tp) v(xpll.tn) v(xpll.vctrl) v(xpll.refi) v(xpll.fbi) v(ref) i(vdd) v(xpll.xcp.pb) v(xpll.xcp.vd) v(xpll.xlpf.zero)}
 if {$mode eq "loop"} {
     set text [loop_deck "loop pre-run, pump off" $band 0 0 [reference_wave $reference_delay] "v(xpll.vctrl)=$lock_vctrl"]
     append text [control $pre_stop $loop_vectors prerun]
@@ -1085,7 +1070,7 @@ if {$mode eq "model"} {
         folder $folder vdd $vdd band $band trim $trim vctrl $lock_vctrl step_max $kick_step \
         reference $reference edge $edge ratio $ratio kicks $kicks kick_first $kick_first \
         kick_charge $kick_charge kick_width $kick_width bias_points $bias_points node_load $node_load \
-        temperature [noise::header_temperature $header] receivers 2 start $block_start]
+        temperature [noise::header_temperature $header] receivers 2 start $block_start preset $amplitude_preset]
     if {[catch {lrange [noise::filter_fit $setup "dec 1 1e3 1e4"] 1 end} filter_rc]} {
         fail "filter: $filter_rc"
     }
@@ -1246,6 +1231,9 @@ puts [format "start_error_ps = %.1f" [expr {$start_error * 1e12}]]
 puts [format "decay_%d_pct = %.1f" $decay_cycles [expr {100 * [lindex $loop_errors $decay_cycles-1] / $start_error}]]
 puts [format "model_decay_%d_pct = %.1f" $decay_cycles [expr {100 * [lindex $model_errors $decay_cycles-1] / [lindex $model_errors 0]}]]
 puts [format "ratio_ppm = %.1f" $ratio_ppm]
+foreach {name errors} [list step $step_errors twin $twin_errors response $loop_errors model $model_errors] {
+    puts [format "last_slope_${name}_ps = %.2f" [expr {1e12 * [loop::last_slope $errors $ratio_cycles]}]]
+}
 puts [format "residual_step_run_pct = %.1f" [expr {100 * abs([lindex $step_errors end]) / $preset}]]
 puts [format "residual_pct = %.1f" [expr {100 * abs([lindex $loop_errors end]) / $preset}]]
 puts "correction_ok = $correction_ok"

@@ -443,3 +443,68 @@ proc loop::scaled_fit {shape xs ys} {
     }
     return [list $scaled $worst]
 }
+
+# Frequency of each cycle of a rising edge list, at the cycle's midpoint. Returns times and
+# frequencies as two lists.
+proc loop::cycle_frequencies {edges} {
+    loop::require_numbers "edges" $edges
+    if {[llength $edges] < 2} {
+        error "loop: [llength $edges] edges give no cycle"
+    }
+    set times {}
+    set frequencies {}
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {$b <= $a} {
+            error "loop: edges at [format %.6g $a] and [format %.6g $b] s do not rise"
+        }
+        lappend times [expr {($a + $b) / 2}]
+        lappend frequencies [expr {1 / ($b - $a)}]
+    }
+    return [list $times $frequencies]
+}
+
+# The frequency a stepped run moved by against its unstepped twin, at each stepped sample that
+# lies inside the twin's span, with the twin read linearly between its samples.
+proc loop::moved_against {times values twin_times twin_values} {
+    loop::require_numbers "moved samples" $times $values $twin_times $twin_values
+    if {[llength $times] != [llength $values] || [llength $twin_times] != [llength $twin_values]} {
+        error "loop: sample times and values differ in length"
+    }
+    set used {}
+    set moved {}
+    foreach t $times v $values {
+        if {$t >= [lindex $twin_times 0] && $t <= [lindex $twin_times end]} {
+            lappend used $t
+            lappend moved [expr {$v - [loop::value_at $twin_times $twin_values $t]}]
+        }
+    }
+    if {[llength $used] == 0} {
+        error "loop: no sample lies inside the twin's span"
+    }
+    return [list $used $moved]
+}
+
+# Capacitance from the spread of runs driven by +current and -current, which grows by
+# 2 current span / C between two readings span apart.
+proc loop::spread_capacitance {first last current span} {
+    loop::require_numbers "spreads" [list $first $last $current $span]
+    set moved [expr {$last - $first}]
+    if {$moved <= 0 || $current <= 0 || $span <= 0} {
+        error "loop: the current steps moved VCTRL by [format %.3g $moved] V"
+    }
+    return [expr {2 * $current * $span / $moved}]
+}
+
+# Least-squares slope per cycle of the last count values of a per-cycle list.
+proc loop::last_slope {values count} {
+    loop::require_numbers "per-cycle values" $values
+    if {$count < 2 || [llength $values] < $count} {
+        error "loop: [llength $values] cycles hold no slope over the last $count"
+    }
+    set ys [lrange $values end-[expr {$count - 1}] end]
+    set xs {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend xs $k
+    }
+    return [lindex [loop::polyfit $xs $ys 1] 1]
+}

@@ -130,19 +130,31 @@ proc noise::noise_control {setup input sweep name {more ""}} {
     return $text
 }
 
-# Oscillator core with its tank nodes forced to one point of the cycle. The density is that of
-# the differential current (i(TP) - i(TN)) / 2 taken by the forcing sources, which is what a
-# differential kick stands for. Common-mode noise is left out. The coil is left out too,
-# because it would short the forced nodes at DC, and has a deck of its own.
+# The oscillator (core, swing control and coil) with its tank nodes forced to one point of the
+# cycle. The density is that of the differential current (i(TP) - i(TN)) / 2 taken by the forcing
+# sources, which is what a differential kick stands for. Common-mode noise is left out. The coil
+# shorts the forced nodes, so its share is read from its own deck and not from this one.
 proc noise::tank_deck {setup tp tn frequency name} {
     noise::require $setup {band vctrl}
     set text [noise::preamble $setup "oscillator core noise at TP [format %.4f $tp] V, TN [format %.4f $tn] V" ""]
-    append text [noise::bits b [dict get $setup band] 4]
-    append text "xbias vdd 0 en ib_vco ib_cml ib_buf iu_cp iu_vf bias\n"
-    append text "xcore vdd 0 tp tn vctrl b3 b2 b1 b0 ib_vco vco_core\n"
+    append text [noise::oscillator $setup]
     append text "vp tp 0 dc $tp\nvn tn 0 dc $tn\nvhold vctrl 0 dc [dict get $setup vctrl] ac 1\n"
     append text "hsense sense 0 poly(2) vp vn 0 0.5 -0.5\n"
     append text [noise::noise_control $setup vhold "lin 2 $frequency [expr {1.01 * $frequency}]" $name]
+    return $text
+}
+
+# Bias block and the vco subcircuit on band, with the amplitude loop's integrator held at its
+# preset. A static tank would otherwise drive the integrator to a rail at the operating point and
+# leave the core on another tail current than in the cycle.
+proc noise::oscillator {setup} {
+    noise::require $setup {root band preset}
+    noise::require_numbers "amplitude preset" [list [dict get $setup preset]]
+    set text "[list .include [file join [dict get $setup root] spice vco.spice]]\n"
+    append text [noise::bits b [dict get $setup band] 4]
+    append text "xbias vdd 0 en ib_vco ib_cml ib_buf iu_cp iu_vf bias\n"
+    append text "xvco vdd 0 tp tn vctrl b3 b2 b1 b0 ib_vco vco\n"
+    append text "vpreset xvco.xswing.vz 0 dc [dict get $setup preset]\n"
     return $text
 }
 
@@ -164,15 +176,13 @@ proc noise::coil_deck {setup frequency name} {
 proc noise::varactor_deck {setup level slices sweep name} {
     noise::require $setup {band vctrl}
     set text [noise::preamble $setup "varactor bias noise" ""]
-    append text [noise::bits b [dict get $setup band] 4]
-    append text "xbias vdd 0 en ib_vco ib_cml ib_buf iu_cp iu_vf bias\n"
-    append text "xcore vdd 0 tp tn vctrl b3 b2 b1 b0 ib_vco vco_core\n"
+    append text [noise::oscillator $setup]
     append text "vp tp 0 dc $level\nvn tn 0 dc $level\nvhold vctrl 0 dc [dict get $setup vctrl] ac 1\n"
     set total 0
     set terms {}
     foreach {slice size} $slices {
         set total [expr {$total + 2 * $size}]
-        lappend terms "$size * (v(xcore.gp$slice) + v(xcore.gn$slice) - 2 * v(vctrl))"
+        lappend terms "$size * (v(xvco.xcore.gp$slice) + v(xvco.xcore.gn$slice) - 2 * v(vctrl))"
     }
     if {$total <= 0} {
         error "noise: no varactor slices"
@@ -248,8 +258,9 @@ proc noise::filter_fit {setup {sweep "dec 10 1e3 1e9"}} {
 # READING
 # Noise densities of a noise1 file by block, as a dict from block to A^2/Hz per frequency, with
 # the frequencies under "frequency" and the whole under "total". A device is a vector that no
-# other vector name prefixes, and its block is the first instance (x...) on its path.
-proc noise::by_block {data} {
+# other vector name prefixes, and its block is the first instance (x...) on its path, or the
+# first two where the first is listed in within (xvco.xcore).
+proc noise::by_block {data {within {}}} {
     foreach name {frequency onoise_spectrum} {
         if {![dict exists $data $name]} {
             error "noise: no $name in the noise output"
@@ -283,10 +294,18 @@ proc noise::by_block {data} {
     foreach name $devices {
         set block ""
         foreach segment [lrange [split $name .] 1 end] {
-            if {[string index $segment 0] eq "x"} {
-                set block $segment
-                break
+            if {[string index $segment 0] ne "x"} {
+                continue
             }
+            if {$block eq ""} {
+                set block $segment
+                if {$block in $within} {
+                    continue
+                }
+            } else {
+                append block .$segment
+            }
+            break
         }
         if {$block eq ""} {
             set block top
@@ -574,15 +593,16 @@ proc noise::jitter_inputs {setup fit} {
     foreach point $points {
         lassign $point position tp tn
         set name tank_[format %02d [llength $tank_positions]]
-        set blocks [noise::by_block [noise::run $setup $name [noise::tank_deck $setup $tp $tn $frequency $name]]]
-        foreach block {xcore xbias} {
+        set blocks [noise::by_block [noise::run $setup $name [noise::tank_deck $setup $tp $tn $frequency $name]] xvco]
+        foreach block {xvco.xcore xvco.xswing xbias} {
             if {![dict exists $blocks $block] || [lindex [dict get $blocks $block] 0] <= 0} {
                 error "noise: $name gives no positive density for $block"
             }
         }
         lappend tank_positions $position
-        lappend core [lindex [dict get $blocks xcore] 0]
-        lappend tail [lindex [dict get $blocks xbias] 0]
+        lappend core [lindex [dict get $blocks xvco.xcore] 0]
+        # the tail current comes from the bias block through the swing control
+        lappend tail [expr {[lindex [dict get $blocks xbias] 0] + [lindex [dict get $blocks xvco.xswing] 0]}]
         lappend levels $tp $tn
     }
     set coil [dict get [noise::by_block [noise::run $setup coil [noise::coil_deck $setup $frequency coil]]] total]

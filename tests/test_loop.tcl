@@ -298,3 +298,51 @@ test loop-scaled-3 {one point, unequal lists or a garbled value fail} -body {
     list [catch {loop::scaled_fit {4e9 2e8} {0} {4e9}}] [catch {loop::scaled_fit {4e9 2e8} {0 1} {4e9}}] \
         [catch {loop::scaled_fit {4e9 2e8} {0 x} {4e9 4.1e9}}]
 } -result {1 1 1}
+
+# RUN READING
+
+test loop-cycles-1 {cycle frequencies at midpoints of unequal cycles} -body {
+    lassign [loop::cycle_frequencies {0 1e-9 3e-9}] times frequencies
+    list [close_to [lindex $times 0] 0.5e-9 1e-21] [close_to [lindex $times 1] 2e-9 1e-21] \
+        [close_to [lindex $frequencies 0] 1e9 1] [close_to [lindex $frequencies 1] 0.5e9 1]
+} -result {1 1 1 1}
+
+test loop-cycles-2 {edges that do not rise fail} -body {
+    loop::cycle_frequencies {0 2e-9 1e-9}
+} -returnCodes error -match glob -result {*do not rise}
+
+test loop-cycles-3 {a single edge or a garbled one fails} -body {
+    list [catch {loop::cycle_frequencies {1e-9}}] [catch {loop::cycle_frequencies {0 1e-9x}}]
+} -result {1 1}
+
+test loop-moved-1 {the stepped run less its twin, read between twin samples, inside the twin only} -body {
+    lassign [loop::moved_against {0 1 2 3} {10 12 14 16} {0.5 2.5} {1 3}] used moved
+    list $used [lmap m $moved {format %.2f $m}]
+} -result {{1 2} {10.50 11.50}}
+
+test loop-moved-2 {a twin that drops below the run changes the sign} -body {
+    lassign [loop::moved_against {1 2} {1 1} {0 3} {4 1}] used moved
+    lmap m $moved {format %.2f $m}
+} -result {-2.00 -1.00}
+
+test loop-moved-3 {samples all outside the twin, or unequal lists, fail} -body {
+    list [catch {loop::moved_against {5 6} {1 1} {0 1} {0 0}} a] $a [catch {loop::moved_against {1 2} {1} {0 3} {0 0}}]
+} -match glob -result {1 {*no sample lies inside*} 1}
+
+test loop-spread-cap-1 {1 pF from 3 uA over 10 ns} -body {
+    close_to [loop::spread_capacitance 0.01 0.07 3e-6 10e-9] 1e-12 1e-18
+} -result 1
+
+test loop-spread-cap-2 {a spread that shrinks (swapped runs) fails} -body {
+    loop::spread_capacitance 0.07 0.01 3e-6 10e-9
+} -returnCodes error -match glob -result {*moved VCTRL by -0.06 V}
+
+test loop-slope-1 {slope of the last cycles only, both signs} -body {
+    set rising [list 50 -20 0 2 4 6]
+    set falling [list -50 20 0 -2 -4 -6]
+    list [format %.3f [loop::last_slope $rising 4]] [format %.3f [loop::last_slope $falling 4]]
+} -result {2.000 -2.000}
+
+test loop-slope-2 {too few cycles or a garbled value fails} -body {
+    list [catch {loop::last_slope {1 2} 3}] [catch {loop::last_slope {1 2 x} 3}]
+} -result {1 1}

@@ -5,7 +5,7 @@ proc noise_close {value expected tolerance} {
 }
 
 set noise_setup [dict create corner tt header /h.spice netlist /n.spice root /r folder /f vdd 1.8 band 5 trim 3 \
-    vctrl 0.83 step_max 1.25e-12 reference 250e6 edge 50e-12]
+    vctrl 0.83 step_max 1.25e-12 reference 250e6 edge 50e-12 preset 1.23]
 
 # Tank voltage sin(2 pi f t + phase(t)), where each kick adds step(position) to the phase.
 proc noise_kicked_sine {frequency stop sample kicks amplitude offset} {
@@ -114,6 +114,23 @@ test noise-deck-4 {the tank deck reads half the difference of the forcing curren
         [regexp -line {^vn tn 0 dc 0.8$} $deck]
 } -result {1 1 1}
 
+test noise-deck-5 {the tank deck runs the vco subcircuit with its integrator held at the preset} -body {
+    set deck [noise::tank_deck $noise_setup 1.4 0.8 4e9 t]
+    list [regexp -line {^xvco vdd 0 tp tn vctrl b3 b2 b1 b0 ib_vco vco$} $deck] \
+        [regexp -line {^vpreset xvco.xswing.vz 0 dc 1.23$} $deck] [regexp -line {^xcore } $deck] \
+        [regexp {/r/spice/vco.spice} $deck]
+} -result {1 1 0 1}
+
+test noise-deck-6 {the varactor deck reads the slices inside the vco subcircuit} -body {
+    set deck [noise::varactor_deck $noise_setup 0.9 {1 45 2 43} "dec 10 1e3 1e9" v]
+    list [regexp {v\(xvco.xcore.gp1\)} $deck] [regexp {v\(xcore.gp1\)} $deck] [regexp -line {^vpreset xvco.xswing.vz 0 dc 1.23$} $deck]
+} -result {1 0 1}
+
+test noise-deck-7 {an oscillator deck without a preset, or with a garbled one, fails} -body {
+    list [catch {noise::tank_deck [dict remove $noise_setup preset] 1.4 0.8 4e9 t} a] $a \
+        [catch {noise::tank_deck [dict replace $noise_setup preset 1.2x] 1.4 0.8 4e9 t} b] $b
+} -match glob -result {1 {*setup has no preset} 1 {*not a number}}
+
 # READING
 
 test noise-block-1 {devices are summed by block in squares, parts of a device are not counted} -body {
@@ -125,6 +142,17 @@ test noise-block-1 {devices are summed by block in squares, parts of a device ar
     set blocks [noise::by_block $data]
     list [dict get $blocks xcp] [dict get $blocks xbias] [dict get $blocks total]
 } -result {{9.0 9.0} {16.0 0.0} {25.0 25.0}}
+
+test noise-block-4 {sub-blocks of a listed instance are kept apart, others are not} -body {
+    set data [dict create frequency {1e3} onoise_spectrum {5.0} \
+        onoise.m.xvco.xcore.xm1.msky130_fd_pr__nfet_01v8 {3.0} \
+        onoise.m.xvco.xswing.xm2.msky130_fd_pr__nfet_01v8 {2.0} \
+        onoise.m.xbias.xm3.xm4.msky130_fd_pr__nfet_01v8 {1.0}]
+    set apart [noise::by_block $data xvco]
+    set joined [noise::by_block $data]
+    list [dict get $apart xvco.xcore] [dict get $apart xvco.xswing] [dict get $apart xbias] \
+        [dict get $joined xvco] [dict exists $joined xvco.xcore]
+} -result {9.0 4.0 1.0 13.0 0}
 
 test noise-block-2 {a noise output with no devices fails} -body {
     noise::by_block [dict create frequency {1e3 1e6} onoise_spectrum {1 1}]
