@@ -887,15 +887,12 @@ if {[catch {
     set fb_edges [edges_of $data $times v(fbd) rise 0]
     set widths {}
     # the cycles while VCTRL is held are not read; refbuf drops the first edge at start-up
-    for {set k $pump_release} {$k < [llength $offsets]} {incr k} {
-        set ref_edge [loop::earliest_from $ref_edges [expr {$pump_start + $k * $period}]]
-        if {$ref_edge eq "" || $ref_edge > $pump_start + ($k + 0.5) * $period} {
-            error "no REF edge at the detector in cycle $k"
-        }
-        set fb_edge [loop::earliest_from $fb_edges [expr {$ref_edge - $period / 2}]]
-        set pump_errors($k) [expr {$fb_edge - $ref_edge}]
-        set pump_charges($k) [expr {$period * [loop::mean $times $current [expr {$ref_edge - $period / 4}] \
-            [expr {$ref_edge + 3 * $period / 4}]]}]
+    set cycles [loop::pump_cycles $times $current $ref_edges $fb_edges $pump_start $period $pump_release [expr {[llength $offsets] - 1}]]
+    dict for {k cycle} $cycles {
+        set pump_errors($k) [dict get $cycle error]
+        set pump_charges($k) [dict get $cycle charge]
+        set ref_edge [dict get $cycle ref]
+        set fb_edge [dict get $cycle fb]
         # the late pulse lasts the reset delay
         if {$k in [list [expr {$lag_from - $pump_cycles - 2}] [expr {$lag_from - $pump_cycles - 1}] \
                 [expr {[llength $offsets] - 2}] [expr {[llength $offsets] - 1}]]} {

@@ -508,3 +508,25 @@ proc loop::last_slope {values count} {
     }
     return [lindex [loop::polyfit $xs $ys 1] 1]
 }
+
+# Detector error and pump charge of each cycle k from first to last of a pump run whose REF edges
+# are due at start + k period. The error is the FB edge less the REF edge, and the charge is the
+# current into VCTRL over the period from a quarter before the REF edge. Returns a dict of k to a
+# dict of ref, fb, error and charge.
+proc loop::pump_cycles {times current ref_edges fb_edges start period first last} {
+    loop::require_numbers "pump run" $times $current [list $start $period $first $last]
+    set cycles [dict create]
+    for {set k $first} {$k <= $last} {incr k} {
+        set ref [loop::earliest_from $ref_edges [expr {$start + $k * $period}]]
+        if {$ref eq "" || $ref > $start + ($k + 0.5) * $period} {
+            error "loop: no REF edge at the detector in cycle $k"
+        }
+        set fb [loop::earliest_from $fb_edges [expr {$ref - $period / 2}]]
+        if {$fb eq "" || $fb > $ref + $period / 2} {
+            error "loop: no FB edge at the detector in cycle $k"
+        }
+        set charge [expr {$period * [loop::mean $times $current [expr {$ref - $period / 4}] [expr {$ref + 3 * $period / 4}]]}]
+        dict set cycles $k [dict create ref $ref fb $fb error [expr {$fb - $ref}] charge $charge]
+    }
+    return $cycles
+}

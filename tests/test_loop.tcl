@@ -346,3 +346,29 @@ test loop-slope-1 {slope of the last cycles only, both signs} -body {
 test loop-slope-2 {too few cycles or a garbled value fails} -body {
     list [catch {loop::last_slope {1 2} 3}] [catch {loop::last_slope {1 2 x} 3}]
 } -result {1 1}
+
+# Pump run of three cycles at 4 ns: REF edges 50 ps after 1, 5 and 9 ns, FB 100 ps late, then 50 ps
+# early, then on time, and 10 uA flowing from 5.5 to 6.5 ns only.
+proc pump_run {} {
+    set times [ramp 0 13e-9 1300]
+    set current [lmap t $times {expr {$t >= 5.5e-9 && $t < 6.5e-9 ? 10e-6 : 0.0}}]
+    return [list $times $current {1.05e-9 5.05e-9 9.05e-9} {1.15e-9 5.0e-9 9.05e-9}]
+}
+
+test loop-pump-cycles-1 {errors with their sign, and the charge in its own cycle} -body {
+    lassign [pump_run] times current ref fb
+    set cycles [loop::pump_cycles $times $current $ref $fb 1e-9 4e-9 0 2]
+    list [lmap k {0 1 2} {format %.0f [expr {[dict get $cycles $k error] * 1e12}]}] \
+        [lmap k {0 1 2} {format %.1f [expr {[dict get $cycles $k charge] * 1e15}]}]
+} -result {{100 -50 0} {0.0 10.0 0.0}}
+
+test loop-pump-cycles-2 {a missing REF edge fails} -body {
+    lassign [pump_run] times current ref fb
+    loop::pump_cycles $times $current {1.05e-9 9.05e-9} $fb 1e-9 4e-9 0 2
+} -returnCodes error -match glob -result {*no REF edge at the detector in cycle 1}
+
+test loop-pump-cycles-3 {a missing FB edge or a garbled current fails} -body {
+    lassign [pump_run] times current ref fb
+    list [catch {loop::pump_cycles $times $current $ref {1.15e-9 5.0e-9} 1e-9 4e-9 0 2} a] $a \
+        [catch {loop::pump_cycles $times [lreplace $current 3 3 x] $ref $fb 1e-9 4e-9 0 2}]
+} -match glob -result {1 {*no FB edge at the detector in cycle 2} 1}
