@@ -582,17 +582,13 @@ append loop_start ".ic v(xpll.$integrator)=$amplitude_preset\n"
 
 # BAND SEARCH
 proc fit_point {band name} {
-    global fit_from fit_stop vdd
+    global fit_from fit_stop
     set data [read_run fit_b${band}_$name]
-    set times [wave::column $data time]
-    set edges [wave::window [wave::crossings $times [wave::column $data vd] 0 rise] $fit_from $fit_stop]
-    if {[llength $edges] < 10} {
-        fail "band $band at $name: the oscillator gave [llength $edges] cycles"
+    if {[catch {loop::oscillator_point [wave::column $data time] [wave::column $data vd] \
+            [wave::column $data v(vctrl)] $fit_from $fit_stop 10} point]} {
+        fail "band $band at $name: $point"
     }
-    set first [lindex $edges 0]
-    set last [lindex $edges end]
-    return [dict create f [wave::frequency $edges] \
-        vctrl [loop::mean $times [wave::column $data v(vctrl)] $first $last] data $data]
+    return [dict merge $point [dict create data $data]]
 }
 
 # BAND SEARCH AS CALIBRATION RUNS IT

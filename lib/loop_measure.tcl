@@ -530,3 +530,15 @@ proc loop::pump_cycles {times current ref_edges fb_edges start period first last
     }
     return $cycles
 }
+
+# Frequency of the tank's rising zero crossings in [from, to] and the mean VCTRL over the cycles
+# counted. At least min_cycles edges must lie in the window.
+proc loop::oscillator_point {times difference vctrl from to min_cycles} {
+    loop::require_numbers "oscillator run" $times $difference $vctrl
+    set edges [wave::window [wave::crossings $times $difference 0 rise] $from $to]
+    if {[llength $edges] < $min_cycles} {
+        error "loop: the oscillator gave [llength $edges] cycles"
+    }
+    return [dict create f [wave::frequency $edges] \
+        vctrl [loop::mean $times $vctrl [lindex $edges 0] [lindex $edges end]]]
+}

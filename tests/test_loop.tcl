@@ -372,3 +372,35 @@ test loop-pump-cycles-3 {a missing FB edge or a garbled current fails} -body {
     list [catch {loop::pump_cycles $times $current $ref {1.15e-9 5.0e-9} 1e-9 4e-9 0 2} a] $a \
         [catch {loop::pump_cycles $times [lreplace $current 3 3 x] $ref $fb 1e-9 4e-9 0 2}]
 } -match glob -result {1 {*no FB edge at the detector in cycle 2} 1}
+
+# Tank of 4 GHz before 2 ns and 5 GHz after, VCTRL 0.8 V then 1.0 V.
+proc oscillator_run {} {
+    set times {}
+    set difference {}
+    set vctrl {}
+    set phase 0.0
+    set step 5e-12
+    for {set k 0} {$k <= 1000} {incr k} {
+        set t [expr {$k * $step}]
+        set f [expr {$t < 2e-9 ? 4e9 : 5e9}]
+        lappend times $t
+        lappend difference [expr {sin(2 * acos(-1) * $phase + 0.3)}]
+        lappend vctrl [expr {$t < 2e-9 ? 0.8 : 1.0}]
+        set phase [expr {$phase + $f * $step}]
+    }
+    return [list $times $difference $vctrl]
+}
+
+test loop-oscillator-point-1 {frequency and VCTRL of each window, not the other} -body {
+    lassign [oscillator_run] times difference vctrl
+    set early [loop::oscillator_point $times $difference $vctrl 0 1.9e-9 5]
+    set late [loop::oscillator_point $times $difference $vctrl 2.1e-9 5e-9 5]
+    list [close_to [dict get $early f] 4e9 4e6] [close_to [dict get $early vctrl] 0.8 1e-9] \
+        [close_to [dict get $late f] 5e9 5e6] [close_to [dict get $late vctrl] 1.0 1e-9]
+} -result {1 1 1 1}
+
+test loop-oscillator-point-2 {too few cycles in the window or a garbled sample fails} -body {
+    lassign [oscillator_run] times difference vctrl
+    list [catch {loop::oscillator_point $times $difference $vctrl 0 1e-9 10} a] $a \
+        [catch {loop::oscillator_point $times [lreplace $difference 5 5 x] $vctrl 0 1.9e-9 5}]
+} -match glob -result {1 {*gave 4 cycles} 1}
