@@ -1160,9 +1160,9 @@ proc detector_errors {name} {
     set data [read_run $name]
     set times [wave::column $data time]
     set ref_edges [wave::window [edges_of $data $times v(xpll.refi) rise 0] [expr {$step_edge - $period / 2}] $main_stop]
-    set pairs [lrange [loop::phase_errors $ref_edges [edges_of $data $times v(xpll.fbi) rise 0] $period] 0 [expr {$loop_cycles - 1}]]
-    if {[llength $pairs] < $loop_cycles} {
-        fail "$name: [llength $pairs] detector cycles, not $loop_cycles"
+    if {[catch {loop::cycle_errors $ref_edges [edges_of $data $times v(xpll.fbi) rise 0] $period \
+            [expr {$step_edge - $period / 2}] $main_stop $loop_cycles} pairs]} {
+        fail "$name: $pairs"
     }
     return [list $data $times $ref_edges $pairs]
 }
@@ -1198,10 +1198,9 @@ run_model model_step [list "model step of $preset s from lock" $fit $lock_vctrl 
     $first $model_stop 0 model_step]
 set data [read_run model_step]
 set times [wave::column $data time]
-set model_pairs [lrange [loop::phase_errors [edges_of $data $times v(ref) rise 0] \
-    [edges_of $data $times v(fb) rise 0] $period] 0 [expr {$loop_cycles - 1}]]
-if {[llength $model_pairs] < $loop_cycles} {
-    fail "model step: [llength $model_pairs] detector cycles, not $loop_cycles"
+if {[catch {loop::cycle_errors [edges_of $data $times v(ref) rise 0] [edges_of $data $times v(fb) rise 0] \
+        $period 0 $model_stop $loop_cycles} model_pairs]} {
+    fail "model step: $model_pairs"
 }
 set model_errors [lmap pair $model_pairs {lindex $pair 1}]
 set agreement [loop::agreement_pct $loop_errors $model_errors $preset]

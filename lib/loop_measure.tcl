@@ -542,3 +542,12 @@ proc loop::oscillator_point {times difference vctrl from to min_cycles} {
     return [dict create f [wave::frequency $edges] \
         vctrl [loop::mean $times $vctrl [lindex $edges 0] [lindex $edges end]]]
 }
+
+# The first count pairs of loop::phase_errors for REF edges in [from, to]; fewer fail.
+proc loop::cycle_errors {reference feedback period from to count} {
+    set pairs [lrange [loop::phase_errors [wave::window $reference $from $to] $feedback $period] 0 [expr {$count - 1}]]
+    if {[llength $pairs] < $count} {
+        error "loop: [llength $pairs] detector cycles, not $count"
+    }
+    return $pairs
+}
