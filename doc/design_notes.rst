@@ -578,6 +578,75 @@ Behavioural model and loop bench
   after enable. The ratio was met at 105.6 ppm with code 4 (f_c 3.3 MHz in the model), where the loop
   was slower than the trim table allows. The ratio rows stay pending until the pump's charge follows
   its error.
+- Where the tt ratio comes from. We split the step run's phase error over the last ten cycles (the
+  loop bench's run at tt of 2026-12-23, code 9, schematic) into the twin and the loop's own response,
+  each as a least-squares slope per cycle:
+
+  ========================= ============ =======
+  Part                      ps per cycle ppm
+  ========================= ============ =======
+  step run                  6.91         1726
+  twin (no step)            4.33         1082
+  response (step less twin) 2.58         645
+  model response            -0.09        -23
+  ========================= ============ =======
+
+  Scratch twins of the same deck run to 405 ns with PB, VD and the filter's inner node saved show
+  where the twin's part comes from. Before CP_EN rises the twin sits 10 ps from REF and within 18 ppm
+  of its target, so its own start state accounts for about 1% of the slope. When CP_EN rises, PB
+  steps from 0.645 to 0.713 V and VCTRL falls by 20 mV within two cycles. The loop then rings with a
+  period of 105 to 130 ns, and its frequency peaks fall by only 0.6 to 0.8 a half period, where the
+  model's step response overshoots by about 1%. The enable kick is therefore about 62% of the slope
+  and the pump's history about 37%. The ringing is the same effect as the response's undershoot: PB and VD
+  follow VCTRL's swing with a lag (PB moves 0.628 to 0.658 V and VD - VCTRL -9 to +15 mV at the
+  ringing's peaks), so the charge per error depends on what came before (design review, T1).
+- The twin settles toward -15 to -22 ps, not 0. With the pump off, VCTRL sits 5.4 to 5.8 mV above
+  the filter's inner node and rises, so about 1 uA leaks into VCTRL, and in lock the pump must return
+  it by a static phase error of about 13 ps at 300 uA. REF is set on the FB edge of the pump-off
+  pre-run, so the twin also has to walk to that error. A start state with REF placed at the locked
+  error, and the inner node at the VCTRL the twin holds at enable, would remove this part. It was not
+  built, because the enable kick and the ringing are far larger.
+- Attempt 6 on the ratio rows, not adopted: the pump enabled earlier before the step. In the scratch
+  twins the slope of ten cycles that end 194 ns after CP_EN rises is 1082 ppm. Ten cycles that end
+  270 to 390 ns after CP_EN still give 73 to 304 ppm either way, because the ringing decays so slowly.
+  Enabling the pump 38 ns earlier, while the oscillator is still starting, gave -674 ppm in the
+  window that the bench reads. Getting the twin under 100 ppm needs about 300 ns more in both the step
+  and the twin run, more than doubling their 245 ns. The 405 ns scratch twins took 907 and 927 s of
+  ngspice analysis, where each 245 ns run took 789 to 800 s in CI on a machine loaded otherwise, and
+  the two runs are about three quarters of the loop bench's CPU. The response alone would still give
+  about 645 ppm. The enable is left 8 cycles before the step. Moving it would be fair only because the
+  product enables the pump long before any step reaches a locked loop, and the enable transient
+  itself stays listed for the pump.
+- The jitter budget's tank and varactor noise decks ran vco_core straight on the bias current, so the
+  core's tail was not regulated. They now run the vco subcircuit with swing_ctrl, with the integrator
+  held at the amplitude preset, because a static tank would drive it to a rail at the operating point.
+  The coil shorts the forced tank nodes, so its share still comes from its own deck. The model bench
+  at tt (schematic, signoff sim, 2026-12-23) gives:
+
+  ======================================= ====== =====
+  Figure                                  Before After
+  ======================================= ====== =====
+  core (ps)                               0.0484 0.0523
+  bias tail, with swing_ctrl after (ps)   0.0009 0.0028
+  free oscillator at 1 MHz (dBc/Hz)       -117.9 -117.3
+  jitter estimate (ps)                    0.2319 0.2327
+  ======================================= ====== =====
+
+  The pump (0.2107 ps) still dominates, and the row (1.5 ps) is met. The figures before are from CI of
+  2026-12-23.
+- The loop bench had its own amplitude preset deck. It now runs the vco bench's (vco::preset_deck,
+  VCTRL held at V_mid through 1 kohm instead of floating on the filter), once, and every oscillator
+  deck starts from it. The preset reads 1.2147 V at tt against 1.2328 V. In the model bench at tt
+  (722 CPU-s) the lock voltage moved from 0.8964 to 0.8972 V, the phase margin from 59.33 to 59.34 deg,
+  the settling from 0.679 to 0.675 us, and the code and bands did not move. The loop bench at tt
+  (schematic, signoff sim, 2026-12-23, 1,713.5 CPU-s) gives a ratio of 1650.8 ppm against 1647.8, a
+  residual of 13.8% against 13.7%, and the same agreement of 22.4%.
+- The loop bench's reading of the tuning lag against its flat run, the capacitance from the paired
+  current runs, the pump cycles, the oscillator fit points and the detector's cycle errors are now
+  procedures in lib/loop_measure.tcl with their own tests. The first two were in the run above. The
+  other three, run on the files of the tt loop run in CI of 2026-12-23, give exactly what the bench's
+  code before gave (pump fit 280.1 and 320.4 uA, the eight fit points, and the 40 step, twin and model
+  errors of the step table).
 
 Control logic
 -------------
