@@ -602,8 +602,9 @@ Behavioural model and loop bench
   ringing's peaks), so the charge per error depends on what came before (design review, T1).
 - The twin settles toward -15 to -22 ps, not 0. With the pump off, VCTRL sits 5.4 to 5.8 mV above
   the filter's inner node and rises, so about 0.9 uA leaks into VCTRL and on through the 6.5 kohm into
-  C1. Its source was not traced. In lock the pump must return it by a static phase error of about 12 ps at 300 uA. REF is set on the FB edge of the pump-off
-  pre-run, so the twin also has to walk to that error. A start state with REF placed at the locked
+  C1. Its source was not traced. In lock the pump must return it by a static phase error of about
+  12 ps at 300 uA. REF is set on the FB edge of the pump-off pre-run, so the twin also has to walk to
+  that error. A start state with REF placed at the locked
   error, and the inner node at the VCTRL the twin holds at enable, would remove this part. It was not
   built, because the enable kick and the ringing are far larger.
 - Attempt 6 on the ratio rows, not adopted: the pump enabled earlier before the step. In the scratch
