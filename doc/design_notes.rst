@@ -647,7 +647,8 @@ Behavioural model and loop bench
   procedures in lib/loop_measure.tcl with their own tests. The first two were in the run above. The
   other three, run on the files of the tt loop run in CI of 2026-12-23, give exactly what the bench's
   code before gave (pump fit 280.1 and 320.4 uA, the eight fit points, and the 40 step, twin and model
-  errors of the step table).
+  errors of the step table). The loop bench at tt run again with all five (signoff sim, 2026-12-23, 1,892.2 CPU-s)
+  printed every figure as the run above.
 
 Control logic
 -------------
