@@ -633,13 +633,16 @@ Behavioural model and loop bench
   jitter estimate (ps)                    0.2319 0.2327
   ======================================= ====== =====
 
-  The pump (0.2107 ps) still dominates, and the row (1.5 ps) is met. The figures before are from CI of
-  2026-12-23.
+  The pump (0.2107 ps) still dominates, and the row (1.5 ps) is met. At ss the estimate is 0.3265 ps
+  against 0.3264 (core 0.0525 against 0.0501 ps, bias tail 0.0026 against 0.0008 ps, model bench,
+  840 CPU-s). The figures before are from CI of 2026-12-23. ff has not been run on the new decks.
 - The loop bench had its own amplitude preset deck. It now runs the vco bench's (vco::preset_deck,
   VCTRL held at V_mid through 1 kohm instead of floating on the filter), once, and every oscillator
   deck starts from it. The preset reads 1.2147 V at tt against 1.2328 V. In the model bench at tt
   (722 CPU-s) the lock voltage moved from 0.8964 to 0.8972 V, the phase margin from 59.33 to 59.34 deg,
-  the settling from 0.679 to 0.675 us, and the code and bands did not move. The loop bench at tt
+  the settling from 0.679 to 0.675 us, and the code and bands did not move. At ss the preset reads
+  0.9206 V against 0.9555 V, f_c 3.320 MHz against 3.343 and the phase margin 61.80 deg against
+  61.73, with the same codes and bands. The loop bench at tt
   (schematic, signoff sim, 2026-12-23, 1,713.5 CPU-s) gives a ratio of 1650.8 ppm against 1647.8, a
   residual of 13.8% against 13.7%, and the same agreement of 22.4%.
 - The loop bench's reading of the tuning lag against its flat run, the capacitance from the paired
