@@ -443,3 +443,111 @@ proc loop::scaled_fit {shape xs ys} {
     }
     return [list $scaled $worst]
 }
+
+# Frequency of each cycle of a rising edge list, at the cycle's midpoint. Returns times and
+# frequencies as two lists.
+proc loop::cycle_frequencies {edges} {
+    loop::require_numbers "edges" $edges
+    if {[llength $edges] < 2} {
+        error "loop: [llength $edges] edges give no cycle"
+    }
+    set times {}
+    set frequencies {}
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {$b <= $a} {
+            error "loop: edges at [format %.6g $a] and [format %.6g $b] s do not rise"
+        }
+        lappend times [expr {($a + $b) / 2}]
+        lappend frequencies [expr {1 / ($b - $a)}]
+    }
+    return [list $times $frequencies]
+}
+
+# The frequency a stepped run moved by against its unstepped twin, at each stepped sample that
+# lies inside the twin's span, with the twin read linearly between its samples.
+proc loop::moved_against {times values twin_times twin_values} {
+    loop::require_numbers "moved samples" $times $values $twin_times $twin_values
+    if {[llength $times] != [llength $values] || [llength $twin_times] != [llength $twin_values]} {
+        error "loop: sample times and values differ in length"
+    }
+    set used {}
+    set moved {}
+    foreach t $times v $values {
+        if {$t >= [lindex $twin_times 0] && $t <= [lindex $twin_times end]} {
+            lappend used $t
+            lappend moved [expr {$v - [loop::value_at $twin_times $twin_values $t]}]
+        }
+    }
+    if {[llength $used] == 0} {
+        error "loop: no sample lies inside the twin's span"
+    }
+    return [list $used $moved]
+}
+
+# Capacitance from the spread of runs driven by +current and -current, which grows by
+# 2 current span / C between two readings span apart.
+proc loop::spread_capacitance {first last current span} {
+    loop::require_numbers "spreads" [list $first $last $current $span]
+    set moved [expr {$last - $first}]
+    if {$moved <= 0 || $current <= 0 || $span <= 0} {
+        error "loop: the current steps moved VCTRL by [format %.3g $moved] V"
+    }
+    return [expr {2 * $current * $span / $moved}]
+}
+
+# Least-squares slope per cycle of the last count values of a per-cycle list.
+proc loop::last_slope {values count} {
+    loop::require_numbers "per-cycle values" $values
+    if {$count < 2 || [llength $values] < $count} {
+        error "loop: [llength $values] cycles hold no slope over the last $count"
+    }
+    set ys [lrange $values end-[expr {$count - 1}] end]
+    set xs {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend xs $k
+    }
+    return [lindex [loop::polyfit $xs $ys 1] 1]
+}
+
+# Detector error and pump charge of each cycle k from first to last of a pump run whose REF edges
+# are due at start + k period. The error is the FB edge less the REF edge, and the charge is the
+# current into VCTRL over the period from a quarter before the REF edge. Returns a dict of k to a
+# dict of ref, fb, error and charge.
+proc loop::pump_cycles {times current ref_edges fb_edges start period first last} {
+    loop::require_numbers "pump run" $times $current [list $start $period $first $last]
+    set cycles [dict create]
+    for {set k $first} {$k <= $last} {incr k} {
+        set ref [loop::earliest_from $ref_edges [expr {$start + $k * $period}]]
+        if {$ref eq "" || $ref > $start + ($k + 0.5) * $period} {
+            error "loop: no REF edge at the detector in cycle $k"
+        }
+        set fb [loop::earliest_from $fb_edges [expr {$ref - $period / 2}]]
+        if {$fb eq "" || $fb > $ref + $period / 2} {
+            error "loop: no FB edge at the detector in cycle $k"
+        }
+        set charge [expr {$period * [loop::mean $times $current [expr {$ref - $period / 4}] [expr {$ref + 3 * $period / 4}]]}]
+        dict set cycles $k [dict create ref $ref fb $fb error [expr {$fb - $ref}] charge $charge]
+    }
+    return $cycles
+}
+
+# Frequency of the tank's rising zero crossings in [from, to] and the mean VCTRL over the cycles
+# counted. At least min_cycles edges must lie in the window.
+proc loop::oscillator_point {times difference vctrl from to min_cycles} {
+    loop::require_numbers "oscillator run" $times $difference $vctrl
+    set edges [wave::window [wave::crossings $times $difference 0 rise] $from $to]
+    if {[llength $edges] < $min_cycles} {
+        error "loop: the oscillator gave [llength $edges] cycles"
+    }
+    return [dict create f [wave::frequency $edges] \
+        vctrl [loop::mean $times $vctrl [lindex $edges 0] [lindex $edges end]]]
+}
+
+# The first count pairs of loop::phase_errors for REF edges in [from, to]; fewer fail.
+proc loop::cycle_errors {reference feedback period from to count} {
+    set pairs [lrange [loop::phase_errors [wave::window $reference $from $to] $feedback $period] 0 [expr {$count - 1}]]
+    if {[llength $pairs] < $count} {
+        error "loop: [llength $pairs] detector cycles, not $count"
+    }
+    return $pairs
+}

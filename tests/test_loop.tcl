@@ -298,3 +298,118 @@ test loop-scaled-3 {one point, unequal lists or a garbled value fail} -body {
     list [catch {loop::scaled_fit {4e9 2e8} {0} {4e9}}] [catch {loop::scaled_fit {4e9 2e8} {0 1} {4e9}}] \
         [catch {loop::scaled_fit {4e9 2e8} {0 x} {4e9 4.1e9}}]
 } -result {1 1 1}
+
+# RUN READING
+
+test loop-cycles-1 {cycle frequencies at midpoints of unequal cycles} -body {
+    lassign [loop::cycle_frequencies {0 1e-9 3e-9}] times frequencies
+    list [close_to [lindex $times 0] 0.5e-9 1e-21] [close_to [lindex $times 1] 2e-9 1e-21] \
+        [close_to [lindex $frequencies 0] 1e9 1] [close_to [lindex $frequencies 1] 0.5e9 1]
+} -result {1 1 1 1}
+
+test loop-cycles-2 {edges that do not rise fail} -body {
+    loop::cycle_frequencies {0 2e-9 1e-9}
+} -returnCodes error -match glob -result {*do not rise}
+
+test loop-cycles-3 {a single edge or a garbled one fails} -body {
+    list [catch {loop::cycle_frequencies {1e-9}}] [catch {loop::cycle_frequencies {0 1e-9x}}]
+} -result {1 1}
+
+test loop-moved-1 {the stepped run less its twin, read between twin samples, inside the twin only} -body {
+    lassign [loop::moved_against {0 1 2 3} {10 12 14 16} {0.5 2.5} {1 3}] used moved
+    list $used [lmap m $moved {format %.2f $m}]
+} -result {{1 2} {10.50 11.50}}
+
+test loop-moved-2 {a twin that drops below the run changes the sign} -body {
+    lassign [loop::moved_against {1 2} {1 1} {0 3} {4 1}] used moved
+    lmap m $moved {format %.2f $m}
+} -result {-2.00 -1.00}
+
+test loop-moved-3 {samples all outside the twin, or unequal lists, fail} -body {
+    list [catch {loop::moved_against {5 6} {1 1} {0 1} {0 0}} a] $a [catch {loop::moved_against {1 2} {1} {0 3} {0 0}}]
+} -match glob -result {1 {*no sample lies inside*} 1}
+
+test loop-spread-cap-1 {1 pF from 3 uA over 10 ns} -body {
+    close_to [loop::spread_capacitance 0.01 0.07 3e-6 10e-9] 1e-12 1e-18
+} -result 1
+
+test loop-spread-cap-2 {a spread that shrinks (swapped runs) fails} -body {
+    loop::spread_capacitance 0.07 0.01 3e-6 10e-9
+} -returnCodes error -match glob -result {*moved VCTRL by -0.06 V}
+
+test loop-slope-1 {slope of the last cycles only, both signs} -body {
+    set rising [list 50 -20 0 2 4 6]
+    set falling [list -50 20 0 -2 -4 -6]
+    list [format %.3f [loop::last_slope $rising 4]] [format %.3f [loop::last_slope $falling 4]]
+} -result {2.000 -2.000}
+
+test loop-slope-2 {too few cycles or a garbled value fails} -body {
+    list [catch {loop::last_slope {1 2} 3}] [catch {loop::last_slope {1 2 x} 3}]
+} -result {1 1}
+
+# Pump run of three cycles at 4 ns: REF edges 50 ps after 1, 5 and 9 ns, FB 100 ps late, then 50 ps
+# early, then on time, and 10 uA flowing from 5.5 to 6.5 ns only.
+proc pump_run {} {
+    set times [ramp 0 13e-9 1300]
+    set current [lmap t $times {expr {$t >= 5.5e-9 && $t < 6.5e-9 ? 10e-6 : 0.0}}]
+    return [list $times $current {1.05e-9 5.05e-9 9.05e-9} {1.15e-9 5.0e-9 9.05e-9}]
+}
+
+test loop-pump-cycles-1 {errors with their sign, and the charge in its own cycle} -body {
+    lassign [pump_run] times current ref fb
+    set cycles [loop::pump_cycles $times $current $ref $fb 1e-9 4e-9 0 2]
+    list [lmap k {0 1 2} {format %.0f [expr {[dict get $cycles $k error] * 1e12}]}] \
+        [lmap k {0 1 2} {format %.1f [expr {[dict get $cycles $k charge] * 1e15}]}]
+} -result {{100 -50 0} {0.0 10.0 0.0}}
+
+test loop-pump-cycles-2 {a missing REF edge fails} -body {
+    lassign [pump_run] times current ref fb
+    loop::pump_cycles $times $current {1.05e-9 9.05e-9} $fb 1e-9 4e-9 0 2
+} -returnCodes error -match glob -result {*no REF edge at the detector in cycle 1}
+
+test loop-pump-cycles-3 {a missing FB edge or a garbled current fails} -body {
+    lassign [pump_run] times current ref fb
+    list [catch {loop::pump_cycles $times $current $ref {1.15e-9 5.0e-9} 1e-9 4e-9 0 2} a] $a \
+        [catch {loop::pump_cycles $times [lreplace $current 3 3 x] $ref $fb 1e-9 4e-9 0 2}]
+} -match glob -result {1 {*no FB edge at the detector in cycle 2} 1}
+
+# Tank of 4 GHz before 2 ns and 5 GHz after, VCTRL 0.8 V then 1.0 V.
+proc oscillator_run {} {
+    set times {}
+    set difference {}
+    set vctrl {}
+    set phase 0.0
+    set step 5e-12
+    for {set k 0} {$k <= 1000} {incr k} {
+        set t [expr {$k * $step}]
+        set f [expr {$t < 2e-9 ? 4e9 : 5e9}]
+        lappend times $t
+        lappend difference [expr {sin(2 * acos(-1) * $phase + 0.3)}]
+        lappend vctrl [expr {$t < 2e-9 ? 0.8 : 1.0}]
+        set phase [expr {$phase + $f * $step}]
+    }
+    return [list $times $difference $vctrl]
+}
+
+test loop-oscillator-point-1 {frequency and VCTRL of each window, not the other} -body {
+    lassign [oscillator_run] times difference vctrl
+    set early [loop::oscillator_point $times $difference $vctrl 0 1.9e-9 5]
+    set late [loop::oscillator_point $times $difference $vctrl 2.1e-9 5e-9 5]
+    list [close_to [dict get $early f] 4e9 4e6] [close_to [dict get $early vctrl] 0.8 1e-9] \
+        [close_to [dict get $late f] 5e9 5e6] [close_to [dict get $late vctrl] 1.0 1e-9]
+} -result {1 1 1 1}
+
+test loop-oscillator-point-2 {too few cycles in the window or a garbled sample fails} -body {
+    lassign [oscillator_run] times difference vctrl
+    list [catch {loop::oscillator_point $times $difference $vctrl 0 1e-9 10} a] $a \
+        [catch {loop::oscillator_point $times [lreplace $difference 5 5 x] $vctrl 0 1.9e-9 5}]
+} -match glob -result {1 {*gave 4 cycles} 1}
+
+test loop-cycle-errors-1 {errors of the REF edges inside the window only, FB late positive} -body {
+    set pairs [loop::cycle_errors {0 4e-9 8e-9 12e-9} {0.1e-9 3.95e-9 8e-9 12.2e-9} 4e-9 3e-9 13e-9 2]
+    lmap pair $pairs {list [format %.0f [expr {[lindex $pair 0] * 1e9}]] [format %.0f [expr {[lindex $pair 1] * 1e12}]]}
+} -result {{4 -50} {8 0}}
+
+test loop-cycle-errors-2 {fewer cycles than asked fails} -body {
+    loop::cycle_errors {0 4e-9 8e-9} {0.1e-9 4e-9 8e-9} 4e-9 3e-9 9e-9 3
+} -returnCodes error -match glob -result {*2 detector cycles, not 3}
