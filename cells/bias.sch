@@ -21,7 +21,7 @@ T {disable: holds NG low} 1920 570 0 0 0.15 0.15 {}
 T {disable: keeps the start-up off} 2200 570 0 0 0.15 0.15 {}
 T {OSCILLATOR, DIVIDER AND BUFFER CURRENTS} -40 660 0 0 0.3 0.3 {}
 T {x4 of M4: 100 uA} 240 830 0 0 0.15 0.15 {}
-T {x4 of M4: 100 uA} 520 830 0 0 0.15 0.15 {}
+T {x6 of M4: 150 uA IB_CML, since at 100 uA the divider miscounted at ss, -40 C, 1.71 V} 520 830 0 0 0.15 0.15 {}
 T {x4 of M4: 100 uA} 800 830 0 0 0.15 0.15 {}
 T {UNIT CURRENT: VDD/2 ACROSS FILTER-TYPE RESISTORS} -40 920 0 0 0.3 0.3 {}
 T {divider of four equal units, ~56 kohm each, 8 uA} 240 1090 0 0 0.15 0.15 {}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 320 810 0 1 {name=l52 sig_type=std_logic lab=IB_VCO}
 C {lab_pin.sym} 280 780 0 0 {name=l53 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 320 750 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 780 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 780 0 0 {name=M14 L=1 W=4 nf=1 mult=4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 780 0 0 {name=M14 L=1 W=4 nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

@@ -38,7 +38,7 @@ C {lab_pin.sym} 80 -190 0 1 {name=l10 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 40 -220 0 0 {name=l11 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 80 -220 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {lvt, 2 units of 4/0.5: 25 uA a unit, since a regular PMOS left the amplifier tail no headroom} 120 -240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -80 0 0 {name=MPO L=0.5 W=4 nf=1 mult=7
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -80 0 0 {name=MPO L=0.5 W=4 nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 80 -110 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 -50 0 1 {name=l14 sig_type=std_logic lab=IT}
 C {lab_pin.sym} 40 -80 0 0 {name=l15 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 80 -80 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {lvt, 7 units: 175 uA, the tail clamp at 1.75 times the plain bias} 120 -100 0 0 0.15 0.15 {}
+T {lvt, 6 units: 150 uA, the tail clamp at 1.5 times the plain bias; 7 units let ff run to 1.40 V hot at 1.89 V} 120 -100 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 60 0 0 {name=MS L=0.5 W=2 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
