@@ -287,6 +287,29 @@ Oscillator
     must be taken with a divider fix. It is not adopted yet because its corner runs did not fit this
     session.
 
+- Both fixes are now in the cells together: the tail clamp MPO in swing_ctrl has 6 units, and M14 in
+  the bias block has 6 units, so IB_CML is 150 uA at tt. Every oscillator row held at tt, ss and ff
+  (schematic, signoff sim, 2026-12-23):
+
+  ======  ===================  =====================  ====================  =============
+  Corner  Crossing swing (V)   Crossing miscounts     vco bench swing (V)   vco miscounts
+  ======  ===================  =====================  ====================  =============
+  tt      0.773 to 1.063       0                      0.805 to 0.825        0
+  ss      0.655 to 0.949       0                      0.871 to 0.927        0
+  ff      0.733 to 1.290       0                      0.874 to 0.958        0
+  ======  ===================  =====================  ====================  =============
+
+  The highest swing is band 15 at the top of the window at ff, 125 C, 1.89 V, 10 mV under the limit,
+  and the lowest is band 0 at 0.4 V at ss, -40 C, 1.71 V. The vco bench kept its cover (3.4835 to
+  4.4461 GHz at tt, 3.3747 to 4.2915 at ss, 3.5954 to 4.5622 at ff) and its overlap. The start-up
+  bench gave a start in 216, 258.2 and 176.1 ns, a restart in 25.99, 40.31 and 28.56 ns and a swing of
+  0.855, 0.890 and 0.770 V at tt, ss and ff, with no miscount. From the mirror ratios the divider draws about 0.70 mA more
+  (50 uA in IB_CML and 325 uA in each of the two div2_cml tails), about 1.26 mW at 1.8 V. This was
+  calculated and not simulated, and the power row is judged in the loop bench. The bias change does
+  not reach the buffer bench, which loads IB_CML with a resistor and measures the buffer's own
+  supply, so that bench was not run again. The three crossings with the other resistor and
+  capacitor corner, run by hand above, were not run again with these cells.
+
 - Open: the VCTRL capacitance is 0.78 to 1.40 pF at tt, about three times the plan's 0.2 to 0.45 pF, which
   lowers the filter's effective capacitor ratio (see the design review, R1).
 - One calibration did not hold from -40 C to 125 C. The drift bench takes the band and lock VCTRL that
@@ -331,6 +354,45 @@ Oscillator
   658 CPU-s). The drift that remains does not follow the swing, and the larger swing, which sweeps
   the varactors over more of their curve, is a likely part of the rise at ss. It must be cancelled in the tank itself (a temperature term with a reach
   into every slice, or a wider fine range with C1 at least 25 times the VCTRL capacitance).
+- We looked for where the regulated core's drift arises with scratch decks at the vco bench's
+  settings (the cells with the 6-unit clamp and the 150 uA IB_CML, 40 ns from DC, read from 32 to
+  40 ns): band 7 at 0.945 V at ff and band 4 at 0.855 V at ss, at -40 and 125 C. Each ran once with
+  the amplitude loop and then with the tail mirror's input held by a fixed current at the value the
+  loop had set at either end. The fixed current is a scratch probe only and not part of any cell.
+
+  ======  ======================  =====================  =====================  ===========
+  Corner  Tail input              -40 C                  125 C                  Drift (MHz)
+  ======  ======================  =====================  =====================  ===========
+  ff      amplitude loop          4.0241 GHz, 0.778 V,   3.9016 GHz, 1.186 V,   -122.5
+                                  82.7 uA                193.9 uA
+  ff      held at 82.7 uA         4.0241 GHz, 0.778 V    3.9695 GHz, 0.537 V    -54.6
+  ff      held at 193.9 uA        3.9189 GHz, 1.390 V    3.9016 GHz, 1.186 V    -17.3
+  ss      amplitude loop          4.0172 GHz, 0.756 V,   3.9379 GHz, 0.898 V,   -79.3
+                                  94.6 uA                143.7 uA
+  ss      held at 94.6 uA         4.0172 GHz, 0.756 V    3.9594 GHz, 0.570 V    -57.8
+  ss      held at 143.7 uA        3.9893 GHz, 1.083 V    3.9379 GHz, 0.898 V    -51.4
+  ======  ======================  =====================  =====================  ===========
+
+  At a fixed tail current the drift is 17 to 58 MHz, and the rest comes from the tail current that
+  the loop raises when hot (2.3 times at ff and 1.5 times at ss). At 125 C that rise alone lowers the
+  frequency by 68 MHz at ff and 21.5 MHz at ss, since a larger tail current lowers the tank's common
+  mode and raises the swing and the pair's capacitance. The loop is at one of its limits in both
+  cases. At ff, 125 C the detector reads 138 mV over the reference with the integrator at 1.36 V, so
+  the device that takes current from the tail input can take no more, and at ss, -40 C the detector
+  reads 32 mV under the reference with the tail at its clamp. Both limits scale with the beta
+  multiplier's current, which rises steeply with temperature, so the tail follows that current rather
+  than the detector. The kit's varactor model has no temperature term in its C-V curve apart from its
+  deep-depletion slope and its series resistance, so the slices move only through their stepped
+  biases and the swing.
+- An attempt on the drift after the regulated core, not adopted: the oscillator's bias (IB_VCO, M13 in
+  the bias block) was taken from the unit-current reference (gate on GU, 5 units of 4/2, 100 uA at tt,
+  set by VDD/2 across res_high_po) instead of the beta multiplier. In the same scratch decks the
+  drift at V_mid fell to -72.7 MHz at ff (tail 86.4 to 125.4 uA, swing 0.812 to 0.854 V, the loop
+  now in range at both ends) and to -52.3 MHz at ss (tail 129.2 and 128.2 uA, swing 1.009 to 0.801 V,
+  the loop at its limits at both ends). The drift bench run by hand on a copy of the cells with this change at ff (the
+  bench's own settings, 2026-12-23) gave a least margin of 45.0 mV against -413.7 mV, and the
+  frequency at V_mid fell 67.0 MHz in band 7 (628.7 CPU-s). It was not adopted because the crossing,
+  vco and start-up benches were not run on it in this session.
 
 Behavioural model and loop bench
 --------------------------------
