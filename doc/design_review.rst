@@ -207,8 +207,8 @@ Review of the calibrating loop
 ------------------------------
 
 The calibrating loop was read once more after the control logic landed, with short runs of the pump and
-the oscillator alone, and ten findings came back (T1 to T10). Three more came from the runs made to close
-them (T11 to T13). Figures in the status column are schematic runs of the named bench with
+the oscillator alone, and ten findings came back (T1 to T10). Six more came from the runs made to close
+them (T11 to T16). Figures in the status column are schematic runs of the named bench with
 ``signoff sim`` on 2026-12-23 unless they say otherwise.
 
 .. list-table::
@@ -232,7 +232,9 @@ them (T11 to T13). Figures in the status column are schematic runs of the named 
      - pump bench, ten-cycle lead and lag trains at codes 8 and 15 with the oscillator on VCTRL; rows
        pump_train_first_tenth, pump_train_held
      - run: VD walks 26 mV at code 15 against 60 to 80 mV before. First against tenth cycle 30.8, 46.6
-       and 22.3% and against the held current 38.3, 50.3 and 29.2% at tt, ss and ff (limit 5, open)
+       and 22.3% and against the held current 38.3, 50.3 and 29.2% at tt, ss and ff (limit 5, open).
+       Cascodes between the unit arrays and the switches gave 8.4 and 19.2% at tt but were not adopted
+       (T14)
    * - T2
      - The idle switch nodes sit 0.28 V above and 0.18 V below VCTRL at 414 uA, so the source has
        about 0.12 V at VDD - 0.4 V, and the ripple there is 22 mV at every corner.
@@ -261,9 +263,9 @@ them (T11 to T13). Figures in the status column are schematic runs of the named 
      - vco bench; crossing rows (bands 0 and 15 at both window ends, -40 and 125 C, 1.71 and 1.89 V at
        every corner)
      - run: vco rows met at tt, ss and ff (swing 0.839 to 0.973 V, no miscount). Crossing swing 0.718 to
-       1.402 V: 1.402 V at ff, 125 C, 1.89 V misses 1.3 (open, T12); 3 miscounts at ss, -40 C, 1.71 V
-       (open, T11). The three crossings that signoff's at cannot pair were run by hand once: 0.715 to
-       1.198 V, no miscount
+       1.402 V: 1.402 V at ff, 125 C, 1.89 V missed 1.3 and there were 3 miscounts at ss, -40 C, 1.71 V,
+       both met after T11 and T12 (0.655 to 1.290 V, no miscount). The three crossings that signoff's at
+       cannot pair were run by hand once before T11 and T12: 0.715 to 1.198 V, no miscount
    * - T5
      - Wire loads sit on the ports only.
      - moderate
@@ -326,20 +328,48 @@ them (T11 to T13). Figures in the status column are schematic runs of the named 
      - The dividers miscount 3 times at ss, -40 C, 1.71 V in band 0 at both window ends and band 15 at
        the top, with 0.79 to 0.98 V of swing.
      - serious
-     - none yet: the chain is too slow there at 3.5 GHz and above (a larger IB_CML or a faster chain)
+     - IB_CML raised 1.5 times (bias block M14 from 4 to 6 units, 150 uA at tt), about 1.3 mW more
+       by the mirror ratios
      - crossing row crossing_divider_count
-     - open
+     - run: no miscount at any crossing at tt, ss and ff, least swing 0.655 V at ss, -40 C, 1.71 V (met)
    * - T12
      - The regulated swing rises from 0.72 V cold to 1.40 V hot at ff, 1.89 V, because the followers'
        loss grows hot.
      - moderate
-     - none yet
+     - The tail clamp in swing_ctrl drawn with 6 units in place of 7.
      - crossing row crossing_swing_high
-     - open
+     - run: at most 1.063, 0.949 and 1.290 V at tt, ss and ff (met, 10 mV of margin at ff, 125 C, 1.89 V)
    * - T13
      - The regulated core drifts 84.6 MHz (ss, band 4) and 133.3 MHz (ff, band 7) from -40 to 125 C, more
        than the first core, and a ladder term barely reaches the upper taps.
      - serious
-     - none yet: a term in the tank itself, or a wider fine range with C1 of at least 60 pF
+     - Cause found in scratch decks: at a fixed tail current the core drifts 17 to 58 MHz, and the
+       rest comes from the amplitude loop raising the tail 1.5 times (ss) and 2.3 times (ff) when hot,
+       at limits that scale with the beta multiplier's current. Taking IB_VCO from the unit-current
+       reference was tried by hand and is not adopted yet.
      - drift bench
-     - open
+     - run: -262.6 mV at ss and -250.9 mV at ff with the T11 and T12 cells (open); the unit-current
+       bias gave -86.3 and 45.0 mV on a modified netlist, with no vco, crossing or start-up run on it
+   * - T14
+     - With cascodes between the unit arrays and the steering switches the static phase error at the
+       window ends grows to 39.8 ps at tt and 57.2 ps at ff, from switching transients on the now
+       high-impedance switch node, while the DC up/down mismatch stays under 0.7%.
+     - serious
+     - none yet, so the cascoded pump is not adopted
+     - pump bench, row static_phase_error
+     - open (pump bench at tt and ff on the cascoded copy)
+   * - T15
+     - The loop bench's twin without a step settles 15 to 22 ps off, from about 0.9 uA leaking into
+       VCTRL, and rings after the enable kick with a period of 105 to 130 ns, which is about 62% of the
+       last-ten-cycles slope behind lock_typical_ratio.
+     - serious
+     - none yet: the leak is not traced, and an earlier enable still left 73 to 304 ppm in the twin
+     - loop bench, last_slope figures of the step, twin, response and model
+     - open (loop bench at tt)
+   * - T16
+     - The jitter budget's tank and varactor decks ran vco_core on the bias current, without its
+       amplitude loop.
+     - minor
+     - The decks run the vco subcircuit with the integrator held at the amplitude preset.
+     - model bench; noise-deck tests
+     - run: jitter 0.2327 ps at tt and 0.3265 ps at ss (0.2319 and 0.3264 before, met)
