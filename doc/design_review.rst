@@ -200,8 +200,8 @@ they say otherwise.
      - A swing independent of mobility and resistor corner; dividers that count at the lowest swing;
        the crossing cases as project rows.
      - project rows on a short oscillator bench at the crossings
-     - run: see T4. The amplitude loop holds 0.839 to 0.973 V at the corners; two crossings stay open
-       (T11, T12)
+     - run: see T4. The amplitude loop holds 0.805 to 0.958 V at the corners, and every crossing row is
+       met after T11 and T12
 
 Review of the calibrating loop
 ------------------------------
