@@ -33,15 +33,15 @@ figure and the attempts made.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| band cover | 3.92 to 4.08 GHz | 3.483 to 4.441 GHz | 3.373 to 4.280 | 3.598 to 4.565 | vco bench, schematic |
-| adjacent band overlap | >= 30% of a step | 274% | 151% | 357% | vco bench, schematic |
-| tank swing, differential peak | 0.5 to 1.3 V | 0.839 to 0.914 V | 0.930 to 0.973 | 0.847 to 0.897 | vco bench, schematic |
+| band cover | 3.92 to 4.08 GHz | 3.4835 to 4.4461 GHz | 3.3747 to 4.2915 | 3.5954 to 4.5622 | vco bench, schematic |
+| adjacent band overlap | >= 30% of a step | 282.9% | 154.7% | 360.7% | vco bench, schematic |
+| tank swing, differential peak | 0.5 to 1.3 V | 0.805 to 0.825 V | 0.871 to 0.927 | 0.874 to 0.958 | vco bench, schematic |
 | divider miscounts | 0 | 0 | 0 | 0 | vco bench, schematic |
-| swing at -40 and 125 C, 1.71 and 1.89 V | 0.5 to 1.3 V | 0.718 to 1.201 V | 0.79 to 1.023 | 0.762 to 1.402 (open) | crossing bench, schematic |
-| divider miscounts at those crossings | 0 | 0 | 3 at -40 C, 1.71 V (open) | 0 | crossing bench, schematic |
-| start-up from a stopped tank | <= 1000 ns | 217.5 ns | 258.7 | 178 | startup bench, schematic |
-| restart after a 200 ns tail-off pulse | <= 1000 ns | 23.3 ns | 41.8 | 26.8 | startup bench, schematic |
-| VCTRL margin after 165 C of drift | >= 50 mV | not run | -340.9 mV (open) | -413.7 (open) | drift bench, schematic |
+| swing at -40 and 125 C, 1.71 and 1.89 V | 0.5 to 1.3 V | 0.773 to 1.063 V | 0.655 to 0.949 | 0.733 to 1.290 | crossing bench, schematic |
+| divider miscounts at those crossings | 0 | 0 | 0 | 0 | crossing bench, schematic |
+| start-up from a stopped tank | <= 1000 ns | 216 ns | 258.2 | 176.1 | startup bench, schematic |
+| restart after a 200 ns tail-off pulse | <= 1000 ns | 25.99 ns | 40.31 | 28.56 | startup bench, schematic |
+| VCTRL margin after 165 C of drift | >= 50 mV | not run | -262.6 mV (open) | -250.9 (open) | drift bench, schematic |
 | reference spur | <= -42 dBc | -53.8 dBc | -53.6 | -52.7 | pump bench, schematic |
 | static phase error | <= 40 ps | 18.2 ps | 10.7 | 21.9 | pump bench, schematic |
 | static phase error, 16 mismatch samples | <= 40 ps | 15.1 to 51.6 ps, one sample unread (open) | | | pump bench, schematic |
