@@ -864,7 +864,7 @@ if {$lock_capacitance <= 0} {
 # The transistor loop's pre-run needs no pump fit, so it runs beside the pump.
 set decks [list pump [pump_deck $lock_vctrl $lock_capacitance]]
 set pre_stop [expr {$enable_after + 2 * $period}]
-set loop_vectors {v(xpll.tp) v(xpll.tn) v(xpll.vctrl) v(xpll.refi) v(xpll.fbi) v(ref) i(vdd) v(xpll.xcp.pb) v(xpll.xcp.vd) v(xpll.xlpf.zero)}
+set loop_vectors {v(xpll.tp) v(xpll.tn) v(xpll.vctrl) v(xpll.refi) v(xpll.fbi) v(ref) i(vdd)}
 if {$mode eq "loop"} {
     set text [loop_deck "loop pre-run, pump off" $band 0 0 [reference_wave $reference_delay] "v(xpll.vctrl)=$lock_vctrl"]
     append text [control $pre_stop $loop_vectors prerun]
@@ -1160,8 +1160,7 @@ proc detector_errors {name} {
     set data [read_run $name]
     set times [wave::column $data time]
     set ref_edges [wave::window [edges_of $data $times v(xpll.refi) rise 0] [expr {$step_edge - $period / 2}] $main_stop]
-    if {[catch {loop::cycle_errors $ref_edges [edges_of $data $times v(xpll.fbi) rise 0] $period \
-            [expr {$step_edge - $period / 2}] $main_stop $loop_cycles} pairs]} {
+    if {[catch {loop::cycle_errors $ref_edges [edges_of $data $times v(xpll.fbi) rise 0] $period $loop_cycles} pairs]} {
         fail "$name: $pairs"
     }
     return [list $data $times $ref_edges $pairs]
@@ -1199,7 +1198,7 @@ run_model model_step [list "model step of $preset s from lock" $fit $lock_vctrl 
 set data [read_run model_step]
 set times [wave::column $data time]
 if {[catch {loop::cycle_errors [edges_of $data $times v(ref) rise 0] [edges_of $data $times v(fb) rise 0] \
-        $period 0 $model_stop $loop_cycles} model_pairs]} {
+        $period $loop_cycles} model_pairs]} {
     fail "model step: $model_pairs"
 }
 set model_errors [lmap pair $model_pairs {lindex $pair 1}]

@@ -291,7 +291,9 @@ foreach {point vctrl} $points {
     incr k
 }
 
-# A pump whose charge never balances has no static error; its follower error is still printed.
+# A pump whose charge never balances has no static error. Its follower error is still printed and
+# the bench ends there with exit 0, so that signoff judges the follower rows on their figures and
+# finds no figure for the static error and the later rows, which then fail as unmeasured.
 proc print_followers {} {
     global points follower_at
     set followers {}
@@ -304,7 +306,9 @@ proc print_followers {} {
 }
 if {[llength $static_failures] > 0} {
     print_followers
-    fail [join $static_failures "; "]
+    puts stderr "pump: no static phase error, so no later run is made: [join $static_failures "; "]"
+    puts [format "cpu_s = %.1f" [cpu_seconds]]
+    exit 0
 }
 
 # STEADY UP AND DOWN CURRENTS
@@ -439,17 +443,11 @@ foreach code $train_codes {
     set errors {}
     set charges {}
     if {[catch {
-        for {set k $train_hold} {$k < [llength [train_offsets]] - 1} {incr k} {
-            set ref_edge [loop::earliest_from $ref_edges [expr {$start + $k * $period}]]
-            if {$ref_edge eq "" || $ref_edge > $start + ($k + 0.5) * $period} {
-                error "no REF edge at the detector in cycle $k"
-            }
-            set fb_edge [loop::earliest_from $fb_edges [expr {$ref_edge - $period / 2}]]
-            if {$fb_edge eq ""} {
-                error "no FB edge at the detector in cycle $k"
-            }
-            dict set errors $k [expr {$fb_edge - $ref_edge}]
-            dict set charges $k [pump::integral $times $current [expr {$ref_edge - $period / 4}] [expr {$ref_edge + 3 * $period / 4}]]
+        set cycles [loop::pump_cycles $times $current $ref_edges $fb_edges $start $period $train_hold \
+            [expr {[llength [train_offsets]] - 2}]]
+        dict for {k cycle} $cycles {
+            dict set errors $k [dict get $cycle error]
+            dict set charges $k [dict get $cycle charge]
         }
         set first [loop::pump_fit $errors $charges $lead_from $lag_from 1]
         set tenth [loop::pump_fit $errors $charges $lead_from $lag_from 1 [expr {$train_cycles - 1}]]

@@ -205,6 +205,14 @@ Detector, pump and filter
   version fed VCBN from PB, and the bench's held-current operating point then settled with the
   replica loop and both cascodes off (0.2 to 2 uA), so VCBN was moved to PBF. The cell keeps its
   plain array until the static error at the window ends is understood.
+- The planted fault that leaves the follower's DC sink at one unit was not caught in CI (clean clone,
+  2026-12-23). The patched pump never balances, so the charge run finds no static error, and the bench
+  then printed the follower error (487.6 mV at tt) and exited 1. signoff reads no figure from a bench
+  that exits non-zero, so the follower row had no value at all, which is an error and not a catch.
+  The bench now ends with exit 0 after printing the follower errors when the static error cannot be
+  found, with the reason on stderr. The follower rows are judged on their figures and the static
+  error and the later rows have none, so they fail as unmeasured.
+
 Oscillator
 ----------
 

@@ -543,9 +543,9 @@ proc loop::oscillator_point {times difference vctrl from to min_cycles} {
         vctrl [loop::mean $times $vctrl [lindex $edges 0] [lindex $edges end]]]
 }
 
-# The first count pairs of loop::phase_errors for REF edges in [from, to]; fewer fail.
-proc loop::cycle_errors {reference feedback period from to count} {
-    set pairs [lrange [loop::phase_errors [wave::window $reference $from $to] $feedback $period] 0 [expr {$count - 1}]]
+# The first count pairs of loop::phase_errors; fewer fail.
+proc loop::cycle_errors {reference feedback period count} {
+    set pairs [lrange [loop::phase_errors $reference $feedback $period] 0 [expr {$count - 1}]]
     if {[llength $pairs] < $count} {
         error "loop: [llength $pairs] detector cycles, not $count"
     }

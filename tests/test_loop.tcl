@@ -405,11 +405,11 @@ test loop-oscillator-point-2 {too few cycles in the window or a garbled sample f
         [catch {loop::oscillator_point $times [lreplace $difference 5 5 x] $vctrl 0 1.9e-9 5}]
 } -match glob -result {1 {*gave 4 cycles} 1}
 
-test loop-cycle-errors-1 {errors of the REF edges inside the window only, FB late positive} -body {
-    set pairs [loop::cycle_errors {0 4e-9 8e-9 12e-9} {0.1e-9 3.95e-9 8e-9 12.2e-9} 4e-9 3e-9 13e-9 2]
+test loop-cycle-errors-1 {the first count cycles only, FB late positive} -body {
+    set pairs [loop::cycle_errors {4e-9 8e-9 12e-9} {0.1e-9 3.95e-9 8e-9 12.2e-9} 4e-9 2]
     lmap pair $pairs {list [format %.0f [expr {[lindex $pair 0] * 1e9}]] [format %.0f [expr {[lindex $pair 1] * 1e12}]]}
 } -result {{4 -50} {8 0}}
 
 test loop-cycle-errors-2 {fewer cycles than asked fails} -body {
-    loop::cycle_errors {0 4e-9 8e-9} {0.1e-9 4e-9 8e-9} 4e-9 3e-9 9e-9 3
+    loop::cycle_errors {4e-9 8e-9} {0.1e-9 4e-9 8e-9} 4e-9 3
 } -returnCodes error -match glob -result {*2 detector cycles, not 3}
