@@ -212,6 +212,63 @@ Detector, pump and filter
   The bench now ends with exit 0 after printing the follower errors when the static error cannot be
   found, with the reason on stderr. The follower rows are judged on their figures and the static
   error and the later rows have none, so they fail as unmeasured.
+- Steering devices as the cascodes (review T1, attempt 4 on the train rows, not adopted). We took the
+  transmission gates out and steered each array with two saturated devices of its own type, one into
+  VCTRL and one into VD. The PMOS pair (10/0.25, two fingers, four times, 80 um) drains PS and the NMOS
+  pair (10/0.25, two fingers, three times, 60 um) drains NS. The on device has its gate on a bias rail
+  (VCBP for the source, VCBN for the sink) and the off device sits at VDD or VSS, so PS and NS hold
+  their level whichever way the current goes. Each gate has its own inverter between VDD and VCBP or
+  between VCBN and VSS, fed from UP, UPB, DN or DNB. The replica's steering copies are a PMOS and an
+  NMOS at the code 7 density with their gates on the two rails, and amplifier R reads VCTRL through
+  1 Mohm and 1.8 pF as in attempt 2. CP_EN still switches the units at their sources.
+
+  The rails were ideal sources in every run below (VCBP at VDD - 1.5 V, VCBN at 1.15 V), because no
+  rail generator was built. So the attempt is a measurement of the steering, not a cell, and cp.sch
+  keeps the transmission gates.
+
+  ======  ==================  ========  =========================  ==========  =========
+  Corner  first to tenth (%)  held (%)  static offset at 0.4 V,    spur (dBc)  follower
+                                        V_mid, VDD - 0.4 V (ps)                (mV)
+  ======  ==================  ========  =========================  ==========  =========
+  tt      6.42                4.43      -16.8, -13.6, -14.9        -74.6       1.37
+  ss      6.68                5.41      -18.1, -8.3, -20.7         -69.2       1.00
+  ff      4.01                6.51      -12.4, -10.7, -9.0         -77.6       1.57
+  ======  ==================  ========  =========================  ==========  =========
+
+  These are pump bench runs (signoff sim, 2026-12-23, schematic) on a hand-edited cp netlist with the
+  ideal rails. Against the cell in use (31.7 and 39.5% at tt, 48.2 and 50.9% at ss, 28.1 and 32.3% at
+  ff) the train rows fall about sixfold and the static error stays within 21 ps at every corner. At
+  ff the ripple at VDD - 0.4 V falls from 6.0 to 0.28 mV, still 3.1 times that at V_mid. The held
+  current at code 7 is 315.1 uA at tt against 330.7 uA, since the array drains now sit about 0.25 V
+  below VDD in place of 0.7 V. It is flat within 0.4% from 0.4 to 1.4 V at tt.
+
+  What we met on the way, each in the bench's own charge and train decks at tt (scratch runs,
+  2026-12-23, schematic):
+
+  * With L = 0.15 the steering device's drain-induced barrier lowering moved PS by 0.1 V a volt of
+    VCTRL, a tenth of the old charge sharing. L = 0.25 moves it 0.03 V a volt and L = 0.3 0.024 V
+    at a larger gate, so we took 0.25 um.
+  * The first sink driver pulled its gate up to VCBN through an NMOS pass device. It reached only
+    0.39 V inside a 200 ps DN pulse, the sink never turned on, and the pump gave +50 fC a cycle at
+    zero error. A PMOS LVT pull-up (its well on VCBN) fixed it. The static offset was -50 ps with a
+    12/0.35 pull-up, -25 ps with 20/0.35, and -15 ps with 20/0.35 and the source side's pull-down at
+    4 um in place of 6, which is the form measured above.
+  * With amplifier R on VCTRL itself the tenth cycle carried 25% more than the first (code 8, 327
+    and 415 uA up), as in the plain pump. Its low-passed input of attempt 2 brought that to 4 to 7%.
+  * The rails carry the drivers' gate charge, about 30 uA on average into VCBP and 34 uA out of
+    VCBN in lock at code 7. Behind 1 kohm with 10 pF the figures did not move (static -15.8 to -13.8
+    ps, code 8 q1 335 and 329 uA and q10 352 uA), with 11 and 13 mV of ripple on the rails. NS still
+    swings 0.24 to 0.36 V inside a cycle and PS 1.52 to 1.54 V.
+  * For PS at VDD - 0.25 V at code 15, VCBP must be 0.15 V at tt, 0.20 V at ss and 0.25 V at ff
+    (DC, array and steering device alone). At VCBP = VDD - 1.5 V the code 15 current is about 2% under
+    its saturated value at tt. A rail generator must track that, source or sink the drivers' charge
+    and hold about 1 kohm. None was drawn.
+
+  What remains on the train rows is a growth of 4 to 7% from the first to the tenth cycle of a
+  train. The worst are the code 8 trains: at ss the down charge goes from 257.6 to 276.0 uA against
+  271.3 uA held, and at ff the up charge goes from 426.0 to 443.8 uA against 416.6 uA held. Neither
+  the saturation of every device at 0.4 V and VDD - 0.4 V at ss and ff, nor the mismatch samples,
+  nor the loop bench was run on this form.
 
 Oscillator
 ----------

@@ -234,7 +234,9 @@ them (T11 to T16). Figures in the status column are schematic runs of the named 
      - run: VD walks 26 mV at code 15 against 60 to 80 mV before. First against tenth cycle 30.8, 46.6
        and 22.3% and against the held current 38.3, 50.3 and 29.2% at tt, ss and ff (limit 5, open).
        Cascodes between the unit arrays and the switches gave 8.4 and 19.2% at tt but were not adopted
-       (T14)
+       (T14). Saturated steering devices in place of the switches, on ideal bias rails, gave 6.42 and
+       4.43% at tt, 6.68 and 5.41% at ss and 4.01 and 6.51% at ff (hand-edited netlist, not adopted
+       until the rails are built)
    * - T2
      - The idle switch nodes sit 0.28 V above and 0.18 V below VCTRL at 414 uA, so the source has
        about 0.12 V at VDD - 0.4 V, and the ripple there is 22 mV at every corner.
@@ -243,7 +245,8 @@ them (T11 to T16). Figures in the status column are schematic runs of the named 
      - pump bench ripple at the three window points with the oscillator on VCTRL; row reference_spur
      - run: the source keeps 134 to 141 mV above saturation at code 15 and VDD - 0.4 V at every corner
        (23 to 28 mV before); spur -53.0, -53.6 and -52.7 dBc (met). The ripple at the top is 2.7 to
-       3.5 times that at mid window against twice (open)
+       3.5 times that at mid window against twice (open). With saturated steering devices on ideal rails
+       the ripple at VDD - 0.4 V was 0.28 mV at ff and the spur -74.6, -69.2 and -77.6 dBc (not adopted)
    * - T3
      - The logic picks codes 2 to 5 out of 0 to 15, so one step is 6 to 10% of the current.
      - moderate
@@ -314,7 +317,9 @@ them (T11 to T16). Figures in the status column are schematic runs of the named 
      - pump bench, VD - VCTRL in lock at three window points in every run; rows pump_follower_error
        and pump_follower_error_mismatch
      - run: 1.26, 0.84 and 1.35 mV at tt, ss and ff (met); 3.4 to 20.5 mV over 16 samples (open). The
-       static phase error under mismatch reaches 49.2 ps (open, L6)
+       static phase error under mismatch reaches 49.2 ps (open, L6). The steering devices of T1's
+       fourth attempt make the pump current independent of VD - VCTRL, but no mismatch sample was run
+       on them
    * - T10
      - A detector referred to VDD reads a stopped core as a large swing and holds the tail off.
      - moderate
@@ -357,7 +362,8 @@ them (T11 to T16). Figures in the status column are schematic runs of the named 
      - serious
      - none yet, so the cascoded pump is not adopted
      - pump bench, row static_phase_error
-     - open (pump bench at tt and ff on the cascoded copy)
+     - open (pump bench at tt and ff on the cascoded copy). The fourth attempt has no switch node
+       between cascode and VCTRL and reads 16.81, 20.67 and 12.35 ps at tt, ss and ff on ideal rails
    * - T15
      - The loop bench's twin without a step settles 15 to 22 ps off, from about 0.9 uA leaking into
        VCTRL, and rings after the enable kick with a period of 105 to 130 ns, which is about 62% of the
@@ -365,7 +371,8 @@ them (T11 to T16). Figures in the status column are schematic runs of the named 
      - serious
      - none yet: the leak is not traced, and an earlier enable still left 73 to 304 ppm in the twin
      - loop bench, last_slope figures of the step, twin, response and model
-     - open (loop bench at tt)
+     - open (loop bench at tt). The fourth attempt on T1 kept CP_EN at the unit sources, so the
+       enable kick is unchanged; steering both arrays into VD while disabled is not tried
    * - T16
      - The jitter budget's tank and varactor decks ran vco_core on the bias current, without its
        amplitude loop.
