@@ -448,6 +448,78 @@ Oscillator
   bench's own settings, 2026-12-23) gave a least margin of 45.0 mV against -413.7 mV, and the
   frequency at V_mid fell 67.0 MHz in band 7 (628.7 CPU-s). It was not adopted because the crossing,
   vco and start-up benches were not run on it in this session.
+- IB_VCO from the unit-current reference was then run through every oscillator bench on the cells
+  with M13 as five units of the 4/2 LVT device on GU (100 uA at tt) in place of four units of M4 on
+  the beta multiplier (schematic, signoff sim, 2026-12-23). It is not adopted, because the dividers
+  then miscount at two crossings where they counted right before. The drift row improves but misses
+  at both corners:
+
+  ======  =================  ===========================  ========
+  Corner  Least margin (mV)  Drift at V_mid (MHz)         CPU-s
+  ======  =================  ===========================  ========
+  ss      -86.3              -56.9 (band 4)               445.1
+  ff      45.0               -67.0 (band 7)               523.9
+  ======  =================  ===========================  ========
+
+  The worst case at ss is band 5 calibrated at -40 C at 1.004 V, which needs 1.396 V at 125 C, and
+  the reverse case reaches 0.398 V in band 3. At ff the worst case is band 5 calibrated at 125 C at
+  0.803 V, which needs 0.445 V at -40 C. The vco and start-up rows held:
+
+  ======  =====================  =======  ================  =========  =============
+  Corner  vco bench cover (GHz)  Overlap  vco swing (V)     Start-up   Restart
+  ======  =====================  =======  ================  =========  =============
+  tt      3.4834 to 4.4465       283.0%   0.800 to 0.821    236.9 ns   25.98 ns
+  ss      3.3777 to 4.3026       159.9%   0.791 to 0.822    276.9 ns   40.45 ns
+  ff      3.5995 to 4.5640       363.1%   0.842 to 0.901    197.4 ns   26.46 ns
+  ======  =====================  =======  ================  =========  =============
+
+  Neither bench counted a divider error, and the start-up swing was 0.850, 0.826 and 0.816 V. The vco
+  bench took 555.1, 548.7 and 667.5 CPU-s and the start-up bench 385.9, 356.5 and 408.1 CPU-s at tt,
+  ss and ff. The start took about 20 ns longer than on the beta multiplier at every corner. The
+  crossing bench missed its divider row at ss and ff:
+
+  ======  ===================  ==========================================  ===============
+  Corner  Crossing swing (V)   Crossing miscounts                          CPU-s a run
+  ======  ===================  ==========================================  ===============
+  tt      0.758 to 0.888       0                                           113.0 to 121.0
+  ss      0.725 to 1.081       1, band 0 at 1.31 V, -40 C, 1.71 V          102.5 to 111.7
+  ff      0.761 to 0.924       1, band 0 at 0.40 V, 125 C, 1.89 V          113.3 to 120.1
+  ======  ===================  ==========================================  ===============
+
+- The ss miscount comes from the start clamp. In the crossing bench's own deck for that point, run
+  again by hand with probes, SW stays low for 15.7 ns although the swing is 1.05 V, far over the
+  floor. Meanwhile the integrator winds up from its 1.20 V preset to 1.35 V, since MS is cut off by
+  MSW. When SW rises, MS takes a large current at once, the swing falls to 0.38 V at 22 ns, and one
+  FB half period holds 21 oscillator cycles. The floor comparator's NMOS pair (MC1 and MC2, 2/0.5)
+  has its gates at 0.3 to 0.6 V, near its threshold at ss and -40 C, so it switches slowly. With
+  that pair made LVT in a scratch copy, SW rose at 1.8 ns, the swing stayed above 0.696 V after
+  10 ns, and every FB half period held 7 to 9 cycles, so the point counted right. That change is
+  not in the cells and has not been run through the benches.
+- The ff miscount has another cause, since SW rises within 0.9 ns there. The tank starts at 1.35 V
+  from the deck's initial condition, the integrator rises from its 1.16 V preset to 1.27 V, and the
+  swing undershoots to 0.64 V at 10 ns before it settles at 0.79 V. The FB half period from 8.2 ns
+  holds 14 cycles. The LVT comparator pair leaves this as it was (10 and 11 cycles in two half
+  periods). Both the unit-current bias and a fix for this undershoot must be run through every
+  oscillator bench again before the bias is taken.
+- With the unit-current bias the amplitude loop no longer adds drift at ss. We ran scratch decks
+  with those cells at the drift bench's settings at ss (band 4 at 0.855 V, the bench's integrator
+  preset of 1.20 V cold and 0.60 V hot, run to 80 ns). At -40 C the loop is still moving when the
+  bench reads its points: over 14 to 17 ns the swing is 1.014 V with the integrator at 1.28 V, and
+  by 70 to 80 ns it has settled to 0.859 V with the integrator at 0.90 V. At 32 to 40 ns MS takes
+  about 50 uA of the 126 uA clamp. At 125 C the integrator sits at its low limit (0.60 V) and the
+  tail at its clamp, 1.5 times the 77 uA unit current, with a swing of 0.795 V and the detector
+  about 10 mV under the reference. The drift at V_mid is -62.0 MHz read over 5 to 8 ns and -64.1 MHz
+  over 62 to 77 ns, so settling moves it by about 2 MHz. That is the 51 to 58 MHz the core drifts at
+  a fixed tail, and the clamp that holds the tail down when hot already moves the frequency the right
+  way. What is left at ss is the core's own drift, about 20 MHz more than the row allows.
+- Attempt, not adopted: a temperature term in the detector's reference. The top resistor of the
+  reference divider (RA in swing_ctrl) was given an n-well-like coefficient (tc1 1.48e-3) against the
+  poly body's 0.51e-3 for RB and RC, so the loop asks for less swing when hot. All three were ideal
+  resistors in a scratch copy at the kit's ratio, run in the decks above to 40 ns. The drift at V_mid
+  was -66.2 MHz against -69.1 MHz with equal coefficients, the swing going from 0.861 to 0.740 V
+  against 0.840 to 0.791 V. The gain of 3 MHz is smaller than the decks' own scatter (the kit's
+  resistors gave -56.1 MHz in the same deck, with the cold loop unsettled at 40 ns), and the swing
+  has little reach over the frequency at ss, so a term in the tank itself is still needed.
 
 Behavioural model and loop bench
 --------------------------------

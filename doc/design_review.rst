@@ -283,8 +283,8 @@ them (T11 to T16). Figures in the status column are schematic runs of the named 
      - logic bench case slow_band (band 8 counting 253.06); drift bench, row drift_after_calibration
        at ss and ff
      - run: at 254 the slow band was kept in 4 of 64 phases, at 255 in none (logic bench, 46 cases, 0
-       failures). Drift margin -340.9 mV at ss and -413.7 mV at ff on the regulated core against at
-       least 50 (open, T13)
+       failures). Drift margin -262.6 mV at ss and -250.9 mV at ff with the T11 and T12 cells against
+       at least 50 (open, T13)
    * - T7
      - After trim the model crosses at 3.38 MHz at tt and 2.74 MHz at ss, 19% apart.
      - serious
@@ -345,11 +345,14 @@ them (T11 to T16). Figures in the status column are schematic runs of the named 
      - serious
      - Cause found in scratch decks: at a fixed tail current the core drifts 17 to 58 MHz, and the
        rest comes from the amplitude loop raising the tail 1.5 times (ss) and 2.3 times (ff) when hot,
-       at limits that scale with the beta multiplier's current. Taking IB_VCO from the unit-current
-       reference was tried by hand and is not adopted yet.
-     - drift bench
-     - run: -262.6 mV at ss and -250.9 mV at ff with the T11 and T12 cells (open); the unit-current
-       bias gave -86.3 and 45.0 mV on a modified netlist, with no vco, crossing or start-up run on it
+       at limits that scale with the beta multiplier's current. IB_VCO from the unit-current
+       reference takes the loop's share out at ss, but it is not adopted, since the dividers then
+       miscount at two crossings. At ss the slow floor comparator lets the integrator wind up, and
+       at ff the swing undershoots after the start.
+     - drift bench; vco, crossing and start-up benches for the unit-current bias
+     - run: -262.6 mV at ss and -250.9 mV at ff with the T11 and T12 cells (open). With the
+       unit-current bias -86.3 and 45.0 mV, the vco and start-up rows met at tt, ss and ff, and one
+       miscount each at ss, -40 C, 1.71 V and ff, 125 C, 1.89 V (crossing bench, open)
    * - T14
      - With cascodes between the unit arrays and the steering switches the static phase error at the
        window ends grows to 39.8 ps at tt and 57.2 ps at ff, from switching transients on the now
