@@ -521,6 +521,125 @@ Oscillator
   resistors gave -56.1 MHz in the same deck, with the cold loop unsettled at 40 ns), and the swing
   has little reach over the frequency at ss, so a term in the tank itself is still needed.
 
+- The ff miscount on the unit-current bias comes from the start of the crossing deck and the amplitude
+  loop's wind-up, not from the start clamp. We ran the bench's own deck for ff, 125 C, 1.89 V, band 0 at
+  0.4 V again with probes, with the LVT comparator pair in place (scratch decks, schematic, 2026-12-23).
+  The deck's initial condition gives the tank 1.70 V of swing over the first nanosecond, with its common
+  mode at 1.10 V against 1.27 V settled. The reference follows the common mode through the tap filter
+  (RTP, RTN and CCM) and the replica, so it starts 0.12 V low, and the detector reads up to 170 mV over
+  it. The amplifier's output reaches its ceiling of about 1.27 V within 1 ns through RZ (we take it to
+  be where MA2 leaves saturation), and VZ rises from the 1.164 V preset to 1.25 V at 6 ns. The point
+  settles at 1.064 V, so the band 8 preset alone is 0.10 V high for band 0. The tail then falls below
+  its settled current, the common mode overshoots to 1.32 V and the swing falls to 0.644 V at 9 ns.
+  Recovery takes about 15 ns, because the detector's error moves by only 37 mV for the 0.14 V shortfall
+  while the raised common mode lifts the reference. FB slips between 6 and 11 ns. The same start dips as
+  deep elsewhere without a slip (0.469 V at -40 C and 1.89 V in band 0 at 0.4 V, 0.708 V at 125 C and
+  1.89 V in band 0 at 1.49 V, bench runs at ff), so at 4.18 GHz, 125 C and 1.89 V the divider slips when
+  the swing stays near 0.70 V or below for a few nanoseconds. Runs whose least swing fell between 0.69
+  and 0.71 V went either way.
+
+- Attempts on the ff miscount, each a change to a scratch copy of swing_ctrl on the unit-current bias
+  with the LVT comparator pair, in the bench's deck for that point (ff, 125 C, 1.89 V, band 0 at 0.4 V,
+  40 ns, schematic, 2026-12-23). The swing is read over 37 to 40 ns as the bench reads it, and the least
+  swing is the smallest half peak-to-peak in 1 ns windows after 5 ns. Divider counts follow the bench's
+  rule, and runs 0 to 2 saved FB alone. A new reference offset needs a new preset, which was run as the
+  bench runs it (band 8 at V_mid, 40 ns from DC, mean over 35 to 40 ns). It was 1.114 V for 11, 13 and
+  14 and 1.142 V for 12. The other changes leave the settled point where it was and kept the bench's
+  1.164 V.
+
+  ==  ==========================================  =========  =============  =============
+  #   Change in swing_ctrl                        Swing (V)  Least (V)      Divider
+  ==  ==========================================  =========  =============  =============
+  0   none (LVT comparator pair only)             0.788      0.644          slips
+  1   CINT 10 x 10 um (from 7 x 7)                0.778      0.667          slips
+  2   RZ 44 um long (from 22)                     0.786      0.657          slips
+  3   CCM 5 x 5 um (from 10 x 10)                 0.787      0.679          slips
+  4   1, 2 and 3 together                         0.777      0.703          slips
+  5   CINT 14 x 14 um and RZ 44 um                0.760      0.675          slips
+  6   RZ 44 um and CCM 5 x 5 um                   0.786      0.691          slips
+  7   MAT 1/0.5 (from 4/0.5, about 6 uA)          0.784      0.676          slips
+  8   MAT 1/1                                     0.769      0.695          counts right
+  9   MAT 1/2                                     0.757      0.716          counts right
+  10  MAT 1/0.5 and CCM 5 x 5 um                  0.783      0.696          counts right
+  11  offset 0.19 (RA 158.6 um)                   0.852      0.704          counts right
+  12  offset 0.18 (RA 169.5 um) and CCM 5 x 5 um  0.818      0.706          counts right
+  13  offset 0.19 and CCM 5 x 5 um                0.850      0.738          counts right
+  14  13 and MAT 1/0.5                            0.844      0.755          counts right
+  ==  ==========================================  =========  =============  =============
+
+  The loop's speed does not set the dip. With the amplifier all but frozen (9) the swing still fell to
+  0.716 V, since the band 8 preset holds the tail low for band 0, and that run was still 31 mV under its
+  settled swing at 40 ns. A smaller amplifier tail is not taken, because the bench's preset run from DC
+  then no longer settles in 40 ns. With 14 at ff, 125 C, 1.89 V, VZ still rose by 13 mV between the
+  means over 30 to 35 and 35 to 40 ns. A higher reference offset lifts the settled swing and the dip
+  together, and the smaller CCM (the tap's time constant from about 2 ns to 0.5 ns) lets the reference
+  follow the start's common-mode rise, so 13 is the candidate. At 0.18 the dip stays in the range where
+  the divider goes either way.
+
+- The LVT comparator pair alone does not release the start clamp at ss, -40 C, 1.71 V in band 15. The
+  tank's common mode sits at 0.83 to 0.85 V there and RS at 0.14 to 0.18 V, so VDET is about 0.48 V and
+  VFL, by the divider's ratio, about 0.22 V, at or under the pair's threshold. In band 15 at 1.31 V SW
+  rose at 7.4 ns with the LVT pair alone and at 30 ns with candidate 13, whose offset also lifts VFL
+  (0.045 of VDD less RS above RS, against 0.040). The swing was then still falling at 40 ns (0.896 V).
+  In band 15 at 0.4 V SW never rose and the point read the clamp's swing, 1.003 V, as the bench read it
+  before with the regular pair, so that crossing had probably passed with the clamp held. With candidate
+  13 an LVT pair of 8/0.5 released at 14.2 ns and one of 2/0.15 never did. These inputs suit a PMOS
+  pair, with MC1 and MC2 as pfet_01v8_lvt 2/0.5, their tail MCT a pfet_01v8_lvt 1/0.5 on PD (about 6 uA by
+  the mirror ratio), MCP1 and MCP2 as nfet_01v8 1/1, and a new nfet_01v8 0.42/4 on IB (about 0.1 uA)
+  that holds CLN low while the pair is off. The output keeps its sense. In a stopped core VDET and VFL
+  sit near VDD less a threshold and turn the pair off, and the hold device then keeps the clamp on. Only
+  the start-up bench's 200 ns hold tests that. With this comparator SW rose within 0.5 to 1.2 ns at
+  every point below. From both tank nodes at VDD and the integrator at 0 V (ss, -40 C, 1.71 V, band 8 at
+  V_mid, 80 ns) the core started at once, SW stayed low while the swing built to 1.03 V and rose at
+  8.2 ns, and the swing settled at 0.960 V.
+
+- Candidate 13 with the PMOS comparator was run at both miscount points and at the points opposite them
+  (scratch decks from the bench's decks, schematic, 2026-12-23). The presets were run with the
+  candidate's offset and CCM. They were 1.114 V at ff, 125 C, 1.89 V (with the offset alone, 1.115 V
+  with the whole candidate), 1.311 V at ff, -40 C, 1.89 V, 0.961 V at ff, 125 C, 1.71 V, 0.838 V at ss,
+  -40 C, 1.71 V and 0.529 V at ss, 125 C, 1.71 V. Before is the crossing bench on the unit-current bias
+  with the regular pair, except at ss, 125 C, where it is the LVT pair alone with a 0.598 V preset.
+
+  ==========================  ===========  =====================  ==========================
+  Point                       Band, VCTRL  Before: swing, least   Candidate: swing, least, SW
+  ==========================  ===========  =====================  ==========================
+  ff, 125 C, 1.89 V           0, 0.40 V    0.788, 0.642, slips    0.850, 0.738, 0.7 ns
+  ff, 125 C, 1.89 V           15, 1.49 V   0.924, 0.879           0.968, 0.935, 0.7 ns
+  ff, -40 C, 1.89 V           0, 0.40 V    0.770, 0.469           0.838, 0.596, 0.5 ns
+  ff, -40 C, 1.89 V           0, 1.49 V    0.769, 0.504           0.832, 0.619, 0.5 ns
+  ff, 125 C, 1.71 V           0, 0.40 V    0.761, 0.667           0.818, 0.737, 0.6 ns
+  ff, 125 C, 1.71 V           0, 1.49 V    0.786, 0.732           0.840, 0.813, 0.6 ns
+  ss, -40 C, 1.71 V           0, 1.31 V    0.829, 0.380, slips    0.911, 0.909, 0.9 ns
+  ss, -40 C, 1.71 V           0, 0.40 V    0.912, 0.910           0.900, 0.827, 0.9 ns
+  ss, -40 C, 1.71 V           15, 1.31 V   1.081, 1.070           0.983, 0.983, 0.9 ns
+  ss, -40 C, 1.71 V           15, 0.40 V   1.003, 0.991           0.985, 0.976, 0.9 ns
+  ss, 125 C, 1.71 V           0, 1.31 V    0.806, 0.806           0.861, 0.861, 1.1 ns
+  ss, 125 C, 1.71 V           15, 1.31 V   not run                0.858, 0.848, 1.2 ns
+  ==========================  ===========  =====================  ==========================
+
+  Every candidate point counted right, within the swing limits of 0.5 to 1.3 V. At ss the integrator
+  settles low at both ends (0.838 V at -40 C and 0.529 V at 125 C, against 1.20 and 0.60 V with the old
+  offset, and 0.828 V from the dead start), so MS takes little and the tail sits near its clamp. How
+  much regulation range is left at ss was not measured. At ff the settled swing rises by 0.04 to 0.07 V.
+  The bench's own preset at ss, -40 C was not settled at 40 ns either. With the old offset VZ rose from
+  1.149 to 1.203 V between the means over 30 to 35 and 35 to 40 ns. Each timed scratch run took 18.8 to
+  29.3 CPU-s at 40 ns and the dead start 43.0 CPU-s at 80 ns, one thread each.
+
+- We propose the following changes, none of which is in the cells yet.
+
+  - M13 in the bias block as five units of the 4/2 LVT device on GU (100 uA at tt), as in the
+    unit-current attempt.
+  - RA in swing_ctrl 158.6 um long (res_high_po, 0.35 um wide, from 181.6 um), for an offset of 0.19 of
+    VDD less the replica's source, with RB and RC unchanged.
+  - CCM in swing_ctrl 5 x 5 um (from 10 x 10 um).
+  - The floor comparator in swing_ctrl with the PMOS pair above, its PMOS tail on PD, NMOS mirror loads
+    and the 0.42/4 hold device on CLN.
+
+  Before adoption these need the vco, crossing, start-up and drift benches at tt, ss and ff on the
+  changed cells, then the loop bench. No tt point, no start-up bench with its 200 ns hold, and none of
+  the hand-run crossings with the other resistor and capacitor corner were run on them. The drift bench
+  matters most, since the swing and the ss tail both move.
+
 Behavioural model and loop bench
 --------------------------------
 
