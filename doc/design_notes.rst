@@ -584,8 +584,8 @@ Oscillator
   In band 15 at 0.4 V SW never rose and the point read the clamp's swing, 1.003 V, as the bench read it
   before with the regular pair, so that crossing had probably passed with the clamp held. With candidate
   13 an LVT pair of 8/0.5 released at 14.2 ns and one of 2/0.15 never did. These inputs suit a PMOS
-  pair, with MC1 and MC2 as pfet_01v8_lvt 2/0.5, their tail MCT a pfet_01v8_lvt 1/0.5 on PD (about 6 uA by
-  the mirror ratio), MCP1 and MCP2 as nfet_01v8 1/1, and a new nfet_01v8 0.42/4 on IB (about 0.1 uA)
+  pair, with MC1 and MC2 as pfet_01v8_lvt 2/0.5, their tail MCT a pfet_01v8_lvt 1/0.5 on PD (about 6 uA
+  by the mirror ratio), MCP1 and MCP2 as nfet_01v8 1/1, and a new nfet_01v8 0.42/4 on IB (about 0.1 uA)
   that holds CLN low while the pair is off. The output keeps its sense. In a stopped core VDET and VFL
   sit near VDD less a threshold and turn the pair off, and the hold device then keeps the clamp on. Only
   the start-up bench's 200 ns hold tests that. With this comparator SW rose within 0.5 to 1.2 ns at
@@ -617,13 +617,19 @@ Oscillator
   ss, 125 C, 1.71 V           15, 1.31 V   not run                0.858, 0.848, 1.2 ns
   ==========================  ===========  =====================  ==========================
 
-  Every candidate point counted right, within the swing limits of 0.5 to 1.3 V. At ss the integrator
-  settles low at both ends (0.838 V at -40 C and 0.529 V at 125 C, against 1.20 and 0.60 V with the old
-  offset, and 0.828 V from the dead start), so MS takes little and the tail sits near its clamp. How
-  much regulation range is left at ss was not measured. At ff the settled swing rises by 0.04 to 0.07 V.
-  The bench's own preset at ss, -40 C was not settled at 40 ns either. With the old offset VZ rose from
-  1.149 to 1.203 V between the means over 30 to 35 and 35 to 40 ns. Each timed scratch run took 18.8 to
-  29.3 CPU-s at 40 ns and the dead start 43.0 CPU-s at 80 ns, one thread each.
+  The other 20 crossing points at ss and ff were run the same way, with presets of 1.010 V at ss, -40 C,
+  1.89 V, 0.677 V at ss, 125 C, 1.89 V and 1.166 V at ff, -40 C, 1.71 V. All of them counted right, with
+  SW rising within 0.5 to 1.3 ns. Over all 32 points the swing was 0.728 V (ss, 125 C, 1.71 V, band 0 at
+  0.4 V) to 1.016 V (ss, -40 C, 1.89 V, band 15 at 0.4 V), within the limits of 0.5 to 1.3 V, and the
+  least swing after 5 ns was 0.596 V (ff, -40 C, 1.89 V, band 0 at 0.4 V).
+
+  At ss and 1.71 V the integrator settles low at both ends (0.838 V at -40 C and 0.529 V at 125 C,
+  against 1.20 and 0.60 V with the old offset, and 0.828 V from the dead start), so MS takes little and
+  the tail sits near its clamp. How much regulation range is left there was not measured. At ff the
+  settled swing rises by 0.04 to 0.07 V. The bench's own preset at ss, -40 C, 1.71 V was not settled at
+  40 ns either. With the old offset VZ rose from 1.149 to 1.203 V between the means over 30 to 35 and 35
+  to 40 ns. Each timed scratch run took 18.8 to 29.5 CPU-s at 40 ns and the dead start 43.0 CPU-s at
+  80 ns, one thread each.
 
 - We propose the following changes, none of which is in the cells yet.
 
