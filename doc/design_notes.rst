@@ -40,8 +40,8 @@ Bias, vforce and output buffer
 - outbuf missed pulses at ss, -40 C, 1.71 V with a 0.5 V input, because standard-Vt NMOS were too slow
   there. Every inverter now has LVT NMOS at 3:1 P/N.
 - The bias I_u loop did not regulate (its node sat 40 mV low). The amplifier output could not reach the
-  follower's gate, since standard PMOS |Vt| is about 1 V there. The output stage is now an LVT PMOS at
-  VDD/2 driven by an NMOS-input amplifier.
+  follower's gate, since the magnitude of a standard PMOS threshold is about 1 V there. The output
+  stage is now an LVT PMOS at VDD/2 driven by an NMOS-input amplifier.
 - vforce gave V_mid 50 mV low, because an enable switch in a mirror's source cut the reference by 8% and
   the source and sink mismatch flowed into the mid node. The switches moved to the drain side.
 - vforce took 824 ns for its first step at ss with a 60 uA output stage. The stages are now 120 uA and

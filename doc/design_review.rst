@@ -207,8 +207,8 @@ Review of the calibrating loop
 ------------------------------
 
 The calibrating loop was read once more after the control logic landed, with short runs of the pump and
-the oscillator alone, and ten findings came back (T1 to T10). Six more came from the runs made to close
-them (T11 to T16). Figures in the status column are schematic runs of the named bench with
+the oscillator alone, and ten findings came back (T1 to T10). Seven more came from the runs made to close
+them (T11 to T17). Figures in the status column are schematic runs of the named bench with
 ``signoff sim`` on 2026-12-23 unless they say otherwise.
 
 .. list-table::
@@ -383,3 +383,15 @@ them (T11 to T16). Figures in the status column are schematic runs of the named 
      - The decks run the vco subcircuit with the integrator held at the amplitude preset.
      - model bench; noise-deck tests
      - run: jitter 0.2327 ps at tt and 0.3265 ps at ss (0.2319 and 0.3264 before, met)
+   * - T17
+     - At ss, -40 C, 1.71 V the start clamp's floor comparator (an NMOS pair, 2/0.5) has its inputs
+       at about 0.48 and 0.22 V, at or under its threshold, so the clamp can hold the tail at its
+       maximum for tens of ns or for the whole run. On the unit-current bias with an LVT pair, band 15
+       at 0.4 V never released the clamp and band 15 at 1.31 V read the swing the crossing bench gives
+       there on the cells in use.
+     - moderate
+     - none in the cells yet. A PMOS-input LVT comparator with a hold-off device on IB counted right
+       at all 32 ss and ff crossing points in scratch decks (design notes, Oscillator)
+     - crossing bench, start-up bench
+     - open: scratch decks only (schematic, 2026-12-23); whether the crossing bench's ss, -40 C
+       points on the cells in use are read with the clamp held has not been checked
