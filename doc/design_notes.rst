@@ -269,6 +269,102 @@ Detector, pump and filter
   271.3 uA held, and at ff the up charge goes from 426.0 to 443.8 uA against 416.6 uA held. Neither
   the saturation of every device at 0.4 V and VDD - 0.4 V at ss and ff, nor the mismatch samples,
   nor the loop bench was run on this form.
+- Bias rails for the steering devices (attempt 4 continued, scratch netlist, not adopted). We built a
+  generator for each rail from kit devices and fed it from the pump's own IU, PB and PBF, so that
+  the steering devices no longer sit on ideal sources. Each generator is a replica of the array and
+  its steering device at the code 15 density, an error pair that holds the replica's array drain at
+  a reference, and a push-pull output into 10 pF.
+
+  The source side works as follows. A divider of three res_xhigh_po strips, 0.35 um wide and 10, 52
+  and 10 um long, gives RFP at VDD - 0.25 V and RFN at 0.25 V (4 uA at tt). Four source units (12/1
+  with their 2/0.15 switch held on) drive PSR, and a pfet_01v8 of 2.46/0.25 (the array's 40 um over
+  65 units, times four) carries them from PSR into an nfet_01v8 diode of 20/0.5, with its gate on
+  VCBP. PSR and RFP are each shifted down by an nfet_01v8_lvt follower of 4/1 on a 4/1 sink from IU,
+  into an nfet_01v8_lvt pair of 20/0.5 with a tail of eight 4/1 devices on IU and pfet_01v8 4/1
+  diode loads. The load on the RFP side is mirrored four times (pfet_01v8 4/1) as the pull-up into
+  VCBP. The load on the PSR side is mirrored once into an nfet_01v8 diode of 16/1, which is mirrored
+  six times (16/1) as the pull-down on VCBP. VCBP carries a cap_mim_m3_1 of 70 x 70 um (about 10 pF).
+
+  The sink side is the same circuit turned over. Five sink units (4/1 with their 1/0.15 switch held
+  on) drive NSR through an nfet_01v8 of 2.31/0.25 with its gate on VCBN, whose drain goes to a
+  pfet_01v8 diode of 40/0.5. A pfet_01v8_lvt pair of 20/0.5 compares NSR with RFN directly, with a
+  tail of sixteen pfet_01v8 4/1 on PBF and nfet_01v8 4/1 diode loads. The RFN side is mirrored four
+  times (4/1) as the pull-down on VCBN, and the NSR side through a pfet_01v8 diode of 16/1 six times
+  (16/1) as the pull-up. VCBN carries the same 10 pF.
+
+  The pump bench (signoff sim, 2026-12-23, schematic, hand-edited cp netlist with the generators,
+  no mismatch samples) gave these figures.
+
+  ======  ==================  ========  =========================  ==========  =========
+  Corner  first to tenth (%)  held (%)  static offset at 0.4 V,    spur (dBc)  follower
+                                        V_mid, VDD - 0.4 V (ps)                (mV)
+  ======  ==================  ========  =========================  ==========  =========
+  tt      7.38                5.48      -12.6, -12.4, -15.1        -75.9       1.58
+  ss      8.33                6.47      -11.4, -6.1, -9.1          -74.8       1.15
+  ff      5.33                4.53      -10.4, -12.4, -15.1        -70.4       1.88
+  ======  ==================  ========  =========================  ==========  =========
+
+  Against the ideal rails the first-to-tenth row is 1.0 to 1.7 points worse at every corner, the
+  held row is 1.0 point worse at tt and ss and 2.0 points better at ff, and the static error falls
+  at tt and ss (15.1 and 11.4 ps against 16.8 and 20.7 ps) and rises at ff (15.1 against 12.4 ps).
+  The ripple at VDD - 0.4 V is 1.22, 1.17 and 2.44 times that at V_mid at tt, ss and ff (0.42, 0.70
+  and 0.64 mV). The bench took 598.8, 598.7 and 739.5 CPU-s at tt, ss and ff.
+
+  The rails and the generators' supply current are read from DC runs of the same netlist (bias
+  block and cp, code 15, UP on and VCTRL at 0.4 V, V_mid and VDD - 0.4 V, scratch, 2026-12-23,
+  schematic). The supply current is the difference against the ideal-rail netlist.
+
+  ======  ==========  ==========  ======================  ==================
+  Corner  VCBP (V)    VCBN (V)    held up current at      generators' supply
+                                  code 15 (uA)            current (mA)
+  ======  ==========  ==========  ======================  ==================
+  tt      0.255       1.222       498.3, 501.5, 498.4     0.62
+  ss      0.323       1.212       398.7, 402.2, 398.4     0.50
+  ff      0.241       1.243       620.8, 624.3, 621.2     0.79
+  ======  ==========  ==========  ======================  ==================
+
+  So the rails follow the corners the right way round. At ff the ideal VDD - 1.5 V left PS at VDD -
+  0.17 V and the code 15 current fell 3.3% towards VDD - 0.4 V, and with the generator it is flat
+  within 0.6%. At tt and ss it is flat within 0.7% and 1%.
+
+  In lock the drivers move the rails from their DC values (VCBP 0.255 to about 0.285 V and VCBN
+  1.222 to about 1.184 V at tt, scratch train deck at code 15). Both settle within six cycles of
+  the start and move by under 4 mV across the trains. The held row now reads 5.48% at tt against
+  4.43% on the ideal rails, and the worst cycle is the first of the code 15 lag train (473.1 uA
+  against 500.6 uA held). Part of this is that the held currents are taken at the DC rails and the
+  trains at the rails in lock, so the generators' output resistance (about 1 kohm for the drivers'
+  30 and 34 uA) shows up in the row. A higher loop gain at the outputs, or the drivers' charge
+  drawn in the DC runs too, would remove it. The supply current is also too high to keep, at about
+  twice the code 7 pump current at ff.
+
+  What we met on the way, each in the bench's charge and train decks or a DC run at tt (scratch,
+  2026-12-23, schematic):
+
+  * The steering devices are 40 um (PMOS) and 30 um (NMOS) in total, not 80 and 60 um as written
+    in the entry above, because the kit's W is the width over all fingers. A replica copy sized at
+    80 um over 65 units left PSR 88 mV under PS at code 15, and at 40 um they agree within 20 mV.
+    The pump's own replica copies (7.8 and 5.85 um for four units) are therefore twice the density
+    of the code 7 array.
+  * With nfet_01v8 followers of 4/1 the error pair's tail sat at 0.05 V and the source loop ran
+    into its limit with PSR 0.12 V under RFP. The lvt followers lift the tail to 0.2 V.
+  * With the sink replica's drain on a pfet_01v8 diode of 8/1 the drain sat at 0.42 V, the copy ran
+    in triode and NSR read 0.21 V under NS. The 40/0.5 diode holds it at 0.73 V.
+  * With four-unit tails and the outputs at four and two devices (0.29 mA at tt) the rails took the whole 97 ns
+    charge run to settle (VCBP 0.264 to 0.314 V, VCBN 1.232 to 1.153 V). The static offset was -12.0
+    to -14.5 ps and the code 8 trains 5.9 and 7.5% from first to tenth, close to the form above, but
+    the drift reached the trains, so we doubled the tails and raised the outputs to six and four.
+  * The scratch generator of the hand-edited netlist had drifted back to the first driver sizes
+    (1 um source-side pull-up and 12/0.35 sink-side pull-up in place of 2 um and 20/0.35). The
+    charge deck then read -36 to -47 ps of static offset on ideal rails too, and the figures above
+    come from the corrected netlist, which matches the measured form of the entry above.
+
+  A consequence for the loop follows. With the pump delivering about 0.95 of its held current in a
+  train in place of 0.774, 0.548 and 0.988 at tt, ss and ff, the loop's f_c after trim rises in
+  proportion. Scaled from the model bench's figures this is about
+  4.8 MHz at tt and 6 MHz at ss against the 5 MHz limit with today's trim target, an estimate and
+  not a run. Adopting this pump therefore needs the trim target recentred and the model and logic
+  benches run again. The mismatch samples, the saturation check at the window ends, and the loop
+  bench were not run on this form.
 
 Oscillator
 ----------
