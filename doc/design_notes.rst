@@ -214,8 +214,8 @@ Detector, pump and filter
   error and the later rows have none, so they fail as unmeasured.
 - Steering devices as the cascodes (review T1, attempt 4 on the train rows, not adopted). We took the
   transmission gates out and steered each array with two saturated devices of its own type, one into
-  VCTRL and one into VD. The PMOS pair (10/0.25, two fingers, four times, 80 um) drains PS and the NMOS
-  pair (10/0.25, two fingers, three times, 60 um) drains NS. The on device has its gate on a bias rail
+  VCTRL and one into VD. The PMOS pair (10/0.25, two fingers, four times, 40 um in all) drains PS and
+  the NMOS pair (10/0.25, two fingers, three times, 30 um in all) drains NS. The on device has its gate on a bias rail
   (VCBP for the source, VCBN for the sink) and the off device sits at VDD or VSS, so PS and NS hold
   their level whichever way the current goes. Each gate has its own inverter between VDD and VCBP or
   between VCBN and VSS, fed from UP, UPB, DN or DNB. The replica's steering copies are a PMOS and an
@@ -340,8 +340,8 @@ Detector, pump and filter
   What we met on the way, each in the bench's charge and train decks or a DC run at tt (scratch,
   2026-12-23, schematic):
 
-  * The steering devices are 40 um (PMOS) and 30 um (NMOS) in total, not 80 and 60 um as written
-    in the entry above, because the kit's W is the width over all fingers. A replica copy sized at
+  * The steering devices were first counted as 80 um (PMOS) and 60 um (NMOS), but they are 40 and
+    30 um in total, because the kit's W is the width over all fingers. A replica copy sized at
     80 um over 65 units left PSR 88 mV under PS at code 15, and at 40 um they agree within 20 mV.
     The pump's own replica copies (7.8 and 5.85 um for four units) are therefore twice the density
     of the code 7 array.
