@@ -219,8 +219,9 @@ Detector, pump and filter
   (VCBP for the source, VCBN for the sink) and the off device sits at VDD or VSS, so PS and NS hold
   their level whichever way the current goes. Each gate has its own inverter between VDD and VCBP or
   between VCBN and VSS, fed from UP, UPB, DN or DNB. The replica's steering copies are a PMOS and an
-  NMOS at the code 7 density with their gates on the two rails, and amplifier R reads VCTRL through
-  1 Mohm and 1.8 pF as in attempt 2. CP_EN still switches the units at their sources.
+  NMOS meant for the code 7 density (their width is corrected below), with their gates on the two
+  rails, and amplifier R reads VCTRL through 1 Mohm and 1.8 pF as in attempt 2. CP_EN still switches
+  the units at their sources.
 
   The rails were ideal sources in every run below (VCBP at VDD - 1.5 V, VCBN at 1.15 V), because no
   rail generator was built. So the attempt is a measurement of the steering, not a cell, and cp.sch
@@ -343,8 +344,9 @@ Detector, pump and filter
   * The steering devices were first counted as 80 um (PMOS) and 60 um (NMOS), but they are 40 and
     30 um in total, because the kit's W is the width over all fingers. A replica copy sized at
     80 um over 65 units left PSR 88 mV under PS at code 15, and at 40 um they agree within 20 mV.
-    The pump's own replica copies (7.8 and 5.85 um for four units) are therefore twice the density
-    of the code 7 array.
+    The replica's steering copies of the ideal-rail runs (7.8 and 5.85 um for four units) were sized
+    from the first count, so they were twice as wide as the code 7 array's share and ran at half
+    its current density. The cell in use keeps its 3.9 um copies, sized from the true width.
   * With nfet_01v8 followers of 4/1 the error pair's tail sat at 0.05 V and the source loop ran
     into its limit with PSR 0.12 V under RFP. The lvt followers lift the tail to 0.2 V.
   * With the sink replica's drain on a pfet_01v8 diode of 8/1 the drain sat at 0.42 V, the copy ran

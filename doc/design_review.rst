@@ -235,8 +235,9 @@ them (T11 to T17). Figures in the status column are schematic runs of the named 
        and 22.3% and against the held current 38.3, 50.3 and 29.2% at tt, ss and ff (limit 5, open).
        Cascodes between the unit arrays and the switches gave 8.4 and 19.2% at tt but were not adopted
        (T14). Saturated steering devices in place of the switches, on ideal bias rails, gave 6.42 and
-       4.43% at tt, 6.68 and 5.41% at ss and 4.01 and 6.51% at ff (hand-edited netlist, not adopted
-       until the rails are built)
+       4.43% at tt, 6.68 and 5.41% at ss and 4.01 and 6.51% at ff (hand-edited netlist). On
+       transistor-level rail generators they gave 7.38 and 5.48%, 8.33 and 6.47% and 5.33 and 4.53%,
+       with the generators drawing 0.5 to 0.8 mA, so that form is not adopted either
    * - T2
      - The idle switch nodes sit 0.28 V above and 0.18 V below VCTRL at 414 uA, so the source has
        about 0.12 V at VDD - 0.4 V, and the ripple there is 22 mV at every corner.
@@ -387,8 +388,8 @@ them (T11 to T17). Figures in the status column are schematic runs of the named 
      - At ss, -40 C, 1.71 V the start clamp's floor comparator (an NMOS pair, 2/0.5) has its inputs
        at about 0.48 and 0.22 V, at or under its threshold, so the clamp can hold the tail at its
        maximum for tens of ns or for the whole run. On the unit-current bias with an LVT pair, band 15
-       at 0.4 V never released the clamp and band 15 at 1.31 V read the swing the crossing bench gives
-       there on the cells in use.
+       at 0.4 V never released the clamp and read 1.003 V, the swing the crossing bench gave there on
+       that bias with the regular pair, so that crossing probably passed with the clamp held.
      - moderate
      - none in the cells yet. A PMOS-input LVT comparator with a hold-off device on IB counted right
        at all 32 ss and ff crossing points in scratch decks (design notes, Oscillator)
