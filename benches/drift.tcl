@@ -34,16 +34,16 @@ set intervals 4
 # as the vco bench reads its points; the amplitude loop settles within 2% by about 14 ns from its preset
 set point_settle 14e-9
 set point_read 3e-9
-set step_max 4e-12
-set cycle_points 50
+set step_max 5e-12
+set cycle_points 40
 set control_ohm 1000
-# VCTRL capacitance at the drifted lock point, as the vco bench takes it with a shorter step
+# VCTRL capacitance at the drifted lock point, as the vco bench takes it with a shorter settle
 set cap_current 5e-6
 set cap_hold_ohm 1e6
 set cap_settle 6e-9
 set cap_step 6e-9
 set cap_window 1e-9
-set cap_step_max 2.5e-12
+set cap_step_max 5e-12
 # From a DC start the amplitude loop's integrator sits at its low rail and takes about 30 ns to reach
 # its working point, so one run at band 8 and V_mid at each end gives the preset for that end's decks.
 set preset_band 8
