@@ -77,6 +77,8 @@ set preset_band 8
 set preset_stop 40e-9
 set preset_span 5e-9
 set integrator xvco.xswing.vz
+# high once the start clamp in swing_ctrl has let the amplitude loop take the tail
+set clamp xvco.xswing.sw
 
 proc cpu_seconds {} {
     set f [open /proc/self/stat]
@@ -120,7 +122,7 @@ proc point_level {i} {
 }
 
 proc band_deck {band} {
-    global setup folder window_low intervals point_stop swing_to end_stop step_max control_ohm
+    global setup folder window_low intervals point_stop swing_to end_stop step_max control_ohm mode clamp
     set text "vco band $band\n[vco::deck_common $setup $band]"
     append text ".param level=$window_low\n"
     append text "vcs vcsrc 0 {level}\nrcs vcsrc vctrl $control_ohm\n"
@@ -134,6 +136,9 @@ proc band_deck {band} {
         if {$i == 0 || $i == $intervals} {
             set stop $end_stop
             lappend saved v(fb) v(pre)
+        }
+        if {$mode eq "crossing"} {
+            lappend saved v($clamp)
         }
         append text "alterparam level=[point_level $i]\nreset\n"
         append text "tran $step_max $stop 0 $step_max\n"
@@ -207,26 +212,43 @@ proc point_errors {point} {
 
 # CROSSING
 # The swing is read over the last part of each end point, after the amplitude loop has settled.
+# A point read while the start clamp still holds the tail shows the clamp's swing, not the
+# loop's, so it gives no swing figure and both swing rows go unmeasured.
 if {$mode eq "crossing"} {
     set swings {}
     set divider_errors 0
+    set held 0
+    set swing_from [expr {$end_stop - $point_read}]
     foreach band $band_list {
         foreach i {0 1} {
             if {[catch {
                 set file [file join $folder band${band}_point$i.txt]
-                set point [read_point $file [expr {$end_stop - $point_read}] $end_stop]
+                set point [read_point $file $swing_from $end_stop]
                 set errors [point_errors $point]
+                set data [dict get $point data]
+                set release [vco::clamp_release [wave::column $data time] [wave::column $data v($clamp)] \
+                    [expr {$vdd / 2}] $swing_from]
             } message]} {
                 fail "band $band point $i: $message"
             }
-            lappend swings [dict get $point swing]
+            if {$release eq {}} {
+                incr held
+                set clamp_text "clamp held"
+            } else {
+                lappend swings [dict get $point swing]
+                set clamp_text [format "clamp released at %.1f ns" [expr {$release * 1e9}]]
+            }
             incr divider_errors $errors
-            puts [format "band %d at %.3f V: swing %.3f V, %.4f GHz, divider %s" $band [dict get $point vctrl] \
-                [dict get $point swing] [expr {[dict get $point f] / 1e9}] [expr {$errors ? "miscounts" : "counts right"}]]
+            puts [format "band %d at %.3f V: swing %.3f V, %.4f GHz, divider %s, %s" $band [dict get $point vctrl] \
+                [dict get $point swing] [expr {[dict get $point f] / 1e9}] [expr {$errors ? "miscounts" : "counts right"}] \
+                $clamp_text]
         }
     }
-    puts [format "swing_min_v = %.3f" [tcl::mathfunc::min {*}$swings]]
-    puts [format "swing_max_v = %.3f" [tcl::mathfunc::max {*}$swings]]
+    if {$held == 0} {
+        puts [format "swing_min_v = %.3f" [tcl::mathfunc::min {*}$swings]]
+        puts [format "swing_max_v = %.3f" [tcl::mathfunc::max {*}$swings]]
+    }
+    puts "clamp_held_points = $held"
     puts "divider_errors = $divider_errors"
     puts [format "integrator_preset_v = %.3f" $preset]
     puts [format "cpu_s = %.1f" [cpu_seconds]]

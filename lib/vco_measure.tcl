@@ -244,3 +244,36 @@ proc vco::mean_step {times from to} {
     }
     return [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1)}]
 }
+
+# Time at which the start clamp's release signal last rose through level, when it stays
+# above level from then to the end of the record and the release comes before from.
+# Returns an empty string for a clamp still held at from or after it.
+proc vco::clamp_release {times values level from} {
+    vco::require_lists "clamp signal" $times $values
+    if {[llength $times] < 2} {
+        error "vco: the clamp signal has fewer than two points"
+    }
+    if {$from < [lindex $times 0] || $from > [lindex $times end]} {
+        error "vco: the clamp is read from $from s, outside its record"
+    }
+    set release {}
+    set previous_t {}
+    set previous_v {}
+    foreach t $times v $values {
+        if {$v <= $level} {
+            set release {}
+        } elseif {$release eq {}} {
+            if {$previous_v eq {}} {
+                set release $t
+            } else {
+                set release [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
+            }
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    if {$release eq {} || $release > $from} {
+        return {}
+    }
+    return $release
+}

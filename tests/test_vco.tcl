@@ -187,3 +187,60 @@ test vco-step-1 {mean step of a uniform record within the window} -body {
 test vco-step-2 {a window with one point fails} -body {
     vco::mean_step {0 1e-9 2e-9} 0.9e-9 1.1e-9
 } -returnCodes error -match glob -result {*fewer than two*}
+
+# Clamp signal on a 0.1 ns grid to 40 ns: low, then rising over 1 ns from each time in
+# rises, falling over 1 ns from each time in falls.
+proc vco_clamp {rises falls} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 0.1e-9}]
+        set v 0.0
+        foreach edge [lsort -real -index 0 [concat [lmap r $rises {list $r 1}] [lmap f $falls {list $f -1}]]] {
+            lassign $edge at sense
+            set x [expr {min(max(($t - $at) / 1e-9, 0.0), 1.0)}]
+            if {$sense > 0 && $x > 0} {
+                set v [expr {1.8 * $x}]
+            } elseif {$sense < 0 && $x > 0} {
+                set v [expr {1.8 * (1 - $x)}]
+            }
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+test vco-clamp-1 {a release at 2 ns crosses half the supply at 2.5 ns} -body {
+    lassign [vco_clamp {2e-9} {}] times values
+    format %.3e [vco::clamp_release $times $values 0.9 37e-9]
+} -result 2.500e-09
+
+test vco-clamp-2 {a clamp that never releases is held} -body {
+    lassign [vco_clamp {} {}] times values
+    vco::clamp_release $times $values 0.9 37e-9
+} -result {}
+
+test vco-clamp-3 {a release after the read starts is held} -body {
+    lassign [vco_clamp {38e-9} {}] times values
+    vco::clamp_release $times $values 0.9 37e-9
+} -result {}
+
+test vco-clamp-4 {a clamp that closes again inside the read is held} -body {
+    lassign [vco_clamp {2e-9} {38e-9}] times values
+    vco::clamp_release $times $values 0.9 37e-9
+} -result {}
+
+test vco-clamp-5 {a clamp that closes and releases again gives the later release} -body {
+    lassign [vco_clamp {2e-9 12e-9} {10e-9}] times values
+    format %.3e [vco::clamp_release $times $values 0.9 37e-9]
+} -result 1.250e-08
+
+test vco-clamp-6 {a garbled value fails} -body {
+    vco::clamp_release {0 1e-9 2e-9} {0 x 1.8} 0.9 1e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test vco-clamp-7 {a read that starts outside the record fails} -body {
+    lassign [vco_clamp {2e-9} {}] times values
+    vco::clamp_release $times $values 0.9 41e-9
+} -returnCodes error -match glob -result {*outside its record*}
