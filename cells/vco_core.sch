@@ -14,6 +14,7 @@ C {ipin.sym} -400 -160 0 0 {name=p7 lab=B2}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=B1}
 C {ipin.sym} -400 -80 0 0 {name=p9 lab=B0}
 C {ipin.sym} -400 -40 0 0 {name=p10 lab=IB}
+C {ipin.sym} -400 0 0 0 {name=p11 lab=VSL}
 T {CROSS-COUPLED PAIR AND TAIL} 0 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -500 0 0 {name=MPP L=0.35 W=96 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -561,33 +562,34 @@ C {lab_pin.sym} 1980 2190 0 1 {name=l257 sig_type=std_logic lab=VT4}
 C {lab_pin.sym} 1960 2160 0 0 {name=l258 sig_type=std_logic lab=VSS}
 T {mirror of RGP4} 2020 2140 0 0 0.15 0.15 {}
 T {STEPPED BIAS DIVIDER} 2660 1340 0 0 0.3 0.3 {}
+T {Its top is the port VSL, so a temperature term can be added outside the drawn cell.} 2660 1400 0 0 0.2 0.2 {}
 T {About 2.3 kohm at a tap keeps the taps still while VCTRL moves; the gate bias then settles in about 13 ns.
 Drawn 2.85 um wide, a width the kit draws (2 um has no drawn form), at the lengths that keep each value at tt and 27 C.} 2660 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2720 1480 0 0 {name=RD1 W=2.85 L=4.49 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 1450 0 1 {name=l259 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2720 1450 0 1 {name=l259 sig_type=std_logic lab=VSL}
 C {lab_pin.sym} 2720 1510 0 1 {name=l260 sig_type=std_logic lab=VT4}
 C {lab_pin.sym} 2700 1480 0 0 {name=l261 sig_type=std_logic lab=VSS}
-T {0.66 kohm: tap VT4 at 0.942 VDD} 2760 1460 0 0 0.15 0.15 {}
+T {0.66 kohm: tap VT4 at 0.942 VSL} 2760 1460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2720 1620 0 0 {name=RD2 W=2.85 L=17.46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1590 0 1 {name=l262 sig_type=std_logic lab=VT4}
 C {lab_pin.sym} 2720 1650 0 1 {name=l263 sig_type=std_logic lab=VT3}
 C {lab_pin.sym} 2700 1620 0 0 {name=l264 sig_type=std_logic lab=VSS}
-T {2.13 kohm: tap VT3 at 0.752 VDD} 2760 1600 0 0 0.15 0.15 {}
+T {2.13 kohm: tap VT3 at 0.752 VSL} 2760 1600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2720 1760 0 0 {name=RD3 W=2.85 L=17.46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1730 0 1 {name=l265 sig_type=std_logic lab=VT3}
 C {lab_pin.sym} 2720 1790 0 1 {name=l266 sig_type=std_logic lab=VT2}
 C {lab_pin.sym} 2700 1760 0 0 {name=l267 sig_type=std_logic lab=VSS}
-T {2.13 kohm: tap VT2 at 0.562 VDD} 2760 1740 0 0 0.15 0.15 {}
+T {2.13 kohm: tap VT2 at 0.562 VSL} 2760 1740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2720 1900 0 0 {name=RD4 W=2.85 L=17.46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1870 0 1 {name=l268 sig_type=std_logic lab=VT2}
 C {lab_pin.sym} 2720 1930 0 1 {name=l269 sig_type=std_logic lab=VT1}
 C {lab_pin.sym} 2700 1900 0 0 {name=l270 sig_type=std_logic lab=VSS}
-T {2.13 kohm: tap VT1 at 0.372 VDD} 2760 1880 0 0 0.15 0.15 {}
+T {2.13 kohm: tap VT1 at 0.372 VSL} 2760 1880 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2720 2040 0 0 {name=RD5 W=2.85 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 2010 0 1 {name=l271 sig_type=std_logic lab=VT1}
 C {lab_pin.sym} 2720 2070 0 1 {name=l272 sig_type=std_logic lab=VF}
 C {lab_pin.sym} 2700 2040 0 0 {name=l273 sig_type=std_logic lab=VSS}
-T {0.70 kohm: with the foot device, tap VT1 at 0.372 VDD at tt} 2760 2020 0 0 0.15 0.15 {}
+T {0.70 kohm: with the foot device, tap VT1 at 0.372 VSL at tt} 2760 2020 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2720 2200 0 0 {name=MDF L=0.5 W=1000 nf=50 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -4,6 +4,7 @@
 
 .subckt vco VDD VSS TP TN VCTRL B3 B2 B1 B0 IB
 XSWING VDD VSS TP TN IB IT swing_ctrl
-XCORE VDD VSS TP TN VCTRL B3 B2 B1 B0 IT vco_core
+* slice divider on VDD until a temperature term is sized
+XCORE VDD VSS TP TN VCTRL B3 B2 B1 B0 IT VDD vco_core
 XCOIL TP TN VSS coil
 .ends vco
