@@ -10,6 +10,7 @@ module logic_bench;
     localparam real FORCE_TAU_PS = 50000.0;
     localparam real LOOP_TAU_PS = 300000.0;
     localparam int WATCHDOG_CYCLES = 64;
+    localparam int TRIM_SETTLE = 13;
 
     string scenario;
     int corner;
@@ -208,6 +209,44 @@ module logic_bench;
         end
     end
 
+    // ORDER OF TRIM, VCTRL RELEASE AND PUMP ENABLE
+    // Outputs are read between CLK edges. TRIM may change only with SEL not 0 and CP_EN low on
+    // both sides of its edge, and CP_EN may rise only TRIM_SETTLE cycles or more after it.
+    logic [3:0] trim_before;
+    logic [2:0] sel_before;
+    logic cp_en_before;
+    int trim_age;
+    int trim_changes;
+    int pump_enables;
+    int settled_min;
+    always @(negedge clk) begin
+        if (checking !== 1'b1 || rst_n !== 1'b1) begin
+            trim_before = trim;
+            sel_before = sel;
+            cp_en_before = cp_en;
+            trim_age = 0;
+        end else begin
+            if (trim !== trim_before) begin
+                trim_changes++;
+                trim_age = 0;
+                if (sel_before === 3'd0 || sel === 3'd0 || cp_en_before !== 1'b0 || cp_en !== 1'b0)
+                    fail($sformatf("TRIM moved from %0d to %0d with SEL %0d then %0d and CP_EN %b then %b",
+                        trim_before, trim, sel_before, sel, cp_en_before, cp_en));
+            end else begin
+                trim_age++;
+            end
+            if (cp_en === 1'b1 && cp_en_before !== 1'b1) begin
+                pump_enables++;
+                if (settled_min < 0 || trim_age < settled_min) settled_min = trim_age;
+                if (trim_age < TRIM_SETTLE)
+                    fail($sformatf("CP_EN rose %0d CLK cycles after TRIM moved to %0d", trim_age, trim));
+            end
+            trim_before = trim;
+            sel_before = sel;
+            cp_en_before = cp_en;
+        end
+    end
+
     // STEPS
     real released_at;
     real lock_at;
@@ -277,6 +316,9 @@ module logic_bench;
         load_tables();
         failures = 0;
         unknown_seen = 0;
+        trim_changes = 0;
+        pump_enables = 0;
+        settled_min = -1;
         checking = 1'b0;
         drift = 0.0;
         reg_addr = 3'd0;
@@ -376,6 +418,7 @@ module logic_bench;
             fail({"no scenario ", scenario});
         end
 
+        $display("order pump_enables %0d trim_changes %0d settled_min %0d", pump_enables, trim_changes, settled_min);
         $display("failures %0d", failures);
         $finish;
     end

@@ -20,6 +20,8 @@ set slow_band 8
 set slow_count 253.06
 # with 254 the logic kept band 8 in start phases 41 to 44 of 64 (one PRE period)
 set slow_phases {0 21 41 42 43 44}
+# CLK cycles that TRIM must hold its code, with VCTRL forced, before CP_EN rises
+set trim_settle 13
 
 proc cpu_seconds {} {
     set f [open /proc/self/stat]
@@ -133,6 +135,9 @@ proc run_case {arguments} {
             dict set result error $error
             dict set result lock $lock
             dict set result lock_us $lock_us
+        } elseif {[regexp {^order pump_enables (\d+) trim_changes (\d+) settled_min (-?\d+)} $line \
+                -> enables changes settled]} {
+            dict set result order [dict create enables $enables changes $changes settled $settled]
         } elseif {[regexp {^failures (\d+)} $line -> count]} {
             dict set result bench_failures $count
         } elseif {[regexp {^fail (.*)$} $line -> message]} {
@@ -179,6 +184,22 @@ proc check_calibration {result corner reference} {
     return $misses
 }
 
+# Checks that the pump came on in the case and only after TRIM had held its code; returns the misses.
+proc check_order {result} {
+    global trim_settle
+    if {![dict exists $result order]} {
+        return [list "the bench printed no order of TRIM and CP_EN"]
+    }
+    set order [dict get $result order]
+    if {[dict get $order enables] == 0} {
+        return [list "CP_EN never rose"]
+    }
+    if {[dict get $order settled] < $trim_settle} {
+        return [list "CP_EN rose [dict get $order settled] CLK cycles after TRIM moved"]
+    }
+    return {}
+}
+
 # CASES
 set table [read_tables $tables]
 set cases {}
@@ -196,6 +217,8 @@ foreach corner [lsort -integer [dict keys $table]] {
 }
 lappend cases [list dead_oscillator dead 0 250e6 [list +scenario=dead_oscillator +corner=0 +reference=250e6]]
 lappend cases [list dead_reference bench 0 250e6 [list +scenario=dead_reference +corner=0 +reference=250e6]]
+# at 245 MHz the code is 8, so the restart moves TRIM back to 7 and the relock moves it to 8 again
+lappend cases [list dead_reference_245 bench 0 245e6 [list +scenario=dead_reference +corner=0 +reference=245e6]]
 lappend cases [list reset_in_search calibration 0 250e6 [list +scenario=reset_search +corner=0 +reference=250e6]]
 lappend cases [list manual_override bench 0 250e6 [list +scenario=manual +corner=0 +reference=250e6]]
 foreach offset $loss_offsets {
@@ -225,6 +248,7 @@ set failures 0
 set rows {}
 set gains {}
 set lock_times {}
+set settled {}
 foreach case $cases {
     lassign $case name kind corner reference arguments
     set result [run_case $arguments]
@@ -256,6 +280,13 @@ foreach case $cases {
     if {$kind eq "bench" && $bench_failures == 0} {
         set missed 0
     }
+    set order_misses [check_order $result]
+    if {[llength $order_misses] > 0} {
+        set missed 1
+        set misses [concat $misses $order_misses]
+    } else {
+        lappend settled [dict get $result order settled]
+    }
     incr failures $missed
     set outcome ""
     if {[dict exists $result band]} {
@@ -265,7 +296,13 @@ foreach case $cases {
             append outcome [format " at %.1f us" [dict get $result lock_us]]
         }
     }
-    lappend rows [list $name [format %.3f [expr {$reference / 1e6}]] $outcome [expr {$missed ? "miss" : "pass"}] [join $misses {; }]]
+    # CLK cycles from TRIM's last move to CP_EN, where TRIM moved at all
+    set held -
+    if {[dict exists $result order] && [dict get $result order changes] > 0} {
+        set held [dict get $result order settled]
+    }
+    lappend rows [list $name [format %.3f [expr {$reference / 1e6}]] $outcome $held [expr {$missed ? "miss" : "pass"}] \
+        [join $misses {; }]]
 }
 
 # the gain count over the FB start phase spreads by at most one count
@@ -274,7 +311,7 @@ set spread_ok [expr {$spread >= 0 && $spread <= 1}]
 if {!$spread_ok} {
     incr failures
 }
-lappend rows [list gain_spread 250.000 "D from [join [lsort -integer -unique $gains] {, }]" [expr {$spread_ok ? "pass" : "miss"}] \
+lappend rows [list gain_spread 250.000 "D from [join [lsort -integer -unique $gains] {, }]" - [expr {$spread_ok ? "pass" : "miss"}] \
     [expr {$spread_ok ? "" : "D spreads by $spread over $phases FB start phases"}]]
 
 # REPORT
@@ -282,9 +319,9 @@ set f [open $tables]
 gets $f source
 close $f
 puts "tables: [string trimleft $source {/ }]"
-puts [format "%-22s %-10s %-57s %-5s %s" case "ref MHz" outcome check notes]
+puts [format "%-22s %-10s %-57s %-5s %-5s %s" case "ref MHz" outcome held check notes]
 foreach row $rows {
-    puts [format "%-22s %-10s %-57s %-5s %s" {*}$row]
+    puts [format "%-22s %-10s %-57s %-5s %-5s %s" {*}$row]
 }
 puts "failures = $failures"
 puts "cases = [llength $rows]"
@@ -292,4 +329,9 @@ if {[llength $lock_times] > 0} {
     puts [format "lock_us_max = %.2f" [tcl::mathfunc::max {*}$lock_times]]
 }
 puts "gain_spread = $spread"
+if {[llength $settled] == [llength $cases]} {
+    puts "trim_settle_min = [tcl::mathfunc::min {*}$settled]"
+} else {
+    puts "trim_settle_min = -1"
+}
 puts [format "cpu_s = %.1f" [cpu_seconds]]

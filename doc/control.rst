@@ -5,8 +5,8 @@ pll_ctrl calibrates the oscillator and watches the lock. It runs on CLK, the ref
 (61.25 to 63.75 MHz), and counts the prescaler output PRE (oscillator/64) and the loop divider output FB
 (oscillator/16) in their own clock domains. After reset it waits for the bias and oscillator to start,
 picks the band by a binary search at V_mid, checks the range at an end band, measures the oscillator gain
-between V_L and V_H, sets the pump trim from that gain, and then releases VCTRL to the loop. The RTL is in
-rtl/, one module a file, with pll_ctrl at the top.
+between V_L and V_H, sets the pump trim from that gain, lets the pump's bias settle on the new code, and
+then releases VCTRL to the loop. The RTL is in rtl/, one module a file, with pll_ctrl at the top.
 
 Ports
 -----
@@ -62,8 +62,11 @@ Address Name        Bits   Reset   Contents
 ======= =========== ====== ======= ===========================================================
 
 The states are 0 idle, 1 start-up, 2 search, 3 range at V_min, 4 range at V_max, 5 gain at V_L, 6 gain at
-V_H, 7 trim, 8 acquire and 9 locked. Under manual override the sequence skips the search, the range
-check and the gain measurement, and goes straight to acquisition with the override codes.
+V_H, 7 trim, 8 acquire, 9 locked and 10 pump settle. Under manual override the sequence skips the search,
+the range check and the gain measurement, and goes from the start-up wait through the pump settle wait to
+acquisition with the override codes. The trim override is taken once, at the end of the start-up wait,
+so a new trim override takes effect at the next restart. The band override is used for as long as
+manual override is set.
 
 Calibration sequence
 --------------------
@@ -122,6 +125,14 @@ the current. This rests on D of 56, 60 and 61 at 245, 250 and 255 MHz in the mod
 proportion to tt as in that bench's runs before the regulated oscillator (50 to 55 at ss, 58 to 63 at
 ff). A D of zero, from a stopped FB, takes code 15.
 
+TRIM takes the code on the edge after the trim ends, with the pump off and VCTRL still forced to V_mid,
+and both stay so for 13 CLK cycles after TRIM changes (204 ns at 63.75 MHz). A code change switches
+source and sink units on and off, 24 on and 21 off from code 7 to 8, and kicks the pump's bias nodes PB
+and IU as an enable does. Enabling the pump on the same edge would put that kick, with the up and down
+currents off their match for tens of ns, on the start of acquisition. TRIM can change only while CP_EN
+is low and SEL is not 0, one edge after both, so a restart after a loss of lock returns it to code 7
+behind vforce.
+
 ======================= ========== =============== ===============
 Step                    CLK cycles us at 63.75 MHz us at 61.25 MHz
 ======================= ========== =============== ===============
@@ -131,9 +142,10 @@ band search, 4 x 269    1077       16.89           17.58
 range check, 2 x 325    650        10.20           10.61
 gain, 2 x 579           1158       18.16           18.91
 trim                    17         0.27            0.28
+pump settle             13         0.20            0.21
 acquisition, 2 x 262    524        8.22            8.56
-to LOCK, no range check 2842       44.58           46.40
-to LOCK, end band       3492       54.78           57.01
+to LOCK, no range check 2855       44.78           46.61
+to LOCK, end band       3505       54.98           57.22
 ======================= ========== =============== ===============
 
 Each window adds about five cycles for the done flag to cross (three edges of PRE or four of FB, then
@@ -174,8 +186,8 @@ trim can meet the plan as written, because 15 steps of 7.5% span only 2.96 to 1 
 Lock and loss of lock
 ---------------------
 
-After the trim, SEL goes to 0 and CP_EN rises. The lock detector counts PRE over windows of 256 cycles
-and raises LOCK after two windows in a row with the count within one of 256. While locked it counts over
+After the pump settle wait, SEL goes to 0 and CP_EN rises on the same edge. The lock detector counts PRE
+over windows of 256 cycles and raises LOCK after two windows in a row with the count within one of 256. While locked it counts over
 windows of 1024 cycles and clears LOCK at the first count outside 1024 plus or minus one. A locked loop
 counts exactly the window or one either side, and one count in 1024 cycles is 3.9 MHz of oscillator
 frequency, so a loop held 20 MHz off at the edge of its fine range reads five counts off. A loss of lock
@@ -225,7 +237,8 @@ values. The cases are:
 
 - references of 245, 250 and 255 MHz at tt, ss and ff, each held locked over four 1024-cycle windows;
 - targets 85 MHz beyond band 0 and beyond band 15 at each corner (ERROR set, LOCK low);
-- a stopped oscillator and a stopped reference;
+- a stopped oscillator and a stopped reference, the reference at 250 MHz (code 7) and at 245 MHz (code 8,
+  so the restart moves TRIM back to 7 and the relock moves it to 8 again);
 - reset in the second search step, with every output checked while reset is held;
 - manual override of band and trim;
 - the loop drifted so that, with VCTRL at the window edge, it runs 20 or 45 MHz fast or slow;
@@ -233,27 +246,32 @@ values. The cases are:
   start phases, four of them where a threshold of 254 kept band 8;
 - the FB start phase swept over one FB period in 16 steps, D spreading by at most one count.
 
+In every case the bench also checks the order of the outputs between CLK edges. TRIM may change only with
+SEL not 0 and CP_EN low on both sides of its edge, CP_EN must rise at least once, and every rise must
+come at least 13 CLK cycles after TRIM last changed. The bench table's held column gives the fewest
+cycles from a change of TRIM to a rise of CP_EN in each case where TRIM changed.
+
 The reset test (benches/reset.tcl, `reset.*`) holds RST_N low with PRE and FB stopped, releases it, reads
 every register and starts the oscillator 5 us later, and counts the output bits that were ever unknown.
 
 Results
 -------
 
-The logic bench on the RTL (signoff sim, 2026-12-23), with the tables from the oscillator bench's
+The logic bench on the RTL (signoff sim, 2026-12-24), with the tables from the oscillator bench's
 schematic runs at tt, ss and ff.
 
 ====== ============= ==== ==== == =============
 Corner Reference MHz Band Trim D  LOCK after us
 ====== ============= ==== ==== == =============
-tt     245           7    3    62 46.4
-tt     250           5    2    66 45.5
-tt     255           4    2    68 44.6
-ss     245           5    4    56 46.4
-ss     250           3    3    60 45.5
-ss     255           2    3    62 44.6
-ff     245           9    3    64 46.4
-ff     250           7    2    67 45.5
-ff     255           5    2    71 44.6
+tt     245           7    8    62 46.6
+tt     250           5    7    66 45.7
+tt     255           4    7    68 44.8
+ss     245           5    10   56 46.6
+ss     250           3    9    60 45.7
+ss     255           2    8    62 44.8
+ff     245           9    8    64 46.6
+ff     250           7    7    67 45.7
+ff     255           5    6    71 44.8
 ====== ============= ==== ==== == =============
 
 Every band, range result, D and trim agrees with the calibration rules on the same tables. At tt and
@@ -262,10 +280,16 @@ phases (with the threshold at 254 it kept band 6 in all of them). With band 8 at
 (244.390 MHz), the search ends in band 7 at all six start phases, while the same RTL with the threshold
 at 254 kept band 8 in start phases 41 to 44 of 64, one PRE period in steps of 1/16 FB period. Targets 85 MHz beyond band 0 and band 15 end at that band with ERROR set and LOCK
 low at every corner. A stopped oscillator ends at band 0 with ERROR set, D of zero and code 15. A stopped
-reference clears LOCK 67 PRE cycles after the last CLK edge, and the sequence runs again and relocks
+reference clears LOCK 66 PRE cycles (67 at 245 MHz) after the last CLK edge, and the sequence runs again and relocks
 when CLK returns, with the sticky bit set. A loop moved 20 or 45 MHz off, fast or slow, with VCTRL at
 the window edge clears LOCK 1031 CLK cycles after the move, within the first hold window.
 
 Every case passes. Over the 16 FB start phases, D reads 66 or 67 at tt and 250 MHz, a spread of one
-count. The latest lock is 46.4 us after reset release, as with counts of whole FB cycles. The reset test
-finds no unknown output bit.
+count. The latest lock is 46.6 us after reset release, 0.2 us later than with the pump enabled on the
+trim's edge. In the 21 cases where TRIM changes, CP_EN rises exactly 13 CLK cycles after the change,
+with SEL at 1 and CP_EN low on both sides of every change, including the return to code 7 on a restart.
+The order check was tried on scratch copies of the RTL with planted bugs. The earlier sequencer, which
+changed TRIM on the edge that raised CP_EN and set SEL to 0, misses those 21 cases (held 0). A pump
+settle wait one cycle short misses the same 21 (held 12). TRIM following the code on every edge misses
+the 245 MHz stopped reference alone, where the restart returned TRIM to 7 on the edge that set SEL to 1
+and CP_EN low. The reset test finds no unknown output bit.

@@ -1140,3 +1140,11 @@ Control logic
   period). The logic bench now runs that target at six start phases, those four among them, and the
   search ends in band 7 in each (logic bench on the RTL, tables from the schematic, 46 cases, no
   failure, 2026-12-23).
+- The sequencer moved TRIM from code 7 to the chosen code on the CLK edge that raised CP_EN and set SEL
+  to 0, so the kick that a code change gives PB and IU (about 26 and 12 mV from code 7 to 8, worked by
+  hand in the design review, U7) fell on the start of acquisition. The loop bench presets the code and
+  the logic bench did not look at the order, so neither saw it. TRIM now takes the code with VCTRL
+  forced to V_mid and the pump off, a pump settle state keeps both so for 13 CLK cycles, and TRIM can
+  move only while CP_EN is low and SEL is not 0, which also puts the return to code 7 on a restart
+  behind vforce. The logic bench checks the order in every case (47 cases, no failure, 2026-12-24);
+  the earlier sequencer misses 21 of them.

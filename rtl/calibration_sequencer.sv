@@ -7,7 +7,8 @@ module calibration_sequencer #(
     parameter int FORCE_SETTLE = 64,
     parameter int SEARCH_WINDOW = 256,
     parameter int GAIN_WINDOW = 512,
-    parameter int HOLD_WINDOW = 1024
+    parameter int HOLD_WINDOW = 1024,
+    parameter int TRIM_SETTLE = 13
 ) (
     input  logic        clock,
     input  logic        reset_n,
@@ -43,16 +44,17 @@ module calibration_sequencer #(
 
     // STATES AND FORCE TAPS
     typedef enum logic [3:0] {
-        IDLE       = 4'd0,
-        STARTUP    = 4'd1,
-        SEARCH     = 4'd2,
-        RANGE_LOW  = 4'd3,
-        RANGE_HIGH = 4'd4,
-        GAIN_LOW   = 4'd5,
-        GAIN_HIGH  = 4'd6,
-        TRIM       = 4'd7,
-        ACQUIRE    = 4'd8,
-        LOCKED     = 4'd9
+        IDLE        = 4'd0,
+        STARTUP     = 4'd1,
+        SEARCH      = 4'd2,
+        RANGE_LOW   = 4'd3,
+        RANGE_HIGH  = 4'd4,
+        GAIN_LOW    = 4'd5,
+        GAIN_HIGH   = 4'd6,
+        TRIM        = 4'd7,
+        ACQUIRE     = 4'd8,
+        LOCKED      = 4'd9,
+        PUMP_SETTLE = 4'd10
     } state_t;
 
     typedef enum logic [1:0] {
@@ -195,7 +197,8 @@ module calibration_sequencer #(
                     begin_measurement();
                     if (manual) begin
                         manual_mode <= 1'b1;
-                        current <= ACQUIRE;
+                        trimmed <= trim_override;
+                        current <= PUMP_SETTLE;
                     end else begin
                         current <= SEARCH;
                     end
@@ -205,9 +208,18 @@ module calibration_sequencer #(
             end else if (current == TRIM) begin
                 if (trim_done) begin
                     trimmed <= trim_code;
+                    current <= PUMP_SETTLE;
+                    begin_measurement();
+                end
+            end else if (current == PUMP_SETTLE) begin
+                // A new code switches pump units on and off and kicks the pump's bias, so the
+                // pump stays off and VCTRL forced for TRIM_SETTLE cycles after TRIM moves.
+                if (timer == 12'(TRIM_SETTLE) - 1) begin
                     current <= ACQUIRE;
                     good <= 1'b0;
                     begin_measurement();
+                end else begin
+                    timer <= timer + 1'b1;
                 end
             end else if (current == LOCKED && clock_dead) begin
                 // CLK stopped for a while, so the loop lost its reference
@@ -331,7 +343,11 @@ module calibration_sequencer #(
             endcase
             pump_enable <= current == ACQUIRE || current == LOCKED;
             band <= manual_mode ? band_override : searched_band;
-            trim <= manual_mode ? trim_override : trimmed;
+            // TRIM follows only while CP_EN is low and SEL is not 0 as driven, so a restart
+            // returns it to code 7 one cycle after vforce has taken VCTRL and the pump is off.
+            if (!pump_enable && select != RELEASE) begin
+                trim <= trimmed;
+            end
         end
     end
 
