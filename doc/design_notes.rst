@@ -72,8 +72,8 @@ Detector, pump and filter
   since the regular PMOS threshold is about 1 V there. The steering switches became transmission gates.
 - The static offset was 25 to 43 ps, worst at the window ends (pump bench, 2026-12-21), because the
   switches' NMOS and PMOS thresholds gave unequal effective UP and DN widths and the detector's outputs
-  had unequal loads. All four outputs see equal gate loads, and the UP reset device is 1.8 um against 4
-  um to centre the offset.
+  had unequal loads. All four outputs see equal gate loads, and the UP reset device is 1.8 um against
+  4 um to centre the offset.
 - The charge per cycle drifted for tens of ns in the bench. The detector's dynamic nodes have no DC
   state, drain kicks disturbed the pump's bias nodes and the dummy-node loop was too weak. The bench
   sets an idle initial state, the source gate and IU carry 4 pF of MIM each, and the dummy-node
@@ -104,8 +104,8 @@ Detector, pump and filter
   and ff (DC, code 15), and the bench prints it in every run (pump.follower_error_mv).
 - **Follower, attempt 1** (not adopted). Coupling resistors of 340 kohm with the DC loop as fast as
   before let VD walk +23 mV in a lead (scratch train deck at code 7, tt, 2026-12-23). Below its corner
-  the high-passed fast path acts as a large capacitance (G_f times the corner's time constant, about 400
-  pF), which rings with the DC loop's integrator near 5 MHz with a Q of about 3.
+  the high-passed fast path acts as a large capacitance (G_f times the corner's time constant, about
+  400 pF), which rings with the DC loop's integrator near 5 MHz with a Q of about 3.
 - **Follower, attempt 2** (not adopted). Coupling resistors of 2.3 Mohm raised the ring's Q to about 6
   and VD walked +37 mV (same deck).
 - **Follower, attempt 3** (not adopted). A slow DC loop (a 4/1 PMOS and 1.8 pF of compensation) did not
@@ -116,11 +116,12 @@ Detector, pump and filter
   cause is charge sharing at the switch nodes (design review, T1). At code 8, tt, VD held on VCTRL by an
   ideal source still gave 0.74 of the held current in the first lead cycle and 1.04 in the tenth, while
   30 pF on VCTRL in place of the oscillator's 1 pF gave 0.96 to 1.03 in both (scratch train deck,
-  2026-12-23). A 250 ps error lifts VCTRL by 60 to 80 mV within the pulse on about 1.3 pF. PS (about 0.5
-  pF, mostly the 65 source units' drains and gate overlap) follows it, and that charge returns to VD,
-  not VCTRL, when the pulse ends, while NS meets a VCTRL that has already moved. The share, about C_PS
-  over the VCTRL capacitance or a third of the charge, moves with the error's history. It needs switch
-  nodes that do not follow VCTRL (Pump, attempts 1 to 4, below), a larger C2 or a smaller source array.
+  2026-12-23). A 250 ps error lifts VCTRL by 60 to 80 mV within the pulse on about 1.3 pF. PS (about
+  0.5 pF, mostly the 65 source units' drains and gate overlap) follows it, and that charge returns to
+  VD, not VCTRL, when the pulse ends, while NS meets a VCTRL that has already moved. The share, about
+  C_PS over the VCTRL capacitance or a third of the charge, moves with the error's history. It needs
+  switch nodes that do not follow VCTRL (Pump, attempts 1 to 4, below), a larger C2 or a smaller source
+  array.
 - **Pump, attempt 1** (cascodes on the arrays, not adopted). A PMOS cascode (120/0.3, eight fingers)
   sits between the source units and the switches and an NMOS cascode (50/0.3) on the sink side, biased
   from one-unit diodes (VCBP about 0.35 V, VCBN about 1.0 V) on 0.8 pF each, with cascode copies in the
@@ -179,14 +180,14 @@ Detector, pump and filter
   0.548 and 0.988 would take the trimmed f_c to about 4.8 MHz at tt and 6 MHz at ss (scaled from the
   model bench, not run), so it needs the trim recentred (design review, U6).
 - Sizes on the way to Pump, attempt 4 (charge and train decks at tt, scratch, 2026-12-23). L is 0.25 um,
-  because DIBL moved PS by 0.1 V a volt of VCTRL at L = 0.15 and 0.03 V at 0.25. A sink driver pulling
-  its gate up through an NMOS pass device reached only 0.39 V in a 200 ps DN pulse (+50 fC a cycle at
-  zero error), and the PMOS pull-up gave -50 ps of offset at 12/0.35, -25 ps at 20/0.35 and -15 ps with
-  the source side's pull-down at 4 um in place of 6. With amplifier R on VCTRL itself the tenth cycle
-  carried 25% more than the first. The drivers draw about 30 uA into VCBP and 34 uA out of VCBN at code
-  7, and rails behind 1 kohm with 10 pF moved no figure. NS still swings 0.24 to 0.36 V in a cycle
-  (design review, U3). The ideal-rail runs had replica steering copies of 7.8 and 5.85 um for four
-  units, twice the code 7 share, and the cell in use keeps its 3.9 um copies.
+  because DIBL moved PS by 0.1 V a volt of VCTRL at L = 0.15 and 0.03 V at 0.25. An NMOS pass pull-up on
+  the sink gates reached only 0.39 V in a 200 ps DN pulse, and the PMOS pull-up gave -50 ps of offset at
+  12/0.35, -25 ps at 20/0.35 and -15 ps with the source side's pull-down at 4 um in place of 6. With
+  amplifier R on VCTRL itself the tenth cycle carried 25% more than the first. The drivers draw about 30
+  and 34 uA from VCBP and VCBN at code 7, and rails behind 1 kohm with 10 pF moved no figure. NS still
+  swings 0.24 to 0.36 V in a cycle (design review, U3). The ideal-rail runs had replica steering copies
+  of 7.8 and 5.85 um for four units, twice the code 7 share, and the cell in use keeps its 3.9 um
+  copies.
 - Rail generators for Pump, attempt 4 (scratch netlist, 2026-12-23). Each rail has a replica of the
   array and its steering device at the code 15 density (four source units into a 2.46/0.25 PMOS, five
   sink units into a 2.31/0.25 NMOS), a 20/0.5 LVT error pair holding the replica's drain at RFP (VDD -
@@ -234,9 +235,9 @@ Detector, pump and filter
   2026-12-23). Sample 3 has no figure, since its net charge at VDD - 0.4 V does not cross zero within
   the bench's +-80 ps. Before T2's 40 um switches the samples read 7.9 to 41.2 ps, and just after them
   15.6 to 49.2 ps with the corners at 13.2, 10.7 and 21.9 ps (pump bench, 2026-12-23, 10 uA pump unit),
-  the up/down current spread unchanged at a sigma of 2.4 to 3.4%. The follower's offset costs about 1.5
-  ps a mV through the switch nodes' charge at every changeover (design review, L6 and T9), so the fix is
-  amplifier D's.
+  the up/down current spread unchanged at a sigma of 2.4 to 3.4%. The follower's offset costs about
+  1.5 ps a mV through the switch nodes' charge at every changeover (design review, L6 and T9), so the
+  fix is amplifier D's.
 - The pump bench costs 667, 709 and 789 CPU-s at tt, ss and ff with the oscillator on VCTRL, and 99 to
   196 CPU-s a mismatch sample, which stops after the charge and held-current runs (signoff sim,
   2026-12-23). At tt a train takes about 90 s by wall time, the ripple run with three oscillators about
@@ -292,11 +293,11 @@ Oscillator
   by hand outside CI for the design review). The tail is now regulated by swing_ctrl. NMOS peak
   followers (8/0.15) on TP and TN are compared with a replica on the tank's own common-mode tap, so a
   stopped core with both nodes at VDD reads no swing (design review, T10). The reference adds 0.17 of
-  VDD less the replica's source, from a resistor divider. A PMOS-input LVT integrating amplifier (20
-  kohm and 0.1 pF) drives a device degenerated by 1.5 kohm (MS) that takes current from the tail's
+  VDD less the replica's source, from a resistor divider. A PMOS-input LVT integrating amplifier
+  (20 kohm and 0.1 pF) drives a device degenerated by 1.5 kohm (MS) that takes current from the tail's
   input, and a switch in series with it stays open, holding the tail at its clamp (6 units of MPO, 1.5
   times the plain bias), until the detector passes a floor.
-- The first swing_ctrl forms failed in scratch decks at band 8 (2026-12-23). An offset of 0.4 of VDD
+- The first swing_ctrl forms failed in scratch decks at tt, band 8 (2026-12-23). An offset of 0.4 of VDD
   with a 250 uA clamp sat at the clamp with 1.37 V of swing, because the followers lose about 0.2 V to
   their short conduction near each peak. A regular-threshold PMOS amplifier had no tail headroom and
   delivered 1.5 of its 25 uA. From a DC start the integrator took about 50 ns to reach MS's threshold,
@@ -305,14 +306,14 @@ Oscillator
   from MS's gain and ended with the 1.5 kohm.
 - With an offset of 0.2 the swing rose with temperature, from 0.85 V at tt, 1.71 V, -40 C to 1.23 V at
   tt, 1.89 V, 125 C (crossing bench, 2026-12-23), and to 1.13 to 1.21 V at ss, 1.71 V, 125 C with
-  resistors and capacitors low (run by hand), because the followers' loss grows as their mobility falls.
-  The offset of 0.17 centres it nearer 0.9 V, and the detector's temperature term is not cancelled. The
-  vco bench gave 0.839 to 0.914 V at tt, 0.930 to 0.973 V at ss and 0.850 to 0.900 V at ff with no
-  miscount, in 725, 620 and 714 CPU-s (signoff sim, 2026-12-23).
+  resistors and capacitors low (run by hand, 2026-12-23), because the followers' loss grows as their
+  mobility falls. The offset of 0.17 centres it nearer 0.9 V, and the detector's temperature term is not
+  cancelled. The vco bench gave 0.839 to 0.914 V at tt, 0.930 to 0.973 V at ss and 0.850 to 0.900 V at
+  ff with no miscount, in 725, 620 and 714 CPU-s (signoff sim, 2026-12-23).
 - The amplitude loop is well damped. A 10 fC kick into the integrator dipped the swing by 61 and 43 mV
   in bands 0 and 15 and it recovered within about 15 ns with under 1 mV of overshoot (scratch decks at
-  tt, V_mid, 2026-12-23). The AM-to-FM is about 1.0% of K_vco in band 15 (20 MHz per volt of swing, 0.07
-  V of swing per volt of VCTRL, crossing bench at tt, -40 C, 1.71 V) and less in band 0.
+  tt, V_mid, 2026-12-23). The AM-to-FM is about 1.0% of K_vco in band 15 (20 MHz per volt of swing,
+  0.07 V of swing per volt of VCTRL, crossing bench at tt, -40 C, 1.71 V) and less in band 0.
 - The start-up bench began from all nodes at 0 V, which never meets the dead state of design review T10.
   It starts with both tank nodes at VDD and the integrator at 0 V, and from 380 ns a kit switch on the
   oscillator's bias input holds the tail off for 200 ns. With the pulse at 300 ns the bench failed,
@@ -334,8 +335,8 @@ Oscillator
     at the old bias. Band 0 at the top (4.414 GHz) still miscounted, with the first FB edge at 8.1 to
     11.2 ns (same runs).
 - The swing reached 1.40 V at ff, 125 C, 1.89 V in band 15 at the top (1.19 to 1.40 V over the four
-  points, and 1.20 V at tt there), over the 1.3 V limit (design review, T12). The integrator sat at 1.40
-  V, near the top of its range, so the loop runs out of range where the plain bias is strongest
+  points, and 1.20 V at tt there), over the 1.3 V limit (design review, T12). The integrator sat at
+  1.40 V, near the top of its range, so the loop runs out of range where the plain bias is strongest
   (crossing bench, 2026-12-23).
 
   * **Amplitude, attempt 1** (adopted) is the offset of 0.17 in place of 0.2, which gave the figures
@@ -343,9 +344,9 @@ Oscillator
   * **Amplitude, attempt 2** (not adopted) took MS from two units of 2/0.5 to four. The swing was 1.116
     to 1.345 V with the preset integrator at 1.379 V, probably limited by the 1.5 kohm (copy of the
     cells, crossing bench, 2026-12-23).
-  * **Amplitude, attempt 3** (adopted) takes the tail clamp MPO from 7 to 6 units (about 150 against 175
-    uA). The swing was 1.057 to 1.291 V with the integrator at 1.359 V, but at ss, -40 C, 1.71 V it gave
-    0.655 to 0.853 V and four miscounts, so it needs Divider, attempt 2 (same runs).
+  * **Amplitude, attempt 3** (adopted) takes the tail clamp MPO from 7 to 6 units (about 150 against
+    175 uA). The swing was 1.057 to 1.291 V with the integrator at 1.359 V, but at ss, -40 C, 1.71 V it
+    gave 0.655 to 0.853 V and four miscounts, so it needs Divider, attempt 2 (same runs).
 - With both fixes in the cells every oscillator row held (signoff sim, 2026-12-23):
 
   ======  ==================  ==================  ===================  =============
@@ -363,16 +364,15 @@ Oscillator
   0.70 mA more (1.26 mW, from the mirror ratios, not simulated), and the buffer bench, which loads
   IB_CML with a resistor, was not run again.
 - Open: three crossings pair a process with the other resistor and capacitor corner, which signoff's at
-  cannot do, so they were run once by hand before the fixes above (crossing mode, 2026-12-23). tt, 1.71
-  V, -40 C and ff, 1.89 V, -40 C with resistors and capacitors high gave 0.761 to 0.834 V and 0.715 to
-  0.785 V, and ss, 1.71 V, 125 C with them low 1.125 to 1.198 V (22 ns runs), all with no miscount. They
-  have not been run on the cells in use.
+  cannot do, so they were run once by hand before the fixes above (crossing mode, 2026-12-23). tt,
+  1.71 V, -40 C and ff, 1.89 V, -40 C with resistors and capacitors high gave 0.761 to 0.834 V and 0.715
+  to 0.785 V, and ss, 1.71 V, 125 C with them low 1.125 to 1.198 V (22 ns runs), all with no miscount.
+  They have not been run on the cells in use.
 - Open: one calibration does not hold from -40 C to 125 C (design review, T6 and T13). The drift bench
-  takes the band and lock VCTRL that the logic's rules pick at one end of the range, for five targets 12
-  MHz apart around 4.0 GHz and every band the window's phase can leave, and the VCTRL that holds the
-  same frequency at the other end. Its row is the least margin to the window, at least 50 mV. The
-  table's figures are from the drift bench of 2026-12-23, with the fall at V_mid in band 4 at ss and
-  band 7 at ff.
+  takes the band and lock VCTRL that the logic's rules pick at one end of the range, for five targets
+  12 MHz apart around 4.0 GHz and every band the window's phase can leave, and the VCTRL that holds the
+  same frequency at the other end. Its row is the least margin to the window, at least 50 mV. The table
+  is from the drift bench of 2026-12-23, with the fall at V_mid in band 4 at ss and band 7 at ff.
 
   =============================================  ===============  ==============================
   Oscillator                                     Margin (mV),     Fall at V_mid from -40 to
@@ -385,19 +385,17 @@ Oscillator
   Drift, attempt 3 (IB_VCO on the unit current)  -86.3, 45.0      56.9, 67.0
   =============================================  ===============  ==============================
 
-  The drift grows with VCTRL (at ff in band 5, 92 MHz at 0.4 V and 122 MHz at 1.49 V), which is about
-  the same added capacitance when hot (near 4.6% of the tank) against a smaller varactor share. On the
-  beta-multiplier tail the swing rose when hot, from 0.34 to 0.46 V to 0.56 to 0.70 V at ss and from
-  0.90 to 1.05 V to 1.08 to 1.21 V at ff, but ff drifts more with a rise of 18% than ss with 60%, so the
-  swing is not the whole cause. The bench reads five points a band only for the bands the search tries
-  or keeps, and costs 658 CPU-s at ss and 866 at ff on the regulated core, whose points settle for 14
-  ns.
+  The drift grows with VCTRL (at ff in band 5, 92 MHz at 0.4 V and 122 MHz at 1.49 V), about the same
+  added capacitance when hot (near 4.6% of the tank) against a smaller varactor share. On the
+  beta-multiplier tail the swing rose 60% when hot at ss and 18% at ff, yet ff drifted more, so the
+  swing is not the whole cause. The bench reads five points a band for the bands the search tries or
+  keeps, at 658 CPU-s at ss and 866 at ff on the regulated core.
 - **Drift, attempt 1** (in the cells, row still open). The slice ladder's foot is an NMOS diode
   (1000/0.5) in weak inversion, whose V_GS falls about 0.7 mV/C, so from -40 C to 125 C the taps VT1 to
   VT4 fall by about 0.12, 0.08, 0.05 and 0.01 V (ladder alone, ss and ff), with the taps at tt and 27 C
   within 3 mV of before. The upper taps move little, because a tap takes the share of the foot's change
   that the ladder above it holds, while the drift is largest at high VCTRL.
-- **Drift, attempt 2** (stronger ladder terms, not adopted; DC runs of the ladder at tt, ss and ff,
+- **Drift, attempt 2** (stronger ladder terms, not adopted, DC runs of the ladder at tt, ss and ff,
   2026-12-23). A PMOS in triode above VT4 (gate at VSS) lowered VT4 only 0.02 to 0.03 V more and pulled
   it 50 mV low at tt. Two diodes at the foot would put the foot above VT1's 0.67 V. A second ladder for
   VT3 and VT4 with two diodes lowered VT3 by 0.22 V but VT4 by only 0.05 V, bending the hot curve, with
@@ -419,12 +417,12 @@ Oscillator
   ss      held at 143.7 uA        3.9893 GHz, 1.083 V    3.9379 GHz, 0.898 V    -51.4
   ======  ======================  =====================  =====================  ===========
 
-  Points are band 7 at 0.945 V (ff) and band 4 at 0.855 V (ss). At a fixed tail the core drifts 17 to 58
-  MHz, and the rest comes from the loop raising the tail 2.3 times at ff and 1.5 times at ss when hot,
-  which lowers the tank's common mode and raises the swing and the pair's capacitance. The loop sits at
-  a limit in both cases (at ff, 125 C MS can take no more with the integrator at 1.36 V, and at ss, -40
-  C the tail is at its clamp), and both limits scale with the beta multiplier's current, which rises
-  steeply when hot. The kit's varactor model has no temperature term in its C-V curve beyond its
+  Points are band 7 at 0.945 V (ff) and band 4 at 0.855 V (ss). At a fixed tail the core drifts 17 to
+  58 MHz, and the rest comes from the loop raising the tail 2.3 times at ff and 1.5 times at ss when
+  hot, which lowers the tank's common mode and raises the swing and the pair's capacitance. The loop
+  sits at a limit in both cases (at ff, 125 C MS can take no more with the integrator at 1.36 V, and at
+  ss, -40 C the tail is at its clamp), and both limits scale with the beta multiplier's current, which
+  rises steeply when hot. The kit's varactor model has no temperature term in its C-V curve beyond its
   deep-depletion slope and series resistance.
 - **Drift, attempt 3** (IB_VCO from the unit-current reference, not adopted). M13 in the bias block is
   five units of the 4/2 LVT device on GU (100 uA at tt, set by VDD/2 across res_high_po) in place of
@@ -464,7 +462,8 @@ Oscillator
 - **Start, attempts 0 to 14** (changes to a scratch copy of swing_ctrl on the unit-current bias with the
   LVT pair, in the deck of the ff miscount, 40 ns, 2026-12-23). The swing is read over 37 to 40 ns and
   the least swing is the smallest half peak-to-peak in 1 ns windows after 5 ns. A new offset needs a new
-  preset, run as the bench runs it: 1.114 V for 11, 13 and 14 and 1.142 V for 12, and 1.164 V otherwise.
+  preset, run as the bench runs it, which was 1.114 V for 11, 13 and 14, 1.142 V for 12 and 1.164 V
+  otherwise.
 
   ==  ==========================================  =========  =========  ============
   #   Change in swing_ctrl                        Swing (V)  Least (V)  Divider
@@ -503,10 +502,10 @@ Oscillator
   which keeps a stopped core clamped. From both tank nodes at VDD and the integrator at 0 V (ss, -40 C,
   1.71 V, band 8, 80 ns) the core started at once, SW rose at 8.2 ns and the swing settled at 0.960 V.
   With candidate 13 and this comparator every one of the 32 ss and ff crossing points counted right,
-  with SW rising within 0.5 to 1.3 ns, a swing of 0.728 to 1.016 V and a least swing of 0.596 V (ff, -40
-  C, 1.89 V, band 0 at 0.4 V). The two miscount points read 0.850 V (least 0.738 V) and 0.911 V (least
-  0.909 V). At ss and 1.71 V the integrator settles low (0.838 V at -40 C, 0.529 V at 125 C), so the
-  tail sits near its clamp, and the regulation range left there was not measured.
+  with SW rising within 0.5 to 1.3 ns, a swing of 0.728 to 1.016 V and a least swing of 0.596 V (ff,
+  -40 C, 1.89 V, band 0 at 0.4 V). The two miscount points read 0.850 V (least 0.738 V) and 0.911 V
+  (least 0.909 V). At ss and 1.71 V the integrator settles low (0.838 V at -40 C, 0.529 V at 125 C), so
+  the tail sits near its clamp, and the regulation range left there was not measured.
 - Proposed, not in the cells: M13 as in Drift, attempt 3, RA 158.6 um (offset 0.19), CCM 5 x 5 um and
   the PMOS floor comparator. Before adoption they need the vco, crossing, start-up and drift benches at
   tt, ss and ff and then the loop bench. No tt point, no start-up bench with its 200 ns hold and none of
@@ -553,15 +552,15 @@ Behavioural model and loop bench
   charge and its enable kick (design review, L2, T1 and U1). The tt ratio met its row at 105.6 ppm with
   trim code 4 (CI of bdd1d01, 2026-12-22) until the trim was recentred. The attempts below are loop
   bench runs at tt unless noted.
-- **Loop, attempt 1** (2026-12-21). The first 40-cycle loop locked underdamped, with a ratio of 1184
-  ppm, a residual of 34.2% and an agreement of 44%. VCTRL carried 1.27 pF of oscillator, pump and vforce
-  besides the filter's 0.9 pF (C1/C2 about 16), the trim sat at its reset code (f_c 5.07 MHz, about 51
-  deg with the lag), the step came as the pump was enabled, and the model had no lag. The trim is now
-  picked as calibration picks it (code 3, f_c 3.92 MHz), C2 is 0.25 pF (C1/C2 of 23 with the oscillator,
-  the pole from 12.0 to 16.8 MHz, 59.6 deg calculated against 55.1), the pump runs five cycles in lock
-  before the 250 ps step, and the model has the lag.
-- **Loop, attempt 2** (2026-12-22). The error settled toward about -110 ps, with a residual of 43.2% and
-  an agreement of 21.2%.
+- **Loop, attempt 1** (2026-12-21). The first 40-cycle loop locked underdamped at the reset trim, with a
+  ratio of 1184 ppm, a residual of 34.2% and an agreement of 44%. VCTRL carried 1.27 pF of oscillator,
+  pump and vforce besides the filter's 0.9 pF (C1/C2 about 16), f_c was 5.07 MHz (about 51 deg with the
+  lag), the step came as the pump was enabled, so its first pulses moved VCTRL about a quarter as far as
+  expected, and the model had no lag.
+- **Loop, attempt 2** (2026-12-22). The trim is picked as calibration picks it (code 3, f_c 3.92 MHz),
+  C2 is 0.25 pF (C1/C2 of 23 with the oscillator, the pole from 12.0 to 16.8 MHz, 59.6 deg calculated
+  against 55.1), the pump runs five cycles in lock before the 250 ps step and the model has the lag. The
+  error then settled toward about -110 ps, with a residual of 43.2% and an agreement of 21.2%.
 - **Loop, attempt 3** (2026-12-22). Three causes were mended. The fits read the oscillator 14 to 24 ns
   after its start, while VCTRL fell back from the tank's 15 to 60 mV start kick and the slices lagged by
   about 18 ns, so the fitted lock voltage left the loop 254 to 361 ppm fast. The pre-run now runs 48 ns
@@ -600,20 +599,21 @@ Behavioural model and loop bench
   6.5 kohm into C1, and the pump must return it by about 12 ps of static error at 300 uA. Its source was
   not traced. A start state with REF placed at the locked error and the inner node at the twin's VCTRL
   at enable would remove it, and was not built.
-- **Loop, attempt 6** (the pump enabled earlier, not adopted; scratch twins, 2026-12-23). Ten cycles
-  ending 194 ns after CP_EN rises give 1082 ppm, and ten ending 270 to 390 ns after still give 73 to 304
-  ppm either way. Enabling 38 ns earlier, while the oscillator is still starting, gave -674 ppm. Under
-  100 ppm needs about 300 ns more in both the step and the twin run, more than doubling their 245 ns
-  (each took 789 to 800 s of analysis in CI), and the response alone would still give about 645 ppm.
+- **Loop, attempt 6** (the pump enabled earlier, not adopted, scratch twins, 2026-12-23). Ten cycles
+  ending 194 ns after CP_EN rises give 1082 ppm, and ten ending 270 to 390 ns after still give 73 to
+  304 ppm either way. Enabling 38 ns earlier, while the oscillator is still starting, gave -674 ppm.
+  Under 100 ppm needs about 300 ns more in both the step and the twin run, more than doubling their
+  245 ns (each took 789 to 800 s of analysis in CI), and the response alone would still give about
+  645 ppm.
 - The phase-margin script took a static K_vco and the VCTRL capacitance read 8 to 19 ns after a current
   step, with no delay but the detector's sampling (design review, T8). The capacitance the oscillator
   puts on VCTRL grows from 1.17 pF over the first nanosecond to 1.35 pF over 19 ns (band 6 at 0.5 V,
   tt), because slices deep in accumulation load VCTRL through their bias resistors while tuning little.
   The script takes 0.86 of the tuning at once and the rest behind the 17.6 ns lag, splits the lock
-  point's capacitance into 1021 fF at once and 181 fF behind the lag (loop::slice_fit), and adds the 519
-  ps divider delay and the 195 ps reset delay. The model bench at tt (band 6, code 4, 2026-12-23) gives
-  3.300 MHz and 61.7 deg where the old form gives 3.379 MHz and 65.4 deg. A free time constant (7.5 ns)
-  fitted as well, and the tuning's own lag, the more cautious, is used for both.
+  point's capacitance into 1021 fF at once and 181 fF behind the lag (loop::slice_fit), and adds the
+  519 ps divider delay and the 195 ps reset delay. The model bench at tt (band 6, code 4, 2026-12-23)
+  gives 3.300 MHz and 61.7 deg where the old form gives 3.379 MHz and 65.4 deg. A free time constant
+  (7.5 ns) fitted as well, and the tuning's own lag, the more cautious, is used for both.
 - The trim table was used at one end (design review, T3). The model bench at 245, 250 and 255 MHz
   (2026-12-23) picked codes 3 and 4 at tt, 4 and 5 at ss and 3 and 4 at ff, where a step is 8.6 to 10.3%
   against 7.5%. The other bands are read at three points and take the first band's cubic, which matched
@@ -628,19 +628,16 @@ Behavioural model and loop bench
   on the filter (T1) is the main cause. Open with the train rows.
 - The trim was recentred (design review, T3). After the regulated oscillator the pump gave 0.773 of its
   nominal table on the filter and f_c was 3.03 to 3.17 MHz at tt. The trim target is 2750, which puts
-  every corner and reference on codes 8 to 12, and the pump's unit 8.25 uA (16.5 uA of I_u), since a 10
-  uA unit would take f_c to about 4.6 MHz at tt and 5.5 MHz at ff (calculated from the fits). The model
-  bench at tt then picked codes 10, 9 and 8 at 245, 250 and 255 MHz, with f_c of 3.921, 3.952 and 3.906
-  MHz, margins of 59.96, 59.33 and 60.04 deg and a worst step of 6.82% (2026-12-23, 1,262 CPU-s).
+  every corner and reference on codes 8 to 12, and the pump's unit 8.25 uA (16.5 uA of I_u), since a
+  10 uA unit would take f_c to about 4.6 MHz at tt and 5.5 MHz at ff (calculated from the fits). The
+  model bench at tt then picked codes 10, 9 and 8 at 245, 250 and 255 MHz, with f_c of 3.921, 3.952 and
+  3.906 MHz, margins of 59.96, 59.33 and 60.04 deg and a worst step of 6.82% (2026-12-23, 1,262 CPU-s).
 - The loop and model benches start every oscillator deck from the vco bench's amplitude preset
   (vco::preset_deck, band 8 at V_mid for 40 ns, 1.2147 V at tt), because the regulated core takes about
   30 ns to settle from DC. A first form stored the preset in the step's variable, shifted REF by 3.35 ns
   and read 12,224 ppm. With the shared preset the loop bench at tt gave 1650.8 ppm, 13.8% and 22.4%
   (signoff sim, 2026-12-23, 1,713.5 CPU-s), and the model bench moved under 0.03 deg at tt and 0.07 deg
   at ss.
-- The loop bench's measurements (tuning lag, capacitance, pump cycles, fit points, cycle errors) are
-  procedures in lib/loop_measure.tcl with tests, and on the files of the tt run of the CI of 2026-12-23
-  they give exactly the bench's earlier figures (pump fit 280.1 and 320.4 uA).
 - The jitter budget's tank and varactor decks ran vco_core on the bias current, without its amplitude
   loop (design review, T16). They run the vco subcircuit with the integrator held at the preset, and the
   estimate moved from 0.2319 to 0.2327 ps at tt (core 0.0484 to 0.0523 ps, free oscillator -117.9 to
@@ -650,9 +647,9 @@ Behavioural model and loop bench
   transistor oscillator with its dividers at a 2.5 ps step (about 400 steps a nanosecond, 3 Newton
   iterations a step, 75% of the time in device load). ``.option bypass=1`` moved band 6's frequency by
   -1.5%, and a 4 ps step raised the trapezoidal error from about 330 to 840 ppm and moved the band
-  search at tt from band 6 to 5, so neither was adopted. The fits run the oscillator's own blocks (a 24
-  ns fit from 67 to 25 s, 61 and 83 ppm above the whole loop, where idle blocks alone scatter 12 to 56
-  ppm), the VCTRL capacitance is read in two parts (+2.1%), the pump fit takes a 10 ps step, the vco
+  search at tt from band 6 to 5, so neither was adopted. The fits run the oscillator's own blocks (a
+  24 ns fit from 67 to 25 s, 61 and 83 ppm above the whole loop, where idle blocks alone scatter 12 to
+  56 ppm), the VCTRL capacitance is read in two parts (+2.1%), the pump fit takes a 10 ps step, the vco
   bench reads three points a band in CI (``make curves`` reads eleven), and a mismatch sample stops
   after its static error. The CI of bdd1d01 (2026-12-22) then took 4,010 s wall against 6,755, with
   every row within 6.4 ppm, 0.6 points and 0.013 us, at these CPU-s:
