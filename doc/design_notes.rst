@@ -119,9 +119,9 @@ Detector, pump and filter
   2026-12-23). A 250 ps error lifts VCTRL by 60 to 80 mV within the pulse on about 1.3 pF. PS (about
   0.5 pF, mostly the 65 source units' drains and gate overlap) follows it, and that charge returns to
   VD, not VCTRL, when the pulse ends, while NS meets a VCTRL that has already moved. The share, about
-  C_PS over the VCTRL capacitance or a third of the charge, moves with the error's history. It needs
-  switch nodes that do not follow VCTRL (Pump, attempts 1 to 4, below), a larger C2 or a smaller source
-  array.
+  C_PS over the VCTRL capacitance or a third of the charge, moves with the error's history. We see three
+  ways out: switch nodes that do not follow VCTRL (Pump, attempts 1 to 4, below), a larger C2 or a
+  smaller source array.
 - **Pump, attempt 1** (cascodes on the arrays, not adopted). A PMOS cascode (120/0.3, eight fingers)
   sits between the source units and the switches and an NMOS cascode (50/0.3) on the sink side, biased
   from one-unit diodes (VCBP about 0.35 V, VCBN about 1.0 V) on 0.8 pF each, with cascode copies in the
@@ -174,11 +174,11 @@ Detector, pump and filter
   and the ripple at VDD - 0.4 V at ff falls from 6.0 to 0.28 mV. On the generators that ripple is 1.22,
   1.17 and 2.44 times that at V_mid. What remains grows 4 to 7% from the first to the tenth cycle, worst
   in the code 8 trains (at ss the down charge from 257.6 to 276.0 uA against 271.3 held). Not adopted,
-  because the generators draw 0.50 to 0.79 mA and are not in the cell, and five of six train figures
-  still miss 5% (design review, U3). Saturation at the window ends (design review, U5), mismatch samples
-  and the loop bench were not run on it. A pump giving about 0.95 of its held current in place of 0.774,
-  0.548 and 0.988 would take the trimmed f_c to about 4.8 MHz at tt and 6 MHz at ss (scaled from the
-  model bench, not run), so it needs the trim recentred (design review, U6).
+  because the generators draw 0.50 to 0.79 mA and are not in the cell, and five of the six train figures
+  on them still miss 5% (design review, U3). Saturation at the window ends (design review, U5), mismatch
+  samples and the loop bench were not run on it. A pump giving about 0.95 of its held current in place
+  of 0.774, 0.548 and 0.988 would take the trimmed f_c to about 4.8 MHz at tt and 6 MHz at ss (scaled
+  from the model bench, not run), so it needs the trim recentred (design review, U6).
 - Sizes on the way to Pump, attempt 4 (charge and train decks at tt, scratch, 2026-12-23). L is 0.25 um,
   because DIBL moved PS by 0.1 V a volt of VCTRL at L = 0.15 and 0.03 V at 0.25. An NMOS pass pull-up on
   the sink gates reached only 0.39 V in a 200 ps DN pulse, and the PMOS pull-up gave -50 ps of offset at
@@ -222,14 +222,14 @@ Detector, pump and filter
   and 4/1 (PMOS LVT) and its mirrors 4/1 and 1/1. A DC loop whose accuracy does not rest on device size
   (auto-zeroed, chopped, or fed from a replica of VCTRL) is not built, and the cost is to be measured
   again on Pump, attempt 4.
-- **Amplifier D, attempts 1 to 6** (larger devices, not adopted), each on the same eight seeds. The
-  sigma was 3.3 mV with pairs of 8/2 and mirrors twice as long (1), 1.5 mV with pairs, PMOS loads and
-  NMOS mirrors of 16/4, 16/4 and 4/4 (2), 1.15 mV with pairs of 32/4 (3), 0.85 mV with those, PMOS loads
-  of 32/8 and NMOS mirrors of 8/8 (4) and 0.64 mV (worst 1.5 mV, under 0.35 mV at the corners) with
-  pairs of 64/4 (5). Mirrors of 16/2 and 4/2 at twice the tail current (6) gave 1.5 mV and a DC loop
-  that rang by +-50 mV. The large mirrors put the amplifier's inner poles near 5 MHz, so in the code 15
-  trains VD walked +140 mV in a lag where it walks +26 mV with the sizes in use, and a 64/4 pair would
-  hang about 2 pF of gate on VCTRL, eight times the drawn C2.
+- **Amplifier D, attempts 1 to 6** (larger devices, not adopted). We ran each on the same eight seeds.
+  The sigma was 3.3 mV with pairs of 8/2 and mirrors twice as long (1), 1.5 mV with pairs, PMOS loads
+  and NMOS mirrors of 16/4, 16/4 and 4/4 (2), 1.15 mV with pairs of 32/4 (3), 0.85 mV with those, PMOS
+  loads of 32/8 and NMOS mirrors of 8/8 (4) and 0.64 mV (worst 1.5 mV, under 0.35 mV at the corners)
+  with pairs of 64/4 (5). Mirrors of 16/2 and 4/2 at twice the tail current (6) gave 1.5 mV and a DC
+  loop that rang by +-50 mV. The large mirrors put the amplifier's inner poles near 5 MHz, so in the
+  code 15 trains VD walked +140 mV in a lag where it walks +26 mV with the sizes in use, and a 64/4 pair
+  would hang about 2 pF of gate on VCTRL, eight times the drawn C2.
 - Open: the static phase error under mismatch reaches 51.59 ps in sample 14 of 16 at tt (limit 40), with
   51.46 and 46.30 ps in samples 15 and 9 and the others from 15.11 to 39.09 ps (CI of 02d44c2,
   2026-12-23). Sample 3 has no figure, since its net charge at VDD - 0.4 V does not cross zero within
@@ -400,30 +400,28 @@ Oscillator
   it 50 mV low at tt. Two diodes at the foot would put the foot above VT1's 0.67 V. A second ladder for
   VT3 and VT4 with two diodes lowered VT3 by 0.22 V but VT4 by only 0.05 V, bending the hot curve, with
   taps that no longer scale with VDD (VT3 130 mV low at ff) and 0.15 mA more.
-- Where the regulated core's drift arises. Scratch decks at the vco bench's settings (the cells in use,
-  40 ns from DC, read over 32 to 40 ns, 2026-12-23) ran each point with the amplitude loop and then with
-  the tail mirror's input held at the current the loop had set at either end.
+- Where the regulated core's drift arises. We ran scratch decks at the vco bench's settings (the cells
+  in use, 40 ns from DC, read over 32 to 40 ns, 2026-12-23) with band 7 at 0.945 V (ff) and band 4 at
+  0.855 V (ss), first with the amplitude loop and then with the tail mirror's input held at the current
+  the loop had set at either end.
 
-  ======  ======================  =====================  =====================  ===========
-  Corner  Tail input              -40 C                  125 C                  Drift (MHz)
-  ======  ======================  =====================  =====================  ===========
-  ff      amplitude loop          4.0241 GHz, 0.778 V,   3.9016 GHz, 1.186 V,   -122.5
-                                  82.7 uA                193.9 uA
-  ff      held at 82.7 uA         4.0241 GHz, 0.778 V    3.9695 GHz, 0.537 V    -54.6
-  ff      held at 193.9 uA        3.9189 GHz, 1.390 V    3.9016 GHz, 1.186 V    -17.3
-  ss      amplitude loop          4.0172 GHz, 0.756 V,   3.9379 GHz, 0.898 V,   -79.3
-                                  94.6 uA                143.7 uA
-  ss      held at 94.6 uA         4.0172 GHz, 0.756 V    3.9594 GHz, 0.570 V    -57.8
-  ss      held at 143.7 uA        3.9893 GHz, 1.083 V    3.9379 GHz, 0.898 V    -51.4
-  ======  ======================  =====================  =====================  ===========
+  ======  ==============================  ====================  ====================  ===========
+  Corner  Tail input                      -40 C                 125 C                 Drift (MHz)
+  ======  ==============================  ====================  ====================  ===========
+  ff      loop (82.7 and 193.9 uA)        4.0241 GHz, 0.778 V   3.9016 GHz, 1.186 V   -122.5
+  ff      held at 82.7 uA                 4.0241 GHz, 0.778 V   3.9695 GHz, 0.537 V   -54.6
+  ff      held at 193.9 uA                3.9189 GHz, 1.390 V   3.9016 GHz, 1.186 V   -17.3
+  ss      loop (94.6 and 143.7 uA)        4.0172 GHz, 0.756 V   3.9379 GHz, 0.898 V   -79.3
+  ss      held at 94.6 uA                 4.0172 GHz, 0.756 V   3.9594 GHz, 0.570 V   -57.8
+  ss      held at 143.7 uA                3.9893 GHz, 1.083 V   3.9379 GHz, 0.898 V   -51.4
+  ======  ==============================  ====================  ====================  ===========
 
-  Points are band 7 at 0.945 V (ff) and band 4 at 0.855 V (ss). At a fixed tail the core drifts 17 to
-  58 MHz, and the rest comes from the loop raising the tail 2.3 times at ff and 1.5 times at ss when
+  At a fixed tail the core drifts 17 to 58 MHz, and the rest comes from the loop raising the tail when
   hot, which lowers the tank's common mode and raises the swing and the pair's capacitance. The loop
-  sits at a limit in both cases (at ff, 125 C MS can take no more with the integrator at 1.36 V, and at
-  ss, -40 C the tail is at its clamp), and both limits scale with the beta multiplier's current, which
-  rises steeply when hot. The kit's varactor model has no temperature term in its C-V curve beyond its
-  deep-depletion slope and series resistance.
+  sits at a limit in both cases (MS can take no more at ff, 125 C, and the tail is at its clamp at ss,
+  -40 C), and both limits scale with the beta multiplier's current, which rises steeply when hot. The
+  kit's varactor model has no temperature term in its C-V curve beyond its deep-depletion slope and
+  series resistance.
 - **Drift, attempt 3** (IB_VCO from the unit-current reference, not adopted). M13 in the bias block is
   five units of the 4/2 LVT device on GU (100 uA at tt, set by VDD/2 across res_high_po) in place of
   four units of M4 on the beta multiplier (signoff sim, 2026-12-23). The drift row improves (table
@@ -506,10 +504,10 @@ Oscillator
   -40 C, 1.89 V, band 0 at 0.4 V). The two miscount points read 0.850 V (least 0.738 V) and 0.911 V
   (least 0.909 V). At ss and 1.71 V the integrator settles low (0.838 V at -40 C, 0.529 V at 125 C), so
   the tail sits near its clamp, and the regulation range left there was not measured.
-- Proposed, not in the cells: M13 as in Drift, attempt 3, RA 158.6 um (offset 0.19), CCM 5 x 5 um and
-  the PMOS floor comparator. Before adoption they need the vco, crossing, start-up and drift benches at
-  tt, ss and ff and then the loop bench. No tt point, no start-up bench with its 200 ns hold and none of
-  the hand-run crossings were run on them.
+- We propose M13 as in Drift, attempt 3, RA 158.6 um (offset 0.19), CCM 5 x 5 um and the PMOS floor
+  comparator, none of which is in the cells yet. Before adoption they need the vco, crossing, start-up
+  and drift benches at tt, ss and ff and then the loop bench. No tt point, no start-up bench with its
+  200 ns hold and none of the hand-run crossings were run on them.
 
 Behavioural model and loop bench
 --------------------------------
