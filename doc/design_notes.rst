@@ -131,18 +131,18 @@ Detector, pump and filter
   18.6% against 29.9% (q1 0.65 to 0.79 of held, q10 0.92 to 0.96).
 - **Pump, attempt 2** (attempt 1 with amplifier R on a low-passed VCTRL, not adopted). The replica loop
   moved PB by 12 mV inside a train. Fed from VCTRL through 1 Mohm (res_xhigh_po) and 1.8 pF it follows
-  over microseconds only, and the spread fell to 9.0% in the same deck. The pump bench on attempts 1 and
-  2 (signoff sim, 2026-12-23) read 8.38 and 14.71% first to tenth and 19.17 and 24.88% held at tt and ss
-  (ff not read, its code 8 train stopping on a cosh overflow), with static offsets at 0.4 V, V_mid and
-  VDD - 0.4 V of -27.5, -3.7 and -39.8 ps at tt, -33.2, -4.1 and -39.5 ps at ss and -27.8, -11.4 and
-  -57.2 ps at ff, where the plain pump reads -6.6, 10.5 and -18.2 ps at tt. Not adopted, because the
-  static error misses its 40 ps row at the window ends (design review, T14). The DC up/down mismatch
-  stays under 0.7%, so the extra charge (about +10 fC a cycle) comes from switching transients on the
-  small node PD between cascode and switches, and VCBP diodes of 0.7 to 3 um did not help (-37.9 to
-  -47.9 ps at the top, scratch charge runs at tt). The held shortfall of about 18% is C_PD over C_VCTRL
-  (about 0.23 pF on 1.3 pF), mostly the transmission gates, since halving the cascode left 9.5% and
-  21.1%. VCBN comes from PBF, because fed from PB it let the operating point settle with the cascodes
-  off.
+  over microseconds only, and the spread fell to 9.0% in the same deck (q1 0.80 to 0.82 and q10 0.83 to
+  0.88 of held). The pump bench on attempts 1 and 2 (signoff sim, 2026-12-23) read 8.38 and 14.71% first
+  to tenth and 19.17 and 24.88% held at tt and ss (ff not read, its code 8 train stopping on a cosh
+  overflow), with static offsets at 0.4 V, V_mid and VDD - 0.4 V of -27.5, -3.7 and -39.8 ps at tt,
+  -33.2, -4.1 and -39.5 ps at ss and -27.8, -11.4 and -57.2 ps at ff, where the plain pump reads -6.6,
+  10.5 and -18.2 ps at tt. Not adopted, because the static error misses its 40 ps row at the window ends
+  (design review, T14). The DC up/down mismatch stays under 0.7%, so the extra charge (about +10 fC a
+  cycle) comes from switching transients on the small node PD between cascode and switches, and VCBP
+  diodes of 0.7 to 3 um did not help (-37.9 to -47.9 ps at the top, scratch charge runs at tt). The held
+  shortfall of about 18% is C_PD over C_VCTRL (about 0.23 pF on 1.3 pF), mostly the transmission gates,
+  since halving the cascode left 9.5% and 21.1%. VCBN comes from PBF, because fed from PB it let the
+  operating point settle with the cascodes off.
 - **Pump, attempt 3** (a cascode on each path behind the switches, not adopted). With the switches at
   the held node, the idle path's cascode source collapses to about VCBP + Vt and recharges at every
   pulse, reaching VCTRL over 1 to 2 ns in a subthreshold tail. Settled cycles carried +19 to +35 fC (+3
@@ -173,12 +173,13 @@ Detector, pump and filter
   On ideal rails the code 7 current is 315.1 against 330.7 uA at tt, flat within 0.4% from 0.4 to 1.4 V,
   and the ripple at VDD - 0.4 V at ff falls from 6.0 to 0.28 mV. On the generators that ripple is 1.22,
   1.17 and 2.44 times that at V_mid. What remains grows 4 to 7% from the first to the tenth cycle, worst
-  in the code 8 trains (at ss the down charge from 257.6 to 276.0 uA against 271.3 held). Not adopted,
-  because the generators draw 0.50 to 0.79 mA and are not in the cell, and five of the six train figures
-  on them still miss 5% (design review, U3). Saturation at the window ends (design review, U5), mismatch
-  samples and the loop bench were not run on it. A pump giving about 0.95 of its held current in place
-  of 0.774, 0.548 and 0.988 would take the trimmed f_c to about 4.8 MHz at tt and 6 MHz at ss (scaled
-  from the model bench, not run), so it needs the trim recentred (design review, U6).
+  in the code 8 trains (at ss the down charge from 257.6 to 276.0 uA against 271.3 uA held, at ff the up
+  charge from 426.0 to 443.8 uA against 416.6 uA). Not adopted, because the generators draw 0.50 to
+  0.79 mA and are not in the cell, and five of the six train figures on them still miss 5% (design
+  review, U3). Saturation at the window ends (design review, U5), mismatch samples and the loop bench
+  were not run on it. A pump giving about 0.95 of its held current in place of 0.774, 0.548 and 0.988
+  would take the trimmed f_c to about 4.8 MHz at tt and 6 MHz at ss (scaled from the model bench, not
+  run), so it needs the trim recentred (design review, U6).
 - Sizes on the way to Pump, attempt 4 (charge and train decks at tt, scratch, 2026-12-23). L is 0.25 um,
   because DIBL moved PS by 0.1 V a volt of VCTRL at L = 0.15 and 0.03 V at 0.25. An NMOS pass pull-up on
   the sink gates reached only 0.39 V in a 200 ps DN pulse, and the PMOS pull-up gave -50 ps of offset at
@@ -330,7 +331,8 @@ Oscillator
     15 at the top still miscounted (swing 0.79 to 0.98 V), so the chain is too slow at 3.5 GHz and up.
   * **Divider, attempt 2** (adopted) takes M14 in the bias block from 4 to 6 units, so IB_CML (150 uA at
     tt) and both div2_cml tails grow 1.5 times. No point miscounted and FB made its first edge at 7.5 to
-    8.0 ns (copy of the cells, crossing bench, 2026-12-23).
+    8.0 ns (copy of the cells, crossing bench, 2026-12-23). At ff, 125 C, 1.89 V it counted right too
+    (1.192 to 1.398 V).
   * **Divider, attempt 3** (not adopted) doubled the first inverters of cml2cmos (M1 to M4, M11 to M14)
     at the old bias. Band 0 at the top (4.414 GHz) still miscounted, with the first FB edge at 8.1 to
     11.2 ns (same runs).
@@ -361,8 +363,8 @@ Oscillator
   band 0 at 0.4 V at ss, -40 C, 1.71 V. The vco bench covers 3.4835 to 4.4461 GHz at tt, 3.3747 to
   4.2915 at ss and 3.5954 to 4.5622 at ff. The start-up bench gave starts of 216, 258.2 and 176.1 ns,
   restarts of 25.99, 40.31 and 28.56 ns and swings of 0.855, 0.890 and 0.770 V. The dividers draw about
-  0.70 mA more (1.26 mW, from the mirror ratios, not simulated), and the buffer bench, which loads
-  IB_CML with a resistor, was not run again.
+  0.70 mA more (50 uA in IB_CML and 325 uA in each div2_cml tail, 1.26 mW, from the mirror ratios, not
+  simulated), and the buffer bench, which loads IB_CML with a resistor, was not run again.
 - Open: three crossings pair a process with the other resistor and capacitor corner, which signoff's at
   cannot do, so they were run once by hand before the fixes above (crossing mode, 2026-12-23). tt,
   1.71 V, -40 C and ff, 1.89 V, -40 C with resistors and capacitors high gave 0.761 to 0.834 V and 0.715
@@ -388,18 +390,21 @@ Oscillator
   The drift grows with VCTRL (at ff in band 5, 92 MHz at 0.4 V and 122 MHz at 1.49 V), about the same
   added capacitance when hot (near 4.6% of the tank) against a smaller varactor share. On the
   beta-multiplier tail the swing rose 60% when hot at ss and 18% at ff, yet ff drifted more, so the
-  swing is not the whole cause. The bench reads five points a band for the bands the search tries or
-  keeps, at 658 CPU-s at ss and 866 at ff on the regulated core.
+  swing is not the whole cause. On the regulated core the swing rises only from 0.80 to 0.95 V to 0.91
+  to 1.00 V at ss while the drift grows from 64.5 MHz at 0.4 V to 110.9 MHz at 1.31 V (bands 2 to 5).
+  The bench reads five points a band for the bands the search tries or keeps, at 658 CPU-s at ss and 866
+  at ff on the regulated core.
 - **Drift, attempt 1** (in the cells, row still open). The slice ladder's foot is an NMOS diode
   (1000/0.5) in weak inversion, whose V_GS falls about 0.7 mV/C, so from -40 C to 125 C the taps VT1 to
   VT4 fall by about 0.12, 0.08, 0.05 and 0.01 V (ladder alone, ss and ff), with the taps at tt and 27 C
   within 3 mV of before. The upper taps move little, because a tap takes the share of the foot's change
   that the ladder above it holds, while the drift is largest at high VCTRL.
 - **Drift, attempt 2** (stronger ladder terms, not adopted, DC runs of the ladder at tt, ss and ff,
-  2026-12-23). A PMOS in triode above VT4 (gate at VSS) lowered VT4 only 0.02 to 0.03 V more and pulled
-  it 50 mV low at tt. Two diodes at the foot would put the foot above VT1's 0.67 V. A second ladder for
-  VT3 and VT4 with two diodes lowered VT3 by 0.22 V but VT4 by only 0.05 V, bending the hot curve, with
-  taps that no longer scale with VDD (VT3 130 mV low at ff) and 0.15 mA more.
+  2026-12-23). A PMOS in triode above VT4 (gate at VSS) lowered VT4 only 0.02 to 0.03 V more, since VT4
+  sits only 0.105 V below VDD, and pulled it 50 mV low at tt. Two diodes at the foot would put the foot
+  above VT1's 0.67 V. A second ladder for VT3 and VT4 with two diodes lowered VT3 by 0.22 V but VT4 by
+  only 0.05 V, bending the hot curve, with taps that no longer scale with VDD (VT3 130 mV low at ff) and
+  0.15 mA more.
 - Where the regulated core's drift arises. We ran scratch decks at the vco bench's settings (the cells
   in use, 40 ns from DC, read over 32 to 40 ns, 2026-12-23) with band 7 at 0.945 V (ff) and band 4 at
   0.855 V (ss), first with the amplitude loop and then with the tail mirror's input held at the current
@@ -417,31 +422,32 @@ Oscillator
   ======  ==============================  ====================  ====================  ===========
 
   At a fixed tail the core drifts 17 to 58 MHz, and the rest comes from the loop raising the tail when
-  hot, which lowers the tank's common mode and raises the swing and the pair's capacitance. The loop
-  sits at a limit in both cases (MS can take no more at ff, 125 C, and the tail is at its clamp at ss,
-  -40 C), and both limits scale with the beta multiplier's current, which rises steeply when hot. The
-  kit's varactor model has no temperature term in its C-V curve beyond its deep-depletion slope and
-  series resistance.
+  hot (by itself 68 MHz at ff and 21.5 MHz at ss at 125 C), which lowers the tank's common mode and
+  raises the swing and the pair's capacitance. The loop sits at a limit in both cases (MS can take no
+  more at ff, 125 C, and the tail is at its clamp at ss, -40 C), and both limits scale with the beta
+  multiplier's current, which rises steeply when hot. The kit's varactor model has no temperature term
+  in its C-V curve beyond its deep-depletion slope and series resistance.
 - **Drift, attempt 3** (IB_VCO from the unit-current reference, not adopted). M13 in the bias block is
   five units of the 4/2 LVT device on GU (100 uA at tt, set by VDD/2 across res_high_po) in place of
-  four units of M4 on the beta multiplier (signoff sim, 2026-12-23). The drift row improves (table
-  above), the worst cases being band 5 calibrated at -40 C at 1.004 V, which needs 1.396 V at 125 C
-  (ss), and band 5 calibrated at 125 C at 0.803 V, which needs 0.445 V at -40 C (ff). The vco rows hold
-  (3.4834 to 4.4465, 3.3777 to 4.3026 and 3.5995 to 4.5640 GHz, overlap 283.0, 159.9 and 363.1%, swing
-  0.791 to 0.901 V at tt, ss and ff), and so do the start-up rows (start 236.9, 276.9 and 197.4 ns,
-  about 20 ns later than before, restart 25.98, 40.45 and 26.46 ns). Not adopted, because the dividers
-  miscount once at ss, -40 C, 1.71 V (band 0 at 1.31 V) and once at ff, 125 C, 1.89 V (band 0 at 0.4 V),
-  where they counted right before. In scratch decks at ss (band 4 at 0.855 V, 80 ns) the cold loop is
-  still settling when the bench reads (1.014 V at 14 to 17 ns, 0.859 V by 70 to 80 ns), the hot tail
-  sits at its clamp of 1.5 times the 77 uA unit current, and the drift at V_mid is -62.0 to -64.1 MHz,
-  the core's own drift at a fixed tail. About 20 MHz more than the row allows is left in the tank itself
-  at ss.
+  four units of M4 on the beta multiplier (signoff sim, 2026-12-23). In scratch decks the loop then
+  stays in range at both ends at ff and sits at its limits at both ends at ss. The drift row improves
+  (table above), the worst cases being band 5 calibrated at -40 C at 1.004 V, which needs 1.396 V at
+  125 C (ss), and band 5 calibrated at 125 C at 0.803 V, which needs 0.445 V at -40 C (ff). The vco rows
+  hold (3.4834 to 4.4465, 3.3777 to 4.3026 and 3.5995 to 4.5640 GHz, overlap 283.0, 159.9 and 363.1%,
+  swing 0.791 to 0.901 V at tt, ss and ff), and so do the start-up rows (start 236.9, 276.9 and
+  197.4 ns, about 20 ns later than before, restart 25.98, 40.45 and 26.46 ns). Not adopted, because the
+  dividers miscount once at ss, -40 C, 1.71 V (band 0 at 1.31 V) and once at ff, 125 C, 1.89 V (band 0
+  at 0.4 V), where they counted right before. In scratch decks at ss (band 4 at 0.855 V, 80 ns) the cold
+  loop is still settling when the bench reads (1.014 V at 14 to 17 ns, 0.859 V by 70 to 80 ns), the hot
+  tail sits at its clamp of 1.5 times the 77 uA unit current, and the drift at V_mid is -62.0 to
+  -64.1 MHz, the core's own drift at a fixed tail. About 20 MHz more than the row allows is left in the
+  tank itself at ss.
 - **Drift, attempt 4** (a temperature term in the detector's reference, not adopted). RA in swing_ctrl
   was given a coefficient of 1.48e-3 against 0.51e-3 for RB and RC (ideal resistors at the kit's ratio
   in a scratch copy on the unit-current bias, ss, 40 ns, 2026-12-23), so the loop asks for less swing
-  when hot. The drift was -66.2 MHz against -69.1 MHz, within the decks' own scatter (-56.1 MHz with the
-  kit's resistors, the cold loop unsettled at 40 ns), because the swing has little reach over the
-  frequency at ss.
+  when hot. The drift was -66.2 MHz against -69.1 MHz with equal coefficients (swing 0.861 to 0.740 V
+  against 0.840 to 0.791 V), within the decks' own scatter (-56.1 MHz with the kit's resistors, the cold
+  loop unsettled at 40 ns), because the swing has little reach over the frequency at ss.
 - The ss miscount on the unit-current bias comes from the start clamp (crossing bench's deck for band 0
   at 1.31 V, rerun by hand with probes, 2026-12-23). SW stayed low for 15.7 ns with 1.05 V of swing,
   since the floor comparator's NMOS pair (MC1 and MC2, 2/0.5) has its gates at 0.3 to 0.6 V, near its
@@ -455,8 +461,9 @@ Oscillator
   its ceiling (about 1.27 V) within 1 ns and VZ rises from its 1.164 V preset to 1.25 V, while the point
   settles at 1.064 V, so the band 8 preset alone is 0.10 V high for band 0. The tail drops, the common
   mode overshoots to 1.32 V, and the swing falls to 0.644 V at 9 ns and recovers over about 15 ns,
-  because the raised common mode also lifts the reference. At 4.18 GHz the divider slips when the swing
-  stays near 0.70 V or below for a few nanoseconds, and between 0.69 and 0.71 V it goes either way.
+  because the raised common mode also lifts the reference. The same start dips as deep elsewhere without
+  a slip (0.469 V at ff, -40 C, 1.89 V), so at 4.18 GHz the divider slips when the swing stays near
+  0.70 V or below for a few nanoseconds, and between 0.69 and 0.71 V it goes either way.
 - **Start, attempts 0 to 14** (changes to a scratch copy of swing_ctrl on the unit-current bias with the
   LVT pair, in the deck of the ff miscount, 40 ns, 2026-12-23). The swing is read over 37 to 40 ns and
   the least swing is the smallest half peak-to-peak in 1 ns windows after 5 ns. A new offset needs a new
@@ -492,8 +499,10 @@ Oscillator
   under an NMOS pair's threshold. On the unit-current bias with the LVT pair, band 15 at 0.4 V never
   released the clamp and read 1.003 V, the swing the crossing bench read there with the regular pair, so
   that crossing probably passed with the clamp held. Band 15 at 1.31 V released at 7.4 ns, and at 30 ns
-  with candidate 13. An LVT pair of 8/0.5 released at 14.2 ns and one of 2/0.15 never (scratch decks,
-  2026-12-23). The cells in use have not been checked for it.
+  with candidate 13, whose offset also lifts VFL (0.045 of VDD less RS above RS, against 0.040), its
+  swing still falling at 40 ns (0.896 V). With candidate 13 at band 15, 0.4 V, an LVT pair of 8/0.5
+  released at 14.2 ns and one of 2/0.15 never (scratch decks, 2026-12-23). The cells in use have not
+  been checked for it.
 - A PMOS floor comparator releases the clamp at every crossing (scratch decks, 2026-12-23). MC1 and MC2
   are pfet_01v8_lvt 2/0.5 with a pfet_01v8_lvt 1/0.5 tail MCT on PD (about 6 uA), MCP1 and MCP2 are
   nfet_01v8 1/1, and a new nfet_01v8 0.42/4 on IB (about 0.1 uA) holds CLN low while the pair is off,
@@ -503,11 +512,16 @@ Oscillator
   with SW rising within 0.5 to 1.3 ns, a swing of 0.728 to 1.016 V and a least swing of 0.596 V (ff,
   -40 C, 1.89 V, band 0 at 0.4 V). The two miscount points read 0.850 V (least 0.738 V) and 0.911 V
   (least 0.909 V). At ss and 1.71 V the integrator settles low (0.838 V at -40 C, 0.529 V at 125 C), so
-  the tail sits near its clamp, and the regulation range left there was not measured.
-- We propose M13 as in Drift, attempt 3, RA 158.6 um (offset 0.19), CCM 5 x 5 um and the PMOS floor
-  comparator, none of which is in the cells yet. Before adoption they need the vco, crossing, start-up
-  and drift benches at tt, ss and ff and then the loop bench. No tt point, no start-up bench with its
-  200 ns hold and none of the hand-run crossings were run on them.
+  the tail sits near its clamp, and the regulation range left there was not measured. The presets, run
+  with the candidate's offset and CCM, were 1.114 V at ff, 125 C, 1.89 V, 1.311 V at ff, -40 C, 1.89 V,
+  0.961 V at ff, 125 C, 1.71 V, 1.166 V at ff, -40 C, 1.71 V, 0.838 V at ss, -40 C, 1.71 V, 0.529 V at
+  ss, 125 C, 1.71 V, 1.010 V at ss, -40 C, 1.89 V and 0.677 V at ss, 125 C, 1.89 V. The bench's own
+  preset at ss, -40 C, 1.71 V is not settled at 40 ns (VZ 1.149 to 1.203 V between the means over 30 to
+  35 and 35 to 40 ns, old offset).
+- We propose M13 as in Drift, attempt 3, RA 158.6 um in place of 181.6 um (offset 0.19), CCM 5 x 5 um
+  and the PMOS floor comparator, none of which is in the cells yet. Before adoption they need the vco,
+  crossing, start-up and drift benches at tt, ss and ff and then the loop bench. No tt point, no
+  start-up bench with its 200 ns hold and none of the hand-run crossings were run on them.
 
 Behavioural model and loop bench
 --------------------------------
@@ -576,8 +590,9 @@ Behavioural model and loop bench
   of bias, refbuf, pfd and cp). Tying the dummy node to VCTRL did not raise it, and halving the source
   node's drain capacitance raised it only to 240 and 256 uA. On band 5, code 3 the agreement was 10.7%
   and the ratio 197 ppm, and with the logic's band and code (6 and 4 at tt, 4 and 5 at ss, 8 and 4 at
-  ff) the agreement was 20.7, 33.3 and 4.5% and the ratio 103.9, 776.8 and 371.3 ppm. The model now
-  decayed more slowly than the transistors (39.9 against 29.4% by cycle 13 at tt).
+  ff) the agreement was 20.7, 33.3 and 4.5% and the ratio 103.9, 776.8 and 371.3 ppm. The fitted pump
+  gave 222.6 and 225.9 uA at tt against about 296 uA held, so the loop gain is about 0.75 of the plan's,
+  and the model now decayed more slowly than the transistors (39.9 against 29.4% by cycle 13 at tt).
 - **Loop, attempt 5** (2026-12-23, not adopted as a fix). With the model's VCTRL load split into the
   part seen at once and the part behind the slices' lag, the agreement was 20.6% against 20.5% (band 6,
   code 4), the model decaying to 40.3% by cycle 13 against the transistors' 29.4%. The split stays,
