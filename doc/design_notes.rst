@@ -132,17 +132,15 @@ Detector, pump and filter
 - **Pump, attempt 2** (attempt 1 with amplifier R on a low-passed VCTRL, not adopted). The replica loop
   moved PB by 12 mV inside a train. Fed from VCTRL through 1 Mohm (res_xhigh_po) and 1.8 pF it follows
   over microseconds only, and the spread fell to 9.0% in the same deck (q1 0.80 to 0.82 and q10 0.83 to
-  0.88 of held). The pump bench on attempts 1 and 2 (signoff sim, 2026-12-23) read 8.38 and 14.71% first
-  to tenth and 19.17 and 24.88% held at tt and ss (ff not read, its code 8 train stopping on a cosh
-  overflow), with static offsets at 0.4 V, V_mid and VDD - 0.4 V of -27.5, -3.7 and -39.8 ps at tt,
-  -33.2, -4.1 and -39.5 ps at ss and -27.8, -11.4 and -57.2 ps at ff, where the plain pump reads -6.6,
-  10.5 and -18.2 ps at tt. Not adopted, because the static error misses its 40 ps row at the window ends
-  (design review, T14). The DC up/down mismatch stays under 0.7%, so the extra charge (about +10 fC a
-  cycle) comes from switching transients on the small node PD between cascode and switches, and VCBP
-  diodes of 0.7 to 3 um did not help (-37.9 to -47.9 ps at the top, scratch charge runs at tt). The held
-  shortfall of about 18% is C_PD over C_VCTRL (about 0.23 pF on 1.3 pF), mostly the transmission gates,
-  since halving the cascode left 9.5% and 21.1%. VCBN comes from PBF, because fed from PB it let the
-  operating point settle with the cascodes off.
+  0.88 of held). The pump bench figures are in the table under attempt 4, where at ff the code 8 train
+  stopped on a cosh overflow. Not adopted, because the static error misses its 40 ps row at the window
+  ends (design review, T14), where the plain pump reads -6.6, 10.5 and -18.2 ps at tt. The DC up/down
+  mismatch stays under 0.7%, so the extra charge (about +10 fC a cycle) comes from switching transients
+  on the small node PD between cascode and switches, and VCBP diodes of 0.7 to 3 um did not help (-37.9
+  to -47.9 ps at the top, scratch charge runs at tt). The held shortfall of about 18% is C_PD over
+  C_VCTRL (about 0.23 pF on 1.3 pF), mostly the transmission gates, since halving the cascode left 9.5%
+  and 21.1%. VCBN comes from PBF, because fed from PB it let the operating point settle with the
+  cascodes off.
 - **Pump, attempt 3** (a cascode on each path behind the switches, not adopted). With the switches at
   the held node, the idle path's cascode source collapses to about VCBP + Vt and recharges at every
   pulse, reaching VCTRL over 1 to 2 ns in a subthreshold tail. Settled cycles carried +19 to +35 fC (+3
@@ -155,20 +153,24 @@ Detector, pump and filter
   at VDD or VSS, so PS and NS hold their level. Each gate has its own inverter between VDD and VCBP or
   VCBN and VSS, with a 20/0.35 PMOS LVT pull-up (well on VCBN) on the sink side. Amplifier R reads VCTRL
   as in attempt 2, and CP_EN still switches the units at their sources. It ran as a hand-edited cp
-  netlist on ideal rails (VCBP at VDD - 1.5 V, VCBN at 1.15 V) and then on rail generators (pump bench,
-  signoff sim, 2026-12-23, no mismatch samples).
+  netlist on ideal rails (VCBP at VDD - 1.5 V, VCBN at 1.15 V) and then on the rail generators below.
+  The table gives the pump bench on attempts 2 and 4 (signoff sim, 2026-12-23, no mismatch samples, the
+  attempt 2 rows with the cascoded pump of attempt 1 in).
 
-  ==========  ======  =========  ========  =======================  ======  ========  ======
-  Rails       Corner  first to   held (%)  static offset at 0.4 V,  spur    follower  CPU-s
-                      tenth (%)            V_mid, VDD - 0.4 V (ps)  (dBc)   (mV)
-  ==========  ======  =========  ========  =======================  ======  ========  ======
-  ideal       tt      6.42       4.43      -16.8, -13.6, -14.9      -74.6   1.37
-  ideal       ss      6.68       5.41      -18.1, -8.3, -20.7       -69.2   1.00
-  ideal       ff      4.01       6.51      -12.4, -10.7, -9.0       -77.6   1.57
-  generators  tt      7.38       5.48      -12.6, -12.4, -15.1      -75.9   1.58      598.8
-  generators  ss      8.33       6.47      -11.4, -6.1, -9.1        -74.8   1.15      598.7
-  generators  ff      5.33       4.53      -10.4, -12.4, -15.1      -70.4   1.88      739.5
-  ==========  ======  =========  ========  =======================  ======  ========  ======
+  ============  ======  =========  ========  =======================  ======  ========  ======
+  Form          Corner  first to   held (%)  static offset at 0.4 V,  spur    follower  CPU-s
+                        tenth (%)            V_mid, VDD - 0.4 V (ps)  (dBc)   (mV)
+  ============  ======  =========  ========  =======================  ======  ========  ======
+  attempt 2     tt      8.38       19.17     -27.5, -3.7, -39.8
+  attempt 2     ss      14.71      24.88     -33.2, -4.1, -39.5
+  attempt 2     ff      not read   not read  -27.8, -11.4, -57.2
+  4, ideal      tt      6.42       4.43      -16.8, -13.6, -14.9      -74.6   1.37
+  4, ideal      ss      6.68       5.41      -18.1, -8.3, -20.7       -69.2   1.00
+  4, ideal      ff      4.01       6.51      -12.4, -10.7, -9.0       -77.6   1.57
+  4, rails      tt      7.38       5.48      -12.6, -12.4, -15.1      -75.9   1.58      598.8
+  4, rails      ss      8.33       6.47      -11.4, -6.1, -9.1        -74.8   1.15      598.7
+  4, rails      ff      5.33       4.53      -10.4, -12.4, -15.1      -70.4   1.88      739.5
+  ============  ======  =========  ========  =======================  ======  ========  ======
 
   On ideal rails the code 7 current is 315.1 against 330.7 uA at tt, flat within 0.4% from 0.4 to 1.4 V,
   and the ripple at VDD - 0.4 V at ff falls from 6.0 to 0.28 mV. On the generators that ripple is 1.22,
@@ -185,10 +187,9 @@ Detector, pump and filter
   the sink gates reached only 0.39 V in a 200 ps DN pulse, and the PMOS pull-up gave -50 ps of offset at
   12/0.35, -25 ps at 20/0.35 and -15 ps with the source side's pull-down at 4 um in place of 6. With
   amplifier R on VCTRL itself the tenth cycle carried 25% more than the first. The drivers draw about 30
-  and 34 uA from VCBP and VCBN at code 7, and rails behind 1 kohm with 10 pF moved no figure. NS still
-  swings 0.24 to 0.36 V in a cycle (design review, U3). The ideal-rail runs had replica steering copies
-  of 7.8 and 5.85 um for four units, twice the code 7 share, and the cell in use keeps its 3.9 um
-  copies.
+  and 34 uA from VCBP and VCBN at code 7, and rails behind 1 kohm with 10 pF moved no figure, while NS
+  still swings 0.24 to 0.36 V in a cycle (design review, U3). The ideal-rail runs had replica steering
+  copies of 7.8 and 5.85 um for four units, twice the code 7 share of the cell's 3.9 um copies.
 - Rail generators for Pump, attempt 4 (scratch netlist, 2026-12-23). Each rail has a replica of the
   array and its steering device at the code 15 density (four source units into a 2.46/0.25 PMOS, five
   sink units into a 2.31/0.25 NMOS), a 20/0.5 LVT error pair holding the replica's drain at RFP (VDD -
@@ -433,15 +434,14 @@ Oscillator
   stays in range at both ends at ff and sits at its limits at both ends at ss. The drift row improves
   (table above), the worst cases being band 5 calibrated at -40 C at 1.004 V, which needs 1.396 V at
   125 C (ss), and band 5 calibrated at 125 C at 0.803 V, which needs 0.445 V at -40 C (ff). The vco rows
-  hold (3.4834 to 4.4465, 3.3777 to 4.3026 and 3.5995 to 4.5640 GHz, overlap 283.0, 159.9 and 363.1%,
-  swing 0.791 to 0.901 V at tt, ss and ff), and so do the start-up rows (start 236.9, 276.9 and
-  197.4 ns, about 20 ns later than before, restart 25.98, 40.45 and 26.46 ns). Not adopted, because the
-  dividers miscount once at ss, -40 C, 1.71 V (band 0 at 1.31 V) and once at ff, 125 C, 1.89 V (band 0
-  at 0.4 V), where they counted right before. In scratch decks at ss (band 4 at 0.855 V, 80 ns) the cold
-  loop is still settling when the bench reads (1.014 V at 14 to 17 ns, 0.859 V by 70 to 80 ns), the hot
-  tail sits at its clamp of 1.5 times the 77 uA unit current, and the drift at V_mid is -62.0 to
-  -64.1 MHz, the core's own drift at a fixed tail. About 20 MHz more than the row allows is left in the
-  tank itself at ss.
+  hold (cover from 3.3777 to 4.5640 GHz, swing 0.791 to 0.901 V over tt, ss and ff), and so do the
+  start-up rows (start 236.9, 276.9 and 197.4 ns, about 20 ns later than before, restart 25.98, 40.45
+  and 26.46 ns). Not adopted, because the dividers miscount once at ss, -40 C, 1.71 V (band 0 at 1.31 V)
+  and once at ff, 125 C, 1.89 V (band 0 at 0.4 V), where they counted right before. In scratch decks at
+  ss (band 4 at 0.855 V, 80 ns) the cold loop is still settling when the bench reads (1.014 V at 14 to
+  17 ns, 0.859 V by 70 to 80 ns), the hot tail sits at its clamp of 1.5 times the 77 uA unit current,
+  and the drift at V_mid is -62.0 to -64.1 MHz, the core's own drift at a fixed tail. About 20 MHz more
+  than the row allows is left in the tank itself at ss.
 - **Drift, attempt 4** (a temperature term in the detector's reference, not adopted). RA in swing_ctrl
   was given a coefficient of 1.48e-3 against 0.51e-3 for RB and RC (ideal resistors at the kit's ratio
   in a scratch copy on the unit-current bias, ss, 40 ns, 2026-12-23), so the loop asks for less swing
@@ -664,21 +664,13 @@ Behavioural model and loop bench
   24 ns fit from 67 to 25 s, 61 and 83 ppm above the whole loop, where idle blocks alone scatter 12 to
   56 ppm), the VCTRL capacitance is read in two parts (+2.1%), the pump fit takes a 10 ps step, the vco
   bench reads three points a band in CI (``make curves`` reads eleven), and a mismatch sample stops
-  after its static error. The CI of bdd1d01 (2026-12-22) then took 4,010 s wall against 6,755, with
-  every row within 6.4 ppm, 0.6 points and 0.013 us, at these CPU-s:
-
-  ======  ===========  ==========  ==========  =======================  ================
-  Corner  loop bench   model       vco         pump (corner, samples)   startup
-  ======  ===========  ==========  ==========  =======================  ================
-  tt      3,771        1,600       1,065       401, 3,181 (16)          829
-  ss      3,715        1,575       1,037       399                      1,442
-  ff      4,144        1,629       1,086       435                      1,386
-  ======  ===========  ==========  ==========  =======================  ================
-
-  With the buffer (1,093 over 19 runs) and the logic (108) that is about 480 CPU-minutes. The startup
-  figure is ngspice's analysis time. The levers left are the loop's step and twin (about 2,600 CPU-s a
-  corner), the startup bench's 600 ns at 5 ps for a start over within 260 ns, and the fits that the
-  model bench repeats.
+  after its static error. The CI of bdd1d01 (2026-12-22) then took 4,010 s wall against 6,755 and about
+  480 CPU-minutes, with every row within 6.4 ppm, 0.6 points and 0.013 us. The loop bench took 3,715 to
+  4,144 CPU-s a corner, the model bench 1,575 to 1,629, the vco bench 1,037 to 1,086, the startup bench
+  829 to 1,442 (ngspice's analysis time), the pump 399 to 435 a corner and 3,181 over 16 samples, the
+  buffer 1,093 over 19 runs and the logic 108. The levers left are the loop's step and twin (about
+  2,600 CPU-s a corner), the startup bench's 600 ns at 5 ps for a start over within 260 ns, and the fits
+  that the model bench repeats.
 
 Control logic
 -------------
