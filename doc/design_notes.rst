@@ -446,8 +446,9 @@ Oscillator
   was given a coefficient of 1.48e-3 against 0.51e-3 for RB and RC (ideal resistors at the kit's ratio
   in a scratch copy on the unit-current bias, ss, 40 ns, 2026-12-23), so the loop asks for less swing
   when hot. The drift was -66.2 MHz against -69.1 MHz with equal coefficients (swing 0.861 to 0.740 V
-  against 0.840 to 0.791 V), within the decks' own scatter (-56.1 MHz with the kit's resistors, the cold
-  loop unsettled at 40 ns), because the swing has little reach over the frequency at ss.
+  against 0.840 to 0.791 V). The 3 MHz gained is within the decks' own scatter (-56.1 MHz with the kit's
+  resistors, the cold loop unsettled at 40 ns), and the swing has little reach over the frequency at ss,
+  so a term in the tank itself is still needed.
 - The ss miscount on the unit-current bias comes from the start clamp (crossing bench's deck for band 0
   at 1.31 V, rerun by hand with probes, 2026-12-23). SW stayed low for 15.7 ns with 1.05 V of swing,
   since the floor comparator's NMOS pair (MC1 and MC2, 2/0.5) has its gates at 0.3 to 0.6 V, near its
