@@ -74,16 +74,16 @@ Detector, pump and filter
   switches' NMOS and PMOS thresholds gave unequal effective UP and DN widths and the detector's outputs
   had unequal loads. All four outputs see equal gate loads, and the UP reset device is 1.8 um against
   4 um to centre the offset.
-- The charge per cycle drifted for tens of ns in the bench. The detector's dynamic nodes have no DC
-  state, drain kicks disturbed the pump's bias nodes and the dummy-node loop was too weak. The bench
-  sets an idle initial state, the source gate and IU carry 4 pF of MIM each, and the dummy-node
-  amplifier runs at 200 uA with 4 pF.
-- The charge never crossed zero with the real refbuf in, because of about 150 ps of delay in the REF
-  path. The bench measures that delay first and times FB from it.
-- The ripple showed a false second harmonic, because a straight-line detrend leaked 3%. The drift is
-  taken from the means of the first and last periods.
-- I_up and I_dn taken from the charge slope differed by up to 70%, because the dummy node moves inside
-  the pulse. The held currents come from a DC operating point.
+- The charge per cycle drifted for tens of ns in the pump bench (2026-12-21). The detector's dynamic
+  nodes have no DC state, drain kicks disturbed the pump's bias nodes and the dummy-node loop was too
+  weak. The bench sets an idle initial state, the source gate and IU carry 4 pF of MIM each, and the
+  dummy-node amplifier runs at 200 uA with 4 pF.
+- The charge never crossed zero with the real refbuf in (pump bench, 2026-12-21), because of about
+  150 ps of delay in the REF path. The bench measures that delay first and times FB from it.
+- The ripple showed a false second harmonic (pump bench, 2026-12-21), because a straight-line detrend
+  leaked 3%. The drift is taken from the means of the first and last periods.
+- I_up and I_dn taken from the charge slope differed by up to 70% (pump bench, 2026-12-21), because the
+  dummy node moves inside the pulse. The held currents come from a DC operating point.
 - Open: the reset delay is 254 ps at ss and 143.5 ps at ff against the plan's 150 to 250 ps, and the DC
   up/down mismatch reaches 8.3% under mismatch (sample 15 at VDD - 0.4 V) against 3% (pump bench,
   2026-12-21).
@@ -265,27 +265,29 @@ Oscillator
 
 - The swing was 0.45 to 0.53 V at tt (vco bench, 2026-12-21), because cap_var_lvt has a Q of only 2 to 4
   through its turn-over at 4 GHz. The slices are cap_var_hvt at L = 0.25 um, with a Q above 15.
-- The varactor came out 22 times too large, because the kit's xschem symbol writes both VM and m and
-  ngspice multiplies them. Each varactor instance writes VM alone.
+- The varactor came out 22 times too large (vco bench, 2026-12-21), because the kit's xschem symbol
+  writes both VM and m and ngspice multiplies them. Each varactor instance writes VM alone.
 - The swing was 0.39 V at ss in band 15 (vco bench, 2026-12-21), because the pfet_01v8 pair was too
   weak, the tank's common mode sat at 0.87 V and the tail was in triode. The pair is pfet_01v8_lvt
   96/0.35 and the tail units are 3 um wide.
-- A bank branch had a Q of 12 at 4.4 GHz with a 12 um switch and 20 kohm of switch bias. The switches
-  are 24 x 2^i um with 60 kohm, for a Q of 25.
-- A tuning curve read from a VCTRL ramp was 16 MHz low, with slope spreads of 15% (mid) and 20% (wide),
-  because the slice taps were 25 to 40 kohm with no decoupling and settled in about 66 ns. The taps are
-  2.3 kohm with 5 kohm to each gate, and the bench reads static points.
-- The bench counted 7 divider errors at tt, because the count window's edge landed on an oscillator edge
-  (17 then 15). It counts half periods, allows one cycle per period and holds the total exactly.
-- The ff run stopped in its DC operating point, singular at the varactor's inner node. The bench sets
-  rshunt = 1e12.
-- The bench cost about 40 CPU-minutes a corner. The step is 4 ps with each frequency corrected for the
-  trapezoidal rule's phase error (2.5 and 4.4 ps agree within 0.1 MHz), the divider count sits in the
-  window-end points and three runs go at once, for about 24 CPU-minutes at tt and ss and 37 at ff. A
-  VCTRL staircase was rejected, because the frequency is still 1.9 MHz low 10 ns after a 0.1 V step.
-- The VCTRL capacitance read 37 pF at ff at the bottom of the window, because VCTRL drifted as the
-  oscillator settled by as much as the 5 uA test step moved it. Each level runs again without the step
-  and the capacitance is the difference.
+- A bank branch had a Q of 12 at 4.4 GHz with a 12 um switch and 20 kohm of switch bias (vco bench,
+  2026-12-21). The switches are 24 x 2^i um with 60 kohm, for a Q of 25.
+- A tuning curve read from a VCTRL ramp was 16 MHz low (vco bench, 2026-12-21), with slope spreads of
+  15% (mid) and 20% (wide), because the slice taps were 25 to 40 kohm with no decoupling and settled in
+  about 66 ns. The taps are 2.3 kohm with 5 kohm to each gate, and the bench reads static points.
+- The vco bench counted 7 divider errors at tt (2026-12-21), because the count window's edge landed on
+  an oscillator edge (17 then 15). It counts half periods, allows one cycle per period and holds the
+  total exactly.
+- The vco bench's ff run stopped in its DC operating point, singular at the varactor's inner node. The
+  bench sets rshunt = 1e12.
+- The vco bench cost about 40 CPU-minutes a corner (2026-12-21). The step is 4 ps with each frequency
+  corrected for the trapezoidal rule's phase error (2.5 and 4.4 ps agree within 0.1 MHz), the divider
+  count sits in the window-end points and three runs go at once, for about 24 CPU-minutes at tt and ss
+  and 37 at ff. A VCTRL staircase was rejected, because the frequency is still 1.9 MHz low 10 ns after a
+  0.1 V step.
+- The VCTRL capacitance read 37 pF at ff at the bottom of the window (vco bench, 2026-12-21), because
+  VCTRL drifted as the oscillator settled by as much as the 5 uA test step moved it. Each level runs
+  again without the step and the capacitance is the difference.
 - Open: the VCTRL capacitance is 0.78 to 1.40 pF at tt (vco bench, 2026-12-21), about three times the
   plan's 0.2 to 0.45 pF (design review, R1).
 - The swing followed the tail's beta-multiplier bias (design review, L8 and T4). Its current falls with
@@ -535,8 +537,8 @@ Behavioural model and loop bench
   switches in 1 fs.
 - The pump fit read the wrong cycles, because refbuf drops the first edge and overlapping FB pulses let
   the detector slip. The fit picks cycles by time and uses 1 ns FB pulses.
-- Oscillator fits with VCTRL forced by vforce read 2.5 MHz higher than with VCTRL floating on the
-  filter. The fits preset VCTRL by an initial condition with vforce released.
+- Oscillator fits with VCTRL forced by vforce read 2.5 MHz higher than with VCTRL floating on the filter
+  (loop bench, 2026-12-21). The fits preset VCTRL by an initial condition with vforce released.
 - An initial condition on VCTRL against the 10 ohm step source overflowed the varactor model at the
   first time step and voided a run. It was removed.
 - The model's time step still stalls at some detector events, and hysteresis did not cure it. A run
@@ -545,9 +547,9 @@ Behavioural model and loop bench
   has maximum steps, only a run stopped there is rerun with the next shorter step, and the watchdog (an
   hour) only fails.
 - The model had no VCTRL-to-frequency lag. It has a direct share of a VCTRL step and a first-order lag,
-  0.86 and 17.9 ns at tt, fitted from a 0.1 V step against the same run without it. Lowering the slice
-  bias resistance from 5 to 1.5 kohm moved the lag only from 20.1 to 14.4 ns and cost 0.07 to 0.09 V of
-  swing, so the oscillator was left as it was.
+  0.86 and 17.9 ns at tt, fitted from a 0.1 V step against the same run without it (loop bench,
+  2026-12-21). Lowering the slice bias resistance from 5 to 1.5 kohm moved the lag only from 20.1 to
+  14.4 ns and cost 0.07 to 0.09 V of swing, so the oscillator was left as it was.
 - At ff (1.89 V, -40 C) the loop and the oscillator fits had no DC operating point (design review, L1).
   The oscillator with its divider chain failed also with linear capacitors for the varactors, while each
   side alone converged, because with the clock frozen the TSPC dynamic nodes are held by leakage alone
@@ -556,10 +558,10 @@ Behavioural model and loop bench
   the transient starts from there. The vco bench at ff then took 1190 CPU-s against 1600, and tt and ss
   did not move (vco bench, 2026-12-22). The loop bench and noise decks drop the "singular matrix" and
   "stepping failed" warnings printed before the transient, and a failure in the transient still fails.
-- Capacitance decks at ff and tt were lost at their last time point, because ngspice cut the step it
-  shortens to land on the stop time 13 times while the varactor's charge overflowed. Every transient of
-  the loop bench and the noise decks runs 40 maximum steps past its stop time and is halted by a
-  breakpoint at the first point beyond it.
+- Capacitance decks at ff and tt were lost at their last time point (loop bench, 2026-12-22), because
+  ngspice cut the step it shortens to land on the stop time 13 times while the varactor's charge
+  overflowed. Every transient of the loop bench and the noise decks runs 40 maximum steps past its stop
+  time and is halted by a breakpoint at the first point beyond it.
 - Open: the ratio rows read 1613.3, 712.2 and 336.0 ppm (limit 500) and the agreement 19.4, 39.6 and
   11.2% (limit 20) at tt, ss and ff (CI of cf9a3fe, 2026-12-23), from the pump's history-dependent
   charge and its enable kick (design review, L2, T1 and U1). The tt ratio met its row at 105.6 ppm with
