@@ -172,14 +172,28 @@ proc startup::measure {path} {
     set current [wave::column $data i(vprobe)]
     set bias [settle $times $current $edge $off $bias_tolerance]
     return [dict create startup_ns [expr {1e9 * ($running - $edge)}] \
+                startup_cycles_after [expr {($off - $running) * $frequency}] \
                 bias_settle_ns [expr {1e9 * ($bias - $edge)}] \
                 startup_ghz [expr {1e-9 * $frequency}] \
                 swing_v [vco::swing $times $differential [expr {$off - $final_span}] $off] \
                 divider_errors [divider $times $differential $divided $off] \
                 restart_ns [expr {1e9 * ($restarted - $on)}] \
                 restart_ghz [expr {1e-9 * $refrequency}] \
+                restart_cycles_after [expr {($end - $restarted) * $refrequency}] \
                 restart_swing_v [vco::swing $times $differential [expr {$end - $final_span}] $end] \
                 restart_divider_errors [divider $times $differential $divided $end]]
+}
+
+# The deck writes startup.txt only when both parts settled within its checkpoints.
+proc startup::record {folder} {
+    set path [file join $folder startup.txt]
+    if {[file exists [file join $folder startup_unsettled.txt]]} {
+        error "startup: a part did not settle within the deck's checkpoints"
+    }
+    if {![file exists $path]} {
+        error "startup: no record in $folder"
+    }
+    return $path
 }
 
 # ngspice's closing usage report gives the run time of the single-threaded deck.
@@ -196,7 +210,7 @@ proc startup::cpu_seconds {log} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
     if {[catch {
-        set figures [startup::measure [file join $folder startup.txt]]
+        set figures [startup::measure [startup::record $folder]]
         dict set figures cpu_s [startup::cpu_seconds [file join $folder run.log]]
     } message]} {
         puts stderr $message

@@ -105,6 +105,26 @@ test startup-measure-11 {a run without its tail-off pulse fails} -body {
     startup::measure $path
 } -returnCodes error -match glob -result {*pulse*}
 
+test startup-measure-12 {cycles from each event to the end of its part, at 4 GHz} -body {
+    set figures [startup::measure [startup_run startup_a.txt]]
+    set start [expr {(500 - 10 - [dict get $figures startup_ns]) * 4}]
+    set restart [expr {(900 - 700 - [dict get $figures restart_ns]) * 4}]
+    list [expr {abs([dict get $figures startup_cycles_after] - $start) < 2}] \
+        [expr {abs([dict get $figures restart_cycles_after] - $restart) < 2}] \
+        [expr {[dict get $figures startup_cycles_after] > [dict get $figures restart_cycles_after]}]
+} -result {1 1 1}
+
+test startup-measure-13 {a deck that ran out of checkpoints fails, a settled one gives its record} -body {
+    set folder [makeDirectory [pid]_startup_folder]
+    set empty [catch {startup::record $folder} message_empty]
+    close [open [file join $folder startup.txt] w]
+    set settled [file tail [startup::record $folder]]
+    close [open [file join $folder startup_unsettled.txt] w]
+    set unsettled [catch {startup::record $folder} message]
+    removeDirectory [pid]_startup_folder
+    list $empty $settled $unsettled $message
+} -result {1 startup.txt 1 {startup: a part did not settle within the deck's checkpoints}}
+
 test startup-measure-6 {a missing or garbled run fails} -body {
     set garbled [makeFile "time v(tp) v(tn) v(en) i(vprobe) v(off) v(div_out)\n0 0.9 0.9 0 0 0\n" [pid]_startup_e.txt]
     list [catch {startup::measure /nonexistent/startup.txt}] [catch {startup::measure $garbled}]
