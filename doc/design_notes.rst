@@ -322,7 +322,40 @@ Oscillator
   It starts with both tank nodes at VDD and the integrator at 0 V, and from 380 ns a kit switch on the
   oscillator's bias input holds the tail off for 200 ns. With the pulse at 300 ns the bench failed,
   because VCTRL settles from vforce until about 280 ns and the frequency still moved 0.2% in the 50 ns
-  before it. The run is 720 ns at a 5 ps step.
+  before it. The run was 720 ns at a 5 ps step.
+- The start-up bench could not read its figure at tt, 1.71 V, -40 C with resistors and capacitors high
+  (design review, U10), because its parts ended at fixed times while vforce was still bringing VCTRL to
+  V_mid. From a discharged filter vforce cannot hold VCTRL while it charges C1 through R1. At tt VCTRL
+  sits 70 to 90 mV under V_mid with 65 to 100 uA in R1 up to 130 ns, dips to 0.58 V between 140 and
+  180 ns, and holds V_mid within 2 mV from about 280 ns, once R1 needs about 50 uA. At the slow crossing
+  it sits 120 to 140 mV low, dips to 0.54 V at 240 ns and reaches V_mid at about 350 ns, which is the
+  frequency's wander from 3.709 to 3.674 GHz and back. With VCTRL held, C1 charges on with R1 C1 (about
+  220 ns at tt) and the frequency no longer follows it. Why the stage gives less than its 120 uA and
+  what starts the dip were not traced (startup bench, signoff sim at tt and the same deck run by hand at
+  the crossing, 2026-12-24).
+- Each part of the start-up bench (the start from EN and the restart from the end of the 200 ns pulse)
+  now ends at a 10 ns checkpoint at least 300 cycles after the oscillator came within 0.5% of the
+  frequency it then holds, with that frequency steady within 0.02% over the last 55 ns and VCTRL's mean
+  over the last 27 ns within 15 mV of VDD/2. On the frequency alone the first part ended at 150 ns at
+  tt, on a 60 ns plateau with VCTRL 80 mV low, and the post script failed it. A part not settled after
+  150 checkpoints writes no record, so the bench fails. The bench at tt, ss and ff (signoff sim) and by
+  hand at the crossing (2026-12-24, schematic) gave the swings before the pulse and after the restart,
+  the frequency, the end of each part and the bench's cpu_s (ngspice's time):
+
+  ===============================  ==========  ============  ============  =====  =========  =====
+  Run                              Start (ns)  Restart (ns)  Swings (V)    GHz    Ends (ns)  cpu_s
+  ===============================  ==========  ============  ============  =====  =========  =====
+  tt                               215.4       26.03         0.855, 0.859  3.849  330, 640   1,239
+  ss                               258.5       40.49         0.890, 0.911  3.721  390, 710   1,353
+  ff                               176.1       28.81         0.770, 0.783  3.973  290, 600   1,191
+  tt, 1.71 V, -40 C, R and C high  297.0       37.57         0.797, 0.823  3.733  400, 730   1,350
+  ===============================  ==========  ============  ============  =====  =========  =====
+
+  Against the fixed-time runs (216, 258.2 and 176.1 ns, restarts of 25.99, 40.31 and 28.56 ns) the
+  figures moved by at most 0.6 ns, and the runs are 600 to 710 ns long against 720. The cpu_s is 3,783
+  over the three corners against about 88 CPU-minutes in the last CI, read on a machine shared with
+  other runs.
+
 - The crossing mode of the vco bench (design review, L8 and T4) runs bands 0 and 15 at both window ends
   at -40 and 125 C and 1.71 and 1.89 V at every corner, each for 40 ns at 4 ps (142 to 169 CPU-s), and
   reads the swing over the last 3 ns and the divider count over the whole run.
@@ -525,6 +558,35 @@ Oscillator
   and the PMOS floor comparator, none of which is in the cells yet. Before adoption they need the vco,
   crossing, start-up and drift benches at tt, ss and ff and then the loop bench. No tt point, no
   start-up bench with its 200 ns hold and none of the hand-run crossings were run on them.
+
+- The oscillator, crossing and drift benches run at a 5 ps maximum step, the VCTRL capacitance decks
+  included, so that they share the step of the loop bench's fits. Before, the frequency points ran at
+  4 ps and the capacitance decks at 2.5 ps. At tt the cover held and no swing moved by more than 1 mV
+  (vco and crossing benches, signoff sim, 2026-12-23 at the old steps against 2026-12-24 at 5 ps):
+
+  =======================================  ==================  ==================
+  Row                                      Old steps           5 ps
+  =======================================  ==================  ==================
+  cover_low, cover_high                    3.4835, 4.4461 GHz  3.4835, 4.4461 GHz
+  band_overlap                             282.9%              282.9%
+  swing_low, swing_high                    0.805, 0.825 V      0.805, 0.824 V
+  divider_count                            0                   0
+  crossing_swing_low, crossing_swing_high  0.773, 1.063 V      0.772, 1.062 V
+  crossing_divider_count                   0                   0
+  =======================================  ==================  ==================
+
+  The drift bench was not run at 5 ps, and its row stays open at ss and ff (-262.6 and -250.9 mV at
+  4 ps). At 5 ps the vco bench took 1,418 CPU-s at tt with one deck at a time and the crossing bench
+  193 to 258 CPU-s a crossing, 915 in all, both on a machine shared with three other runs. The crossing
+  bench printed the start clamp released at every point, within 0.8 to 15.0 ns, the latest being band
+  15 at 0.4 V, -40 C, 1.71 V. A point read with the clamp held gives no swing figure, so both swing
+  rows go unmeasured and fail (design review, T17).
+- vco_core's slice-bias divider takes its top from a port VSL, so that a temperature term for one
+  calibration over 165 C (design review, T6 and T13) can be sized outside the drawn cell. spice/vco.spice
+  ties VSL to VDD. The vco bench at tt read the same with and without the port: cover 3.4835 to 4.4461
+  GHz, K_vco 194.4 MHz/V, overlap 282.9% and swing 0.805 to 0.824 V, and every band's frequencies,
+  slope, swing and current in its tables agree to the last digit (vco bench, signoff sim, 2026-12-24,
+  the run without the port on main with the 5 ps step applied, schematic).
 
 Behavioural model and loop bench
 --------------------------------
