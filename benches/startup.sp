@@ -56,9 +56,9 @@ set wr_vecnames
 * Each part (the start from EN, the restart from the end of the pulse) ends at the first
 * checkpoint at least 'after' cycles past its event (the oscillator within 0.5% of the
 * frequency it then holds), with that frequency steady within 0.02% over the last 55 ns and
-* VCTRL's mean over the last 27 ns within 'forced' of V_mid. Until vforce has charged C1,
-* VCTRL sits 70 to 140 mV low and the frequency can stand still there for 60 ns, so the
-* frequency alone ends a part too early. The event is taken from one 32-cycle window a
+* VCTRL's mean over the last 27 ns within 'forced' of V_mid. Until vforce's bias has
+* settled, VCTRL sits 70 to 140 mV low and the frequency can stand still there for 60 ns, so
+* the frequency alone ends a part too early. The event is taken from one 32-cycle window a
 * checkpoint, and the post script reads every figure again from the whole record. A part
 * that runs out of checkpoints writes no startup.txt. The measures write to /dev/null, or
 * their lines would read as figures.

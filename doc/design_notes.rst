@@ -325,14 +325,15 @@ Oscillator
   before it. The run was 720 ns at a 5 ps step.
 - The start-up bench could not read its figure at tt, 1.71 V, -40 C with resistors and capacitors high
   (design review, U10), because its parts ended at fixed times while vforce was still bringing VCTRL to
-  V_mid. From a discharged filter vforce cannot hold VCTRL while it charges C1 through R1. At tt VCTRL
-  sits 70 to 90 mV under V_mid with 65 to 100 uA in R1 up to 130 ns, dips to 0.58 V between 140 and
-  180 ns, and holds V_mid within 2 mV from about 280 ns, once R1 needs about 50 uA. At the slow crossing
-  it sits 120 to 140 mV low, dips to 0.54 V at 240 ns and reaches V_mid at about 350 ns, which is the
-  frequency's wander from 3.709 to 3.674 GHz and back. With VCTRL held, C1 charges on with R1 C1 (about
-  220 ns at tt) and the frequency no longer follows it. Why the stage gives less than its 120 uA and
-  what starts the dip were not traced (startup bench, signoff sim at tt and the same deck run by hand at
-  the crossing, 2026-12-24).
+  V_mid. vforce's own bias sets it, not C1. IU_VF from the bias block stays near 0 V until 80 ns and
+  rises to 0.76 V by 140 ns, so until then the amplifier has no tail and VCTRL sits 70 to 90 mV under
+  V_mid on the output device alone. As IU_VF arrives, MID falls to 0.52 V (probably the gain
+  reference's sink turning on ahead of its source, not probed), VCTRL follows it to 0.58 V between 140
+  and 180 ns, and MID comes back within 5 mV of V_mid at about 260 ns. VCTRL then holds V_mid within 2 mV while C1 charges on through R1
+  (R1 C1 about 220 ns), and the frequency no longer follows C1 (startup bench at tt, signoff sim, and
+  its deck run by hand for 300 ns with vforce's nodes saved, 2026-12-24). At the slow crossing VCTRL
+  sits 120 to 140 mV low, dips to 0.54 V at 240 ns and reaches V_mid at about 350 ns, which is the
+  frequency's wander from 3.709 to 3.674 GHz and back (the deck run by hand there, 2026-12-24).
 - Each part of the start-up bench (the start from EN and the restart from the end of the 200 ns pulse)
   now ends at a 10 ns checkpoint at least 300 cycles after the oscillator came within 0.5% of the
   frequency it then holds, with that frequency steady within 0.02% over the last 55 ns and VCTRL's mean
