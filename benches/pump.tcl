@@ -14,6 +14,11 @@ set folder $::env(SIGNOFF_DIR)
 set vdd $::env(SIGNOFF_VDD)
 # signoff sets a seed in a mismatch sample and leaves it empty at a corner
 set sample [expr {$::env(SIGNOFF_SEED) ne ""}]
+set mode [expr {$argc > 0 ? [lindex $argv 0] : "rows"}]
+if {$mode ni {rows crossing}} {
+    puts stderr "pump: unknown mode '$mode' (rows or crossing)"
+    exit 1
+}
 
 # SETTINGS
 set period 4e-9
@@ -29,10 +34,11 @@ set ripple_periods 4
 set points [list low 0.4 mid [expr {$vdd / 2}] high [expr {$vdd - 0.4}]]
 set gain_step 0.05
 set vco_band {1 0 0 0}
-# the oscillator fits read the tank after it has settled, at their 2.5 ps step
+# the oscillator gain is read after the tank has settled, at the 5 ps step of the loop and
+# oscillator fits
 set gain_stop 24e-9
 set gain_from 14e-9
-set gain_max_step 2.5e-12
+set gain_max_step 5e-12
 # the static phase error row reads the reset trim code (7, as in supplies); the trains and the
 # spur run at the code calibration is to pick at typical (the mid-table code 8 until the trim
 # target is recentred) and the trains also at the highest code
@@ -48,13 +54,19 @@ set train_cycles 10
 set train_hold 6
 set train_settle 5
 set hold_ohm 100
-# Runs that only load VCTRL with the oscillator (trains, ripple) take a 10 ps maximum step, as the
-# pump runs without it do: no frequency is read from them, and the oscillator there is a load. The
-# code 8 trains at tt at 2.5 ps read q1 278.4 and 304.3 uA and q10 385.0 and 380.7 uA (up and down)
-# against 272.9, 296.1, 390.2 and 376.5 uA at 10 ps, within 3%, in 2.6 times the time. The gain
-# run, which reads frequencies, keeps the fits' 2.5 ps.
+# The held and train runs, whose charges fit the model's pump, take the 5 ps maximum step of the
+# loop and its fits. The charge run reads a time, the offset of zero net charge, and keeps 10 ps,
+# which halves a mismatch sample's cost: at 5 ps the three offsets at tt moved 0.35 to 0.42 ps. The
+# ripple and step runs read voltages only and take 10 ps too.
+set fit_step 5e-12
 set load_step 10e-12
 set ripple_hold 5
+# enable and trim steps: the drivers start at once in the copies whose code changes, so their
+# rails settle before the step
+set step_at 80e-9
+set step_after 120e-9
+set step_base 8e-9
+set top_code 15
 
 proc cpu_seconds {} {
     set f [open /proc/self/stat]
@@ -244,7 +256,7 @@ foreach {point level} $points {
     incr k
 }
 append text ".ic [join [concat [idle_detector 0] [idle_detector 1] [idle_detector 2]]]\n"
-set data [run_transient charge $text "1p $stop 0 10p" $saved]
+set data [run_transient charge $text "1p $stop 0 $load_step" $saved]
 set times [wave::column $data time]
 set level [expr {$vdd / 2}]
 set results {}
@@ -281,7 +293,14 @@ foreach {point vctrl} $points {
         incr j
     }
     if {[catch {pump::zero_offset $pin_offsets $charges} static]} {
-        lappend static_failures "$point: $static"
+        # a charge of one sign over the whole range puts the error beyond it, which the row
+        # reads as the range's end and so as a miss (design review, U4)
+        if {[catch {pump::beyond_range $pin_offsets $charges} bound]} {
+            lappend static_failures "$point: $static"
+        } else {
+            set beyond_at($point) $bound
+            lappend static_failures "$point: the net charge does not cross zero within [format %.0f [expr {abs($bound) * 1e12}]] ps"
+        }
         incr k
         continue
     }
@@ -291,9 +310,10 @@ foreach {point vctrl} $points {
     incr k
 }
 
-# A pump whose charge never balances has no static error. Its follower error is still printed and
-# the bench ends there with exit 0, so that signoff judges the follower rows on their figures and
-# finds no figure for the static error and the later rows, which then fail as unmeasured.
+# A pump whose charge keeps one sign over the offsets has its static error printed as the range's
+# end, beyond which it lies, and its follower error as measured. The bench ends there with exit 0,
+# so that signoff judges those rows on their figures and finds none for the later rows, which then
+# fail as unmeasured.
 proc print_followers {} {
     global points follower_at
     set followers {}
@@ -305,33 +325,73 @@ proc print_followers {} {
     puts [format "follower_error_mv = %.3f" [pump::worst $followers 1]]
 }
 if {[llength $static_failures] > 0} {
+    set errors {}
+    foreach {point vctrl} $points {
+        if {[info exists beyond_at($point)]} {
+            set static [expr {$beyond_at($point) * 1e12}]
+            puts [format "static_beyond_range_%s = 1" $point]
+        } elseif {[dict exists $results $point static]} {
+            set static [expr {[dict get $results $point static] * 1e12}]
+        } else {
+            # a charge that changes sign without crossing upward gives no figure at all
+            set errors {}
+            break
+        }
+        puts [format "static_offset_%s_ps = %.2f" $point $static]
+        lappend errors $static
+    }
+    if {[llength $errors] > 0} {
+        puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
+    }
     print_followers
-    puts stderr "pump: no static phase error, so no later run is made: [join $static_failures "; "]"
+    puts stderr "pump: no later run is made: [join $static_failures "; "]"
     puts [format "cpu_s = %.1f" [cpu_seconds]]
     exit 0
 }
 
-# STEADY UP AND DOWN CURRENTS
-# One pump holds UP on and another DN on, each with its own unit current, at every point.
-set text "pump steady currents\n[supplies]"
-set k 0
+# STATIC PHASE ERROR
+set errors {}
 foreach {point vctrl} $points {
-    foreach side {up down} steering [list "vdd 0 0 vdd" "0 vdd vdd 0"] {
-        set copy $side$k
-        append text [bias_block $copy iu$copy ibvco$copy]
-        append text "ribvco$copy ibvco$copy 0 5k\n"
-        append text "xcp$copy vdd 0 $steering en t3 t2 t1 t0 iu$copy out$copy cp\n"
-        append text "vm$copy out$copy vc$k 0\n"
-    }
-    append text "vhold$k vc$k 0 $vctrl\n"
-    incr k
+    set static [expr {[dict get $results $point static] * 1e12}]
+    puts [format "static_offset_%s_ps = %.2f" $point $static]
+    lappend errors $static
 }
-# At a corner, the held currents of the trim table at mid window, for the trains and the trim.
-if {!$sample} {
+puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
+print_followers
+puts [format "reset_delay_ps = %.1f" [expr {$reset_delay * 1e12}]]
+
+# A mismatch sample is judged on its static phase error and its follower error alone, so it
+# stops here; the DC currents, trains, steps and spur are read at the corners.
+if {$sample} {
+    puts [format "cpu_s = %.1f" [cpu_seconds]]
+    exit 0
+}
+
+# The crossing mode reads the static error, the follower and the spur alone, as the cold
+# crossings need (design review, U9).
+if {$mode eq "rows"} {
+    # STEADY UP AND DOWN CURRENTS
+    # One pump holds UP on and another DN on, each with its own unit current, at every point, at the
+    # reset code and at the top code, and the held currents of the trim table at mid window.
+    set steering_of {up "vdd 0 0 vdd" down "0 vdd vdd 0"}
+    set text "pump steady currents\n[supplies][trim_sources $top_code top]"
+    set k 0
+    foreach {point vctrl} $points {
+        foreach {side steering} $steering_of {
+            foreach {copy trim} [list $side$k "t3 t2 t1 t0" top$side$k [trim_nets top]] {
+                append text [bias_block $copy iu$copy ibvco$copy]
+                append text "ribvco$copy ibvco$copy 0 5k\n"
+                append text "xcp$copy vdd 0 $steering en $trim iu$copy out$copy cp\n"
+                append text "vm$copy out$copy vc$k 0\n"
+            }
+        }
+        append text "vhold$k vc$k 0 $vctrl\n"
+        incr k
+    }
     append text "vholdcodes vccodes 0 [dict get $points mid]\n"
     foreach code $held_codes {
         append text [trim_sources $code c$code]
-        foreach side {up down} steering [list "vdd 0 0 vdd" "0 vdd vdd 0"] {
+        foreach {side steering} $steering_of {
             set copy ${side}c$code
             append text [bias_block $copy iu$copy ibvco$copy]
             append text "ribvco$copy ibvco$copy 0 5k\n"
@@ -339,156 +399,329 @@ if {!$sample} {
             append text "vm$copy out$copy vccodes 0\n"
         }
     }
-}
-append text ".control\nset num_threads=1\nop\n"
-for {set k 0} {$k < [llength $points] / 2} {incr k} {
-    append text "print i(vmup$k) i(vmdown$k)\n"
-}
-if {!$sample} {
+    # device figures: the top code's units and steering devices, and the rail generators' supply
+    # branches of the reset code pump at mid window
+    proc device_vector {instance device model quantity} {
+        return "@m.$instance.$device.msky130_fd_pr__$model\[$quantity\]"
+    }
+    set device_vectors {}
+    for {set k 0} {$k < [llength $points] / 2} {incr k} {
+        foreach {side unit steer model} {up xmp3 xmsu pfet_01v8 down xmn3 xmsd nfet_01v8} {
+            foreach device [list $unit $steer] {
+                foreach quantity {vds vdsat} {
+                    lappend device_vectors [device_vector xcptop$side$k $device $model $quantity]
+                }
+            }
+        }
+    }
+    set rail_branches {xmgpd pfet_01v8 xmgp4 pfet_01v8 xmgp5 pfet_01v8 xmgpf nfet_01v8_lvt xmgns pfet_01v8 xmgn6 pfet_01v8 xmgn2 pfet_01v8_lvt}
+    foreach {device model} $rail_branches {
+        lappend device_vectors [device_vector xcpup1 $device $model id]
+    }
+    append text ".control\nset num_threads=1\nsave all [join $device_vectors]\nop\n"
+    for {set k 0} {$k < [llength $points] / 2} {incr k} {
+        append text "print i(vmup$k) i(vmdown$k) i(vmtopup$k) i(vmtopdown$k)\n"
+    }
     foreach code $held_codes {
         append text "print i(vmupc$code) i(vmdownc$code)\n"
     }
-}
-append text ".endc\n.end\n"
-run_deck steady $text
-set f [open [file join $folder steady.log]]
-set log [read $f]
-close $f
-
-set errors {}
-set k 0
-foreach {point vctrl} $points {
-    foreach side {up down} sign {1 -1} {
-        if {![regexp -line "^i\\(vm$side$k\\) = (\\S+)" $log -> value] || ![string is double -strict $value]} {
-            fail "no steady $side current at $point"
-        }
-        dict set results $point $side [expr {$sign * $value}]
+    foreach vector $device_vectors {
+        append text "print $vector\n"
     }
-    set r [dict get $results $point]
-    puts [format "static_offset_%s_ps = %.2f" $point [expr {[dict get $r static] * 1e12}]]
-    puts [format "up_dn_mismatch_%s_pct = %.3f" $point [pump::mismatch_pct [dict get $r up] [dict get $r down]]]
-    puts [format "i_up_%s_ua = %.1f" $point [expr {[dict get $r up] * 1e6}]]
-    puts [format "i_dn_%s_ua = %.1f" $point [expr {[dict get $r down] * 1e6}]]
-    lappend errors [expr {[dict get $r static] * 1e12}]
-    incr k
-}
-puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
-print_followers
-puts [format "i_up_ua = %.1f" [expr {[dict get $results mid up] * 1e6}]]
-puts [format "i_dn_ua = %.1f" [expr {[dict get $results mid down] * 1e6}]]
-puts [format "reset_delay_ps = %.1f" [expr {$reset_delay * 1e12}]]
-if {!$sample} {
+    append text ".endc\n.end\n"
+    run_deck steady $text
+    set f [open [file join $folder steady.log]]
+    set log [read $f]
+    close $f
+    proc logged {log name} {
+        if {![regexp -line "^[string map {( \\( ) \\) [ \\[ ] \\] . \\.} $name] = (\\S+)" $log -> value] || ![string is double -strict $value]} {
+            fail "no value of $name in the steady run"
+        }
+        return $value
+    }
+
+    set k 0
+    foreach {point vctrl} $points {
+        foreach side {up down} sign {1 -1} {
+            dict set results $point $side [expr {$sign * [logged $log i(vm$side$k)]}]
+            dict set results $point top$side [expr {$sign * [logged $log i(vmtop$side$k)]}]
+        }
+        set r [dict get $results $point]
+        puts [format "up_dn_mismatch_%s_pct = %.3f" $point [pump::mismatch_pct [dict get $r up] [dict get $r down]]]
+        puts [format "i_up_%s_ua = %.1f" $point [expr {[dict get $r up] * 1e6}]]
+        puts [format "i_dn_%s_ua = %.1f" $point [expr {[dict get $r down] * 1e6}]]
+        puts [format "i_up_top_%s_ua = %.1f" $point [expr {[dict get $r topup] * 1e6}]]
+        puts [format "i_dn_top_%s_ua = %.1f" $point [expr {[dict get $r topdown] * 1e6}]]
+        # review U5: the top code's stacks at both window ends
+        foreach {side unit steer model name} {up xmp3 xmsu pfet_01v8 source down xmn3 xmsd nfet_01v8 sink} {
+            set values {}
+            foreach device [list $unit $steer] {
+                foreach quantity {vds vdsat} {
+                    lappend values [logged $log [device_vector xcptop$side$k $device $model $quantity]]
+                }
+            }
+            set margins [pump::saturation {*}$values]
+            foreach part {unit steer spare} {
+                puts [format "saturation_%s_%s_%s_mv = %.1f" $name $part $point [expr {[dict get $margins $part] * 1e3}]]
+            }
+        }
+        incr k
+    }
+    puts [format "i_up_ua = %.1f" [expr {[dict get $results mid up] * 1e6}]]
+    puts [format "i_dn_ua = %.1f" [expr {[dict get $results mid down] * 1e6}]]
+    set supply 0.0
+    foreach {device model} $rail_branches {
+        set supply [expr {$supply + abs([logged $log [device_vector xcpup1 $device $model id]])}]
+    }
+    puts [format "rail_supply_dc_ua = %.1f" [expr {$supply * 1e6}]]
     foreach code $held_codes {
         foreach side {up down} sign {1 -1} {
-            if {![regexp -line "^i\\(vm${side}c$code\\) = (\\S+)" $log -> value] || ![string is double -strict $value]} {
-                fail "no held $side current at code $code"
-            }
-            set held($side,$code) [expr {$sign * $value}]
+            set held($side,$code) [expr {$sign * [logged $log i(vm${side}c$code)]}]
         }
         puts [format "held_up_code%d_ua = %.1f" $code [expr {$held(up,$code) * 1e6}]]
         puts [format "held_dn_code%d_ua = %.1f" $code [expr {$held(down,$code) * 1e6}]]
     }
-}
 
-# A mismatch sample is judged on its static phase error and its follower error alone; the spur
-# and train rows are read at the corners, so a sample stops here and leaves out the runs with
-# the oscillator.
-if {$sample} {
-    puts [format "cpu_s = %.1f" [cpu_seconds]]
-    exit 0
-}
+    # PIN CAPACITANCE
+    # The pump's own capacitance on VCTRL, idle at V_mid, from the pin's current at 100 MHz. In a
+    # train it takes back its share of each cycle's VCTRL change, which the fits below read as pump
+    # charge, so the bench prints the train figures with that share returned as well.
+    set text "pump capacitance on VCTRL\n[supplies][trim_sources $spur_code c]"
+    append text [bias_block pin iupin ibvcopin]
+    append text "ribvcopin ibvcopin 0 5k\n"
+    append text "xcppin vdd 0 0 vdd 0 vdd en [trim_nets c] iupin outpin cp\n"
+    append text "vmpin outpin vcpin 0\nvpin vcpin 0 dc [dict get $points mid] ac 1\n"
+    append text ".control\nset num_threads=1\nac lin 1 100e6 100e6\nprint imag(i(vmpin))\n.endc\n.end\n"
+    run_deck pin $text
+    set f [open [file join $folder pin.log]]
+    set pin_log [read $f]
+    close $f
+    set pin_capacitance [expr {abs([logged $pin_log imag(i(vmpin))]) / (2 * acos(-1) * 100e6)}]
+    puts [format "pin_capacitance_ff = %.1f" [expr {$pin_capacitance * 1e15}]]
 
-# TRAINS
-# Ten cycles of lead and ten of lag on the real filter with the oscillator on VCTRL, from V_mid, at
-# each train code. REF and FB each pass through refbuf. The charge per cycle against the error at
-# the detector pins is fitted by the loop and model benches' procedure, for the first and the
-# tenth cycle of each train alone (review T1).
-proc train_offsets {} {
-    global train_hold train_settle train_cycles train_offset
-    set offsets [lrepeat [expr {$train_hold + $train_settle}] 0.0]
-    lappend offsets {*}[lrepeat $train_cycles $train_offset] {*}[lrepeat $train_settle 0.0] \
-        {*}[lrepeat $train_cycles [expr {-$train_offset}]] 0.0 0.0
-    return $offsets
-}
-set mid [dict get $points mid]
-set lead_from [expr {$train_hold + $train_settle}]
-set lag_from [expr {$lead_from + $train_cycles + $train_settle}]
-set train_figures {}
-foreach code $train_codes {
-    set pwl "0 0"
-    set n 0
-    foreach offset [train_offsets] {
-        set rise [expr {$start + $n * $period + $offset}]
-        set fall [expr {$rise + $period / 2}]
-        append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
-        incr n
+    # TRAINS
+    # Ten cycles of lead and ten of lag at each train code, from 0.4 V, V_mid and VDD - 0.4 V, one copy
+    # a point. In the trains VCTRL is free on the real filter with the oscillator on it; in the held
+    # runs a source holds VCTRL at the point, so each copy's drivers switch as in the trains while
+    # VCTRL stands still. REF and FB each pass through refbuf. The charge per cycle against the error
+    # at the detector pins is fitted by the loop and model benches' procedure, for the first and the
+    # tenth cycle of each train, and over all ten cycles of the held run (review T1, U3).
+    proc train_offsets {} {
+        global train_hold train_settle train_cycles train_offset
+        set offsets [lrepeat [expr {$train_hold + $train_settle}] 0.0]
+        lappend offsets {*}[lrepeat $train_cycles $train_offset] {*}[lrepeat $train_settle 0.0] \
+            {*}[lrepeat $train_cycles [expr {-$train_offset}]] 0.0 0.0
+        return $offsets
     }
-    set stop [expr {$start + [llength [train_offsets]] * $period}]
-    set release [expr {$start + $train_hold * $period}]
-    set text "pump trains at code $code\n[supplies][trim_sources $code c][band_sources][list .include $vco_deck]\n"
-    append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 PWL($pwl)\n"
-    append text [front 0]
-    append text "rfbsrc0 fbsrc fbin0 50\nxfbbuf0 vdd 0 fbin0 fb0 refbuf\n"
-    append text "xpfd0 vdd 0 ref0 fb0 up0 upb0 dn0 dnb0 pfd\n"
-    append text "xcp0 vdd 0 up0 upb0 dn0 dnb0 en [trim_nets c] iu0 out0 cp\nvm0 out0 vc0 0\nxlpf0 vc0 0 lpf\n"
-    append text [oscillator_load 0 vc0]
-    append text [release_hold hold0 vc0 $mid $release]
-    append text ".ic [join [concat [list "v(vc0)=$mid" "v(xlpf0.zero)=$mid"] [idle_detector 0] [oscillator_ics 0]]]\n"
-    set data [run_transient train_code$code $text "1p $stop 0 $load_step" {i(vm0) v(ref0) v(fb0) v(vc0) v(xcp0.vd)}]
-    set times [wave::column $data time]
-    set current [wave::column $data i(vm0)]
-    set level [expr {$vdd / 2}]
-    set ref_edges [wave::crossings $times [wave::column $data v(ref0)] $level rise]
-    set fb_edges [wave::crossings $times [wave::column $data v(fb0)] $level rise]
-    set errors {}
-    set charges {}
-    if {[catch {
-        set cycles [loop::pump_cycles $times $current $ref_edges $fb_edges $start $period $train_hold \
-            [expr {[llength [train_offsets]] - 2}]]
-        dict for {k cycle} $cycles {
-            dict set errors $k [dict get $cycle error]
-            dict set charges $k [dict get $cycle charge]
+    set lead_from [expr {$train_hold + $train_settle}]
+    set lag_from [expr {$lead_from + $train_cycles + $train_settle}]
+    set train_figures {}
+    set rail_vectors {}
+    foreach device {xmgp2 xmgn2} model {nfet_01v8_lvt pfet_01v8_lvt} {
+        lappend rail_vectors [device_vector xcp1 $device $model id]
+    }
+    foreach code $train_codes {
+        set pwl "0 0"
+        set n 0
+        foreach offset [train_offsets] {
+            set rise [expr {$start + $n * $period + $offset}]
+            set fall [expr {$rise + $period / 2}]
+            append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
+            incr n
         }
-        set first [loop::pump_fit $errors $charges $lead_from $lag_from 1]
-        set tenth [loop::pump_fit $errors $charges $lead_from $lag_from 1 [expr {$train_cycles - 1}]]
-    } message]} {
-        fail "trains at code $code: $message"
-    }
-    foreach {name fit} [list first $first tenth $tenth] {
-        foreach side {lead lag} {
-            if {[dict get $fit ${side}_error] < $train_offset / 2} {
-                fail "trains at code $code: the detector saw [format %.3g [dict get $fit ${side}_error]] s in the $name $side cycle"
+        set stop [expr {$start + [llength [train_offsets]] * $period}]
+        set release [expr {$start + $train_hold * $period}]
+        foreach run {held train} {
+            set text "pump $run runs at code $code\n[supplies][trim_sources $code c]"
+            if {$run eq "train"} {
+                append text "[band_sources][list .include $vco_deck]\n"
+            }
+            append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 PWL($pwl)\n"
+            set saved {}
+            set ics {}
+            set k 0
+            foreach {point level} $points {
+                append text [front $k]
+                append text "rfbsrc$k fbsrc fbin$k 50\nxfbbuf$k vdd 0 fbin$k fb$k refbuf\n"
+                append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
+                append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k en [trim_nets c] iu$k out$k cp\nvm$k out$k vc$k 0\nxlpf$k vc$k 0 lpf\n"
+                if {$run eq "train"} {
+                    append text [oscillator_load $k vc$k]
+                    append text [release_hold hold$k vc$k $level $release]
+                    lappend ics "v(vc$k)=$level" "v(xlpf$k.zero)=$level" {*}[oscillator_ics $k]
+                } else {
+                    append text "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
+                }
+                lappend ics {*}[idle_detector $k]
+                lappend saved i(vm$k) v(ref$k) v(fb$k) v(vc$k) v(xcp$k.vd)
+                incr k
+            }
+            if {$run eq "held"} {
+                lappend saved v(xcp1.vcbp) v(xcp1.vcbn)
+                append text ".control\nsave all $rail_vectors\n.endc\n"
+            }
+            append text ".ic [join $ics]\n"
+            set data [run_transient ${run}_code$code $text "1p $stop 0 $fit_step" [concat $saved [expr {$run eq "held" ? $rail_vectors : {}}]]]
+            set times [wave::column $data time]
+            set level [expr {$vdd / 2}]
+            set k 0
+            foreach {point vctrl} $points {
+                set current [wave::column $data i(vm$k)]
+                set ref_edges [wave::crossings $times [wave::column $data v(ref$k)] $level rise]
+                set fb_edges [wave::crossings $times [wave::column $data v(fb$k)] $level rise]
+                set errors {}
+                set charges {}
+                if {[catch {
+                    set cycles [loop::pump_cycles $times $current $ref_edges $fb_edges $start $period $train_hold \
+                        [expr {[llength [train_offsets]] - 2}]]
+                    dict for {n cycle} $cycles {
+                        dict set errors $n [dict get $cycle error]
+                        dict set charges $n [dict get $cycle charge]
+                    }
+                    if {$run eq "train"} {
+                        set fits [list 1 [loop::pump_fit $errors $charges $lead_from $lag_from 1] \
+                            10 [loop::pump_fit $errors $charges $lead_from $lag_from 1 [expr {$train_cycles - 1}]]]
+                        set net [pump::net_charges $cycles $times [wave::column $data v(vc$k)] $period $pin_capacitance]
+                        lappend fits net1 [loop::pump_fit $errors $net $lead_from $lag_from 1] \
+                            net10 [loop::pump_fit $errors $net $lead_from $lag_from 1 [expr {$train_cycles - 1}]]
+                    } else {
+                        set fits [list held [loop::pump_fit $errors $charges $lead_from $lag_from $train_cycles]]
+                    }
+                } message]} {
+                    fail "$run run at code $code, $point: $message"
+                }
+                foreach {cycle fit} $fits {
+                    foreach side {lead lag} {
+                        if {[dict get $fit ${side}_error] < $train_offset / 2} {
+                            fail "$run run at code $code, $point: the detector saw [format %.3g [dict get $fit ${side}_error]] s in the $side cycles"
+                        }
+                    }
+                    foreach side {up down} short {up dn} {
+                        set value [dict get $fit $side]
+                        dict set train_figures $code $point $side $cycle $value
+                        if {$cycle eq "held"} {
+                            puts [format "held_switching_%s_%s_code%d_ua = %.1f" $short $point $code [expr {$value * 1e6}]]
+                        } elseif {[string match net* $cycle]} {
+                            puts [format "train_%s_%s_%s_code%d_ua = %.1f" $cycle $short $point $code [expr {$value * 1e6}]]
+                        } else {
+                            puts [format "train_q%d_%s_%s_code%d_ua = %.1f" $cycle $short $point $code [expr {$value * 1e6}]]
+                        }
+                    }
+                }
+                if {$run eq "train"} {
+                    # the dummy node against VCTRL just before the first REF edge after each train
+                    foreach {name n} [list lead [expr {$lead_from + $train_cycles}] lag [expr {$lag_from + $train_cycles}]] {
+                        set at [expr {[loop::earliest_from $ref_edges [expr {$start + $n * $period}]] - 0.1e-9}]
+                        set walk [expr {[loop::value_at $times [wave::column $data v(xcp$k.vd)] $at] - [loop::value_at $times [wave::column $data v(vc$k)] $at]}]
+                        puts [format "train_vd_walk_%s_%s_code%d_mv = %.2f" $name $point $code [expr {$walk * 1e3}]]
+                    }
+                }
+                incr k
+            }
+            if {$run eq "held"} {
+                # the rails of the mid-window copy over the last ten cycles, drivers switching
+                set to [expr {$start + ([llength [train_offsets]] - 2) * $period}]
+                set from [expr {$to - 10 * $period}]
+                foreach rail {vcbp vcbn} {
+                    set values [wave::column $data v(xcp1.$rail)]
+                    set low {}
+                    set high {}
+                    foreach t $times v $values {
+                        if {$t >= $from && $t <= $to} {
+                            if {$low eq {} || $v < $low} {set low $v}
+                            if {$high eq {} || $v > $high} {set high $v}
+                        }
+                    }
+                    puts [format "rail_%s_code%d_v = %.4f" $rail $code [expr {[pump::integral $times $values $from $to] / ($to - $from)}]]
+                    puts [format "rail_%s_swing_code%d_mv = %.2f" $rail $code [expr {($high - $low) * 1e3}]]
+                }
+                foreach vector $rail_vectors name {shunt_vcbp shunt_vcbn} {
+                    set current [expr {abs([pump::integral $times [wave::column $data $vector] $from $to] / ($to - $from))}]
+                    puts [format "rail_%s_code%d_ua = %.1f" $name $code [expr {$current * 1e6}]]
+                }
             }
         }
     }
-    foreach {name fit} [list first $first tenth $tenth] cycle {1 10} {
-        foreach side {up down} short {up dn} {
-            set value [dict get $fit $side]
-            puts [format "train_q%d_%s_code%d_ua = %.1f" $cycle $short $code [expr {$value * 1e6}]]
-            dict set train_figures $code $side $cycle $value
+    set spreads {}
+    set helds {}
+    foreach code $train_codes {
+        foreach {point vctrl} $points {
+            foreach side {up down} {
+                set figures [dict get $train_figures $code $point $side]
+                lappend spreads [pump::spread_pct [dict get $figures 1] [dict get $figures 10]]
+                foreach cycle {1 10} {
+                    lappend helds [pump::held_pct [dict get $figures $cycle] [dict get $figures held]]
+                }
+            }
         }
     }
-    # the dummy node against VCTRL just before the first REF edge of each train and at its end
-    foreach {name k} [list lead [expr {$lead_from + $train_cycles}] lag [expr {$lag_from + $train_cycles}]] {
-        set at [expr {[loop::earliest_from $ref_edges [expr {$start + $k * $period}]] - 0.1e-9}]
-        set walk [expr {[loop::value_at $times [wave::column $data v(xcp0.vd)] $at] - [loop::value_at $times [wave::column $data v(vc0)] $at]}]
-        puts [format "train_vd_walk_%s_code%d_mv = %.2f" $name $code [expr {$walk * 1e3}]]
-    }
-}
-set spreads {}
-set helds {}
-foreach code $train_codes {
-    foreach side {up down} {
-        set q1 [dict get $train_figures $code $side 1]
-        set q10 [dict get $train_figures $code $side 10]
-        lappend spreads [expr {100.0 * abs($q1 - $q10) / abs($q10)}]
-        foreach q [list $q1 $q10] {
-            lappend helds [expr {100.0 * abs($q / $held($side,$code) - 1)}]
+    puts [format "train_first_tenth_pct = %.2f" [pump::worst $spreads]]
+    puts [format "train_held_pct = %.2f" [pump::worst $helds]]
+    # the same with the pin capacitance's share returned, as a model that counts that capacitance
+    # in VCTRL's would see the pump
+    set spreads {}
+    set helds {}
+    foreach code $train_codes {
+        foreach {point vctrl} $points {
+            foreach side {up down} {
+                set figures [dict get $train_figures $code $point $side]
+                lappend spreads [pump::spread_pct [dict get $figures net1] [dict get $figures net10]]
+                foreach cycle {net1 net10} {
+                    lappend helds [pump::held_pct [dict get $figures $cycle] [dict get $figures held]]
+                }
+            }
         }
     }
+    puts [format "train_net_first_tenth_pct = %.2f" [pump::worst $spreads]]
+    puts [format "train_net_held_pct = %.2f" [pump::worst $helds]]
+
+    # ENABLE AND TRIM STEPS
+    # Three copies at V_mid with VCTRL held and FB at that point's static offset: one is enabled at
+    # step_at at the spur code, and two change code at step_at with EN high, from the reset code to
+    # the spur code and to the top code. The bias nodes PB and IU and the rails are read for their
+    # largest move against the mean before the step (review U2, U7).
+    set stop [expr {$step_at + $step_after}]
+    set mid [dict get $points mid]
+    set delay [expr {$start + [dict get $results mid drive]}]
+    set up [expr {$step_at + $edge}]
+    set text "pump enable and trim steps\n[supplies]"
+    append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 [pulse_wave $delay]\n"
+    append text "venstep enstep 0 PWL(0 0 $step_at 0 $up $vdd)\n"
+    append text [trim_sources $spur_code s]
+    foreach {from to} [list $reset_code $spur_code $reset_code $top_code] suffix {a b} {
+        foreach bit {3 2 1 0} {
+            set before [expr {(($from >> $bit) & 1) * $vdd}]
+            set after [expr {(($to >> $bit) & 1) * $vdd}]
+            append text "vt$bit$suffix t$bit$suffix 0 PWL(0 $before $step_at $before $up $after)\n"
+        }
+    }
+    set saved {}
+    set ics {}
+    foreach k {0 1 2} controls [list "enstep [trim_nets s]" "en [trim_nets a]" "en [trim_nets b]"] {
+        append text [front $k]
+        append text "rfbsrc$k fbsrc fb$k $source_ohm\n"
+        append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
+        append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k $controls iu$k out$k cp\nvm$k out$k vc$k 0\n"
+        append text "xlpf$k vc$k 0 lpf\nrhold$k vc$k hold$k 10\nvhold$k hold$k 0 $mid\n"
+        lappend saved v(xcp$k.pb) v(iu$k) v(xcp$k.vcbp) v(xcp$k.vcbn) i(vm$k)
+        lappend ics {*}[idle_detector $k]
+    }
+    append text ".ic [join $ics]\n"
+    set data [run_transient steps $text "1p $stop 0 $load_step" $saved]
+    set times [wave::column $data time]
+    foreach k {0 1 2} name [list enable code_${reset_code}_$spur_code code_${reset_code}_$top_code] {
+        foreach node [list pb vcbp vcbn] vector [list v(xcp$k.pb) v(xcp$k.vcbp) v(xcp$k.vcbn)] {
+            set step [pump::step_peak $times [wave::column $data $vector] $step_at $step_base $step_after]
+            puts [format "%s_%s_step_mv = %.2f" $name $node [expr {$step * 1e3}]]
+        }
+        set step [pump::step_peak $times [wave::column $data v(iu$k)] $step_at $step_base $step_after]
+        puts [format "%s_iu_step_mv = %.2f" $name [expr {$step * 1e3}]]
+    }
+    # the disabled pump's current into VCTRL before the enable, a lead on the loop's twin that settles
+    # off lock (review T15)
+    set leak [expr {[pump::integral $times [wave::column $data i(vm0)] [expr {$step_at - $step_base}] $step_at] / $step_base}]
+    puts [format "disabled_vctrl_current_na = %.2f" [expr {$leak * 1e9}]]
 }
-puts [format "train_first_tenth_pct = %.2f" [pump::worst $spreads]]
-puts [format "train_held_pct = %.2f" [pump::worst $helds]]
 
 # RIPPLE IN LOCK
 # Each copy runs free on its own filter, with the oscillator on VCTRL as in the loop (review L5)
@@ -527,6 +760,7 @@ foreach {point vctrl} $points {
 }
 # review T2: the ripple at the top of the window against mid window
 puts [format "ripple_high_to_mid = %.2f" [expr {[dict get $results high ripple] / [dict get $results mid ripple]}]]
+puts [format "ripple_low_to_mid = %.2f" [expr {[dict get $results low ripple] / [dict get $results mid ripple]}]]
 
 # OSCILLATOR GAIN
 # Each oscillator runs gain_stop from an ideal control voltage at the fits' step, and its frequency

@@ -66,6 +66,32 @@ proc pump::zero_offset {offsets charges} {
     error "pump: net charge does not cross zero upward over the offsets"
 }
 
+# The end of the offset range beyond which the zero lies, when the net charge keeps one sign over
+# every offset: the first offset when all of it is positive, the last when none is.
+proc pump::beyond_range {offsets charges} {
+    if {[llength $offsets] != [llength $charges] || [llength $offsets] < 2} {
+        error "pump: need at least two offsets with one charge each"
+    }
+    foreach q $charges {
+        if {![string is double -strict $q]} {
+            error "pump: '$q' is not a number"
+        }
+    }
+    set positive 0
+    foreach q $charges {
+        if {$q > 0} {
+            incr positive
+        }
+    }
+    if {$positive == [llength $charges]} {
+        return [lindex $offsets 0]
+    }
+    if {$positive == 0} {
+        return [lindex $offsets end]
+    }
+    error "pump: the net charge changes sign over the offsets"
+}
+
 proc pump::mismatch_pct {up down} {
     return [expr {200.0 * ($up - $down) / ($up + $down)}]
 }
@@ -120,4 +146,104 @@ proc pump::worst {values {magnitude 0}} {
         }
     }
     return $worst
+}
+
+# Largest |value - base| over [at, at + after], where base is the mean over [at - before, at].
+proc pump::step_peak {times values at before after} {
+    if {$before <= 0 || $after <= 0} {
+        error "pump: step windows of $before and $after s"
+    }
+    set base [expr {[pump::integral $times $values [expr {$at - $before}] $at] / $before}]
+    set to [expr {$at + $after}]
+    if {$to > [lindex $times end]} {
+        error "pump: step window to $to s lies outside the run"
+    }
+    set peak 0.0
+    foreach t $times v $values {
+        if {$t >= $at && $t <= $to && abs($v - $base) > $peak} {
+            set peak [expr {abs($v - $base)}]
+        }
+    }
+    return $peak
+}
+
+# First against tenth cycle, in percent of the tenth.
+proc pump::spread_pct {first tenth} {
+    foreach value [list $first $tenth] {
+        if {![string is double -strict $value]} {
+            error "pump: '$value' is not a number"
+        }
+    }
+    if {$tenth == 0} {
+        error "pump: a tenth cycle with no charge"
+    }
+    return [expr {100.0 * abs($first - $tenth) / abs($tenth)}]
+}
+
+# A cycle's charge per unit error against the held one, in percent.
+proc pump::held_pct {value held} {
+    foreach number [list $value $held] {
+        if {![string is double -strict $number]} {
+            error "pump: '$number' is not a number"
+        }
+    }
+    if {$held <= 0} {
+        error "pump: a held current of $held A"
+    }
+    return [expr {100.0 * abs($value / $held - 1)}]
+}
+
+# Saturation margins of a unit and its steering device in series, each |vds| - |vdsat|, and
+# their sum, the headroom left beyond both saturation voltages.
+proc pump::saturation {unit_vds unit_vdsat steer_vds steer_vdsat} {
+    foreach value [list $unit_vds $unit_vdsat $steer_vds $steer_vdsat] {
+        if {![string is double -strict $value]} {
+            error "pump: '$value' is not a number"
+        }
+    }
+    if {$unit_vdsat == 0 || $steer_vdsat == 0} {
+        error "pump: a saturation voltage of zero"
+    }
+    set unit [expr {abs($unit_vds) - abs($unit_vdsat)}]
+    set steer [expr {abs($steer_vds) - abs($steer_vdsat)}]
+    return [dict create unit $unit steer $steer spare [expr {$unit + $steer}]]
+}
+
+# Each cycle's charge with what the pump's own capacitance on VCTRL took back: the charge over
+# the cycle's window [ref - period/4, ref + 3 period/4] plus capacitance times VCTRL's change
+# over that window. Cycles come from loop::pump_cycles.
+proc pump::net_charges {cycles times vctrl period capacitance} {
+    if {![string is double -strict $capacitance] || $capacitance < 0} {
+        error "pump: a capacitance of '$capacitance' F"
+    }
+    if {[llength $times] != [llength $vctrl] || [llength $times] < 2} {
+        error "pump: times and VCTRL differ in length or are too short"
+    }
+    set charges [dict create]
+    dict for {n cycle} $cycles {
+        set from [expr {[dict get $cycle ref] - $period / 4}]
+        set to [expr {$from + $period}]
+        if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+            error "pump: cycle $n lies outside the run"
+        }
+        set change [expr {[pump::value_at $times $vctrl $to] - [pump::value_at $times $vctrl $from]}]
+        dict set charges $n [expr {[dict get $cycle charge] + $capacitance * $change}]
+    }
+    return $charges
+}
+
+proc pump::value_at {times values t} {
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 $times v1 $values {
+        if {$t1 >= $t} {
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    error "pump: time $t s lies outside the run"
 }

@@ -103,3 +103,83 @@ test pump-edge-1 {pulse width of a 200 ps pulse, rising and falling edges not sw
 test pump-edge-2 {no edge in the window fails} -body {
     pump::edge {0 1e-9 2e-9} {0 0 0} 0.9 0 2e-9
 } -returnCodes error -match glob -result {*no rising edge*}
+
+test pump-step-1 {a 70 mV kick above a 0.8 V level is read as 70 mV} -body {
+    lassign [sampled {0.8 + ($t > 8e-9 && $t < 9e-9 ? 0.07 : 0.0)}] times values
+    format %.1f [expr {[pump::step_peak $times $values 6e-9 4e-9 8e-9] * 1e3}]
+} -result 70.0
+
+test pump-step-2 {a dip counts as much as a rise} -body {
+    lassign [sampled {0.8 - ($t > 8e-9 && $t < 9e-9 ? 0.033 : 0.0)}] times values
+    format %.1f [expr {[pump::step_peak $times $values 6e-9 4e-9 8e-9] * 1e3}]
+} -result 33.0
+
+test pump-step-3 {a window past the run fails} -body {
+    lassign [sampled {0.8}] times values
+    pump::step_peak $times $values 10e-9 4e-9 8e-9
+} -returnCodes error -match glob -result {*outside the run}
+
+test pump-spread-1 {first against tenth is taken of the tenth, in either order} -body {
+    list [format %.2f [pump::spread_pct 300e-6 400e-6]] [format %.2f [pump::spread_pct 400e-6 300e-6]]
+} -result {25.00 33.33}
+
+test pump-spread-2 {a garbled cycle fails} -body {
+    pump::spread_pct 300e-6 {}
+} -returnCodes error -match glob -result {*not a number}
+
+test pump-held-1 {a cycle 5% under and 5% over the held current both read 5%} -body {
+    list [format %.2f [pump::held_pct 380e-6 400e-6]] [format %.2f [pump::held_pct 420e-6 400e-6]]
+} -result {5.00 5.00}
+
+test pump-held-2 {a held current of zero fails} -body {
+    pump::held_pct 380e-6 0
+} -returnCodes error -match glob -result {*held current*}
+
+test pump-saturation-1 {margins of a unit and a steering device, signs of PMOS values ignored} -body {
+    set margins [pump::saturation -0.163 -0.098 -0.219 -0.169]
+    list [format %.3f [dict get $margins unit]] [format %.3f [dict get $margins steer]] [format %.3f [dict get $margins spare]]
+} -result {0.065 0.050 0.115}
+
+test pump-saturation-2 {a device out of saturation gives a negative margin} -body {
+    format %.3f [dict get [pump::saturation 0.10 0.15 0.30 0.12] unit]
+} -result -0.050
+
+test pump-saturation-3 {a missing value fails} -body {
+    pump::saturation 0.10 0.15 0.30 {}
+} -returnCodes error -match glob -result {*not a number}
+
+test pump-beyond-1 {charge positive at every offset puts the zero below the range, negative above it} -body {
+    set offsets {-80e-12 -40e-12 0 40e-12 80e-12}
+    list [pump::beyond_range $offsets {1e-15 2e-15 3e-15 4e-15 5e-15}] \
+        [pump::beyond_range $offsets {-5e-15 -4e-15 -3e-15 -2e-15 -1e-15}]
+} -result {-80e-12 80e-12}
+
+test pump-beyond-2 {a charge that crosses zero is not beyond the range} -body {
+    pump::beyond_range {-40e-12 0 40e-12} {-1e-15 1e-15 2e-15}
+} -returnCodes error -match glob -result {*changes sign*}
+
+test pump-beyond-3 {a garbled charge fails} -body {
+    pump::beyond_range {-40e-12 0 40e-12} {1e-15 {} 2e-15}
+} -returnCodes error -match glob -result {*not a number}
+
+test pump-net-1 {a cycle whose VCTRL rises 50 mV on 0.2 pF gets 10 fC back} -body {
+    lassign [sampled {0.9 + ($t > 4e-9 ? 0.05 : 0.0)}] times values
+    set cycles [dict create 1 [dict create ref 3e-9 charge 80e-15]]
+    format %.1f [expr {[dict get [pump::net_charges $cycles $times $values 4e-9 0.2e-12] 1] * 1e15}]
+} -result 90.0
+
+test pump-net-2 {a falling VCTRL takes charge off} -body {
+    lassign [sampled {0.9 - ($t > 4e-9 ? 0.05 : 0.0)}] times values
+    set cycles [dict create 1 [dict create ref 3e-9 charge -80e-15]]
+    format %.1f [expr {[dict get [pump::net_charges $cycles $times $values 4e-9 0.2e-12] 1] * 1e15}]
+} -result -90.0
+
+test pump-net-3 {a cycle past the run fails} -body {
+    lassign [sampled {0.9}] times values
+    pump::net_charges [dict create 1 [dict create ref 14e-9 charge 0.0]] $times $values 4e-9 0.2e-12
+} -returnCodes error -match glob -result {*outside the run}
+
+test pump-net-4 {a negative capacitance fails} -body {
+    lassign [sampled {0.9}] times values
+    pump::net_charges [dict create 1 [dict create ref 3e-9 charge 0.0]] $times $values 4e-9 -1e-12
+} -returnCodes error -match glob -result {*capacitance*}
