@@ -204,6 +204,73 @@ Detector, pump and filter
   followers (the pair's tail at 0.05 V), an 8/1 diode on the sink copy's drain (in triode), a replica
   steering device of 80 um over 65 units (PSR 88 mV under PS) and four-unit tails with smaller outputs
   (the rails drifted through the 97 ns charge run).
+- **Pump, attempt 5** (attempt 4 in the cell, adopted). The steering devices are 200 um PMOS and 100 um
+  NMOS at L = 0.25 (20/0.25, two fingers, ten and five times) on source units of 24/0.5, and EN steers
+  both arrays into VD through NAND and NOR gates while every unit keeps running (design review, U2 and
+  U5). Each rail is a diode copy of the steering device at the code 15 density on two units and a
+  res_high_po strip (PS at about VDD - 0.22 V and NS at about 0.23 V), held by a flipped follower whose
+  LVT shunt takes the drivers' charge, with 20 pF of MIM on VCBP and 10 pF on VCBN. The rails draw 141
+  and 114 uA at rest at tt and ss, their DC output resistance is about 10 ohm (VCBP 1.5 mV higher in lock
+  with 153 uA more in its shunt), and each still swings 28 to 33 mV inside a cycle, since a steering
+  gate moves about 0.6 pC onto its rail at every edge (pump bench, signoff sim, 2026-12-24). A few mV
+  would take about 100 pF a rail. The top code at the window ends leaves 43 to 84 mV beyond each
+  saturation voltage and 125 to 127 mV beyond both at ss, and 62 to 95 mV and 149 to 172 mV at tt (same
+  runs), so both saturation voltages and 50 mV fit in 0.4 V.
+- The static error of Pump, attempt 5 read 51.6 to 56.7 ps at ss against 5.7 to 10.2 ps at tt (pump
+  bench, signoff sim, 2026-12-24). The source side's turn-on driver pulls the gate down to VCBP with its
+  body at VSS, so at ss its edge came 60 ps later after UP than at tt, against 29 ps on the sink side,
+  and the source's share of each UP pulse was about 40 ps shorter than at tt (charge deck of the bench
+  at mid window, scratch, 2026-12-24). The two turn-on drivers are 30/0.15 LVT, and the same deck gives
+  -7.9, 12.3 and -11.5 ps at tt, ss and ff (-13.1, -0.6 and -14.1 ps at 40 um). The bench reads -3.2
+  to -7.8 ps at tt and 14.3 to 18.9 ps at ss (signoff sim, 2026-12-24).
+- Open: the train rows of Pump, attempt 5 (figures in signoff/pending). What is left is the pump's own
+  capacitance on VCTRL, not its history. At the pin it is 174.6 fF at tt and 185.4 fF at ss (AC current
+  at 100 MHz, idle, pump bench, signoff sim, 2026-12-24), mostly the drains and overlap of the two
+  steering devices on VCTRL, and it takes back C times VCTRL's change over each cycle, which the fit
+  reads as pump charge. In a code 8 lead train at mid window, tt, VCTRL rises 45 mV over the first
+  cycle and under 10 mV by the tenth. Fitted against that change over the ten cycles, the lead charge is
+  92.0 fC less 0.208 pF times the change with a worst residual of 1.1 fC, and the lag charge -101.6 fC
+  less 0.164 pF times it within 0.8 fC, while the pin charge moved 5.7% (up) and 9.8% (down) from the
+  first to the tenth cycle (one-copy train deck at 5 ps, scratch, 2026-12-24). NS's swing of about
+  0.14 V and the rails' ripple repeat in every cycle and leave no more than that residual. A model that counts the
+  pump's capacitance in VCTRL's sees the returned charge, which the bench prints as
+  train_net_first_tenth_pct and train_net_held_pct beside the rows. Pin charge within 5% would need
+  under about 0.06 pF of pump on VCTRL, which steering devices sized for U5 cannot give. At mid window,
+  code 8, the pin charge spreads 7.6% at tt and 12.9% at ss from the first to the tenth cycle and lies
+  up to 12.2% and 13.2% under the held train, while the returned charge spreads 2.3% and 1.2% and lies
+  within 4.3% and 3.6% of it (pump bench, signoff sim, 2026-12-24).
+- Open: the trains at the window ends leave the window. Each train moves VCTRL about 0.2 V, since ten
+  cycles of 90 fC pass through the filter resistor, so at code 8, tt, the lead train from VDD - 0.4 V
+  reaches 1.586 V and the lag train from 0.4 V falls to 0.254 V (pump bench, signoff sim, 2026-12-24).
+  There the top of the stack leaves saturation, and the worst of both rows comes from those cycles (the
+  tenth lead cycle at VDD - 0.4 V delivers 273.7 against 365.7 uA held at tt). Trains at the window
+  ends that stay inside it (a lead train ending at VDD - 0.4 V and a lag train ending at 0.4 V) are not
+  built yet.
+- Open: enabling Pump, attempt 5 moves PB by 5.9 mV and IU by 4.3 mV (70 and 33 mV before), but VCBP
+  rises 50 mV and VCBN falls 70 mV over the first 16 ns and both settle within about 40 ns, since the
+  drivers start switching only when EN rises and each rail's shunt steps from about 20 to 170 uA (copy
+  of the bench's step run at tt, scratch, 2026-12-24). A change from code 7 to 8 moves PB by 15.4 mV
+  and IU by 6.3 mV, and from 7 to 15 by 20.1 and 11.4 mV (same run). The disabled pump sinks 0.08 nA
+  from VCTRL at V_mid there, so the 0.9 uA that the loop bench's twin sees with the pump off (design
+  review, T15) does not come from the pump.
+- On Pump, attempt 5 the follower's standing error costs almost no static error (design review, U4).
+  With VD held 10 mV under and over VCTRL by an ideal source at mid window, tt, the static error read
+  -7.40 and -8.11 ps against -7.82 ps with the follower free, about 0.04 ps a mV against about 1.5 ps a
+  mV through the transmission gates (copy of the bench's charge run, scratch, 2026-12-24; 0.03 ps a mV
+  before the LVT turn-on drivers). The 16 mismatch samples were not run on it.
+- Open: the cold crossings (design review, U9). At VDD - 0.4 V the charge deck of the bench gives
+  -19.4 ps at ff, 1.89 V, -40 C and -46.0 ps at ss, 1.71 V, -40 C, both with resistors and capacitors
+  high (one copy, nominal, scratch, 2026-12-24), against 12.3 ps at ss, 125 C. The source's and the
+  sink's paths switch on through logic of opposite polarity (a series PMOS pull-up before the source
+  driver, a series NMOS pull-down before the sink driver), so the difference of their on and off delays
+  follows the NMOS to PMOS skew over process and temperature. make pump-cold runs both crossings with
+  16 samples each (signoff/crossings/pump_cold.toml, the bench's crossing mode), and has not been run.
+- The pump bench at the 5 ps step of the loop costs about 100 CPU-minutes a corner (two held and two
+  train runs of three copies at 14 and 25 minutes each, the steady run 3 minutes, the charge run 4), so
+  its time-out is 120 minutes (signoff sim, 2026-12-24). The charge run keeps 10 ps, since at 5 ps its
+  three offsets at tt moved 0.35 to 0.42 ps, and a mismatch sample (delay and charge runs only) costs
+  about 4 minutes. At 10 ps the code 8 train at mid window read q10 372.2 uA (up) against 353.9 uA at
+  5 ps in a one-copy deck, so the trains cannot take the longer step.
 - The source left saturation at the top of the window (design review, T2). At code 15 and VDD - 0.4 V
   the transmission gates' PMOS halves (16/0.15) dropped 0.20 V and left the array 23 to 28 mV above
   saturation at tt, ss and ff (pump bench, 2026-12-23). The PMOS halves are 40 um (20/0.15, two fingers,
