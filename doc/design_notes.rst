@@ -224,21 +224,21 @@ Detector, pump and filter
   -7.9, 12.3 and -11.5 ps at tt, ss and ff (-13.1, -0.6 and -14.1 ps at 40 um). The bench reads -3.2
   to -7.8 ps at tt and 14.3 to 18.9 ps at ss (signoff sim, 2026-12-24).
 - Open: the train rows of Pump, attempt 5 (figures in signoff/pending). What is left is the pump's own
-  capacitance on VCTRL, not its history. At the pin it is 174.6 fF at tt and 185.4 fF at ss (AC current
-  at 100 MHz, idle, pump bench, signoff sim, 2026-12-24), mostly the drains and overlap of the two
-  steering devices on VCTRL, and it takes back C times VCTRL's change over each cycle, which the fit
-  reads as pump charge. In a code 8 lead train at mid window, tt, VCTRL rises 45 mV over the first
-  cycle and under 10 mV by the tenth. Fitted against that change over the ten cycles, the lead charge is
-  92.0 fC less 0.208 pF times the change with a worst residual of 1.1 fC, and the lag charge -101.6 fC
-  less 0.164 pF times it within 0.8 fC, while the pin charge moved 5.7% (up) and 9.8% (down) from the
-  first to the tenth cycle (one-copy train deck at 5 ps, scratch, 2026-12-24). NS's swing of about
-  0.14 V and the rails' ripple repeat in every cycle and leave no more than that residual. A model that counts the
-  pump's capacitance in VCTRL's sees the returned charge, which the bench prints as
+  capacitance on VCTRL, not its history. At the pin it is 174.6 fF at tt and 185.4 fF at ss (AC
+  current at 100 MHz, idle, pump bench, signoff sim, 2026-12-24), mostly the drains and overlap of the
+  two steering devices on VCTRL, and it takes back C times VCTRL's change over each cycle, which the
+  fit reads as pump charge. In a code 8 lead train at mid window, tt, VCTRL rises 45 mV over the first
+  cycle and under 10 mV by the tenth. Fitted against that change over the ten cycles, the lead charge
+  is 92.0 fC less 0.208 pF times the change with a worst residual of 1.1 fC, and the lag charge -101.6
+  fC less 0.164 pF times it within 0.8 fC, while the pin charge moved 5.7% (up) and 9.8% (down) from
+  the first to the tenth cycle (one-copy train deck at 5 ps, scratch, 2026-12-24). NS's swing of about
+  0.14 V and the rails' ripple repeat in every cycle and leave no more than that residual. A model
+  that counts the pump's capacitance in VCTRL's sees the returned charge, which the bench prints as
   train_net_first_tenth_pct and train_net_held_pct beside the rows. Pin charge within 5% would need
-  under about 0.06 pF of pump on VCTRL, which steering devices sized for U5 cannot give. At mid window,
-  code 8, the pin charge spreads 7.6% at tt and 12.9% at ss from the first to the tenth cycle and lies
-  up to 12.2% and 13.2% under the held train, while the returned charge spreads 2.3% and 1.2% and lies
-  within 4.3% and 3.6% of it (pump bench, signoff sim, 2026-12-24).
+  under about 0.06 pF of pump on VCTRL, which steering devices sized for U5 cannot give. At mid
+  window, code 8, the pin charge spreads 7.6% at tt and 12.9% at ss from the first to the tenth cycle
+  and lies up to 12.2% and 13.2% under the held train, while the returned charge spreads 2.3% and 1.2%
+  and lies within 4.3% and 3.6% of it (pump bench, signoff sim, 2026-12-24).
 - Open: the trains at the window ends leave the window. Each train moves VCTRL about 0.2 V, since ten
   cycles of 90 fC pass through the filter resistor, so at code 8, tt, the lead train from VDD - 0.4 V
   reaches 1.586 V and the lag train from 0.4 V falls to 0.254 V (pump bench, signoff sim, 2026-12-24).
