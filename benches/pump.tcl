@@ -53,6 +53,8 @@ set train_offset 250e-12
 set train_cycles 10
 set train_hold 6
 set train_settle 5
+set held_settle 6
+set held_cycles 4
 set hold_ohm 100
 # The held and train runs, whose charges fit the model's pump, take the 5 ps maximum step of the
 # loop and its fits. The charge run reads a time, the offset of zero net charge, and keeps 10 ps,
@@ -91,34 +93,106 @@ proc has_cell {netlist cell} {
 }
 
 # A transient of the deck with its tran arguments, and the vectors it wrote.
-proc run_transient {name text arguments vectors} {
+proc transient_text {name text arguments vectors} {
     global folder
     set file [file join $folder $name.txt]
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "tran $arguments\nwrdata $file [join $vectors]\n.endc\n.end\n"
-    run_deck $name $text
-    if {[catch {wave::read $file} data]} {
+    return $text
+}
+proc run_transient {name text arguments vectors} {
+    run_deck $name [transient_text $name $text $arguments $vectors]
+    return [read_transient $name]
+}
+proc read_transient {name} {
+    global folder
+    if {[catch {wave::read [file join $folder $name.txt]} data]} {
         fail "$name: $data"
     }
     return $data
 }
 
-proc run_deck {name text} {
+proc write_deck {name text} {
     global folder
     set deck [file join $folder $name.sp]
     set f [open $deck w]
     puts $f $text
     close $f
+    return $deck
+}
+proc check_log {name} {
+    global folder
     set log [file join $folder $name.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        fail "ngspice failed on $name: $message (see $log)"
-    }
     set f [open $log]
     set output [read $f]
     close $f
     if {[regexp -line {^.*(Error|[Ii]nterrupted|[Tt]imestep too small).*$} $output line]} {
         fail "$name: $line"
     }
+}
+proc run_deck {name text} {
+    global folder
+    set deck [write_deck $name $text]
+    set log [file join $folder $name.log]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        fail "ngspice failed on $name: $message (see $log)"
+    }
+    check_log $name
+}
+
+# BACKGROUND RUNS
+# The long transients after the charge run do not depend on one another, so they are queued at
+# once and run at most 'parallel' at a time, one ngspice thread each; each figure waits for its
+# own deck.
+set parallel 3
+set queue {}
+set active 0
+set deck_events 0
+proc start_transient {name text arguments vectors} {
+    global queue deck_state
+    write_deck $name [transient_text $name $text $arguments $vectors]
+    set deck_state($name) queued
+    lappend queue $name
+    launch_queued
+}
+proc launch_queued {} {
+    global queue active parallel folder deck_state
+    while {$active < $parallel && [llength $queue] > 0} {
+        set queue [lassign $queue name]
+        set log [open [file join $folder $name.log] w]
+        set channel [open |[list ngspice -b [file join $folder $name.sp] 2>@1] r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list deck_output $channel $name $log]
+        set deck_state($name) running
+        incr active
+    }
+}
+proc deck_output {channel name log} {
+    global active deck_state deck_events
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close $log
+    fconfigure $channel -blocking 1
+    set deck_state($name) [expr {[catch {close $channel} message] ? "failed: $message" : "done"}]
+    incr active -1
+    launch_queued
+    incr deck_events
+}
+proc finish_transient {name} {
+    global deck_state deck_events folder
+    if {![info exists deck_state($name)]} {
+        fail "$name was never started"
+    }
+    while {$deck_state($name) in {queued running}} {
+        vwait deck_events
+    }
+    if {$deck_state($name) ne "done"} {
+        fail "ngspice failed on $name: [string range $deck_state($name) 8 end] (see [file join $folder $name.log])"
+    }
+    check_log $name
+    return [read_transient $name]
 }
 
 # REQUIRED CELLS
@@ -367,6 +441,175 @@ if {$sample} {
     exit 0
 }
 
+# LONG RUNS
+# Every later transient is queued here, the longest first, and read below in order.
+proc device_vector {instance device model quantity} {
+    return "@m.$instance.$device.msky130_fd_pr__$model\[$quantity\]"
+}
+if {$mode eq "rows"} {
+    # TRAINS
+    # Ten cycles of lead and ten of lag at each train code, from 0.4 V, V_mid and VDD - 0.4 V, one copy
+    # a point. In the trains VCTRL is free on the real filter with the oscillator on it; in the held
+    # runs a source holds VCTRL at the point, so each copy's drivers switch as in the trains while
+    # VCTRL stands still. REF and FB each pass through refbuf. The charge per cycle against the error
+    # at the detector pins is fitted by the loop and model benches' procedure, for the first and the
+    # tenth cycle of each train, and over every lead and lag cycle of the held run (review T1, U3).
+    proc train_offsets {} {
+        global train_hold train_settle train_cycles train_offset
+        set offsets [lrepeat [expr {$train_hold + $train_settle}] 0.0]
+        lappend offsets {*}[lrepeat $train_cycles $train_offset] {*}[lrepeat $train_settle 0.0] \
+            {*}[lrepeat $train_cycles [expr {-$train_offset}]] 0.0 0.0
+        return $offsets
+    }
+    # A held run has no oscillator to start and the same charge in every cycle, so its trains are
+    # shorter.
+    proc held_offsets {} {
+        global held_settle held_cycles train_offset
+        set offsets [lrepeat $held_settle 0.0]
+        lappend offsets {*}[lrepeat $held_cycles $train_offset] 0.0 0.0 \
+            {*}[lrepeat $held_cycles [expr {-$train_offset}]] 0.0 0.0
+        return $offsets
+    }
+    # offsets, first cycle read, first lead and lag cycles, and cycles a train
+    set schedules [dict create \
+        train [dict create offsets [train_offsets] first $train_hold lead_from [expr {$train_hold + $train_settle}] \
+            lag_from [expr {$train_hold + 2 * $train_settle + $train_cycles}] count $train_cycles] \
+        held [dict create offsets [held_offsets] first 2 lead_from $held_settle \
+            lag_from [expr {$held_settle + $held_cycles + 2}] count $held_cycles]]
+    set rail_vectors {}
+    foreach device {xmgp2 xmgn2} model {nfet_01v8_lvt pfet_01v8_lvt} {
+        lappend rail_vectors [device_vector xcp1 $device $model id]
+    }
+    foreach code $train_codes {
+        foreach run {train held} {
+            set offsets [dict get $schedules $run offsets]
+            set pwl "0 0"
+            set n 0
+            foreach offset $offsets {
+                set rise [expr {$start + $n * $period + $offset}]
+                set fall [expr {$rise + $period / 2}]
+                append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
+                incr n
+            }
+            set stop [expr {$start + [llength $offsets] * $period}]
+            set release [expr {$start + $train_hold * $period}]
+            set text "pump $run runs at code $code\n[supplies][trim_sources $code c]"
+            if {$run eq "train"} {
+                append text "[band_sources][list .include $vco_deck]\n"
+            }
+            append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 PWL($pwl)\n"
+            set saved {}
+            set ics {}
+            set k 0
+            foreach {point level} $points {
+                append text [front $k]
+                append text "rfbsrc$k fbsrc fbin$k 50\nxfbbuf$k vdd 0 fbin$k fb$k refbuf\n"
+                append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
+                append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k en [trim_nets c] iu$k out$k cp\nvm$k out$k vc$k 0\nxlpf$k vc$k 0 lpf\n"
+                if {$run eq "train"} {
+                    append text [oscillator_load $k vc$k]
+                    append text [release_hold hold$k vc$k $level $release]
+                    lappend ics "v(vc$k)=$level" "v(xlpf$k.zero)=$level" {*}[oscillator_ics $k]
+                } else {
+                    append text "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
+                }
+                lappend ics {*}[idle_detector $k]
+                lappend saved i(vm$k) v(ref$k) v(fb$k) v(vc$k) v(xcp$k.vd)
+                incr k
+            }
+            if {$run eq "held"} {
+                lappend saved v(xcp1.vcbp) v(xcp1.vcbn)
+                append text ".control\nsave all $rail_vectors\n.endc\n"
+            }
+            append text ".ic [join $ics]\n"
+            start_transient ${run}_code$code $text "1p $stop 0 $fit_step" [concat $saved [expr {$run eq "held" ? $rail_vectors : {}}]]
+        }
+    }
+
+    # ENABLE AND TRIM STEPS
+    # Three copies at V_mid with VCTRL held and FB at that point's static offset: one is enabled at
+    # step_at at the spur code, and two change code at step_at with EN high, from the reset code to
+    # the spur code and to the top code. The bias nodes PB and IU and the rails are read for their
+    # largest move against the mean before the step (review U2, U7).
+    set stop [expr {$step_at + $step_after}]
+    set mid [dict get $points mid]
+    set delay [expr {$start + [dict get $results mid drive]}]
+    set up [expr {$step_at + $edge}]
+    set text "pump enable and trim steps\n[supplies]"
+    append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 [pulse_wave $delay]\n"
+    append text "venstep enstep 0 PWL(0 0 $step_at 0 $up $vdd)\n"
+    append text [trim_sources $spur_code s]
+    foreach {from to} [list $reset_code $spur_code $reset_code $top_code] suffix {a b} {
+        foreach bit {3 2 1 0} {
+            set before [expr {(($from >> $bit) & 1) * $vdd}]
+            set after [expr {(($to >> $bit) & 1) * $vdd}]
+            append text "vt$bit$suffix t$bit$suffix 0 PWL(0 $before $step_at $before $up $after)\n"
+        }
+    }
+    set saved {}
+    set ics {}
+    foreach k {0 1 2} controls [list "enstep [trim_nets s]" "en [trim_nets a]" "en [trim_nets b]"] {
+        append text [front $k]
+        append text "rfbsrc$k fbsrc fb$k $source_ohm\n"
+        append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
+        append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k $controls iu$k out$k cp\nvm$k out$k vc$k 0\n"
+        append text "xlpf$k vc$k 0 lpf\nrhold$k vc$k hold$k 10\nvhold$k hold$k 0 $mid\n"
+        lappend saved v(xcp$k.pb) v(iu$k) v(xcp$k.vcbp) v(xcp$k.vcbn) i(vm$k)
+        lappend ics {*}[idle_detector $k]
+    }
+    append text ".ic [join $ics]\n"
+    start_transient steps $text "1p $stop 0 $load_step" $saved
+}
+
+# RIPPLE IN LOCK
+# Each copy runs free on its own filter, with the oscillator on VCTRL as in the loop (review L5)
+# and the pump at the spur code, FB at the static offset of that point. VCTRL is held at its
+# point while the oscillators start, then released for lock_cycles.
+set stop [expr {$start + ($ripple_hold + $lock_cycles) * $period}]
+set release [expr {$start + $ripple_hold * $period}]
+set text "pump ripple in lock\n[supplies][trim_sources $spur_code s][band_sources][list .include $vco_deck]\n"
+append text "vref refsrc 0 [pulse_wave $start]\n"
+set ics {}
+set saved {}
+set k 0
+foreach {point vctrl} $points {
+    set delay [expr {$start + [dict get $results $point drive]}]
+    append text [front $k]
+    append text "vfb$k fbsrc$k 0 [pulse_wave $delay]\nrfbsrc$k fbsrc$k fb$k $source_ohm\n"
+    append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
+    append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k en [trim_nets s] iu$k vc$k cp\n"
+    append text "xlpf$k vc$k 0 lpf\n"
+    append text [oscillator_load $k vc$k]
+    append text [release_hold hold$k vc$k $vctrl $release]
+    lappend ics "v(vc$k)=$vctrl" "v(xlpf$k.zero)=$vctrl" {*}[idle_detector $k] {*}[oscillator_ics $k]
+    lappend saved v(vc$k)
+    incr k
+}
+append text ".ic [join $ics]\n"
+start_transient ripple $text "1p $stop 0 $load_step" $saved
+
+# OSCILLATOR GAIN
+# Each oscillator runs gain_stop from an ideal control voltage at the fits' step, and its frequency
+# is read once it has settled, from gain_from (review L5; a 10 ns run had read 10 MHz/V).
+set text "oscillator gain at the three control voltages\n[supplies][list .include $vco_deck]\n[band_sources]"
+set saved {}
+set copy 0
+foreach {point vctrl} $points {
+    set low [expr {$point eq "high" ? $vctrl - 2 * $gain_step : $vctrl - ($point eq "mid" ? $gain_step : 0)}]
+    set high [expr {$low + 2 * $gain_step}]
+    foreach v [list $low $high] {
+        append text "vvc$copy vc$copy 0 $v\n"
+        append text [bias_block $copy iucp$copy ib$copy]
+        append text "riucp$copy iucp$copy 0 20k\n"
+        append text "ikick$copy 0 tp$copy PULSE(0 200u 0 10p 10p 100p 1)\n"
+        append text "xvco$copy vdd 0 tp$copy tn$copy vc$copy b3 b2 b1 b0 ib$copy vco\n"
+        lappend saved v(tp$copy) v(tn$copy)
+        incr copy
+    }
+    dict set results $point span [list $low $high]
+}
+start_transient gain $text "1p $gain_stop 0 $gain_max_step" $saved
+
 # The crossing mode reads the static error, the follower and the spur alone, as the cold
 # crossings need (design review, U9).
 if {$mode eq "rows"} {
@@ -401,9 +644,6 @@ if {$mode eq "rows"} {
     }
     # device figures: the top code's units and steering devices, and the rail generators' supply
     # branches of the reset code pump at mid window
-    proc device_vector {instance device model quantity} {
-        return "@m.$instance.$device.msky130_fd_pr__$model\[$quantity\]"
-    }
     set device_vectors {}
     for {set k 0} {$k < [llength $points] / 2} {incr k} {
         foreach {side unit steer model} {up xmp3 xmsu pfet_01v8 down xmn3 xmsd nfet_01v8} {
@@ -500,68 +740,11 @@ if {$mode eq "rows"} {
     puts [format "pin_capacitance_ff = %.1f" [expr {$pin_capacitance * 1e15}]]
 
     # TRAINS
-    # Ten cycles of lead and ten of lag at each train code, from 0.4 V, V_mid and VDD - 0.4 V, one copy
-    # a point. In the trains VCTRL is free on the real filter with the oscillator on it; in the held
-    # runs a source holds VCTRL at the point, so each copy's drivers switch as in the trains while
-    # VCTRL stands still. REF and FB each pass through refbuf. The charge per cycle against the error
-    # at the detector pins is fitted by the loop and model benches' procedure, for the first and the
-    # tenth cycle of each train, and over all ten cycles of the held run (review T1, U3).
-    proc train_offsets {} {
-        global train_hold train_settle train_cycles train_offset
-        set offsets [lrepeat [expr {$train_hold + $train_settle}] 0.0]
-        lappend offsets {*}[lrepeat $train_cycles $train_offset] {*}[lrepeat $train_settle 0.0] \
-            {*}[lrepeat $train_cycles [expr {-$train_offset}]] 0.0 0.0
-        return $offsets
-    }
-    set lead_from [expr {$train_hold + $train_settle}]
-    set lag_from [expr {$lead_from + $train_cycles + $train_settle}]
     set train_figures {}
-    set rail_vectors {}
-    foreach device {xmgp2 xmgn2} model {nfet_01v8_lvt pfet_01v8_lvt} {
-        lappend rail_vectors [device_vector xcp1 $device $model id]
-    }
     foreach code $train_codes {
-        set pwl "0 0"
-        set n 0
-        foreach offset [train_offsets] {
-            set rise [expr {$start + $n * $period + $offset}]
-            set fall [expr {$rise + $period / 2}]
-            append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
-            incr n
-        }
-        set stop [expr {$start + [llength [train_offsets]] * $period}]
-        set release [expr {$start + $train_hold * $period}]
         foreach run {held train} {
-            set text "pump $run runs at code $code\n[supplies][trim_sources $code c]"
-            if {$run eq "train"} {
-                append text "[band_sources][list .include $vco_deck]\n"
-            }
-            append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 PWL($pwl)\n"
-            set saved {}
-            set ics {}
-            set k 0
-            foreach {point level} $points {
-                append text [front $k]
-                append text "rfbsrc$k fbsrc fbin$k 50\nxfbbuf$k vdd 0 fbin$k fb$k refbuf\n"
-                append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
-                append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k en [trim_nets c] iu$k out$k cp\nvm$k out$k vc$k 0\nxlpf$k vc$k 0 lpf\n"
-                if {$run eq "train"} {
-                    append text [oscillator_load $k vc$k]
-                    append text [release_hold hold$k vc$k $level $release]
-                    lappend ics "v(vc$k)=$level" "v(xlpf$k.zero)=$level" {*}[oscillator_ics $k]
-                } else {
-                    append text "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
-                }
-                lappend ics {*}[idle_detector $k]
-                lappend saved i(vm$k) v(ref$k) v(fb$k) v(vc$k) v(xcp$k.vd)
-                incr k
-            }
-            if {$run eq "held"} {
-                lappend saved v(xcp1.vcbp) v(xcp1.vcbn)
-                append text ".control\nsave all $rail_vectors\n.endc\n"
-            }
-            append text ".ic [join $ics]\n"
-            set data [run_transient ${run}_code$code $text "1p $stop 0 $fit_step" [concat $saved [expr {$run eq "held" ? $rail_vectors : {}}]]]
+            dict with schedules $run {}
+            set data [finish_transient ${run}_code$code]
             set times [wave::column $data time]
             set level [expr {$vdd / 2}]
             set k 0
@@ -572,8 +755,8 @@ if {$mode eq "rows"} {
                 set errors {}
                 set charges {}
                 if {[catch {
-                    set cycles [loop::pump_cycles $times $current $ref_edges $fb_edges $start $period $train_hold \
-                        [expr {[llength [train_offsets]] - 2}]]
+                    set cycles [loop::pump_cycles $times $current $ref_edges $fb_edges $start $period $first \
+                        [expr {[llength $offsets] - 2}]]
                     dict for {n cycle} $cycles {
                         dict set errors $n [dict get $cycle error]
                         dict set charges $n [dict get $cycle charge]
@@ -585,7 +768,7 @@ if {$mode eq "rows"} {
                         lappend fits net1 [loop::pump_fit $errors $net $lead_from $lag_from 1] \
                             net10 [loop::pump_fit $errors $net $lead_from $lag_from 1 [expr {$train_cycles - 1}]]
                     } else {
-                        set fits [list held [loop::pump_fit $errors $charges $lead_from $lag_from $train_cycles]]
+                        set fits [list held [loop::pump_fit $errors $charges $lead_from $lag_from $count]]
                     }
                 } message]} {
                     fail "$run run at code $code, $point: $message"
@@ -620,7 +803,7 @@ if {$mode eq "rows"} {
             }
             if {$run eq "held"} {
                 # the rails of the mid-window copy over the last ten cycles, drivers switching
-                set to [expr {$start + ([llength [train_offsets]] - 2) * $period}]
+                set to [expr {$start + ([llength $offsets] - 2) * $period}]
                 set from [expr {$to - 10 * $period}]
                 foreach rail {vcbp vcbn} {
                     set values [wave::column $data v(xcp1.$rail)]
@@ -676,38 +859,7 @@ if {$mode eq "rows"} {
     puts [format "train_net_held_pct = %.2f" [pump::worst $helds]]
 
     # ENABLE AND TRIM STEPS
-    # Three copies at V_mid with VCTRL held and FB at that point's static offset: one is enabled at
-    # step_at at the spur code, and two change code at step_at with EN high, from the reset code to
-    # the spur code and to the top code. The bias nodes PB and IU and the rails are read for their
-    # largest move against the mean before the step (review U2, U7).
-    set stop [expr {$step_at + $step_after}]
-    set mid [dict get $points mid]
-    set delay [expr {$start + [dict get $results mid drive]}]
-    set up [expr {$step_at + $edge}]
-    set text "pump enable and trim steps\n[supplies]"
-    append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 [pulse_wave $delay]\n"
-    append text "venstep enstep 0 PWL(0 0 $step_at 0 $up $vdd)\n"
-    append text [trim_sources $spur_code s]
-    foreach {from to} [list $reset_code $spur_code $reset_code $top_code] suffix {a b} {
-        foreach bit {3 2 1 0} {
-            set before [expr {(($from >> $bit) & 1) * $vdd}]
-            set after [expr {(($to >> $bit) & 1) * $vdd}]
-            append text "vt$bit$suffix t$bit$suffix 0 PWL(0 $before $step_at $before $up $after)\n"
-        }
-    }
-    set saved {}
-    set ics {}
-    foreach k {0 1 2} controls [list "enstep [trim_nets s]" "en [trim_nets a]" "en [trim_nets b]"] {
-        append text [front $k]
-        append text "rfbsrc$k fbsrc fb$k $source_ohm\n"
-        append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
-        append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k $controls iu$k out$k cp\nvm$k out$k vc$k 0\n"
-        append text "xlpf$k vc$k 0 lpf\nrhold$k vc$k hold$k 10\nvhold$k hold$k 0 $mid\n"
-        lappend saved v(xcp$k.pb) v(iu$k) v(xcp$k.vcbp) v(xcp$k.vcbn) i(vm$k)
-        lappend ics {*}[idle_detector $k]
-    }
-    append text ".ic [join $ics]\n"
-    set data [run_transient steps $text "1p $stop 0 $load_step" $saved]
+    set data [finish_transient steps]
     set times [wave::column $data time]
     foreach k {0 1 2} name [list enable code_${reset_code}_$spur_code code_${reset_code}_$top_code] {
         foreach node [list pb vcbp vcbn] vector [list v(xcp$k.pb) v(xcp$k.vcbp) v(xcp$k.vcbn)] {
@@ -724,31 +876,7 @@ if {$mode eq "rows"} {
 }
 
 # RIPPLE IN LOCK
-# Each copy runs free on its own filter, with the oscillator on VCTRL as in the loop (review L5)
-# and the pump at the spur code, FB at the static offset of that point. VCTRL is held at its
-# point while the oscillators start, then released for lock_cycles.
-set stop [expr {$start + ($ripple_hold + $lock_cycles) * $period}]
-set release [expr {$start + $ripple_hold * $period}]
-set text "pump ripple in lock\n[supplies][trim_sources $spur_code s][band_sources][list .include $vco_deck]\n"
-append text "vref refsrc 0 [pulse_wave $start]\n"
-set ics {}
-set saved {}
-set k 0
-foreach {point vctrl} $points {
-    set delay [expr {$start + [dict get $results $point drive]}]
-    append text [front $k]
-    append text "vfb$k fbsrc$k 0 [pulse_wave $delay]\nrfbsrc$k fbsrc$k fb$k $source_ohm\n"
-    append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
-    append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k en [trim_nets s] iu$k vc$k cp\n"
-    append text "xlpf$k vc$k 0 lpf\n"
-    append text [oscillator_load $k vc$k]
-    append text [release_hold hold$k vc$k $vctrl $release]
-    lappend ics "v(vc$k)=$vctrl" "v(xlpf$k.zero)=$vctrl" {*}[idle_detector $k] {*}[oscillator_ics $k]
-    lappend saved v(vc$k)
-    incr k
-}
-append text ".ic [join $ics]\n"
-set data [run_transient ripple $text "1p $stop 0 $load_step" $saved]
+set data [finish_transient ripple]
 set times [wave::column $data time]
 set from [expr {$start + ($ripple_hold + $lock_cycles - $ripple_periods) * $period - $period / 4}]
 set k 0
@@ -763,26 +891,7 @@ puts [format "ripple_high_to_mid = %.2f" [expr {[dict get $results high ripple] 
 puts [format "ripple_low_to_mid = %.2f" [expr {[dict get $results low ripple] / [dict get $results mid ripple]}]]
 
 # OSCILLATOR GAIN
-# Each oscillator runs gain_stop from an ideal control voltage at the fits' step, and its frequency
-# is read once it has settled, from gain_from (review L5; a 10 ns run had read 10 MHz/V).
-set text "oscillator gain at the three control voltages\n[supplies][list .include $vco_deck]\n[band_sources]"
-set saved {}
-set copy 0
-foreach {point vctrl} $points {
-    set low [expr {$point eq "high" ? $vctrl - 2 * $gain_step : $vctrl - ($point eq "mid" ? $gain_step : 0)}]
-    set high [expr {$low + 2 * $gain_step}]
-    foreach v [list $low $high] {
-        append text "vvc$copy vc$copy 0 $v\n"
-        append text [bias_block $copy iucp$copy ib$copy]
-        append text "riucp$copy iucp$copy 0 20k\n"
-        append text "ikick$copy 0 tp$copy PULSE(0 200u 0 10p 10p 100p 1)\n"
-        append text "xvco$copy vdd 0 tp$copy tn$copy vc$copy b3 b2 b1 b0 ib$copy vco\n"
-        lappend saved v(tp$copy) v(tn$copy)
-        incr copy
-    }
-    dict set results $point span [list $low $high]
-}
-set data [run_transient gain $text "1p $gain_stop 0 $gain_max_step" $saved]
+set data [finish_transient gain]
 set times [wave::column $data time]
 set spurs {}
 set copy 0
