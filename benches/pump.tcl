@@ -53,8 +53,6 @@ set train_offset 250e-12
 set train_cycles 10
 set train_hold 6
 set train_settle 5
-set held_settle 6
-set held_cycles 4
 set hold_ohm 100
 # The held and train runs, whose charges fit the model's pump, take the 5 ps maximum step of the
 # loop and its fits. The charge run reads a time, the offset of zero net charge, and keeps 10 ps,
@@ -453,7 +451,7 @@ if {$mode eq "rows"} {
     # runs a source holds VCTRL at the point, so each copy's drivers switch as in the trains while
     # VCTRL stands still. REF and FB each pass through refbuf. The charge per cycle against the error
     # at the detector pins is fitted by the loop and model benches' procedure, for the first and the
-    # tenth cycle of each train, and over every lead and lag cycle of the held run (review T1, U3).
+    # tenth cycle of each train, and over all ten cycles of the held run (review T1, U3).
     proc train_offsets {} {
         global train_hold train_settle train_cycles train_offset
         set offsets [lrepeat [expr {$train_hold + $train_settle}] 0.0]
@@ -461,21 +459,14 @@ if {$mode eq "rows"} {
             {*}[lrepeat $train_cycles [expr {-$train_offset}]] 0.0 0.0
         return $offsets
     }
-    # A held run has no oscillator to start and the same charge in every cycle, so its trains are
-    # shorter.
-    proc held_offsets {} {
-        global held_settle held_cycles train_offset
-        set offsets [lrepeat $held_settle 0.0]
-        lappend offsets {*}[lrepeat $held_cycles $train_offset] 0.0 0.0 \
-            {*}[lrepeat $held_cycles [expr {-$train_offset}]] 0.0 0.0
-        return $offsets
+    # the held runs take the trains' own schedule: with six settling cycles and four-cycle trains the
+    # held charge at tt moved 4 to 10%, as the rails had not settled
+    set schedules [dict create]
+    foreach run {train held} {
+        dict set schedules $run [dict create offsets [train_offsets] first $train_hold \
+            lead_from [expr {$train_hold + $train_settle}] \
+            lag_from [expr {$train_hold + 2 * $train_settle + $train_cycles}] count $train_cycles]
     }
-    # offsets, first cycle read, first lead and lag cycles, and cycles a train
-    set schedules [dict create \
-        train [dict create offsets [train_offsets] first $train_hold lead_from [expr {$train_hold + $train_settle}] \
-            lag_from [expr {$train_hold + 2 * $train_settle + $train_cycles}] count $train_cycles] \
-        held [dict create offsets [held_offsets] first 2 lead_from $held_settle \
-            lag_from [expr {$held_settle + $held_cycles + 2}] count $held_cycles]]
     set rail_vectors {}
     foreach device {xmgp2 xmgn2} model {nfet_01v8_lvt pfet_01v8_lvt} {
         lappend rail_vectors [device_vector xcp1 $device $model id]
