@@ -30,7 +30,9 @@ set target [expr {$ratio * $reference}]
 set edge 50e-12
 set reference_ohm 50
 set control_ohm 1000
-set step_max 2.5e-12
+# 50 steps a 4 GHz cycle for every frequency, count and charge; the oscillator fits and the
+# transistor loop share it, so the model carries the trapezoidal rule's frequency error as well
+set step_max 5e-12
 set parallel 2
 # the reset code until calibration's code is known from the fits
 set reset_trim 7
@@ -121,7 +123,6 @@ set model_delay 10e-12
 set pump_ramp 1e-15
 set model_steps {2.5e-12 2.1e-12 1.7e-12}
 set model_points 3
-set model_watchdog 3600
 
 # jitter estimate: charge kicks on the tank at 200 steps a cycle, and .noise at bias points
 set kick_step 1.25e-12
@@ -272,9 +273,9 @@ proc run_all {decks {limit 0} {tolerant 0}} {
 # the run after model_points time points per maximum step of the run's length, and the run is
 # repeated with a shorter maximum step, which moves the time points.
 proc run_model {name arguments} {
-    global model_steps model_watchdog
+    global model_steps
     foreach step $model_steps {
-        set problem [run_all [list $name [model_deck {*}$arguments $step]] $model_watchdog 1]
+        set problem [run_all [list $name [model_deck {*}$arguments $step]] 0 1]
         if {$problem eq ""} {
             return
         }
@@ -1222,8 +1223,13 @@ puts [format "start_error_ps = %.1f" [expr {$start_error * 1e12}]]
 puts [format "decay_%d_pct = %.1f" $decay_cycles [expr {100 * [lindex $loop_errors $decay_cycles-1] / $start_error}]]
 puts [format "model_decay_%d_pct = %.1f" $decay_cycles [expr {100 * [lindex $model_errors $decay_cycles-1] / [lindex $model_errors 0]}]]
 puts [format "ratio_ppm = %.1f" $ratio_ppm]
-foreach {name errors} [list step $step_errors twin $twin_errors response $loop_errors model $model_errors] {
-    puts [format "last_slope_${name}_ps = %.2f" [expr {1e12 * [loop::last_slope $errors $ratio_cycles]}]]
+# The step run's drift over the ratio's cycles splits into the twin's and the response's
+if {[catch {loop::drift_parts $step_errors $twin_errors $model_errors $ratio_cycles $period} drift]} {
+    fail "drift: $drift"
+}
+foreach name {step twin response model} {
+    puts [format "last_slope_${name}_ps = %.2f" [expr {1e12 * [dict get $drift $name slope]}]]
+    puts [format "last_drift_${name}_ppm = %.1f" [dict get $drift $name ppm]]
 }
 puts [format "residual_step_run_pct = %.1f" [expr {100 * abs([lindex $step_errors end]) / $preset}]]
 puts [format "residual_pct = %.1f" [expr {100 * abs([lindex $loop_errors end]) / $preset}]]

@@ -509,6 +509,29 @@ proc loop::last_slope {values count} {
     return [lindex [loop::polyfit $xs $ys 1] 1]
 }
 
+# Oscillator frequency offset in ppm from a phase-error slope per reference cycle (FB less REF, s),
+# positive for a fast oscillator: FB that comes earlier each cycle means a shorter FB period.
+proc loop::slope_ppm {slope period} {
+    loop::require_numbers "slope and period" [list $slope $period]
+    if {$period <= 0 || abs($slope) >= $period / 2} {
+        error "loop: a slope of [format %.3g $slope] s a cycle on a [format %.3g $period] s period"
+    }
+    return [expr {-1e6 * $slope / $period}]
+}
+
+# Drift over the last count cycles of the step run, its twin, the step's own response (step less
+# twin) and the model, each as a dict of slope (s a cycle) and ppm. The step run's ppm is the
+# twin's plus the response's.
+proc loop::drift_parts {step twin model count period} {
+    set parts [dict create step $step twin $twin response [loop::response $step $twin] model $model]
+    set drift [dict create]
+    dict for {name errors} $parts {
+        set slope [loop::last_slope $errors $count]
+        dict set drift $name [dict create slope $slope ppm [loop::slope_ppm $slope $period]]
+    }
+    return $drift
+}
+
 # Detector error and pump charge of each cycle k from first to last of a pump run whose REF edges
 # are due at start + k period. The error is the FB edge less the REF edge, and the charge is the
 # current into VCTRL over the period from a quarter before the REF edge. Returns a dict of k to a

@@ -347,6 +347,52 @@ test loop-slope-2 {too few cycles or a garbled value fails} -body {
     list [catch {loop::last_slope {1 2} 3}] [catch {loop::last_slope {1 2 x} 3}]
 } -result {1 1}
 
+test loop-slope-ppm-1 {FB 4 ps later each 4 ns cycle is a slow oscillator, 1000 ppm} -body {
+    list [format %.1f [loop::slope_ppm 4e-12 4e-9]] [format %.1f [loop::slope_ppm -2e-12 4e-9]]
+} -result {-1000.0 500.0}
+
+test loop-slope-ppm-2 {a period and slope given the wrong way round, or garbled, fail} -body {
+    list [catch {loop::slope_ppm 4e-9 4e-12}] [catch {loop::slope_ppm x 4e-9}] [catch {loop::slope_ppm 1e-12 0}]
+} -result {1 1 1}
+
+# Ten cycles: the twin drifts 4 ps a cycle, the step run 6 (the response 2), the model -1.
+proc drift_run {} {
+    set step {}
+    set twin {}
+    set model {}
+    for {set k 0} {$k < 10} {incr k} {
+        lappend twin [expr {10e-12 + 4e-12 * $k}]
+        lappend step [expr {100e-12 + 6e-12 * $k}]
+        lappend model [expr {50e-12 - 1e-12 * $k}]
+    }
+    return [list $step $twin $model]
+}
+
+test loop-drift-1 {twin and response add up to the step run, each with its own sign} -body {
+    lassign [drift_run] step twin model
+    set drift [loop::drift_parts $step $twin $model 10 4e-9]
+    lmap name {step twin response model} {format %.0f [dict get $drift $name ppm]}
+} -result {-1500 -1000 -500 250}
+
+test loop-drift-2 {only the last cycles count} -body {
+    lassign [drift_run] step twin model
+    set drift [loop::drift_parts [list 900e-12 {*}$step] [list -900e-12 {*}$twin] [list 0 {*}$model] 10 4e-9]
+    format %.2f [expr {[dict get $drift twin slope] * 1e12}]
+} -result 4.00
+
+test loop-drift-3 {step and twin swapped turn the response over} -body {
+    lassign [drift_run] step twin model
+    set drift [loop::drift_parts $twin $step $model 10 4e-9]
+    format %.0f [dict get $drift response ppm]
+} -result 500
+
+test loop-drift-4 {a missing cycle or a garbled value fails} -body {
+    lassign [drift_run] step twin model
+    list [catch {loop::drift_parts [lrange $step 1 end] $twin $model 10 4e-9}] \
+        [catch {loop::drift_parts $step $twin [lrange $model 1 end] 10 4e-9}] \
+        [catch {loop::drift_parts $step [lreplace $twin 3 3 x] $model 10 4e-9}]
+} -result {1 1 1}
+
 # Pump run of three cycles at 4 ns: REF edges 50 ps after 1, 5 and 9 ns, FB 100 ps late, then 50 ps
 # early, then on time, and 10 uA flowing from 5.5 to 6.5 ns only.
 proc pump_run {} {
