@@ -156,32 +156,33 @@ LOCK rises at the end of the two acquisition windows.
 Trim table
 ----------
 
-==== ======= ============ ================ ===========
-Code I_cp uA Share of 400 Step from code-1 D range
-==== ======= ============ ================ ===========
-0    200     0.500                         84 and up
-1    230     0.575        15.0%            74 to 83
-2    260     0.650        13.0%            66 to 73
-3    290     0.725        11.5%            60 to 65
-4    320     0.800        10.3%            54 to 59
-5    350     0.875        9.4%             50 to 53
-6    380     0.950        8.6%             46 to 49
-7    410     1.025        7.9%             43 to 45
-8    440     1.100        7.3%             40 to 42
-9    470     1.175        6.8%             38 to 39
-10   500     1.250        6.4%             35 to 37
-11   530     1.325        6.0%             34
-12   560     1.400        5.7%             32 to 33
-13   590     1.475        5.4%             30 to 31
-14   620     1.550        5.1%             29
-15   650     1.625        4.8%             0 to 28
-==== ======= ============ ================ ===========
+==== ======= =============== ================ ===========
+Code I_cp uA Share of code 7 Step from code-1 D range
+==== ======= =============== ================ ===========
+0    165.00  0.488                            128 and up
+1    189.75  0.561           15.0%            113 to 127
+2    214.50  0.634           13.0%            101 to 112
+3    239.25  0.707           11.5%            91 to 100
+4    264.00  0.780           10.3%            83 to 90
+5    288.75  0.854           9.4%             76 to 82
+6    313.50  0.927           8.6%             70 to 75
+7    338.25  1.000           7.9%             65 to 69
+8    363.00  1.073           7.3%             61 to 64
+9    387.75  1.146           6.8%             57 to 60
+10   412.50  1.220           6.4%             54 to 56
+11   437.25  1.293           6.0%             51 to 53
+12   462.00  1.366           5.7%             48 to 50
+13   486.75  1.439           5.4%             46 to 47
+14   511.50  1.512           5.1%             44 to 45
+15   536.25  1.585           4.8%             0 to 43
+==== ======= =============== ================ ===========
 
-The plan asks for 0.5 to 1.6 times nominal in steps of at most 7.5%. The pump's legs (a 200 uA base and
-binary legs of 30, 60, 120 and 240 uA) give equal 30 uA steps, which are 7.5% only at 400 uA. Below code 8
-the steps are 7.9 to 15%, and the codes that calibration picks at tt (2 to 4) sit at 10 to 13%. No 4-bit
-trim can meet the plan as written, because 15 steps of 7.5% span only 2.96 to 1 against the 3.2 to 1 from
-0.5 to 1.6. Steps in equal ratio of about 8.1% would span it.
+The D ranges follow lib/calibration.tcl at the reset TRIM_TARGET.
+The plan asks for 0.5 to 1.6 times nominal in steps of at most 7.5%. The pump's legs (a 165 uA base and
+binary legs of 24.75, 49.5, 99 and 198 uA) give equal 24.75 uA steps, which are 7.5% only at 330 uA, so
+the steps are 7.9 to 15% below code 8. The codes that calibration picks (8 to 12 at every corner and
+reference) step by 5.7 to 7.3%. No 4-bit trim can meet the plan as written, because 15 steps of 7.5% span
+only 2.96 to 1 against the 3.2 to 1 from 0.5 to 1.6. Steps in equal ratio of about 8.1% would span it.
 
 Lock and loss of lock
 ---------------------

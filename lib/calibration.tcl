@@ -237,7 +237,7 @@ proc calibration::pump_current {code} {
     return [expr {($pump_base + $pump_step * $code) * $pump_unit}]
 }
 
-# The code whose pump current times the gain count D lies nearest the target (in 10 uA
+# The code whose pump current times the gain count D lies nearest the target (in 8.25 uA
 # times counts). A midpoint goes to the higher current, and D = 0 takes code 15.
 proc calibration::trim_code {gain {target ""}} {
     variable pump_base

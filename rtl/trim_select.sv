@@ -11,7 +11,7 @@ module trim_select (
     output logic        done
 );
 
-    // The pump gives (20 + 3 code) x 10 uA, so code k beats k - 1 once the product at their
+    // The pump gives (20 + 3 code) x 8.25 uA, so code k beats k - 1 once the product at their
     // midpoint, (37 + 6k) / 2 x gain, is no larger than the target. The products rise with k,
     // so one adder steps through them in 15 cycles. A gain of zero takes code 15.
     logic [19:0] product;
