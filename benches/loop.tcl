@@ -94,9 +94,6 @@ set pump_settle 10
 set pump_release 4
 set pump_hold_ohm 100
 set pump_start 1e-9
-# no oscillator in the pump run: at tt a 10 ps step moved the fitted currents by under 0.05%
-# from a 2.5 ps step, in a third of the time
-set pump_step 10e-12
 
 # loop: pre-run with the pump off to read the FB phase and the free-running frequency over
 # free_span once the oscillator has settled, then the step run and its twin, where the pump runs
@@ -121,7 +118,9 @@ set settle_sample 0.5e-9
 set model_edge_gain 25
 set model_delay 10e-12
 set pump_ramp 1e-15
-set model_steps {2.5e-12 2.1e-12 1.7e-12}
+# The model runs take the loop's step. At 2.5 ps the settling run at tt had not ended after 15 CPU
+# minutes, and at 5 ps it took 30 s for 2.46 million points.
+set model_steps {5e-12 4.2e-12 3.4e-12}
 set model_points 3
 
 # jitter estimate: charge kicks on the tank at 200 steps a cycle, and .noise at bias points
@@ -225,6 +224,30 @@ proc finished {channel name log} {
     incr running -1
 }
 
+# CPU time of each run, in the order run
+set run_cpu [dict create]
+
+# The children's user and system time on the last line the shell's times builtin wrote.
+proc run_seconds {name} {
+    global folder run_cpu
+    set f [open [file join $folder $name.log]]
+    set output [read $f]
+    close $f
+    set lines [regexp -all -inline -line {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} $output]
+    if {[llength $lines] != 10} {
+        fail "$name: no CPU time at the end of its log"
+    }
+    lassign [lrange $lines 5 end] -> user_minutes user system_minutes system
+    dict set run_cpu $name [expr {60 * ($user_minutes + $system_minutes) + $user + $system}]
+}
+
+proc print_run_cpu {} {
+    global run_cpu
+    dict for {name seconds} $run_cpu {
+        puts [format "cpu_s_%s = %.1f" $name $seconds]
+    }
+}
+
 proc stalled {channel name} {
     global failures
     lappend failures "$name: stalled"
@@ -245,7 +268,8 @@ proc run_all {decks {limit 0} {tolerant 0}} {
         puts $f $text
         close $f
         set log [open [file join $folder $name.log] w]
-        set channel [open "|ngspice -b [list $deck] 2>@1" r]
+        # the shell's times builtin closes the log with ngspice's own CPU time
+        set channel [open |[list sh -c {ngspice -b "$1" 2>&1; status=$?; times; exit $status} sh $deck] r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list finished $channel $name $log]
         set timers($name) [expr {$limit > 0 ? [after [expr {int($limit * 1000)}] [list stalled $channel $name]] : ""}]
@@ -259,6 +283,7 @@ proc run_all {decks {limit 0} {tolerant 0}} {
         if {$problem ne ""} {
             lappend failures $problem
         }
+        run_seconds $name
     }
     if {[llength $failures] > 0} {
         if {$tolerant} {
@@ -414,27 +439,25 @@ proc fit_deck {band name level} {
 # VCTRL without the filter, held through a large resistor and stepped by a bench current, in two
 # parts. Part oscillator: the oscillator with its loads; part loads: the pump (off) and vforce
 # (released) with their bias block. The two are in parallel on VCTRL, so their capacitances add, and the
-# pump and vforce, as many devices as the oscillator and its dividers, are not evaluated at the
-# oscillator's step. Their run has no oscillator and takes the pump run's step.
+# pump and vforce, as many devices as the oscillator and its dividers, are not evaluated in the
+# oscillator's runs.
 proc cap_deck {part band level current} {
-    global cap_hold_ohm cap_step_at cap_stop step_max pump_step folder
+    global cap_hold_ohm cap_step_at cap_stop step_max folder
     set text [preamble "loop control capacitance, $part, $level V [expr {$current > 0 ? "up" : "down"}]"]
     if {$part eq "oscillator"} {
         append text [oscillator_blocks $band] [idle_bias_outputs]
-        set step $step_max
     } else {
         append text "xbias vdd 0 en ib_vco ib_cml ib_buf iu_cp iu_vf bias\n"
         foreach port {ib_vco ib_cml ib_buf} {
             append text "r$port $port 0 5k\n"
         }
         append text [released_pump_and_force]
-        set step $pump_step
     }
     append text "vhold hold 0 $level\nrhold hold vctrl $cap_hold_ohm\n"
     append text "istep 0 vctrl pwl(0 0 $cap_step_at 0 [expr {$cap_step_at + 10e-12}] $current)\n"
     set name cap_${part}_[format %.3f $level]_[expr {$current > 0 ? "up" : "down"}]
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(vctrl)\n"
-    append text [tran_line $step $cap_stop]
+    append text [tran_line $step_max $cap_stop]
     append text "wrdata [file join $folder $name.txt] v(vctrl)\nrusage all\n.endc\n.end\n"
     return [list $name $text]
 }
@@ -483,7 +506,7 @@ proc pump_offsets {} {
 
 # Detector and pump into the filter and capacitance on VCTRL, through an ammeter.
 proc pump_deck {level capacitance} {
-    global trim period edge reference_ohm control_ohm pump_start pump_release pump_hold_ohm pump_step folder vdd
+    global trim period edge reference_ohm control_ohm pump_start pump_release pump_hold_ohm step_max folder vdd
     set text [preamble "loop pump from $level V"]
     append text [bits t $trim 4]
     append text "rcpen hi cp_en $control_ohm\n"
@@ -510,7 +533,7 @@ proc pump_deck {level capacitance} {
     append text ".ic v(vctrl)=$level v(xlpf.zero)=$level\n"
     set stop [expr {$pump_start + [llength [pump_offsets]] * $period}]
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append text "save v(refd) v(fbd) v(up) v(dn) i(vpump)\n" [tran_line $pump_step $stop]
+    append text "save v(refd) v(fbd) v(up) v(dn) i(vpump)\n" [tran_line $step_max $stop]
     append text "wrdata [file join $folder pump.txt] v(refd) v(fbd) v(up) v(dn) i(vpump)\nrusage all\n.endc\n.end\n"
     return $text
 }
@@ -570,8 +593,10 @@ set integrator xvco.xswing.vz
 if {[catch {
     set preset_setup [dict create header $header netlist $netlist root $root vdd $vdd integrator $integrator \
         divider_start [start_state::divider_ic $chain_files xdiv16 xdiv4 $vdd]]
+    set before [cpu_seconds]
     vco::run_decks $folder 1 [list preset [vco::preset_deck $preset_setup 8 $mid $control_ohm $preset_stop \
         $step_max $integrator [file join $folder preset.txt]]]
+    dict set run_cpu preset [expr {[cpu_seconds] - $before}]
     set data [wave::read [file join $folder preset.txt]]
     set amplitude_preset [loop::mean [wave::column $data time] [wave::column $data v($integrator)] \
         [expr {$preset_stop - $preset_span}] $preset_stop]
@@ -1068,6 +1093,7 @@ if {$mode eq "model"} {
     if {[catch {lrange [noise::filter_fit $setup "dec 1 1e3 1e4"] 1 end} filter_rc]} {
         fail "filter: $filter_rc"
     }
+    dict set run_cpu filter_rc [dict get $::noise::cpu filter]
 
     # Every reference of the table at its own band and code, then at the reset code.
     set cases {}
@@ -1096,6 +1122,9 @@ if {$mode eq "model"} {
     if {[catch {noise::jitter_inputs $setup $table_loop($reference)} json]} {
         fail "jitter: $json"
     }
+    dict for {name seconds} $::noise::cpu {
+        dict set run_cpu noise_$name $seconds
+    }
     set input [file join $folder jitter_input.json]
     set f [open $input w]
     puts $f $json
@@ -1113,6 +1142,7 @@ if {$mode eq "model"} {
     puts [format "settle_final_error_ps = %.2f" [expr {$final * 1e12}]]
     puts [string trim $budget]
     puts "jitter_ps = $jitter"
+    print_run_cpu
     puts [format "cpu_s = %.1f" [cpu_seconds]]
     exit 0
 }
@@ -1236,4 +1266,5 @@ puts [format "residual_pct = %.1f" [expr {100 * abs([lindex $loop_errors end]) /
 puts "correction_ok = $correction_ok"
 puts [format "agreement_pct = %.1f" $agreement]
 puts [format "power_mw = %.2f" [expr {$power * 1e3}]]
+print_run_cpu
 puts [format "cpu_s = %.1f" [cpu_seconds]]

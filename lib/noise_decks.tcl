@@ -518,15 +518,78 @@ proc noise::cpu_seconds {} {
 # One ngspice run at a time. A run that fails or writes no data fails the estimate.
 proc noise::run {setup name text} {
     set folder [dict get $setup folder]
-    set deck [file join $folder $name.sp]
-    set f [open $deck w]
-    puts $f $text
-    close $f
+    set deck [noise::write_deck $folder $name $text]
     set log [file join $folder $name.log]
     set before [noise::cpu_seconds]
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         error "noise: $name: ngspice failed: $message (see $log)"
     }
+    set data [noise::check_run $folder $name]
+    dict set ::noise::cpu $name [expr {[noise::cpu_seconds] - $before}]
+    return $data
+}
+
+# Two runs at once, each on its own thread; returns a dict from name to data. The shell's
+# times builtin ends each log with that run's own CPU time.
+proc noise::run_two {setup decks} {
+    set folder [dict get $setup folder]
+    set ::noise::running 0
+    set ::noise::failures {}
+    foreach {name text} $decks {
+        while {$::noise::running >= 2} {
+            vwait ::noise::running
+        }
+        set deck [noise::write_deck $folder $name $text]
+        set log [open [file join $folder $name.log] w]
+        set channel [open |[list sh -c {ngspice -b "$1" 2>&1; status=$?; times; exit $status} sh $deck] r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list noise::finished $channel $name $log]
+        incr ::noise::running
+    }
+    while {$::noise::running > 0} {
+        vwait ::noise::running
+    }
+    if {[llength $::noise::failures] > 0} {
+        error "noise: ngspice failed: [join $::noise::failures {; }]"
+    }
+    set results [dict create]
+    foreach {name text} $decks {
+        dict set results $name [noise::check_run $folder $name]
+        set f [open [file join $folder $name.log]]
+        set lines [regexp -all -inline -line {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [read $f]]
+        close $f
+        if {[llength $lines] != 10} {
+            error "noise: $name: no CPU time at the end of its log"
+        }
+        lassign [lrange $lines 5 end] -> user_minutes user system_minutes system
+        dict set ::noise::cpu $name [expr {60 * ($user_minutes + $system_minutes) + $user + $system}]
+    }
+    return $results
+}
+
+proc noise::finished {channel name log} {
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close $log
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend ::noise::failures "$name: $message"
+    }
+    incr ::noise::running -1
+}
+
+proc noise::write_deck {folder name text} {
+    set deck [file join $folder $name.sp]
+    set f [open $deck w]
+    puts $f $text
+    close $f
+    return $deck
+}
+
+proc noise::check_run {folder name} {
+    set log [file join $folder $name.log]
     set f [open $log]
     set output [read $f]
     close $f
@@ -543,9 +606,7 @@ proc noise::run {setup name text} {
     if {[regexp -line {^.*([Aa]borted|without convergence|[Ss]ingular matrix|[Tt]imestep too small|^Error).*$} $output line]} {
         error "noise: $name: $line (see $log)"
     }
-    set data [wave::read [file join $folder $name.txt]]
-    dict set ::noise::cpu $name [expr {[noise::cpu_seconds] - $before}]
-    return $data
+    return [wave::read [file join $folder $name.txt]]
 }
 
 # ESTIMATE
@@ -576,8 +637,10 @@ proc noise::jitter_inputs {setup fit} {
     set charge [dict get $setup kick_charge]
     set times [noise::kick_times [dict get $setup kick_first] $period $count]
     set stop [expr {[lindex $times end] + 3 * $period}]
-    set twin [noise::run $setup twin [noise::kick_deck $setup $times 0 $width $stop twin]]
-    set kicked [noise::run $setup kicked [noise::kick_deck $setup $times $charge $width $stop kicked]]
+    set runs [noise::run_two $setup [list twin [noise::kick_deck $setup $times 0 $width $stop twin] \
+        kicked [noise::kick_deck $setup $times $charge $width $stop kicked]]]
+    set twin [dict get $runs twin]
+    set kicked [dict get $runs kicked]
     set twin_times [wave::column $twin time]
     set twin_vd [wave::column $twin vd]
     lassign [noise::kick_response $twin_times $twin_vd [wave::column $kicked time] [wave::column $kicked vd] $times $width] frequency response
@@ -586,6 +649,13 @@ proc noise::jitter_inputs {setup fit} {
 
     # tank noise over the cycle before the first kick
     set points [noise::bias_points $twin_times [wave::column $twin v(tp)] [wave::column $twin v(tn)] $twin_vd [lindex $times 0] [dict get $setup bias_points]]
+    set decks {}
+    foreach point $points {
+        lassign $point position tp tn
+        set name tank_[format %02d [expr {[llength $decks] / 2}]]
+        lappend decks $name [noise::tank_deck $setup $tp $tn $frequency $name]
+    }
+    set runs [noise::run_two $setup $decks]
     set tank_positions {}
     set core {}
     set tail {}
@@ -593,7 +663,7 @@ proc noise::jitter_inputs {setup fit} {
     foreach point $points {
         lassign $point position tp tn
         set name tank_[format %02d [llength $tank_positions]]
-        set blocks [noise::by_block [noise::run $setup $name [noise::tank_deck $setup $tp $tn $frequency $name]] xvco]
+        set blocks [noise::by_block [dict get $runs $name] xvco]
         foreach block {xvco.xcore xvco.xswing xbias} {
             if {![dict exists $blocks $block] || [lindex [dict get $blocks $block] 0] <= 0} {
                 error "noise: $name gives no positive density for $block"
