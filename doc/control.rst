@@ -51,7 +51,7 @@ Address Name        Bits   Reset   Contents
 1       OVERRIDE    3:0    8       band used under manual override
 1       OVERRIDE    7:4    7       trim used under manual override
 2       THRESHOLD   9:0    255     search threshold, W_s less one
-3       TRIM_TARGET 15:0   2750    nominal product of pump current (8.25 uA units) and D
+3       TRIM_TARGET 15:0   2300    nominal product of pump current (8.25 uA units) and D
 4       STATUS      0      0       lock (read only)
 4       STATUS      1      0       sticky loss of lock; writing 1 clears it
 4       STATUS      2      0       error (read only)
@@ -118,12 +118,13 @@ period, four FB periods.
 
 The trim picks the code whose pump current times D lies nearest TRIM_TARGET. The pump gives
 (20 + 3 x code) x 8.25 uA, so code k wins over k - 1 once (37 + 6k) x D is at most twice the target. One
-adder steps through the fifteen products in 15 cycles. The target of 2750 puts tt at 250 MHz on code 9
-and every corner and reference from 245 to 255 MHz on codes 8 to 12, where one step is at most 6.8% of
-the current. This rests on D of 56, 60 and 61 at 245, 250 and 255 MHz in the model bench at tt
-(schematic fits of the regulated oscillator, 2026-12-23), and on the ss and ff D taken in the same
-proportion to tt as in that bench's runs before the regulated oscillator (50 to 55 at ss, 58 to 63 at
-ff). A D of zero, from a stopped FB, takes code 15.
+adder steps through the fifteen products in 15 cycles. The target of 2300 puts tt on codes 6, 6 and 5
+and ss on codes 9, 9 and 8 at 245, 250 and 255 MHz, with f_c of 3.9 to 4.3 MHz at both. This rests on D
+of 59, 60 and 64 at tt and 48, 49 and 51 at ss in the model bench at a 5 ps step (schematic fits with the
+saturated steering pump, 2026-12-24), with the model's pump scaled from its fitted code by the table.
+The codes in use step by 6.4 to 8.6% of their current, above the plan's 7.5% at tt, because the pump now delivers its held
+charge and the unit was sized for a pump that delivered about 0.77 of it. A smaller unit would bring tt
+back to the middle of the table (design review T3). A D of zero, from a stopped FB, takes code 15.
 
 TRIM takes the code on the edge after the trim ends, with the pump off and VCTRL still forced to V_mid,
 and both stay so for 13 CLK cycles after TRIM changes (204 ns at 63.75 MHz). A code change switches
@@ -159,30 +160,30 @@ Trim table
 ==== ======= =============== ================ ===========
 Code I_cp uA Share of code 7 Step from code-1 D range
 ==== ======= =============== ================ ===========
-0    165.00  0.488                            128 and up
-1    189.75  0.561           15.0%            113 to 127
-2    214.50  0.634           13.0%            101 to 112
-3    239.25  0.707           11.5%            91 to 100
-4    264.00  0.780           10.3%            83 to 90
-5    288.75  0.854           9.4%             76 to 82
-6    313.50  0.927           8.6%             70 to 75
-7    338.25  1.000           7.9%             65 to 69
-8    363.00  1.073           7.3%             61 to 64
-9    387.75  1.146           6.8%             57 to 60
-10   412.50  1.220           6.4%             54 to 56
-11   437.25  1.293           6.0%             51 to 53
-12   462.00  1.366           5.7%             48 to 50
-13   486.75  1.439           5.4%             46 to 47
-14   511.50  1.512           5.1%             44 to 45
-15   536.25  1.585           4.8%             0 to 43
+0    165.00  0.488                            107 and up
+1    189.75  0.561           15.0%            94 to 106
+2    214.50  0.634           13.0%            84 to 93
+3    239.25  0.707           11.5%            76 to 83
+4    264.00  0.780           10.3%            69 to 75
+5    288.75  0.854           9.4%             64 to 68
+6    313.50  0.927           8.6%             59 to 63
+7    338.25  1.000           7.9%             55 to 58
+8    363.00  1.073           7.3%             51 to 54
+9    387.75  1.146           6.8%             48 to 50
+10   412.50  1.220           6.4%             45 to 47
+11   437.25  1.293           6.0%             43 to 44
+12   462.00  1.366           5.7%             41 to 42
+13   486.75  1.439           5.4%             39 to 40
+14   511.50  1.512           5.1%             37 to 38
+15   536.25  1.585           4.8%             0 to 36
 ==== ======= =============== ================ ===========
 
 The D ranges follow lib/calibration.tcl at the reset TRIM_TARGET.
 The plan asks for 0.5 to 1.6 times nominal in steps of at most 7.5%. The pump's legs (a 165 uA base and
 binary legs of 24.75, 49.5, 99 and 198 uA) give equal 24.75 uA steps, which are 7.5% only at 330 uA, so
-the steps are 7.9 to 15% below code 8. The codes that calibration picks (8 to 12 at every corner and
-reference) step by 5.7 to 7.3%. No 4-bit trim can meet the plan as written, because 15 steps of 7.5% span
-only 2.96 to 1 against the 3.2 to 1 from 0.5 to 1.6. Steps in equal ratio of about 8.1% would span it.
+the steps are 7.9 to 15% below code 8, where calibration now picks tt. No 4-bit trim can meet the plan
+as written, because 15 steps of 7.5% span only 2.96 to 1 against the 3.2 to 1 from 0.5 to 1.6. Steps in
+equal ratio of about 8.1% would span it.
 
 Lock and loss of lock
 ---------------------

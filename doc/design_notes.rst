@@ -565,8 +565,9 @@ Behavioural model and loop bench
 - Open: the ratio rows read 1613.3, 712.2 and 336.0 ppm (limit 500) and the agreement 19.4, 39.6 and
   11.2% (limit 20) at tt, ss and ff (CI of cf9a3fe, 2026-12-23), from the pump's history-dependent
   charge and its enable kick (design review, L2, T1 and U1). The tt ratio met its row at 105.6 ppm with
-  trim code 4 (CI of bdd1d01, 2026-12-22) until the trim was recentred. The attempts below are loop
-  bench runs at tt unless noted.
+  trim code 4 (CI of bdd1d01, 2026-12-22) until the trim was recentred, and meets it again at 294.8 ppm
+  with an agreement of 15.3% on the saturated steering pump (Trim, attempt 1). ss and ff are open until
+  the loop bench runs there on that pump. The attempts below are loop bench runs at tt unless noted.
 - **Loop, attempt 1** (2026-12-21). The first 40-cycle loop locked underdamped at the reset trim, with a
   ratio of 1184 ppm, a residual of 34.2% and an agreement of 44%. VCTRL carried 1.27 pF of oscillator,
   pump and vforce besides the filter's 0.9 pF (C1/C2 about 16), f_c was 5.07 MHz (about 51 deg with the
@@ -648,6 +649,23 @@ Behavioural model and loop bench
   10 uA unit would take f_c to about 4.6 MHz at tt and 5.5 MHz at ff (calculated from the fits). The
   model bench at tt then picked codes 10, 9 and 8 at 245, 250 and 255 MHz, with f_c of 3.921, 3.952 and
   3.906 MHz, margins of 59.96, 59.33 and 60.04 deg and a worst step of 6.82% (2026-12-23, 1,262 CPU-s).
+- **Trim, attempt 1** (the trim refitted for the saturated steering pump, design review U6). The new pump
+  delivered 1.014 of its 8.25 uA table at tt and 0.854 at ss on the filter (model bench, signoff sim,
+  2026-12-24, 5 ps), against 0.775 and about 0.55 before, and with the target of 2750 the model crossed at
+  4.690 to 5.024 MHz at tt (bandwidth_high missed) and 4.826 to 4.961 MHz at ss with 54.43 deg. The term
+  of about 24% in favour of ss is R over the V_L to V_H span, 15.21 against 12.08 kohm/V (res_high_po 20%
+  high, the span 5% narrower). The current the pump delivers at a code is 0.842 of tt's at ss, because I_u
+  follows the resistor corner, and that cancels the resistor once the pump delivers its held charge. What
+  is left at ss is the narrower span (1.052), the slope at the lock point against the span's (0.987) and
+  the code's rounding (0.974), 1.019 together against 0.987 measured. The target is 2300, which puts tt on
+  codes 6, 6 and 5 and ss on 9, 9 and 8 at 245, 250 and 255 MHz, with f_c of 3.90 to 4.18 and 4.12 to 4.28
+  MHz and at least 57.8 and 57.0 deg (the margin script on those runs' fits, the pump scaled by the table
+  from its fitted code). T8's fixes were not needed for the margin. The codes at tt now step by 7.9 to
+  8.6%, above T3's 7.5%, until the pump's unit is made smaller. With this trim the loop bench at tt gave
+  294.8 ppm, a residual of 8.0% and an agreement of 15.3% (signoff sim, 2026-12-24, code 6). The twin
+  moved from -26.3 to -22.3 ps over the 40 cycles and drifted 26.5 ppm over the last ten, against -1123
+  ppm before, and the response drifted -302.7 ppm, so the pump's repair, not the trim, brought the ratio
+  back: code 6 delivers 319 uA, about what code 9 delivered on the old pump (300 uA).
 - The loop and model benches start every oscillator deck from the vco bench's amplitude preset
   (vco::preset_deck, band 8 at V_mid for 40 ns, 1.2147 V at tt), because the regulated core takes about
   30 ns to settle from DC. A first form stored the preset in the step's variable, shifted REF by 3.35 ns
@@ -674,6 +692,30 @@ Behavioural model and loop bench
   buffer 1,093 over 19 runs and the logic 108. The levers left are the loop's step and twin (about
   2,600 CPU-s a corner), the startup bench's 600 ns at 5 ps for a start over within 260 ns, and the fits
   that the model bench repeats.
+- The loop and model benches run every frequency, count and charge at a 5 ps maximum step, 50 steps a 4
+  GHz cycle, the fits and the whole loop alike, and so do the pump and pump-side capacitance runs and the
+  model runs (design review U1). Only the jitter kicks keep 1.25 ps. With the pump of the CI of cf9a3fe at
+  tt the loop bench moved from 1647.8 ppm, a residual of 13.7% and an agreement of 22.4% (signoff sim at
+  2.5 ps, 2026-12-23) to 1639.7 ppm, 13.2% and 21.5%, the power from 20.5 to 21.19 mW (the README's
+  table), and the sign stayed 1 (signoff sim, 2026-12-24), with D of 60 and code 9 as before. In the model
+  bench at tt f_c moved from 3.906 to 3.952 MHz to 3.717 to 3.985 MHz and the margin from 59.3 to 58.8 deg
+  (the margin script on that run's fits), and the settling time from 0.679 to 0.664 us (its settling deck
+  at 5 ps, scratch). ss and ff were not run on that pump. The settling run at 2.5 ps had not ended after
+  15 CPU-minutes, where at 5 ps it took 27 s.
+- CI cost at 5 ps (signoff sim at tt, 2026-12-24, each run's own CPU time from the shell's times). The
+  loop bench took 2,883 CPU-s and 27.4 minutes (pump at 10 ps, old pump) and 3,196 CPU-s and 30.4 minutes
+  on the new pump with every run at 5 ps, on a machine shared with other runs. The step and the twin took
+  902 and 884 s, the pre-run 236, the fits 317 over eight, the lag runs 206, the oscillator's capacitance
+  runs 284 over six, the pump side's 179 over six, the pump fit 105 and the amplitude preset 65. The model
+  bench took 1,608 CPU-s and 15.5 minutes at tt and 1,839 at ss: jitter kicks 484, fits 433 over fifteen,
+  capacitance 352, lag 141, pump 75, preset 49, settling 27 and the .noise decks 15. Loop and model come
+  to about 240 CPU-minutes over three corners if ss and ff cost what tt does, against 332 in the last CI,
+  not under 120. The step, twin and pre-run alone are about 100 CPU-minutes over three corners, since
+  every point of the whole loop (3,125 equations) costs 18.5 ms at 5 ps. What would cut them, not tried:
+  the step and the twin are the same deck for their first 80 ns or so and could continue one saved state
+  (ngspice snsave and snload, marked experimental), and the pump could be enabled earlier now that the
+  oscillator starts from the amplitude preset. The kicks and the tank's .noise decks now run two at a
+  time.
 
 Control logic
 -------------

@@ -5,9 +5,10 @@ namespace eval calibration {
     variable search_window 256
     variable gain_window 512
     variable threshold 255
-    # The pump gives (20 + 3 code) x 8.25 uA. The target puts tt at 250 MHz on code 9 and every
-    # corner and reference on codes 7 to 13, where a step is at most 7.5%.
-    variable trim_target 2750
+    # The pump gives (20 + 3 code) x 8.25 uA. With the pump delivering its held charge, the target
+    # puts f_c at 3.9 to 4.3 MHz at tt and ss from 245 to 255 MHz, on codes 5 and 6 at tt and 8 and
+    # 9 at ss, where a step is up to 9.4%.
+    variable trim_target 2300
     variable pump_unit 8.25e-6
     variable pump_base 20
     variable pump_step 3

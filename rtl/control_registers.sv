@@ -47,7 +47,7 @@ module control_registers (
             band_override <= 4'd8;
             trim_override <= 4'd7;
             threshold <= 10'd255;
-            trim_target <= 16'd2750;
+            trim_target <= 16'd2300;
             clear_lost <= 1'b0;
         end else begin
             restart <= write && address == CONTROL && write_data[1];
