@@ -6,8 +6,8 @@ namespace eval calibration {
     variable gain_window 512
     variable threshold 255
     # The pump gives (20 + 3 code) x 8.25 uA. With the pump delivering its held charge, the target
-    # puts f_c at 3.9 to 4.3 MHz at tt and ss from 245 to 255 MHz, on codes 5 and 6 at tt and 8 and
-    # 9 at ss, where a step is up to 9.4%.
+    # puts f_c at 3.9 to 4.3 MHz at every corner from 245 to 255 MHz, on codes 5 and 6 at tt and ff
+    # and 8 and 9 at ss, where a step is up to 8.6%.
     variable trim_target 2300
     variable pump_unit 8.25e-6
     variable pump_base 20
