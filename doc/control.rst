@@ -116,15 +116,15 @@ or sharing one FB count between the windows, leaves each window's end at a CLK e
 FB phase. A reciprocal count, CLK counted over a whole number of FB cycles, is quantised to one CLK
 period, four FB periods.
 
-The trim picks the code whose pump current times D lies nearest TRIM_TARGET. The pump gives
-(20 + 3 x code) x 8.25 uA, so code k wins over k - 1 once (37 + 6k) x D is at most twice the target. One
-adder steps through the fifteen products in 15 cycles. The target of 2300 puts tt on codes 6, 6 and 5,
-ss on 9, 9 and 8 and ff on 6, 5 and 5 at 245, 250 and 255 MHz, with f_c of 3.9 to 4.3 MHz at every
-corner. This rests on D of 59, 60 and 64 at tt, 48, 49 and 51 at ss and 62, 65 and 66 at ff in the model
-bench at a 5 ps step (schematic fits with the saturated steering pump, 2026-12-24).
-The codes in use step by 6.4 to 8.6% of their current, above the plan's 7.5% at tt and ff, because the pump now delivers its held
-charge and the unit was sized for a pump that delivered about 0.77 of it. A smaller unit would bring tt
-back to the middle of the table (design review T3). A D of zero, from a stopped FB, takes code 15.
+The trim picks the code whose pump current times D lies nearest TRIM_TARGET. The pump gives (20 + 3 x
+code) x 8.25 uA, so code k wins over k - 1 once (37 + 6k) x D is at most twice the target. One adder
+steps through the fifteen products in 15 cycles. The target of 2300 puts tt on codes 6, 6 and 5, ss on 9,
+9 and 8 and ff on 6, 5 and 5 at 245, 250 and 255 MHz, with f_c of 3.9 to 4.3 MHz at every corner. This
+rests on D of 59, 60 and 64 at tt, 48, 49 and 51 at ss and 62, 65 and 66 at ff in the model bench at a
+5 ps step (schematic fits with the saturated steering pump, 2026-12-24). The codes in use step by 6.4 to
+8.6% of their current, above the plan's 7.5% at tt and ff, because the pump now delivers its held charge
+and the unit was sized for a pump that delivered about 0.77 of it. A smaller unit would bring tt back to
+the middle of the table (design review T3). A D of zero, from a stopped FB, takes code 15.
 
 TRIM takes the code on the edge after the trim ends, with the pump off and VCTRL still forced to V_mid,
 and both stay so for 13 CLK cycles after TRIM changes (204 ns at 63.75 MHz). A code change switches
