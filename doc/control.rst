@@ -51,7 +51,7 @@ Address Name        Bits   Reset   Contents
 1       OVERRIDE    3:0    8       band used under manual override
 1       OVERRIDE    7:4    7       trim used under manual override
 2       THRESHOLD   9:0    255     search threshold, W_s less one
-3       TRIM_TARGET 15:0   2750    nominal product of pump current (8.25 uA units) and D
+3       TRIM_TARGET 15:0   2300    nominal product of pump current (8.25 uA units) and D
 4       STATUS      0      0       lock (read only)
 4       STATUS      1      0       sticky loss of lock; writing 1 clears it
 4       STATUS      2      0       error (read only)
@@ -116,14 +116,15 @@ or sharing one FB count between the windows, leaves each window's end at a CLK e
 FB phase. A reciprocal count, CLK counted over a whole number of FB cycles, is quantised to one CLK
 period, four FB periods.
 
-The trim picks the code whose pump current times D lies nearest TRIM_TARGET. The pump gives
-(20 + 3 x code) x 8.25 uA, so code k wins over k - 1 once (37 + 6k) x D is at most twice the target. One
-adder steps through the fifteen products in 15 cycles. The target of 2750 puts tt at 250 MHz on code 9
-and every corner and reference from 245 to 255 MHz on codes 8 to 12, where one step is at most 6.8% of
-the current. This rests on D of 56, 60 and 61 at 245, 250 and 255 MHz in the model bench at tt
-(schematic fits of the regulated oscillator, 2026-12-23), and on the ss and ff D taken in the same
-proportion to tt as in that bench's runs before the regulated oscillator (50 to 55 at ss, 58 to 63 at
-ff). A D of zero, from a stopped FB, takes code 15.
+The trim picks the code whose pump current times D lies nearest TRIM_TARGET. The pump gives (20 + 3 x
+code) x 8.25 uA, so code k wins over k - 1 once (37 + 6k) x D is at most twice the target. One adder
+steps through the fifteen products in 15 cycles. The target of 2300 puts tt on codes 6, 6 and 5, ss on 9,
+9 and 8 and ff on 6, 5 and 5 at 245, 250 and 255 MHz, with f_c of 3.9 to 4.3 MHz at every corner. This
+rests on D of 59, 60 and 64 at tt, 48, 49 and 51 at ss and 62, 65 and 66 at ff in the model bench at a
+5 ps step (schematic fits with the saturated steering pump, 2026-12-24). The codes in use step by 6.4 to
+8.6% of their current, above the plan's 7.5% at tt and ff, because the pump now delivers its held charge
+and the unit was sized for a pump that delivered about 0.77 of it. A smaller unit would bring tt back to
+the middle of the table (design review T3). A D of zero, from a stopped FB, takes code 15.
 
 TRIM takes the code on the edge after the trim ends, with the pump off and VCTRL still forced to V_mid,
 and both stay so for 13 CLK cycles after TRIM changes (204 ns at 63.75 MHz). A code change switches
@@ -156,32 +157,33 @@ LOCK rises at the end of the two acquisition windows.
 Trim table
 ----------
 
-==== ======= ============ ================ ===========
-Code I_cp uA Share of 400 Step from code-1 D range
-==== ======= ============ ================ ===========
-0    200     0.500                         84 and up
-1    230     0.575        15.0%            74 to 83
-2    260     0.650        13.0%            66 to 73
-3    290     0.725        11.5%            60 to 65
-4    320     0.800        10.3%            54 to 59
-5    350     0.875        9.4%             50 to 53
-6    380     0.950        8.6%             46 to 49
-7    410     1.025        7.9%             43 to 45
-8    440     1.100        7.3%             40 to 42
-9    470     1.175        6.8%             38 to 39
-10   500     1.250        6.4%             35 to 37
-11   530     1.325        6.0%             34
-12   560     1.400        5.7%             32 to 33
-13   590     1.475        5.4%             30 to 31
-14   620     1.550        5.1%             29
-15   650     1.625        4.8%             0 to 28
-==== ======= ============ ================ ===========
+==== ======= =============== ================ ===========
+Code I_cp uA Share of code 7 Step from code-1 D range
+==== ======= =============== ================ ===========
+0    165.00  0.488                            107 and up
+1    189.75  0.561           15.0%            94 to 106
+2    214.50  0.634           13.0%            84 to 93
+3    239.25  0.707           11.5%            76 to 83
+4    264.00  0.780           10.3%            69 to 75
+5    288.75  0.854           9.4%             64 to 68
+6    313.50  0.927           8.6%             59 to 63
+7    338.25  1.000           7.9%             55 to 58
+8    363.00  1.073           7.3%             51 to 54
+9    387.75  1.146           6.8%             48 to 50
+10   412.50  1.220           6.4%             45 to 47
+11   437.25  1.293           6.0%             43 to 44
+12   462.00  1.366           5.7%             41 to 42
+13   486.75  1.439           5.4%             39 to 40
+14   511.50  1.512           5.1%             37 to 38
+15   536.25  1.585           4.8%             0 to 36
+==== ======= =============== ================ ===========
 
-The plan asks for 0.5 to 1.6 times nominal in steps of at most 7.5%. The pump's legs (a 200 uA base and
-binary legs of 30, 60, 120 and 240 uA) give equal 30 uA steps, which are 7.5% only at 400 uA. Below code 8
-the steps are 7.9 to 15%, and the codes that calibration picks at tt (2 to 4) sit at 10 to 13%. No 4-bit
-trim can meet the plan as written, because 15 steps of 7.5% span only 2.96 to 1 against the 3.2 to 1 from
-0.5 to 1.6. Steps in equal ratio of about 8.1% would span it.
+The D ranges follow lib/calibration.tcl at the reset TRIM_TARGET.
+The plan asks for 0.5 to 1.6 times nominal in steps of at most 7.5%. The pump's legs (a 165 uA base and
+binary legs of 24.75, 49.5, 99 and 198 uA) give equal 24.75 uA steps, which are 7.5% only at 330 uA, so
+the steps are 7.9 to 15% below code 8, where calibration now picks tt. No 4-bit trim can meet the plan
+as written, because 15 steps of 7.5% span only 2.96 to 1 against the 3.2 to 1 from 0.5 to 1.6. Steps in
+equal ratio of about 8.1% would span it.
 
 Lock and loss of lock
 ---------------------
