@@ -271,6 +271,12 @@ Detector, pump and filter
   three offsets at tt moved 0.35 to 0.42 ps, and a mismatch sample (delay and charge runs only) costs
   about 4 minutes. At 10 ps the code 8 train at mid window read q10 372.2 uA (up) against 353.9 uA at
   5 ps in a one-copy deck, so the trains cannot take the longer step.
+- The pump bench's runs after the charge run do not depend on one another, so they are queued at once
+  and run three at a time, one ngspice thread each. At tt the bench then took 36 minutes wall for 5,717
+  CPU-s (signoff sim, 2026-12-24, on a machine shared with four other runs). Held runs of four-cycle
+  trains after six settling cycles, in place of the trains' own schedule, moved the held charge at tt by
+  4 to 10% (code 8 up 357.4 to 342.3 uA, code 15 down 565.2 to 595.5 uA) and doubled the rails' swing in
+  the read cycles, since the rails had not settled, so the held runs keep the trains' schedule.
 - The source left saturation at the top of the window (design review, T2). At code 15 and VDD - 0.4 V
   the transmission gates' PMOS halves (16/0.15) dropped 0.20 V and left the array 23 to 28 mV above
   saturation at tt, ss and ff (pump bench, 2026-12-23). The PMOS halves are 40 um (20/0.15, two fingers,

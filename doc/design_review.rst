@@ -237,7 +237,8 @@ them (T11 to T17). Figures in the status column are schematic runs of the named 
        (T14). Saturated steering devices in place of the switches, on ideal bias rails, gave 6.42 and
        4.43% at tt, 6.68 and 5.41% at ss and 4.01 and 6.51% at ff (hand-edited netlist). On
        transistor-level rail generators they gave 7.38 and 5.48%, 8.33 and 6.47% and 5.33 and 4.53%,
-       with the generators drawing 0.5 to 0.8 mA, so that form is not adopted either
+       with the generators drawing 0.5 to 0.8 mA, so that form is not adopted either. The saturated
+       steering pump is now in the cell (U3), with 15.78% and 29.56% at tt (pump bench, 2026-12-24)
    * - T2
      - The idle switch nodes sit 0.28 V above and 0.18 V below VCTRL at 414 uA, so the source has
        about 0.12 V at VDD - 0.4 V, and the ripple there is 22 mV at every corner.
@@ -375,8 +376,9 @@ them (T11 to T17). Figures in the status column are schematic runs of the named 
      - serious
      - none yet: the leak is not traced, and an earlier enable still left 73 to 304 ppm in the twin
      - loop bench, last_slope figures of the step, twin, response and model
-     - open (loop bench at tt). The fourth attempt on T1 kept CP_EN at the unit sources, so the
-       enable kick is unchanged; steering both arrays into VD while disabled is not tried
+     - open (loop bench at tt). The disabled pump now steers both arrays into VD and sinks 0.08 nA
+       from VCTRL at V_mid (pump bench at tt, 2026-12-24), so the 0.9 uA does not come from the pump;
+       its source is not traced. The enable kick on PB and IU is gone (U2)
    * - T16
      - The jitter budget's tank and varactor decks ran vco_core on the bias current, without its
        amplitude loop.
@@ -394,5 +396,120 @@ them (T11 to T17). Figures in the status column are schematic runs of the named 
      - none in the cells yet. A PMOS-input LVT comparator with a hold-off device on IB counted right
        at all 32 ss and ff crossing points in scratch decks (design notes, Oscillator)
      - crossing bench, start-up bench
-     - open: scratch decks only (schematic, 2026-12-23); whether the crossing bench's ss, -40 C
-       points on the cells in use are read with the clamp held has not been checked
+     - run in part: the crossing bench prints at each point whether the clamp released before the
+       swing is read, and a point read with it held gives no swing figure, so its rows fail. At tt
+       every point released within 0.8 to 15.0 ns (crossing bench, 2026-12-24); CI_T17. The
+       comparator itself is unchanged
+
+Review of the repairs
+---------------------
+
+The oscillator repairs and the pump attempts were read again after they landed, with a clean clone's CI,
+the pending list, the design notes and the RTL's enable sequence (U1 to U4 and U8), single runs of the
+pump and start-up benches at crossings the corners do not reach (U9 and U10), and the changed pump worked
+through by hand (U5 to U7). Figures in the status column are schematic runs of the named bench with
+``signoff sim`` on 2026-12-24 unless they name the CI of 20103c3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - U1
+     - lock_typical_ratio, met at 105.6 ppm with trim code 4, read about 1,600 ppm at tt once the trim
+       was recentred, and was moved into signoff/pending.
+     - serious
+     - The row leaves the pending list. The saturated steering pump (U3) and the trim refitted for it
+       (U6) bring it back.
+     - loop bench at tt in CI, with the twin's drift over the ratio's ten cycles printed beside the
+       response's
+     - run: 294.8 ppm at tt with trim code 6 (loop bench); CI_U1
+   * - U2
+     - EN opened series switches under every unit, so enabling kicked PB by 70 mV and IU by 33 mV for
+       about 100 ns, inside the loop bench's run.
+     - serious
+     - While EN is low both arrays steer into VD through the steering logic and every unit keeps
+       running.
+     - pump bench, PB, IU and rail steps at enable and at a code change; loop bench twin
+     - run: PB moves 5.9 mV and IU 4.3 to 4.9 mV at enable at tt, but VCBP and VCBN kick 72 and 92 mV
+       and settle in about 40 ns, because the drivers start switching with EN, so the pending key
+       pump_enable_transient stays open. Code 7 to 8 moves PB 15.4 mV and IU 6.3 mV
+   * - U3
+     - The saturated steering devices that cut the train spread to 7.4% stayed in a scratch netlist,
+       and 4 to 7 points were left on ideal rails.
+     - serious
+     - Saturated steering devices (200 um PMOS, 100 um NMOS at L = 0.25) in cp.sch with in-cell rails:
+       diode copies at the code 15 density held by flipped followers, about 10 ohm at DC, 20 and 10 pF
+       of MIM.
+     - pump bench, train rows at 0.4 V, V_mid and VDD - 0.4 V, codes 8 and 15, every corner
+     - open: first against tenth 15.78% and against the held train 29.56% at tt, worst at the window
+       ends, where each train moves VCTRL about 0.2 V past the window. At mid window 7.6 to 10.7% and
+       up to 14.7%. The rest is the pump's own 175 fF on VCTRL, which takes back C times VCTRL's
+       change in each cycle: counted in VCTRL it leaves 2.3 to 4.1% and 4.3 to 6.3% at mid window.
+       The rails still swing 28 to 33 mV in each cycle (about 0.6 pC a gate edge). CI_U3
+   * - U4
+     - The follower's offset set the mismatch rows: 19.8 mV and 51.6 ps over 16 samples, at about 1.5
+       ps a mV through the transmission gates.
+     - moderate
+     - Measure the cost again on the saturated steering pump before enlarging amplifier D.
+     - pump bench, 16 samples of static error and VD - VCTRL
+     - run: VD held 10 mV off VCTRL moves the static error about 0.04 ps a mV (scratch copy of the
+       charge run, tt). A sample whose charge keeps one sign over the offsets prints the range's end,
+       80 ps, which is a miss. CI_U4
+   * - U5
+     - At VDD - 0.4 V the PMOS steering device had about 0.15 V against 0.3 to 0.4 V of overdrive at
+       the top code, and the sink the same at 0.4 V.
+     - serious
+     - Source units 24/0.5 and steering devices of 200 and 100 um at L = 0.25, so both saturation
+       voltages and 50 mV fit in 0.4 V.
+     - pump bench, saturation margins of the top code at both window ends, every corner
+     - run: 149 and 172 mV beyond both saturation voltages at tt and 127 and 125 mV at ss. CI_U5
+   * - U6
+     - A linear pump raises f_c 1.23 times at tt and 1.73 times at ss with the old trim constant, and
+       a term of about 24% then favours ss.
+     - serious
+     - The 24% is R over the V_L to V_H span (res_high_po 20% high at ss, the span 5% narrower), which
+       the pump's own current, set by the same resistor, cancels once it delivers its held charge. The
+       trim target moved from 2750 to 2300; T8's fixes were not needed.
+     - model bench, bandwidth and phase margin rows at 245 and 255 MHz, every corner
+     - run: 3.90 to 4.18 MHz at tt, 4.12 to 4.28 at ss and 3.98 to 4.30 at ff, at least 57.8, 57.0 and
+       56.09 deg (model bench). CI_U6
+   * - U7
+     - The sequencer changed TRIM, CP_EN and VCTRL's release on one CLK edge.
+     - moderate
+     - The code is applied when it is chosen, and CP_EN rises 13 CLK cycles later.
+     - logic bench, order check in every case
+     - run: 47 cases, 0 failures; the old order, a shorter settle, no gate and a deleted line were each
+       caught in planted copies (21, 21, 1 and 46 failures, not committed). CI_U7
+   * - U8
+     - The README mixed runs, the design notes had grown to 1,142 lines and the pending reasons ran to
+       paragraphs.
+     - minor
+     - Notes cut to a failure, cause and fix each with labelled attempts; pending reasons give the best
+       figure, the run and the attempts; the README table comes from one CI.
+     - read at the next review
+     - done in the documents; not read by a reviewer yet
+   * - U9
+     - At ff, 1.89 V, -40 C and ss, 1.71 V, -40 C, each with resistors and capacitors high, the static
+       error under mismatch exceeded 40 ps in 11 and 4 of 16 samples.
+     - serious
+     - The saturated steering of U3 and U5 removes the gates' injection; ``make pump-cold`` runs both
+       crossings with 16 samples.
+     - make pump-cold, recorded in the design notes
+     - open: nominal -19.4 ps at ff cold and -46.0 ps at ss cold at VDD - 0.4 V (one copy, scratch),
+       since the source and sink paths switch on through logic of opposite polarity. make pump-cold
+       has not been run
+   * - U10
+     - The start-up bench could not read its figure at tt, 1.71 V, -40 C with resistors and capacitors
+       high, since its parts ended at fixed times while vforce still moved VCTRL.
+     - moderate
+     - Each part ends at least 300 cycles after its settling event, with VCTRL within 15 mV of V_mid;
+       a part that never settles fails. vforce's settling is set by its IU_VF bias and MID, not by C1.
+     - startup bench at the corners; the slow crossing by hand
+     - run: 297.0 ns start and 37.57 ns restart at the crossing (deck run by hand), 215.4 and 26.03 ns
+       at tt (startup bench). CI_U10
