@@ -398,7 +398,7 @@ them (T11 to T17). Figures in the status column are schematic runs of the named 
      - crossing bench, start-up bench
      - run in part: the crossing bench prints at each point whether the clamp released before the
        swing is read, and a point read with it held gives no swing figure, so its rows fail. At tt
-       every point released within 0.8 to 15.0 ns (crossing bench, 2026-12-24); CI_T17. The
+       every point released within 0.8 to 15.0 ns (crossing bench, 2026-12-24). The
        comparator itself is unchanged
 
 Review of the repairs
@@ -428,7 +428,7 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
        (U6) bring it back.
      - loop bench at tt in CI, with the twin's drift over the ratio's ten cycles printed beside the
        response's
-     - run: 294.8 ppm at tt with trim code 6 (loop bench); CI_U1
+     - run: 294.8 ppm at tt with trim code 6 (loop bench); the CI of 20103c3 is still running
    * - U2
      - EN opened series switches under every unit, so enabling kicked PB by 70 mV and IU by 33 mV for
        about 100 ns, inside the loop bench's run.
@@ -451,7 +451,7 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
        ends, where each train moves VCTRL about 0.2 V past the window. At mid window 7.6 to 10.7% and
        up to 14.7%. The rest is the pump's own 175 fF on VCTRL, which takes back C times VCTRL's
        change in each cycle: counted in VCTRL it leaves 2.3 to 4.1% and 4.3 to 6.3% at mid window.
-       The rails still swing 28 to 33 mV in each cycle (about 0.6 pC a gate edge). CI_U3
+       The rails still swing 28 to 33 mV in each cycle (about 0.6 pC a gate edge). The CI of 20103c3 is still running
    * - U4
      - The follower's offset set the mismatch rows: 19.8 mV and 51.6 ps over 16 samples, at about 1.5
        ps a mV through the transmission gates.
@@ -460,7 +460,7 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
      - pump bench, 16 samples of static error and VD - VCTRL
      - run: VD held 10 mV off VCTRL moves the static error about 0.04 ps a mV (scratch copy of the
        charge run, tt). A sample whose charge keeps one sign over the offsets prints the range's end,
-       80 ps, which is a miss. CI_U4
+       80 ps, which is a miss. The CI of 20103c3 is still running
    * - U5
      - At VDD - 0.4 V the PMOS steering device had about 0.15 V against 0.3 to 0.4 V of overdrive at
        the top code, and the sink the same at 0.4 V.
@@ -468,7 +468,7 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
      - Source units 24/0.5 and steering devices of 200 and 100 um at L = 0.25, so both saturation
        voltages and 50 mV fit in 0.4 V.
      - pump bench, saturation margins of the top code at both window ends, every corner
-     - run: 149 and 172 mV beyond both saturation voltages at tt and 127 and 125 mV at ss. CI_U5
+     - run: 149 and 172 mV beyond both saturation voltages at tt and 127 and 125 mV at ss. The CI of 20103c3 is still running
    * - U6
      - A linear pump raises f_c 1.23 times at tt and 1.73 times at ss with the old trim constant, and
        a term of about 24% then favours ss.
@@ -478,14 +478,14 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
        trim target moved from 2750 to 2300; T8's fixes were not needed.
      - model bench, bandwidth and phase margin rows at 245 and 255 MHz, every corner
      - run: 3.90 to 4.18 MHz at tt, 4.12 to 4.28 at ss and 3.98 to 4.30 at ff, at least 57.8, 57.0 and
-       56.09 deg (model bench). CI_U6
+       56.09 deg (model bench). The CI of 20103c3 is still running
    * - U7
      - The sequencer changed TRIM, CP_EN and VCTRL's release on one CLK edge.
      - moderate
      - The code is applied when it is chosen, and CP_EN rises 13 CLK cycles later.
      - logic bench, order check in every case
      - run: 47 cases, 0 failures; the old order, a shorter settle, no gate and a deleted line were each
-       caught in planted copies (21, 21, 1 and 46 failures, not committed). CI_U7
+       caught in planted copies (21, 21, 1 and 46 failures, not committed). The CI of 20103c3 is still running
    * - U8
      - The README mixed runs, the design notes had grown to 1,142 lines and the pending reasons ran to
        paragraphs.
@@ -512,4 +512,4 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
        a part that never settles fails. vforce's settling is set by its IU_VF bias and MID, not by C1.
      - startup bench at the corners; the slow crossing by hand
      - run: 297.0 ns start and 37.57 ns restart at the crossing (deck run by hand), 215.4 and 26.03 ns
-       at tt (startup bench). CI_U10
+       at tt (startup bench). The CI of 20103c3 is still running
