@@ -660,15 +660,16 @@ Behavioural model and loop bench
   the code's rounding (0.974), 1.019 together against 0.987 measured. The target is 2300, which puts tt on
   codes 6, 6 and 5 and ss on 9, 9 and 8 at 245, 250 and 255 MHz, with f_c of 3.90 to 4.18 and 4.12 to 4.28
   MHz and at least 57.8 and 57.0 deg (the margin script on those runs' fits, the pump scaled by the table
-  from its fitted code). At ff the model bench at 2300 (signoff sim, 2026-12-24) picked codes 6, 5 and 5,
-  where the pump delivered 1.232 of the table, and gave 3.984 to 4.300 MHz and 56.09 deg, the lowest
-  margin of the three corners. T8's fixes were not adopted, since every margin holds, though ff keeps only
-  1.1 deg. The codes at tt now step by 7.9 to 8.6%, above T3's 7.5%, until the pump's unit is made
-  smaller. With this trim the loop bench at tt gave 294.8 ppm, a residual of 8.0% and an agreement of
-  15.3% (signoff sim, 2026-12-24, code 6). The twin moved from -26.3 to -22.3 ps over the 40 cycles and
-  drifted 26.5 ppm over the last ten, against -1123 ppm before, and the response drifted -302.7 ppm, so
-  the pump's repair, not the trim, brought the ratio back: code 6 delivers 319 uA, about what code 9
-  delivered on the old pump (300 uA).
+  from its fitted code). The model bench at 2300 then gave 3.909 to 4.190 MHz and 57.77 deg at tt (codes
+  6, 6 and 5), and at ff (signoff sim, 2026-12-24) it picked codes 6, 5 and 5, where the pump delivered
+  1.232 of the table, and gave 3.984 to 4.300 MHz and 56.09 deg, the lowest margin of the three corners.
+  ss was not run again at 2300, so its figures are the margin script's. T8's fixes were not adopted, since
+  every margin holds, though ff keeps only 1.1 deg. The codes at tt now step by 7.9 to 8.6%, above T3's
+  7.5%, until the pump's unit is made smaller. With this trim the loop bench at tt gave 294.8 ppm, a
+  residual of 8.0% and an agreement of 15.3% (signoff sim, 2026-12-24, code 6). The twin moved from -26.3
+  to -22.3 ps over the 40 cycles and drifted 26.5 ppm over the last ten, against -1123 ppm before, and the
+  response drifted -302.7 ppm, so the pump's repair, not the trim, brought the ratio back: code 6 delivers
+  319 uA, about what code 9 delivered on the old pump (300 uA).
 - The loop and model benches start every oscillator deck from the vco bench's amplitude preset
   (vco::preset_deck, band 8 at V_mid for 40 ns, 1.2147 V at tt), because the regulated core takes about
   30 ns to settle from DC. A first form stored the preset in the step's variable, shifted REF by 3.35 ns
