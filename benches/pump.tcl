@@ -94,7 +94,9 @@ proc has_cell {netlist cell} {
 proc transient_text {name text arguments vectors} {
     global folder
     set file [file join $folder $name.txt]
-    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    # only the vectors read are kept: three copies holding every node took 1.3 GB a run, and
+    # runs side by side in CI ran the machine out of memory
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave [join $vectors]\n"
     append text "tran $arguments\nwrdata $file [join $vectors]\n.endc\n.end\n"
     return $text
 }
@@ -439,11 +441,137 @@ if {$sample} {
     exit 0
 }
 
-# LONG RUNS
-# Every later transient is queued here, the longest first, and read below in order.
 proc device_vector {instance device model quantity} {
     return "@m.$instance.$device.msky130_fd_pr__$model\[$quantity\]"
 }
+if {$mode eq "rows"} {
+    # STEADY UP AND DOWN CURRENTS
+    # One pump holds UP on and another DN on, each with its own unit current, at the reset code and at
+    # the top code with VCTRL held at each point in turn, and two more at each code of the trim table
+    # at mid window. The points and codes are solved one after another on the same six copies, since
+    # each pump copy takes about 0.25 GB of device models and 32 copies in one deck ran CI out of memory.
+    set steering_of {up "vdd 0 0 vdd" down "0 vdd vdd 0"}
+    set text "pump steady currents\n[supplies][trim_sources $top_code top][trim_sources [lindex $held_codes 0] c]"
+    foreach {side steering} $steering_of {
+        foreach {copy trim out} [list $side "t3 t2 t1 t0" vc top$side [trim_nets top] vc ${side}c [trim_nets c] vccodes] {
+            append text [bias_block $copy iu$copy ibvco$copy]
+            append text "ribvco$copy ibvco$copy 0 5k\n"
+            append text "xcp$copy vdd 0 $steering en $trim iu$copy out$copy cp\n"
+            append text "vm$copy out$copy $out 0\n"
+        }
+    }
+    append text "vhold vc 0 [dict get $points low]\nvholdcodes vccodes 0 [dict get $points mid]\n"
+    # device figures: the top code's units and steering devices, and the rail generators' supply
+    # branches of the reset code pump
+    set device_vectors {}
+    foreach {side unit steer model} {up xmp3 xmsu pfet_01v8 down xmn3 xmsd nfet_01v8} {
+        foreach device [list $unit $steer] {
+            foreach quantity {vds vdsat} {
+                lappend device_vectors [device_vector xcptop$side $device $model $quantity]
+            }
+        }
+    }
+    set rail_branches {xmgpd pfet_01v8 xmgp4 pfet_01v8 xmgp5 pfet_01v8 xmgpf nfet_01v8_lvt xmgns pfet_01v8 xmgn6 pfet_01v8 xmgn2 pfet_01v8_lvt}
+    foreach {device model} $rail_branches {
+        lappend device_vectors [device_vector xcpup $device $model id]
+    }
+    append text ".control\nset num_threads=1\nsave all [join $device_vectors]\n"
+    foreach {point vctrl} $points {
+        append text "alter vhold = $vctrl\nop\necho steady_point $point\n"
+        append text "print i(vmup) i(vmdown) i(vmtopup) i(vmtopdown)\n"
+        foreach vector $device_vectors {
+            append text "print $vector\n"
+        }
+    }
+    foreach code $held_codes {
+        foreach bit {3 2 1 0} {
+            append text "alter vt${bit}c = [expr {(($code >> $bit) & 1) * $vdd}]\n"
+        }
+        append text "op\necho steady_code $code\nprint i(vmupc) i(vmdownc)\n"
+    }
+    append text ".endc\n.end\n"
+    run_deck steady $text
+    set f [open [file join $folder steady.log]]
+    set log [read $f]
+    close $f
+    # the log's part after each point's or code's mark
+    proc steady_part {log mark} {
+        set from [string first "\n$mark\n" $log]
+        if {$from < 0} {
+            fail "no $mark in the steady run"
+        }
+        set to [string first "\nsteady_" $log [expr {$from + 1}]]
+        return [string range $log $from [expr {$to < 0 ? "end" : $to}]]
+    }
+    proc logged {log name} {
+        if {![regexp -line "^[string map {( \\( ) \\) [ \\[ ] \\] . \\.} $name] = (\\S+)" $log -> value] || ![string is double -strict $value]} {
+            fail "no value of $name in the steady run"
+        }
+        return $value
+    }
+
+    foreach {point vctrl} $points {
+        set part [steady_part $log "steady_point $point"]
+        foreach side {up down} sign {1 -1} {
+            dict set results $point $side [expr {$sign * [logged $part i(vm$side)]}]
+            dict set results $point top$side [expr {$sign * [logged $part i(vmtop$side)]}]
+        }
+        set r [dict get $results $point]
+        puts [format "up_dn_mismatch_%s_pct = %.3f" $point [pump::mismatch_pct [dict get $r up] [dict get $r down]]]
+        puts [format "i_up_%s_ua = %.1f" $point [expr {[dict get $r up] * 1e6}]]
+        puts [format "i_dn_%s_ua = %.1f" $point [expr {[dict get $r down] * 1e6}]]
+        puts [format "i_up_top_%s_ua = %.1f" $point [expr {[dict get $r topup] * 1e6}]]
+        puts [format "i_dn_top_%s_ua = %.1f" $point [expr {[dict get $r topdown] * 1e6}]]
+        # review U5: the top code's stacks at both window ends
+        foreach {side unit steer model name} {up xmp3 xmsu pfet_01v8 source down xmn3 xmsd nfet_01v8 sink} {
+            set values {}
+            foreach device [list $unit $steer] {
+                foreach quantity {vds vdsat} {
+                    lappend values [logged $part [device_vector xcptop$side $device $model $quantity]]
+                }
+            }
+            set margins [pump::saturation {*}$values]
+            foreach part_name {unit steer spare} {
+                puts [format "saturation_%s_%s_%s_mv = %.1f" $name $part_name $point [expr {[dict get $margins $part_name] * 1e3}]]
+            }
+        }
+    }
+    puts [format "i_up_ua = %.1f" [expr {[dict get $results mid up] * 1e6}]]
+    puts [format "i_dn_ua = %.1f" [expr {[dict get $results mid down] * 1e6}]]
+    set supply 0.0
+    set part [steady_part $log "steady_point mid"]
+    foreach {device model} $rail_branches {
+        set supply [expr {$supply + abs([logged $part [device_vector xcpup $device $model id]])}]
+    }
+    puts [format "rail_supply_dc_ua = %.1f" [expr {$supply * 1e6}]]
+    foreach code $held_codes {
+        foreach side {up down} sign {1 -1} {
+            set held($side,$code) [expr {$sign * [logged [steady_part $log "steady_code $code"] i(vm${side}c)]}]
+        }
+        puts [format "held_up_code%d_ua = %.1f" $code [expr {$held(up,$code) * 1e6}]]
+        puts [format "held_dn_code%d_ua = %.1f" $code [expr {$held(down,$code) * 1e6}]]
+    }
+
+    # PIN CAPACITANCE
+    # The pump's own capacitance on VCTRL, idle at V_mid, from the pin's current at 100 MHz. In a
+    # train it takes back its share of each cycle's VCTRL change, which the fits below read as pump
+    # charge, so the bench prints the train figures with that share returned as well.
+    set text "pump capacitance on VCTRL\n[supplies][trim_sources $spur_code c]"
+    append text [bias_block pin iupin ibvcopin]
+    append text "ribvcopin ibvcopin 0 5k\n"
+    append text "xcppin vdd 0 0 vdd 0 vdd en [trim_nets c] iupin outpin cp\n"
+    append text "vmpin outpin vcpin 0\nvpin vcpin 0 dc [dict get $points mid] ac 1\n"
+    append text ".control\nset num_threads=1\nac lin 1 100e6 100e6\nprint imag(i(vmpin))\n.endc\n.end\n"
+    run_deck pin $text
+    set f [open [file join $folder pin.log]]
+    set pin_log [read $f]
+    close $f
+    set pin_capacitance [expr {abs([logged $pin_log imag(i(vmpin))]) / (2 * acos(-1) * 100e6)}]
+    puts [format "pin_capacitance_ff = %.1f" [expr {$pin_capacitance * 1e15}]]
+}
+
+# LONG RUNS
+# Every later transient is queued here, the longest first, and read below in order.
 if {$mode eq "rows"} {
     # TRAINS
     # Ten cycles of lead and ten of lag at each train code, from 0.4 V, V_mid and VDD - 0.4 V, one copy
@@ -510,7 +638,6 @@ if {$mode eq "rows"} {
             }
             if {$run eq "held"} {
                 lappend saved v(xcp1.vcbp) v(xcp1.vcbn)
-                append text ".control\nsave all $rail_vectors\n.endc\n"
             }
             append text ".ic [join $ics]\n"
             start_transient ${run}_code$code $text "1p $stop 0 $fit_step" [concat $saved [expr {$run eq "held" ? $rail_vectors : {}}]]
@@ -604,132 +731,6 @@ start_transient gain $text "1p $gain_stop 0 $gain_max_step" $saved
 # The crossing mode reads the static error, the follower and the spur alone, as the cold
 # crossings need (design review, U9).
 if {$mode eq "rows"} {
-    # STEADY UP AND DOWN CURRENTS
-    # One pump holds UP on and another DN on, each with its own unit current, at every point, at the
-    # reset code and at the top code, and the held currents of the trim table at mid window.
-    set steering_of {up "vdd 0 0 vdd" down "0 vdd vdd 0"}
-    set text "pump steady currents\n[supplies][trim_sources $top_code top]"
-    set k 0
-    foreach {point vctrl} $points {
-        foreach {side steering} $steering_of {
-            foreach {copy trim} [list $side$k "t3 t2 t1 t0" top$side$k [trim_nets top]] {
-                append text [bias_block $copy iu$copy ibvco$copy]
-                append text "ribvco$copy ibvco$copy 0 5k\n"
-                append text "xcp$copy vdd 0 $steering en $trim iu$copy out$copy cp\n"
-                append text "vm$copy out$copy vc$k 0\n"
-            }
-        }
-        append text "vhold$k vc$k 0 $vctrl\n"
-        incr k
-    }
-    append text "vholdcodes vccodes 0 [dict get $points mid]\n"
-    foreach code $held_codes {
-        append text [trim_sources $code c$code]
-        foreach {side steering} $steering_of {
-            set copy ${side}c$code
-            append text [bias_block $copy iu$copy ibvco$copy]
-            append text "ribvco$copy ibvco$copy 0 5k\n"
-            append text "xcp$copy vdd 0 $steering en [trim_nets c$code] iu$copy out$copy cp\n"
-            append text "vm$copy out$copy vccodes 0\n"
-        }
-    }
-    # device figures: the top code's units and steering devices, and the rail generators' supply
-    # branches of the reset code pump at mid window
-    set device_vectors {}
-    for {set k 0} {$k < [llength $points] / 2} {incr k} {
-        foreach {side unit steer model} {up xmp3 xmsu pfet_01v8 down xmn3 xmsd nfet_01v8} {
-            foreach device [list $unit $steer] {
-                foreach quantity {vds vdsat} {
-                    lappend device_vectors [device_vector xcptop$side$k $device $model $quantity]
-                }
-            }
-        }
-    }
-    set rail_branches {xmgpd pfet_01v8 xmgp4 pfet_01v8 xmgp5 pfet_01v8 xmgpf nfet_01v8_lvt xmgns pfet_01v8 xmgn6 pfet_01v8 xmgn2 pfet_01v8_lvt}
-    foreach {device model} $rail_branches {
-        lappend device_vectors [device_vector xcpup1 $device $model id]
-    }
-    append text ".control\nset num_threads=1\nsave all [join $device_vectors]\nop\n"
-    for {set k 0} {$k < [llength $points] / 2} {incr k} {
-        append text "print i(vmup$k) i(vmdown$k) i(vmtopup$k) i(vmtopdown$k)\n"
-    }
-    foreach code $held_codes {
-        append text "print i(vmupc$code) i(vmdownc$code)\n"
-    }
-    foreach vector $device_vectors {
-        append text "print $vector\n"
-    }
-    append text ".endc\n.end\n"
-    run_deck steady $text
-    set f [open [file join $folder steady.log]]
-    set log [read $f]
-    close $f
-    proc logged {log name} {
-        if {![regexp -line "^[string map {( \\( ) \\) [ \\[ ] \\] . \\.} $name] = (\\S+)" $log -> value] || ![string is double -strict $value]} {
-            fail "no value of $name in the steady run"
-        }
-        return $value
-    }
-
-    set k 0
-    foreach {point vctrl} $points {
-        foreach side {up down} sign {1 -1} {
-            dict set results $point $side [expr {$sign * [logged $log i(vm$side$k)]}]
-            dict set results $point top$side [expr {$sign * [logged $log i(vmtop$side$k)]}]
-        }
-        set r [dict get $results $point]
-        puts [format "up_dn_mismatch_%s_pct = %.3f" $point [pump::mismatch_pct [dict get $r up] [dict get $r down]]]
-        puts [format "i_up_%s_ua = %.1f" $point [expr {[dict get $r up] * 1e6}]]
-        puts [format "i_dn_%s_ua = %.1f" $point [expr {[dict get $r down] * 1e6}]]
-        puts [format "i_up_top_%s_ua = %.1f" $point [expr {[dict get $r topup] * 1e6}]]
-        puts [format "i_dn_top_%s_ua = %.1f" $point [expr {[dict get $r topdown] * 1e6}]]
-        # review U5: the top code's stacks at both window ends
-        foreach {side unit steer model name} {up xmp3 xmsu pfet_01v8 source down xmn3 xmsd nfet_01v8 sink} {
-            set values {}
-            foreach device [list $unit $steer] {
-                foreach quantity {vds vdsat} {
-                    lappend values [logged $log [device_vector xcptop$side$k $device $model $quantity]]
-                }
-            }
-            set margins [pump::saturation {*}$values]
-            foreach part {unit steer spare} {
-                puts [format "saturation_%s_%s_%s_mv = %.1f" $name $part $point [expr {[dict get $margins $part] * 1e3}]]
-            }
-        }
-        incr k
-    }
-    puts [format "i_up_ua = %.1f" [expr {[dict get $results mid up] * 1e6}]]
-    puts [format "i_dn_ua = %.1f" [expr {[dict get $results mid down] * 1e6}]]
-    set supply 0.0
-    foreach {device model} $rail_branches {
-        set supply [expr {$supply + abs([logged $log [device_vector xcpup1 $device $model id]])}]
-    }
-    puts [format "rail_supply_dc_ua = %.1f" [expr {$supply * 1e6}]]
-    foreach code $held_codes {
-        foreach side {up down} sign {1 -1} {
-            set held($side,$code) [expr {$sign * [logged $log i(vm${side}c$code)]}]
-        }
-        puts [format "held_up_code%d_ua = %.1f" $code [expr {$held(up,$code) * 1e6}]]
-        puts [format "held_dn_code%d_ua = %.1f" $code [expr {$held(down,$code) * 1e6}]]
-    }
-
-    # PIN CAPACITANCE
-    # The pump's own capacitance on VCTRL, idle at V_mid, from the pin's current at 100 MHz. In a
-    # train it takes back its share of each cycle's VCTRL change, which the fits below read as pump
-    # charge, so the bench prints the train figures with that share returned as well.
-    set text "pump capacitance on VCTRL\n[supplies][trim_sources $spur_code c]"
-    append text [bias_block pin iupin ibvcopin]
-    append text "ribvcopin ibvcopin 0 5k\n"
-    append text "xcppin vdd 0 0 vdd 0 vdd en [trim_nets c] iupin outpin cp\n"
-    append text "vmpin outpin vcpin 0\nvpin vcpin 0 dc [dict get $points mid] ac 1\n"
-    append text ".control\nset num_threads=1\nac lin 1 100e6 100e6\nprint imag(i(vmpin))\n.endc\n.end\n"
-    run_deck pin $text
-    set f [open [file join $folder pin.log]]
-    set pin_log [read $f]
-    close $f
-    set pin_capacitance [expr {abs([logged $pin_log imag(i(vmpin))]) / (2 * acos(-1) * 100e6)}]
-    puts [format "pin_capacitance_ff = %.1f" [expr {$pin_capacitance * 1e15}]]
-
     # TRAINS
     set train_figures {}
     foreach code $train_codes {

@@ -277,6 +277,13 @@ Detector, pump and filter
   trains after six settling cycles, in place of the trains' own schedule, moved the held charge at tt by
   4 to 10% (code 8 up 357.4 to 342.3 uA, code 15 down 565.2 to 595.5 uA) and doubled the rails' swing in
   the read cycles, since the rails had not settled, so the held runs keep the trains' schedule.
+- In the CI of 20103c3 the pump bench at ff failed: the kernel killed its steady run for memory. That
+  run solved 32 pump copies in one operating point and held 3.7 GB when it was killed, beside three
+  train and held runs of about 1.3 GB each in the same corner and the other corners' runs. A pump copy
+  with its bias block takes about 0.25 GB of device models, whatever the run's length. The steady run now
+  solves the points and the trim table's codes one after another on six copies, with ``alter``, and
+  runs before the long runs are queued, and every transient keeps only the vectors it reads (the charge
+  run at ff fell from 0.73 to 0.54 GB).
 - The source left saturation at the top of the window (design review, T2). At code 15 and VDD - 0.4 V
   the transmission gates' PMOS halves (16/0.15) dropped 0.20 V and left the array 23 to 28 mV above
   saturation at tt, ss and ff (pump bench, 2026-12-23). The PMOS halves are 40 um (20/0.15, two fingers,

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
+source [file join [file dirname [file normalize [info script]]] loop_measure.tcl]
 
 namespace eval pump {}
 
@@ -226,24 +227,8 @@ proc pump::net_charges {cycles times vctrl period capacitance} {
         if {$from < [lindex $times 0] || $to > [lindex $times end]} {
             error "pump: cycle $n lies outside the run"
         }
-        set change [expr {[pump::value_at $times $vctrl $to] - [pump::value_at $times $vctrl $from]}]
+        set change [expr {[loop::value_at $times $vctrl $to] - [loop::value_at $times $vctrl $from]}]
         dict set charges $n [expr {[dict get $cycle charge] + $capacitance * $change}]
     }
     return $charges
-}
-
-proc pump::value_at {times values t} {
-    set t0 [lindex $times 0]
-    set v0 [lindex $values 0]
-    foreach t1 $times v1 $values {
-        if {$t1 >= $t} {
-            if {$t1 == $t0} {
-                return $v1
-            }
-            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-        }
-        set t0 $t1
-        set v0 $v1
-    }
-    error "pump: time $t s lies outside the run"
 }
