@@ -15,8 +15,8 @@ set vdd $::env(SIGNOFF_VDD)
 # signoff sets a seed in a mismatch sample and leaves it empty at a corner
 set sample [expr {$::env(SIGNOFF_SEED) ne ""}]
 set mode [expr {$argc > 0 ? [lindex $argv 0] : "rows"}]
-if {$mode ni {rows crossing}} {
-    puts stderr "pump: unknown mode '$mode' (rows or crossing)"
+if {$mode ni {rows trains crossing}} {
+    puts stderr "pump: unknown mode '$mode' (rows, trains or crossing)"
     exit 1
 }
 
@@ -551,7 +551,11 @@ if {$mode eq "rows"} {
         puts [format "held_up_code%d_ua = %.1f" $code [expr {$held(up,$code) * 1e6}]]
         puts [format "held_dn_code%d_ua = %.1f" $code [expr {$held(down,$code) * 1e6}]]
     }
+}
 
+# The trains and the steps run as a bench of their own, so that a mismatch sample or a planted
+# fault on the rows above does not run them again.
+if {$mode eq "trains"} {
     # PIN CAPACITANCE
     # The pump's own capacitance on VCTRL, idle at V_mid, from the pin's current at 100 MHz. In a
     # train it takes back its share of each cycle's VCTRL change, which the fits below read as pump
@@ -572,7 +576,7 @@ if {$mode eq "rows"} {
 
 # LONG RUNS
 # Every later transient is queued here, the longest first, and read below in order.
-if {$mode eq "rows"} {
+if {$mode eq "trains"} {
     # TRAINS
     # Ten cycles of lead and ten of lag at each train code, from 0.4 V, V_mid and VDD - 0.4 V, one copy
     # a point. In the trains VCTRL is free on the real filter with the oscillator on it; in the held
@@ -679,58 +683,60 @@ if {$mode eq "rows"} {
     start_transient steps $text "1p $stop 0 $load_step" $saved
 }
 
-# RIPPLE IN LOCK
-# Each copy runs free on its own filter, with the oscillator on VCTRL as in the loop (review L5)
-# and the pump at the spur code, FB at the static offset of that point. VCTRL is held at its
-# point while the oscillators start, then released for lock_cycles.
-set stop [expr {$start + ($ripple_hold + $lock_cycles) * $period}]
-set release [expr {$start + $ripple_hold * $period}]
-set text "pump ripple in lock\n[supplies][trim_sources $spur_code s][band_sources][list .include $vco_deck]\n"
-append text "vref refsrc 0 [pulse_wave $start]\n"
-set ics {}
-set saved {}
-set k 0
-foreach {point vctrl} $points {
-    set delay [expr {$start + [dict get $results $point drive]}]
-    append text [front $k]
-    append text "vfb$k fbsrc$k 0 [pulse_wave $delay]\nrfbsrc$k fbsrc$k fb$k $source_ohm\n"
-    append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
-    append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k en [trim_nets s] iu$k vc$k cp\n"
-    append text "xlpf$k vc$k 0 lpf\n"
-    append text [oscillator_load $k vc$k]
-    append text [release_hold hold$k vc$k $vctrl $release]
-    lappend ics "v(vc$k)=$vctrl" "v(xlpf$k.zero)=$vctrl" {*}[idle_detector $k] {*}[oscillator_ics $k]
-    lappend saved v(vc$k)
-    incr k
-}
-append text ".ic [join $ics]\n"
-start_transient ripple $text "1p $stop 0 $load_step" $saved
-
-# OSCILLATOR GAIN
-# Each oscillator runs gain_stop from an ideal control voltage at the fits' step, and its frequency
-# is read once it has settled, from gain_from (review L5; a 10 ns run had read 10 MHz/V).
-set text "oscillator gain at the three control voltages\n[supplies][list .include $vco_deck]\n[band_sources]"
-set saved {}
-set copy 0
-foreach {point vctrl} $points {
-    set low [expr {$point eq "high" ? $vctrl - 2 * $gain_step : $vctrl - ($point eq "mid" ? $gain_step : 0)}]
-    set high [expr {$low + 2 * $gain_step}]
-    foreach v [list $low $high] {
-        append text "vvc$copy vc$copy 0 $v\n"
-        append text [bias_block $copy iucp$copy ib$copy]
-        append text "riucp$copy iucp$copy 0 20k\n"
-        append text "ikick$copy 0 tp$copy PULSE(0 200u 0 10p 10p 100p 1)\n"
-        append text "xvco$copy vdd 0 tp$copy tn$copy vc$copy b3 b2 b1 b0 ib$copy vco\n"
-        lappend saved v(tp$copy) v(tn$copy)
-        incr copy
+if {$mode ne "trains"} {
+    # RIPPLE IN LOCK
+    # Each copy runs free on its own filter, with the oscillator on VCTRL as in the loop (review L5)
+    # and the pump at the spur code, FB at the static offset of that point. VCTRL is held at its
+    # point while the oscillators start, then released for lock_cycles.
+    set stop [expr {$start + ($ripple_hold + $lock_cycles) * $period}]
+    set release [expr {$start + $ripple_hold * $period}]
+    set text "pump ripple in lock\n[supplies][trim_sources $spur_code s][band_sources][list .include $vco_deck]\n"
+    append text "vref refsrc 0 [pulse_wave $start]\n"
+    set ics {}
+    set saved {}
+    set k 0
+    foreach {point vctrl} $points {
+        set delay [expr {$start + [dict get $results $point drive]}]
+        append text [front $k]
+        append text "vfb$k fbsrc$k 0 [pulse_wave $delay]\nrfbsrc$k fbsrc$k fb$k $source_ohm\n"
+        append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
+        append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k en [trim_nets s] iu$k vc$k cp\n"
+        append text "xlpf$k vc$k 0 lpf\n"
+        append text [oscillator_load $k vc$k]
+        append text [release_hold hold$k vc$k $vctrl $release]
+        lappend ics "v(vc$k)=$vctrl" "v(xlpf$k.zero)=$vctrl" {*}[idle_detector $k] {*}[oscillator_ics $k]
+        lappend saved v(vc$k)
+        incr k
     }
-    dict set results $point span [list $low $high]
+    append text ".ic [join $ics]\n"
+    start_transient ripple $text "1p $stop 0 $load_step" $saved
+
+    # OSCILLATOR GAIN
+    # Each oscillator runs gain_stop from an ideal control voltage at the fits' step, and its frequency
+    # is read once it has settled, from gain_from (review L5; a 10 ns run had read 10 MHz/V).
+    set text "oscillator gain at the three control voltages\n[supplies][list .include $vco_deck]\n[band_sources]"
+    set saved {}
+    set copy 0
+    foreach {point vctrl} $points {
+        set low [expr {$point eq "high" ? $vctrl - 2 * $gain_step : $vctrl - ($point eq "mid" ? $gain_step : 0)}]
+        set high [expr {$low + 2 * $gain_step}]
+        foreach v [list $low $high] {
+            append text "vvc$copy vc$copy 0 $v\n"
+            append text [bias_block $copy iucp$copy ib$copy]
+            append text "riucp$copy iucp$copy 0 20k\n"
+            append text "ikick$copy 0 tp$copy PULSE(0 200u 0 10p 10p 100p 1)\n"
+            append text "xvco$copy vdd 0 tp$copy tn$copy vc$copy b3 b2 b1 b0 ib$copy vco\n"
+            lappend saved v(tp$copy) v(tn$copy)
+            incr copy
+        }
+        dict set results $point span [list $low $high]
+    }
+    start_transient gain $text "1p $gain_stop 0 $gain_max_step" $saved
 }
-start_transient gain $text "1p $gain_stop 0 $gain_max_step" $saved
 
 # The crossing mode reads the static error, the follower and the spur alone, as the cold
 # crossings need (design review, U9).
-if {$mode eq "rows"} {
+if {$mode eq "trains"} {
     # TRAINS
     set train_figures {}
     foreach code $train_codes {
@@ -867,43 +873,45 @@ if {$mode eq "rows"} {
     puts [format "disabled_vctrl_current_na = %.2f" [expr {$leak * 1e9}]]
 }
 
-# RIPPLE IN LOCK
-set data [finish_transient ripple]
-set times [wave::column $data time]
-set from [expr {$start + ($ripple_hold + $lock_cycles - $ripple_periods) * $period - $period / 4}]
-set k 0
-foreach {point vctrl} $points {
-    set amplitude [pump::first_harmonic $times [wave::column $data v(vc$k)] $fref $from $ripple_periods]
-    dict set results $point ripple $amplitude
-    puts [format "ripple_%s_uv = %.1f" $point [expr {$amplitude * 1e6}]]
-    incr k
-}
-# review T2: the ripple at the top of the window against mid window
-puts [format "ripple_high_to_mid = %.2f" [expr {[dict get $results high ripple] / [dict get $results mid ripple]}]]
-puts [format "ripple_low_to_mid = %.2f" [expr {[dict get $results low ripple] / [dict get $results mid ripple]}]]
-
-# OSCILLATOR GAIN
-set data [finish_transient gain]
-set times [wave::column $data time]
-set spurs {}
-set copy 0
-foreach {point vctrl} $points {
-    set frequencies {}
-    foreach side {0 1} {
-        set difference {}
-        foreach p [wave::column $data v(tp$copy)] n [wave::column $data v(tn$copy)] {
-            lappend difference [expr {$p - $n}]
-        }
-        set edges [wave::window [wave::crossings $times $difference 0 rise] $gain_from $gain_stop]
-        lappend frequencies [wave::frequency $edges]
-        incr copy
+if {$mode ne "trains"} {
+    # RIPPLE IN LOCK
+    set data [finish_transient ripple]
+    set times [wave::column $data time]
+    set from [expr {$start + ($ripple_hold + $lock_cycles - $ripple_periods) * $period - $period / 4}]
+    set k 0
+    foreach {point vctrl} $points {
+        set amplitude [pump::first_harmonic $times [wave::column $data v(vc$k)] $fref $from $ripple_periods]
+        dict set results $point ripple $amplitude
+        puts [format "ripple_%s_uv = %.1f" $point [expr {$amplitude * 1e6}]]
+        incr k
     }
-    lassign [dict get $results $point span] low high
-    set kvco [expr {abs([lindex $frequencies 1] - [lindex $frequencies 0]) / ($high - $low)}]
-    set spur [pump::spur_dbc $kvco [dict get $results $point ripple] $fref]
-    puts [format "kvco_%s_mhz_per_v = %.1f" $point [expr {$kvco / 1e6}]]
-    puts [format "spur_%s_dbc = %.1f" $point $spur]
-    lappend spurs $spur
+    # review T2: the ripple at the top of the window against mid window
+    puts [format "ripple_high_to_mid = %.2f" [expr {[dict get $results high ripple] / [dict get $results mid ripple]}]]
+    puts [format "ripple_low_to_mid = %.2f" [expr {[dict get $results low ripple] / [dict get $results mid ripple]}]]
+
+    # OSCILLATOR GAIN
+    set data [finish_transient gain]
+    set times [wave::column $data time]
+    set spurs {}
+    set copy 0
+    foreach {point vctrl} $points {
+        set frequencies {}
+        foreach side {0 1} {
+            set difference {}
+            foreach p [wave::column $data v(tp$copy)] n [wave::column $data v(tn$copy)] {
+                lappend difference [expr {$p - $n}]
+            }
+            set edges [wave::window [wave::crossings $times $difference 0 rise] $gain_from $gain_stop]
+            lappend frequencies [wave::frequency $edges]
+            incr copy
+        }
+        lassign [dict get $results $point span] low high
+        set kvco [expr {abs([lindex $frequencies 1] - [lindex $frequencies 0]) / ($high - $low)}]
+        set spur [pump::spur_dbc $kvco [dict get $results $point ripple] $fref]
+        puts [format "kvco_%s_mhz_per_v = %.1f" $point [expr {$kvco / 1e6}]]
+        puts [format "spur_%s_dbc = %.1f" $point $spur]
+        lappend spurs $spur
+    }
+    puts [format "spur_dbc = %.1f" [pump::worst $spurs]]
 }
-puts [format "spur_dbc = %.1f" [pump::worst $spurs]]
 puts [format "cpu_s = %.1f" [cpu_seconds]]
