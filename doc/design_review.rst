@@ -460,7 +460,9 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
      - pump bench, 16 samples of static error and VD - VCTRL
      - run: VD held 10 mV off VCTRL moves the static error about 0.04 ps a mV (scratch copy of the
        charge run, tt). A sample whose charge keeps one sign over the offsets prints the range's end,
-       80 ps, which is a miss. The CI of 20103c3 is still running
+       80 ps, which is a miss. Over 16 samples at tt the static error reads 3.62 to 24.48 ps, so
+       static_phase_error_mismatch is met, and VD - VCTRL 4.3 to 23.2 mV, still over 3 mV (CI of
+       20103c3). Amplifier D was not enlarged
    * - U5
      - At VDD - 0.4 V the PMOS steering device had about 0.15 V against 0.3 to 0.4 V of overdrive at
        the top code, and the sink the same at 0.4 V.
