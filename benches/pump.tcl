@@ -444,6 +444,12 @@ if {$sample} {
 proc device_vector {instance device model quantity} {
     return "@m.$instance.$device.msky130_fd_pr__$model\[$quantity\]"
 }
+proc logged {log name} {
+    if {![regexp -line "^[string map {( \\( ) \\) [ \\[ ] \\] . \\.} $name] = (\\S+)" $log -> value] || ![string is double -strict $value]} {
+        fail "no value of $name in the steady run"
+    }
+    return $value
+}
 if {$mode eq "rows"} {
     # STEADY UP AND DOWN CURRENTS
     # One pump holds UP on and another DN on, each with its own unit current, at the reset code and at
@@ -502,12 +508,6 @@ if {$mode eq "rows"} {
         }
         set to [string first "\nsteady_" $log [expr {$from + 1}]]
         return [string range $log $from [expr {$to < 0 ? "end" : $to}]]
-    }
-    proc logged {log name} {
-        if {![regexp -line "^[string map {( \\( ) \\) [ \\[ ] \\] . \\.} $name] = (\\S+)" $log -> value] || ![string is double -strict $value]} {
-            fail "no value of $name in the steady run"
-        }
-        return $value
     }
 
     foreach {point vctrl} $points {
