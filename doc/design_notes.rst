@@ -284,6 +284,14 @@ Detector, pump and filter
   solves the points and the trim table's codes one after another on six copies, with ``alter``, and
   runs before the long runs are queued, and every transient keeps only the vectors it reads (the charge
   run at ff fell from 0.73 to 0.54 GB).
+- The same CI had not finished the pump bench at tt and ss after 67 minutes, with 21 runs on eight
+  cores, and a clean CI with the trains at every corner would take well over 120 minutes (about 70
+  CPU-minutes of trains a corner beside about 650 for the rest). The trains, held runs and steps now run
+  as a bench of their own (``benches/pump.tcl trains``), so that the 16 mismatch samples and the
+  follower fault do not run them, and CI reads their rows at tt only, with that reason in
+  signoff/pll.toml. ss and ff run with ``signoff sim``, and their figures stand in signoff/pending.
+  The bench's modes were run end to end on the records of earlier runs in place of ngspice, to check
+  the order of its reads (2026-12-24).
 - The source left saturation at the top of the window (design review, T2). At code 15 and VDD - 0.4 V
   the transmission gates' PMOS halves (16/0.15) dropped 0.20 V and left the array 23 to 28 mV above
   saturation at tt, ss and ff (pump bench, 2026-12-23). The PMOS halves are 40 um (20/0.15, two fingers,
