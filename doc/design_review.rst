@@ -470,7 +470,8 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
      - Source units 24/0.5 and steering devices of 200 and 100 um at L = 0.25, so both saturation
        voltages and 50 mV fit in 0.4 V.
      - pump bench, saturation margins of the top code at both window ends, every corner
-     - run: 149 and 172 mV beyond both saturation voltages at tt and 127 and 125 mV at ss. The CI of 20103c3 is still running
+     - run: 149 and 172 mV beyond both saturation voltages at tt, 127 and 125 mV at ss and 161 and
+       206 mV at ff (pump bench at each corner), met
    * - U6
      - A linear pump raises f_c 1.23 times at tt and 1.73 times at ss with the old trim constant, and
        a term of about 24% then favours ss.
@@ -479,15 +480,16 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
        the pump's own current, set by the same resistor, cancels once it delivers its held charge. The
        trim target moved from 2750 to 2300; T8's fixes were not needed.
      - model bench, bandwidth and phase margin rows at 245 and 255 MHz, every corner
-     - run: 3.90 to 4.18 MHz at tt, 4.12 to 4.28 at ss and 3.98 to 4.30 at ff, at least 57.8, 57.0 and
-       56.09 deg (model bench). The CI of 20103c3 is still running
+     - run: 3.909 to 4.190 MHz at tt, 4.130 to 4.292 at ss and 3.984 to 4.300 at ff, with margins of
+       at least 57.77, 56.91 and 56.09 deg (model bench, CI of 20103c3), met
    * - U7
      - The sequencer changed TRIM, CP_EN and VCTRL's release on one CLK edge.
      - moderate
      - The code is applied when it is chosen, and CP_EN rises 13 CLK cycles later.
      - logic bench, order check in every case
      - run: 47 cases, 0 failures; the old order, a shorter settle, no gate and a deleted line were each
-       caught in planted copies (21, 21, 1 and 46 failures, not committed). The CI of 20103c3 is still running
+       caught in planted copies (21, 21, 1 and 46 failures, not committed). 47 cases and 0 failures
+       in the CI of 20103c3
    * - U8
      - The README mixed runs, the design notes had grown to 1,142 lines and the pending reasons ran to
        paragraphs.

@@ -24,50 +24,53 @@ the tank's own common mode.
 
 ## Results
 
-Figures come from the schematics with junction areas and wire-load estimates, each from
-`signoff sim signoff/pll.toml BENCH --corner C` on 2026-12-23 unless the row says otherwise. The
-model rows run the behavioural loop fitted to those schematics at the same corner. The pump's figures
-at ss and ff were read with a pump unit of 10 uA, before the unit was cut to 8.25 uA to centre the
-trim table; their tt figures are given at 8.25 uA. signoff/pending lists every open row with its best
-figure and the attempts made.
+Figures come from the schematics with junction areas and wire-load estimates. The table gives the CI
+of 20103c3 (`.ci/run` on a clean clone, 2026-12-24) wherever that run read the row. That CI did not
+finish: the pump bench at ff was killed for memory, its tt and ss trains were stopped after 67 minutes
+to let the loop benches run, and it was stopped once the loop and model benches had ended, before the
+crossing and drift benches ran. Cells marked "sim" come from `signoff sim signoff/pll.toml BENCH
+--corner C` on 2026-12-24 on the same design, and cells marked "not run" have no figure on it. The
+model rows run the behavioural loop fitted to those schematics at the same corner. signoff/pending
+lists every open row with its best figure and the attempts made.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| band cover | 3.92 to 4.08 GHz | 3.4835 to 4.4461 GHz | 3.3747 to 4.2915 | 3.5954 to 4.5622 | vco bench, schematic |
-| adjacent band overlap | >= 30% of a step | 282.9% | 154.7% | 360.7% | vco bench, schematic |
-| tank swing, differential peak | 0.5 to 1.3 V | 0.805 to 0.825 V | 0.871 to 0.927 | 0.874 to 0.958 | vco bench, schematic |
-| divider miscounts | 0 | 0 | 0 | 0 | vco bench, schematic |
-| swing at -40 and 125 C, 1.71 and 1.89 V | 0.5 to 1.3 V | 0.773 to 1.063 V | 0.655 to 0.949 | 0.733 to 1.290 | crossing bench, schematic |
-| divider miscounts at those crossings | 0 | 0 | 0 | 0 | crossing bench, schematic |
-| start-up from a stopped tank | <= 1000 ns | 216 ns | 258.2 | 176.1 | startup bench, schematic |
-| restart after a 200 ns tail-off pulse | <= 1000 ns | 25.99 ns | 40.31 | 28.56 | startup bench, schematic |
-| VCTRL margin after 165 C of drift | >= 50 mV | not run | -262.6 mV (open) | -250.9 (open) | drift bench, schematic |
-| reference spur | <= -42 dBc | -53.8 dBc | -53.6 | -52.7 | pump bench, schematic |
-| static phase error | <= 40 ps | 18.2 ps | 10.7 | 21.9 | pump bench, schematic |
-| static phase error, 16 mismatch samples | <= 40 ps | 15.1 to 51.6 ps, one sample unread (open) | | | pump bench, schematic |
-| pump charge, first against tenth train cycle | <= 5% | 30.5% (open) | 46.6 | 22.3 | pump bench, schematic |
-| pump charge against held current | <= 5% | 38.4% (open) | 50.3 | 29.2 | pump bench, schematic |
-| dummy-node standing error | <= 3 mV | 1.46 mV | 0.84 | 1.35 | pump bench, schematic |
-| dummy-node standing error, 16 samples | <= 3 mV | 2.7 to 19.8 mV (open) | | | pump bench, schematic |
-| output duty into 200 fF | 45 to 55% | 50.6 to 50.9% | in CI | in CI | buffer bench, schematic, 2026-12-22 |
-| output duty, 16 mismatch samples | 45 to 55% | 49.9 to 51.5% | | | buffer bench, schematic, 2026-12-22 |
-| lock ratio after 40 cycles | <= 500 ppm | 1647.8 ppm (open) | 1036.8 (open) | 303.1 | loop bench, schematic |
-| residual after 40 cycles, against the run without the step | <= 40% | 13.7% | 25.2 | 18.9 | loop bench, schematic |
-| correction sign | 1 | 1 | 1 | 1 | loop bench, schematic |
-| model agreement | <= 20% | 22.4% (open) | 39.1 (open) | 11.7 | loop bench, schematic against model |
-| power in lock, 200 fF load | <= 36 mW | 20.5 mW | 19.3 | 21.8 | loop bench, schematic |
-| bandwidth after trim, 245 to 255 MHz | 3.0 to 5.0 MHz | 3.906 to 3.952 MHz | 3.343 to 3.442 | 3.763 to 4.090 | model bench, model |
-| phase margin after trim | >= 55 deg | 59.3 deg | 60.8 | 56.7 | model bench, model |
-| bandwidth spread before trim (stretch) | printed | 18.0% | 38.0 | 9.4 | model bench, model |
-| settling from presets, 1 ns step | <= 10 us | 0.679 us | 0.714 | 0.543 | model bench, model |
-| random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.232 ps | 0.326 | 0.165 | model bench, model fitted to schematic .noise and kicks |
-| control logic cases | 0 failures | 0 of 46 | | | logic bench, RTL |
-| outputs unknown after reset | 0 | 0 | | | reset bench, RTL |
+| band cover | 3.92 to 4.08 GHz | 3.4835 to 4.4461 GHz | 3.3747 to 4.2915 | 3.5954 to 4.5622 | vco bench, CI |
+| adjacent band overlap | >= 30% of a step | 282.9% | 154.7% | 360.8% | vco bench, CI |
+| tank swing, differential peak | 0.5 to 1.3 V | 0.805 to 0.824 V | 0.871 to 0.927 | 0.876 to 0.959 | vco bench, CI |
+| divider miscounts | 0 | 0 | 0 | 0 | vco bench, CI |
+| swing at -40 and 125 C, 1.71 and 1.89 V | 0.5 to 1.3 V | 0.772 to 1.062 V (sim) | not run | not run | crossing bench |
+| divider miscounts at those crossings | 0 | 0 (sim) | not run | not run | crossing bench |
+| start-up from a stopped tank | <= 1000 ns | STARTUP_TT | STARTUP_SS | STARTUP_FF | startup bench |
+| restart after a 200 ns tail-off pulse | <= 1000 ns | RESTART_TT | RESTART_SS | RESTART_FF | startup bench |
+| VCTRL margin after 165 C of drift | >= 50 mV | not a row at tt | not run (-262.6 mV at 4 ps, open) | not run (-250.9 mV at 4 ps, open) | drift bench |
+| reference spur | <= -42 dBc | -68.7 dBc (sim) | not run | not run | pump bench |
+| static phase error | <= 40 ps | 7.82 ps | 18.86 | 10.80 | pump bench, CI |
+| static phase error, 16 mismatch samples | <= 40 ps | 3.62 to 24.48 ps | | | pump bench, CI |
+| pump charge, first against tenth train cycle | <= 5% | 15.78% (sim, open) | 19.3 at code 8 (sim, open) | not run | trains bench |
+| pump charge against the held train | <= 5% | 32.63% (sim, open) | 28.0 at code 8 (sim, open) | not run | trains bench |
+| dummy-node standing error | <= 3 mV | 1.013 mV | 2.173 | 1.567 | pump bench, CI |
+| dummy-node standing error, 16 samples | <= 3 mV | 4.31 to 23.21 mV (open) | | | pump bench, CI |
+| output duty into 200 fF | 45 to 55% | 50.58 to 50.90% | 50.59 to 50.70 | 50.76 to 50.89 | buffer bench, CI |
+| output duty, 16 mismatch samples | 45 to 55% | 49.88 to 51.46% | | | buffer bench, CI |
+| lock ratio after 40 cycles | <= 500 ppm | LOOP_RATIO | | | loop bench, CI |
+| residual after 40 cycles, against the run without the step | <= 40% | LOOP_RESIDUAL | | | loop bench, CI |
+| correction sign | 1 | LOOP_SIGN | | | loop bench, CI |
+| model agreement | <= 20% | LOOP_AGREEMENT | | | loop bench against model, CI |
+| power in lock, 200 fF load | <= 36 mW | LOOP_POWER | | | loop bench, CI |
+| bandwidth after trim, 245 to 255 MHz | 3.0 to 5.0 MHz | 3.909 to 4.190 MHz | 4.130 to 4.292 | 3.984 to 4.300 | model bench, CI |
+| phase margin after trim | >= 55 deg | 57.77 deg | 56.91 | 56.09 | model bench, CI |
+| bandwidth spread before trim (stretch) | printed | 16.0% | 6.9 | 23.2 | model bench, CI |
+| settling from presets, 1 ns step | <= 10 us | 0.684 us | 0.620 | 0.511 | model bench, CI |
+| random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.2499 ps | 0.3259 | 0.1582 | model bench, model fitted to schematic .noise and kicks, CI |
+| control logic cases | 0 failures | 0 of 47 | | | logic bench, RTL, CI |
+| outputs unknown after reset | 0 | 0 | | | reset bench, RTL, CI |
 
-The trim table that the model bench prints puts a 250 MHz reference on code 9 at tt, 12 at ss and 7 at
-ff, and 245 to 255 MHz on codes 8 to 10, 12 and 13, and 7 and 8, where each step is at most 7.32% of
-the current. Lock time from reset is not computed yet, and the vco_core layout, the logic's OpenROAD
-flow, a planted fault that moves a model row and the datasheet are not built yet.
+The trim target is 2300, which puts 245 to 255 MHz on codes 6, 6 and 5 at tt, 9, 9 and 8 at ss and 6,
+5 and 5 at ff (model bench, sim), where a step is up to 8.6% of the current. The trains read at tt
+only in CI, since at about 70 CPU-minutes a corner they would carry CI past 120 minutes. Lock time
+from reset is not computed yet, and the vco_core layout, the logic's OpenROAD flow, a planted fault
+that moves a model row and the datasheet are not built yet.
 
 ## Use
 
@@ -75,6 +78,7 @@ flow, a planted fault that moves a model row and the datasheet are not built yet
 make lock      # netlists, model, then the whole transistor loop at tt and its figures
 make check     # what CI runs: measurement tests, then signoff run on every configuration in signoff/
 make curves    # eleven points a band and the VCTRL capacitance at tt (CORNER=ss or ff for the others)
+make pump-cold # the pump bench at ff, 1.89 V, -40 C and ss, 1.71 V, -40 C with R and C high, 16 samples each
 ```
 
 The vco bench that CI runs reads three points a band, as many as its rows need; `make curves` reads
