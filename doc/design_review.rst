@@ -428,7 +428,8 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
        (U6) bring it back.
      - loop bench at tt in CI, with the twin's drift over the ratio's ten cycles printed beside the
        response's
-     - run: 294.8 ppm at tt with trim code 6 (loop bench); the CI of 20103c3 is still running
+     - run: 294.8 ppm at tt with trim code 6, and 285.8 and 495.2 ppm at ss and ff, so lock_ratio is
+       met too. The twin drifts 26.5 ppm against -302.7 ppm for the response at tt (CI of 20103c3)
    * - U2
      - EN opened series switches under every unit, so enabling kicked PB by 70 mV and IU by 33 mV for
        about 100 ns, inside the loop bench's run.
@@ -451,7 +452,7 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
        ends, where each train moves VCTRL about 0.2 V past the window. At mid window 7.6 to 10.7% and
        up to 14.7%. The rest is the pump's own 175 fF on VCTRL, which takes back C times VCTRL's
        change in each cycle: counted in VCTRL it leaves 2.3 to 4.1% and 4.3 to 6.3% at mid window.
-       The rails still swing 28 to 33 mV in each cycle (about 0.6 pC a gate edge). The CI of 20103c3 is still running
+       The rails still swing 28 to 33 mV in each cycle (about 0.6 pC a gate edge). CI reads the trains at tt only
    * - U4
      - The follower's offset set the mismatch rows: 19.8 mV and 51.6 ps over 16 samples, at about 1.5
        ps a mV through the transmission gates.
@@ -516,4 +517,4 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
        a part that never settles fails. vforce's settling is set by its IU_VF bias and MID, not by C1.
      - startup bench at the corners; the slow crossing by hand
      - run: 297.0 ns start and 37.57 ns restart at the crossing (deck run by hand), 215.4 and 26.03 ns
-       at tt (startup bench). The CI of 20103c3 is still running
+       at tt and 258.5 and 40.49 ns at ss (startup bench, CI of 20103c3)

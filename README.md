@@ -27,8 +27,8 @@ the tank's own common mode.
 Figures come from the schematics with junction areas and wire-load estimates. The table gives the CI
 of 20103c3 (`.ci/run` on a clean clone, 2026-12-24) wherever that run read the row. That CI did not
 finish: the pump bench at ff was killed for memory, its tt and ss trains were stopped after 67 minutes
-to let the loop benches run, and it was stopped once the loop and model benches had ended, before the
-crossing and drift benches ran. Cells marked "sim" come from `signoff sim signoff/pll.toml BENCH
+to let the loop benches run, and it was stopped after 120 minutes, once the loop and model benches had ended, before the
+start-up bench at ff and the crossing and drift benches ended. Cells marked "sim" come from `signoff sim signoff/pll.toml BENCH
 --corner C` on 2026-12-24 on the same design, and cells marked "not run" have no figure on it. The
 model rows run the behavioural loop fitted to those schematics at the same corner. signoff/pending
 lists every open row with its best figure and the attempts made.
@@ -41,8 +41,8 @@ lists every open row with its best figure and the attempts made.
 | divider miscounts | 0 | 0 | 0 | 0 | vco bench, CI |
 | swing at -40 and 125 C, 1.71 and 1.89 V | 0.5 to 1.3 V | 0.772 to 1.062 V (sim) | not run | not run | crossing bench |
 | divider miscounts at those crossings | 0 | 0 (sim) | not run | not run | crossing bench |
-| start-up from a stopped tank | <= 1000 ns | STARTUP_TT | STARTUP_SS | STARTUP_FF | startup bench |
-| restart after a 200 ns tail-off pulse | <= 1000 ns | RESTART_TT | RESTART_SS | RESTART_FF | startup bench |
+| start-up from a stopped tank | <= 1000 ns | 215.4 ns | 258.5 | 176.1 (sim) | startup bench |
+| restart after a 200 ns tail-off pulse | <= 1000 ns | 26.03 ns | 40.49 | 28.81 (sim) | startup bench |
 | VCTRL margin after 165 C of drift | >= 50 mV | not a row at tt | not run (-262.6 mV at 4 ps, open) | not run (-250.9 mV at 4 ps, open) | drift bench |
 | reference spur | <= -42 dBc | -68.7 dBc (sim) | not run | not run | pump bench |
 | static phase error | <= 40 ps | 7.82 ps | 18.86 | 10.80 | pump bench, CI |
@@ -53,11 +53,11 @@ lists every open row with its best figure and the attempts made.
 | dummy-node standing error, 16 samples | <= 3 mV | 4.31 to 23.21 mV (open) | | | pump bench, CI |
 | output duty into 200 fF | 45 to 55% | 50.58 to 50.90% | 50.59 to 50.70 | 50.76 to 50.89 | buffer bench, CI |
 | output duty, 16 mismatch samples | 45 to 55% | 49.88 to 51.46% | | | buffer bench, CI |
-| lock ratio after 40 cycles | <= 500 ppm | LOOP_RATIO | | | loop bench, CI |
-| residual after 40 cycles, against the run without the step | <= 40% | LOOP_RESIDUAL | | | loop bench, CI |
-| correction sign | 1 | LOOP_SIGN | | | loop bench, CI |
-| model agreement | <= 20% | LOOP_AGREEMENT | | | loop bench against model, CI |
-| power in lock, 200 fF load | <= 36 mW | LOOP_POWER | | | loop bench, CI |
+| lock ratio after 40 cycles | <= 500 ppm | 294.8 ppm | 285.8 | 495.2 | loop bench, CI |
+| residual after 40 cycles, against the run without the step | <= 40% | 8.0% | 4.9 | 11.8 | loop bench, CI |
+| correction sign | 1 | 1 | 1 | 1 | loop bench, CI |
+| model agreement | <= 20% | 15.3% | 20.1 (open) | 9.7 | loop bench against model, CI |
+| power in lock, 200 fF load | <= 36 mW | 22.28 mW | 20.73 | 24.03 | loop bench, CI |
 | bandwidth after trim, 245 to 255 MHz | 3.0 to 5.0 MHz | 3.909 to 4.190 MHz | 4.130 to 4.292 | 3.984 to 4.300 | model bench, CI |
 | phase margin after trim | >= 55 deg | 57.77 deg | 56.91 | 56.09 | model bench, CI |
 | bandwidth spread before trim (stretch) | printed | 16.0% | 6.9 | 23.2 | model bench, CI |
