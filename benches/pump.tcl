@@ -593,28 +593,24 @@ if {$mode eq "trains"} {
     }
     # the held runs take the trains' own schedule: with six settling cycles and four-cycle trains the
     # held charge at tt moved 4 to 10%, as the rails had not settled
-    set schedules [dict create]
-    foreach run {train held} {
-        dict set schedules $run [dict create offsets [train_offsets] first $train_hold \
-            lead_from [expr {$train_hold + $train_settle}] \
-            lag_from [expr {$train_hold + 2 * $train_settle + $train_cycles}] count $train_cycles]
-    }
+    set train_schedule [train_offsets]
+    set lead_from [expr {$train_hold + $train_settle}]
+    set lag_from [expr {$lead_from + $train_cycles + $train_settle}]
     set rail_vectors {}
     foreach device {xmgp2 xmgn2} model {nfet_01v8_lvt pfet_01v8_lvt} {
         lappend rail_vectors [device_vector xcp1 $device $model id]
     }
     foreach code $train_codes {
         foreach run {train held} {
-            set offsets [dict get $schedules $run offsets]
             set pwl "0 0"
             set n 0
-            foreach offset $offsets {
+            foreach offset $train_schedule {
                 set rise [expr {$start + $n * $period + $offset}]
                 set fall [expr {$rise + $period / 2}]
                 append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
                 incr n
             }
-            set stop [expr {$start + [llength $offsets] * $period}]
+            set stop [expr {$start + [llength $train_schedule] * $period}]
             set release [expr {$start + $train_hold * $period}]
             set text "pump $run runs at code $code\n[supplies][trim_sources $code c]"
             if {$run eq "train"} {
@@ -741,7 +737,6 @@ if {$mode eq "trains"} {
     set train_figures {}
     foreach code $train_codes {
         foreach run {held train} {
-            dict with schedules $run {}
             set data [finish_transient ${run}_code$code]
             set times [wave::column $data time]
             set level [expr {$vdd / 2}]
@@ -753,8 +748,8 @@ if {$mode eq "trains"} {
                 set errors {}
                 set charges {}
                 if {[catch {
-                    set cycles [loop::pump_cycles $times $current $ref_edges $fb_edges $start $period $first \
-                        [expr {[llength $offsets] - 2}]]
+                    set cycles [loop::pump_cycles $times $current $ref_edges $fb_edges $start $period $train_hold \
+                        [expr {[llength $train_schedule] - 2}]]
                     dict for {n cycle} $cycles {
                         dict set errors $n [dict get $cycle error]
                         dict set charges $n [dict get $cycle charge]
@@ -766,7 +761,7 @@ if {$mode eq "trains"} {
                         lappend fits net1 [loop::pump_fit $errors $net $lead_from $lag_from 1] \
                             net10 [loop::pump_fit $errors $net $lead_from $lag_from 1 [expr {$train_cycles - 1}]]
                     } else {
-                        set fits [list held [loop::pump_fit $errors $charges $lead_from $lag_from $count]]
+                        set fits [list held [loop::pump_fit $errors $charges $lead_from $lag_from $train_cycles]]
                     }
                 } message]} {
                     fail "$run run at code $code, $point: $message"
@@ -801,7 +796,7 @@ if {$mode eq "trains"} {
             }
             if {$run eq "held"} {
                 # the rails of the mid-window copy over the last ten cycles, drivers switching
-                set to [expr {$start + ([llength $offsets] - 2) * $period}]
+                set to [expr {$start + ([llength $train_schedule] - 2) * $period}]
                 set from [expr {$to - 10 * $period}]
                 foreach rail {vcbp vcbn} {
                     set values [wave::column $data v(xcp1.$rail)]
