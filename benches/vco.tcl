@@ -48,14 +48,17 @@ set point_stop [expr {$point_settle + $point_read}]
 # the middle point runs on until its amplitude has settled for the swing
 set swing_from 15e-9
 set swing_to 20e-9
-# The end points run on until PRE has made two edges after the dividers start, which
-# gives a whole half period of PRE at 3.4 GHz.
-set end_stop 22e-9
-# At ss, -40 C, 1.71 V the divider chain makes its first FB edge only at 17 ns, so the
-# crossing runs go on to 40 ns for two whole PRE half periods.
-if {$mode eq "crossing"} {
-    set end_stop 40e-9
-}
+# The end points run past the frequency read until PRE has crossed twice after the tank's
+# first edge, so that one whole PRE half period is counted, checked every 0.5 ns up to
+# end_stop. That ends them at 17.1 to 19.6 ns at tt, against 22 ns when they ran for a fixed
+# span. A stop is a breakpoint, so the first one sits 0.1 ns past the frequency read: at its
+# end a short last step moved the read by about 10 kHz.
+set divider_from 3e-9
+set divider_margin 0.5e-9
+set divider_spacing 0.5e-9
+set end_stop 40e-9
+# The crossing points also give the swing over their last 3 ns, so they run the whole 40 ns:
+# at ss, -40 C, 1.71 V the divider chain makes its first FB edge only at 17 ns.
 # Frequencies are corrected for the trapezoidal rule's phase error, so 5 ps (50 points a
 # cycle at 4 GHz) serves every deck, the fits of the loop bench included. The check allows
 # 40 points, since the top of the cover at ff runs near 4.6 GHz.
@@ -123,6 +126,7 @@ proc point_level {i} {
 
 proc band_deck {band} {
     global setup folder window_low intervals point_stop swing_to end_stop step_max control_ohm mode clamp
+    global vdd divider_from divider_margin divider_spacing
     set text "vco band $band\n[vco::deck_common $setup $band]"
     append text ".param level=$window_low\n"
     append text "vcs vcsrc 0 {level}\nrcs vcsrc vctrl $control_ohm\n"
@@ -130,18 +134,26 @@ proc band_deck {band} {
     for {set i 0} {$i <= $intervals} {incr i} {
         set saved {vd v(vctrl) vcm i(vddvco)}
         set stop $point_stop
+        set end_point [expr {$i == 0 || $i == $intervals}]
         if {$i == $intervals / 2} {
             set stop $swing_to
         }
-        if {$i == 0 || $i == $intervals} {
+        if {$end_point} {
             set stop $end_stop
             lappend saved v(fb) v(pre)
         }
         if {$mode eq "crossing"} {
             lappend saved v($clamp)
         }
-        append text "alterparam level=[point_level $i]\nreset\n"
-        append text "tran $step_max $stop 0 $step_max\n"
+        append text "alterparam level=[point_level $i]\nreset\ndelete all\n"
+        if {$end_point && $mode ne "crossing"} {
+            append text "stop when time > [expr {$point_stop + $divider_spacing / 5}]\n"
+            append text "tran $step_max $end_stop 0 $step_max\n"
+            append text [vco::divider_wait v(pre) [expr {$vdd / 2}] $divider_from $divider_margin \
+                $divider_spacing $end_stop]
+        } else {
+            append text "tran $step_max $stop 0 $step_max\n"
+        }
         append text "let vd = v(tp) - v(tn)\nlet vcm = (v(tp) + v(tn)) / 2\n"
         append text "wrdata [file join $folder band${band}_point$i.txt] [join $saved]\n"
     }
@@ -203,11 +215,12 @@ proc end_errors {data oscillator from to} {
 
 # divider errors of an end point, counted once the oscillator runs
 proc point_errors {point} {
-    global end_stop
+    global divider_from
     set data [dict get $point data]
-    set oscillator [wave::window [wave::crossings [wave::column $data time] [wave::column $data vd] 0 rise] \
-        3e-9 $end_stop]
-    return [end_errors $data $oscillator 0 $end_stop]
+    set times [wave::column $data time]
+    set end [lindex $times end]
+    set oscillator [wave::window [wave::crossings $times [wave::column $data vd] 0 rise] $divider_from $end]
+    return [end_errors $data $oscillator 0 $end]
 }
 
 # CROSSING

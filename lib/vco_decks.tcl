@@ -60,6 +60,34 @@ proc vco::preset_deck {setup band level control_ohm stop step_max integrator fil
     return $text
 }
 
+# Control lines that run on a transient stopped before limit, spacing at a time, until the
+# divider output node has crossed level twice after the tank's first rising edge past start and
+# then margin more, or until limit. Crossings are counted on the record, since a meas that
+# finds none writes an error into the log.
+proc vco::divider_wait {node level start margin spacing limit} {
+    foreach value [list $level $start $margin $spacing $limit] {
+        if {![string is double -strict $value]} {
+            error "vco: divider wait setting '$value' is not a number"
+        }
+    }
+    if {$spacing <= 0 || $limit <= $start} {
+        error "vco: divider wait needs a positive spacing and a limit after $start s"
+    }
+    set text "let waited = 0\nwhile waited < [expr {int(ceil($limit / $spacing))}]\n"
+    append text "let now = time\[length(time) - 1\]\n"
+    append text "if now > [expr {$limit - $spacing / 10}]\nbreak\nend\n"
+    append text "let vd = v(tp) - v(tn)\n"
+    append text "meas tran tank_first when vd=0 rise=1 td=$start > /dev/null\n"
+    append text "let last = length(time) - 1\n"
+    append text "let high = $node gt $level\n"
+    append text "let inside = (time gt tank_first) and (time lt (now - $margin))\n"
+    append text "let toggles = (high\[1,last\] ne high\[0,last - 1\]) and inside\[1,last\]\n"
+    append text "if mean(toggles) * last > 1.5\nbreak\nend\n"
+    append text "let next = now + $spacing\ndelete all\nstop when time > \$&next\nresume\n"
+    append text "let waited = waited + 1\nend\n"
+    return $text
+}
+
 # alterparam lines that move a deck written by vco::deck_common to another band.
 proc vco::band_params {band vdd} {
     if {![string is entier -strict $band] || $band < 0 || $band > 15} {
@@ -80,11 +108,15 @@ proc vco::has_cell {netlist cell} {
 }
 
 # RUNS
+# A deck's own stop prints its condition, a doAnalyses line and "simulation interrupted". After an
+# operating point found by gmin stepping the first stop's line read "Too many iterations without
+# convergence" and the run went on unchanged. Only an interruption without such a stop fails.
 proc vco::check_log {folder name} {
     set f [open [file join $folder $name.log]]
     set output [read $f]
     close $f
-    if {[regexp -line {^.*(Error|[Ii]nterrupted|[Tt]imestep too small|[Ss]ingular|aborted).*$} $output line]} {
+    regsub -all {condition met: stop[^\n]*\ndoAnalyses:[^\n]*\n\s*[^\n]*simulation interrupted\n} $output "\n" checked
+    if {[regexp -line {^.*(Error|[Ii]nterrupted|[Tt]imestep too small|[Ss]ingular|aborted).*$} $checked line]} {
         error "$name: $line"
     }
     return $output

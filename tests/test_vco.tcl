@@ -244,3 +244,57 @@ test vco-clamp-7 {a read that starts outside the record fails} -body {
     lassign [vco_clamp {2e-9} {}] times values
     vco::clamp_release $times $values 0.9 41e-9
 } -returnCodes error -match glob -result {*outside its record*}
+
+# The divider wait run by ngspice on a 4 GHz sine and a square wave in place of PRE.
+source [file join $::root lib vco_decks.tcl]
+
+proc vco_wait_end {pre} {
+    set record [file join [::tcltest::temporaryDirectory] vco_wait_[pid].txt]
+    set text "divider wait\nvp tp 0 sin(0.9 0.4 4e9)\nvn tn 0 0.9\nvpre pre 0 $pre\n"
+    append text "rp tp 0 1k\nrpre pre 0 1k\n.control\nset num_threads=1\nset wr_singlescale\n"
+    append text "stop when time > 17e-9\ntran 5e-12 40e-9 0 5e-12\n"
+    append text [vco::divider_wait v(pre) 0.9 3e-9 0.5e-9 0.5e-9 40e-9]
+    append text "wrdata $record v(pre)\n.endc\n.end\n"
+    set deck [makeFile $text vco_wait_[pid].sp]
+    exec ngspice -b $deck >& [file rootname $deck].log
+    set f [open $record]
+    set last [lindex [split [string trim [read $f]] \n] end]
+    close $f
+    return [format %.1f [expr {[lindex $last 0] * 1e9}]]
+}
+
+test vco-wait-1 {the wait ends at the first check 0.5 ns past the second crossing} -body {
+    vco_wait_end "pulse(0 1.8 9n 10p 10p 8n 16n)"
+} -result 18.0
+
+test vco-wait-2 {a crossing before the tank's first edge past 3 ns does not count} -body {
+    vco_wait_end "pulse(0 1.8 2n 10p 10p 8n 16n)"
+} -result 19.0
+
+test vco-wait-3 {a divider that never toggles runs to the limit} -body {
+    vco_wait_end "dc 0"
+} -result 40.0
+
+test vco-wait-4 {a garbled setting fails} -body {
+    vco::divider_wait v(pre) 0.9 3e-9 x 0.5e-9 40e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+proc vco_log {name text} {
+    makeFile $text $name.log
+    vco::check_log [::tcltest::temporaryDirectory] $name
+}
+
+test vco-log-1 {the deck's own stops pass, with either doAnalyses line} -body {
+    set text "1 : condition met: stop  when time > 1.71e-08\ndoAnalyses: Too many iterations without convergence\n\n"
+    append text "tran simulation interrupted\n2 : condition met: stop  when time > 1.75e-08\n"
+    append text "doAnalyses: pause requested\n\nsimulation interrupted\nNote: Simulation executed from .control section\n"
+    string length [vco_log vco_stops_[pid] $text]
+} -match regexp -result {^[0-9]+$}
+
+test vco-log-2 {an interruption without a stop fails} -body {
+    vco_log vco_interrupted_[pid] "doAnalyses: pause requested\n\ntran simulation interrupted\n"
+} -returnCodes error -match glob -result {*interrupted*}
+
+test vco-log-3 {an error after a stop still fails} -body {
+    vco_log vco_error_[pid] "1 : condition met: stop  when time > 1.71e-08\ndoAnalyses: pause requested\n\nsimulation interrupted\nError: timestep too small\n"
+} -returnCodes error -match glob -result {*timestep too small*}
