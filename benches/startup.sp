@@ -1,14 +1,14 @@
 start-up of bias and oscillator from a discharged state
 
 * All nodes start at 0 V with the supply up, but for the tank nodes at VDD and the amplitude
-* loop's integrator at 0 V. EN rises at 10 ns; the oscillator sits in band 8 with VCTRL forced
+* loop's integrator at 0 V. EN rises at 1 ns; the oscillator sits in band 8 with VCTRL forced
 * to V_mid (SEL = 1) by vforce. Once the oscillator has settled, a switch takes the oscillator's
 * bias current for 200 ns, which holds the tail off, and the oscillator must start again.
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
 vss vss 0 0
-ven enable 0 pwl(0 0 10n 0 10.1n {vdd})
+ven enable 0 pwl(0 0 1n 0 1.1n {vdd})
 ren enable en 1k
 vsel sel_high 0 {vdd}
 rsel0 sel_high sel0 1k
@@ -55,20 +55,22 @@ set wr_vecnames
 * CHECKPOINTS
 * Each part (the start from EN, the restart from the end of the pulse) ends at the first
 * checkpoint at least 'after' cycles past its event (the oscillator within 0.5% of the
-* frequency it then holds), with that frequency steady within 0.02% over the last 55 ns and
-* VCTRL's mean over the last 27 ns within 'forced' of V_mid. Until vforce's bias has
-* settled, VCTRL sits 70 to 140 mV low and the frequency can stand still there for 60 ns, so
-* the frequency alone ends a part too early. The event is taken from one 32-cycle window a
-* checkpoint, and the post script reads every figure again from the whole record. A part
-* that runs out of checkpoints writes no startup.txt. The measures write to /dev/null, or
-* their lines would read as figures.
-let spacing = 10n
+* frequency it then holds), with that frequency steady within 'steady' over the last 55 ns and
+* VCTRL's mean over the last 27 ns within 'forced' of V_mid. The post script holds the last
+* 50 ns to 0.05%, so 'steady' is 0.04%; at 0.02% the start at tt ran 10 ns longer. Until
+* vforce's bias has settled, VCTRL sits 70 to 140 mV low and the frequency can stand still
+* there for 60 ns, so the frequency alone ends a part too early. The event is taken from one
+* 32-cycle window a checkpoint, and the post script reads every figure again from the whole
+* record. A part that runs out of checkpoints writes no startup.txt. The measures write to
+* /dev/null, or their lines would read as figures.
+let spacing = 5n
 let after = 300
-let checkpoints = 150
+let checkpoints = 300
+let steady = 4e-4
 let forced = 15m
 let pulse = 200n
-let part_start = 10n
-let next = 40n
+let part_start = 1n
+let next = 31n
 let part = 0
 stop when time > $&next
 tran 1p 4u 0 5p uic
@@ -141,7 +143,7 @@ while part < 2
       let from = now - 27n
       meas tran vctrl_mean avg v(vctrl) from=$&from to=$&now > /dev/null
       let offset = abs(vctrl_mean - v(vdd)[length(time) - 1] / 2)
-      if drift < 2e-4 & offset < forced
+      if drift < steady & offset < forced
         if (now - event) * final > after
           let settled = 1
           break
