@@ -38,13 +38,14 @@ let cin_ff = 1e15 * imag(admittance) / (2 * pi * 4e9)
 echo "buffer_cin_ff = $&cin_ff"
 
 * DUTY AND POWER
-* The duty loop settles within 20 ns; buffer_measure.tcl takes the last 10 ns.
+* The duty loop settles within 20 ns; buffer_measure.tcl takes the last 10 ns. The 5 ps maximum
+* step costs less than half of 2 ps and moved the duty by 0.02 points at tt.
 foreach frequency 3.92e9 4.08e9
   foreach peak 0.5 0.8 1.3
     alterparam fin = $frequency
     alterparam swing = $peak
     reset
-    tran 1p 30n 0 2p
+    tran 1p 30n 0 5p
     wrdata buffer_{$frequency}_{$peak}.txt v(out) v(vdd) i(vdd)
   end
 end
