@@ -871,6 +871,56 @@ Behavioural model and loop bench
   (ngspice snsave and snload, marked experimental), and the pump could be enabled earlier now that the
   oscillator starts from the amplitude preset. The kicks and the tank's .noise decks now run two at a
   time.
+- CI cost of the oscillator, start-up and buffer benches (signoff sim at tt, 2026-12-24, schematic, each
+  bench against itself on the commit before, with the other runs on the machine changing between the
+  two). Every time point of these decks sits on its maximum step, and in the vco and start-up decks it
+  costs 6.6 to 10.3 ms, three quarters of it device load, so only a shorter record cuts them. KLU in
+  place of Sparse 1.3 saved about 2% of a vco deck (its factor and solve time) and was not adopted. The
+  cuts:
+
+  * The vco bench's end points ran a fixed 22 ns for the divider count. They stop 0.1 ns past the
+    frequency read and run on in 0.5 ns steps until PRE has crossed twice after the tank's first edge,
+    which ends them at 17.1 to 19.6 ns (band 15 last), and at 40 ns at most where the chain starts late.
+    The crossing mode keeps its 40 ns, since it reads the swing over the last 3 ns.
+  * The start-up bench raises EN at 1 ns in place of 10 ns, checks every 5 ns in place of 10 ns (300
+    checkpoints, the same reach), and ends a part with the frequency steady within 0.04% over the last
+    55 ns in place of 0.02%, since the post script holds its last 50 ns to 0.05%. The start then ends at
+    311 ns against 330 ns and the run at 621 ns against 640 ns. The restart part is still held by its
+    300 cycles, which its swing needs: the last 50 ns must miss the restart's overshoot (1.20 V over the
+    50 ns before 610 ns against 0.859 V).
+  * The buffer bench runs at a 5 ps maximum step in place of 2 ps, as the oscillator benches do.
+
+  ================  ===================================  ==================  ==================
+  Bench             Record (time points)                 cpu_s before        cpu_s after
+  ================  ===================================  ==================  ==================
+  vco               213,290 to 188,554 (-11.6%)          1,820.5             1,249.8
+  startup           128,156 to 124,464 (-2.9%)           1,315               1,245
+  buffer, nominal   90,060 to 36,066 (-60%)              51.7                30.0
+  buffer, samples   the same                             50.3, 46.6          39.8, 23.0
+  ================  ===================================  ==================  ==================
+
+  The vco bench ran one deck at a time before and two after, and cpu_s of the start-up and buffer
+  benches is ngspice's elapsed time, so the record lengths are the fairer measure. No vco figure moved
+  (cover 3.4835 to 4.4461 GHz, overlap 282.9%, swing 0.805 to 0.824 V, no miscount, K_vco 194.4 MHz/V,
+  preset 1.093 V), and its two tables agree to the last digit. In the start-up bench startup_ns moved
+  from 215.4 to 212.2 ns, startup_cycles_after from 402.1 to 376.1, startup_ghz from 3.849 to 3.848,
+  restart_ns from 26.03 to 25.51 ns, restart_cycles_after from 323.1 to 325.1 and restart_swing_v from
+  0.8591 to 0.859 V, while the bias settling (56 ns), swing_v (0.855 V), the restart frequency (3.848
+  GHz) and both divider counts (0) held. In the buffer bench the duty moved from 50.58 to 50.56% and
+  from 50.90 to 50.88%, the power from 9.539 to 9.544 mW, and the input capacitance held at 14.003 fF.
+  Over two mismatch samples the duty moved from 50.79 and 50.28% to 50.78 and 50.26% (lowest) and from
+  51.13 and 50.74% to 51.12 and 50.72% (highest).
+
+  What is left is set by the decks' own starts. In the vco points the swing opens at 1.1 to 1.2 V, falls
+  to 0.66 to 0.76 V around 9 ns and is still rising at 20 ns, and the frequency read over 14 to 17 ns
+  moves by 0.1 to 0.9 MHz over 17 to 20 ns (bands 0 and 3, vco bench records). The .ic of 0.2 V across
+  the tank puts 67 mA in the coil, but the overshoot is the amplitude loop's: with 0.08 V (27 mA) the
+  swing still opened at 1.08 V and was 0.768 V over 14 to 17 ns against 0.787 V (band 0 at 0.4 V,
+  scratch deck). A shorter point needs a start nearer each point's own working point, which moves every
+  frequency and bears on the start clamp in swing_ctrl. The start-up bench's 200 ns pulse holds 40,000
+  time points (31%) with the tank at rest, and its start is vforce's settling (about 300 ns). The swing
+  at tt rises about 2% from 14 to 17 ns to 17 to 20 ns, so the crossing bench's 40 ns points, which read
+  it over their last 3 ns, stay.
 
 Control logic
 -------------
