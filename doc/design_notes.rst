@@ -922,6 +922,15 @@ Behavioural model and loop bench
   at tt rises about 2% from 14 to 17 ns to 17 to 20 ns, so the crossing bench's 40 ns points, which read
   it over their last 3 ns, stay.
 
+  The crossing bench at tt, -40 C, 1.71 V took 307.1 CPU-s with the code above (swing 0.772 to 0.868 V,
+  no clamp held, no miscount). The drift bench at ss took 1,151.2 CPU-s: 44 points in ten decks (eight
+  of the band search at V_mid, 17 to 39 s each by the clock, and one of the tuning curves at each end,
+  about 6 minutes each), two 40 ns presets of about 70 s and the capacitance and filter decks of the two
+  worst cases. It reads every point once, since it keeps each point it has read by temperature, band and
+  level, and the curves are those of the bands that either end's search keeps, which the margin needs at
+  both ends, so no repeated work was found to cut. Its margin was -262.7 mV (band 5, calibrated cold)
+  against -262.6 mV at 4 ps, and the row stays open.
+
 Control logic
 -------------
 
