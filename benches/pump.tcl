@@ -78,6 +78,11 @@ proc cpu_seconds {} {
     return [expr {$ticks / 100.0}]
 }
 
+# each run's CPU time goes to stderr, where signoff keeps it in the command's log
+proc report_cpu {name seconds} {
+    puts stderr [format "pump: %s cpu_s %.1f" $name $seconds]
+}
+
 proc fail {message} {
     puts stderr "pump: $message"
     exit 1
@@ -134,9 +139,11 @@ proc run_deck {name text} {
     global folder
     set deck [write_deck $name $text]
     set log [file join $folder $name.log]
+    set before [cpu_seconds]
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
         fail "ngspice failed on $name: $message (see $log)"
     }
+    report_cpu $name [expr {[cpu_seconds] - $before}]
     check_log $name
 }
 
@@ -175,7 +182,10 @@ proc deck_output {channel name log} {
     }
     close $log
     fconfigure $channel -blocking 1
+    # a child's time reaches this process only when close waits for it
+    set before [cpu_seconds]
     set deck_state($name) [expr {[catch {close $channel} message] ? "failed: $message" : "done"}]
+    report_cpu $name [expr {[cpu_seconds] - $before}]
     incr active -1
     launch_queued
     incr deck_events
