@@ -3,7 +3,7 @@
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: all netlists model test lock curves pump-cold check plots clean
+.PHONY: all netlists model test lock curves pump-steps pump-cold check plots clean
 
 all: netlists model
 
@@ -21,6 +21,9 @@ lock: all
 
 curves: all
 	tclsh scripts/sim.tcl $(CONFIG) curves $(CORNER)
+
+pump-steps: all
+	tclsh scripts/sim.tcl $(CONFIG) steps $(CORNER)
 
 pump-cold: all
 	tclsh scripts/pump_cold.tcl

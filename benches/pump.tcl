@@ -15,8 +15,8 @@ set vdd $::env(SIGNOFF_VDD)
 # signoff sets a seed in a mismatch sample and leaves it empty at a corner
 set sample [expr {$::env(SIGNOFF_SEED) ne ""}]
 set mode [expr {$argc > 0 ? [lindex $argv 0] : "rows"}]
-if {$mode ni {rows trains crossing}} {
-    puts stderr "pump: unknown mode '$mode' (rows, trains or crossing)"
+if {$mode ni {rows trains crossing steps}} {
+    puts stderr "pump: unknown mode '$mode' (rows, trains, crossing or steps)"
     exit 1
 }
 
@@ -290,165 +290,169 @@ proc pulse_wave {delay} {
     return "PULSE(0 $vdd $delay $edge $edge $high $period)"
 }
 
-# REFERENCE PATH DELAY
-# FB is timed against REF at the detector pin, so the delay of the REF path is measured first.
-set cycles 10
-set text "reference path delay\n[supplies]vref refsrc 0 [pulse_wave $start]\n[front 0]"
-append text "xpfd0 vdd 0 ref0 0 up0 upb0 dn0 dnb0 pfd\n"
-set data [run_transient delay $text "2p [expr {$start + $cycles * $period}] 0 10p" {v(refsrc) v(ref0)}]
-set times [wave::column $data time]
-set from [expr {$start + ($cycles - 2) * $period - $period / 4}]
-set to [expr {$from + $period}]
-set ref_delay [expr {[pump::edge $times [wave::column $data v(ref0)] [expr {$vdd / 2}] $from $to] \
-    - [pump::edge $times [wave::column $data v(refsrc)] [expr {$vdd / 2}] $from $to]}]
+# The trains run their own schedule, with REF and FB each through refbuf, so they need neither
+# the REF path delay nor the static offsets.
+if {$mode ne "trains"} {
+    # REFERENCE PATH DELAY
+    # FB is timed against REF at the detector pin, so the delay of the REF path is measured first.
+    set cycles 10
+    set text "reference path delay\n[supplies]vref refsrc 0 [pulse_wave $start]\n[front 0]"
+    append text "xpfd0 vdd 0 ref0 0 up0 upb0 dn0 dnb0 pfd\n"
+    set data [run_transient delay $text "2p [expr {$start + $cycles * $period}] 0 10p" {v(refsrc) v(ref0)}]
+    set times [wave::column $data time]
+    set from [expr {$start + ($cycles - 2) * $period - $period / 4}]
+    set to [expr {$from + $period}]
+    set ref_delay [expr {[pump::edge $times [wave::column $data v(ref0)] [expr {$vdd / 2}] $from $to] \
+        - [pump::edge $times [wave::column $data v(refsrc)] [expr {$vdd / 2}] $from $to]}]
 
-# CHARGE AGAINST OFFSET
-# The warm-up runs at the first offset, so every step after it is one offset step.
-set schedule {}
-for {set n 0} {$n < $warm_cycles} {incr n} {
-    lappend schedule [lindex $offsets 0]
-}
-foreach offset $offsets {
-    for {set n 0} {$n < $cycles_each} {incr n} {
-        lappend schedule $offset
+    # CHARGE AGAINST OFFSET
+    # The warm-up runs at the first offset, so every step after it is one offset step.
+    set schedule {}
+    for {set n 0} {$n < $warm_cycles} {incr n} {
+        lappend schedule [lindex $offsets 0]
     }
-}
-set pwl "0 0"
-set n 0
-foreach offset $schedule {
-    set rise [expr {$start + $n * $period + $ref_delay + $offset}]
-    set fall [expr {$rise + $period / 2}]
-    append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
-    incr n
-}
-set stop [expr {$start + [llength $schedule] * $period}]
-
-set text "pump charge against REF-FB offset\n[supplies]"
-append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 PWL($pwl)\n"
-set saved {}
-set k 0
-foreach {point level} $points {
-    append text [front $k]
-    append text "rfbsrc$k fbsrc fb$k $source_ohm\n"
-    append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
-    append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k en t3 t2 t1 t0 iu$k out$k cp\n"
-    # a 0 V source between the pump pin and VCTRL reads the pump current alone
-    append text "vm$k out$k vc$k 0\n"
-    append text "xlpf$k vc$k 0 lpf\n"
-    append text "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
-    lappend saved i(vm$k) v(ref$k) v(fb$k) v(up$k) v(dn$k) v(vc$k) v(xcp$k.vd)
-    incr k
-}
-append text ".ic [join [concat [idle_detector 0] [idle_detector 1] [idle_detector 2]]]\n"
-set data [run_transient charge $text "1p $stop 0 $load_step" $saved]
-set times [wave::column $data time]
-set level [expr {$vdd / 2}]
-set results {}
-set static_failures {}
-set k 0
-foreach {point vctrl} $points {
-    set current [wave::column $data i(vm$k)]
-    set ref [wave::column $data v(ref$k)]
-    set fb [wave::column $data v(fb$k)]
-    set pin_offsets {}
-    set charges {}
-    set j 0
     foreach offset $offsets {
-        set cycle [expr {$warm_cycles + ($j + 1) * $cycles_each - 1}]
-        set t_ref [expr {$start + $cycle * $period}]
-        set from [expr {$t_ref - $period / 4}]
-        set to [expr {$from + $period}]
-        set ref_edge [pump::edge $times $ref $level $from $to]
-        set fb_edge [pump::edge $times $fb $level $from $to]
-        lappend pin_offsets [expr {$fb_edge - $ref_edge}]
-        # ngspice counts a source's current from its + node, the pump pin, into the source
-        lappend charges [pump::integral $times $current $from $to]
-        if {$offset == 0} {
-            # the dummy node against VCTRL over the last cycle in lock (review T9)
-            set follower [expr {([pump::integral $times [wave::column $data v(xcp$k.vd)] $from $to] \
-                - [pump::integral $times [wave::column $data v(vc$k)] $from $to]) / ($to - $from)}]
-            set follower_at($point) $follower
+        for {set n 0} {$n < $cycles_each} {incr n} {
+            lappend schedule $offset
         }
-        if {$point eq "mid" && $offset == 0} {
-            set up_width [pump::pulse_width $times [wave::column $data v(up$k)] $level $from $to]
-            set dn_width [pump::pulse_width $times [wave::column $data v(dn$k)] $level $from $to]
-            set reset_delay [expr {min($up_width, $dn_width)}]
-        }
-        incr j
     }
-    if {[catch {pump::zero_offset $pin_offsets $charges} static]} {
-        # a charge of one sign over the whole range puts the error beyond it, which the row
-        # reads as the range's end and so as a miss (design review, U4)
-        if {[catch {pump::beyond_range $pin_offsets $charges} bound]} {
-            lappend static_failures "$point: $static"
-        } else {
-            set beyond_at($point) $bound
-            lappend static_failures "$point: the net charge does not cross zero within [format %.0f [expr {abs($bound) * 1e12}]] ps"
-        }
-        incr k
-        continue
+    set pwl "0 0"
+    set n 0
+    foreach offset $schedule {
+        set rise [expr {$start + $n * $period + $ref_delay + $offset}]
+        set fall [expr {$rise + $period / 2}]
+        append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
+        incr n
     }
-    # FB source time that puts the pins at the static offset, from the last (most settled) group
-    set drive [expr {$static + $ref_delay + [lindex $offsets end] - [lindex $pin_offsets end]}]
-    dict set results $point [dict create static $static drive $drive]
-    incr k
-}
+    set stop [expr {$start + [llength $schedule] * $period}]
 
-# A pump whose charge keeps one sign over the offsets has its static error printed as the range's
-# end, beyond which it lies, and its follower error as measured. The bench ends there with exit 0,
-# so that signoff judges those rows on their figures and finds none for the later rows, which then
-# fail as unmeasured.
-proc print_followers {} {
-    global points follower_at
-    set followers {}
-    foreach {point vctrl} $points {
-        set follower [expr {$follower_at($point) * 1e3}]
-        puts [format "follower_error_%s_mv = %.3f" $point $follower]
-        lappend followers $follower
+    set text "pump charge against REF-FB offset\n[supplies]"
+    append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 PWL($pwl)\n"
+    set saved {}
+    set k 0
+    foreach {point level} $points {
+        append text [front $k]
+        append text "rfbsrc$k fbsrc fb$k $source_ohm\n"
+        append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
+        append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k en t3 t2 t1 t0 iu$k out$k cp\n"
+        # a 0 V source between the pump pin and VCTRL reads the pump current alone
+        append text "vm$k out$k vc$k 0\n"
+        append text "xlpf$k vc$k 0 lpf\n"
+        append text "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
+        lappend saved i(vm$k) v(ref$k) v(fb$k) v(up$k) v(dn$k) v(vc$k) v(xcp$k.vd)
+        incr k
     }
-    puts [format "follower_error_mv = %.3f" [pump::worst $followers 1]]
-}
-if {[llength $static_failures] > 0} {
+    append text ".ic [join [concat [idle_detector 0] [idle_detector 1] [idle_detector 2]]]\n"
+    set data [run_transient charge $text "1p $stop 0 $load_step" $saved]
+    set times [wave::column $data time]
+    set level [expr {$vdd / 2}]
+    set results {}
+    set static_failures {}
+    set k 0
+    foreach {point vctrl} $points {
+        set current [wave::column $data i(vm$k)]
+        set ref [wave::column $data v(ref$k)]
+        set fb [wave::column $data v(fb$k)]
+        set pin_offsets {}
+        set charges {}
+        set j 0
+        foreach offset $offsets {
+            set cycle [expr {$warm_cycles + ($j + 1) * $cycles_each - 1}]
+            set t_ref [expr {$start + $cycle * $period}]
+            set from [expr {$t_ref - $period / 4}]
+            set to [expr {$from + $period}]
+            set ref_edge [pump::edge $times $ref $level $from $to]
+            set fb_edge [pump::edge $times $fb $level $from $to]
+            lappend pin_offsets [expr {$fb_edge - $ref_edge}]
+            # ngspice counts a source's current from its + node, the pump pin, into the source
+            lappend charges [pump::integral $times $current $from $to]
+            if {$offset == 0} {
+                # the dummy node against VCTRL over the last cycle in lock (review T9)
+                set follower [expr {([pump::integral $times [wave::column $data v(xcp$k.vd)] $from $to] \
+                    - [pump::integral $times [wave::column $data v(vc$k)] $from $to]) / ($to - $from)}]
+                set follower_at($point) $follower
+            }
+            if {$point eq "mid" && $offset == 0} {
+                set up_width [pump::pulse_width $times [wave::column $data v(up$k)] $level $from $to]
+                set dn_width [pump::pulse_width $times [wave::column $data v(dn$k)] $level $from $to]
+                set reset_delay [expr {min($up_width, $dn_width)}]
+            }
+            incr j
+        }
+        if {[catch {pump::zero_offset $pin_offsets $charges} static]} {
+            # a charge of one sign over the whole range puts the error beyond it, which the row
+            # reads as the range's end and so as a miss (design review, U4)
+            if {[catch {pump::beyond_range $pin_offsets $charges} bound]} {
+                lappend static_failures "$point: $static"
+            } else {
+                set beyond_at($point) $bound
+                lappend static_failures "$point: the net charge does not cross zero within [format %.0f [expr {abs($bound) * 1e12}]] ps"
+            }
+            incr k
+            continue
+        }
+        # FB source time that puts the pins at the static offset, from the last (most settled) group
+        set drive [expr {$static + $ref_delay + [lindex $offsets end] - [lindex $pin_offsets end]}]
+        dict set results $point [dict create static $static drive $drive]
+        incr k
+    }
+
+    # A pump whose charge keeps one sign over the offsets has its static error printed as the range's
+    # end, beyond which it lies, and its follower error as measured. The bench ends there with exit 0,
+    # so that signoff judges those rows on their figures and finds none for the later rows, which then
+    # fail as unmeasured.
+    proc print_followers {} {
+        global points follower_at
+        set followers {}
+        foreach {point vctrl} $points {
+            set follower [expr {$follower_at($point) * 1e3}]
+            puts [format "follower_error_%s_mv = %.3f" $point $follower]
+            lappend followers $follower
+        }
+        puts [format "follower_error_mv = %.3f" [pump::worst $followers 1]]
+    }
+    if {[llength $static_failures] > 0} {
+        set errors {}
+        foreach {point vctrl} $points {
+            if {[info exists beyond_at($point)]} {
+                set static [expr {$beyond_at($point) * 1e12}]
+                puts [format "static_beyond_range_%s = 1" $point]
+            } elseif {[dict exists $results $point static]} {
+                set static [expr {[dict get $results $point static] * 1e12}]
+            } else {
+                # a charge that changes sign without crossing upward gives no figure at all
+                set errors {}
+                break
+            }
+            puts [format "static_offset_%s_ps = %.2f" $point $static]
+            lappend errors $static
+        }
+        if {[llength $errors] > 0} {
+            puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
+        }
+        print_followers
+        puts stderr "pump: no later run is made: [join $static_failures "; "]"
+        puts [format "cpu_s = %.1f" [cpu_seconds]]
+        exit 0
+    }
+
+    # STATIC PHASE ERROR
     set errors {}
     foreach {point vctrl} $points {
-        if {[info exists beyond_at($point)]} {
-            set static [expr {$beyond_at($point) * 1e12}]
-            puts [format "static_beyond_range_%s = 1" $point]
-        } elseif {[dict exists $results $point static]} {
-            set static [expr {[dict get $results $point static] * 1e12}]
-        } else {
-            # a charge that changes sign without crossing upward gives no figure at all
-            set errors {}
-            break
-        }
+        set static [expr {[dict get $results $point static] * 1e12}]
         puts [format "static_offset_%s_ps = %.2f" $point $static]
         lappend errors $static
     }
-    if {[llength $errors] > 0} {
-        puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
-    }
+    puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
     print_followers
-    puts stderr "pump: no later run is made: [join $static_failures "; "]"
-    puts [format "cpu_s = %.1f" [cpu_seconds]]
-    exit 0
-}
+    puts [format "reset_delay_ps = %.1f" [expr {$reset_delay * 1e12}]]
 
-# STATIC PHASE ERROR
-set errors {}
-foreach {point vctrl} $points {
-    set static [expr {[dict get $results $point static] * 1e12}]
-    puts [format "static_offset_%s_ps = %.2f" $point $static]
-    lappend errors $static
-}
-puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
-print_followers
-puts [format "reset_delay_ps = %.1f" [expr {$reset_delay * 1e12}]]
-
-# A mismatch sample is judged on its static phase error and its follower error alone, so it
-# stops here; the DC currents, trains, steps and spur are read at the corners.
-if {$sample} {
-    puts [format "cpu_s = %.1f" [cpu_seconds]]
-    exit 0
+    # A mismatch sample is judged on its static phase error and its follower error alone, so it
+    # stops here; the spur is read at the corners.
+    if {$sample} {
+        puts [format "cpu_s = %.1f" [cpu_seconds]]
+        exit 0
+    }
 }
 
 proc device_vector {instance device model quantity} {
@@ -460,7 +464,9 @@ proc logged {log name} {
     }
     return $value
 }
-if {$mode eq "rows"} {
+
+# No row reads the steady currents or the steps, so they run outside CI (make pump-steps).
+if {$mode eq "steps"} {
     # STEADY UP AND DOWN CURRENTS
     # One pump holds UP on and another DN on, each with its own unit current, at the reset code and at
     # the top code with VCTRL held at each point in turn, and two more at each code of the trim table
@@ -563,8 +569,8 @@ if {$mode eq "rows"} {
     }
 }
 
-# The trains and the steps run as a bench of their own, so that a mismatch sample or a planted
-# fault on the rows above does not run them again.
+# The trains run as a bench of their own, so that a mismatch sample or a planted fault on the
+# rows above does not run them again.
 if {$mode eq "trains"} {
     # PIN CAPACITANCE
     # The pump's own capacitance on VCTRL, idle at V_mid, from the pin's current at 100 MHz. In a
@@ -653,7 +659,9 @@ if {$mode eq "trains"} {
             start_transient ${run}_code$code $text "1p $stop 0 $fit_step" [concat $saved [expr {$run eq "held" ? $rail_vectors : {}}]]
         }
     }
+}
 
+if {$mode eq "steps"} {
     # ENABLE AND TRIM STEPS
     # Three copies at V_mid with VCTRL held and FB at that point's static offset: one is enabled at
     # step_at at the spur code, and two change code at step_at with EN high, from the reset code to
@@ -689,7 +697,7 @@ if {$mode eq "trains"} {
     start_transient steps $text "1p $stop 0 $load_step" $saved
 }
 
-if {$mode ne "trains"} {
+if {$mode in {rows crossing}} {
     # RIPPLE IN LOCK
     # Each copy runs free on its own filter, with the oscillator on VCTRL as in the loop (review L5)
     # and the pump at the spur code, FB at the static offset of that point. VCTRL is held at its
@@ -860,7 +868,9 @@ if {$mode eq "trains"} {
     }
     puts [format "train_net_first_tenth_pct = %.2f" [pump::worst $spreads]]
     puts [format "train_net_held_pct = %.2f" [pump::worst $helds]]
+}
 
+if {$mode eq "steps"} {
     # ENABLE AND TRIM STEPS
     set data [finish_transient steps]
     set times [wave::column $data time]
@@ -878,7 +888,7 @@ if {$mode eq "trains"} {
     puts [format "disabled_vctrl_current_na = %.2f" [expr {$leak * 1e9}]]
 }
 
-if {$mode ne "trains"} {
+if {$mode in {rows crossing}} {
     # RIPPLE IN LOCK
     set data [finish_transient ripple]
     set times [wave::column $data time]

@@ -75,10 +75,11 @@ that moves a model row and the datasheet are not built yet.
 ## Use
 
 ```
-make lock      # netlists, model, then the whole transistor loop at tt and its figures
-make check     # what CI runs: measurement tests, then signoff run on every configuration in signoff/
-make curves    # eleven points a band and the VCTRL capacitance at tt (CORNER=ss or ff for the others)
-make pump-cold # the pump bench at ff, 1.89 V, -40 C and ss, 1.71 V, -40 C with R and C high, 16 samples each
+make lock       # netlists, model, then the whole transistor loop at tt and its figures
+make check      # what CI runs: measurement tests, then signoff run on every configuration in signoff/
+make curves     # eleven points a band and the VCTRL capacitance at tt (CORNER=ss or ff for the others)
+make pump-steps # the pump's steady currents and its enable and trim-code steps at tt (CORNER=ss or ff for the others)
+make pump-cold  # the pump bench at ff, 1.89 V, -40 C and ss, 1.71 V, -40 C with R and C high, 16 samples each
 ```
 
 The vco bench that CI runs reads three points a band, as many as its rows need; `make curves` reads
