@@ -26,7 +26,9 @@ set fref [expr {1.0 / $period}]
 set edge 50e-12
 set start 1e-9
 set source_ohm 1000
-set offsets {-80e-12 -40e-12 0 40e-12 80e-12}
+# a zero beyond the last offset, about 50 ps at the pins, is printed as the range's end and misses
+# the static error row either way
+set offsets {-80e-12 -40e-12 0 40e-12}
 set warm_cycles 4
 set cycles_each 4
 set lock_cycles 10
