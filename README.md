@@ -68,7 +68,7 @@ lists every open row with its best figure and the attempts made.
 
 The trim target is 2300, which puts 245 to 255 MHz on codes 6, 6 and 5 at tt, 9, 9 and 8 at ss and 6,
 5 and 5 at ff (model bench, sim), where a step is up to 8.6% of the current. The trains read at tt
-only in CI, since at about 70 CPU-minutes a corner they would carry CI past 120 minutes. Lock time
+only in CI, since at about 73 CPU-minutes a corner they would carry CI past its budget. Lock time
 from reset is not computed yet, and the vco_core layout, the logic's OpenROAD flow, a planted fault
 that moves a model row and the datasheet are not built yet.
 
