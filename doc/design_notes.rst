@@ -292,6 +292,46 @@ Detector, pump and filter
   signoff/pll.toml. ss and ff run with ``signoff sim``, and their figures stand in signoff/pending.
   The bench's modes were run end to end on the records of earlier runs in place of ngspice, to check
   the order of its reads (2026-12-24).
+- CI cost of the pump benches (schematic, signoff sim at tt, 2026-12-24). Each run's CPU time now goes
+  to the bench's stderr log beside cpu_s. The rows bench took 1,081 CPU-s: the ripple run 456, the
+  charge run 319, the gain run 182, the steady run 116 and the delay run 4. A mismatch sample, which
+  stops after the charge run, took 278 CPU-s (seed 3, scratch). No row reads the steady currents or
+  the enable and code steps, so both moved to a bench of their own (``benches/pump.tcl steps``, bench
+  steps in signoff/pll.toml), which ``make pump-steps`` runs outside CI and which prints the same
+  figures (856 CPU-s at tt, 495 of them the step run, with the steady figures unchanged). The trains
+  bench had run the delay and charge runs (6 and 282 CPU-s) only to time FB in the step run. It now
+  runs the pin capacitance and the four train and held runs alone, from decks equal to the earlier
+  ones but for their paths, so its figures cannot move. It took 4,356 CPU-s (held runs 706 and 733,
+  train runs 1,421 and 1,472) and read 15.78 and 32.63% as before, so CI still reads the train rows at
+  tt only. Ten cycles of lead and of lag after the pump's ten or so settling cycles leave little to
+  cut at the loop's step.
+- The charge run's sweep ends at +40 ps, without the +80 ps offset. At every corner the zero lies
+  between the -40 and +40 ps reads (from -10.80 ps at ff to 18.86 ps at ss in the CI of 20103c3), and
+  those offsets are read at the same cycles as before, so the static errors, follower errors and reset
+  delay are unchanged at tt, and in a mismatch sample (seed 3, 10.21 ps and 5.630 mV, scratch). The
+  +40 ps offset lies at about 53 ps at the pins at tt and 46 ps at ss, so a zero beyond it still
+  prints a range end past the 40 ps row. FB in the ripple run is now timed from the +40 ps read, four
+  cycles earlier, and the ripple moved from 811.6, 934.6 and 878.2 uV to 817.5, 935.9 and 882.4 uV,
+  with the spur at -68.7 dBc as before. The rows bench then took 924 CPU-s (charge 262, ripple 469,
+  gain 187) and the sample 258. Both stay above the 700 and 120 CPU-s aimed for, since every run the
+  rows read needs about ten cycles for the pump to settle (attempts 1 and 2 below), and near its read
+  the ripple run's amplitude still moves by up to 7% between windows a cycle apart (887.2, 825.0 and
+  817.5 uV at 0.4 V).
+- **Charge run, attempt 1** (not adopted). A sweep from offset 0 with one or two cycles at each other
+  offset (nine cycles, 131 CPU-s) moved the static errors at tt from -3.21, -7.82 and -6.65 ps to
+  -19.97, -21.79 and -21.02 ps and the follower error from 1.013 to 5.382 mV (the bench's charge run
+  with the tt models, scratch, 2026-12-24). Once its drivers switch, the pump delivers about 10 fC a
+  cycle more than when settled, and the excess decays over about ten cycles. We take it to be the
+  rails' shunts stepping up as they do at enable, which was not checked. The REF path's delay also
+  settles over that time (refbuf's input coupling), but the charge is read against the offset at the
+  pins, which absorbs it.
+- **Charge run, attempt 2** (not adopted). Two cycles at each offset after the same eight at -80 ps
+  (16 cycles, 184 CPU-s) moved the static errors at tt by about 1.5 ps (to -1.72, -6.19 and -5.20 ps)
+  and the follower error from 1.013 to 1.949 mV, and at ss the static errors from 18.86, 14.29 and
+  15.56 ps to 13.72, 10.27 and 11.68 ps and the follower error from 2.173 to 1.208 mV (same deck,
+  scratch, 2026-12-24). At ss the charge at offset 0 still falls through all four cycles of its group
+  (-0.37 to -3.63 fC at 0.4 V), so the reads need the cycles they have. A sample under 120 CPU-s
+  needs a pump that settles within a few cycles or a run that starts from a settled state.
 - The source left saturation at the top of the window (design review, T2). At code 15 and VDD - 0.4 V
   the transmission gates' PMOS halves (16/0.15) dropped 0.20 V and left the array 23 to 28 mV above
   saturation at tt, ss and ff (pump bench, 2026-12-23). The PMOS halves are 40 um (20/0.15, two fingers,
