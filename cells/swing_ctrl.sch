@@ -256,101 +256,110 @@ C {lab_pin.sym} 2600 -80 0 0 {name=l112 sig_type=std_logic lab=VKG}
 C {lab_pin.sym} 2640 -80 0 1 {name=l113 sig_type=std_logic lab=VSS}
 T {W/L 1/0.5: holds VZ near the MS threshold, so the loop leaves its start in a few ns} 2680 -100 0 0 0.15 0.15 {}
 T {START CLAMP} 0 1380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 1500 0 0 {name=MC1 L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 1500 0 0 {name=MCT L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 1470 0 1 {name=l114 sig_type=std_logic lab=CO1}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 1470 0 1 {name=l114 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 1530 0 1 {name=l115 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 40 1500 0 0 {name=l116 sig_type=std_logic lab=VDET}
-C {lab_pin.sym} 80 1500 0 1 {name=l117 sig_type=std_logic lab=VSS}
-T {W/L 2/0.5: floor comparator} 120 1480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 1640 0 0 {name=MC2 L=0.5 W=2 nf=1 mult=1
+C {lab_pin.sym} 40 1500 0 0 {name=l116 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 80 1500 0 1 {name=l117 sig_type=std_logic lab=VDD}
+T {lvt W/L 1/0.5 on PD: about 6 uA tail} 120 1480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 1640 0 0 {name=MC1 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 1610 0 1 {name=l118 sig_type=std_logic lab=CLN}
-C {lab_pin.sym} 80 1670 0 1 {name=l119 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 40 1640 0 0 {name=l120 sig_type=std_logic lab=VFL}
-C {lab_pin.sym} 80 1640 0 1 {name=l121 sig_type=std_logic lab=VSS}
-T {mirror of MC1} 120 1620 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 1780 0 0 {name=MCT L=0.5 W=3 nf=1 mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 1610 0 1 {name=l118 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 80 1670 0 1 {name=l119 sig_type=std_logic lab=CO1}
+C {lab_pin.sym} 40 1640 0 0 {name=l120 sig_type=std_logic lab=VDET}
+C {lab_pin.sym} 80 1640 0 1 {name=l121 sig_type=std_logic lab=VDD}
+T {lvt W/L 2/0.5: PMOS floor comparator, since VDET and VFL sit near 0.48 and 0.22 V at ss, -40 C, 1.71 V, under an NMOS threshold} 120 1620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 1780 0 0 {name=MC2 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 1750 0 1 {name=l122 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 80 1810 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 40 1780 0 0 {name=l124 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 80 1780 0 1 {name=l125 sig_type=std_logic lab=VSS}
-T {1 unit: 6.25 uA} 120 1760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 1920 0 0 {name=MCP1 L=1 W=1 nf=1 mult=1
+C {lab_pin.sym} 80 1810 0 1 {name=l123 sig_type=std_logic lab=CLN}
+C {lab_pin.sym} 40 1780 0 0 {name=l124 sig_type=std_logic lab=VFL}
+C {lab_pin.sym} 80 1780 0 1 {name=l125 sig_type=std_logic lab=VDD}
+T {mirror of MC1} 120 1760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 1920 0 0 {name=MCP1 L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 1890 0 1 {name=l126 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 80 1950 0 1 {name=l127 sig_type=std_logic lab=CO1}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 1890 0 1 {name=l126 sig_type=std_logic lab=CO1}
+C {lab_pin.sym} 80 1950 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 40 1920 0 0 {name=l128 sig_type=std_logic lab=CO1}
-C {lab_pin.sym} 80 1920 0 1 {name=l129 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 1920 0 1 {name=l129 sig_type=std_logic lab=VSS}
 T {W/L 1/1: load mirror} 120 1900 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 2060 0 0 {name=MCP2 L=1 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 60 2060 0 0 {name=MCP2 L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 2030 0 1 {name=l130 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 80 2090 0 1 {name=l131 sig_type=std_logic lab=CLN}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 2030 0 1 {name=l130 sig_type=std_logic lab=CLN}
+C {lab_pin.sym} 80 2090 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 40 2060 0 0 {name=l132 sig_type=std_logic lab=CO1}
-C {lab_pin.sym} 80 2060 0 1 {name=l133 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 2060 0 1 {name=l133 sig_type=std_logic lab=VSS}
 T {mirror of MCP1} 120 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 2200 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 2170 0 1 {name=l134 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 80 2230 0 1 {name=l135 sig_type=std_logic lab=CLP}
-C {lab_pin.sym} 40 2200 0 0 {name=l136 sig_type=std_logic lab=CLN}
-C {lab_pin.sym} 80 2200 0 1 {name=l137 sig_type=std_logic lab=VDD}
-T {inverter: CLP high while the swing is under the floor} 120 2180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 2340 0 0 {name=MIN L=0.15 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 60 2200 0 0 {name=MCH L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 2310 0 1 {name=l138 sig_type=std_logic lab=CLP}
-C {lab_pin.sym} 80 2370 0 1 {name=l139 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 2170 0 1 {name=l134 sig_type=std_logic lab=CLN}
+C {lab_pin.sym} 80 2230 0 1 {name=l135 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 40 2200 0 0 {name=l136 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 80 2200 0 1 {name=l137 sig_type=std_logic lab=VSS}
+T {W/L 0.42/4 on IB: about 0.1 uA holds CLN low while the pair is off, so a stopped core stays clamped} 120 2180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 2340 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 2310 0 1 {name=l138 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 2370 0 1 {name=l139 sig_type=std_logic lab=CLP}
 C {lab_pin.sym} 40 2340 0 0 {name=l140 sig_type=std_logic lab=CLN}
-C {lab_pin.sym} 80 2340 0 1 {name=l141 sig_type=std_logic lab=VSS}
-T {inverter} 120 2320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 2480 0 0 {name=MIP2 L=0.15 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 2450 0 1 {name=l142 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 80 2510 0 1 {name=l143 sig_type=std_logic lab=SW}
-C {lab_pin.sym} 40 2480 0 0 {name=l144 sig_type=std_logic lab=CLP}
-C {lab_pin.sym} 80 2480 0 1 {name=l145 sig_type=std_logic lab=VDD}
-T {inverter: SW high once the swing passes the floor} 120 2460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 2620 0 0 {name=MIN2 L=0.15 W=0.5 nf=1 mult=1
+C {lab_pin.sym} 80 2340 0 1 {name=l141 sig_type=std_logic lab=VDD}
+T {inverter: CLP high while the swing is under the floor} 120 2320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 2480 0 0 {name=MIN L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 2590 0 1 {name=l146 sig_type=std_logic lab=SW}
-C {lab_pin.sym} 80 2650 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 2450 0 1 {name=l142 sig_type=std_logic lab=CLP}
+C {lab_pin.sym} 80 2510 0 1 {name=l143 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 40 2480 0 0 {name=l144 sig_type=std_logic lab=CLN}
+C {lab_pin.sym} 80 2480 0 1 {name=l145 sig_type=std_logic lab=VSS}
+T {inverter} 120 2460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 2620 0 0 {name=MIP2 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 2590 0 1 {name=l146 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 2650 0 1 {name=l147 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 40 2620 0 0 {name=l148 sig_type=std_logic lab=CLP}
-C {lab_pin.sym} 80 2620 0 1 {name=l149 sig_type=std_logic lab=VSS}
-T {inverter} 120 2600 0 0 0.15 0.15 {}
+C {lab_pin.sym} 80 2620 0 1 {name=l149 sig_type=std_logic lab=VDD}
+T {inverter: SW high once the swing passes the floor} 120 2600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 2760 0 0 {name=MIN2 L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 2730 0 1 {name=l150 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 80 2790 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 40 2760 0 0 {name=l152 sig_type=std_logic lab=CLP}
+C {lab_pin.sym} 80 2760 0 1 {name=l153 sig_type=std_logic lab=VSS}
+T {inverter} 120 2740 0 0 0.15 0.15 {}
 T {WIRE LOADS} 640 1380 0 0 0.3 0.3 {}
 C {capa.sym} 700 1500 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 1470 0 1 {name=l150 sig_type=std_logic lab=IT}
-C {lab_pin.sym} 700 1530 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 1470 0 1 {name=l154 sig_type=std_logic lab=IT}
+C {lab_pin.sym} 700 1530 0 1 {name=l155 sig_type=std_logic lab=VSS}
 T {wire load estimate, ~100 um to the tail mirror across the pair} 760 1480 0 0 0.15 0.15 {}
 C {capa.sym} 700 1640 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 1610 0 1 {name=l152 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 700 1670 0 1 {name=l153 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 1610 0 1 {name=l156 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 700 1670 0 1 {name=l157 sig_type=std_logic lab=VSS}
 T {wire load estimate, ~50 um tap from the tank} 760 1620 0 0 0.15 0.15 {}
 C {capa.sym} 700 1780 0 0 {name=CW3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 1750 0 1 {name=l154 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 700 1810 0 1 {name=l155 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 1750 0 1 {name=l158 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 700 1810 0 1 {name=l159 sig_type=std_logic lab=VSS}
 T {wire load estimate, ~50 um tap from the tank} 760 1760 0 0 0.15 0.15 {}
 C {capa.sym} 700 1920 0 0 {name=CW4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 1890 0 1 {name=l156 sig_type=std_logic lab=VINT}
-C {lab_pin.sym} 700 1950 0 1 {name=l157 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 1890 0 1 {name=l160 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 700 1950 0 1 {name=l161 sig_type=std_logic lab=VSS}
 T {wire load estimate, ~50 um from the amplifier to MS beside the tail} 760 1900 0 0 0.15 0.15 {}
