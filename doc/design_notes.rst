@@ -619,15 +619,16 @@ Oscillator
   0.716 V, and a smaller amplifier tail leaves the bench's preset run unsettled at 40 ns. A higher
   offset lifts the settled swing and the dip together, and the smaller CCM (the tap's time constant from
   about 2 ns to 0.5 ns) lets the reference follow the start's common-mode rise, so 13 is the candidate.
-- Open: the start clamp can stay held at ss, -40 C, 1.71 V (design review, T17). The tank's common mode
+- The start clamp could stay held at ss, -40 C, 1.71 V (design review, T17). The tank's common mode
   sits at 0.83 to 0.85 V and RS at 0.14 to 0.18 V, so VDET is about 0.48 V and VFL about 0.22 V, at or
   under an NMOS pair's threshold. On the unit-current bias with the LVT pair, band 15 at 0.4 V never
   released the clamp and read 1.003 V, the swing the crossing bench read there with the regular pair, so
   that crossing probably passed with the clamp held. Band 15 at 1.31 V released at 7.4 ns, and at 30 ns
   with candidate 13, whose offset also lifts VFL (0.045 of VDD less RS above RS, against 0.040), its
   swing still falling at 40 ns (0.896 V). With candidate 13 at band 15, 0.4 V, an LVT pair of 8/0.5
-  released at 14.2 ns and one of 2/0.15 never (scratch decks, 2026-12-23). The cells in use have not
-  been checked for it.
+  released at 14.2 ns and one of 2/0.15 never (scratch decks, 2026-12-23). On the cells in use (beta
+  multiplier bias, NMOS pair) the crossing bench in CI printed the clamp held at ss, -40 C, 1.71 V and
+  no swing there, so both crossing swing rows failed (2026-12-24).
 - A PMOS floor comparator releases the clamp at every crossing (scratch decks, 2026-12-23). MC1 and MC2
   are pfet_01v8_lvt 2/0.5 with a pfet_01v8_lvt 1/0.5 tail MCT on PD (about 6 uA), MCP1 and MCP2 are
   nfet_01v8 1/1, and a new nfet_01v8 0.42/4 on IB (about 0.1 uA) holds CLN low while the pair is off,
@@ -643,10 +644,56 @@ Oscillator
   ss, 125 C, 1.71 V, 1.010 V at ss, -40 C, 1.89 V and 0.677 V at ss, 125 C, 1.89 V. The bench's own
   preset at ss, -40 C, 1.71 V is not settled at 40 ns (VZ 1.149 to 1.203 V between the means over 30 to
   35 and 35 to 40 ns, old offset).
-- We propose M13 as in Drift, attempt 3, RA 158.6 um in place of 181.6 um (offset 0.19), CCM 5 x 5 um
-  and the PMOS floor comparator, none of which is in the cells yet. Before adoption they need the vco,
-  crossing, start-up and drift benches at tt, ss and ff and then the loop bench. No tt point, no
-  start-up bench with its 200 ns hold and none of the hand-run crossings were run on them.
+
+  * **Clamp, attempt 1** (adopted) puts that comparator into swing_ctrl on the cells in use (beta
+    multiplier bias, offset 0.17, CCM 10 x 10 um). MC1 and MC2 are pfet_01v8_lvt 2/0.5 on a
+    pfet_01v8_lvt 1/0.5 tail (MCT) from PD, MCP1 and MCP2 are nfet_01v8 1/1, and MCH (nfet_01v8
+    0.42/4 on IB) holds CLN low while the pair is off. Every crossing point at tt, ss and ff counted
+    right and printed the clamp released (crossing bench, signoff sim, 2026-12-24, schematic).
+    Candidate 13 stays out, since the comparator alone meets every crossing row.
+
+    ======  ==================  =========  ===================  =========================================
+    Corner  Crossing swing (V)  Miscounts  Clamp released (ns)  Before, NMOS pair
+    ======  ==================  =========  ===================  =========================================
+    tt      0.773 to 1.063      0          0.6 to 0.8           0.772 to 1.062 V, released 0.8 to 15.0 ns
+    ss      0.654 to 0.950      0          0.8 to 1.1           held at -40 C, 1.71 V (CI)
+    ff      0.733 to 1.290      0          0.4 to 0.5           0.733 to 1.290 V at 4 ps, clamp not read
+    ======  ==================  =========  ===================  =========================================
+
+    The lowest swing is still band 0 at 0.4 V, ss, -40 C, 1.71 V and the highest band 15 at the top, ff,
+    125 C, 1.89 V, 10 mV under the limit. The tt column before is the crossing bench of the cells
+    without the comparator, run just after on the same machine, and the ff column the table of
+    2026-12-23 above. At tt the largest move is band 15 at 0.4 V, -40 C, 1.71 V, the point whose clamp
+    let go last, from 0.868 V (released at 15.0 ns) to 0.845 V (0.7 ns). At tt the vco and start-up
+    benches moved as follows (signoff sim, 2026-12-24, schematic, before from the runs of 2026-12-24
+    above):
+
+    =========================================  ==================  ==================
+    Row                                        Before              After
+    =========================================  ==================  ==================
+    cover_low, cover_high                      3.4835, 4.4461 GHz  3.4841, 4.4461 GHz
+    band_overlap                               282.9%              282.9%
+    swing_low, swing_high                      0.805, 0.824 V      0.807, 0.830 V
+    divider_count                              0                   0
+    K_vco                                      194.4 MHz/V         194.3 MHz/V
+    startup                                    215.4 ns            215.7 ns
+    restart                                    26.03 ns            19.69 ns
+    startup swing before the pulse and after   0.855, 0.859 V      0.855, 0.859 V
+    end of each start-up part                  330, 640 ns         340, 640 ns
+    =========================================  ==================  ==================
+
+    The restart is 6.3 ns shorter, which we take to be the clamp letting go sooner after the tail-off
+    pulse (not probed). No bench runs longer or takes more steps. The crossing deck of band 15 at tt,
+    -40 C, 1.71 V ran 8,009 time points a point with 28,049 and 28,203 iterations against 28,032 and
+    28,228 without the comparator (the bench's decks run again by hand with rusage), and the start-up
+    bench still ends at 640 ns. The cpu_s read 1,426 against 1,340 over the four tt crossings, 1,653
+    against 1,418 for the vco bench (one deck at a time) and 1,340 against 1,239 for the start-up
+    bench, on a machine shared with other runs. The vco and start-up benches were not run at ss and ff,
+    and the drift, pump and loop benches not at all on it.
+- We propose M13 as in Drift, attempt 3, RA 158.6 um in place of 181.6 um (offset 0.19) and CCM 5 x 5
+  um beside the PMOS floor comparator (Clamp, attempt 1), which alone is in the cells. Before adoption
+  they need the vco, crossing, start-up and drift benches at tt, ss and ff and then the loop bench. No
+  tt point, no start-up bench with its 200 ns hold and none of the hand-run crossings were run on them.
 
 - The oscillator, crossing and drift benches run at a 5 ps maximum step, the VCTRL capacitance decks
   included, so that they share the step of the loop bench's fits. Before, the frequency points ran at

@@ -393,13 +393,15 @@ them (T11 to T17). Figures in the status column are schematic runs of the named 
        at 0.4 V never released the clamp and read 1.003 V, the swing the crossing bench gave there on
        that bias with the regular pair, so that crossing probably passed with the clamp held.
      - moderate
-     - none in the cells yet. A PMOS-input LVT comparator with a hold-off device on IB counted right
-       at all 32 ss and ff crossing points in scratch decks (design notes, Oscillator)
-     - crossing bench, start-up bench
-     - run in part: the crossing bench prints at each point whether the clamp released before the
-       swing is read, and a point read with it held gives no swing figure, so its rows fail. At tt
-       every point released within 0.8 to 15.0 ns (crossing bench, 2026-12-24). The
-       comparator itself is unchanged
+     - The floor comparator is a PMOS-input LVT pair (MC1 and MC2, 2/0.5) on a 6 uA tail from PD,
+       and a 0.1 uA device on IB (MCH, 0.42/4) holds its output low while the pair is off, so a
+       stopped core stays clamped (design notes, Oscillator, Clamp, attempt 1)
+     - crossing bench, which prints at each point whether the clamp released before the swing is
+       read and gives no swing figure for a point read with it held; start-up bench
+     - run: every crossing point at tt, ss and ff released within 0.4 to 1.1 ns and counted right,
+       with swings of 0.773 to 1.063, 0.654 to 0.950 and 0.733 to 1.290 V (crossing bench,
+       2026-12-24, met). At tt the start is 215.7 ns and the restart 19.69 ns (start-up bench,
+       2026-12-24, met); the start-up bench was not run at ss and ff on it
 
 Review of the repairs
 ---------------------
