@@ -664,18 +664,22 @@ Oscillator
     125 C, 1.89 V, 10 mV under the limit. The tt column before is the crossing bench of the cells
     without the comparator, run just after on the same machine, and the ff column the table of
     2026-12-23 above. At tt the largest move is band 15 at 0.4 V, -40 C, 1.71 V, the point whose clamp
-    let go last, from 0.868 V (released at 15.0 ns) to 0.845 V (0.7 ns). The vco bench at tt and the
-    start-up bench at tt, ss and ff moved as follows (signoff sim, 2026-12-24, schematic, before from
-    the runs of 2026-12-24 above):
+    let go last, from 0.868 V (released at 15.0 ns) to 0.845 V (0.7 ns). The vco bench at tt and ss and
+    the start-up bench at tt, ss and ff moved as follows (signoff sim, 2026-12-24, schematic, before
+    from the runs of 2026-12-24 above and at ss from the CI of 20103c3):
 
     =============================================  ======================  ======================
     Row                                            Before                  After
     =============================================  ======================  ======================
-    cover_low, cover_high                          3.4835, 4.4461 GHz      3.4841, 4.4461 GHz
-    band_overlap                                   282.9%                  282.9%
-    swing_low, swing_high                          0.805, 0.824 V          0.807, 0.830 V
-    divider_count                                  0                       0
-    K_vco                                          194.4 MHz/V             194.3 MHz/V
+    cover_low, cover_high at tt                    3.4835, 4.4461 GHz      3.4841, 4.4461 GHz
+    band_overlap at tt                             282.9%                  282.9%
+    swing_low, swing_high at tt                    0.805, 0.824 V          0.807, 0.830 V
+    divider_count at tt                            0                       0
+    K_vco at tt                                    194.4 MHz/V             194.3 MHz/V
+    cover_low, cover_high at ss                    3.3747, 4.2915 GHz      3.3747, 4.2913 GHz
+    band_overlap at ss                             154.7%                  154.7%
+    swing_low, swing_high at ss                    0.871, 0.927 V          0.873, 0.926 V
+    divider_count at ss                            0                       0
     startup, tt, ss and ff                         215.4, 258.5, 176.1 ns  215.7, 258.5, 176.1 ns
     restart, tt, ss and ff                         26.03, 40.49, 28.81 ns  19.69, 32.40, 23.65 ns
     startup swing before the pulse, tt, ss and ff  0.855, 0.890, 0.770 V   0.855, 0.890, 0.770 V
@@ -690,10 +694,10 @@ Oscillator
     at tt, -40 C, 1.71 V ran 8,009 time points a point with 28,049 and 28,203 iterations against 28,032
     and 28,228 without the comparator (the bench's decks run again by hand with rusage), and the
     start-up bench ends at the same time at tt and 10 ns sooner at ss and ff. The cpu_s read 1,426
-    against 1,340 over the four tt crossings, 1,653 against 1,418 for the vco bench (one deck at a time)
-    and 1,340, 1,147 and 1,068 against 1,239, 1,353 and 1,191 for the start-up bench at tt, ss and ff,
-    on a machine shared with other runs. The vco bench was not run at ss and ff, and the drift, pump and
-    loop benches not at all on it.
+    against 1,340 over the four tt crossings, 1,653 against 1,418 for the vco bench at tt (one deck at a
+    time) and 1,340, 1,147 and 1,068 against 1,239, 1,353 and 1,191 for the start-up bench at tt, ss and
+    ff, on a machine shared with other runs. The vco bench read 1,475 at ss (two decks at a time) and
+    was not run at ff, and the drift, pump and loop benches not at all on it.
 - We propose M13 as in Drift, attempt 3, RA 158.6 um in place of 181.6 um (offset 0.19) and CCM 5 x 5
   um beside the PMOS floor comparator (Clamp, attempt 1), which alone is in the cells. Before adoption
   they need the vco, crossing, start-up and drift benches at tt, ss and ff and then the loop bench. No
