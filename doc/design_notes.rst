@@ -966,6 +966,17 @@ Behavioural model and loop bench
   (ngspice snsave and snload, marked experimental), and the pump could be enabled earlier now that the
   oscillator starts from the amplitude preset. The kicks and the tank's .noise decks now run two at a
   time.
+- The fits that the loop and model benches both run (preset, band search, vforce, lag, tuning,
+  capacitance and pump, about 1,150 CPU-s at tt) were put in a run cache keyed by each deck and the
+  contents of every file it includes, so that the second bench read the first's runs. At tt both benches
+  together fell from 5,414 to 3,703 CPU-s with every figure equal (signoff sim, schematic, 2026-12-24).
+  It was dropped, because a bench must print only figures of the simulations it has just run and
+  benches share no results.
+- Enabling the loop bench's pump at 40 ns in place of 48 ns shortened the pre-run, the step and the twin
+  by 3 to 14% (about 105 CPU-s at tt). At tt the ratio moved from 294.8 to 296.7 ppm, the residual from
+  8.0 to 7.9%, the agreement from 15.3 to 15.5% and the free-running error from -109 to -165 ppm (loop
+  bench, signoff sim, schematic, 2026-12-24). It is not adopted, since ss and ff were not run and the
+  ratio at ff stood 4.8 ppm under its limit in the CI of 20103c3.
 - CI cost of the oscillator, start-up and buffer benches (signoff sim at tt, 2026-12-24, schematic, each
   bench against itself on the commit before, with the other runs on the machine changing between the
   two). Every time point of these decks sits on its maximum step, and in the vco and start-up decks it
