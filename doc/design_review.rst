@@ -91,9 +91,9 @@ what it showed.
      - A 5 ns slice of the whole loop is timed first; every bench prints its CPU time.
      - CI log, bench by bench
      - open: the 5 ns slice took 1.94 s per simulated ns; every bench prints cpu_s. The clean-clone CI
-       of fa759fb (2026-12-24) ran its spec check for 109 minutes and its planted faults past 120
-       minutes of wall time. The benches' own cpu_s add up to 789 CPU-minutes, against 250 CPU-minutes
-       and 45 minutes, and the loop and model benches alone took 269 CPU-minutes over three corners
+       of fa759fb (2026-12-24) ended SIGNOFF OPEN after 121.6 minutes of wall time and 794 CPU-minutes
+       (spec 109 minutes, planted faults 12), against 250 CPU-minutes and 45 minutes. The loop and model
+       benches alone took 269 CPU-minutes over three corners
    * - S1
      - No bench starts bias and oscillator from off; a slow start makes the first count read slow
        and the search ends four bands high with no ERROR.
