@@ -123,9 +123,11 @@ set pump_ramp 1e-15
 set model_steps {5e-12 4.2e-12 3.4e-12}
 set model_points 3
 
-# jitter estimate: charge kicks on the tank at 200 steps a cycle, and .noise at bias points
+# jitter estimate: charge kicks on the tank at 200 steps a cycle, and .noise at bias points.
+# Sixteen kicks suffice, since the budget read on every other point of a 32-kick sensitivity
+# moved by at most 0.0003 ps at any corner.
 set kick_step 1.25e-12
-set kicks 32
+set kicks 16
 set kick_first 12e-9
 set kick_charge 2e-15
 set kick_width 3e-12

@@ -977,6 +977,22 @@ Behavioural model and loop bench
   8.0 to 7.9%, the agreement from 15.3 to 15.5% and the free-running error from -109 to -165 ppm (loop
   bench, signoff sim, schematic, 2026-12-24). It is not adopted, since ss and ff were not run and the
   ratio at ff stood 4.8 ppm under its limit in the CI of 20103c3.
+- The jitter estimate's kick runs place 16 kicks in place of 32, a cycle and a sixteenth apart, so the
+  twin and the kicked run end at 16.7 ns in place of 20.7 ns (13,400 to 13,405 time points at 1.25 ps
+  against 16,606 to 16,614). The budget read on every other point of the 32-kick sensitivities of the CI
+  of fa759fb moved by at most 0.0003 ps at any corner, and on every fourth point by up to 0.0010 ps at ff,
+  so 16 is enough and 8 is not. In the model bench (signoff sim, schematic, 2026-12-24, against that CI)
+  the estimate held at 0.2499 ps at tt and moved from 0.3258 to 0.3257 ps at ss and from 0.1564 to 0.1566
+  ps at ff. Its core term moved from 0.0512 to 0.0513 ps at tt, 0.0517 to 0.0506 ps at ss and 0.0558 to
+  0.0567 ps at ff, the coil, refbuf and divider terms by at most 0.0007 ps, the free oscillator's noise at
+  1 MHz by 0.1 to 0.2 dB, and no other figure moved. The twin and the kicked run took 185.1 and 177.0
+  CPU-s at tt, 213.2 and 212.3 at ss and 217.5 and 236.2 at ff, against 246.7 and 276.5, 245.6 and 244.5,
+  and 270.1 and 261.8 in that CI, and the bench 1,866.7, 1,806.5 and 2,006.2 CPU-s against 2,021.3,
+  1,875.1 and 2,102.8. The CI ran eight benches at once, so the record lengths are the fairer measure.
+- The kicks fall on a swing that is still moving. In the twin the tank's peak falls from 1.63 V to
+  0.42 V by 9 ns at ff and is back at 0.93 V by 16 ns, and at tt it dips to 0.74 V at 11 ns and rises
+  to 0.83 V by 20 ns (CI of fa759fb). A start nearer the working point would both steady the
+  sensitivity and shorten the 12 ns before the first kick, which is now 70% of each run.
 - CI cost of the oscillator, start-up and buffer benches (signoff sim at tt, 2026-12-24, schematic, each
   bench against itself on the commit before, with the other runs on the machine changing between the
   two). Every time point of these decks sits on its maximum step, and in the vco and start-up decks it
