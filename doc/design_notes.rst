@@ -977,6 +977,18 @@ Behavioural model and loop bench
   8.0 to 7.9%, the agreement from 15.3 to 15.5% and the free-running error from -109 to -165 ppm (loop
   bench, signoff sim, schematic, 2026-12-24). It is not adopted, since ss and ff were not run and the
   ratio at ff stood 4.8 ppm under its limit in the CI of 20103c3.
+- The step and the twin are the same deck until REF shifts, 83.6 ns into their 245 ns at tt, so we tried
+  to run that part once and continue both from an ngspice snapshot (snsave and snload). It is not adopted.
+  snload ended in a segmentation fault on every snapshot that a KLU run wrote, the loop deck's and a
+  two-element RC deck's alike, and the RC deck's whichever solver the loading deck named. With Sparse 1.3
+  in both runs the snapshot loaded and the run went on at its 5 ps step after a 1, 2 and 4 ps restart, and
+  its tank crossings drifted from the CI's twin at the same rate as before the halt (39 fs at 20 ns, 48 to
+  68 fs over the next 10 ns). Sparse costs what the shared part saves. The first 20 ns took 166.4 s of
+  analysis against 117.7 s with KLU (17.2 against 9.2 s of factor and solve), and the 10 ns continued took
+  52.0 s. At those rates a shared part and two Sparse continuations cost about 2,040 to 2,150 s at tt
+  against about 2,130 s for the two KLU runs (scratch decks from the CI of fa759fb at tt, 2026-12-24, on a
+  machine shared with other runs). A halt by ``stop when time > T`` places a breakpoint at T even when it
+  is set after the transient has started, so a run halted part way departs from one that is not.
 - The jitter estimate's kick runs place 16 kicks in place of 32, a cycle and a sixteenth apart, so the
   twin and the kicked run end at 16.7 ns in place of 20.7 ns (13,400 to 13,405 time points at 1.25 ps
   against 16,606 to 16,614). The budget read on every other point of the 32-kick sensitivities of the CI
@@ -993,6 +1005,12 @@ Behavioural model and loop bench
   0.42 V by 9 ns at ff and is back at 0.93 V by 16 ns, and at tt it dips to 0.74 V at 11 ns and rises
   to 0.83 V by 20 ns (CI of fa759fb). A start nearer the working point would both steady the
   sensitivity and shorten the 12 ns before the first kick, which is now 70% of each run.
+- The capacitance runs cannot simply be shortened, because both parts' readings still grow with the age
+  of the read windows. Read over 12 to 20 ns in place of 16 to 27 ns, the records of the CI of fa759fb
+  at tt give 2.6 to 5.2% less at every level (at 0.9 V the loads from 226.5 to 215.4 fF and the
+  oscillator from 1132.1 to 1102.2 fF). A small-signal reading of the loads part at 0.9 V gives 302 fF
+  at 1 MHz, falling to about 200 fF from 10 to 100 MHz (.ac, scratch deck, tt), so an .ac stand-in for
+  the loads runs would have to match the frequency that the transient reading stands for.
 - CI cost of the oscillator, start-up and buffer benches (signoff sim at tt, 2026-12-24, schematic, each
   bench against itself on the commit before, with the other runs on the machine changing between the
   two). Every time point of these decks sits on its maximum step, and in the vco and start-up decks it
