@@ -989,6 +989,11 @@ Behavioural model and loop bench
   against about 2,130 s for the two KLU runs (scratch decks from the CI of fa759fb at tt, 2026-12-24, on a
   machine shared with other runs). A halt by ``stop when time > T`` places a breakpoint at T even when it
   is set after the transient has started, so a run halted part way departs from one that is not.
+- The transient's operating point of the whole loop deck, with its .ic, takes about 2,900 Newton
+  iterations (dynamic gmin stepping fails and true gmin stepping completes) and 29 s of analysis in a
+  scratch copy of the twin at tt stopped at 10 ps. The pre-run, the step and the twin each pay it, about
+  90 CPU-s a corner. ``.option noopiter`` gave the same solution in the same time (scratch, tt,
+  2026-12-25).
 - The jitter estimate's kick runs place 16 kicks in place of 32, a cycle and a sixteenth apart, so the
   twin and the kicked run end at 16.7 ns in place of 20.7 ns (13,400 to 13,405 time points at 1.25 ps
   against 16,606 to 16,614). The budget read on every other point of the 32-kick sensitivities of the CI
