@@ -184,16 +184,106 @@ proc startup::measure {path} {
                 restart_divider_errors [divider $times $differential $divided $end]]
 }
 
-# The deck writes startup.txt only when both parts settled within its checkpoints.
-proc startup::record {folder} {
-    set path [file join $folder startup.txt]
-    if {[file exists [file join $folder startup_unsettled.txt]]} {
-        error "startup: a part did not settle within the deck's checkpoints"
+# A part's record, which its deck writes only when the part settled within its checkpoints.
+proc startup::part_record {folder name} {
+    if {[file exists [file join $folder ${name}_unsettled.txt]]} {
+        error "startup: the $name part did not settle within its checkpoints"
     }
+    set path [file join $folder $name.txt]
     if {![file exists $path]} {
-        error "startup: no record in $folder"
+        error "startup: no record of the $name part in $folder"
     }
     return $path
+}
+
+# Node voltages that ngspice's wrnodev wrote at a stop, as .ic lines for the next part. Each node
+# in required must be there. Returns {time lines}.
+proc startup::state {path required} {
+    if {[catch {open $path} f]} {
+        error "startup: no saved state $path"
+    }
+    set text [read $f]
+    close $f
+    if {![regexp -line {^\* Recorded at simulation time: (\S+)$} $text -> time]
+        || ![string is double -strict $time]} {
+        error "startup: $path gives no time"
+    }
+    set lines {}
+    set nodes {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "*" || [string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\.ic v\(([^()\s]+)\) = (\S+)$} $line -> node value]
+            || ![string is double -strict $value]} {
+            error "startup: $path has a garbled line '$line'"
+        }
+        lappend nodes [string tolower $node]
+        lappend lines $line
+    }
+    foreach node $required {
+        if {[string tolower $node] ni $nodes} {
+            error "startup: $path holds no $node"
+        }
+    }
+    return [list $time [join $lines \n]]
+}
+
+# Value that a part's deck echoed into its log as "startup: name = value".
+proc startup::logged {text name} {
+    set prefix "startup: $name = "
+    foreach line [split $text \n] {
+        if {[string first $prefix $line] == 0} {
+            set value [string trim [string range $line [string length $prefix] end]]
+            if {[string is double -strict $value]} {
+                return $value
+            }
+        }
+    }
+    error "startup: the log gives no $name"
+}
+
+# Joins the wrdata records of the parts into target. Each part after the first starts at time 0
+# from the state that the one before ended in, so its times are shifted by the end of that one.
+# With uic ngspice writes no row at time 0, so the saved state is not repeated. Returns the time
+# at which each part ends.
+proc startup::join_parts {paths target} {
+    set offset 0.0
+    set ends {}
+    set header {}
+    set rows {}
+    foreach path $paths {
+        if {[catch {open $path} f]} {
+            error "startup: no record $path"
+        }
+        set lines [split [string trim [read $f]] \n]
+        close $f
+        if {[llength $lines] < 3} {
+            error "startup: $path holds no data"
+        }
+        if {$header eq {}} {
+            set header [lindex $lines 0]
+        } elseif {[lindex $lines 0] ne $header} {
+            error "startup: $path has other vectors than the part before"
+        }
+        set previous [expr {[llength $ends] > 0 ? 0.0 : -1.0}]
+        foreach line [lrange $lines 1 end] {
+            set values [regexp -all -inline {\S+} $line]
+            set time [lindex $values 0]
+            if {![string is double -strict $time] || $time <= $previous} {
+                error "startup: $path has a garbled or repeated time '$time'"
+            }
+            set previous $time
+            lappend rows "[format %.15g [expr {$time + $offset}]] [lrange $values 1 end]"
+        }
+        set offset [expr {$offset + $previous}]
+        lappend ends $offset
+    }
+    set f [open $target w]
+    puts $f $header
+    puts $f [join $rows \n]
+    close $f
+    return $ends
 }
 
 # ngspice's closing usage report gives the run time of the single-threaded deck.
@@ -205,18 +295,4 @@ proc startup::cpu_seconds {log} {
         error "startup: no run time in $log"
     }
     return $seconds
-}
-
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
-    if {[catch {
-        set figures [startup::measure [startup::record $folder]]
-        dict set figures cpu_s [startup::cpu_seconds [file join $folder run.log]]
-    } message]} {
-        puts stderr $message
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts [format "%s = %.4g" $name $value]
-    }
 }

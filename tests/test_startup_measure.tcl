@@ -114,16 +114,60 @@ test startup-measure-12 {cycles from each event to the end of its part, at 4 GHz
         [expr {[dict get $figures startup_cycles_after] > [dict get $figures restart_cycles_after]}]
 } -result {1 1 1}
 
-test startup-measure-13 {a deck that ran out of checkpoints fails, a settled one gives its record} -body {
+test startup-measure-13 {a part that ran out of checkpoints fails, a settled one gives its record} -body {
     set folder [makeDirectory [pid]_startup_folder]
-    set empty [catch {startup::record $folder} message_empty]
-    close [open [file join $folder startup.txt] w]
-    set settled [file tail [startup::record $folder]]
-    close [open [file join $folder startup_unsettled.txt] w]
-    set unsettled [catch {startup::record $folder} message]
+    set empty [catch {startup::part_record $folder start} message_empty]
+    close [open [file join $folder start.txt] w]
+    set settled [file tail [startup::part_record $folder start]]
+    close [open [file join $folder start_unsettled.txt] w]
+    set unsettled [catch {startup::part_record $folder start} message]
     removeDirectory [pid]_startup_folder
     list $empty $settled $unsettled $message
-} -result {1 startup.txt 1 {startup: a part did not settle within the deck's checkpoints}}
+} -result {1 start.txt 1 {startup: the start part did not settle within its checkpoints}}
+
+test startup-measure-14 {parts are joined end to end, each shifted by the end of the ones before} -body {
+    set first [makeFile " time v(tp)\n 1e-14 1.0\n 1e-09 1.1\n 3e-09 1.2\n" [pid]_part_a.txt]
+    set second [makeFile " time v(tp)\n 1e-14 2.0\n 1e-09 2.1\n" [pid]_part_b.txt]
+    set target [file join [temporaryDirectory] [pid]_joined.txt]
+    set ends [startup::join_parts [list $first $second] $target]
+    set data [wave::read $target]
+    set swapped [startup::join_parts [list $second $first] $target]
+    set scaled [lmap t [wave::column $data time] {format %.5f [expr {$t * 1e9}]}]
+    list [lmap t $ends {expr {$t * 1e9}}] $scaled [wave::column $data v(tp)] \
+        [lmap t $swapped {expr {$t * 1e9}}]
+} -result {{3.0 4.0} {0.00001 1.00000 3.00000 3.00001 4.00000} {1.0 1.1 1.2 2.0 2.1} {1.0 4.0}}
+
+test startup-measure-15 {a missing part, other vectors or a repeated time fail the join} -body {
+    set first [makeFile " time v(tp)\n 1e-14 1.0\n 1e-09 1.1\n 3e-09 1.2\n" [pid]_part_a.txt]
+    set other [makeFile " time v(tn)\n 1e-14 2.0\n 1e-09 2.1\n" [pid]_part_c.txt]
+    set repeated [makeFile " time v(tp)\n 1e-14 2.0\n 1e-09 2.1\n 1e-09 2.2\n" [pid]_part_d.txt]
+    set target [file join [temporaryDirectory] [pid]_joined.txt]
+    lmap parts [list [list $first /nonexistent/part.txt] [list $first $other] [list $first $repeated]] {
+        catch {startup::join_parts $parts $target}
+    }
+} -result {1 1 1}
+
+test startup-measure-16 {a saved state gives its time and .ic lines, and must hold the nodes asked for} -body {
+    set text "* Intermediate Transient Solution\n* Recorded at simulation time: 3.2002e-08\n"
+    append text ".ic v(tp) = 1.79998\n.ic v(xvco.xswing.vz) = 0.412\n"
+    set path [makeFile $text [pid]_state.ic]
+    lassign [startup::state $path {tp xvco.xswing.vz}] time lines
+    list $time [llength [split $lines \n]] [lindex [split $lines \n] 1] \
+        [catch {startup::state $path {tp tn}} message] $message
+} -result {3.2002e-08 2 {.ic v(xvco.xswing.vz) = 0.412} 1 {startup: * holds no tn}} -match glob
+
+test startup-measure-17 {a saved state without its time, with a garbled value or not there fails} -body {
+    set untimed [makeFile ".ic v(tp) = 1.8\n" [pid]_state_a.ic]
+    set garbled [makeFile "* Recorded at simulation time: 1e-08\n.ic v(tp) = 1.8x\n" [pid]_state_b.ic]
+    lmap path [list $untimed $garbled /nonexistent/state.ic] {catch {startup::state $path tp}}
+} -result {1 1 1}
+
+test startup-measure-18 {a value echoed into a log is read by its exact name} -body {
+    set log "startup: i(l.xvco.xcoil.lp) = -0.0372695\nstartup: i(l.xvco.xcoil.ln) = 0.0187674\n"
+    list [startup::logged $log i(l.xvco.xcoil.ln)] [startup::logged $log i(l.xvco.xcoil.lp)] \
+        [catch {startup::logged $log i(l.xvco.xcoil.lq)}] \
+        [catch {startup::logged "startup: i(l.xvco.xcoil.lp) = nan0\n" i(l.xvco.xcoil.lp)}]
+} -result {0.0187674 -0.0372695 1 1}
 
 test startup-measure-6 {a missing or garbled run fails} -body {
     set garbled [makeFile "time v(tp) v(tn) v(en) i(vprobe) v(off) v(div_out)\n0 0.9 0.9 0 0 0\n" [pid]_startup_e.txt]
@@ -139,3 +183,11 @@ removeFile [pid]_startup_f.txt
 removeFile [pid]_startup_g.txt
 removeFile [pid]_startup_h.txt
 removeFile [pid]_startup_i.txt
+removeFile [pid]_part_a.txt
+removeFile [pid]_part_b.txt
+removeFile [pid]_part_c.txt
+removeFile [pid]_part_d.txt
+removeFile [pid]_state.ic
+removeFile [pid]_state_a.ic
+removeFile [pid]_state_b.ic
+file delete [file join [temporaryDirectory] [pid]_joined.txt]
