@@ -1037,6 +1037,74 @@ Behavioural model and loop bench
   both ends, so no repeated work was found to cut. Its margin was -262.7 mV (band 5, calibrated cold)
   against -262.6 mV at 4 ps, and the row stays open.
 
+- CI cost of the start-up bench. The bench was one deck at a 5 ps maximum step, and its 200 ns
+  tail-off pulse held about 40,000 of its 122,460 time points at tt. A step cannot change within
+  one ngspice transient, so the bench now runs three decks in its run folder, each from the state the
+  one before ended in:
+
+  * the start, from EN until it has settled under the same checkpoints as before, and 15 ns into the
+    pulse, at 5 ps;
+  * the quiet part, the next 180 ns of the pulse, at a 25 ps maximum step;
+  * the restart, the last 5 ns of the pulse at 5 ps, then the end of the pulse and the restart until
+    it has settled under the same checkpoints.
+
+  A later part starts with uic from the .ic lines that ngspice's wrnodev wrote at the end of the part
+  before and from the coil's two currents, which uic would otherwise start at zero. The three records
+  are joined end to end, and every figure is read from the joined record as before. The state never
+  leaves the bench's run, corner or sample.
+
+  We found that the tank does not come to rest in the pulse. Its ring falls from 0.85 V to about
+  0.2 mV within 14 ns, and from then on the CML divider, whose clock inputs sit balanced, runs by
+  itself (DIV_OUT moves by about 60 mV) and holds 0.15 to 0.2 mV across the tank. The restart grows
+  from this. wrnodev writes six digits, which leave about 0.4 mV across the tank at the start of a
+  part, and the tank returns to the divider's level within 2 ns, so 5 ns at 5 ps before the end of
+  the pulse restore it (start-up bench at tt, its records, 2026-12-24, schematic).
+
+  * **Start-up cost, attempt 1** (not adopted). 20 ns into the pulse, 160 ns at a 50 ps step and
+    20 ns before its end. At tt the record fell from 122,460 to 94,091 points and cpu_s from 1,211 to
+    945, restart_ns moved from 19.92 to 19.91 ns and restart_swing_v from 0.8591 to 0.8584 V, and
+    every other figure held (signoff sim, 2026-12-24, schematic).
+  * **Start-up cost, attempt 2** (not adopted). The quiet part's points are set by Newton iterations,
+    because the divider keeps running. From the state of attempt 1 it took 38,117 iterations over
+    160 ns at a 50 ps step, and over 175 ns 52,638 at 200 ps (1,186 points rejected), 50,881 at 100 ps
+    and 33,714 at 25 ps (scratch decks at tt, 2026-12-24). The guard before the end of the pulse was
+    cut from 20 to 5 ns: after 175 ns at 25 ps, restart_ns was 19.99 ns and restart_swing_v 0.8592 V
+    (the records of those decks joined to the start of attempt 1).
+  * **Start-up cost, attempt 3** (adopted). 15 ns into the pulse, 180 ns at 25 ps and 5 ns before its
+    end, as described above. The table below gives each corner before and after (signoff sim,
+    2026-12-24 and 25, schematic). The runs before are the one-deck bench, and at ss and ff its deck
+    was run by hand on the same corner's header and cells. cpu_s is ngspice's elapsed time summed over
+    the parts, on a machine shared with other runs, so the points and Newton iterations are the fairer
+    measure.
+  * **Start-up cost, attempt 4** (not adopted). Ending the start part 10 to 15 ns sooner (fewer cycles
+    past its event) was read on the tt record of the one-deck bench by taking the pulse to begin at
+    301 or 296 ns in place of 311 ns. startup_ns moved from 212.19 to 211.67 and 211.15 ns and the
+    final frequency by 0.5 and 0.9 MHz, and with the pulse at 291 ns the frequency still moved over
+    the last 50 ns, so the figures failed. The cut would be 2 to 3% of the run, and ss settles later.
+
+  ====================  ====================  ====================  ====================
+  Figure                tt, before and after  ss, before and after  ff, before and after
+  ====================  ====================  ====================  ====================
+  startup_ns            212.2, 212.2          254.1, 254.1          173.1, 173.1
+  startup_cycles_after  376.1, 376.1          393.8, 393.8          345.1, 345.1
+  swing_v (V)           0.8551, 0.8551        0.8905, 0.8905        0.7701, 0.7701
+  restart_ns            19.92, 19.81          32.40, 32.06          23.44, 23.64
+  restart_cycles_after  308.1, 308.6          288.7, 290.0          284.3, 283.5
+  restart_swing_v (V)   0.8591, 0.8593        0.9211, 0.9218        0.7836, 0.7835
+  time points           122,460, 93,811       134,495, 105,814      111,498, 82,896
+  Newton iterations     396,637, 323,324      421,643, 343,445      383,645, 306,932
+  cpu_s                 1,211, 959            1,347, 1,016          1,068, 1,006
+  ====================  ====================  ====================  ====================
+
+  The bias settling (56, 62 and 48 ns), the frequencies (3.848, 3.721 and 3.973 GHz) and both divider
+  counts (0) held at every corner. The restart moved by 0.1 to 0.34 ns against its limit of 1,000 ns,
+  as the restart now grows from a slightly different phase of the divider's own oscillation. The
+  records are 21 to 26% shorter and the Newton iterations 18 to 20% fewer. At ff the run after shared
+  the machine with more runs than the run before, so its cpu_s fell by 6% only.
+
+  What is left is set by the start, which is vforce's settling, and by the restart part's 300 cycles,
+  which the restart's swing needs.
+
 Control logic
 -------------
 
