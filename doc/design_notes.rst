@@ -1100,7 +1100,8 @@ Behavioural model and loop bench
   counts (0) held at every corner. The restart moved by 0.1 to 0.34 ns against its limit of 1,000 ns,
   as the restart now grows from a slightly different phase of the divider's own oscillation. The
   records are 21 to 26% shorter and the Newton iterations 18 to 20% fewer. At ff the run after shared
-  the machine with more runs than the run before, so its cpu_s fell by 6% only.
+  the machine with more runs than the run before, so its cpu_s fell by 6% only. Run again with fewer
+  other runs (signoff sim, 2026-12-25), it gave the same figures in 714 CPU-s.
 
   What is left is set by the start, which is vforce's settling, and by the restart part's 300 cycles,
   which the restart's swing needs.
