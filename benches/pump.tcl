@@ -15,8 +15,8 @@ set vdd $::env(SIGNOFF_VDD)
 # signoff sets a seed in a mismatch sample and leaves it empty at a corner
 set sample [expr {$::env(SIGNOFF_SEED) ne ""}]
 set mode [expr {$argc > 0 ? [lindex $argv 0] : "rows"}]
-if {$mode ni {rows trains crossing steps}} {
-    puts stderr "pump: unknown mode '$mode' (rows, trains, crossing or steps)"
+if {$mode ni {rows trains crossing steps follower}} {
+    puts stderr "pump: unknown mode '$mode' (rows, trains, crossing, steps or follower)"
     exit 1
 }
 
@@ -62,6 +62,9 @@ set hold_ohm 100
 # ripple and step runs read voltages only and take 10 ps too.
 set fit_step 5e-12
 set load_step 10e-12
+# The charge run's cycles between its reads are solved at the settling step, which leaves the step
+# to the integrator's error control up to this bound.
+set settle_step 400e-12
 set ripple_hold 5
 # enable and trim steps: the drivers start at once in the copies whose code changes, so their
 # rails settle before the step
@@ -154,6 +157,10 @@ proc run_deck {name text} {
 # once and run at most 'parallel' at a time, one ngspice thread each; each figure waits for its
 # own deck.
 set parallel 3
+# runs at once on a shared machine
+if {[info exists ::env(PUMP_PARALLEL)]} {
+    set parallel $::env(PUMP_PARALLEL)
+}
 set queue {}
 set active 0
 set deck_events 0
@@ -308,8 +315,12 @@ if {$mode ne "trains"} {
         - [pump::edge $times [wave::column $data v(refsrc)] [expr {$vdd / 2}] $from $to]}]
 
     # CHARGE AGAINST OFFSET
-    # The warm-up runs at the first offset, so every step after it is one offset step.
+    # The warm-up runs at the first offset, so every step after it is one offset step, and the last
+    # cycle of each group is read. Only the read cycles take the 10 ps step. The schedule is cut into
+    # parts at each read cycle, and each part is a run of its own that starts from the last state of
+    # the part before, so that the cycles between the reads can take the settling step.
     set schedule {}
+    set reads {}
     for {set n 0} {$n < $warm_cycles} {incr n} {
         lappend schedule [lindex $offsets 0]
     }
@@ -317,54 +328,89 @@ if {$mode ne "trains"} {
         for {set n 0} {$n < $cycles_each} {incr n} {
             lappend schedule $offset
         }
+        lappend reads [expr {[llength $schedule] - 1}]
     }
-    set pwl "0 0"
-    set n 0
-    foreach offset $schedule {
-        set rise [expr {$start + $n * $period + $ref_delay + $offset}]
-        set fall [expr {$rise + $period / 2}]
-        append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
-        incr n
-    }
-    set stop [expr {$start + [llength $schedule] * $period}]
 
-    set text "pump charge against REF-FB offset\n[supplies]"
-    append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 PWL($pwl)\n"
+    set copies ""
     set saved {}
     set k 0
     foreach {point level} $points {
-        append text [front $k]
-        append text "rfbsrc$k fbsrc fb$k $source_ohm\n"
-        append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
-        append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k en t3 t2 t1 t0 iu$k out$k cp\n"
+        append copies [front $k]
+        append copies "rfbsrc$k fbsrc fb$k $source_ohm\n"
+        append copies "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
+        append copies "xcp$k vdd 0 up$k upb$k dn$k dnb$k en t3 t2 t1 t0 iu$k out$k cp\n"
         # a 0 V source between the pump pin and VCTRL reads the pump current alone
-        append text "vm$k out$k vc$k 0\n"
-        append text "xlpf$k vc$k 0 lpf\n"
-        append text "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
+        append copies "vm$k out$k vc$k 0\n"
+        append copies "xlpf$k vc$k 0 lpf\n"
+        append copies "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
         lappend saved i(vm$k) v(ref$k) v(fb$k) v(up$k) v(dn$k) v(vc$k) v(xcp$k.vd)
         incr k
     }
-    append text ".ic [join [concat [idle_detector 0] [idle_detector 1] [idle_detector 2]]]\n"
-    set data [run_transient charge $text "1p $stop 0 $load_step" $saved]
-    set times [wave::column $data time]
+
+    # A part of the schedule from a .ic card. Every part ends a whole number of periods in, 1 ns
+    # before a REF edge with REF and FB low, so the next part's sources start at the same phase. A
+    # settling part keeps every vector of its last 0.2 ns only, since the copies' nodes over a whole
+    # run take about a GB.
+    proc charge_part {name cycles start_card fine} {
+        global start period ref_delay edge vdd supplies_text copies saved folder load_step settle_step
+        set pwl "0 0"
+        set n 0
+        foreach offset $cycles {
+            set rise [expr {$start + $n * $period + $ref_delay + $offset}]
+            set fall [expr {$rise + $period / 2}]
+            append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
+            incr n
+        }
+        set stop [expr {[llength $cycles] * $period}]
+        set text "pump charge against REF-FB offset, $name\n$supplies_text"
+        append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 PWL($pwl)\n$copies$start_card"
+        append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset filetype=ascii\n"
+        if {$fine} {
+            append text "tran 1p $stop 0 $load_step\nwrdata [file join $folder $name.txt] [join $saved]\n"
+        } else {
+            append text "tran 10p $stop [expr {$stop - 0.2e-9}] $settle_step\n"
+        }
+        append text "write [file join $folder $name.raw]\n.endc\n.end\n"
+        run_deck $name $text
+        if {[catch {pump::final_state [file join $folder $name.raw]} state]} {
+            fail "$name: $state"
+        }
+        file delete [file join $folder $name.raw]
+        if {abs([dict get $state time] - $stop) > 1e-12} {
+            fail "$name: the run ended at [dict get $state time] s, not $stop s"
+        }
+        return $state
+    }
+    set supplies_text [supplies]
+    set card ".ic [join [concat [idle_detector 0] [idle_detector 1] [idle_detector 2]]]\n"
+    set first 0
+    set part 0
+    set read_data {}
+    foreach read $reads {
+        if {$read > $first} {
+            set card [pump::ic_card [charge_part settle$part [lrange $schedule $first [expr {$read - 1}]] $card 0]]
+        }
+        set state [charge_part charge$part [list [lindex $schedule $read]] $card 1]
+        set card [pump::ic_card $state]
+        lappend read_data [read_transient charge$part]
+        set first [expr {$read + 1}]
+        incr part
+    }
+
     set level [expr {$vdd / 2}]
     set results {}
     set static_failures {}
     set k 0
     foreach {point vctrl} $points {
-        set current [wave::column $data i(vm$k)]
-        set ref [wave::column $data v(ref$k)]
-        set fb [wave::column $data v(fb$k)]
         set pin_offsets {}
         set charges {}
-        set j 0
-        foreach offset $offsets {
-            set cycle [expr {$warm_cycles + ($j + 1) * $cycles_each - 1}]
-            set t_ref [expr {$start + $cycle * $period}]
-            set from [expr {$t_ref - $period / 4}]
+        foreach offset $offsets data $read_data {
+            set times [wave::column $data time]
+            set current [wave::column $data i(vm$k)]
+            set from [expr {$start - $period / 4}]
             set to [expr {$from + $period}]
-            set ref_edge [pump::edge $times $ref $level $from $to]
-            set fb_edge [pump::edge $times $fb $level $from $to]
+            set ref_edge [pump::edge $times [wave::column $data v(ref$k)] $level $from $to]
+            set fb_edge [pump::edge $times [wave::column $data v(fb$k)] $level $from $to]
             lappend pin_offsets [expr {$fb_edge - $ref_edge}]
             # ngspice counts a source's current from its + node, the pump pin, into the source
             lappend charges [pump::integral $times $current $from $to]
@@ -379,7 +425,6 @@ if {$mode ne "trains"} {
                 set dn_width [pump::pulse_width $times [wave::column $data v(dn$k)] $level $from $to]
                 set reset_delay [expr {min($up_width, $dn_width)}]
             }
-            incr j
         }
         if {[catch {pump::zero_offset $pin_offsets $charges} static]} {
             # a charge of one sign over the whole range puts the error beyond it, which the row
@@ -450,8 +495,8 @@ if {$mode ne "trains"} {
     puts [format "reset_delay_ps = %.1f" [expr {$reset_delay * 1e12}]]
 
     # A mismatch sample is judged on its static phase error and its follower error alone, so it
-    # stops here; the spur is read at the corners.
-    if {$sample} {
+    # stops here, and so does the follower mode; the spur is read at the corners.
+    if {$sample || $mode eq "follower"} {
         puts [format "cpu_s = %.1f" [cpu_seconds]]
         exit 0
     }

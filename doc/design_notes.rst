@@ -332,6 +332,51 @@ Detector, pump and filter
   scratch, 2026-12-24). At ss the charge at offset 0 still falls through all four cycles of its group
   (-0.37 to -3.63 fC at 0.4 V), so the reads need the cycles they have. A sample under 120 CPU-s
   needs a pump that settles within a few cycles or a run that starts from a settled state.
+- **Charge run, attempt 3** (adopted). The schedule and its four read cycles are kept, and only the
+  read cycles take the 10 ps step. The run is cut at each read into a part of settling cycles and a
+  part of one read cycle, eight ngspice runs in all, and each part starts from a .ic card of every node
+  voltage at the end of the part before. The settling parts take a 400 ps bound, so the integrator's
+  error control sets their step (about 45 ps on average). Every part ends 1 ns before a REF edge, with
+  REF and FB low, so the next part's sources start in phase. The figures before and after (follower
+  bench, signoff sim, schematic, 2026-12-24, against the pump bench at tt and the CI of fa759fb at ss
+  and ff):
+
+  ======  ===================================  ===================================  ===============
+  Corner  static offsets before (ps)           static offsets after (ps)            follower (mV)
+  ======  ===================================  ===================================  ===============
+  tt      -3.21, -7.82, -6.65                  -3.22, -7.82, -6.65                  1.013 to 1.005
+  ss      18.86, 14.29, 15.56                  18.83, 14.28, 15.54                  2.173 to 2.075
+  ff      worst 10.80                          -6.09, -10.79, -9.62                 1.567 to 1.555
+  ======  ===================================  ===================================  ===============
+
+  The reset delay at tt moved from 192.1 to 192.0 ps. The delay and charge runs took 141, 171 and
+  188 CPU-s at tt, ss and ff, against 261 at tt before. Mismatch sample 1 at tt took 166 CPU-s and read
+  18.07 ps and 21.979 mV (bench run by hand on signoff's sample header, 2026-12-24).
+- Ways to the charge run that were not adopted (copies of the charge run at tt, scratch, 2026-12-24):
+
+  * Settling 12 cycles at offset 0 at the 400 ps bound and then reading one cycle an offset (0, -80,
+    -40, 0 and +40 ps) put the static errors at -4.42, -9.19 and -8.04 ps and the follower error at
+    2.36 mV. The -40 ps cycle that follows a single -80 ps cycle carries about 0.8 fC more than one
+    that follows four.
+  * The follower error does not settle within these runs. After 26 cycles at -80 ps and 6 at -40 ps it
+    still moves by up to 0.3 mV a cycle at offset 0, and at 0.4 V it reads -2.84 to -3.07 mV there,
+    against -1.01 mV in the bench's schedule. Its figure depends on the schedule before its read, so
+    the cut keeps that schedule.
+  * Odd and even cycles lie about 1 ps apart at the pins, because the div4 stage on REF loads refbuf
+    differently in alternate cycles, and zeros read from odd and from even cycles lie 0.3 to 0.8 ps
+    apart. The reads stay on the cycles they had.
+  * A settling part at a 50 ps bound took about 107 s for 20 cycles against 92 s at 400 ps, for the same
+    reads within 0.01 ps, so the bound is left to the error control.
+  * Settling parts at a reltol of 0.003 in place of 0.001 took 132 against 141 CPU-s at tt, but moved
+    the static errors by about 0.45 ps (to -2.79, -7.37 and -6.20 ps), the follower error at V_mid from
+    0.969 to -0.681 mV and the reset delay from 192.0 to 194.8 ps.
+- The follower row reads a bench of its own (``benches/pump.tcl follower``, bench follower in
+  signoff/pll.toml), which runs the pump bench's delay and charge runs and stops there, as a mismatch
+  sample does. The planted follower fault reruns its row's bench at every corner, so it now runs
+  those two runs (about 150 to 190 CPU-s a corner) in place of the whole pump bench. With the fault at
+  tt the follower error reads 787.6 mV against 3 (copy of the project with the fault's patch, follower
+  bench, signoff sim, 2026-12-24). The sample row still reads the pump bench's samples, and a CI runs
+  the delay and charge runs twice at each corner, once in each bench.
 - The source left saturation at the top of the window (design review, T2). At code 15 and VDD - 0.4 V
   the transmission gates' PMOS halves (16/0.15) dropped 0.20 V and left the array 23 to 28 mV above
   saturation at tt, ss and ff (pump bench, 2026-12-23). The PMOS halves are 40 um (20/0.15, two fingers,

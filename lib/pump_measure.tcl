@@ -232,3 +232,68 @@ proc pump::net_charges {cycles times vctrl period capacitance} {
     }
     return $charges
 }
+
+# Node voltages at the last point of an ngspice ASCII raw file, and that point's time, as a dict
+# with keys time and nodes (node name to volts). Branch currents and device-internal nodes (a '#'
+# in the name) are left out, since .ic cannot set them.
+proc pump::final_state {path} {
+    if {![file readable $path]} {
+        error "pump: no state file $path"
+    }
+    set f [open $path]
+    set text [::read $f]
+    close $f
+    # a run that keeps every vector writes about 30 MB, so only the header and the last point are split
+    set values_at [string first "\nValues:\n" $text]
+    if {$values_at < 0} {
+        error "pump: $path is not an ASCII raw file with data"
+    }
+    set lines [split [string range $text 0 $values_at] \n]
+    set count {}
+    set points {}
+    foreach line $lines {
+        regexp {^No\. Variables:\s*(\d+)} $line -> count
+        regexp {^No\. Points:\s*(\d+)} $line -> points
+    }
+    set names_at [lsearch -exact $lines Variables:]
+    if {$count eq {} || $points eq {} || $points < 1 || $names_at < 0} {
+        error "pump: $path is not an ASCII raw file with data"
+    }
+    set names {}
+    foreach line [lrange $lines [expr {$names_at + 1}] [expr {$names_at + $count}]] {
+        lappend names [lindex $line 1]
+    }
+    # the last point is its index and first value on one line, then one line a variable
+    set tail [split [string trimright [string range $text [expr {$values_at + 9}] end]] \n]
+    set tail [lrange $tail end-[expr {$count - 1}] end]
+    set last [regexp -all -inline {\S+} [join $tail " "]]
+    if {[llength $tail] != $count || [llength $last] != $count + 1 || [lindex $last 0] ne $points - 1} {
+        error "pump: $path does not end with point [expr {$points - 1}] of $count values"
+    }
+    set last [lrange $last 1 end]
+    if {[lindex $names 0] ne "time"} {
+        error "pump: $path is not a transient"
+    }
+    set nodes [dict create]
+    foreach name $names value $last {
+        if {![string is double -strict $value]} {
+            error "pump: $path: '$value' is not a number"
+        }
+        if {[regexp {^v\(([^#]+)\)$} $name -> node]} {
+            dict set nodes $node $value
+        }
+    }
+    if {[dict size $nodes] == 0} {
+        error "pump: $path holds no node voltage"
+    }
+    return [dict create time [lindex $last 0] nodes $nodes]
+}
+
+# A .ic card that starts a run from a state of pump::final_state.
+proc pump::ic_card {state} {
+    set terms {}
+    dict for {node value} [dict get $state nodes] {
+        lappend terms "v($node)=$value"
+    }
+    return ".ic [join $terms]\n"
+}

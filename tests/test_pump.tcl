@@ -183,3 +183,40 @@ test pump-net-4 {a negative capacitance fails} -body {
     lassign [sampled {0.9}] times values
     pump::net_charges [dict create 1 [dict create ref 3e-9 charge 0.0]] $times $values 4e-9 -1e-12
 } -returnCodes error -match glob -result {*capacitance*}
+
+# An ngspice ASCII raw file of two points; body holds the values after the Values: line.
+proc raw_file {name body {points 2}} {
+    set path [file join [::tcltest::temporaryDirectory] $name]
+    set f [open $path w]
+    puts $f "Title: state\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 5\nNo. Points: $points"
+    puts $f "Variables:\n\t0\ttime\ttime\n\t1\tv(ref0)\tvoltage\n\t2\tv(xcp0.vd)\tvoltage"
+    puts $f "\t3\ti(vm0)\tcurrent\n\t4\tv(m.xcp0.xm1.msky130_fd_pr__nfet_01v8#body)\tvoltage\nValues:\n$body"
+    close $f
+    return $path
+}
+set two_points " 0\t3.98e-08\n\t1.8\n\t0.95\n\t2e-06\n\t0.0\n 1\t4e-08\n\t0.0\n\t0.91\n\t-1e-06\n\t0.0"
+
+test pump-state-1 {the last point's node voltages are kept, not the first's} -body {
+    set state [pump::final_state [raw_file two.raw $two_points]]
+    list [dict get $state time] [dict get $state nodes]
+} -result {4e-08 {ref0 0.0 xcp0.vd 0.91}}
+
+test pump-state-2 {branch currents and internal nodes stay out of the .ic card} -body {
+    pump::ic_card [pump::final_state [raw_file two.raw $two_points]]
+} -result ".ic v(ref0)=0.0 v(xcp0.vd)=0.91\n"
+
+test pump-state-3 {a file cut short fails} -body {
+    pump::final_state [raw_file short.raw [join [lrange [split $two_points \n] 0 7] \n]]
+} -returnCodes error -match glob -result {*does not end with point 1*}
+
+test pump-state-4 {a garbled value fails} -body {
+    pump::final_state [raw_file garbled.raw [string map {0.91 0.9x} $two_points]]
+} -returnCodes error -match glob -result {*not a number}
+
+test pump-state-5 {a missing file fails} -body {
+    pump::final_state [file join [::tcltest::temporaryDirectory] none.raw]
+} -returnCodes error -match glob -result {*no state file*}
+
+test pump-state-6 {a file with no points fails} -body {
+    pump::final_state [raw_file empty.raw "" 0]
+} -returnCodes error -match glob -result {*with data}
