@@ -351,7 +351,12 @@ Detector, pump and filter
 
   The reset delay at tt moved from 192.1 to 192.0 ps. The delay and charge runs took 141, 171 and
   188 CPU-s at tt, ss and ff, against 261 at tt before. Mismatch sample 1 at tt took 166 CPU-s and read
-  18.07 ps and 21.979 mV (bench run by hand on signoff's sample header, 2026-12-24).
+  18.07 ps and 21.979 mV, against 228 CPU-s, 18.09 ps and 21.909 mV with the bench before (both run by
+  hand on signoff's header for that sample, 2026-12-24, on a machine loaded with other runs). The
+  pump bench then took 644, 690 and 917 CPU-s at tt, ss and ff against 921 at tt (the same bench
+  before) and 994 and 1,212 at ss and ff in the CI of fa759fb, with the spur at -68.7, -69.1 and
+  -72.3 dBc as before (pump bench, signoff sim, schematic, 2026-12-24 and 25). The same deck's CPU time varies by about 25% with the machine's load (the
+  unchanged gain run took 145 to 196 CPU-s at tt).
 - Ways to the charge run that were not adopted (copies of the charge run at tt, scratch, 2026-12-24):
 
   * Settling 12 cycles at offset 0 at the 400 ps bound and then reading one cycle an offset (0, -80,
@@ -367,9 +372,10 @@ Detector, pump and filter
     apart. The reads stay on the cycles they had.
   * A settling part at a 50 ps bound took about 107 s for 20 cycles against 92 s at 400 ps, for the same
     reads within 0.01 ps, so the bound is left to the error control.
-  * Settling parts at a reltol of 0.003 in place of 0.001 took 132 against 141 CPU-s at tt, but moved
-    the static errors by about 0.45 ps (to -2.79, -7.37 and -6.20 ps), the follower error at V_mid from
-    0.969 to -0.681 mV and the reset delay from 192.0 to 194.8 ps.
+  * Settling parts at a reltol of 0.003 in place of 0.001 (follower bench on a copy of the project)
+    took 132 against 141 CPU-s at tt, but moved the static errors by about 0.45 ps (to -2.79, -7.37
+    and -6.20 ps), the follower error at V_mid from 0.969 to -0.681 mV and the reset delay from 192.0
+    to 194.8 ps.
 - The follower row reads a bench of its own (``benches/pump.tcl follower``, bench follower in
   signoff/pll.toml), which runs the pump bench's delay and charge runs and stops there, as a mismatch
   sample does. The planted follower fault reruns its row's bench at every corner, so it now runs
@@ -377,6 +383,21 @@ Detector, pump and filter
   tt the follower error reads 787.6 mV against 3 (copy of the project with the fault's patch, follower
   bench, signoff sim, 2026-12-24). The sample row still reads the pump bench's samples, and a CI runs
   the delay and charge runs twice at each corner, once in each bench.
+- **Ripple run, attempt 1** (not adopted). The front, detector and pump of each copy started from
+  their state after the charge run's cycle at offset 0 (a .ic card of those instances' nodes, at the
+  reset code where the ripple runs at the spur code), VCTRL was held for 3 cycles in place of 5, and
+  the last 4 of 8 free cycles were read in place of 10, 11 cycles against 15 (5,261 time points against
+  7,133 at tt). At tt the ripple moved from 818.3, 934.9 and 881.8 uV to 892.9, 874.7 and 860.4 uV and
+  the spur from -68.7 to -69.3 dBc, and at ss the spur from -69.1 (CI of fa759fb) to -69.6 dBc, inside
+  the spread of the old read window, where windows a cycle apart differed by up to 8% at tt. The run
+  took 421 and 366 CPU-s at tt and ss, against 353 to 462 from DC at tt (pump bench, signoff sim,
+  schematic, 2026-12-24). At ff the run's operating point, with about 500 nodes held at code 7
+  values, went to gmin stepping, and the run had not ended after about 17 CPU-minutes. It needed gmin
+  stepping at ss too, so the ripple run still starts from DC.
+- The gain run keeps its 24 ns. Read over 6 to 12, 10 to 16, 14 to 24 and 16 to 24 ns of the same
+  run, the oscillator gain at VDD - 0.4 V is 149.2, 165.7, 187.3 and 189.7 MHz/V and at V_mid 177.0,
+  186.0, 196.0 and 196.7 MHz/V (pump bench at tt, signoff sim, 2026-12-24), so a shorter run would read
+  a gain that has not settled.
 - The source left saturation at the top of the window (design review, T2). At code 15 and VDD - 0.4 V
   the transmission gates' PMOS halves (16/0.15) dropped 0.20 V and left the array 23 to 28 mV above
   saturation at tt, ss and ff (pump bench, 2026-12-23). The PMOS halves are 40 um (20/0.15, two fingers,
