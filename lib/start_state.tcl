@@ -105,3 +105,22 @@ proc start_state::divider_ic {files divider prescaler vdd args} {
     }
     return $text
 }
+
+# The .ic lines of start_state::divider_ic with the first stage of the prescaler at path held in
+# its other state (S3 high, so its output starts low). PRE then first toggles at FB's second edge
+# in place of its fourth, which lets a bench count one whole PRE half period about 4 ns sooner.
+proc start_state::early_prescaler {text path vdd} {
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "start_state: supply '$vdd' is not a positive number"
+    }
+    set stage [string map {. \\.} $path.xff1]
+    set pattern "^\\.ic v\\($stage\\.s1\\)=\\S+ v\\($stage\\.s2\\)=\\S+ v\\($stage\\.s3\\)=\\S+ v\\($stage\\.s4\\)=\\S+ v\\($stage\\.s5\\)=\\S+$"
+    set line ".ic"
+    foreach {node level} [list s1 $vdd s2 0 s3 $vdd s4 0 s5 0] {
+        append line " v($path.xff1.$node)=$level"
+    }
+    if {[regsub -line $pattern $text $line changed] != 1} {
+        error "start_state: no held state of $path.xff1"
+    }
+    return $changed
+}

@@ -82,3 +82,17 @@ test start-state-9 {a further div4, such as the reference divider, held like the
 test start-state-10 {a garbled further path fails} -body {
     start_state::divider_ic [start_files] xpll.xdiv xpll.xpre 1.8 {xpll xclk}
 } -returnCodes error -result {start_state: 'xpll xclk' is not an instance path}
+
+test start-state-10 {an early prescaler flips its first stage alone} -body {
+    set text [start_state::divider_ic [start_files] xdiv16 xdiv4 1.8]
+    set levels [start_levels [start_state::early_prescaler $text xdiv4 1.8]]
+    list [llength [dict keys $levels]] [lmap node {s1 s2 s3 s4 s5} {dict get $levels xdiv4.xff1.$node}] \
+        [lmap node {s1 s2 s3 s4 s5} {dict get $levels xdiv4.xff2.$node}] \
+        [lmap node {s1 s2 s3 s4 s5} {dict get $levels xdiv16.xff1.$node}]
+} -result {32 {1.8 0 1.8 0 0} {1.8 0 0 1.8 0} {1.8 0 0 1.8 0}}
+
+test start-state-11 {an early prescaler that is not in the text fails} -body {
+    set text [start_state::divider_ic [start_files] xdiv16 xdiv4 1.8]
+    list [catch {start_state::early_prescaler $text xpre 1.8} one] $one \
+        [catch {start_state::early_prescaler $text xdiv4 -1} two] $two
+} -result {1 {start_state: no held state of xpre.xff1} 1 {start_state: supply '-1' is not a positive number}}
