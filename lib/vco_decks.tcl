@@ -6,12 +6,15 @@ source [file join [file dirname [file normalize [info script]]] vco_measure.tcl]
 namespace eval vco {
     variable bit_ohm 100
     variable output_load 200e-15
+    # slow nodes of the amplitude loop, held at the preset's working point in a start
+    variable start_nodes {xvco.xswing.vz xvco.xswing.vdet xvco.xswing.rs xvco.xswing.vcm xvco.xswing.vint xvco.it}
+    variable coil_q 10
 }
 
 # Header, cells, supplies, bias block, oscillator, divider chain and output buffer, with the
 # band bits as parameters band_bit3 to band_bit0 so that one deck can step through bands.
 # The setup dict holds header, netlist, root, vdd and divider_start (the chain's .ic lines), and
-# may hold integrator and preset.
+# may hold integrator and preset, or start (from vco::read_start).
 proc vco::deck_common {setup band} {
     variable bit_ohm
     variable output_load
@@ -41,23 +44,77 @@ proc vco::deck_common {setup band} {
     append text "xvco vddvco 0 tp tn vctrl b3 b2 b1 b0 ibvco vco\n"
     append text "xdiv16 vdd 0 tp tn ibcml fb div16\nxdiv4 vdd 0 fb pre div4\n"
     append text "xbuf vdd 0 tp tn clkout ibbuf outbuf\ncout clkout 0 $output_load\n"
-    # an unequal start lets the tank leave its balanced DC point at once
-    append text ".ic v(tp)=1.2 v(tn)=1.0\n[dict get $setup divider_start]"
+    if {[dict exists $setup start]} {
+        append text [vco::start_ic [dict get $setup start]]
+    } else {
+        # an unequal start lets the tank leave its balanced DC point at once
+        append text ".ic v(tp)=1.2 v(tn)=1.0\n"
+    }
+    append text [dict get $setup divider_start]
     # the amplitude loop's integrator, where a preset run has given its working point
-    if {[dict exists $setup preset]} {
+    if {[dict exists $setup preset] && ![dict exists $setup start]} {
         append text ".ic v([dict get $setup integrator])=[dict get $setup preset]\n"
     }
     return $text
 }
 
-# One run at band and VCTRL level from a DC start, writing the integrator's voltage into file.
+# One run at band and VCTRL level from a DC start, writing the integrator's voltage, the tank's
+# difference vd and the start nodes into file.
 proc vco::preset_deck {setup band level control_ohm stop step_max integrator file} {
+    variable start_nodes
+    set saved [list v($integrator) vd]
+    foreach node $start_nodes {
+        if {"v($node)" ni $saved} {
+            lappend saved v($node)
+        }
+    }
     set text "vco amplitude preset\n[vco::deck_common $setup $band]"
     append text "vcs vcsrc 0 $level\nrcs vcsrc vctrl $control_ohm\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "tran $step_max $stop 0 $step_max\n"
-    append text "wrdata $file v($integrator)\n.endc\n.end\n"
+    append text "let vd = v(tp) - v(tn)\n"
+    append text "wrdata $file [join $saved]\n.endc\n.end\n"
     return $text
+}
+
+# The start nodes' means and the tank's swing within [from, to] of a preset record.
+proc vco::read_start {file from to} {
+    variable start_nodes
+    set data [wave::read $file]
+    set times [wave::column $data time]
+    set start [dict create swing [vco::swing $times [wave::column $data vd] $from $to]]
+    foreach node $start_nodes {
+        dict set start $node [vco::mean $times [wave::column $data v($node)] $from $to]
+    }
+    return $start
+}
+
+# .ic lines that start the tank and the amplitude loop near the working point in start. The
+# tank's nodes sit about the common-mode tap, a swing over Q apart: the coil's series resistance
+# then carries a current that rings up to about the preset's swing, where the 0.2 V of the DC
+# start gave 1.5 to 1.8 V and a long wind-down of the loop.
+proc vco::start_ic {start} {
+    variable start_nodes
+    variable coil_q
+    foreach key [list swing {*}$start_nodes] {
+        if {![dict exists $start $key]} {
+            error "vco: start has no $key"
+        }
+        if {![string is double -strict [dict get $start $key]]} {
+            error "vco: start $key is '[dict get $start $key]', not a number"
+        }
+    }
+    set swing [dict get $start swing]
+    if {$swing <= 0} {
+        error "vco: start swing $swing V is not positive"
+    }
+    set centre [dict get $start xvco.xswing.vcm]
+    set kick [expr {$swing / $coil_q}]
+    set text [format ".ic v(tp)=%.4f v(tn)=%.4f\n.ic" [expr {$centre + $kick / 2}] [expr {$centre - $kick / 2}]]
+    foreach node $start_nodes {
+        append text [format " v(%s)=%.4f" $node [dict get $start $node]]
+    }
+    return "$text\n"
 }
 
 # Control lines that run on a transient stopped before limit, spacing at a time, until the

@@ -298,3 +298,45 @@ test vco-log-2 {an interruption without a stop fails} -body {
 test vco-log-3 {an error after a stop still fails} -body {
     vco_log vco_error_[pid] "1 : condition met: stop  when time > 1.71e-08\ndoAnalyses: pause requested\n\nsimulation interrupted\nError: timestep too small\n"
 } -returnCodes error -match glob -result {*timestep too small*}
+
+# A preset record: a 5 GHz tank of 0.8 V peak and the start nodes at known levels, one of them
+# with a ramp that the mean must average.
+proc vco_start_record {{columns {}}} {
+    if {$columns eq ""} {
+        set columns {time vd v(xvco.xswing.vz) v(xvco.xswing.vdet) v(xvco.xswing.rs) v(xvco.xswing.vcm) v(xvco.xswing.vint) \
+            v(xvco.it)}
+    }
+    set text "[join $columns]\n"
+    for {set i 0} {$i <= 2000} {incr i} {
+        set t [expr {$i * 5e-12}]
+        set row [list $t [expr {0.8 * sin(2 * acos(-1) * 5e9 * $t)}] [expr {1.0 + 0.2 * ($i - 1000) / 1000.0}] \
+            0.72 0.47 1.14 1.07 0.70]
+        append text "[join [lrange $row 0 [expr {[llength $columns] - 1}]]]\n"
+    }
+    return [makeFile $text vco_start_[pid].txt]
+}
+
+test vco-start-1 {means and swing of a preset record} -body {
+    set start [vco::read_start [vco_start_record] 0 10e-9]
+    lmap key {swing xvco.xswing.vz xvco.xswing.vdet xvco.xswing.rs xvco.xswing.vcm xvco.xswing.vint xvco.it} {
+        format %.3f [dict get $start $key]
+    }
+} -result {0.800 1.000 0.720 0.470 1.140 1.070 0.700}
+
+test vco-start-2 {the tank sits about the tap, a tenth of the swing apart, tp above tn} -body {
+    set text [vco::start_ic [vco::read_start [vco_start_record] 5e-9 10e-9]]
+    regexp {v\(tp\)=(\S+) v\(tn\)=(\S+)} $text -> tp tn
+    list $tp $tn [regexp {v\(xvco.xswing.vz\)=1.1000 } $text] [regexp {v\(xvco.it\)=0.7000\s*$} $text]
+} -result {1.1800 1.1000 1 1}
+
+test vco-start-3 {a record without a start node fails} -body {
+    vco::read_start [vco_start_record {time vd v(xvco.xswing.vz) v(xvco.xswing.vdet) v(xvco.xswing.rs) v(xvco.xswing.vcm) \
+        v(xvco.xswing.vint)}] 0 10e-9
+} -returnCodes error -match glob -result {*no vector v(xvco.it)*}
+
+test vco-start-4 {a start with a missing, garbled or flat swing fails} -body {
+    set start [vco::read_start [vco_start_record] 0 10e-9]
+    list [catch {vco::start_ic [dict remove $start xvco.xswing.rs]} one] $one \
+        [catch {vco::start_ic [dict replace $start xvco.it 0.7V]} two] $two \
+        [catch {vco::start_ic [dict replace $start swing 0]} three] $three
+} -result {1 {vco: start has no xvco.xswing.rs} 1 {vco: start xvco.it is '0.7V', not a number} 1 {vco: start swing 0 V is not positive}}
