@@ -41,8 +41,10 @@ set band_list [expr {$mode eq "crossing" ? {0 15} : [lsearch -all [lrepeat $band
 # network still holds the frequency 1.9 MHz low 10 ns later and 0.4 MHz low 34 ns later,
 # so a staircase would cost more than a restart. Every point is read over the same span
 # after the start, so the start-up's small pull on the frequency is common to all.
-# The amplitude loop starts from the preset below and settles within 2% by about 14 ns.
-set point_settle 14e-9
+# The tank and the amplitude loop start at the preset's working point (vco::start_ic), which
+# holds the frequency within about 2 MHz of its later value from 6 ns on. The swing still
+# settles over about 20 ns, so the middle point runs on for it.
+set point_settle 6e-9
 set point_read 3e-9
 set point_stop [expr {$point_settle + $point_read}]
 # the middle point runs on until its amplitude has settled for the swing
@@ -50,15 +52,17 @@ set swing_from 15e-9
 set swing_to 20e-9
 # The end points run past the frequency read until PRE has crossed twice after the tank's
 # first edge, so that one whole PRE half period is counted, checked every 0.5 ns up to
-# end_stop. That ends them at 17.1 to 19.6 ns at tt, against 22 ns when they ran for a fixed
-# span. A stop is a breakpoint, so the first one sits 0.1 ns past the frequency read: at its
-# end a short last step moved the read by about 10 kHz.
+# end_stop. With the prescaler started in its early state (start_state::early_prescaler) PRE
+# first toggles at FB's second edge, near 5 ns. A stop is a breakpoint, so the first one sits
+# 0.1 ns past the frequency read: at its end a short last step moved the read by about 10 kHz.
 set divider_from 3e-9
 set divider_margin 0.5e-9
 set divider_spacing 0.5e-9
 set end_stop 40e-9
 # The crossing points also give the swing over their last 3 ns, so they run the whole 40 ns:
-# at ss, -40 C, 1.71 V the divider chain makes its first FB edge only at 17 ns.
+# at ss, -40 C, 1.71 V the divider chain makes its first FB edge only at 17 ns. They keep the
+# DC start and the prescaler's usual state, since the start clamp must let go by itself there
+# and the preset start holds the detector above the clamp's floor from the first step.
 # Frequencies are corrected for the trapezoidal rule's phase error, so 5 ps (50 points a
 # cycle at 4 GHz) serves every deck, the fits of the loop bench included. The check allows
 # 40 points, since the top of the cover at ff runs near 4.6 GHz.
@@ -110,9 +114,14 @@ foreach level {vco div16 div4} {
     }
 }
 # at ff the oscillator with its chain had no DC solution until the chain's state was held
-if {[catch {start_state::divider_ic [list $netlist [file join $root spice div16.spice] \
-        [file join $root spice div4.spice]] xdiv16 xdiv4 $vdd} divider_start]} {
-    fail $divider_start
+if {[catch {
+    set divider_start [start_state::divider_ic [list $netlist [file join $root spice div16.spice] \
+        [file join $root spice div4.spice]] xdiv16 xdiv4 $vdd]
+    if {$mode ne "crossing"} {
+        set divider_start [start_state::early_prescaler $divider_start xdiv4 $vdd]
+    }
+} message]} {
+    fail $message
 }
 
 set setup [dict create header $header netlist $netlist root $root vdd $vdd divider_start $divider_start \
@@ -174,6 +183,10 @@ if {[catch {
     set data [wave::read [file join $folder preset.txt]]
     set preset [vco::mean [wave::column $data time] [wave::column $data v($integrator)] \
         [expr {$preset_stop - $preset_span}] $preset_stop]
+    if {$mode ne "crossing"} {
+        dict set setup start [vco::read_start [file join $folder preset.txt] [expr {$preset_stop - $preset_span}] \
+            $preset_stop]
+    }
 } message]} {
     fail "amplitude preset: $message"
 }
@@ -181,7 +194,8 @@ dict set setup preset $preset
 
 set decks {}
 if {$mode eq "curves"} {
-    lappend decks cap [vco::cap_deck $setup $cap_band $cap_levels $cap_current $cap_hold_ohm $cap_settle \
+    # the capacitance runs keep the DC start, which their still runs were sized for
+    lappend decks cap [vco::cap_deck [dict remove $setup start] $cap_band $cap_levels $cap_current $cap_hold_ohm $cap_settle \
         $cap_step $cap_step_max $folder cap]
 }
 foreach band $band_list {
