@@ -31,8 +31,10 @@ set mid [expr {$vdd / 2}]
 set gain_low [expr {$vdd / 3}]
 set gain_high [expr {2 * $vdd / 3}]
 set intervals 4
-# as the vco bench reads its points; the amplitude loop settles within 2% by about 14 ns from its preset
-set point_settle 14e-9
+# As the vco bench reads its points, from the preset's working point (vco::start_ic). From the DC
+# start, the points read over 14 to 17 ns at ff, -40 C were 12 to 26 MHz under their value 4 ns
+# later, because the amplitude loop there rings with a period of about 16 ns.
+set point_settle 6e-9
 set point_read 3e-9
 set step_max 5e-12
 set cycle_points 40
@@ -85,6 +87,11 @@ foreach temperature $temperatures {
     }
     dict set setup($temperature) integrator $integrator
     dict set setup($temperature) preset $preset
+    set from [expr {$preset_stop - $preset_span}]
+    if {[catch {vco::read_start [file join $folder $name.txt] $from $preset_stop} start]} {
+        fail "amplitude preset at $temperature C: $start"
+    }
+    dict set setup($temperature) start $start
 }
 
 # STATIC POINTS
@@ -264,7 +271,9 @@ proc loop_figures {case} {
     set goal [dict get $case target]
     set level [expr {min(max([dict get $case drifted], $window_low), $window_high)}]
     set name cap_[dict get $names $running]
-    if {[catch {vco::run_decks $folder 1 [list $name [vco::cap_deck $setup($running) $band [list lock $level] \
+    # the capacitance runs keep the DC start, which their still runs were sized for
+    set cap_setup [dict remove $setup($running) start]
+    if {[catch {vco::run_decks $folder 1 [list $name [vco::cap_deck $cap_setup $band [list lock $level] \
             $cap_current $cap_hold_ohm $cap_settle $cap_step $cap_step_max $folder $name]]} message]} {
         fail $message
     }
