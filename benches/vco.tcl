@@ -39,17 +39,21 @@ set intervals [dict get {rows 2 curves 10 crossing 1} $mode]
 set band_list [expr {$mode eq "crossing" ? {0 15} : [lsearch -all [lrepeat $bands x] x]}]
 # Each point starts from its own operating point: after a VCTRL step the varactor bias
 # network still holds the frequency 1.9 MHz low 10 ns later and 0.4 MHz low 34 ns later,
-# so a staircase would cost more than a restart. Every point is read over the same span
-# after the start, so the start-up's small pull on the frequency is common to all.
+# so a staircase would cost more than a restart. Points with the same start are read over the
+# same span after it, so the start-up's small pull on the frequency is common to them.
 # The tank and the amplitude loop start at the preset's working point (vco::start_ic), which
-# holds the frequency within about 2 MHz of its later value from 6 ns on. The swing still
-# settles over about 20 ns, so the middle point runs on for it.
+# holds the frequency within about 6 MHz of its value 50 ns later from 6 ns on.
 set point_settle 6e-9
 set point_read 3e-9
 set point_stop [expr {$point_settle + $point_read}]
-# the middle point runs on until its amplitude has settled for the swing
+# The middle point runs on for the swing, which neither start settles within 20 ns. From the
+# preset start its swing moved by up to 95 mV at ff, where the amplitude loop rings, so in rows
+# mode it keeps the DC start, the prescaler's usual state and its frequency read over 14 to 17 ns,
+# which enters only the step between neighbouring bands' middle points.
 set swing_from 15e-9
 set swing_to 20e-9
+set middle_settle 14e-9
+set middle_stop 17e-9
 # The end points run past the frequency read until PRE has crossed twice after the tank's
 # first edge, so that one whole PRE half period is counted, checked every 0.5 ns up to
 # end_stop. With the prescaler started in its early state (start_state::early_prescaler) PRE
@@ -117,15 +121,17 @@ foreach level {vco div16 div4} {
 if {[catch {
     set divider_start [start_state::divider_ic [list $netlist [file join $root spice div16.spice] \
         [file join $root spice div4.spice]] xdiv16 xdiv4 $vdd]
-    if {$mode ne "crossing"} {
-        set divider_start [start_state::early_prescaler $divider_start xdiv4 $vdd]
-    }
+    set early_start [start_state::early_prescaler $divider_start xdiv4 $vdd]
 } message]} {
     fail $message
 }
 
-set setup [dict create header $header netlist $netlist root $root vdd $vdd divider_start $divider_start \
+set plain_setup [dict create header $header netlist $netlist root $root vdd $vdd divider_start $divider_start \
     integrator $integrator]
+set setup $plain_setup
+if {$mode ne "crossing"} {
+    dict set setup divider_start $early_start
+}
 
 # DECKS
 proc point_level {i} {
@@ -133,14 +139,15 @@ proc point_level {i} {
     return [expr {$window_low + $i * ($window_high - $window_low) / $intervals}]
 }
 
-proc band_deck {band} {
-    global setup folder window_low intervals point_stop swing_to end_stop step_max control_ohm mode clamp
+# one deck for the given points of a band
+proc band_deck {band indices deck_setup} {
+    global folder window_low intervals point_stop swing_to end_stop step_max control_ohm mode clamp
     global vdd divider_from divider_margin divider_spacing
-    set text "vco band $band\n[vco::deck_common $setup $band]"
-    append text ".param level=$window_low\n"
+    set text "vco band $band\n[vco::deck_common $deck_setup $band]"
+    append text ".param level=[point_level [lindex $indices 0]]\n"
     append text "vcs vcsrc 0 {level}\nrcs vcsrc vctrl $control_ohm\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    for {set i 0} {$i <= $intervals} {incr i} {
+    foreach i $indices {
         set saved {vd v(vctrl) vcm i(vddvco)}
         set stop $point_stop
         set end_point [expr {$i == 0 || $i == $intervals}]
@@ -177,7 +184,7 @@ proc run_all {decks} {
     }
 }
 
-run_all [list preset [vco::preset_deck $setup $preset_band $mid $control_ohm $preset_stop $step_max \
+run_all [list preset [vco::preset_deck $plain_setup $preset_band $mid $control_ohm $preset_stop $step_max \
     $integrator [file join $folder preset.txt]]]
 if {[catch {
     set data [wave::read [file join $folder preset.txt]]
@@ -191,15 +198,23 @@ if {[catch {
     fail "amplitude preset: $message"
 }
 dict set setup preset $preset
+dict set plain_setup preset $preset
 
 set decks {}
 if {$mode eq "curves"} {
     # the capacitance runs keep the DC start, which their still runs were sized for
-    lappend decks cap [vco::cap_deck [dict remove $setup start] $cap_band $cap_levels $cap_current $cap_hold_ohm $cap_settle \
+    lappend decks cap [vco::cap_deck $plain_setup $cap_band $cap_levels $cap_current $cap_hold_ohm $cap_settle \
         $cap_step $cap_step_max $folder cap]
 }
+set half [expr {$intervals / 2}]
+set all_points [lsearch -all [lrepeat [expr {$intervals + 1}] x] x]
 foreach band $band_list {
-    lappend decks band$band [band_deck $band]
+    if {$mode eq "rows"} {
+        lappend decks band$band [band_deck $band [lsearch -all -inline -not $all_points $half] $setup]
+        lappend decks band${band}_middle [band_deck $band $half $plain_setup]
+    } else {
+        lappend decks band$band [band_deck $band $all_points $setup]
+    }
 }
 run_all $decks
 
@@ -282,7 +297,6 @@ if {$mode eq "crossing"} {
     exit 0
 }
 
-set half [expr {$intervals / 2}]
 set table [open [file join $folder vco_table.csv] w]
 puts $table "band,vctrl,f_hz,swing"
 set summary [open [file join $folder vco_bands.csv] w]
@@ -300,7 +314,11 @@ for {set band 0} {$band < $bands} {incr band} {
     if {[catch {
         set points {}
         for {set i 0} {$i <= $intervals} {incr i} {
-            lappend points [read_point [file join $folder band${band}_point$i.txt] $point_settle $point_stop]
+            lassign [list $point_settle $point_stop] from to
+            if {$mode eq "rows" && $i == $half} {
+                lassign [list $middle_settle $middle_stop] from to
+            }
+            lappend points [read_point [file join $folder band${band}_point$i.txt] $from $to]
         }
         set low [lindex $points 0]
         set settled [read_point [file join $folder band${band}_point$half.txt] $swing_from $swing_to]
