@@ -31,9 +31,9 @@ set mid [expr {$vdd / 2}]
 set gain_low [expr {$vdd / 3}]
 set gain_high [expr {2 * $vdd / 3}]
 set intervals 4
-# As the vco bench reads its points, from the preset's working point (vco::start_ic). From the DC
-# start, the points read over 14 to 17 ns at ff, -40 C were 12 to 26 MHz under their value 4 ns
-# later, because the amplitude loop there rings with a period of about 16 ns.
+# As the vco bench reads its end points, from the preset's working point (vco::start_ic). From the
+# DC start the points at ff, -40 C still rose by 12 to 26 MHz between reads over 10 to 13 and 14 to
+# 17 ns, because the amplitude loop there rings with a period of about 16 ns.
 set point_settle 6e-9
 set point_read 3e-9
 set step_max 5e-12
