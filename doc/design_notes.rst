@@ -771,6 +771,97 @@ Oscillator
   GHz, K_vco 194.4 MHz/V, overlap 282.9% and swing 0.805 to 0.824 V, and every band's frequencies,
   slope, swing and current in its tables agree to the last digit (vco bench, signoff sim, 2026-12-24,
   the run without the port on main with the 5 ps step applied, schematic).
+- CI cost of the vco and drift benches (schematic, signoff sim, 2026-12-24 and 25). Every point read
+  its frequency over 14 to 17 ns from the DC start, and in the CI of fa759fb the vco bench took 1,712,
+  1,717 and 1,784 CPU-s at tt, ss and ff and the drift bench 1,021 and 1,321 at ss and ff. Two changes
+  shorten the records:
+
+  * The end points of the vco bench (in curves mode every point) and every point of the drift bench start
+    at the working point of their own bench's preset run (band 8 at V_mid, 40 ns from DC, at the same
+    corner and, in the drift bench, the same end of the temperature range). The integrator, the detector
+    output, the replica, the common-mode tap, the amplifier output and the tail input are held at their
+    means over the preset's last 5 ns, and the tank starts about the tap with a tenth of the preset's
+    swing across it, which the coil's 3 ohm turns into about the preset's swing (vco::start_ic). These
+    points are read over 6 to 9 ns.
+  * The prescaler's first stage starts in its other state (start_state::early_prescaler), so that
+    PRE first toggles at FB's second edge (4.6 against 8.5 ns for band 0 at 0.4 V, tt). The end
+    points then stop at 12.1 to 15.1 ns at tt against 17.1 to 19.6 ns, once one whole PRE half period
+    is counted as before. The loop bench keeps the usual state.
+
+  The middle points of the rows mode keep the DC start, the usual prescaler state and their 20 ns
+  (Middle point, attempt 1 below), so the swing rows read the same decks as before. The crossing points
+  keep the DC start, the usual prescaler state and their 40 ns, because the preset start holds the
+  detector above the clamp's floor from the first step, so the start clamp would let go at once and
+  the check of design review T17 would mean nothing there. The VCTRL capacitance runs keep the DC
+  start that their still runs were sized for (the drift bench's capacitances came out equal, 692.6 and
+  1,173.3 fF at ss, 882.6 and 1,525.6 fF at ff).
+
+  ========  =====================  =================  ==================  =============
+  Bench     Record (ns)            cpu_s, CI fa759fb  cpu_s, signoff sim  Decks at once
+  ========  =====================  =================  ==================  =============
+  vco tt    939.2 to 801.9 (-15%)  1,711.8            1,116.3             2
+  vco ss    959.3 to 822.4 (-14%)  1,717.3            1,101.0             1
+  vco ff    925.2 to 785.4 (-15%)  1,783.5            1,136.1             1
+  drift ss  880.0 to 519.0 (-41%)  1,021.4            899.1               1
+  drift ff  1,033 to 609.0 (-41%)  1,320.7            1,224.3             1
+  ========  =====================  =================  ==================  =============
+
+  The cpu_s figures are not comparable with the CI's, because the machine was shared with up to ten
+  other ngspice runs. The drift bench's 40 ns presets took 91 and 97 s by the clock at ff, 2.4 s a
+  nanosecond against 1.28 CPU-s a nanosecond for the whole bench in the CI, so the records are the
+  fairer measure. The figures moved as follows (before from the CI of fa759fb):
+
+  ============================  ================  ================  ================
+  Figure                        tt                ss                ff
+  ============================  ================  ================  ================
+  cover_low (GHz)               3.4841 to 3.4866  3.3747 to 3.3672  3.5982 to 3.6088
+  cover_high (GHz)              4.4461 to 4.4410  4.2913 to 4.2787  4.5647 to 4.5727
+  band_overlap (%)              282.9 to 274.2    154.7 to 162.5    366.0 to 370.9
+  swing_low, swing_high (V)     0.807, 0.830      0.873, 0.926      0.853, 0.954
+  divider_count                 0                 0                 0
+  K_vco, not a row (MHz/V)      194.3 to 190.5    148.9 to 152.1    210.7 to 214.1
+  drift_after_calibration (mV)  not a row         -263.2 to -214.4  -250.1 to -326.8
+  ============================  ================  ================  ================
+
+  The swings and every middle frequency came out equal to the last digit at all three corners. The
+  end frequencies moved by -2.5 to +2.4 MHz at the bottom of the window and -5.1 to -1.3 MHz at the
+  top at tt, by -14.0 to -7.5 and -12.6 to -3.2 MHz at ss, and by +2.7 to +10.5 and +4.9 to +12.4 MHz
+  at ff. The largest moves toward a limit are cover_high at ss (12.6 of 211 MHz) and cover_low at ff
+  (10.6 of 322 MHz). The drift row stays open.
+- Neither start gives a settled frequency at its read. We ran the drift bench's point for band 5 at
+  0.855 V, ss, 125 C for 60 ns from both starts (scratch decks, 2026-12-24, simulated frequencies
+  without the trapezoidal correction). From the preset start it reads 3.8694 GHz over 6 to 9 ns and
+  rises to 3.8755 GHz at 54 to 57 ns, and from the DC start it reads 3.8818 GHz over 15 to 18 ns and
+  falls to 3.8763 GHz, so the old read was about 6 MHz high and the new one is about 6 MHz low. The DC
+  start puts 0.2 V across the tank about a common mode of 1.1 V, which pulls the varactor gates (GP1 at
+  0.36 V against its tap's 0.60 V) through the 1 pF coupling capacitors, and they return through their
+  31 kohm in about 30 ns. Over the drift bench at ss the new frequencies are 8 to 20 MHz under the old
+  at every point both runs read, which moved the row by +48.8 mV at ss and -76.7 mV at ff. The search
+  tried one point fewer at ss (band 6 at 125 C) and kept the same worst bands (5 and 2 at ss, 8 and 4 at
+  ff).
+- The amplitude loop rings at the ff corner (-40 C, 1.89 V). Band 8 at V_mid (the drift bench's deck,
+  run by hand for 40 ns from the DC start) swings 0.44, 0.91, 0.73 and 0.79 V at 10, 18, 28 and 36 ns,
+  about a 16 ns period, and from the preset start with every slow node at its 35 to 40 ns mean it
+  still swings between 0.69 and 0.80 V. Its frequency was 8 to 11 MHz under its 40 ns value when read
+  at 14 to 17 ns from the DC start, and stays within 3 MHz of it from the preset start. The crossing
+  bench at ff, -40 C, 1.89 V shows the same ringing (band 0 at the top: 0.38, 0.88, 0.70 and 0.73 V at
+  8, 14, 22 and 34 ns).
+- **Middle point, attempt 1** (not adopted). With the middle points from the preset start as well,
+  the swing rows moved from 0.807 and 0.830 V to 0.809 and 0.871 V at tt, from 0.873 and 0.926 V to
+  0.831 and 0.899 V at ss and from 0.853 and 0.954 V to 0.758 and 0.837 V at ff (vco bench, signoff
+  sim, 2026-12-24). Neither start settles the swing within 20 ns. The preset run at band 8 reads
+  0.856 V over its last 2 ns at tt, still rising, where the middle point read 0.812 V before and
+  0.841 V from the preset start, and at ff the preset itself swings from 0.86 to 0.76 V and back to
+  0.78 V between 20 and 40 ns.
+- **Crossing stop, attempt 1** (not adopted, on the records of the CI of fa759fb). The crossing points
+  would stop at the first 0.5 ns check past one PRE half period where the swings of the last two 3 ns
+  windows agree within 1 mV. They would stop at 27 ns on average, but a turn of the ringing passes the
+  test, and at ff, -40 C, 1.89 V the read moved by up to 144 mV. Four windows within 2 mV stop at 36 ns
+  on average with reads within 5.4 mV, which saves about 10%, and at ss, 125 C, 1.89 V band 15 at the
+  top still rises by 1 mV a nanosecond at 40 ns. The crossing bench keeps its 40 ns.
+- Not tried: starting div16's last stage in its other state as well, so that FB's first edge rises
+  and PRE toggles at FB's first and fifth edges, which would end the end points near 10 to 12.6 ns.
+  The curves mode was not run with these changes.
 
 Behavioural model and loop bench
 --------------------------------
