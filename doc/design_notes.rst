@@ -1301,6 +1301,38 @@ Behavioural model and loop bench
 
   What is left is set by the start, which is vforce's settling, and by the restart part's 300 cycles,
   which the restart's swing needs.
+- CI cost after these cuts (clean-clone CI of f99491e, 2026-12-25, schematic). It ended SIGNOFF OPEN
+  in 86.3 minutes of wall time and 660 CPU-minutes, against 121.6 minutes and 794 CPU-minutes for fa759fb,
+  with the same failures, all of them in signoff/pending. The spec took 4,947 s against 6,521 s and the
+  planted faults 176 s against 730 s, since the follower fault now reruns the follower bench alone. The
+  benches' own cpu_s (tt, ss, ff) were:
+
+  ============  ==============================  ==============================
+  Bench         CI of fa759fb                   CI of f99491e
+  ============  ==============================  ==============================
+  vco           1,712, 1,717, 1,784             1,468, 1,451, 1,544
+  crossing      3,850 over 12 points            3,866 over 12 points
+  drift         ss 1,021, ff 1,321              ss 787, ff 1,135
+  startup       2,233, 1,968, 1,728             1,546, 1,606, 1,345
+  pump          959, 994, 1,212                 876, 877, 1,011
+  samples       4,790 over 16                   2,551 over 16
+  follower      not a bench                     157, 145, 184
+  trains        5,196 at tt                     4,812 at tt
+  buffer        90, and 422 over 16 samples     64, and 311 over 16 samples
+  loop          3,361, 3,263, 3,598             3,170, 3,051, 3,428
+  model         2,021, 1,875, 2,103             1,708, 1,596, 1,786
+  logic         123                             96
+  ============  ==============================  ==============================
+
+  Every met row stayed met. The figures that moved are those recorded above for each cut: the cover
+  (3.4866 to 4.4410 GHz at tt), the overlap (274.2, 162.5 and 370.9%), the restart (19.81, 32.06 and
+  23.64 ns), the static error at ss and ff (18.83 and 10.79 ps), the follower error (1.005, 2.075 and
+  1.555 mV), the jitter at ss and ff (0.3257 and 0.1566 ps) and the drift margin (-214.4 and -326.8 mV,
+  open). The loop rows did not move. The budget is still missed by a factor of 2.6 in CPU and 1.9 in
+  wall time. The loop and model benches take 246 CPU-minutes together, the trains at tt take 80, and
+  the loop's step and twin take about 2,000 CPU-s a corner. signoff starts the benches in the order of
+  their rows, so the crossing points now come last and fill the cores as the loop benches end. The
+  last loop bench ended 4,490 s after the CI started and the last crossing point at 5,003 s.
 
 Control logic
 -------------

@@ -92,8 +92,9 @@ what it showed.
      - CI log, bench by bench
      - open: the 5 ns slice took 1.94 s per simulated ns; every bench prints cpu_s. The clean-clone CI
        of fa759fb (2026-12-24) ended SIGNOFF OPEN after 121.6 minutes of wall time and 794 CPU-minutes
-       (spec 109 minutes, planted faults 12), against 250 CPU-minutes and 45 minutes. The loop and model
-       benches alone took 269 CPU-minutes over three corners
+       (spec 109 minutes, planted faults 12). That of f99491e (2026-12-25) ended SIGNOFF OPEN after 86.3
+       minutes and 660 CPU-minutes (spec 82 minutes, planted faults 3), against 250 CPU-minutes and 45
+       minutes. The loop and model benches alone took 246 CPU-minutes over three corners
    * - S1
      - No bench starts bias and oscillator from off; a slow start makes the first count read slow
        and the search ends four bands high with no ERROR.

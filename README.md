@@ -25,31 +25,31 @@ the tank's own common mode.
 ## Results
 
 Figures come from the schematics with junction areas and wire-load estimates. The table gives the CI
-of fa759fb (`.ci/run` on a clean clone, 2026-12-24), which ran every row of the table at its corners.
+of f99491e (`.ci/run` on a clean clone, 2026-12-25), which ran every row of the table at its corners.
 Cells marked "sim" come from `signoff sim signoff/pll.toml BENCH --corner C` on 2026-12-24 on the same
-design, and cells marked "not run" have no figure on it. The model rows run the behavioural loop fitted
+cells, and cells marked "not run" have no figure on it. The model rows run the behavioural loop fitted
 to those schematics at the same corner. signoff/pending lists every open row with its best figure and
 the attempts made.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| band cover | 3.92 to 4.08 GHz | 3.4841 to 4.4461 GHz | 3.3747 to 4.2913 | 3.5982 to 4.5647 | vco bench, CI |
-| adjacent band overlap | >= 30% of a step | 282.9% | 154.7% | 366.0% | vco bench, CI |
+| band cover | 3.92 to 4.08 GHz | 3.4866 to 4.4410 GHz | 3.3672 to 4.2787 | 3.6088 to 4.5727 | vco bench, CI |
+| adjacent band overlap | >= 30% of a step | 274.2% | 162.5% | 370.9% | vco bench, CI |
 | tank swing, differential peak | 0.5 to 1.3 V | 0.807 to 0.830 V | 0.873 to 0.926 | 0.853 to 0.954 | vco bench, CI |
 | divider miscounts | 0 | 0 | 0 | 0 | vco bench, CI |
 | swing at -40 and 125 C, 1.71 and 1.89 V | 0.5 to 1.3 V | 0.773 to 1.063 V | 0.654 to 0.950 | 0.733 to 1.290 | crossing bench, CI |
 | divider miscounts at those crossings | 0 | 0 | 0 | 0 | crossing bench, CI |
 | start-up from a stopped tank | <= 1000 ns | 212.2 ns | 254.1 | 173.1 | startup bench, CI |
-| restart after a 200 ns tail-off pulse | <= 1000 ns | 19.92 ns | 32.4 | 23.44 | startup bench, CI |
+| restart after a 200 ns tail-off pulse | <= 1000 ns | 19.81 ns | 32.06 | 23.64 | startup bench, CI |
 | swing before the tail-off pulse | 0.5 to 1.3 V | 0.855 V | 0.891 | 0.770 | startup bench, CI |
-| VCTRL margin after 165 C of drift | >= 50 mV | not a row at tt | -263.2 mV (open) | -250.1 (open) | drift bench, CI |
+| VCTRL margin after 165 C of drift | >= 50 mV | not a row at tt | -214.4 mV (open) | -326.8 (open) | drift bench, CI |
 | reference spur | <= -42 dBc | -68.7 dBc | -69.1 | -72.3 | pump bench, CI |
-| static phase error | <= 40 ps | 7.82 ps | 18.86 | 10.80 | pump bench, CI |
-| static phase error, 16 mismatch samples | <= 40 ps | 3.62 to 24.48 ps | | | pump bench, CI |
+| static phase error | <= 40 ps | 7.82 ps | 18.83 | 10.79 | pump bench, CI |
+| static phase error, 16 mismatch samples | <= 40 ps | 3.67 to 24.42 ps | | | pump bench, CI |
 | pump charge, first against tenth train cycle | <= 5% | 16.02% (open) | 19.3 at code 8 (sim, open) | not run | trains bench, CI at tt |
 | pump charge against the held train | <= 5% | 32.67% (open) | 28.0 at code 8 (sim, open) | not run | trains bench, CI at tt |
-| dummy-node standing error | <= 3 mV | 1.013 mV | 2.173 | 1.567 | pump bench, CI |
-| dummy-node standing error, 16 samples | <= 3 mV | 4.31 to 23.21 mV (open) | | | pump bench, CI |
+| dummy-node standing error | <= 3 mV | 1.005 mV | 2.075 | 1.555 | follower bench, CI |
+| dummy-node standing error, 16 samples | <= 3 mV | 4.26 to 23.22 mV (open) | | | pump bench, CI |
 | output duty into 200 fF | 45 to 55% | 50.56 to 50.88% | 50.58 to 50.69 | 50.74 to 50.87 | buffer bench, CI |
 | output duty, 16 mismatch samples | 45 to 55% | 49.86 to 51.44% | | | buffer bench, CI |
 | lock ratio after 40 cycles | <= 500 ppm | 291.6 ppm | 286.4 | 485.8 | loop bench, CI |
@@ -61,7 +61,7 @@ the attempts made.
 | phase margin after trim | >= 55 deg | 57.77 deg | 56.90 | 56.06 | model bench, CI |
 | bandwidth spread before trim (stretch) | printed | 16.1% | 6.9 | 23.2 | model bench, CI |
 | settling from presets, 1 ns step | <= 10 us | 0.681 us | 0.622 | 0.514 | model bench, CI |
-| random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.2499 ps | 0.3258 | 0.1564 | model bench, model fitted to schematic .noise and kicks, CI |
+| random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.2499 ps | 0.3257 | 0.1566 | model bench, model fitted to schematic .noise and kicks, CI |
 | control logic cases | 0 failures | 0 of 47 | | | logic bench, RTL, CI |
 | outputs unknown after reset | 0 | 0 | | | reset bench, RTL, CI |
 
