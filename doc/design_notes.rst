@@ -1333,6 +1333,12 @@ Behavioural model and loop bench
   the loop's step and twin take about 2,000 CPU-s a corner. signoff starts the benches in the order of
   their rows, so the crossing points now come last and fill the cores as the loop benches end. The
   last loop bench ended 4,490 s after the CI started and the last crossing point at 5,003 s.
+- ``make curves`` at tt, whose points now all start at the preset's working point, gave slope spreads
+  of 3.4% over V_mid +- 0.3 V and 10.0% over the middle 80% of the window against 2.8 and 8.3% from the
+  DC start (2026-12-22), K_vco 190.5 MHz/V and a VCTRL capacitance of 1345.6, 1063.4 and 777.9 fF at
+  0.4 V, V_mid and VDD - 0.4 V (curves bench, signoff sim, schematic, 2026-12-25, 2,372 CPU-s). The
+  steps bench at tt gave the enable and code steps of signoff/pending unchanged (PB 5.88 mV, IU 4.90
+  mV, VCBP 71.95 mV, VCBN 90.52 mV; steps bench, signoff sim, 2026-12-25).
 
 Control logic
 -------------

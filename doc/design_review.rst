@@ -43,7 +43,8 @@ what it showed.
        locked VCTRL
      - run: the spread is within plan at tt and ss; at ff the wide spread is 22.9% against 15% (open).
        Since the vco bench in CI reads three points a band, the spreads come from make curves only;
-       it ran at tt on 2026-12-22 (2.8% and 8.3%), not at ss or ff since
+       it ran at tt on 2026-12-22 (2.8% and 8.3%) and, with every point started at the preset's
+       working point, on 2026-12-25 (3.4% and 10.0%), not at ss or ff since
    * - R4
      - A beta-multiplier current gives I_u R from 0.75 to 1.41 times nominal over corners, so the
        trim clamps, and warming after trim moves f_c to 6 MHz.
