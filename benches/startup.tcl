@@ -22,12 +22,17 @@ set pulse 200e-9
 # then the divider, its clock inputs balanced, runs by itself and holds 0.15 to 0.2 mV across
 # the tank, from which the restart grows. wrnodev writes six digits, which leave about 0.4 mV
 # across the tank at the start of a part, and that falls back to the divider's level within
-# 2 ns, so the restart part starts guard before the pulse ends. In between, the quiet part's
-# points are set by Newton iterations: 25 ps took fewer than 50, 100 or 200 ps.
-set decay 15e-9
+# 2 ns, so the restart part starts guard before the pulse ends. The quiet part holds the rest
+# of the pulse, its ring included, and its points are set by Newton iterations: 25 ps took
+# fewer than 50, 100 or 200 ps.
 set guard 5e-9
 set quiet_step 25e-12
-set quiet_span [expr {$pulse - $decay - $guard}]
+set quiet_span [expr {$pulse - $guard}]
+# Cycles from each part's event to its end. The start's count covers vforce's settling at the
+# slow crossing, where VCTRL reaches V_mid about 45 ns after the event, and the 25 ns read. The
+# restart's count covers the amplitude loop's ringing, which lasts longest at ff.
+set start_after 300
+set restart_after 250
 set vectors "v(tp) v(tn) v(en) i(vprobe) v(off) v(div_out) v(vctrl) v(xfilter.zero)"
 set coil {l.xvco.xcoil.lp l.xvco.xcoil.ln}
 set held {tp tn off vctrl xvco.xswing.vz}
@@ -93,20 +98,22 @@ proc control_save {record} {
 }
 
 # CHECKPOINTS
-# A part (the start from EN, the restart from the end of the pulse) ends at the first checkpoint
-# at least 'after' cycles past its event (the oscillator within 0.5% of the frequency it then
-# holds), with that frequency steady within 'steady' over the last 55 ns and VCTRL's mean over the
-# last 27 ns within 'forced' of V_mid. The figures hold the last 50 ns to 0.05%, so 'steady' is
-# 0.04%; at 0.02% the start at tt ran 10 ns longer. Until vforce's bias has settled, VCTRL sits
-# 70 to 140 mV low and the frequency can stand still there for 60 ns, so the frequency alone ends
-# a part too early. The event is taken from one 32-cycle window a checkpoint, and the figures are
-# read again from the whole record. The measures write to /dev/null, or their lines would read as
+# A part (the start from EN, the restart from the end of the pulse) ends 'after' cycles past its
+# event (the oscillator within 0.5% of the frequency it then holds), once that frequency has held
+# within 'steady' between the halves of the last 25 ns and VCTRL's mean over them within 'forced'
+# of V_mid. The figures allow 0.025% between those halves, so 'steady' is 0.02%. Until vforce's
+# bias has settled, VCTRL sits 70 to 140 mV low and the frequency can stand still there for 60 ns,
+# so the frequency alone ends a part too early. The event is taken from one 32-cycle window a
+# checkpoint, and the figures are read again from the whole record. Once only the count is left,
+# the next stop is set on it. The measures write to /dev/null, or their lines would read as
 # figures.
-set checkpoints {
+proc checkpoints {after} {
+    return [string map [list @after@ $after] {
 let spacing = 5n
-let after = 300
+let after = @after@
 let checkpoints = 300
-let steady = 4e-4
+let read = 25n
+let steady = 2e-4
 let forced = 15m
 let history_f = vector(200) * 0
 let history_a = vector(200) * 0
@@ -121,6 +128,7 @@ while checked < checkpoints
   let lifted = vd + 2
   let recent = 0
   let running = 0
+  let held = 0
   let from = now - 4n
   meas tran peak_now max lifted from=$&from to=$&now > /dev/null
   if peak_now > 2.2
@@ -132,8 +140,8 @@ while checked < checkpoints
         let recent = 1
       end
     end
-    let from = now - 56n
-    let to = now - 55n
+    let from = now - read - 1n
+    let to = now - read
     if from > part_start
       meas tran peak_early max lifted from=$&from to=$&to > /dev/null
       if peak_early > 2.2
@@ -151,14 +159,14 @@ while checked < checkpoints
     let count = count + 1
   end
   if running > 0
-    * 80 cycles from 55 and from 27 ns back
-    let window = now - 55n
+    * 40 cycles from the start of each half
+    let window = now - read
     meas tran early_a when vd=0 rise=1 td=$&window > /dev/null
-    meas tran early_b when vd=0 rise=81 td=$&window > /dev/null
-    let window = now - 27n
+    meas tran early_b when vd=0 rise=41 td=$&window > /dev/null
+    let window = now - read / 2
     meas tran late_a when vd=0 rise=1 td=$&window > /dev/null
-    meas tran late_b when vd=0 rise=81 td=$&window > /dev/null
-    let final = 80 / (late_b - late_a)
+    meas tran late_b when vd=0 rise=41 td=$&window > /dev/null
+    let final = 40 / (late_b - late_a)
     let drift = abs((late_b - late_a) / (early_b - early_a) - 1)
     * event: the end of the window after the last one off by more than 0.5%
     let event = history_a[0]
@@ -172,10 +180,11 @@ while checked < checkpoints
       end
       let k = k + 1
     end
-    let from = now - 27n
+    let from = now - read
     meas tran vctrl_mean avg v(vctrl) from=$&from to=$&now > /dev/null
     let offset = abs(vctrl_mean - v(vdd)[length(time) - 1] / 2)
     if drift < steady & offset < forced
+      let held = 1
       if (now - event) * final > after
         let settled = 1
         break
@@ -184,36 +193,41 @@ while checked < checkpoints
   end
   let checked = checked + 1
   let next = next + spacing
+  if held > 0
+    let target = event + (after + 1) / final
+    if target > now & target < next
+      let next = target
+    end
+  end
   delete all
   stop when time > $&next
   resume
 end
+}]
 }
 
 # DECKS
-# The start runs from EN until it has settled, then raises the tail-off gate and runs on until
-# the tank's ring has died down. Only a settled part writes its record and state.
+# The start runs from EN until it has settled. Only a settled part writes its record and state.
 proc start_deck {} {
-    global step_max decay checkpoints vectors
+    global step_max start_after vectors
     set text [circuit "start-up of bias and oscillator from a discharged state" \
         "pwl(0 0 1n 0 1.1n {vdd})" 0]
     append text ".ic v(tp)={vdd} v(tn)={vdd} v(xvco.xswing.vz)=0\n"
     append text [control_head {}]
     append text "let part_start = 1n\nlet next = 31n\nstop when time > \$&next\n"
     append text "tran 1p 4u 0 $step_max uic\n"
-    append text $checkpoints
+    append text [checkpoints $start_after]
     append text "if settled = 0\n"
     append text "  echo \"startup: the start did not settle after \$&checkpoints checkpoints\"\n"
     append text "  wrdata start_unsettled.txt $vectors\nelse\n"
     append text "  echo \"startup: the start ends at \$&now s, VCTRL \$&vctrl_mean V\"\n"
-    append text "  let supply = v(vdd)\[length(time) - 1\]\n  alter voff = \$&supply\n"
-    append text "  let next = now + $decay\n  delete all\n  stop when time > \$&next\n  resume\n"
     append text [control_save start.txt]
     append text "end\nrusage all\n.endc\n.end\n"
     return $text
 }
 
-# The rest of the pulse but its last guard, at a longer step.
+# The pulse from its rising edge, which the gate's own source makes at the start of the part, to
+# its last guard, at a longer step.
 proc quiet_deck {state currents} {
     global quiet_step quiet_span
     set text [circuit "start-up bench, the tail held off" {{vdd}} {{vdd}}]
@@ -227,7 +241,7 @@ proc quiet_deck {state currents} {
 
 # The pulse's last guard at step_max, then the restart until it has settled.
 proc restart_deck {state currents} {
-    global step_max guard checkpoints vectors
+    global step_max guard restart_after vectors
     set text [circuit "start-up bench, the restart" {{vdd}} {{vdd}}]
     append text "$state\n"
     append text [control_head $currents]
@@ -235,7 +249,7 @@ proc restart_deck {state currents} {
     append text "tran 1p 4u 0 $step_max uic\n"
     append text "alter voff = 0\nlet part_start = time\[length(time) - 1\]\n"
     append text "let next = part_start + 20n\ndelete all\nstop when time > \$&next\nresume\n"
-    append text $checkpoints
+    append text [checkpoints $restart_after]
     append text "if settled = 0\n"
     append text "  echo \"startup: the restart did not settle after \$&checkpoints checkpoints\"\n"
     append text "  wrdata restart_unsettled.txt $vectors\nelse\n"

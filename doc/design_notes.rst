@@ -1333,6 +1333,62 @@ Behavioural model and loop bench
   the loop's step and twin take about 2,000 CPU-s a corner. signoff starts the benches in the order of
   their rows, so the crossing points now come last and fill the cores as the loop benches end. The
   last loop bench ended 4,490 s after the CI started and the last crossing point at 5,003 s.
+- Where the start-up bench's points go (signoff sim at tt, 2026-12-25, schematic, the bench as in the
+  CI of f99491e). The start part took 65,408 time points and 218,306 Newton iterations (67% of the
+  bench), the quiet part 7,333 and 34,723 and the restart part 21,070 and 70,295. The start ended at
+  311 ns, 98 ns past its event, held there by the steadiness over the last 55 ns, and then ran 15 ns
+  into the pulse at 5 ps. The restart ended 100 ns after the pulse, although its frequency is within
+  0.01% of its end value from about 35 ns after its event.
+- **Start-up cost, attempt 5** (adopted). Each part ends a fixed count of cycles past its event, with
+  the next stop set on the count once only the count is left:
+
+  * 300 cycles for the start, which cover vforce's settling at the slow crossing (VCTRL reaches V_mid
+    about 45 ns after the event there) and the read;
+  * 250 cycles for the restart, which cover the amplitude loop's ringing (at ff the swing still moves
+    between 0.755 and 0.863 V 20 ns after the event and is within 1.5% of 0.772 V from about 30 ns).
+
+  The final frequency is read over the last 25 ns in place of 50 ns, and its two halves must agree
+  within 0.025% in place of 0.05%, which is the same rate of drift. The checkpoints test the same 25 ns
+  (0.02% between the halves, VCTRL's mean within 15 mV of V_mid), so they still hold a part where
+  vforce or the amplitude loop is late. The swing row is still read over the 50 ns before the pulse,
+  and the swing after the restart over the last 25 ns. The start part now ends at its last
+  checkpoint, and the quiet part runs the whole pulse but its last 5 ns at 25 ps, the tank's ring
+  included. The table gives each corner before and after (signoff sim, 2026-12-25, schematic; before
+  is the bench of the CI of f99491e run on this machine).
+
+  =========================  ==================  ==================  ==================
+  Figure                     tt, before, after   ss, before, after   ff, before, after
+  =========================  ==================  ==================  ==================
+  startup_ns                 212.2, 212.5        254.1, 253.8        173.1, 173.3
+  startup_cycles_after       376.1, 316.1        393.8, 320.4        345.1, 312.0
+  swing_v (V)                0.8551, 0.8551      0.8905, 0.8911      0.7701, 0.7701
+  restart_ns                 19.81, 20.28        32.06, 31.88        23.64, 23.63
+  restart_cycles_after       308.6, 243.0        290.0, 237.1        283.5, 228.9
+  restart_swing_v (V)        0.8593, 0.8593      0.9218, 0.9004      0.7835, 0.7835
+  start part's end (ns)      311, 295.7          361, 341            261, 252.9
+  restart after pulse (ns)   100.0, 83.4         110.0, 95.6         95.0, 81.2
+  time points                93,811, 85,337      105,814, 96,795     82,896, 76,462
+  Newton iterations          323,324, 295,815    343,445, 315,114    306,932, 286,034
+  cpu_s                      329.2, 291.0        410.9, 318.5        309.6, 314.5
+  =========================  ==================  ==================  ==================
+
+  The bias settling (56, 62 and 48 ns), the frequencies (3.848 or 3.849, 3.721 and 3.973 GHz) and
+  both divider counts (0) held at every corner. startup_ns moved by 0.2 to 0.3 ns, since the final
+  frequency is read nearer the event, and restart_ns by 0.01 to 0.47 ns, since the restart grows from
+  another phase of the divider's own oscillation after the ring is run at 25 ps. At ss the swing after
+  the restart reads 0.900 V in place of 0.922 V, because the old window still held the swing's slow
+  fall from 1.0 V. The checkpoints' event, read from 32-cycle windows, is a few ns from the figures'
+  own (1 to 6 ns), so the counts that the figures give differ from 300 and 250. The records are 8 to
+  9% shorter and the Newton iterations 7 to 9% fewer. cpu_s is ngspice's elapsed time on a machine shared with
+  other benches, so at ff it rose while the iterations fell. The slow crossing was not run.
+
+  What is left is the start part (63 to 69% of the iterations), whose event is vforce's settling at
+  173 to 254 ns and whose count is set by vforce at the slow crossing, the 195 ns of the quiet part
+  (11 to 15%) and the restart's growth from the divider's level (about 20 to 32 ns) with its count.
+- Saving only the bench's vectors (.save) did not shorten the start (not adopted). Over 40 ns of the
+  start deck at tt the time outside device load, factor, solve and truncation was 2.2 s of 20.6 s with
+  every node kept and 2.1 s of 23.2 s with the saved vectors alone (scratch decks, 2026-12-25), so
+  keeping every node costs little.
 - ``make curves`` at tt, whose points now all start at the preset's working point, gave slope spreads
   of 3.4% over V_mid +- 0.3 V and 10.0% over the middle 80% of the window against 2.8 and 8.3% from the
   DC start (2026-12-22), K_vco 190.5 MHz/V and a VCTRL capacitance of 1345.6, 1063.4 and 777.9 fF at

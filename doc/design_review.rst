@@ -520,8 +520,9 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
      - The start-up bench could not read its figure at tt, 1.71 V, -40 C with resistors and capacitors
        high, since its parts ended at fixed times while vforce still moved VCTRL.
      - moderate
-     - Each part ends at least 300 cycles after its settling event, with VCTRL within 15 mV of V_mid;
-       a part that never settles fails. vforce's settling is set by its IU_VF bias and MID, not by C1.
+     - The start ends 300 and the restart 250 cycles after its settling event, once the frequency
+       holds and VCTRL is within 15 mV of V_mid; a part that never settles fails. vforce's settling is
+       set by its IU_VF bias and MID, not by C1.
      - startup bench at the corners; the slow crossing by hand
      - run: 297.0 ns start and 37.57 ns restart at the crossing (deck run by hand), 215.4 and 26.03 ns
        at tt and 258.5 and 40.49 ns at ss (startup bench, CI of 20103c3)

@@ -9,6 +9,8 @@ namespace eval startup {
     variable bias_tolerance 0.01
     variable cycles 16
     variable final_span 50e-9
+    variable read_span 25e-9  ;# final frequency and swing after the restart
+    variable steady 2.5e-4    ;# between the halves of read_span
 }
 
 # Mean of values over [from, to], trapezoidal in time.
@@ -60,22 +62,23 @@ proc startup::pulse {times gate} {
 }
 
 # End of the first group of cycles after which every group runs within tolerance of the
-# final frequency (the mean over the last final_span before end). Returns {time final_frequency}.
+# final frequency (the mean over the last read_span before end). Returns {time final_frequency}.
 proc startup::oscillator {times differential from end} {
     variable tolerance
     variable cycles
-    variable final_span
+    variable read_span
+    variable steady
     set edges [wave::window [wave::crossings $times $differential 0 rise] $from $end]
-    set tail [wave::window $edges [expr {$end - $final_span}] $end]
+    set tail [wave::window $edges [expr {$end - $read_span}] $end]
     if {[llength $tail] < $cycles} {
-        error "startup: [llength $tail] cycles in the last [expr {$final_span * 1e9}] ns, the oscillator is not running"
+        error "startup: [llength $tail] cycles in the last [expr {$read_span * 1e9}] ns, the oscillator is not running"
     }
     set final [wave::frequency $tail]
-    set middle [expr {$end - $final_span / 2}]
+    set middle [expr {$end - $read_span / 2}]
     set early [wave::frequency [wave::window $tail 0 $middle]]
     set late [wave::frequency [wave::window $tail $middle $end]]
-    if {abs($late / $early - 1) > $tolerance / 10} {
-        error "startup: the frequency is still moving in the last [expr {$final_span * 1e9}] ns"
+    if {abs($late / $early - 1) > $steady} {
+        error "startup: the frequency is still moving in the last [expr {$read_span * 1e9}] ns"
     }
     set settled {}
     for {set k 0} {$k + $cycles < [llength $edges]} {incr k} {
@@ -88,8 +91,8 @@ proc startup::oscillator {times differential from end} {
             set settled $stop
         }
     }
-    if {$settled eq {} || $settled > $end - $final_span} {
-        error "startup: the frequency is still moving in the last [expr {$final_span * 1e9}] ns"
+    if {$settled eq {} || $settled > $end - $read_span} {
+        error "startup: the frequency is still moving in the last [expr {$read_span * 1e9}] ns"
     }
     return [list $settled $final]
 }
@@ -157,6 +160,7 @@ proc startup::divider {times differential divided end} {
 proc startup::measure {path} {
     variable bias_tolerance
     variable final_span
+    variable read_span
     set data [wave::read $path]
     set times [wave::column $data time]
     set end [lindex $times end]
@@ -180,7 +184,7 @@ proc startup::measure {path} {
                 restart_ns [expr {1e9 * ($restarted - $on)}] \
                 restart_ghz [expr {1e-9 * $refrequency}] \
                 restart_cycles_after [expr {($end - $restarted) * $refrequency}] \
-                restart_swing_v [vco::swing $times $differential [expr {$end - $final_span}] $end] \
+                restart_swing_v [vco::swing $times $differential [expr {$end - $read_span}] $end] \
                 restart_divider_errors [divider $times $differential $divided $end]]
 }
 

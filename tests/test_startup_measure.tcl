@@ -5,10 +5,13 @@ source [file join $::root lib startup_measure.tcl]
 # and the bias current rises with a 20 ns time constant from it. The tail-off pulse from
 # off to on stops the oscillator, which starts again at on + restart with error1 decaying
 # with tau1 and amplitude amplitude1. The divide-by-2 output toggles on each rising zero
-# crossing, and skips two toggles from skip_time when given.
+# crossing, and skips two toggles from skip_time when given. The frequency ramps by slope a
+# second over the last 30 ns before off, and the restart's amplitude is burst for 10 ns from
+# burst_time.
 proc startup_run {name args} {
     array set o {final 4e9 start 100e-9 error0 0.05 tau 50e-9 span 900e-9 step 20e-12 jump 0 jump_time 0
-        off 500e-9 on 700e-9 restart 10e-9 error1 -0.03 tau1 20e-9 amplitude 0.4 amplitude1 0.45 skip_time 0}
+        off 500e-9 on 700e-9 restart 10e-9 error1 -0.03 tau1 20e-9 amplitude 0.4 amplitude1 0.45 skip_time 0
+        slope 0 burst_time 0 burst 0.6}
     array set o $args
     set path [makeFile {} [pid]_$name]
     set f [open $path w]
@@ -27,6 +30,9 @@ proc startup_run {name args} {
             if {$o(jump_time) > 0 && $t >= $o(jump_time) && $t < $o(jump_time) + 20e-9} {
                 set frequency [expr {$frequency * (1 + $o(jump))}]
             }
+            if {$t > $o(off) - 30e-9} {
+                set frequency [expr {$frequency * (1 + $o(slope) * ($t - $o(off) + 30e-9))}]
+            }
             set phase [expr {$phase + 2 * acos(-1) * $frequency * $o(step)}]
             set amplitude $o(amplitude)
         } elseif {$t >= $o(on) + $o(restart)} {
@@ -34,6 +40,9 @@ proc startup_run {name args} {
             set frequency [expr {$o(final) * (1 - $o(error1) * exp(-$x / $o(tau1)))}]
             set phase [expr {$phase + 2 * acos(-1) * $frequency * $o(step)}]
             set amplitude $o(amplitude1)
+            if {$o(burst_time) > 0 && $t >= $o(burst_time) && $t < $o(burst_time) + 10e-9} {
+                set amplitude $o(burst)
+            }
         }
         set v [expr {$amplitude * sin($phase)}]
         if {$previous < 0 && $v >= 0} {
@@ -169,6 +178,20 @@ test startup-measure-18 {a value echoed into a log is read by its exact name} -b
         [catch {startup::logged "startup: i(l.xvco.xcoil.lp) = nan0\n" i(l.xvco.xcoil.lp)}]
 } -result {0.0187674 -0.0372695 1 1}
 
+test startup-measure-19 {the frequency is read over the last 25 ns, its halves within 0.025%} -body {
+    # 1.2e4 and 3.2e4 a second part the halves by 0.015 and 0.04%
+    set slow [startup::measure [startup_run startup_j.txt slope 1.2e4]]
+    set fast [catch {startup::measure [startup_run startup_k.txt slope 3.2e4]} message]
+    list [format %.4f [dict get $slow startup_ghz]] $fast $message
+} -result {4.0008 1 {startup: the frequency is still moving in the last 25.0 ns}}
+
+test startup-measure-20 {the swing after the restart is read over the last 25 ns} -body {
+    set early [startup::measure [startup_run startup_l.txt burst_time 855e-9]]
+    set late [startup::measure [startup_run startup_m.txt burst_time 880e-9]]
+    list [format %.2f [dict get $early restart_swing_v]] [format %.2f [dict get $late restart_swing_v]] \
+        [format %.2f [dict get $late swing_v]]
+} -result {0.90 1.20 0.80}
+
 test startup-measure-6 {a missing or garbled run fails} -body {
     set garbled [makeFile "time v(tp) v(tn) v(en) i(vprobe) v(off) v(div_out)\n0 0.9 0.9 0 0 0\n" [pid]_startup_e.txt]
     list [catch {startup::measure /nonexistent/startup.txt}] [catch {startup::measure $garbled}]
@@ -183,6 +206,10 @@ removeFile [pid]_startup_f.txt
 removeFile [pid]_startup_g.txt
 removeFile [pid]_startup_h.txt
 removeFile [pid]_startup_i.txt
+removeFile [pid]_startup_j.txt
+removeFile [pid]_startup_k.txt
+removeFile [pid]_startup_l.txt
+removeFile [pid]_startup_m.txt
 removeFile [pid]_part_a.txt
 removeFile [pid]_part_b.txt
 removeFile [pid]_part_c.txt
