@@ -1377,10 +1377,18 @@ Behavioural model and loop bench
   frequency is read nearer the event, and restart_ns by 0.01 to 0.47 ns, since the restart grows from
   another phase of the divider's own oscillation after the ring is run at 25 ps. At ss the swing after
   the restart reads 0.900 V in place of 0.922 V, because the old window still held the swing's slow
-  fall from 1.0 V. The checkpoints' event, read from 32-cycle windows, is a few ns from the figures'
-  own (1 to 6 ns), so the counts that the figures give differ from 300 and 250. The records are 8 to
-  9% shorter and the Newton iterations 7 to 9% fewer. cpu_s is ngspice's elapsed time on a machine shared with
-  other benches, so at ff it rose while the iterations fell. The slow crossing was not run.
+  fall from 1.0 V. The checkpoints' event, read from 32-cycle windows, lies 1 to 6 ns from the
+  figures' own, so the counts that the figures give differ from 300 and 250. The records are 8 to 9%
+  shorter and the Newton iterations 7 to 9% fewer. cpu_s is ngspice's elapsed time on a machine
+  shared with other benches, so at ff it rose while the iterations fell.
+
+  We also ran the bench by hand at tt, 1.71 V, -40 C with resistors and capacitors high, before and
+  after (a copy of the tt header with the kit's res_high__cap_high files, 2026-12-25, schematic).
+  startup_ns read 253.5 and 253.8 ns, restart_ns 23.63 ns in both, swing_v 0.8145 and 0.8147 V and
+  the swing after the restart 0.8142 and 0.8141 V, at 3.874 GHz and with no divider error. The start
+  ended on its count in both, with VCTRL 8 mV under V_mid. The restart was held past its 250 cycles
+  until VCTRL came within 15 mV of V_mid, 100 ns after the pulse against 105 ns before, so the
+  iterations fell by 2.9% only (340,669 to 330,785).
 
   What is left is the start part (63 to 69% of the iterations), whose event is vforce's settling at
   173 to 254 ns and whose count is set by vforce at the slow crossing, the 195 ns of the quiet part
