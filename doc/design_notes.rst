@@ -264,7 +264,24 @@ Detector, pump and filter
   sink's paths switch on through logic of opposite polarity (a series PMOS pull-up before the source
   driver, a series NMOS pull-down before the sink driver), so the difference of their on and off delays
   follows the NMOS to PMOS skew over process and temperature. make pump-cold runs both crossings with
-  16 samples each (signoff/crossings/pump_cold.toml, the bench's crossing mode), and has not been run.
+  16 samples each (signoff/crossings/pump_cold.toml, the bench's crossing mode). make pump-cold and
+  the same signoff sim at ss cold alone gave (schematic, 2026-12-25):
+
+  ==============================  ======================  ======================
+  Figure                          ff, 1.89 V, -40 C       ss, 1.71 V, -40 C
+  ==============================  ======================  ======================
+  static error, nominal           16.86 ps                46.87 ps (miss)
+  static error, 16 samples        10.05 to 33.11 ps       26.24 to 65.16 ps
+  samples over 40 ps              0                       15
+  VD - VCTRL, nominal             2.927 mV                3.259 mV
+  VD - VCTRL, 16 samples          2.942 to 24.624 mV      3.585 to 21.635 mV
+  spur, nominal                   -73.8 dBc               -66.1 dBc
+  ==============================  ======================  ======================
+
+  Against the transmission-gate pump (11 and 4 of 16 samples over 40 ps) the saturated steering mends
+  the fast cold crossing and leaves the slow one worse. At ss cold every sample's offset at 0.4 V and
+  V_mid has the nominal's sign. signoff sim drew the samples at the first corner of the configuration
+  only, so the target now runs each crossing on its own.
 - The pump bench at the 5 ps step of the loop costs about 100 CPU-minutes a corner (two held and two
   train runs of three copies at 14 and 25 minutes each, the steady run 3 minutes, the charge run 4), so
   its time-out is 120 minutes (signoff sim, 2026-12-24). The charge run keeps 10 ps, since at 5 ps its
