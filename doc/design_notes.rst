@@ -264,8 +264,8 @@ Detector, pump and filter
   sink's paths switch on through logic of opposite polarity (a series PMOS pull-up before the source
   driver, a series NMOS pull-down before the sink driver), so the difference of their on and off delays
   follows the NMOS to PMOS skew over process and temperature. make pump-cold runs both crossings with
-  16 samples each (signoff/crossings/pump_cold.toml, the bench's crossing mode). make pump-cold and
-  the same signoff sim at ss cold alone gave (schematic, 2026-12-25):
+  16 samples each (signoff/crossings/pump_cold.toml, the bench's crossing mode). It gave (make
+  pump-cold, schematic, 2026-12-25):
 
   ==============================  ======================  ======================
   Figure                          ff, 1.89 V, -40 C       ss, 1.71 V, -40 C
@@ -280,8 +280,8 @@ Detector, pump and filter
 
   Against the transmission-gate pump (11 and 4 of 16 samples over 40 ps) the saturated steering mends
   the fast cold crossing and leaves the slow one worse. At ss cold every sample's offset at 0.4 V and
-  V_mid has the nominal's sign. signoff sim drew the samples at the first corner of the configuration
-  only, so the target now runs each crossing on its own.
+  V_mid has the nominal's sign. signoff sim draws the samples at the first corner of a configuration
+  only, so the target runs each crossing on its own.
 - The pump bench at the 5 ps step of the loop costs about 100 CPU-minutes a corner (two held and two
   train runs of three copies at 14 and 25 minutes each, the steady run 3 minutes, the charge run 4), so
   its time-out is 120 minutes (signoff sim, 2026-12-24). The charge run keeps 10 ps, since at 5 ps its
