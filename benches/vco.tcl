@@ -56,17 +56,20 @@ set middle_settle 14e-9
 set middle_stop 17e-9
 # The end points run past the frequency read until PRE has crossed twice after the tank's
 # first edge, so that one whole PRE half period is counted, checked every 0.5 ns up to
-# end_stop. With the prescaler started in its early state (start_state::early_prescaler) PRE
-# first toggles at FB's second edge, near 5 ns. A stop is a breakpoint, so the first one sits
+# end_stop. With the chain started in its early state (start_state::early_chain) PRE first
+# toggles near 1 ns, so the count starts at 0.5 ns and the points end at 9.6 to 11.6 ns at tt in
+# place of 12.1 to 15.1 ns. The crossing points keep the prescaler's early state alone and count
+# from 3 ns, since they run to crossing_stop anyway. A stop is a breakpoint, so the first one sits
 # 0.1 ns past the frequency read: at its end a short last step moved the read by about 10 kHz.
-set divider_from 3e-9
+set divider_from [expr {$mode eq "crossing" ? 3e-9 : 0.5e-9}]
 set divider_margin 0.5e-9
 set divider_spacing 0.5e-9
 set end_stop 40e-9
-# The crossing points also give the swing over their last 3 ns, so they run the whole 40 ns:
-# at ss, -40 C, 1.71 V the divider chain makes its first FB edge only at 17 ns. They keep the
-# DC start and the prescaler's usual state, since the start clamp must let go by itself there
-# and the preset start holds the detector above the clamp's floor from the first step.
+# The crossing points start at the preset's working point too and give the swing over their
+# last 3 ns, so they run to crossing_stop and on until PRE has counted. From the DC start the
+# swing at ff, -40 C, 1.89 V still rang by 40 mV at 40 ns, and from the working point the reads
+# at 22 to 25 ns came within 2 mV of the DC start's at 37 to 40 ns where the rows are set.
+set crossing_stop 25e-9
 # Frequencies are corrected for the trapezoidal rule's phase error, so 5 ps (50 points a
 # cycle at 4 GHz) serves every deck, the fits of the loop bench included. The check allows
 # 40 points, since the top of the cover at ff runs near 4.6 GHz.
@@ -122,6 +125,7 @@ if {[catch {
     set divider_start [start_state::divider_ic [list $netlist [file join $root spice div16.spice] \
         [file join $root spice div4.spice]] xdiv16 xdiv4 $vdd]
     set early_start [start_state::early_prescaler $divider_start xdiv4 $vdd]
+    set chain_start [start_state::early_chain $divider_start xdiv16 xdiv4 $vdd]
 } message]} {
     fail $message
 }
@@ -129,9 +133,7 @@ if {[catch {
 set plain_setup [dict create header $header netlist $netlist root $root vdd $vdd divider_start $divider_start \
     integrator $integrator]
 set setup $plain_setup
-if {$mode ne "crossing"} {
-    dict set setup divider_start $early_start
-}
+dict set setup divider_start [expr {$mode eq "crossing" ? $early_start : $chain_start}]
 
 # DECKS
 proc point_level {i} {
@@ -142,7 +144,7 @@ proc point_level {i} {
 # one deck for the given points of a band
 proc band_deck {band indices deck_setup} {
     global folder window_low intervals point_stop swing_to end_stop step_max control_ohm mode clamp
-    global vdd divider_from divider_margin divider_spacing
+    global vdd divider_from divider_margin divider_spacing crossing_stop
     set text "vco band $band\n[vco::deck_common $deck_setup $band]"
     append text ".param level=[point_level [lindex $indices 0]]\n"
     append text "vcs vcsrc 0 {level}\nrcs vcsrc vctrl $control_ohm\n"
@@ -162,8 +164,9 @@ proc band_deck {band indices deck_setup} {
             lappend saved v($clamp)
         }
         append text "alterparam level=[point_level $i]\nreset\ndelete all\n"
-        if {$end_point && $mode ne "crossing"} {
-            append text "stop when time > [expr {$point_stop + $divider_spacing / 5}]\n"
+        if {$end_point} {
+            set first_stop [expr {$mode eq "crossing" ? $crossing_stop : $point_stop + $divider_spacing / 5}]
+            append text "stop when time > $first_stop\n"
             append text "tran $step_max $end_stop 0 $step_max\n"
             append text [vco::divider_wait v(pre) [expr {$vdd / 2}] $divider_from $divider_margin \
                 $divider_spacing $end_stop]
@@ -190,10 +193,8 @@ if {[catch {
     set data [wave::read [file join $folder preset.txt]]
     set preset [vco::mean [wave::column $data time] [wave::column $data v($integrator)] \
         [expr {$preset_stop - $preset_span}] $preset_stop]
-    if {$mode ne "crossing"} {
-        dict set setup start [vco::read_start [file join $folder preset.txt] [expr {$preset_stop - $preset_span}] \
-            $preset_stop]
-    }
+    dict set setup start [vco::read_start [file join $folder preset.txt] [expr {$preset_stop - $preset_span}] \
+        $preset_stop]
 } message]} {
     fail "amplitude preset: $message"
 }
@@ -253,19 +254,20 @@ proc point_errors {point} {
 }
 
 # CROSSING
-# The swing is read over the last part of each end point, after the amplitude loop has settled.
+# The swing is read over the last 3 ns of each end point, after the amplitude loop has settled.
 # A point read while the start clamp still holds the tail shows the clamp's swing, not the
 # loop's, so it gives no swing figure and both swing rows go unmeasured.
 if {$mode eq "crossing"} {
     set swings {}
     set divider_errors 0
     set held 0
-    set swing_from [expr {$end_stop - $point_read}]
     foreach band $band_list {
         foreach i {0 1} {
             if {[catch {
                 set file [file join $folder band${band}_point$i.txt]
-                set point [read_point $file $swing_from $end_stop]
+                set end [lindex [wave::column [wave::read $file] time] end]
+                set swing_from [expr {$end - $point_read}]
+                set point [read_point $file $swing_from $end]
                 set errors [point_errors $point]
                 set data [dict get $point data]
                 set release [vco::clamp_release [wave::column $data time] [wave::column $data v($clamp)] \

@@ -925,9 +925,85 @@ Oscillator
   test, and at ff, -40 C, 1.89 V the read moved by up to 144 mV. Four windows within 2 mV stop at 36 ns
   on average with reads within 5.4 mV, which saves about 10%, and at ss, 125 C, 1.89 V band 15 at the
   top still rises by 1 mV a nanosecond at 40 ns. The crossing bench keeps its 40 ns.
-- Not tried: starting div16's last stage in its other state as well, so that FB's first edge rises
-  and PRE toggles at FB's first and fifth edges, which would end the end points near 10 to 12.6 ns.
-  The curves mode was not run with these changes.
+- The curves mode was not run with the preset start of the end points.
+- A TSPC stage of the chain toggles at the first rising edge of its clock, its output falling from
+  the usual held state and rising from the other one (S3 high). Which stages start in the other
+  state sets when PRE first toggles, and the end points of the vco bench run until one whole PRE
+  half period has been counted after the count's start.
+
+  * **Chain start, attempt 1** (not adopted). With div16's last stage (xff3) in the other state as
+    well, FB's first edge rises and PRE toggles near 2 ns, before the count's start at 3 ns, so band
+    0 at 0.4 V ended at 18.6 ns against 13.1 ns (tt, the bench's decks run by hand, 2026-12-25).
+    With the prescaler's first stage back in its usual state it ended at 14.6 ns, and with both
+    prescaler stages in the other state at 18.6 ns.
+  * **Chain start, attempt 2** (adopted). xff2 and xff3 of div16 and the prescaler's first stage
+    start in the other state (start_state::early_chain), so the converter's second rising edge
+    carries Q8, FB, the prescaler's first stage and PRE at once, near 1 ns, and the count starts at
+    0.5 ns in place of 3 ns. The rows and curves modes use it. At tt the end points ended at 9.6 to
+    11.6 ns against 12.1 to 15.1 ns, and every point's frequency moved by at most 0.3 kHz.
+- **Crossing start** (adopted). The crossing points start at the working point of their own
+  crossing's preset run with the prescaler's early state, as the end points of the vco bench do,
+  and run to 25 ns and on until PRE has counted. The swing is read over the last 3 ns of each record.
+  We ran both starts for 40 ns at the three crossings that set the rows (the crossing bench's decks,
+  signoff sim, 2026-12-25, schematic). From the DC start the swing at ff, -40 C, 1.89 V still rang
+  by about 40 mV at 40 ns, with a period near 20 ns, and from the working point the ringing is
+  smaller and most points settle sooner. The swings (V) were, over 37 to 40 ns (36 to 39 ns at ff,
+  -40 C) and over 22 to 25 ns:
+
+  ==================  =================  ===============  ====================  ====================
+  Crossing            Point              DC start, 40 ns  Working point, 25 ns  Working point, 40 ns
+  ==================  =================  ===============  ====================  ====================
+  ff, -40 C, 1.89 V   band 0, 0.4 V      0.742            0.742                 0.743
+  ff, -40 C, 1.89 V   band 0, 1.49 V     0.732            0.733                 0.733
+  ff, -40 C, 1.89 V   band 15, 0.4 V     0.826            0.827                 0.804
+  ff, -40 C, 1.89 V   band 15, 1.49 V    0.826            0.843                 0.804
+  ff, 125 C, 1.89 V   band 0, 0.4 V      1.057            1.056                 1.057
+  ff, 125 C, 1.89 V   band 0, 1.49 V     1.136            1.136                 1.136
+  ff, 125 C, 1.89 V   band 15, 0.4 V     1.238            1.238                 1.238
+  ff, 125 C, 1.89 V   band 15, 1.49 V    1.290            1.291                 1.290
+  ss, -40 C, 1.71 V   band 0, 0.4 V      0.654            0.656                 0.656
+  ss, -40 C, 1.71 V   band 0, 1.31 V     0.798            0.792                 0.796
+  ss, -40 C, 1.71 V   band 15, 0.4 V     0.752            0.794                 0.772
+  ss, -40 C, 1.71 V   band 15, 1.31 V    0.848            0.864                 0.846
+  ==================  =================  ===============  ====================  ====================
+
+  The points that set the rows (band 0 at the bottom at ss, -40 C, 1.71 V and band 15 at the top at
+  ff, 125 C, 1.89 V) read within 2 mV of the DC start, and over all twelve crossings the rows moved by at most 6 mV. Band
+  15 moves by up to 42 mV at the cold crossings, where neither start has settled by 40 ns. At 23 ns
+  band 0 at 1.49 V read 0.726 V at ff, -40 C, 1.89 V, on a trough of the ringing, so the stop sits at
+  25 ns. The bench at every crossing of tt, ss and ff gave the following (signoff sim, 2026-12-25,
+  schematic, before from the CI of f99491e):
+
+  ======  ==================  ==================  =========  =========================
+  Corner  Crossing swing (V)  Before (V)          Miscounts  cpu_s over four crossings
+  ======  ==================  ==================  =========  =========================
+  tt      0.772 to 1.063      0.773 to 1.063      0          335.3
+  ss      0.656 to 0.956      0.654 to 0.950      0          305.8
+  ff      0.731 to 1.291      0.733 to 1.290      0          332.5
+  ======  ==================  ==================  =========  =========================
+
+  The highest swing is still band 15 at the top, ff, 125 C, 1.89 V, now 9 mV under the limit. A
+  record is 40 ns of preset and four points of 25.0 to 25.1 ns, 140 ns against 200 ns. On the same
+  machine the crossing at tt, -40 C, 1.71 V took 84.8 CPU-s against 109.4 before, run one after the
+  other, and the CI's 3,866 CPU-s over the twelve crossings were read on a more loaded machine.
+  The start clamp now lets go at the first step at every point, because the working point holds
+  the detector above the clamp's floor, so the crossing bench prints the clamp released at 0.0 ns.
+  The print still shows that the swing is read with the amplitude loop in control (design review,
+  T17), but no longer that the clamp lets go by itself at a crossing. The start-up bench starts from
+  a stopped tank at tt, ss and ff only.
+- **Drift read, attempt 1** (not adopted). Each drift point started with the tank and the tap about
+  an estimate of its own band's mean (the mean read at the nearest level of the same band, else a
+  line through the two nearest bands read, else the preset's), with the .ic written about a .param
+  that alterparam moves. At ff, 125 C, 1.89 V band 0 started about its own mean (1.160 V against the
+  preset's 1.066 V) read 4374.6 MHz over 6 to 9 ns and 4374.9 MHz over 37 to 40 ns, against 4367.3 MHz
+  from the preset's centre (crossing deck run by hand, 2026-12-25). In the drift bench the estimates
+  were 20 to 27 mV under the settled means of band 5 at ss, 125 C, and the tank's mean itself rises by about 30
+  mV over 15 ns while the amplitude loop winds the swing down from the preset's (0.98 to 0.87 V for
+  band 5 at 1.08 V). Band 5 at 1.08 and 1.31 V at ss, 125 C then read 3914.6 and 3946.7 MHz over 6 to
+  9 ns against 3912.5 and 3945.3 MHz before and 3920.9 and 3956.2 MHz over 37 to 40 ns (drift bench,
+  signoff sim, 2026-12-25, and its decks run on to 40 ns by hand). The margin moved from -214.4 to
+  -209.2 mV at ss and from -326.8 to -328.4 mV at ff with the same 43 and 53 points, so the reads
+  are not settled and the bench keeps the preset's centre.
 
 Behavioural model and loop bench
 --------------------------------

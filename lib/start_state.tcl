@@ -106,21 +106,40 @@ proc start_state::divider_ic {files divider prescaler vdd args} {
     return $text
 }
 
-# The .ic lines of start_state::divider_ic with the first stage of the prescaler at path held in
-# its other state (S3 high, so its output starts low). PRE then first toggles at FB's second edge
-# in place of its fourth, which lets a bench count one whole PRE half period about 4 ns sooner.
-proc start_state::early_prescaler {text path vdd} {
+# The .ic lines of start_state::divider_ic with the TSPC stage at path held in its other state (S3
+# high), so that its output starts low and first rises, in place of falling, at the first rising
+# edge of its clock.
+proc start_state::other_state {text path vdd} {
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "start_state: supply '$vdd' is not a positive number"
     }
-    set stage [string map {. \\.} $path.xff1]
+    set stage [string map {. \\.} $path]
     set pattern "^\\.ic v\\($stage\\.s1\\)=\\S+ v\\($stage\\.s2\\)=\\S+ v\\($stage\\.s3\\)=\\S+ v\\($stage\\.s4\\)=\\S+ v\\($stage\\.s5\\)=\\S+$"
     set line ".ic"
     foreach {node level} [list s1 $vdd s2 0 s3 $vdd s4 0 s5 0] {
-        append line " v($path.xff1.$node)=$level"
+        append line " v($path.$node)=$level"
     }
     if {[regsub -line $pattern $text $line changed] != 1} {
-        error "start_state: no held state of $path.xff1"
+        error "start_state: no held state of $path"
     }
     return $changed
+}
+
+# The prescaler at path with its first stage in the other state. PRE then first toggles at FB's
+# second edge in place of its fourth, which lets a bench count one whole PRE half period about 4 ns
+# sooner.
+proc start_state::early_prescaler {text path vdd} {
+    return [start_state::other_state $text $path.xff1 $vdd]
+}
+
+# The early prescaler with the last two stages of the divider at divider in the other state as
+# well. The second rising edge of the converter's output then carries Q8, FB, the prescaler's first
+# stage and PRE at once, about a nanosecond into the run, and one whole PRE half period ends near
+# 9 ns at 4.4 GHz.
+proc start_state::early_chain {text divider prescaler vdd} {
+    set text [start_state::early_prescaler $text $prescaler $vdd]
+    foreach stage {xff2 xff3} {
+        set text [start_state::other_state $text $divider.$stage $vdd]
+    }
+    return $text
 }

@@ -96,3 +96,18 @@ test start-state-11 {an early prescaler that is not in the text fails} -body {
     list [catch {start_state::early_prescaler $text xpre 1.8} one] $one \
         [catch {start_state::early_prescaler $text xdiv4 -1} two] $two
 } -result {1 {start_state: no held state of xpre.xff1} 1 {start_state: supply '-1' is not a positive number}}
+
+test start-state-12 {an early chain flips the divider's last two stages and the prescaler's first stage alone} -body {
+    set text [start_state::divider_ic [start_files] xdiv16 xdiv4 1.8]
+    set levels [start_levels [start_state::early_chain $text xdiv16 xdiv4 1.8]]
+    list [llength [dict keys $levels]] [lmap path {xdiv16.xff1 xdiv16.xff2 xdiv16.xff3 xdiv4.xff1 xdiv4.xff2} {
+        lmap node {s1 s2 s3 s4 s5} {dict get $levels $path.$node}
+    }]
+} -result {32 {{1.8 0 0 1.8 0} {1.8 0 1.8 0 0} {1.8 0 1.8 0 0} {1.8 0 1.8 0 0} {1.8 0 0 1.8 0}}}
+
+test start-state-13 {a stage flipped again stays in its other state, and a divider not in the text fails} -body {
+    set text [start_state::divider_ic [start_files] xdiv16 xdiv4 1.8]
+    set twice [start_state::other_state [start_state::other_state $text xdiv16.xff3 1.8] xdiv16.xff3 1.8]
+    list [lmap node {s1 s2 s3 s4 s5} {dict get [start_levels $twice] xdiv16.xff3.$node}] \
+        [catch {start_state::early_chain $text xdiv xdiv4 1.8} message] $message
+} -result {{1.8 0 1.8 0 0} 1 {start_state: no held state of xdiv.xff2}}
