@@ -188,13 +188,17 @@ proc run_all {decks} {
 }
 
 run_all [list preset [vco::preset_deck $plain_setup $preset_band $mid $control_ohm $preset_stop $step_max \
-    $integrator [file join $folder preset.txt]]]
+    $integrator [file join $folder preset.txt] [expr {$mode eq "crossing" ? [list v($clamp)] : {}}]]]
 if {[catch {
     set data [wave::read [file join $folder preset.txt]]
     set preset [vco::mean [wave::column $data time] [wave::column $data v($integrator)] \
         [expr {$preset_stop - $preset_span}] $preset_stop]
     dict set setup start [vco::read_start [file join $folder preset.txt] [expr {$preset_stop - $preset_span}] \
         $preset_stop]
+    if {$mode eq "crossing"} {
+        set preset_release [vco::clamp_release [wave::column $data time] [wave::column $data v($clamp)] \
+            [expr {$vdd / 2}] [expr {$preset_stop - $preset_span}]]
+    }
 } message]} {
     fail "amplitude preset: $message"
 }
@@ -256,11 +260,20 @@ proc point_errors {point} {
 # CROSSING
 # The swing is read over the last 3 ns of each end point, after the amplitude loop has settled.
 # A point read while the start clamp still holds the tail shows the clamp's swing, not the
-# loop's, so it gives no swing figure and both swing rows go unmeasured.
+# loop's, so it gives no swing figure and both swing rows go unmeasured. The points start at the
+# working point, where the clamp lets go at the first step, so the preset run, which starts from DC
+# with the integrator at its rail, shows whether the clamp lets go by itself at this crossing. A
+# preset still clamped over its last 5 ns leaves the swing rows unmeasured too.
 if {$mode eq "crossing"} {
     set swings {}
     set divider_errors 0
     set held 0
+    if {$preset_release eq {}} {
+        incr held
+        puts "preset, band $preset_band at V_mid from DC: clamp held"
+    } else {
+        puts [format "preset, band %d at V_mid from DC: clamp released at %.1f ns" $preset_band [expr {$preset_release * 1e9}]]
+    }
     foreach band $band_list {
         foreach i {0 1} {
             if {[catch {

@@ -939,8 +939,25 @@ Oscillator
   * **Chain start, attempt 2** (adopted). xff2 and xff3 of div16 and the prescaler's first stage
     start in the other state (start_state::early_chain), so the converter's second rising edge
     carries Q8, FB, the prescaler's first stage and PRE at once, near 1 ns, and the count starts at
-    0.5 ns in place of 3 ns. The rows and curves modes use it. At tt the end points ended at 9.6 to
-    11.6 ns against 12.1 to 15.1 ns, and every point's frequency moved by at most 0.3 kHz.
+    0.5 ns in place of 3 ns. The rows and curves modes use it. The vco bench gave every row figure
+    as before at tt, ss and ff (cover 3.4866 to 4.4410, 3.3672 to 4.2787 and 3.6088 to 4.5727 GHz,
+    overlap 274.2, 162.5 and 370.9%, swing 0.807 to 0.830, 0.873 to 0.926 and 0.853 to 0.954 V, no
+    miscount), and no point's frequency moved by more than 0.4 kHz (signoff sim, 2026-12-25,
+    schematic, against the bench before the change run just before or after on the same machine):
+
+    ======  ==================  ==================  ==============  ===================  ======
+    Corner  End points, before  End points, after   Records         cpu_s before, after  CI
+    ======  ==================  ==================  ==============  ===================  ======
+    tt      12.1 to 15.1 ns     9.6 to 11.6 ns      761.9, 662.3    518.7, 415.2         1,468
+    ss      13.1 to 16.1 ns     10.1 to 12.1 ns     782.4, 680.8    404.2, 374.1         1,451
+    ff      11.6 to 14.6 ns     9.1 to 11.1 ns      745.4, 648.8    466.0, 408.0         1,544
+    ======  ==================  ==================  ==============  ===================  ======
+
+    The records are the points' simulated time in ns before and after, without the 40 ns preset,
+    and the last column is the bench's cpu_s in the CI of f99491e. The cpu_s figures moved with the
+    other runs on the machine, so the records (13% shorter) are the fairer measure. What is left is
+    the middle points' 20 ns, 320 ns of every record, which the swing rows read (Middle point,
+    attempt 1), and the end points' PRE half period.
 - **Crossing start** (adopted). The crossing points start at the working point of their own
   crossing's preset run with the prescaler's early state, as the end points of the vco bench do,
   and run to 25 ns and on until PRE has counted. The swing is read over the last 3 ns of each record.
@@ -971,26 +988,29 @@ Oscillator
   ff, 125 C, 1.89 V) read within 2 mV of the DC start, and over all twelve crossings the rows moved by at most 6 mV. Band
   15 moves by up to 42 mV at the cold crossings, where neither start has settled by 40 ns. At 23 ns
   band 0 at 1.49 V read 0.726 V at ff, -40 C, 1.89 V, on a trough of the ringing, so the stop sits at
-  25 ns. The bench at every crossing of tt, ss and ff gave the following (signoff sim, 2026-12-25,
-  schematic, before from the CI of f99491e):
+  25 ns. The bench at every crossing of tt, ss and ff gave the following, with each crossing's
+  preset releasing the clamp at 0.4 to 1.1 ns (signoff sim, 2026-12-25, schematic, before from the
+  CI of f99491e):
 
   ======  ==================  ==================  =========  =========================
   Corner  Crossing swing (V)  Before (V)          Miscounts  cpu_s over four crossings
   ======  ==================  ==================  =========  =========================
-  tt      0.772 to 1.063      0.773 to 1.063      0          335.3
-  ss      0.656 to 0.956      0.654 to 0.950      0          305.8
-  ff      0.731 to 1.291      0.733 to 1.290      0          332.5
+  tt      0.772 to 1.063      0.773 to 1.063      0          268.5
+  ss      0.656 to 0.956      0.654 to 0.950      0          267.3
+  ff      0.731 to 1.291      0.733 to 1.290      0          264.2
   ======  ==================  ==================  =========  =========================
 
   The highest swing is still band 15 at the top, ff, 125 C, 1.89 V, now 9 mV under the limit. A
   record is 40 ns of preset and four points of 25.0 to 25.1 ns, 140 ns against 200 ns. On the same
   machine the crossing at tt, -40 C, 1.71 V took 84.8 CPU-s against 109.4 before, run one after the
-  other, and the CI's 3,866 CPU-s over the twelve crossings were read on a more loaded machine.
+  other. The twelve crossings took 800.0 CPU-s in all, and 973.6 in a run on a busier machine just
+  before the preset's clamp was read, against 3,866 in the CI.
   The start clamp now lets go at the first step at every point, because the working point holds
-  the detector above the clamp's floor, so the crossing bench prints the clamp released at 0.0 ns.
-  The print still shows that the swing is read with the amplitude loop in control (design review,
-  T17), but no longer that the clamp lets go by itself at a crossing. The start-up bench starts from
-  a stopped tank at tt, ss and ff only.
+  the detector above the clamp's floor, so the points print the clamp released at 0.0 ns. Whether
+  the clamp lets go by itself at a crossing (design review, T17) is now read from the crossing's
+  preset run, band 8 at V_mid from DC with the integrator at its rail, and a preset still clamped
+  over its last 5 ns leaves both swing rows unmeasured, as a clamped point does. This covers band 8
+  only, where the points from DC covered bands 0 and 15 at the window ends.
 - **Drift read, attempt 1** (not adopted). Each drift point started with the tank and the tap about
   an estimate of its own band's mean (the mean read at the nearest level of the same band, else a
   line through the two nearest bands read, else the preset's), with the .ic written about a .param

@@ -59,10 +59,10 @@ proc vco::deck_common {setup band} {
 }
 
 # One run at band and VCTRL level from a DC start, writing the integrator's voltage, the tank's
-# difference vd and the start nodes into file.
-proc vco::preset_deck {setup band level control_ohm stop step_max integrator file} {
+# difference vd, the start nodes and any extra vectors into file.
+proc vco::preset_deck {setup band level control_ohm stop step_max integrator file {extra {}}} {
     variable start_nodes
-    set saved [list v($integrator) vd]
+    set saved [list v($integrator) vd {*}$extra]
     foreach node $start_nodes {
         if {"v($node)" ni $saved} {
             lappend saved v($node)

@@ -329,6 +329,13 @@ test vco-start-2 {the tank sits about the tap, a tenth of the swing apart, tp ab
     list $tp $tn [regexp {v\(xvco.xswing.vz\)=1.1000 } $text] [regexp {v\(xvco.it\)=0.7000\s*$} $text]
 } -result {1.1800 1.1000 1 1}
 
+test vco-preset-1 {a preset deck writes the integrator, vd, any extra vectors and the start nodes} -body {
+    set setup [dict create header h.spice netlist n.spice root /r vdd 1.8 divider_start ""]
+    set plain [vco::preset_deck $setup 8 0.9 1000 40e-9 5e-12 xvco.xswing.vz p.txt]
+    set extra [vco::preset_deck $setup 8 0.9 1000 40e-9 5e-12 xvco.xswing.vz p.txt {v(xvco.xswing.sw)}]
+    list [regexp -line -inline {^wrdata .*$} $plain] [regexp -line -inline {^wrdata .*$} $extra]
+} -result {{{wrdata p.txt v(xvco.xswing.vz) vd v(xvco.xswing.vdet) v(xvco.xswing.rs) v(xvco.xswing.vcm) v(xvco.xswing.vint) v(xvco.it)}} {{wrdata p.txt v(xvco.xswing.vz) vd v(xvco.xswing.sw) v(xvco.xswing.vdet) v(xvco.xswing.rs) v(xvco.xswing.vcm) v(xvco.xswing.vint) v(xvco.it)}}}
+
 test vco-start-3 {a record without a start node fails} -body {
     vco::read_start [vco_start_record {time vd v(xvco.xswing.vz) v(xvco.xswing.vdet) v(xvco.xswing.rs) v(xvco.xswing.vcm) \
         v(xvco.xswing.vint)}] 0 10e-9
