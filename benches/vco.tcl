@@ -57,10 +57,11 @@ set middle_stop 17e-9
 # The end points run past the frequency read until PRE has crossed twice after the tank's
 # first edge, so that one whole PRE half period is counted, checked every 0.5 ns up to
 # end_stop. With the chain started in its early state (start_state::early_chain) PRE first
-# toggles near 1 ns, so the count starts at 0.5 ns and the points end at 9.6 to 11.6 ns at tt in
-# place of 12.1 to 15.1 ns. The crossing points keep the prescaler's early state alone and count
-# from 3 ns, since they run to crossing_stop anyway. A stop is a breakpoint, so the first one sits
-# 0.1 ns past the frequency read: at its end a short last step moved the read by about 10 kHz.
+# toggles at 1.6 to 2.2 ns, so the count starts at 0.5 ns and the points end at 9.6 to 11.6 ns
+# at tt in place of 12.1 to 15.1 ns. The crossing points keep the prescaler's early state alone
+# and count from 3 ns, since they run to crossing_stop anyway. A stop is a breakpoint, so the
+# first one sits 0.1 ns past the frequency read: at its end a short last step moved the read by
+# about 10 kHz.
 set divider_from [expr {$mode eq "crossing" ? 3e-9 : 0.5e-9}]
 set divider_margin 0.5e-9
 set divider_spacing 0.5e-9

@@ -938,12 +938,13 @@ Oscillator
     prescaler stages in the other state at 18.6 ns.
   * **Chain start, attempt 2** (adopted). xff2 and xff3 of div16 and the prescaler's first stage
     start in the other state (start_state::early_chain), so the converter's second rising edge
-    carries Q8, FB, the prescaler's first stage and PRE at once, near 1 ns, and the count starts at
-    0.5 ns in place of 3 ns. The rows and curves modes use it. The vco bench gave every row figure
-    as before at tt, ss and ff (cover 3.4866 to 4.4410, 3.3672 to 4.2787 and 3.6088 to 4.5727 GHz,
-    overlap 274.2, 162.5 and 370.9%, swing 0.807 to 0.830, 0.873 to 0.926 and 0.853 to 0.954 V, no
-    miscount), and no point's frequency moved by more than 0.4 kHz (signoff sim, 2026-12-25,
-    schematic, against the bench before the change run just before or after on the same machine):
+    carries Q8, FB, the prescaler's first stage and PRE at once, at 1.6 to 2.2 ns, and the count
+    starts at 0.5 ns in place of 3 ns. The rows and curves modes use it. The vco bench gave every
+    row figure as before at tt, ss and ff (cover 3.4866 to 4.4410, 3.3672 to 4.2787 and 3.6088 to
+    4.5727 GHz, overlap 274.2, 162.5 and 370.9%, swing 0.807 to 0.830, 0.873 to 0.926 and 0.853 to
+    0.954 V, no miscount), and no point's frequency moved by more than 0.4 kHz (signoff sim,
+    2026-12-25, schematic, against the bench before the change run just before or after on the
+    same machine):
 
     ======  ==================  ==================  ==============  ===================  ======
     Corner  End points, before  End points, after   Records         cpu_s before, after  CI
@@ -957,7 +958,10 @@ Oscillator
     and the last column is the bench's cpu_s in the CI of f99491e. The cpu_s figures moved with the
     other runs on the machine, so the records (13% shorter) are the fairer measure. What is left is
     the middle points' 20 ns, 320 ns of every record, which the swing rows read (Middle point,
-    attempt 1), and the end points' PRE half period.
+    attempt 1), and the end points' PRE half period. ``make curves`` at tt gave slope spreads of 3.4
+    and 10.0%, K_vco 190.5 MHz/V and a VCTRL capacitance of 1345.6, 1063.4 and 777.9 fF as before,
+    with no miscount, in 1,047 CPU-s (curves bench, signoff sim, 2026-12-25, schematic). It was not
+    run at ss or ff.
 - **Crossing start** (adopted). The crossing points start at the working point of their own
   crossing's preset run with the prescaler's early state, as the end points of the vco bench do,
   and run to 25 ns and on until PRE has counted. The swing is read over the last 3 ns of each record.

@@ -134,8 +134,8 @@ proc start_state::early_prescaler {text path vdd} {
 
 # The early prescaler with the last two stages of the divider at divider in the other state as
 # well. The second rising edge of the converter's output then carries Q8, FB, the prescaler's first
-# stage and PRE at once, about a nanosecond into the run, and one whole PRE half period ends near
-# 9 ns at 4.4 GHz.
+# stage and PRE at once, about 2 ns into the run, and one whole PRE half period ends near 9 ns
+# at 4.2 GHz.
 proc start_state::early_chain {text divider prescaler vdd} {
     set text [start_state::early_prescaler $text $prescaler $vdd]
     foreach stage {xff2 xff3} {
