@@ -1027,7 +1027,9 @@ Oscillator
   9 ns against 3912.5 and 3945.3 MHz before and 3920.9 and 3956.2 MHz over 37 to 40 ns (drift bench,
   signoff sim, 2026-12-25, and its decks run on to 40 ns by hand). The margin moved from -214.4 to
   -209.2 mV at ss and from -326.8 to -328.4 mV at ff with the same 43 and 53 points, so the reads
-  are not settled and the bench keeps the preset's centre.
+  are not settled and the bench keeps the preset's centre. The drift bench is unchanged and read
+  -214.4 and -326.8 mV again after the changes above (signoff sim, 2026-12-25, schematic), so no
+  cut for it was found, and its 40 ns presets, 9 ns points and capacitance runs stand.
 
 Behavioural model and loop bench
 --------------------------------
