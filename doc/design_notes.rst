@@ -942,9 +942,111 @@ Oscillator
   test, and at ff, -40 C, 1.89 V the read moved by up to 144 mV. Four windows within 2 mV stop at 36 ns
   on average with reads within 5.4 mV, which saves about 10%, and at ss, 125 C, 1.89 V band 15 at the
   top still rises by 1 mV a nanosecond at 40 ns. The crossing bench keeps its 40 ns.
-- Not tried: starting div16's last stage in its other state as well, so that FB's first edge rises
-  and PRE toggles at FB's first and fifth edges, which would end the end points near 10 to 12.6 ns.
-  The curves mode was not run with these changes.
+- The curves mode was not run with the preset start of the end points.
+- A TSPC stage of the chain toggles at the first rising edge of its clock, its output falling from
+  the usual held state and rising from the other one (S3 high). Which stages start in the other
+  state sets when PRE first toggles, and the end points of the vco bench run until one whole PRE
+  half period has been counted after the count's start.
+
+  * **Chain start, attempt 1** (not adopted). With div16's last stage (xff3) in the other state as
+    well, FB's first edge rises and PRE toggles near 2 ns, before the count's start at 3 ns, so band
+    0 at 0.4 V ended at 18.6 ns against 13.1 ns (tt, the bench's decks run by hand, 2026-12-25).
+    With the prescaler's first stage back in its usual state it ended at 14.6 ns, and with both
+    prescaler stages in the other state at 18.6 ns.
+  * **Chain start, attempt 2** (adopted). xff2 and xff3 of div16 and the prescaler's first stage
+    start in the other state (start_state::early_chain), so the converter's second rising edge
+    carries Q8, FB, the prescaler's first stage and PRE at once, at 1.6 to 2.2 ns, and the count
+    starts at 0.5 ns in place of 3 ns. The rows and curves modes use it. The vco bench gave every
+    row figure as before at tt, ss and ff (cover 3.4866 to 4.4410, 3.3672 to 4.2787 and 3.6088 to
+    4.5727 GHz, overlap 274.2, 162.5 and 370.9%, swing 0.807 to 0.830, 0.873 to 0.926 and 0.853 to
+    0.954 V, no miscount), and no point's frequency moved by more than 0.4 kHz (signoff sim,
+    2026-12-25, schematic, against the bench before the change run just before or after on the
+    same machine):
+
+    ======  ==================  ==================  ==============  ===================  ======
+    Corner  End points, before  End points, after   Records         cpu_s before, after  CI
+    ======  ==================  ==================  ==============  ===================  ======
+    tt      12.1 to 15.1 ns     9.6 to 11.6 ns      761.9, 662.3    518.7, 415.2         1,468
+    ss      13.1 to 16.1 ns     10.1 to 12.1 ns     782.4, 680.8    404.2, 374.1         1,451
+    ff      11.6 to 14.6 ns     9.1 to 11.1 ns      745.4, 648.8    466.0, 408.0         1,544
+    ======  ==================  ==================  ==============  ===================  ======
+
+    The records are the points' simulated time in ns before and after, without the 40 ns preset,
+    and the last column is the bench's cpu_s in the CI of f99491e. The cpu_s figures moved with the
+    other runs on the machine, so the records (13% shorter) are the fairer measure. What is left is
+    the middle points' 20 ns, 320 ns of every record, which the swing rows read (Middle point,
+    attempt 1), and the end points' PRE half period. ``make curves`` at tt gave slope spreads of 3.4
+    and 10.0%, K_vco 190.5 MHz/V and a VCTRL capacitance of 1345.6, 1063.4 and 777.9 fF as before,
+    with no miscount, in 1,047 CPU-s (curves bench, signoff sim, 2026-12-25, schematic). It was not
+    run at ss or ff.
+- **Crossing start** (adopted). The crossing points start at the working point of their own
+  crossing's preset run with the prescaler's early state, as the end points of the vco bench do,
+  and run to 25 ns and on until PRE has counted. The swing is read over the last 3 ns of each record.
+  We ran both starts for 40 ns at the three crossings that set the rows (the crossing bench's decks,
+  signoff sim, 2026-12-25, schematic). From the DC start the swing at ff, -40 C, 1.89 V still rang
+  by about 40 mV at 40 ns, with a period near 20 ns, and from the working point the ringing is
+  smaller and most points settle sooner. The swings (V) were, over 37 to 40 ns (36 to 39 ns at ff,
+  -40 C) and over 22 to 25 ns:
+
+  ==================  =================  ===============  ====================  ====================
+  Crossing            Point              DC start, 40 ns  Working point, 25 ns  Working point, 40 ns
+  ==================  =================  ===============  ====================  ====================
+  ff, -40 C, 1.89 V   band 0, 0.4 V      0.742            0.742                 0.743
+  ff, -40 C, 1.89 V   band 0, 1.49 V     0.732            0.733                 0.733
+  ff, -40 C, 1.89 V   band 15, 0.4 V     0.826            0.827                 0.804
+  ff, -40 C, 1.89 V   band 15, 1.49 V    0.826            0.843                 0.804
+  ff, 125 C, 1.89 V   band 0, 0.4 V      1.057            1.056                 1.057
+  ff, 125 C, 1.89 V   band 0, 1.49 V     1.136            1.136                 1.136
+  ff, 125 C, 1.89 V   band 15, 0.4 V     1.238            1.238                 1.238
+  ff, 125 C, 1.89 V   band 15, 1.49 V    1.290            1.291                 1.290
+  ss, -40 C, 1.71 V   band 0, 0.4 V      0.654            0.656                 0.656
+  ss, -40 C, 1.71 V   band 0, 1.31 V     0.798            0.792                 0.796
+  ss, -40 C, 1.71 V   band 15, 0.4 V     0.752            0.794                 0.772
+  ss, -40 C, 1.71 V   band 15, 1.31 V    0.848            0.864                 0.846
+  ==================  =================  ===============  ====================  ====================
+
+  The points that set the rows (band 0 at the bottom at ss, -40 C, 1.71 V and band 15 at the top at
+  ff, 125 C, 1.89 V) read within 2 mV of the DC start, and over all twelve crossings the rows moved by at most 6 mV. Band
+  15 moves by up to 42 mV at the cold crossings, where neither start has settled by 40 ns. At 23 ns
+  band 0 at 1.49 V read 0.726 V at ff, -40 C, 1.89 V, on a trough of the ringing, so the stop sits at
+  25 ns. The bench at every crossing of tt, ss and ff gave the following, with each crossing's
+  preset releasing the clamp at 0.4 to 1.1 ns (signoff sim, 2026-12-25, schematic, before from the
+  CI of f99491e):
+
+  ======  ==================  ==================  =========  =========================
+  Corner  Crossing swing (V)  Before (V)          Miscounts  cpu_s over four crossings
+  ======  ==================  ==================  =========  =========================
+  tt      0.772 to 1.063      0.773 to 1.063      0          268.5
+  ss      0.656 to 0.956      0.654 to 0.950      0          267.3
+  ff      0.731 to 1.291      0.733 to 1.290      0          264.2
+  ======  ==================  ==================  =========  =========================
+
+  The highest swing is still band 15 at the top, ff, 125 C, 1.89 V, now 9 mV under the limit. A
+  record is 40 ns of preset and four points of 25.0 to 25.1 ns, 140 ns against 200 ns. On the same
+  machine the crossing at tt, -40 C, 1.71 V took 84.8 CPU-s against 109.4 before, run one after the
+  other. The twelve crossings took 800.0 CPU-s in all, and 973.6 in a run on a busier machine just
+  before the preset's clamp was read, against 3,866 in the CI.
+  The start clamp now lets go at the first step at every point, because the working point holds
+  the detector above the clamp's floor, so the points print the clamp released at 0.0 ns. Whether
+  the clamp lets go by itself at a crossing (design review, T17) is now read from the crossing's
+  preset run, band 8 at V_mid from DC with the integrator at its rail, and a preset still clamped
+  over its last 5 ns leaves both swing rows unmeasured, as a clamped point does. This covers band 8
+  only, where the points from DC covered bands 0 and 15 at the window ends.
+- **Drift read, attempt 1** (not adopted). Each drift point started with the tank and the tap about
+  an estimate of its own band's mean (the mean read at the nearest level of the same band, else a
+  line through the two nearest bands read, else the preset's), with the .ic written about a .param
+  that alterparam moves. At ff, 125 C, 1.89 V band 0 started about its own mean (1.160 V against the
+  preset's 1.066 V) read 4374.6 MHz over 6 to 9 ns and 4374.9 MHz over 37 to 40 ns, against 4367.3 MHz
+  from the preset's centre (crossing deck run by hand, 2026-12-25). In the drift bench the estimates
+  were 20 to 27 mV under the settled means of band 5 at ss, 125 C, and the tank's mean itself rises by about 30
+  mV over 15 ns while the amplitude loop winds the swing down from the preset's (0.98 to 0.87 V for
+  band 5 at 1.08 V). Band 5 at 1.08 and 1.31 V at ss, 125 C then read 3914.6 and 3946.7 MHz over 6 to
+  9 ns against 3912.5 and 3945.3 MHz before and 3920.9 and 3956.2 MHz over 37 to 40 ns (drift bench,
+  signoff sim, 2026-12-25, and its decks run on to 40 ns by hand). The margin moved from -214.4 to
+  -209.2 mV at ss and from -326.8 to -328.4 mV at ff with the same 43 and 53 points, so the reads
+  are not settled and the bench keeps the preset's centre. The drift bench is unchanged and read
+  -214.4 and -326.8 mV again after the changes above (signoff sim, 2026-12-25, schematic), so no
+  cut for it was found, and its 40 ns presets, 9 ns points and capacitance runs stand.
 
 Behavioural model and loop bench
 --------------------------------
