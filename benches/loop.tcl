@@ -125,10 +125,11 @@ set model_points 3
 
 # jitter estimate: charge kicks on the tank at 200 steps a cycle, and .noise at bias points.
 # Sixteen kicks suffice, since the budget read on every other point of a 32-kick sensitivity
-# moved by at most 0.0003 ps at any corner.
+# moved by at most 0.0003 ps at any corner. The kick runs start at the preset's working point,
+# so the first kick can come at 6 ns.
 set kick_step 1.25e-12
 set kicks 16
-set kick_first 12e-9
+set kick_first 6e-9
 set kick_charge 2e-15
 set kick_width 3e-12
 set bias_points 8
@@ -602,9 +603,11 @@ if {[catch {
     set data [wave::read [file join $folder preset.txt]]
     set amplitude_preset [loop::mean [wave::column $data time] [wave::column $data v($integrator)] \
         [expr {$preset_stop - $preset_span}] $preset_stop]
+    set working [vco::read_start [file join $folder preset.txt] [expr {$preset_stop - $preset_span}] $preset_stop]
 } message]} {
     fail "amplitude preset: $message"
 }
+set block_dividers $block_start
 append block_start ".ic v($integrator)=$amplitude_preset\n"
 append loop_start ".ic v(xpll.$integrator)=$amplitude_preset\n"
 
@@ -1091,7 +1094,8 @@ if {$mode eq "model"} {
         folder $folder vdd $vdd band $band trim $trim vctrl $lock_vctrl step_max $kick_step \
         reference $reference edge $edge ratio $ratio kicks $kicks kick_first $kick_first \
         kick_charge $kick_charge kick_width $kick_width bias_points $bias_points node_load $node_load \
-        temperature [noise::header_temperature $header] receivers 2 start $block_start preset $amplitude_preset]
+        temperature [noise::header_temperature $header] receivers 2 start $block_dividers \
+        tank_start [vco::start_ic $working] preset $amplitude_preset]
     if {[catch {lrange [noise::filter_fit $setup "dec 1 1e3 1e4"] 1 end} filter_rc]} {
         fail "filter: $filter_rc"
     }

@@ -1339,6 +1339,17 @@ Behavioural model and loop bench
   0.4 V, V_mid and VDD - 0.4 V (curves bench, signoff sim, schematic, 2026-12-25, 2,372 CPU-s). The
   steps bench at tt gave the enable and code steps of signoff/pending unchanged (PB 5.88 mV, IU 4.90
   mV, VCBP 71.95 mV, VCBN 90.52 mV; steps bench, signoff sim, 2026-12-25).
+- The jitter estimate's twin and kicked runs start the tank and the amplitude loop at the working
+  point of the model bench's preset run (vco::start_ic, as the vco bench's end points), and the first
+  kick comes at 6 ns in place of 12 ns. Each run then holds 8,597 to 8,601 time points at 1.25 ps
+  against 13,400 to 13,405. The estimate moved from 0.2499 to 0.2501 ps at tt, from 0.3257 to 0.3263
+  ps at ss and from 0.1566 to 0.1551 ps at ff (before from the CI of f99491e, after by signoff sim,
+  2026-12-25, schematic). Its core term read 0.0491, 0.0493 and 0.0503 ps against 0.0513, 0.0506 and
+  0.0567 ps. Band, trim code and D (5, 6 and 60 at tt, 3, 9 and 49 at ss, 7, 5 and 66 at ff) and every
+  other row of the model bench (settling, bandwidth, phase margin, untrimmed spread) came out equal to
+  the last printed digit. The model bench took 520.3 CPU-s at tt against 622.8 for the bench before
+  the change, run by signoff sim on the same day beside other runs, with the twin and the kicked run at
+  38.4 and 36.7 CPU-s against 73.5 and 74.8. It took 503.7 CPU-s at ss and 616.3 at ff.
 
 Control logic
 -------------

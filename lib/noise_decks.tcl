@@ -101,7 +101,12 @@ proc noise::kick_deck {setup times charge width stop name} {
     set peak [expr {$charge / ($width * sqrt(2 * acos(-1)))}]
     set terms [lmap t $times {format "exp(-0.5 * ((time - %.6e) / %.4e) ** 2)" $t $width}]
     append text "bkick tn tp i = [format %.6e $peak] * ([join $terms { + }])\n"
-    append text ".ic v(tp)=1.2 v(tn)=1.0\n"
+    # the tank's working point where the bench gives one, else an unequal start off the DC point
+    if {[dict exists $setup tank_start]} {
+        append text [dict get $setup tank_start]
+    } else {
+        append text ".ic v(tp)=1.2 v(tn)=1.0\n"
+    }
     # the divider chain's held start, where the bench gives one
     if {[dict exists $setup start]} {
         append text [dict get $setup start]

@@ -85,6 +85,12 @@ test noise-kick-6 {the twin and the kicked deck differ only in the charge} -body
     list $differ [llength [lsearch -all -glob $twin {*pulse*}]] [llength [lsearch -all -glob $twin {*pwl*}]]
 } -result {{oscillator bkick} 0 0}
 
+test noise-kick-8 {a tank start in the setup takes the place of the unequal start} -body {
+    set plain [noise::kick_deck $noise_setup {1e-9 2e-9} 1e-15 3e-12 3e-9 run]
+    set started [noise::kick_deck [dict merge $noise_setup {tank_start ".ic v(tp)=1.1 v(tn)=1.0\n"}] {1e-9 2e-9} 1e-15 3e-12 3e-9 run]
+    list [regexp -all {v\(tp\)=1.2 v\(tn\)=1.0} $plain] [regexp -all {v\(tp\)=} $started] [regexp {v\(tp\)=1.1 v\(tn\)=1.0} $started]
+} -result {1 1 1}
+
 test noise-kick-7 {a kick deck without a lock voltage fails} -body {
     noise::kick_deck [dict remove $noise_setup vctrl] {1e-9 2e-9} 1e-15 3e-12 3e-9 run
 } -returnCodes error -match glob -result {*setup has no vctrl}
