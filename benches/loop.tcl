@@ -99,8 +99,10 @@ set pump_start 1e-9
 # free_span once the oscillator has settled, then the step run and its twin, where the pump runs
 # lock_cycles in lock before REF steps. With the step at CP_EN, the first pulse moved VCTRL by
 # about a quarter of what the pump fit predicts, so the loop started late against the model.
+# The tank and the amplitude loop start at the preset's working point, which lets the pump start
+# at 20 ns. A start at 12 ns with 6 cycles in lock moved the ratio at ss by half its margin.
 set preset 250e-12
-set enable_after 48e-9
+set enable_after 20e-9
 set free_span 8e-9
 set lock_cycles 8
 set decay_cycles 13
@@ -368,8 +370,8 @@ proc loop_deck {title band select enable ref ic} {
     append text "bref refsrc 0 v = $ref\nrref refsrc ref $reference_ohm\n"
     append text "xpll vdd 0 en ref b3 b2 b1 b0 t3 t2 t1 t0 sel2 sel1 sel0 cp_en clkout pre clk fb pll_analog\n"
     append text "cout clkout 0 $output_load\ncpre pre 0 $logic_load\ncclk clk 0 $logic_load\n"
-    # an unequal start lets the tank leave its balanced DC point at once
-    append text ".ic v(xpll.tp)=1.2 v(xpll.tn)=1.0 $ic\n$loop_start"
+    # the tank and the amplitude loop at the preset's working point, in loop_start
+    append text ".ic $ic\n$loop_start"
     return $text
 }
 
@@ -604,12 +606,12 @@ if {[catch {
     set amplitude_preset [loop::mean [wave::column $data time] [wave::column $data v($integrator)] \
         [expr {$preset_stop - $preset_span}] $preset_stop]
     set working [vco::read_start [file join $folder preset.txt] [expr {$preset_stop - $preset_span}] $preset_stop]
+    append loop_start [vco::start_ic $working xpll.]
 } message]} {
     fail "amplitude preset: $message"
 }
 set block_dividers $block_start
 append block_start ".ic v($integrator)=$amplitude_preset\n"
-append loop_start ".ic v(xpll.$integrator)=$amplitude_preset\n"
 
 # BAND SEARCH
 proc fit_point {band name} {

@@ -1339,6 +1339,49 @@ Behavioural model and loop bench
   0.4 V, V_mid and VDD - 0.4 V (curves bench, signoff sim, schematic, 2026-12-25, 2,372 CPU-s). The
   steps bench at tt gave the enable and code steps of signoff/pending unchanged (PB 5.88 mV, IU 4.90
   mV, VCBP 71.95 mV, VCBN 90.52 mV; steps bench, signoff sim, 2026-12-25).
+- **Loop start, attempt 1** (adopted). The pre-run, the step and the twin start the tank and the
+  amplitude loop at the working point of the bench's own preset run, as the vco bench's end points do
+  (vco::start_ic, with the loop's instance prefix), and the pump is enabled at 20 ns in place of 48 ns,
+  still 8 cycles before the step. The pre-run reads the free-running frequency over 12 to 20 ns and ends
+  at 28 ns, and the step and the twin end about 217 ns in place of 245 ns after their start. Their
+  records came to 5,613 to 5,622 time points for the pre-run and 43,344 to 43,420 for the step and the
+  twin at the three corners, against 11,219 and 48,994 to 49,010 at tt before. At tt the bench took
+  897.6 CPU-s against 955.2 for the bench before the change, run by signoff sim on the same day beside
+  other runs, with the pre-run, the step and the twin at 47.2, 260.3 and 252.6 CPU-s against 72.1,
+  293.4 and 277.0. It took 874.6 CPU-s at ss and 1,427.9 at ff, where more runs shared the machine. The
+  bench before gave the CI's rows at tt to the last digit. The rows moved as follows (before from the
+  CI of f99491e, after by signoff sim, 2026-12-25, schematic):
+
+  ======================  ====================  ====================  ====================
+  Figure                  tt, before and after  ss, before and after  ff, before and after
+  ======================  ====================  ====================  ====================
+  ratio_ppm               291.6, 282.7          286.4, 353.3          485.8, 404.2
+  residual_pct            8.0, 7.9              4.9, 4.8              11.8, 11.1
+  correction_ok           1, 1                  1, 1                  1, 1
+  agreement_pct           15.3, 16.0            20.1, 25.9            9.8, 10.2
+  power_mw                22.29, 22.29          not a row             not a row
+  ======================  ====================  ====================  ====================
+
+  Band, trim code and D did not move (5, 6 and 60 at tt, 3, 9 and 49 at ss, 7, 5 and 66 at ff), since
+  the fit decks did not change. The ss ratio moved by 66.9 ppm toward its limit, within the third of its
+  margin (71.2 ppm), and the agreement at ss, which is open, moved from 20.1 to 25.9%. From the working
+  point the tank still speeds up at ss, from 3.9819 GHz over 2 to 4 ns to 3.9949 GHz over 26 to 28 ns,
+  so the pre-run's read stands 1,512 ppm under the fitted lock point against -192 ppm at tt, VCTRL starts
+  32 mV above the fitted lock voltage and the twin starts at -58.2 ps. Closing the agreement at ss needs
+  a start that has settled there, or the DC start and the 48 ns pre-run back.
+- **Loop start, attempt 2** (not adopted). The same start with the pump enabled at 12 ns and 6 cycles
+  in lock, so that the step comes about 38 ns after the start (signoff sim, 2026-12-25, schematic). The
+  ratio read 266.9, 390.0 and 394.1 ppm, the residual 7.7, 5.2 and 10.9%, the agreement 16.9, 28.7 and
+  10.8% at tt, ss and ff, with the sign 1 and 22.29 mW at tt. The ss ratio moved by 103.6 ppm, more than
+  a third of its margin, and the tt agreement by 1.6 points against 1.57. At ss the read over 4 to 12
+  ns stood 2,495 ppm under the fitted lock point and the twin started at -99.3 ps. The records were
+  4,013 points for the pre-run and 40,198 to 40,235 for the step and the twin.
+- The pump-side capacitance from .ac in place of its six transient runs was compared at tt only (scratch
+  decks made from the loop bench's loads decks, 2026-12-25). At 0.9 V the .ac gives 302.1 fF at 1 MHz,
+  223.7 fF at 2.5 MHz, 208.2 fF at 4 MHz and 200.0 fF at 10 MHz, against 226.5 fF from the transient
+  runs, and at 0.5 and 1.3 V it gives 229.6 and 233.2 fF at 2.5 MHz. A stand-in would have to pick the
+  frequency that the transient reading stands for, and that choice would move the fits and the model
+  rows at every corner, while the six runs took 63.8 CPU-s together in that tt run. It was not adopted.
 - The jitter estimate's twin and kicked runs start the tank and the amplitude loop at the working
   point of the model bench's preset run (vco::start_ic, as the vco bench's end points), and the first
   kick comes at 6 ns in place of 12 ns. Each run then holds 8,597 to 8,601 time points at 1.25 ps

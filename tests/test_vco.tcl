@@ -329,6 +329,12 @@ test vco-start-2 {the tank sits about the tap, a tenth of the swing apart, tp ab
     list $tp $tn [regexp {v\(xvco.xswing.vz\)=1.1000 } $text] [regexp {v\(xvco.it\)=0.7000\s*$} $text]
 } -result {1.1800 1.1000 1 1}
 
+test vco-start-2b {a prefix names every node inside the loop's instance} -body {
+    set text [vco::start_ic [vco::read_start [vco_start_record] 5e-9 10e-9] xpll.]
+    list [regexp {v\(xpll.tp\)=1.1800 v\(xpll.tn\)=1.1000} $text] [regexp {v\(xpll.xvco.xswing.vz\)=1.1000 } $text] \
+        [regexp -all {v\(xpll\.} $text] [regexp {v\((tp|tn|xvco)} $text]
+} -result {1 1 8 0}
+
 test vco-start-3 {a record without a start node fails} -body {
     vco::read_start [vco_start_record {time vd v(xvco.xswing.vz) v(xvco.xswing.vdet) v(xvco.xswing.rs) v(xvco.xswing.vcm) \
         v(xvco.xswing.vint)}] 0 10e-9
