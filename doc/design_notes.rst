@@ -1376,6 +1376,12 @@ Behavioural model and loop bench
   a third of its margin, and the tt agreement by 1.6 points against 1.57. At ss the read over 4 to 12
   ns stood 2,495 ppm under the fitted lock point and the twin started at -99.3 ps. The records were
   4,013 points for the pre-run and 40,198 to 40,235 for the step and the twin.
+- **Loop start, attempt 3** (not adopted). The start of attempt 1 with the pump enabled at 28 ns, to
+  see whether a later read brings the ss agreement back (signoff sim, 2026-12-25, schematic, tt not
+  run). At ss the ratio read 351.0 ppm, the residual 4.8% and the agreement 25.1%, with the read 1,334
+  ppm under the fitted lock point and the twin starting at -48.7 ps, and at ff 410.5 ppm, 11.2% and
+  9.2%. The later read moved the ss agreement by 0.8 points only, so the start itself, not the time
+  before the pump, sets it.
 - The pump-side capacitance from .ac in place of its six transient runs was compared at tt only (scratch
   decks made from the loop bench's loads decks, 2026-12-25). At 0.9 V the .ac gives 302.1 fF at 1 MHz,
   223.7 fF at 2.5 MHz, 208.2 fF at 4 MHz and 200.0 fF at 10 MHz, against 226.5 fF from the transient
