@@ -299,6 +299,63 @@ proc pulse_wave {delay} {
     return "PULSE(0 $vdd $delay $edge $edge $high $period)"
 }
 
+# FB's source for a schedule of offsets, one a cycle: each rise follows REF's at the source by the
+# path delay and that cycle's offset.
+proc fb_pwl {offsets part} {
+    foreach key {start period delay edge vdd} {
+        set $key [dict get $part $key]
+    }
+    set pwl "0 0"
+    set n 0
+    foreach offset $offsets {
+        set rise [expr {$start + $n * $period + $delay + $offset}]
+        set fall [expr {$rise + $period / 2}]
+        append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
+        incr n
+    }
+    return "PWL($pwl)"
+}
+
+# SCHEDULE PARTS
+# A run cut into parts, each from the .ic card of the state at the end of the part before. Every
+# part ends a whole number of periods in, 1 ns before a REF edge with REF and FB low, so the next
+# part's sources start at the same phase. The part dict holds title, deck (supplies and sources),
+# ref (REF's source), copies, saved, the FB timing of fb_pwl, fine_step and settle_step.
+proc part_deck {name cycles start_card part} {
+    set text "[dict get $part title], $name
+[dict get $part deck]"
+    append text "vref refsrc 0 [dict get $part ref]
+vfb fbsrc 0 [fb_pwl $cycles $part]
+"
+    append text "[dict get $part copies]$start_card"
+    return $text
+}
+
+# One part run at once, which returns its last state. A settling part is left to the integrator's
+# error control up to settle_step and keeps every vector of its last 0.2 ns only, since the copies'
+# nodes over a whole run take about a GB.
+proc schedule_part {name cycles start_card fine part} {
+    global folder
+    set stop [expr {[llength $cycles] * [dict get $part period]}]
+    set text [part_deck $name $cycles $start_card $part]
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset filetype=ascii\n"
+    if {$fine} {
+        append text "tran 1p $stop 0 [dict get $part fine_step]\nwrdata [file join $folder $name.txt] [join [dict get $part saved]]\n"
+    } else {
+        append text "tran 10p $stop [expr {$stop - 0.2e-9}] [dict get $part settle_step]\n"
+    }
+    append text "write [file join $folder $name.raw]\n.endc\n.end\n"
+    run_deck $name $text
+    if {[catch {pump::final_state [file join $folder $name.raw]} state]} {
+        fail "$name: $state"
+    }
+    file delete [file join $folder $name.raw]
+    if {abs([dict get $state time] - $stop) > 1e-12} {
+        fail "$name: the run ended at [dict get $state time] s, not $stop s"
+    }
+    return $state
+}
+
 # The trains run their own schedule, with REF and FB each through refbuf, so they need neither
 # the REF path delay nor the static offsets.
 if {$mode ne "trains"} {
@@ -347,50 +404,18 @@ if {$mode ne "trains"} {
         incr k
     }
 
-    # A part of the schedule from a .ic card. Every part ends a whole number of periods in, 1 ns
-    # before a REF edge with REF and FB low, so the next part's sources start at the same phase. A
-    # settling part keeps every vector of its last 0.2 ns only, since the copies' nodes over a whole
-    # run take about a GB.
-    proc charge_part {name cycles start_card fine} {
-        global start period ref_delay edge vdd supplies_text copies saved folder load_step settle_step
-        set pwl "0 0"
-        set n 0
-        foreach offset $cycles {
-            set rise [expr {$start + $n * $period + $ref_delay + $offset}]
-            set fall [expr {$rise + $period / 2}]
-            append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
-            incr n
-        }
-        set stop [expr {[llength $cycles] * $period}]
-        set text "pump charge against REF-FB offset, $name\n$supplies_text"
-        append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 PWL($pwl)\n$copies$start_card"
-        append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset filetype=ascii\n"
-        if {$fine} {
-            append text "tran 1p $stop 0 $load_step\nwrdata [file join $folder $name.txt] [join $saved]\n"
-        } else {
-            append text "tran 10p $stop [expr {$stop - 0.2e-9}] $settle_step\n"
-        }
-        append text "write [file join $folder $name.raw]\n.endc\n.end\n"
-        run_deck $name $text
-        if {[catch {pump::final_state [file join $folder $name.raw]} state]} {
-            fail "$name: $state"
-        }
-        file delete [file join $folder $name.raw]
-        if {abs([dict get $state time] - $stop) > 1e-12} {
-            fail "$name: the run ended at [dict get $state time] s, not $stop s"
-        }
-        return $state
-    }
-    set supplies_text [supplies]
+    set charge [dict create title "pump charge against REF-FB offset" deck [supplies] \
+        ref [pulse_wave $start] copies $copies saved $saved start $start period $period delay $ref_delay \
+        edge $edge vdd $vdd fine_step $load_step settle_step $settle_step]
     set card ".ic [join [concat [idle_detector 0] [idle_detector 1] [idle_detector 2]]]\n"
     set first 0
     set part 0
     set read_data {}
     foreach read $reads {
         if {$read > $first} {
-            set card [pump::ic_card [charge_part settle$part [lrange $schedule $first [expr {$read - 1}]] $card 0]]
+            set card [pump::ic_card [schedule_part settle$part [lrange $schedule $first [expr {$read - 1}]] $card 0 $charge]]
         }
-        set state [charge_part charge$part [list [lindex $schedule $read]] $card 1]
+        set state [schedule_part charge$part [list [lindex $schedule $read]] $card 1 $charge]
         set card [pump::ic_card $state]
         lappend read_data [read_transient charge$part]
         set first [expr {$read + 1}]
