@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib pump_measure.tcl]
 source [file join $root lib loop_measure.tcl]
+source [file join $root lib vco_decks.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_SEED} {
     if {![info exists ::env($name)]} {
@@ -48,13 +49,18 @@ set reset_code 7
 set spur_code 8
 set train_codes {8 15}
 set held_codes {6 7 8 9 10 11 12 13 14 15}
-# trains: VCTRL is held for train_hold cycles while the oscillator starts, then REF sits on FB for
-# train_settle cycles, FB lags REF by train_offset for train_cycles (lead), sits on it again
-# for train_settle cycles, and leads by as much (lag)
+# trains: the pumps switch with REF on FB and VCTRL held by a source for train_warm cycles, then
+# the oscillators start and VCTRL is held for train_hold cycles more and free for train_free, FB lags
+# REF by train_offset for train_cycles (lead), sits on it again for train_settle cycles, and leads by
+# as much (lag)
 set train_offset 250e-12
 set train_cycles 10
-set train_hold 6
+set train_warm 6
+set train_hold 2
+set train_free 3
 set train_settle 5
+set preset_stop 40e-9
+set preset_span 5e-9
 set hold_ohm 100
 # The held and train runs, whose charges fit the model's pump, take the 5 ps maximum step of the
 # loop and its fits. The charge run reads a time, the offset of zero net charge, and keeps 10 ps,
@@ -316,6 +322,16 @@ proc fb_pwl {offsets part} {
     return "PWL($pwl)"
 }
 
+# Each point's follower error in V, and the worst, in mV.
+proc print_followers {followers} {
+    set worst {}
+    dict for {point follower} $followers {
+        puts [format "follower_error_%s_mv = %.3f" $point [expr {$follower * 1e3}]]
+        lappend worst [expr {$follower * 1e3}]
+    }
+    puts [format "follower_error_mv = %.3f" [pump::worst $worst 1]]
+}
+
 # SCHEDULE PARTS
 # A run cut into parts, each from the .ic card of the state at the end of the part before. Every
 # part ends a whole number of periods in, 1 ns before a REF edge with REF and FB low, so the next
@@ -408,6 +424,14 @@ if {$mode ne "trains"} {
         ref [pulse_wave $start] copies $copies saved $saved start $start period $period delay $ref_delay \
         edge $edge vdd $vdd fine_step $load_step settle_step $settle_step]
     set card ".ic [join [concat [idle_detector 0] [idle_detector 1] [idle_detector 2]]]\n"
+    # the follower mode reads the cycle in lock at offset 0 alone, so it stops after that read
+    set lock_read [lsearch -exact $offsets 0]
+    if {$lock_read < 0} {
+        fail "the charge run has no read at offset 0"
+    }
+    if {$mode eq "follower"} {
+        set reads [lrange $reads 0 $lock_read]
+    }
     set first 0
     set part 0
     set read_data {}
@@ -420,6 +444,25 @@ if {$mode ne "trains"} {
         lappend read_data [read_transient charge$part]
         set first [expr {$read + 1}]
         incr part
+    }
+
+    # FOLLOWER ERROR
+    # the dummy node against VCTRL over the last cycle in lock (review T9)
+    set data [lindex $read_data $lock_read]
+    set times [wave::column $data time]
+    set from [expr {$start - $period / 4}]
+    set to [expr {$from + $period}]
+    set followers {}
+    set k 0
+    foreach {point vctrl} $points {
+        dict set followers $point [expr {([pump::integral $times [wave::column $data v(xcp$k.vd)] $from $to] \
+            - [pump::integral $times [wave::column $data v(vc$k)] $from $to]) / ($to - $from)}]
+        incr k
+    }
+    if {$mode eq "follower"} {
+        print_followers $followers
+        puts [format "cpu_s = %.1f" [cpu_seconds]]
+        exit 0
     }
 
     set level [expr {$vdd / 2}]
@@ -439,12 +482,6 @@ if {$mode ne "trains"} {
             lappend pin_offsets [expr {$fb_edge - $ref_edge}]
             # ngspice counts a source's current from its + node, the pump pin, into the source
             lappend charges [pump::integral $times $current $from $to]
-            if {$offset == 0} {
-                # the dummy node against VCTRL over the last cycle in lock (review T9)
-                set follower [expr {([pump::integral $times [wave::column $data v(xcp$k.vd)] $from $to] \
-                    - [pump::integral $times [wave::column $data v(vc$k)] $from $to]) / ($to - $from)}]
-                set follower_at($point) $follower
-            }
             if {$point eq "mid" && $offset == 0} {
                 set up_width [pump::pulse_width $times [wave::column $data v(up$k)] $level $from $to]
                 set dn_width [pump::pulse_width $times [wave::column $data v(dn$k)] $level $from $to]
@@ -473,16 +510,6 @@ if {$mode ne "trains"} {
     # end, beyond which it lies, and its follower error as measured. The bench ends there with exit 0,
     # so that signoff judges those rows on their figures and finds none for the later rows, which then
     # fail as unmeasured.
-    proc print_followers {} {
-        global points follower_at
-        set followers {}
-        foreach {point vctrl} $points {
-            set follower [expr {$follower_at($point) * 1e3}]
-            puts [format "follower_error_%s_mv = %.3f" $point $follower]
-            lappend followers $follower
-        }
-        puts [format "follower_error_mv = %.3f" [pump::worst $followers 1]]
-    }
     if {[llength $static_failures] > 0} {
         set errors {}
         foreach {point vctrl} $points {
@@ -502,7 +529,7 @@ if {$mode ne "trains"} {
         if {[llength $errors] > 0} {
             puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
         }
-        print_followers
+        print_followers $followers
         puts stderr "pump: no later run is made: [join $static_failures "; "]"
         puts [format "cpu_s = %.1f" [cpu_seconds]]
         exit 0
@@ -516,12 +543,12 @@ if {$mode ne "trains"} {
         lappend errors $static
     }
     puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
-    print_followers
+    print_followers $followers
     puts [format "reset_delay_ps = %.1f" [expr {$reset_delay * 1e12}]]
 
     # A mismatch sample is judged on its static phase error and its follower error alone, so it
-    # stops here, and so does the follower mode; the spur is read at the corners.
-    if {$sample || $mode eq "follower"} {
+    # stops here; the spur is read at the corners.
+    if {$sample} {
         puts [format "cpu_s = %.1f" [cpu_seconds]]
         exit 0
     }
@@ -673,8 +700,8 @@ if {$mode eq "trains"} {
     # at the detector pins is fitted by the loop and model benches' procedure, for the first and the
     # tenth cycle of each train, and over all ten cycles of the held run (review T1, U3).
     proc train_offsets {} {
-        global train_hold train_settle train_cycles train_offset
-        set offsets [lrepeat [expr {$train_hold + $train_settle}] 0.0]
+        global train_warm train_hold train_free train_settle train_cycles train_offset
+        set offsets [lrepeat [expr {$train_warm + $train_hold + $train_free}] 0.0]
         lappend offsets {*}[lrepeat $train_cycles $train_offset] {*}[lrepeat $train_settle 0.0] \
             {*}[lrepeat $train_cycles [expr {-$train_offset}]] 0.0 0.0
         return $offsets
@@ -682,53 +709,87 @@ if {$mode eq "trains"} {
     # the held runs take the trains' own schedule: with six settling cycles and four-cycle trains the
     # held charge at tt moved 4 to 10%, as the rails had not settled
     set train_schedule [train_offsets]
-    set lead_from [expr {$train_hold + $train_settle}]
+    set lead_from [expr {$train_warm + $train_hold + $train_free}]
     set lag_from [expr {$lead_from + $train_cycles + $train_settle}]
     set rail_vectors {}
     foreach device {xmgp2 xmgn2} model {nfet_01v8_lvt pfet_01v8_lvt} {
         lappend rail_vectors [device_vector xcp1 $device $model id]
     }
+
+    # OSCILLATOR WORKING POINT
+    # The train runs' oscillators start at the working point of one at V_mid after 40 ns from the DC
+    # start, as the vco bench's end points do (vco::start_ic).
+    set start_vectors [lmap node $vco::start_nodes {string cat v( $node )}]
+    set file [file join $folder preset.txt]
+    set text "oscillator preset at V_mid\n[supplies][band_sources][list .include $vco_deck]\n"
+    append text "[oscillator_load {} vcpreset]vvcpreset vcpreset 0 [dict get $points mid]\n"
+    append text ".ic [join [oscillator_ics {}]]\n"
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(tp) v(tn) [join $start_vectors]\n"
+    append text "tran 1p $preset_stop 0 $fit_step\nlet vd = v(tp) - v(tn)\nwrdata $file vd [join $start_vectors]\n.endc\n.end\n"
+    run_deck preset $text
+    if {[catch {vco::read_start $file [expr {$preset_stop - $preset_span}] $preset_stop} oscillator_start]} {
+        fail "preset: $oscillator_start"
+    }
+
+    # WARM-UP
+    # The cycles before the oscillators start are solved at the settling step with every VCTRL held
+    # as in the held runs, and each code's train run starts from their last state. The held run goes
+    # on at the settling step up to the two settled cycles before the lead. A tank cannot be started
+    # again from node voltages, since its coils' currents are not in the state, so each train run
+    # solves every cycle after its oscillators start at the fits' step.
+    set held_copies ""
+    set train_copies ""
+    set held_saved {}
+    set oscillator_card ""
+    set k 0
+    foreach {point level} $points {
+        set copy [front $k]
+        append copy "rfbsrc$k fbsrc fbin$k 50\nxfbbuf$k vdd 0 fbin$k fb$k refbuf\n"
+        append copy "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
+        append copy "xcp$k vdd 0 up$k upb$k dn$k dnb$k en [trim_nets c] iu$k out$k cp\nvm$k out$k vc$k 0\nxlpf$k vc$k 0 lpf\n"
+        append held_copies $copy "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
+        append train_copies $copy [oscillator_load $k vc$k] \
+            [release_hold hold$k vc$k $level [expr {$start + $train_hold * $period}]]
+        append oscillator_card [vco::start_ic $oscillator_start $k]
+        lappend held_saved i(vm$k) v(ref$k) v(fb$k) v(vc$k) v(xcp$k.vd)
+        incr k
+    }
+    set train_saved $held_saved
+    lappend held_saved v(xcp1.vcbp) v(xcp1.vcbn) {*}$rail_vectors
+    set held_first [expr {$lead_from - 2}]
+    dict set read_from train $train_warm
+    dict set read_from held $held_first
+    foreach code $train_codes {
+        set held_run [dict create title "pump held run at code $code" deck "[supplies][trim_sources $code c]" \
+            ref [pulse_wave $start] copies $held_copies saved $held_saved start $start period $period delay 0.0 \
+            edge $edge vdd $vdd fine_step $fit_step settle_step $settle_step]
+        set card ".ic [join [concat [idle_detector 0] [idle_detector 1] [idle_detector 2]]]\n"
+        set warm [schedule_part warm_code$code [lrange $train_schedule 0 [expr {$train_warm - 1}]] $card 0 $held_run]
+        set held_state [schedule_part start_code$code [lrange $train_schedule $train_warm [expr {$held_first - 1}]] \
+            [pump::ic_card $warm] 0 $held_run]
+        dict set cards held $code [pump::ic_card $held_state]
+        # the hold source's node is the held deck's alone
+        set nodes [dict filter [dict get $warm nodes] script {node value} {expr {![string match hold* $node]}}]
+        dict set cards train $code [pump::ic_card [dict replace $warm nodes $nodes]]
+        dict set decks held $code $held_run
+        dict set decks train $code [dict replace $held_run title "pump train run at code $code" \
+            deck "[supplies][trim_sources $code c][band_sources][list .include $vco_deck]\n" \
+            copies $train_copies saved $train_saved]
+    }
+
+    # Each read part ends a quarter period after the REF edge that follows the lag, which the VD walk
+    # reads; the fits read no later cycle.
     foreach code $train_codes {
         foreach run {train held} {
-            set pwl "0 0"
-            set n 0
-            foreach offset $train_schedule {
-                set rise [expr {$start + $n * $period + $offset}]
-                set fall [expr {$rise + $period / 2}]
-                append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
-                incr n
-            }
-            set stop [expr {$start + [llength $train_schedule] * $period}]
-            set release [expr {$start + $train_hold * $period}]
-            set text "pump $run runs at code $code\n[supplies][trim_sources $code c]"
+            set first [dict get $read_from $run]
+            set stop [expr {$start + ($lag_from + $train_cycles - $first) * $period + $period / 4}]
+            set card [dict get $cards $run $code]
             if {$run eq "train"} {
-                append text "[band_sources][list .include $vco_deck]\n"
+                append card $oscillator_card
             }
-            append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 PWL($pwl)\n"
-            set saved {}
-            set ics {}
-            set k 0
-            foreach {point level} $points {
-                append text [front $k]
-                append text "rfbsrc$k fbsrc fbin$k 50\nxfbbuf$k vdd 0 fbin$k fb$k refbuf\n"
-                append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
-                append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k en [trim_nets c] iu$k out$k cp\nvm$k out$k vc$k 0\nxlpf$k vc$k 0 lpf\n"
-                if {$run eq "train"} {
-                    append text [oscillator_load $k vc$k]
-                    append text [release_hold hold$k vc$k $level $release]
-                    lappend ics "v(vc$k)=$level" "v(xlpf$k.zero)=$level" {*}[oscillator_ics $k]
-                } else {
-                    append text "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
-                }
-                lappend ics {*}[idle_detector $k]
-                lappend saved i(vm$k) v(ref$k) v(fb$k) v(vc$k) v(xcp$k.vd)
-                incr k
-            }
-            if {$run eq "held"} {
-                lappend saved v(xcp1.vcbp) v(xcp1.vcbn)
-            }
-            append text ".ic [join $ics]\n"
-            start_transient ${run}_code$code $text "1p $stop 0 $fit_step" [concat $saved [expr {$run eq "held" ? $rail_vectors : {}}]]
+            set part [dict get $decks $run $code]
+            start_transient ${run}_code$code [part_deck ${run}_code$code [lrange $train_schedule $first end] $card $part] \
+                "1p $stop 0 $fit_step" [dict get $part saved]
         }
     }
 }
@@ -829,6 +890,8 @@ if {$mode eq "trains"} {
         foreach run {held train} {
             set data [finish_transient ${run}_code$code]
             set times [wave::column $data time]
+            # the read part's time starts at its first cycle
+            set origin [expr {$start - [dict get $read_from $run] * $period}]
             set level [expr {$vdd / 2}]
             set k 0
             foreach {point vctrl} $points {
@@ -838,8 +901,8 @@ if {$mode eq "trains"} {
                 set errors {}
                 set charges {}
                 if {[catch {
-                    set cycles [loop::pump_cycles $times $current $ref_edges $fb_edges $start $period $train_hold \
-                        [expr {[llength $train_schedule] - 2}]]
+                    set cycles [loop::pump_cycles $times $current $ref_edges $fb_edges $origin $period \
+                        [expr {$lead_from - 2}] [expr {$lag_from + $train_cycles - 1}]]
                     dict for {n cycle} $cycles {
                         dict set errors $n [dict get $cycle error]
                         dict set charges $n [dict get $cycle charge]
@@ -877,7 +940,7 @@ if {$mode eq "trains"} {
                 if {$run eq "train"} {
                     # the dummy node against VCTRL just before the first REF edge after each train
                     foreach {name n} [list lead [expr {$lead_from + $train_cycles}] lag [expr {$lag_from + $train_cycles}]] {
-                        set at [expr {[loop::earliest_from $ref_edges [expr {$start + $n * $period}]] - 0.1e-9}]
+                        set at [expr {[loop::earliest_from $ref_edges [expr {$origin + $n * $period}]] - 0.1e-9}]
                         set walk [expr {[loop::value_at $times [wave::column $data v(xcp$k.vd)] $at] - [loop::value_at $times [wave::column $data v(vc$k)] $at]}]
                         puts [format "train_vd_walk_%s_%s_code%d_mv = %.2f" $name $point $code [expr {$walk * 1e3}]]
                     }
@@ -886,7 +949,7 @@ if {$mode eq "trains"} {
             }
             if {$run eq "held"} {
                 # the rails of the mid-window copy over the last ten cycles, drivers switching
-                set to [expr {$start + ([llength $train_schedule] - 2) * $period}]
+                set to [expr {$origin + ($lag_from + $train_cycles) * $period}]
                 set from [expr {$to - 10 * $period}]
                 foreach rail {vcbp vcbn} {
                     set values [wave::column $data v(xcp1.$rail)]

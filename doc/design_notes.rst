@@ -383,6 +383,62 @@ Detector, pump and filter
   tt the follower error reads 787.6 mV against 3 (copy of the project with the fault's patch, follower
   bench, signoff sim, 2026-12-24). The sample row still reads the pump bench's samples, and a CI runs
   the delay and charge runs twice at each corner, once in each bench.
+- The follower mode now stops after the charge run's read at offset 0, the cycle its figure comes from,
+  so it skips the last settling part and the +40 ps read and prints the follower figures alone. The
+  follower bench read 1.005, 2.075 and 1.555 mV at tt, ss and ff as before, at 59.2, 55.2 and 72.5
+  CPU-s, against 73.7 CPU-s at tt for the bench before on the same day (signoff sim, schematic,
+  2026-12-25, on a machine shared with other runs). With the planted fault at tt it read 787.57 mV in
+  61.3 CPU-s (copy of the project with the fault's patch). The pump bench at tt, whose charge run is
+  the same procedure with its inputs in a dict, read the spur, the static errors and all 16 samples
+  as in the CI of f99491e (-68.7 dBc, 7.82 ps, 3.67 to 24.42 ps and 4.263 to 23.216 mV), at 334.4
+  CPU-s and 65 to 89 CPU-s a sample with eight samples at once (signoff sim, 2026-12-25). The pump and
+  follower benches still both run the delay run and the charge run up to offset 0 at each corner. The
+  pump bench needs them for the static error and the ripple run's FB timing, the follower row reads
+  a figure of its own bench, and benches share no results.
+- **Trains, attempt 1** (adopted). The train and held runs solved every cycle at the 5 ps step, and
+  each oscillator started from a DC kick while VCTRL was held for 6 cycles. From that start the
+  oscillator's VCTRL took 31 to 60 fC a cycle over its first three cycles and still -7 to -13 fC a
+  cycle at 21 to 33 ns, where the trains began. From the working point of a 40 ns preset at V_mid
+  (vco::start_ic) it took 19 to 31 fC in its first cycle, 6 to 12 fC in its second and within 4.7 fC
+  after that (three oscillators on ideal sources, scratch decks at tt, 2026-12-25). The bench now runs
+  the first 6 cycles at the settling step with VCTRL held, as in the held runs, and each train run
+  starts from that state with its oscillators at the preset's working point, held for 2 cycles and
+  free for 3 before the lead. The held run goes on at the settling step up to the two settled cycles
+  before the lead. Every cycle from the oscillators' start keeps the 5 ps step, since a tank cannot be
+  started again from node voltages, and each run stops a quarter period after the REF edge that
+  follows the lag. The 5 ps span fell from 152 to 121 ns in the train runs and to 109 ns in the held
+  runs. The middle settle keeps its 5 cycles: in the held run at 0.4 V, code 8, the zero-offset charge
+  read 2.8 and 3.8 fC before the lead and 5.2, 6.1, 5.0, 5.8 and 4.7 fC after it.
+
+  The rows moved from 16.02 to 21.34% (first against tenth) and from 32.67 to 33.09% (against held) at
+  tt (trains bench, signoff sim, 2026-12-25, against the CI of f99491e). The bench took 1,940 CPU-s
+  (train runs 698 and 674, held runs 252 and 240, preset and warm-up 66) on a machine shared with other
+  runs, so that figure cannot be set against the CI's 4,812. The old code 8 train deck, run again by
+  hand, read the CI's 16.02%. Its charges per unit error at code 8 against the new ones (uA, up and
+  down):
+
+  ========  ===============================  ===============================
+  Point     pin charge, q1 and q10           returned charge, q1 and q10
+  ========  ===============================  ===============================
+  0.4 V     304.0/344.6, 362.0/333.0 before  335.3/381.1, 357.0/336.9 before
+            276.6/379.3, 351.6/357.2 after   331.6/385.8, 359.5/337.1 after
+  V_mid     321.5/363.6, 348.5/384.0 before  350.8/402.8, 359.2/396.2 before
+            317.0/366.9, 361.6/401.3 after   350.7/403.3, 360.6/397.3 after
+  1.4 V     279.2/337.1, 273.9/389.9 before  319.5/387.2, 277.0/398.0 before
+            291.5/352.1, 264.9/412.4 after   325.9/387.5, 270.9/398.4 after
+  ========  ===============================  ===============================
+
+  The old held decks were not run again, and the code 8 held current up at 1.4 V read 365.8 against
+  365.7 uA in the bench of 2026-12-24. VCTRL carries 42 to 46 mV peak to
+  peak of the tank's ripple in the train runs, and the pump's 175 fF on the pin takes C times that
+  ripple's change between the ends of each cycle's window, up to about 8 fC of a 90 fC cycle,
+  depending on the tank's phase at those ends. A new start moves that phase, so single-cycle pin
+  charges moved by up to 10%, while the returned charges, which take that term back, moved by at most
+  2.2% (at 1.4 V, where the lead train leaves the window). At ss the bench read 27.77 and 32.77% over
+  both codes, the first time code 15 was read there, and 12.5 and 22.9% at code 8 against 19.3 and
+  28.0% before, in 1,440 CPU-s (signoff sim, 2026-12-25). ff was not run. The trains stay above the 1,500 CPU-s a
+  corner aimed for, because the 20 train cycles and the 4 settled ones must be solved at the fits'
+  step on three pump copies, with every cycle after the oscillators' start in the same run.
 - **Ripple run, attempt 1** (not adopted). The front, detector and pump of each copy started from
   their state after the charge run's cycle at offset 0 (a .ic card of those instances' nodes, at the
   reset code where the ripple runs at the spur code), VCTRL was held for 3 cycles in place of 5, and

@@ -92,8 +92,9 @@ proc vco::read_start {file from to} {
 # .ic lines that start the tank and the amplitude loop near the working point in start. The
 # tank's nodes sit about the common-mode tap, a swing over Q apart: the coil's series resistance
 # then carries a current that rings up to about the preset's swing, where the 0.2 V of the DC
-# start gave 1.5 to 1.8 V and a long wind-down of the loop.
-proc vco::start_ic {start} {
+# start gave 1.5 to 1.8 V and a long wind-down of the loop. A suffix names a copy's tank nodes
+# and oscillator instance (tp2, tn2 and xvco2 for suffix 2).
+proc vco::start_ic {start {suffix ""}} {
     variable start_nodes
     variable coil_q
     foreach key [list swing {*}$start_nodes] {
@@ -110,9 +111,10 @@ proc vco::start_ic {start} {
     }
     set centre [dict get $start xvco.xswing.vcm]
     set kick [expr {$swing / $coil_q}]
-    set text [format ".ic v(tp)=%.4f v(tn)=%.4f\n.ic" [expr {$centre + $kick / 2}] [expr {$centre - $kick / 2}]]
+    set text [format ".ic v(tp%s)=%.4f v(tn%s)=%.4f\n.ic" $suffix [expr {$centre + $kick / 2}] $suffix [expr {$centre - $kick / 2}]]
     foreach node $start_nodes {
-        append text [format " v(%s)=%.4f" $node [dict get $start $node]]
+        regsub {^xvco\.} $node "xvco$suffix." name
+        append text [format " v(%s)=%.4f" $name [dict get $start $node]]
     }
     return "$text\n"
 }

@@ -329,6 +329,12 @@ test vco-start-2 {the tank sits about the tap, a tenth of the swing apart, tp ab
     list $tp $tn [regexp {v\(xvco.xswing.vz\)=1.1000 } $text] [regexp {v\(xvco.it\)=0.7000\s*$} $text]
 } -result {1.1800 1.1000 1 1}
 
+test vco-start-5 {a suffix names a copy's tank and oscillator nodes} -body {
+    set text [vco::start_ic [vco::read_start [vco_start_record] 5e-9 10e-9] 2]
+    list [regexp {v\(tp2\)=1.1800 v\(tn2\)=1.1000} $text] [regexp {v\(xvco2.xswing.vz\)=1.1000 } $text] \
+        [regexp {v\(xvco2.it\)=0.7000\s*$} $text] [regexp {v\(xvco\.|v\(tp\)} $text]
+} -result {1 1 1 0}
+
 test vco-start-3 {a record without a start node fails} -body {
     vco::read_start [vco_start_record {time vd v(xvco.xswing.vz) v(xvco.xswing.vdet) v(xvco.xswing.rs) v(xvco.xswing.vcm) \
         v(xvco.xswing.vint)}] 0 10e-9
