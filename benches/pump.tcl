@@ -404,26 +404,6 @@ if {$mode ne "trains"} {
         lappend reads [expr {[llength $schedule] - 1}]
     }
 
-    set copies ""
-    set saved {}
-    set k 0
-    foreach {point level} $points {
-        append copies [front $k]
-        append copies "rfbsrc$k fbsrc fb$k $source_ohm\n"
-        append copies "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
-        append copies "xcp$k vdd 0 up$k upb$k dn$k dnb$k en t3 t2 t1 t0 iu$k out$k cp\n"
-        # a 0 V source between the pump pin and VCTRL reads the pump current alone
-        append copies "vm$k out$k vc$k 0\n"
-        append copies "xlpf$k vc$k 0 lpf\n"
-        append copies "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
-        lappend saved i(vm$k) v(ref$k) v(fb$k) v(up$k) v(dn$k) v(vc$k) v(xcp$k.vd)
-        incr k
-    }
-
-    set charge [dict create title "pump charge against REF-FB offset" deck [supplies] \
-        ref [pulse_wave $start] copies $copies saved $saved start $start period $period delay $ref_delay \
-        edge $edge vdd $vdd fine_step $load_step settle_step $settle_step]
-    set card ".ic [join [concat [idle_detector 0] [idle_detector 1] [idle_detector 2]]]\n"
     # the follower mode reads the cycle in lock at offset 0 alone, so it stops after that read
     set lock_read [lsearch -exact $offsets 0]
     if {$lock_read < 0} {
@@ -432,29 +412,50 @@ if {$mode ne "trains"} {
     if {$mode eq "follower"} {
         set reads [lrange $reads 0 $lock_read]
     }
-    set first 0
-    set part 0
+
+    # Each point's copy runs its parts in decks of its own, as the trains do, and read_data holds
+    # each copy's list of reads.
     set read_data {}
-    foreach read $reads {
-        if {$read > $first} {
-            set card [pump::ic_card [schedule_part settle$part [lrange $schedule $first [expr {$read - 1}]] $card 0 $charge]]
+    set k 0
+    foreach {point level} $points {
+        set copy [front $k]
+        append copy "rfbsrc$k fbsrc fb$k $source_ohm\n"
+        append copy "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
+        append copy "xcp$k vdd 0 up$k upb$k dn$k dnb$k en t3 t2 t1 t0 iu$k out$k cp\n"
+        # a 0 V source between the pump pin and VCTRL reads the pump current alone
+        append copy "vm$k out$k vc$k 0\n"
+        append copy "xlpf$k vc$k 0 lpf\n"
+        append copy "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
+        set charge [dict create title "pump charge against REF-FB offset" deck [supplies] \
+            ref [pulse_wave $start] copies $copy saved [list i(vm$k) v(ref$k) v(fb$k) v(up$k) v(dn$k) v(vc$k) v(xcp$k.vd)] \
+            start $start period $period delay $ref_delay edge $edge vdd $vdd fine_step $load_step settle_step $settle_step]
+        set card ".ic [join [idle_detector $k]]\n"
+        set first 0
+        set part 0
+        set copy_reads {}
+        foreach read $reads {
+            if {$read > $first} {
+                set card [pump::ic_card [schedule_part settle${part}_$k [lrange $schedule $first [expr {$read - 1}]] $card 0 $charge]]
+            }
+            set state [schedule_part charge${part}_$k [list [lindex $schedule $read]] $card 1 $charge]
+            set card [pump::ic_card $state]
+            lappend copy_reads [read_transient charge${part}_$k]
+            set first [expr {$read + 1}]
+            incr part
         }
-        set state [schedule_part charge$part [list [lindex $schedule $read]] $card 1 $charge]
-        set card [pump::ic_card $state]
-        lappend read_data [read_transient charge$part]
-        set first [expr {$read + 1}]
-        incr part
+        lappend read_data $copy_reads
+        incr k
     }
 
     # FOLLOWER ERROR
     # the dummy node against VCTRL over the last cycle in lock (review T9)
-    set data [lindex $read_data $lock_read]
-    set times [wave::column $data time]
     set from [expr {$start - $period / 4}]
     set to [expr {$from + $period}]
     set followers {}
     set k 0
     foreach {point vctrl} $points {
+        set data [lindex $read_data $k $lock_read]
+        set times [wave::column $data time]
         dict set followers $point [expr {([pump::integral $times [wave::column $data v(xcp$k.vd)] $from $to] \
             - [pump::integral $times [wave::column $data v(vc$k)] $from $to]) / ($to - $from)}]
         incr k
@@ -472,7 +473,7 @@ if {$mode ne "trains"} {
     foreach {point vctrl} $points {
         set pin_offsets {}
         set charges {}
-        foreach offset $offsets data $read_data {
+        foreach offset $offsets data [lindex $read_data $k] {
             set times [wave::column $data time]
             set current [wave::column $data i(vm$k)]
             set from [expr {$start - $period / 4}]
@@ -737,59 +738,57 @@ if {$mode eq "trains"} {
     # on at the settling step up to the two settled cycles before the lead. A tank cannot be started
     # again from node voltages, since its coils' currents are not in the state, so each train run
     # solves every cycle after its oscillators start at the fits' step.
-    set held_copies ""
-    set train_copies ""
-    set held_saved {}
-    set oscillator_card ""
+    # Each point's copy runs in a deck of its own. Three copies in one deck took 2.6 times the CPU time
+    # of three decks of one, for the same time points and a pump current within 3 uA (13 ns of the code
+    # 8 train run at tt, scratch, 2026-12-25).
+    set held_first [expr {$lead_from - 2}]
+    dict set read_from train $train_warm
+    dict set read_from held $held_first
     set k 0
     foreach {point level} $points {
         set copy [front $k]
         append copy "rfbsrc$k fbsrc fbin$k 50\nxfbbuf$k vdd 0 fbin$k fb$k refbuf\n"
         append copy "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
         append copy "xcp$k vdd 0 up$k upb$k dn$k dnb$k en [trim_nets c] iu$k out$k cp\nvm$k out$k vc$k 0\nxlpf$k vc$k 0 lpf\n"
-        append held_copies $copy "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
-        append train_copies $copy [oscillator_load $k vc$k] \
-            [release_hold hold$k vc$k $level [expr {$start + $train_hold * $period}]]
-        append oscillator_card [vco::start_ic $oscillator_start $k]
-        lappend held_saved i(vm$k) v(ref$k) v(fb$k) v(vc$k) v(xcp$k.vd)
+        set train_copy "$copy[oscillator_load $k vc$k][release_hold hold$k vc$k $level [expr {$start + $train_hold * $period}]]"
+        append copy "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
+        set saved [list i(vm$k) v(ref$k) v(fb$k) v(vc$k) v(xcp$k.vd)]
+        set held_saved $saved
+        if {$k == 1} {
+            lappend held_saved v(xcp1.vcbp) v(xcp1.vcbn) {*}$rail_vectors
+        }
+        foreach code $train_codes {
+            set held_run [dict create title "pump held run at code $code" deck "[supplies][trim_sources $code c]" \
+                ref [pulse_wave $start] copies $copy saved $held_saved start $start period $period delay 0.0 \
+                edge $edge vdd $vdd fine_step $fit_step settle_step $settle_step]
+            set card ".ic [join [idle_detector $k]]\n"
+            set warm [schedule_part warm_code${code}_$k [lrange $train_schedule 0 [expr {$train_warm - 1}]] $card 0 $held_run]
+            set held_state [schedule_part start_code${code}_$k [lrange $train_schedule $train_warm [expr {$held_first - 1}]] \
+                [pump::ic_card $warm] 0 $held_run]
+            dict set cards held $code $k [pump::ic_card $held_state]
+            # the hold source's node is the held deck's alone
+            set nodes [dict filter [dict get $warm nodes] script {node value} {expr {![string match hold* $node]}}]
+            dict set cards train $code $k "[pump::ic_card [dict replace $warm nodes $nodes]][vco::start_ic $oscillator_start $k]"
+            dict set decks held $code $k $held_run
+            dict set decks train $code $k [dict replace $held_run title "pump train run at code $code" \
+                deck "[supplies][trim_sources $code c][band_sources][list .include $vco_deck]\n" \
+                copies $train_copy saved $saved]
+        }
         incr k
-    }
-    set train_saved $held_saved
-    lappend held_saved v(xcp1.vcbp) v(xcp1.vcbn) {*}$rail_vectors
-    set held_first [expr {$lead_from - 2}]
-    dict set read_from train $train_warm
-    dict set read_from held $held_first
-    foreach code $train_codes {
-        set held_run [dict create title "pump held run at code $code" deck "[supplies][trim_sources $code c]" \
-            ref [pulse_wave $start] copies $held_copies saved $held_saved start $start period $period delay 0.0 \
-            edge $edge vdd $vdd fine_step $fit_step settle_step $settle_step]
-        set card ".ic [join [concat [idle_detector 0] [idle_detector 1] [idle_detector 2]]]\n"
-        set warm [schedule_part warm_code$code [lrange $train_schedule 0 [expr {$train_warm - 1}]] $card 0 $held_run]
-        set held_state [schedule_part start_code$code [lrange $train_schedule $train_warm [expr {$held_first - 1}]] \
-            [pump::ic_card $warm] 0 $held_run]
-        dict set cards held $code [pump::ic_card $held_state]
-        # the hold source's node is the held deck's alone
-        set nodes [dict filter [dict get $warm nodes] script {node value} {expr {![string match hold* $node]}}]
-        dict set cards train $code [pump::ic_card [dict replace $warm nodes $nodes]]
-        dict set decks held $code $held_run
-        dict set decks train $code [dict replace $held_run title "pump train run at code $code" \
-            deck "[supplies][trim_sources $code c][band_sources][list .include $vco_deck]\n" \
-            copies $train_copies saved $train_saved]
     }
 
     # Each read part ends a quarter period after the REF edge that follows the lag, which the VD walk
     # reads; the fits read no later cycle.
-    foreach code $train_codes {
-        foreach run {train held} {
-            set first [dict get $read_from $run]
-            set stop [expr {$start + ($lag_from + $train_cycles - $first) * $period + $period / 4}]
-            set card [dict get $cards $run $code]
-            if {$run eq "train"} {
-                append card $oscillator_card
+    foreach run {train held} {
+        set first [dict get $read_from $run]
+        set stop [expr {$start + ($lag_from + $train_cycles - $first) * $period + $period / 4}]
+        foreach code $train_codes {
+            for {set k 0} {$k < [llength $points] / 2} {incr k} {
+                set name ${run}_code${code}_$k
+                set part [dict get $decks $run $code $k]
+                start_transient $name [part_deck $name [lrange $train_schedule $first end] [dict get $cards $run $code $k] $part] \
+                    "1p $stop 0 $fit_step" [dict get $part saved]
             }
-            set part [dict get $decks $run $code]
-            start_transient ${run}_code$code [part_deck ${run}_code$code [lrange $train_schedule $first end] $card $part] \
-                "1p $stop 0 $fit_step" [dict get $part saved]
         }
     }
 }
@@ -837,12 +836,11 @@ if {$mode in {rows crossing}} {
     # point while the oscillators start, then released for lock_cycles.
     set stop [expr {$start + ($ripple_hold + $lock_cycles) * $period}]
     set release [expr {$start + $ripple_hold * $period}]
-    set text "pump ripple in lock\n[supplies][trim_sources $spur_code s][band_sources][list .include $vco_deck]\n"
-    append text "vref refsrc 0 [pulse_wave $start]\n"
-    set ics {}
-    set saved {}
+    # Each copy runs in a deck of its own, as the trains do.
     set k 0
     foreach {point vctrl} $points {
+        set text "pump ripple in lock, $point\n[supplies][trim_sources $spur_code s][band_sources][list .include $vco_deck]\n"
+        append text "vref refsrc 0 [pulse_wave $start]\n"
         set delay [expr {$start + [dict get $results $point drive]}]
         append text [front $k]
         append text "vfb$k fbsrc$k 0 [pulse_wave $delay]\nrfbsrc$k fbsrc$k fb$k $source_ohm\n"
@@ -851,34 +849,32 @@ if {$mode in {rows crossing}} {
         append text "xlpf$k vc$k 0 lpf\n"
         append text [oscillator_load $k vc$k]
         append text [release_hold hold$k vc$k $vctrl $release]
-        lappend ics "v(vc$k)=$vctrl" "v(xlpf$k.zero)=$vctrl" {*}[idle_detector $k] {*}[oscillator_ics $k]
-        lappend saved v(vc$k)
+        set ics [list "v(vc$k)=$vctrl" "v(xlpf$k.zero)=$vctrl" {*}[idle_detector $k] {*}[oscillator_ics $k]]
+        append text ".ic [join $ics]\n"
+        start_transient ripple_$k $text "1p $stop 0 $load_step" [list v(vc$k)]
         incr k
     }
-    append text ".ic [join $ics]\n"
-    start_transient ripple $text "1p $stop 0 $load_step" $saved
 
     # OSCILLATOR GAIN
-    # Each oscillator runs gain_stop from an ideal control voltage at the fits' step, and its frequency
-    # is read once it has settled, from gain_from (review L5; a 10 ns run had read 10 MHz/V).
-    set text "oscillator gain at the three control voltages\n[supplies][list .include $vco_deck]\n[band_sources]"
-    set saved {}
+    # Each oscillator runs gain_stop in a deck of its own from an ideal control voltage at the fits'
+    # step, and its frequency is read once it has settled, from gain_from (review L5; a 10 ns run had
+    # read 10 MHz/V).
     set copy 0
     foreach {point vctrl} $points {
         set low [expr {$point eq "high" ? $vctrl - 2 * $gain_step : $vctrl - ($point eq "mid" ? $gain_step : 0)}]
         set high [expr {$low + 2 * $gain_step}]
         foreach v [list $low $high] {
+            set text "oscillator gain at $v V\n[supplies][list .include $vco_deck]\n[band_sources]"
             append text "vvc$copy vc$copy 0 $v\n"
             append text [bias_block $copy iucp$copy ib$copy]
             append text "riucp$copy iucp$copy 0 20k\n"
             append text "ikick$copy 0 tp$copy PULSE(0 200u 0 10p 10p 100p 1)\n"
             append text "xvco$copy vdd 0 tp$copy tn$copy vc$copy b3 b2 b1 b0 ib$copy vco\n"
-            lappend saved v(tp$copy) v(tn$copy)
+            start_transient gain_$copy $text "1p $gain_stop 0 $gain_max_step" [list v(tp$copy) v(tn$copy)]
             incr copy
         }
         dict set results $point span [list $low $high]
     }
-    start_transient gain $text "1p $gain_stop 0 $gain_max_step" $saved
 }
 
 # The crossing mode reads the static error, the follower and the spur alone, as the cold
@@ -888,13 +884,13 @@ if {$mode eq "trains"} {
     set train_figures {}
     foreach code $train_codes {
         foreach run {held train} {
-            set data [finish_transient ${run}_code$code]
-            set times [wave::column $data time]
             # the read part's time starts at its first cycle
             set origin [expr {$start - [dict get $read_from $run] * $period}]
             set level [expr {$vdd / 2}]
             set k 0
             foreach {point vctrl} $points {
+                set data [finish_transient ${run}_code${code}_$k]
+                set times [wave::column $data time]
                 set current [wave::column $data i(vm$k)]
                 set ref_edges [wave::crossings $times [wave::column $data v(ref$k)] $level rise]
                 set fb_edges [wave::crossings $times [wave::column $data v(fb$k)] $level rise]
@@ -949,6 +945,8 @@ if {$mode eq "trains"} {
             }
             if {$run eq "held"} {
                 # the rails of the mid-window copy over the last ten cycles, drivers switching
+                set data [finish_transient held_code${code}_1]
+                set times [wave::column $data time]
                 set to [expr {$origin + ($lag_from + $train_cycles) * $period}]
                 set from [expr {$to - 10 * $period}]
                 foreach rail {vcbp vcbn} {
@@ -1025,11 +1023,11 @@ if {$mode eq "steps"} {
 
 if {$mode in {rows crossing}} {
     # RIPPLE IN LOCK
-    set data [finish_transient ripple]
-    set times [wave::column $data time]
     set from [expr {$start + ($ripple_hold + $lock_cycles - $ripple_periods) * $period - $period / 4}]
     set k 0
     foreach {point vctrl} $points {
+        set data [finish_transient ripple_$k]
+        set times [wave::column $data time]
         set amplitude [pump::first_harmonic $times [wave::column $data v(vc$k)] $fref $from $ripple_periods]
         dict set results $point ripple $amplitude
         puts [format "ripple_%s_uv = %.1f" $point [expr {$amplitude * 1e6}]]
@@ -1040,13 +1038,13 @@ if {$mode in {rows crossing}} {
     puts [format "ripple_low_to_mid = %.2f" [expr {[dict get $results low ripple] / [dict get $results mid ripple]}]]
 
     # OSCILLATOR GAIN
-    set data [finish_transient gain]
-    set times [wave::column $data time]
     set spurs {}
     set copy 0
     foreach {point vctrl} $points {
         set frequencies {}
         foreach side {0 1} {
+            set data [finish_transient gain_$copy]
+            set times [wave::column $data time]
             set difference {}
             foreach p [wave::column $data v(tp$copy)] n [wave::column $data v(tn$copy)] {
                 lappend difference [expr {$p - $n}]

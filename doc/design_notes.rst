@@ -436,9 +436,17 @@ Detector, pump and filter
   charges moved by up to 10%, while the returned charges, which take that term back, moved by at most
   2.2% (at 1.4 V, where the lead train leaves the window). At ss the bench read 27.77 and 32.77% over
   both codes, the first time code 15 was read there, and 12.5 and 22.9% at code 8 against 19.3 and
-  28.0% before, in 1,440 CPU-s (signoff sim, 2026-12-25). ff was not run. The trains stay above the 1,500 CPU-s a
-  corner aimed for, because the 20 train cycles and the 4 settled ones must be solved at the fits'
-  step on three pump copies, with every cycle after the oscillators' start in the same run.
+  28.0% before, in 1,440 CPU-s (signoff sim, 2026-12-25). ff was not run.
+- **Trains, attempt 2** (adopted). Each point's copy runs in a deck of its own, for the warm-up
+  parts and the train and held runs alike. In 13 ns of the code 8 train run at tt, three copies in
+  one deck took 93.6 s against 12.0 s for the V_mid copy alone, with the same 2,647 time points and
+  about as many iterations (9,174 against 8,595). Nearly all of it is device load, 74.9 s against
+  9.0 s, so the load of a deck of three copies costs about 2.8 times that of three decks of one. The
+  lone copy's pump current stayed within 3.2 uA of the same copy's in the deck of three, and its
+  charge per cycle within 0.004 fC (scratch decks, 2026-12-25). The trains bench at tt then read
+  21.34 and 33.09% as in attempt 1, with every printed figure within its last digit, in 870 CPU-s
+  against 1,940 CPU-s 20 minutes before (train runs 88 to 97 CPU-s a copy, held runs 42 to 46,
+  preset and warm-up 32; signoff sim, 2026-12-25).
 - **Ripple run, attempt 1** (not adopted). The front, detector and pump of each copy started from
   their state after the charge run's cycle at offset 0 (a .ic card of those instances' nodes, at the
   reset code where the ripple runs at the spur code), VCTRL was held for 3 cycles in place of 5, and
