@@ -446,7 +446,40 @@ Detector, pump and filter
   charge per cycle within 0.004 fC (scratch decks, 2026-12-25). The trains bench at tt then read
   21.34 and 33.09% as in attempt 1, with every printed figure within its last digit, in 870 CPU-s
   against 1,940 CPU-s 20 minutes before (train runs 88 to 97 CPU-s a copy, held runs 42 to 46,
-  preset and warm-up 32; signoff sim, 2026-12-25).
+  preset and warm-up 32; signoff sim, 2026-12-25). At ss it read 27.77 and 32.78% in 997 CPU-s
+  against 27.77 and 32.77% in 1,440 CPU-s.
+- One copy a deck in the pump bench (adopted at the corners, after Trains, attempt 2). The charge
+  run's parts, the ripple run and the gain run now run each copy in a deck of its own. The charge
+  run's eight parts run copy after copy, 24 decks in all, and each of the six gain oscillators has its
+  own deck. A mismatch sample keeps its three copies in one deck, because a copy alone draws the same
+  mismatch as each other copy alone, so the three points of a sample would read one set of devices
+  where the sample rows have read three. With one copy a deck in the samples too, the 16 samples at
+  tt read 1.52 to 24.51 ps and 3.698 to 23.298 mV (3.67 to 24.42 ps and 4.263 to 23.216 mV before)
+  at 43 to 47 CPU-s a sample, and each sample's three static offsets followed the nominal pattern
+  (sample 5 read -3.93, -8.94 and -7.68 ps). Whether a sample should be one pump at three points is
+  left open. The figures before and after (pump bench, signoff sim, schematic, 2026-12-25; the same bench with
+  three copies a deck and the CI of f99491e before):
+
+  ======  ============================  ============================  ===============  ==========
+  Corner  static offsets (ps)           follower (mV)                 spur (dBc)       cpu_s
+  ======  ============================  ============================  ===============  ==========
+  tt      -3.22, -7.82, -6.65 to        1.005 to 1.014                -68.7 to -68.7   334 to 151
+          -3.22, -7.82, -6.67
+  ss      18.83, 14.28, 15.54 to        2.075 to 2.090                -69.1 to -69.1   877 to 155
+          18.85, 14.30, 15.53
+  ff      -6.09, -10.79, -9.62 to       1.555 to 1.560                -72.3 to -71.8   1011 to 185
+          -6.07, -10.77, -9.63
+  ======  ============================  ============================  ===============  ==========
+
+  The cpu_s before are the CI's at ss and ff and a run beside eight mismatch samples at tt, so only
+  the bench's own runs compare fairly: at tt the charge run took about 40 CPU-s against 60 with three
+  copies a deck, the ripple run 74 (three decks) and the gain run 33 (six decks). The ripple moved from
+  818.4, 934.7 and 881.4 uV to 833.5, 938.0 and 888.8 uV at tt, and the oscillator gains were
+  unchanged (128.7, 196.0 and 187.3 MHz/V). The charge and ripple runs take a 10 ps bound that
+  the error control can undercut, so a copy alone can take other steps than it took beside two
+  others, where the train and gain runs keep every point on their 5 ps bound. The follower bench
+  read 1.014, 2.090 and 1.560 mV at tt, ss and ff in 40.4, 40.3 and 47.1 CPU-s (157, 145 and 184 in
+  the CI of f99491e), and with the planted fault at tt 787.56 mV in 40.1 CPU-s.
 - **Ripple run, attempt 1** (not adopted). The front, detector and pump of each copy started from
   their state after the charge run's cycle at offset 0 (a .ic card of those instances' nodes, at the
   reset code where the ripple runs at the spur code), VCTRL was held for 3 cycles in place of 5, and

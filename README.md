@@ -67,7 +67,8 @@ the attempts made.
 
 The trim target is 2300, which puts 245 to 255 MHz on codes 6, 6 and 5 at tt, 9, 9 and 8 at ss and 6,
 5 and 5 at ff (model bench, sim), where a step is up to 8.6% of the current. The trains read at tt
-only in CI, since at about 73 CPU-minutes a corner they would carry CI past its budget. Lock time
+only in CI, where they took about 73 CPU-minutes a corner in the CI of f99491e; with one copy a deck
+they took 870 CPU-s at tt by signoff sim (2026-12-25), which no CI has run yet. Lock time
 from reset is not computed yet, and the vco_core layout, the logic's OpenROAD flow, a planted fault
 that moves a model row and the datasheet are not built yet.
 
