@@ -447,7 +447,8 @@ Detector, pump and filter
   21.34 and 33.09% as in attempt 1, with every printed figure within its last digit, in 870 CPU-s
   against 1,940 CPU-s 20 minutes before (train runs 88 to 97 CPU-s a copy, held runs 42 to 46,
   preset and warm-up 32; signoff sim, 2026-12-25). At ss it read 27.77 and 32.78% in 997 CPU-s
-  against 27.77 and 32.77% in 1,440 CPU-s.
+  against 27.77 and 32.77% in 1,440 CPU-s, and at ff, its first run there, 17.12 and 33.99% in 1,084
+  CPU-s.
 - One copy a deck in the pump bench (adopted at the corners, after Trains, attempt 2). The charge
   run's parts, the ripple run and the gain run now run each copy in a deck of its own. The charge
   run's eight parts run copy after copy, 24 decks in all, and each of the six gain oscillators has its

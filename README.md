@@ -46,8 +46,8 @@ the attempts made.
 | reference spur | <= -42 dBc | -68.7 dBc | -69.1 | -72.3 | pump bench, CI |
 | static phase error | <= 40 ps | 7.82 ps | 18.83 | 10.79 | pump bench, CI |
 | static phase error, 16 mismatch samples | <= 40 ps | 3.67 to 24.42 ps | | | pump bench, CI |
-| pump charge, first against tenth train cycle | <= 5% | 16.02% (open) | 19.3 at code 8 (sim, open) | not run | trains bench, CI at tt |
-| pump charge against the held train | <= 5% | 32.67% (open) | 28.0 at code 8 (sim, open) | not run | trains bench, CI at tt |
+| pump charge, first against tenth train cycle | <= 5% | 16.02% (open) | 27.77 (sim, open) | 17.12 (sim, open) | trains bench, CI at tt |
+| pump charge against the held train | <= 5% | 32.67% (open) | 32.78 (sim, open) | 33.99 (sim, open) | trains bench, CI at tt |
 | dummy-node standing error | <= 3 mV | 1.005 mV | 2.075 | 1.555 | follower bench, CI |
 | dummy-node standing error, 16 samples | <= 3 mV | 4.26 to 23.22 mV (open) | | | pump bench, CI |
 | output duty into 200 fF | 45 to 55% | 50.56 to 50.88% | 50.58 to 50.69 | 50.74 to 50.87 | buffer bench, CI |
