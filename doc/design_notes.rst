@@ -458,7 +458,8 @@ Detector, pump and filter
   tt read 1.52 to 24.51 ps and 3.698 to 23.298 mV (3.67 to 24.42 ps and 4.263 to 23.216 mV before)
   at 43 to 47 CPU-s a sample, and each sample's three static offsets followed the nominal pattern
   (sample 5 read -3.93, -8.94 and -7.68 ps). Whether a sample should be one pump at three points is
-  left open. The figures before and after (pump bench, signoff sim, schematic, 2026-12-25; the same bench with
+  left open. With the three copies in one deck again, samples 1 and 2 read 18.07 and 9.54 ps and
+  21.979 and 14.748 mV as before, at 58.5 and 71.5 CPU-s (signoff sim, 2026-12-25). The figures before and after (pump bench, signoff sim, schematic, 2026-12-25; the same bench with
   three copies a deck and the CI of f99491e before):
 
   ======  ============================  ============================  ===============  ==========
