@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib pump_measure.tcl]
 source [file join $root lib loop_measure.tcl]
+source [file join $root lib vco_decks.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_SEED} {
     if {![info exists ::env($name)]} {
@@ -48,13 +49,18 @@ set reset_code 7
 set spur_code 8
 set train_codes {8 15}
 set held_codes {6 7 8 9 10 11 12 13 14 15}
-# trains: VCTRL is held for train_hold cycles while the oscillator starts, then REF sits on FB for
-# train_settle cycles, FB lags REF by train_offset for train_cycles (lead), sits on it again
-# for train_settle cycles, and leads by as much (lag)
+# trains: the pumps switch with REF on FB and VCTRL held by a source for train_warm cycles, then
+# the oscillators start and VCTRL is held for train_hold cycles more and free for train_free, FB lags
+# REF by train_offset for train_cycles (lead), sits on it again for train_settle cycles, and leads by
+# as much (lag)
 set train_offset 250e-12
 set train_cycles 10
-set train_hold 6
+set train_warm 6
+set train_hold 2
+set train_free 3
 set train_settle 5
+set preset_stop 40e-9
+set preset_span 5e-9
 set hold_ohm 100
 # The held and train runs, whose charges fit the model's pump, take the 5 ps maximum step of the
 # loop and its fits. The charge run reads a time, the offset of zero net charge, and keeps 10 ps,
@@ -299,6 +305,73 @@ proc pulse_wave {delay} {
     return "PULSE(0 $vdd $delay $edge $edge $high $period)"
 }
 
+# FB's source for a schedule of offsets, one a cycle: each rise follows REF's at the source by the
+# path delay and that cycle's offset.
+proc fb_pwl {offsets part} {
+    foreach key {start period delay edge vdd} {
+        set $key [dict get $part $key]
+    }
+    set pwl "0 0"
+    set n 0
+    foreach offset $offsets {
+        set rise [expr {$start + $n * $period + $delay + $offset}]
+        set fall [expr {$rise + $period / 2}]
+        append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
+        incr n
+    }
+    return "PWL($pwl)"
+}
+
+# Each point's follower error in V, and the worst, in mV.
+proc print_followers {followers} {
+    set worst {}
+    dict for {point follower} $followers {
+        puts [format "follower_error_%s_mv = %.3f" $point [expr {$follower * 1e3}]]
+        lappend worst [expr {$follower * 1e3}]
+    }
+    puts [format "follower_error_mv = %.3f" [pump::worst $worst 1]]
+}
+
+# SCHEDULE PARTS
+# A run cut into parts, each from the .ic card of the state at the end of the part before. Every
+# part ends a whole number of periods in, 1 ns before a REF edge with REF and FB low, so the next
+# part's sources start at the same phase. The part dict holds title, deck (supplies and sources),
+# ref (REF's source), copies, saved, the FB timing of fb_pwl, fine_step and settle_step.
+proc part_deck {name cycles start_card part} {
+    set text "[dict get $part title], $name
+[dict get $part deck]"
+    append text "vref refsrc 0 [dict get $part ref]
+vfb fbsrc 0 [fb_pwl $cycles $part]
+"
+    append text "[dict get $part copies]$start_card"
+    return $text
+}
+
+# One part run at once, which returns its last state. A settling part is left to the integrator's
+# error control up to settle_step and keeps every vector of its last 0.2 ns only, since the copies'
+# nodes over a whole run take about a GB.
+proc schedule_part {name cycles start_card fine part} {
+    global folder
+    set stop [expr {[llength $cycles] * [dict get $part period]}]
+    set text [part_deck $name $cycles $start_card $part]
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset filetype=ascii\n"
+    if {$fine} {
+        append text "tran 1p $stop 0 [dict get $part fine_step]\nwrdata [file join $folder $name.txt] [join [dict get $part saved]]\n"
+    } else {
+        append text "tran 10p $stop [expr {$stop - 0.2e-9}] [dict get $part settle_step]\n"
+    }
+    append text "write [file join $folder $name.raw]\n.endc\n.end\n"
+    run_deck $name $text
+    if {[catch {pump::final_state [file join $folder $name.raw]} state]} {
+        fail "$name: $state"
+    }
+    file delete [file join $folder $name.raw]
+    if {abs([dict get $state time] - $stop) > 1e-12} {
+        fail "$name: the run ended at [dict get $state time] s, not $stop s"
+    }
+    return $state
+}
+
 # The trains run their own schedule, with REF and FB each through refbuf, so they need neither
 # the REF path delay nor the static offsets.
 if {$mode ne "trains"} {
@@ -331,70 +404,78 @@ if {$mode ne "trains"} {
         lappend reads [expr {[llength $schedule] - 1}]
     }
 
-    set copies ""
-    set saved {}
-    set k 0
-    foreach {point level} $points {
-        append copies [front $k]
-        append copies "rfbsrc$k fbsrc fb$k $source_ohm\n"
-        append copies "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
-        append copies "xcp$k vdd 0 up$k upb$k dn$k dnb$k en t3 t2 t1 t0 iu$k out$k cp\n"
-        # a 0 V source between the pump pin and VCTRL reads the pump current alone
-        append copies "vm$k out$k vc$k 0\n"
-        append copies "xlpf$k vc$k 0 lpf\n"
-        append copies "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
-        lappend saved i(vm$k) v(ref$k) v(fb$k) v(up$k) v(dn$k) v(vc$k) v(xcp$k.vd)
-        incr k
+    # the follower mode reads the cycle in lock at offset 0 alone, so it stops after that read
+    set lock_read [lsearch -exact $offsets 0]
+    if {$lock_read < 0} {
+        fail "the charge run has no read at offset 0"
+    }
+    if {$mode eq "follower"} {
+        set reads [lrange $reads 0 $lock_read]
     }
 
-    # A part of the schedule from a .ic card. Every part ends a whole number of periods in, 1 ns
-    # before a REF edge with REF and FB low, so the next part's sources start at the same phase. A
-    # settling part keeps every vector of its last 0.2 ns only, since the copies' nodes over a whole
-    # run take about a GB.
-    proc charge_part {name cycles start_card fine} {
-        global start period ref_delay edge vdd supplies_text copies saved folder load_step settle_step
-        set pwl "0 0"
-        set n 0
-        foreach offset $cycles {
-            set rise [expr {$start + $n * $period + $ref_delay + $offset}]
-            set fall [expr {$rise + $period / 2}]
-            append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
-            incr n
-        }
-        set stop [expr {[llength $cycles] * $period}]
-        set text "pump charge against REF-FB offset, $name\n$supplies_text"
-        append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 PWL($pwl)\n$copies$start_card"
-        append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset filetype=ascii\n"
-        if {$fine} {
-            append text "tran 1p $stop 0 $load_step\nwrdata [file join $folder $name.txt] [join $saved]\n"
-        } else {
-            append text "tran 10p $stop [expr {$stop - 0.2e-9}] $settle_step\n"
-        }
-        append text "write [file join $folder $name.raw]\n.endc\n.end\n"
-        run_deck $name $text
-        if {[catch {pump::final_state [file join $folder $name.raw]} state]} {
-            fail "$name: $state"
-        }
-        file delete [file join $folder $name.raw]
-        if {abs([dict get $state time] - $stop) > 1e-12} {
-            fail "$name: the run ended at [dict get $state time] s, not $stop s"
-        }
-        return $state
-    }
-    set supplies_text [supplies]
-    set card ".ic [join [concat [idle_detector 0] [idle_detector 1] [idle_detector 2]]]\n"
-    set first 0
-    set part 0
+    # At a corner each point's copy runs its parts in decks of its own, as the trains do. A mismatch
+    # sample keeps the three copies in one deck: a copy alone draws the same mismatch as each other
+    # copy alone, which would read one sample's three points on one set of devices where the
+    # sample rows have read three. read_data holds each copy's list of reads.
+    set groups [expr {$sample ? {{0 1 2}} : {0 1 2}}]
     set read_data {}
-    foreach read $reads {
-        if {$read > $first} {
-            set card [pump::ic_card [charge_part settle$part [lrange $schedule $first [expr {$read - 1}]] $card 0]]
+    foreach group $groups {
+        set copies ""
+        set saved {}
+        set ics {}
+        foreach k $group {
+            set level [lindex $points [expr {2 * $k + 1}]]
+            append copies [front $k]
+            append copies "rfbsrc$k fbsrc fb$k $source_ohm\n"
+            append copies "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
+            append copies "xcp$k vdd 0 up$k upb$k dn$k dnb$k en t3 t2 t1 t0 iu$k out$k cp\n"
+            # a 0 V source between the pump pin and VCTRL reads the pump current alone
+            append copies "vm$k out$k vc$k 0\n"
+            append copies "xlpf$k vc$k 0 lpf\n"
+            append copies "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
+            lappend saved i(vm$k) v(ref$k) v(fb$k) v(up$k) v(dn$k) v(vc$k) v(xcp$k.vd)
+            lappend ics {*}[idle_detector $k]
         }
-        set state [charge_part charge$part [list [lindex $schedule $read]] $card 1]
-        set card [pump::ic_card $state]
-        lappend read_data [read_transient charge$part]
-        set first [expr {$read + 1}]
-        incr part
+        set suffix [expr {[llength $group] > 1 ? "" : "_$group"}]
+        set charge [dict create title "pump charge against REF-FB offset" deck [supplies] \
+            ref [pulse_wave $start] copies $copies saved $saved start $start period $period delay $ref_delay \
+            edge $edge vdd $vdd fine_step $load_step settle_step $settle_step]
+        set card ".ic [join $ics]\n"
+        set first 0
+        set part 0
+        set group_reads {}
+        foreach read $reads {
+            if {$read > $first} {
+                set card [pump::ic_card [schedule_part settle$part$suffix [lrange $schedule $first [expr {$read - 1}]] $card 0 $charge]]
+            }
+            set state [schedule_part charge$part$suffix [list [lindex $schedule $read]] $card 1 $charge]
+            set card [pump::ic_card $state]
+            lappend group_reads [read_transient charge$part$suffix]
+            set first [expr {$read + 1}]
+            incr part
+        }
+        foreach k $group {
+            lappend read_data $group_reads
+        }
+    }
+
+    # FOLLOWER ERROR
+    # the dummy node against VCTRL over the last cycle in lock (review T9)
+    set from [expr {$start - $period / 4}]
+    set to [expr {$from + $period}]
+    set followers {}
+    set k 0
+    foreach {point vctrl} $points {
+        set data [lindex $read_data $k $lock_read]
+        set times [wave::column $data time]
+        dict set followers $point [expr {([pump::integral $times [wave::column $data v(xcp$k.vd)] $from $to] \
+            - [pump::integral $times [wave::column $data v(vc$k)] $from $to]) / ($to - $from)}]
+        incr k
+    }
+    if {$mode eq "follower"} {
+        print_followers $followers
+        puts [format "cpu_s = %.1f" [cpu_seconds]]
+        exit 0
     }
 
     set level [expr {$vdd / 2}]
@@ -404,7 +485,7 @@ if {$mode ne "trains"} {
     foreach {point vctrl} $points {
         set pin_offsets {}
         set charges {}
-        foreach offset $offsets data $read_data {
+        foreach offset $offsets data [lindex $read_data $k] {
             set times [wave::column $data time]
             set current [wave::column $data i(vm$k)]
             set from [expr {$start - $period / 4}]
@@ -414,12 +495,6 @@ if {$mode ne "trains"} {
             lappend pin_offsets [expr {$fb_edge - $ref_edge}]
             # ngspice counts a source's current from its + node, the pump pin, into the source
             lappend charges [pump::integral $times $current $from $to]
-            if {$offset == 0} {
-                # the dummy node against VCTRL over the last cycle in lock (review T9)
-                set follower [expr {([pump::integral $times [wave::column $data v(xcp$k.vd)] $from $to] \
-                    - [pump::integral $times [wave::column $data v(vc$k)] $from $to]) / ($to - $from)}]
-                set follower_at($point) $follower
-            }
             if {$point eq "mid" && $offset == 0} {
                 set up_width [pump::pulse_width $times [wave::column $data v(up$k)] $level $from $to]
                 set dn_width [pump::pulse_width $times [wave::column $data v(dn$k)] $level $from $to]
@@ -448,16 +523,6 @@ if {$mode ne "trains"} {
     # end, beyond which it lies, and its follower error as measured. The bench ends there with exit 0,
     # so that signoff judges those rows on their figures and finds none for the later rows, which then
     # fail as unmeasured.
-    proc print_followers {} {
-        global points follower_at
-        set followers {}
-        foreach {point vctrl} $points {
-            set follower [expr {$follower_at($point) * 1e3}]
-            puts [format "follower_error_%s_mv = %.3f" $point $follower]
-            lappend followers $follower
-        }
-        puts [format "follower_error_mv = %.3f" [pump::worst $followers 1]]
-    }
     if {[llength $static_failures] > 0} {
         set errors {}
         foreach {point vctrl} $points {
@@ -477,7 +542,7 @@ if {$mode ne "trains"} {
         if {[llength $errors] > 0} {
             puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
         }
-        print_followers
+        print_followers $followers
         puts stderr "pump: no later run is made: [join $static_failures "; "]"
         puts [format "cpu_s = %.1f" [cpu_seconds]]
         exit 0
@@ -491,12 +556,12 @@ if {$mode ne "trains"} {
         lappend errors $static
     }
     puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
-    print_followers
+    print_followers $followers
     puts [format "reset_delay_ps = %.1f" [expr {$reset_delay * 1e12}]]
 
     # A mismatch sample is judged on its static phase error and its follower error alone, so it
-    # stops here, and so does the follower mode; the spur is read at the corners.
-    if {$sample || $mode eq "follower"} {
+    # stops here; the spur is read at the corners.
+    if {$sample} {
         puts [format "cpu_s = %.1f" [cpu_seconds]]
         exit 0
     }
@@ -648,8 +713,8 @@ if {$mode eq "trains"} {
     # at the detector pins is fitted by the loop and model benches' procedure, for the first and the
     # tenth cycle of each train, and over all ten cycles of the held run (review T1, U3).
     proc train_offsets {} {
-        global train_hold train_settle train_cycles train_offset
-        set offsets [lrepeat [expr {$train_hold + $train_settle}] 0.0]
+        global train_warm train_hold train_free train_settle train_cycles train_offset
+        set offsets [lrepeat [expr {$train_warm + $train_hold + $train_free}] 0.0]
         lappend offsets {*}[lrepeat $train_cycles $train_offset] {*}[lrepeat $train_settle 0.0] \
             {*}[lrepeat $train_cycles [expr {-$train_offset}]] 0.0 0.0
         return $offsets
@@ -657,53 +722,85 @@ if {$mode eq "trains"} {
     # the held runs take the trains' own schedule: with six settling cycles and four-cycle trains the
     # held charge at tt moved 4 to 10%, as the rails had not settled
     set train_schedule [train_offsets]
-    set lead_from [expr {$train_hold + $train_settle}]
+    set lead_from [expr {$train_warm + $train_hold + $train_free}]
     set lag_from [expr {$lead_from + $train_cycles + $train_settle}]
     set rail_vectors {}
     foreach device {xmgp2 xmgn2} model {nfet_01v8_lvt pfet_01v8_lvt} {
         lappend rail_vectors [device_vector xcp1 $device $model id]
     }
-    foreach code $train_codes {
-        foreach run {train held} {
-            set pwl "0 0"
-            set n 0
-            foreach offset $train_schedule {
-                set rise [expr {$start + $n * $period + $offset}]
-                set fall [expr {$rise + $period / 2}]
-                append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
-                incr n
+
+    # OSCILLATOR WORKING POINT
+    # The train runs' oscillators start at the working point of one at V_mid after 40 ns from the DC
+    # start, as the vco bench's end points do (vco::start_ic).
+    set start_vectors [lmap node $vco::start_nodes {string cat v( $node )}]
+    set file [file join $folder preset.txt]
+    set text "oscillator preset at V_mid\n[supplies][band_sources][list .include $vco_deck]\n"
+    append text "[oscillator_load {} vcpreset]vvcpreset vcpreset 0 [dict get $points mid]\n"
+    append text ".ic [join [oscillator_ics {}]]\n"
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(tp) v(tn) [join $start_vectors]\n"
+    append text "tran 1p $preset_stop 0 $fit_step\nlet vd = v(tp) - v(tn)\nwrdata $file vd [join $start_vectors]\n.endc\n.end\n"
+    run_deck preset $text
+    if {[catch {vco::read_start $file [expr {$preset_stop - $preset_span}] $preset_stop} oscillator_start]} {
+        fail "preset: $oscillator_start"
+    }
+
+    # WARM-UP
+    # The cycles before the oscillators start are solved at the settling step with every VCTRL held
+    # as in the held runs, and each code's train run starts from their last state. The held run goes
+    # on at the settling step up to the two settled cycles before the lead. A tank cannot be started
+    # again from node voltages, since its coils' currents are not in the state, so each train run
+    # solves every cycle after its oscillators start at the fits' step.
+    # Each point's copy runs in a deck of its own. Three copies in one deck took 2.6 times the CPU time
+    # of three decks of one, for the same time points and a pump current within 3 uA (13 ns of the code
+    # 8 train run at tt, scratch, 2026-12-25).
+    set held_first [expr {$lead_from - 2}]
+    dict set read_from train $train_warm
+    dict set read_from held $held_first
+    set k 0
+    foreach {point level} $points {
+        set copy [front $k]
+        append copy "rfbsrc$k fbsrc fbin$k 50\nxfbbuf$k vdd 0 fbin$k fb$k refbuf\n"
+        append copy "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
+        append copy "xcp$k vdd 0 up$k upb$k dn$k dnb$k en [trim_nets c] iu$k out$k cp\nvm$k out$k vc$k 0\nxlpf$k vc$k 0 lpf\n"
+        set train_copy "$copy[oscillator_load $k vc$k][release_hold hold$k vc$k $level [expr {$start + $train_hold * $period}]]"
+        append copy "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
+        set saved [list i(vm$k) v(ref$k) v(fb$k) v(vc$k) v(xcp$k.vd)]
+        set held_saved $saved
+        if {$k == 1} {
+            lappend held_saved v(xcp1.vcbp) v(xcp1.vcbn) {*}$rail_vectors
+        }
+        foreach code $train_codes {
+            set held_run [dict create title "pump held run at code $code" deck "[supplies][trim_sources $code c]" \
+                ref [pulse_wave $start] copies $copy saved $held_saved start $start period $period delay 0.0 \
+                edge $edge vdd $vdd fine_step $fit_step settle_step $settle_step]
+            set card ".ic [join [idle_detector $k]]\n"
+            set warm [schedule_part warm_code${code}_$k [lrange $train_schedule 0 [expr {$train_warm - 1}]] $card 0 $held_run]
+            set held_state [schedule_part start_code${code}_$k [lrange $train_schedule $train_warm [expr {$held_first - 1}]] \
+                [pump::ic_card $warm] 0 $held_run]
+            dict set cards held $code $k [pump::ic_card $held_state]
+            # the hold source's node is the held deck's alone
+            set nodes [dict filter [dict get $warm nodes] script {node value} {expr {![string match hold* $node]}}]
+            dict set cards train $code $k "[pump::ic_card [dict replace $warm nodes $nodes]][vco::start_ic $oscillator_start $k]"
+            dict set decks held $code $k $held_run
+            dict set decks train $code $k [dict replace $held_run title "pump train run at code $code" \
+                deck "[supplies][trim_sources $code c][band_sources][list .include $vco_deck]\n" \
+                copies $train_copy saved $saved]
+        }
+        incr k
+    }
+
+    # Each read part ends a quarter period after the REF edge that follows the lag, which the VD walk
+    # reads; the fits read no later cycle.
+    foreach run {train held} {
+        set first [dict get $read_from $run]
+        set stop [expr {$start + ($lag_from + $train_cycles - $first) * $period + $period / 4}]
+        foreach code $train_codes {
+            for {set k 0} {$k < [llength $points] / 2} {incr k} {
+                set name ${run}_code${code}_$k
+                set part [dict get $decks $run $code $k]
+                start_transient $name [part_deck $name [lrange $train_schedule $first end] [dict get $cards $run $code $k] $part] \
+                    "1p $stop 0 $fit_step" [dict get $part saved]
             }
-            set stop [expr {$start + [llength $train_schedule] * $period}]
-            set release [expr {$start + $train_hold * $period}]
-            set text "pump $run runs at code $code\n[supplies][trim_sources $code c]"
-            if {$run eq "train"} {
-                append text "[band_sources][list .include $vco_deck]\n"
-            }
-            append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 PWL($pwl)\n"
-            set saved {}
-            set ics {}
-            set k 0
-            foreach {point level} $points {
-                append text [front $k]
-                append text "rfbsrc$k fbsrc fbin$k 50\nxfbbuf$k vdd 0 fbin$k fb$k refbuf\n"
-                append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
-                append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k en [trim_nets c] iu$k out$k cp\nvm$k out$k vc$k 0\nxlpf$k vc$k 0 lpf\n"
-                if {$run eq "train"} {
-                    append text [oscillator_load $k vc$k]
-                    append text [release_hold hold$k vc$k $level $release]
-                    lappend ics "v(vc$k)=$level" "v(xlpf$k.zero)=$level" {*}[oscillator_ics $k]
-                } else {
-                    append text "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
-                }
-                lappend ics {*}[idle_detector $k]
-                lappend saved i(vm$k) v(ref$k) v(fb$k) v(vc$k) v(xcp$k.vd)
-                incr k
-            }
-            if {$run eq "held"} {
-                lappend saved v(xcp1.vcbp) v(xcp1.vcbn)
-            }
-            append text ".ic [join $ics]\n"
-            start_transient ${run}_code$code $text "1p $stop 0 $fit_step" [concat $saved [expr {$run eq "held" ? $rail_vectors : {}}]]
         }
     }
 }
@@ -751,12 +848,11 @@ if {$mode in {rows crossing}} {
     # point while the oscillators start, then released for lock_cycles.
     set stop [expr {$start + ($ripple_hold + $lock_cycles) * $period}]
     set release [expr {$start + $ripple_hold * $period}]
-    set text "pump ripple in lock\n[supplies][trim_sources $spur_code s][band_sources][list .include $vco_deck]\n"
-    append text "vref refsrc 0 [pulse_wave $start]\n"
-    set ics {}
-    set saved {}
+    # Each copy runs in a deck of its own, as the trains do.
     set k 0
     foreach {point vctrl} $points {
+        set text "pump ripple in lock, $point\n[supplies][trim_sources $spur_code s][band_sources][list .include $vco_deck]\n"
+        append text "vref refsrc 0 [pulse_wave $start]\n"
         set delay [expr {$start + [dict get $results $point drive]}]
         append text [front $k]
         append text "vfb$k fbsrc$k 0 [pulse_wave $delay]\nrfbsrc$k fbsrc$k fb$k $source_ohm\n"
@@ -765,34 +861,32 @@ if {$mode in {rows crossing}} {
         append text "xlpf$k vc$k 0 lpf\n"
         append text [oscillator_load $k vc$k]
         append text [release_hold hold$k vc$k $vctrl $release]
-        lappend ics "v(vc$k)=$vctrl" "v(xlpf$k.zero)=$vctrl" {*}[idle_detector $k] {*}[oscillator_ics $k]
-        lappend saved v(vc$k)
+        set ics [list "v(vc$k)=$vctrl" "v(xlpf$k.zero)=$vctrl" {*}[idle_detector $k] {*}[oscillator_ics $k]]
+        append text ".ic [join $ics]\n"
+        start_transient ripple_$k $text "1p $stop 0 $load_step" [list v(vc$k)]
         incr k
     }
-    append text ".ic [join $ics]\n"
-    start_transient ripple $text "1p $stop 0 $load_step" $saved
 
     # OSCILLATOR GAIN
-    # Each oscillator runs gain_stop from an ideal control voltage at the fits' step, and its frequency
-    # is read once it has settled, from gain_from (review L5; a 10 ns run had read 10 MHz/V).
-    set text "oscillator gain at the three control voltages\n[supplies][list .include $vco_deck]\n[band_sources]"
-    set saved {}
+    # Each oscillator runs gain_stop in a deck of its own from an ideal control voltage at the fits'
+    # step, and its frequency is read once it has settled, from gain_from (review L5; a 10 ns run had
+    # read 10 MHz/V).
     set copy 0
     foreach {point vctrl} $points {
         set low [expr {$point eq "high" ? $vctrl - 2 * $gain_step : $vctrl - ($point eq "mid" ? $gain_step : 0)}]
         set high [expr {$low + 2 * $gain_step}]
         foreach v [list $low $high] {
+            set text "oscillator gain at $v V\n[supplies][list .include $vco_deck]\n[band_sources]"
             append text "vvc$copy vc$copy 0 $v\n"
             append text [bias_block $copy iucp$copy ib$copy]
             append text "riucp$copy iucp$copy 0 20k\n"
             append text "ikick$copy 0 tp$copy PULSE(0 200u 0 10p 10p 100p 1)\n"
             append text "xvco$copy vdd 0 tp$copy tn$copy vc$copy b3 b2 b1 b0 ib$copy vco\n"
-            lappend saved v(tp$copy) v(tn$copy)
+            start_transient gain_$copy $text "1p $gain_stop 0 $gain_max_step" [list v(tp$copy) v(tn$copy)]
             incr copy
         }
         dict set results $point span [list $low $high]
     }
-    start_transient gain $text "1p $gain_stop 0 $gain_max_step" $saved
 }
 
 # The crossing mode reads the static error, the follower and the spur alone, as the cold
@@ -802,19 +896,21 @@ if {$mode eq "trains"} {
     set train_figures {}
     foreach code $train_codes {
         foreach run {held train} {
-            set data [finish_transient ${run}_code$code]
-            set times [wave::column $data time]
+            # the read part's time starts at its first cycle
+            set origin [expr {$start - [dict get $read_from $run] * $period}]
             set level [expr {$vdd / 2}]
             set k 0
             foreach {point vctrl} $points {
+                set data [finish_transient ${run}_code${code}_$k]
+                set times [wave::column $data time]
                 set current [wave::column $data i(vm$k)]
                 set ref_edges [wave::crossings $times [wave::column $data v(ref$k)] $level rise]
                 set fb_edges [wave::crossings $times [wave::column $data v(fb$k)] $level rise]
                 set errors {}
                 set charges {}
                 if {[catch {
-                    set cycles [loop::pump_cycles $times $current $ref_edges $fb_edges $start $period $train_hold \
-                        [expr {[llength $train_schedule] - 2}]]
+                    set cycles [loop::pump_cycles $times $current $ref_edges $fb_edges $origin $period \
+                        [expr {$lead_from - 2}] [expr {$lag_from + $train_cycles - 1}]]
                     dict for {n cycle} $cycles {
                         dict set errors $n [dict get $cycle error]
                         dict set charges $n [dict get $cycle charge]
@@ -852,7 +948,7 @@ if {$mode eq "trains"} {
                 if {$run eq "train"} {
                     # the dummy node against VCTRL just before the first REF edge after each train
                     foreach {name n} [list lead [expr {$lead_from + $train_cycles}] lag [expr {$lag_from + $train_cycles}]] {
-                        set at [expr {[loop::earliest_from $ref_edges [expr {$start + $n * $period}]] - 0.1e-9}]
+                        set at [expr {[loop::earliest_from $ref_edges [expr {$origin + $n * $period}]] - 0.1e-9}]
                         set walk [expr {[loop::value_at $times [wave::column $data v(xcp$k.vd)] $at] - [loop::value_at $times [wave::column $data v(vc$k)] $at]}]
                         puts [format "train_vd_walk_%s_%s_code%d_mv = %.2f" $name $point $code [expr {$walk * 1e3}]]
                     }
@@ -861,7 +957,9 @@ if {$mode eq "trains"} {
             }
             if {$run eq "held"} {
                 # the rails of the mid-window copy over the last ten cycles, drivers switching
-                set to [expr {$start + ([llength $train_schedule] - 2) * $period}]
+                set data [finish_transient held_code${code}_1]
+                set times [wave::column $data time]
+                set to [expr {$origin + ($lag_from + $train_cycles) * $period}]
                 set from [expr {$to - 10 * $period}]
                 foreach rail {vcbp vcbn} {
                     set values [wave::column $data v(xcp1.$rail)]
@@ -937,11 +1035,11 @@ if {$mode eq "steps"} {
 
 if {$mode in {rows crossing}} {
     # RIPPLE IN LOCK
-    set data [finish_transient ripple]
-    set times [wave::column $data time]
     set from [expr {$start + ($ripple_hold + $lock_cycles - $ripple_periods) * $period - $period / 4}]
     set k 0
     foreach {point vctrl} $points {
+        set data [finish_transient ripple_$k]
+        set times [wave::column $data time]
         set amplitude [pump::first_harmonic $times [wave::column $data v(vc$k)] $fref $from $ripple_periods]
         dict set results $point ripple $amplitude
         puts [format "ripple_%s_uv = %.1f" $point [expr {$amplitude * 1e6}]]
@@ -952,13 +1050,13 @@ if {$mode in {rows crossing}} {
     puts [format "ripple_low_to_mid = %.2f" [expr {[dict get $results low ripple] / [dict get $results mid ripple]}]]
 
     # OSCILLATOR GAIN
-    set data [finish_transient gain]
-    set times [wave::column $data time]
     set spurs {}
     set copy 0
     foreach {point vctrl} $points {
         set frequencies {}
         foreach side {0 1} {
+            set data [finish_transient gain_$copy]
+            set times [wave::column $data time]
             set difference {}
             foreach p [wave::column $data v(tp$copy)] n [wave::column $data v(tn$copy)] {
                 lappend difference [expr {$p - $n}]

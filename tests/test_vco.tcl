@@ -336,6 +336,12 @@ test vco-preset-1 {a preset deck writes the integrator, vd, any extra vectors an
     list [regexp -line -inline {^wrdata .*$} $plain] [regexp -line -inline {^wrdata .*$} $extra]
 } -result {{{wrdata p.txt v(xvco.xswing.vz) vd v(xvco.xswing.vdet) v(xvco.xswing.rs) v(xvco.xswing.vcm) v(xvco.xswing.vint) v(xvco.it)}} {{wrdata p.txt v(xvco.xswing.vz) vd v(xvco.xswing.sw) v(xvco.xswing.vdet) v(xvco.xswing.rs) v(xvco.xswing.vcm) v(xvco.xswing.vint) v(xvco.it)}}}
 
+test vco-start-5 {a suffix names a copy's tank and oscillator nodes} -body {
+    set text [vco::start_ic [vco::read_start [vco_start_record] 5e-9 10e-9] 2]
+    list [regexp {v\(tp2\)=1.1800 v\(tn2\)=1.1000} $text] [regexp {v\(xvco2.xswing.vz\)=1.1000 } $text] \
+        [regexp {v\(xvco2.it\)=0.7000\s*$} $text] [regexp {v\(xvco\.|v\(tp\)} $text]
+} -result {1 1 1 0}
+
 test vco-start-3 {a record without a start node fails} -body {
     vco::read_start [vco_start_record {time vd v(xvco.xswing.vz) v(xvco.xswing.vdet) v(xvco.xswing.rs) v(xvco.xswing.vcm) \
         v(xvco.xswing.vint)}] 0 10e-9
