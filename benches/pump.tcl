@@ -413,50 +413,39 @@ if {$mode ne "trains"} {
         set reads [lrange $reads 0 $lock_read]
     }
 
-    # At a corner each point's copy runs its parts in decks of its own, as the trains do. A mismatch
-    # sample keeps the three copies in one deck: a copy alone draws the same mismatch as each other
-    # copy alone, which would read one sample's three points on one set of devices where the
-    # sample rows have read three. read_data holds each copy's list of reads.
-    set groups [expr {$sample ? {{0 1 2}} : {0 1 2}}]
+    # Each point's copy runs its parts in decks of its own, as the trains do. A copy alone draws the
+    # same mismatch as each other copy alone, so a sample reads one pump at its three points, as one
+    # die would. read_data holds each copy's list of reads.
     set read_data {}
-    foreach group $groups {
-        set copies ""
-        set saved {}
-        set ics {}
-        foreach k $group {
-            set level [lindex $points [expr {2 * $k + 1}]]
-            append copies [front $k]
-            append copies "rfbsrc$k fbsrc fb$k $source_ohm\n"
-            append copies "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
-            append copies "xcp$k vdd 0 up$k upb$k dn$k dnb$k en t3 t2 t1 t0 iu$k out$k cp\n"
-            # a 0 V source between the pump pin and VCTRL reads the pump current alone
-            append copies "vm$k out$k vc$k 0\n"
-            append copies "xlpf$k vc$k 0 lpf\n"
-            append copies "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
-            lappend saved i(vm$k) v(ref$k) v(fb$k) v(up$k) v(dn$k) v(vc$k) v(xcp$k.vd)
-            lappend ics {*}[idle_detector $k]
-        }
-        set suffix [expr {[llength $group] > 1 ? "" : "_$group"}]
+    set k 0
+    foreach {point level} $points {
+        set copy [front $k]
+        append copy "rfbsrc$k fbsrc fb$k $source_ohm\n"
+        append copy "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
+        append copy "xcp$k vdd 0 up$k upb$k dn$k dnb$k en t3 t2 t1 t0 iu$k out$k cp\n"
+        # a 0 V source between the pump pin and VCTRL reads the pump current alone
+        append copy "vm$k out$k vc$k 0\n"
+        append copy "xlpf$k vc$k 0 lpf\n"
+        append copy "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
         set charge [dict create title "pump charge against REF-FB offset" deck [supplies] \
-            ref [pulse_wave $start] copies $copies saved $saved start $start period $period delay $ref_delay \
-            edge $edge vdd $vdd fine_step $load_step settle_step $settle_step]
-        set card ".ic [join $ics]\n"
+            ref [pulse_wave $start] copies $copy saved [list i(vm$k) v(ref$k) v(fb$k) v(up$k) v(dn$k) v(vc$k) v(xcp$k.vd)] \
+            start $start period $period delay $ref_delay edge $edge vdd $vdd fine_step $load_step settle_step $settle_step]
+        set card ".ic [join [idle_detector $k]]\n"
         set first 0
         set part 0
-        set group_reads {}
+        set copy_reads {}
         foreach read $reads {
             if {$read > $first} {
-                set card [pump::ic_card [schedule_part settle$part$suffix [lrange $schedule $first [expr {$read - 1}]] $card 0 $charge]]
+                set card [pump::ic_card [schedule_part settle${part}_$k [lrange $schedule $first [expr {$read - 1}]] $card 0 $charge]]
             }
-            set state [schedule_part charge$part$suffix [list [lindex $schedule $read]] $card 1 $charge]
+            set state [schedule_part charge${part}_$k [list [lindex $schedule $read]] $card 1 $charge]
             set card [pump::ic_card $state]
-            lappend group_reads [read_transient charge$part$suffix]
+            lappend copy_reads [read_transient charge${part}_$k]
             set first [expr {$read + 1}]
             incr part
         }
-        foreach k $group {
-            lappend read_data $group_reads
-        }
+        lappend read_data $copy_reads
+        incr k
     }
 
     # FOLLOWER ERROR
