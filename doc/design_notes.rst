@@ -466,18 +466,17 @@ Detector, pump and filter
   preset and warm-up 32; signoff sim, 2026-12-25). At ss it read 27.77 and 32.78% in 997 CPU-s
   against 27.77 and 32.77% in 1,440 CPU-s, and at ff, its first run there, 17.12 and 33.99% in 1,084
   CPU-s.
-- One copy a deck in the pump bench (adopted at the corners, after Trains, attempt 2). The charge
+- One copy a deck in the pump bench (adopted, after Trains, attempt 2). The charge
   run's parts, the ripple run and the gain run now run each copy in a deck of its own. The charge
   run's eight parts run copy after copy, 24 decks in all, and each of the six gain oscillators has its
-  own deck. A mismatch sample keeps its three copies in one deck, because a copy alone draws the same
-  mismatch as each other copy alone, so the three points of a sample would read one set of devices
-  where the sample rows have read three. With one copy a deck in the samples too, the 16 samples at
-  tt read 1.52 to 24.51 ps and 3.698 to 23.298 mV (3.67 to 24.42 ps and 4.263 to 23.216 mV before)
-  at 43 to 47 CPU-s a sample, and each sample's three static offsets followed the nominal pattern
-  (sample 5 read -3.93, -8.94 and -7.68 ps). Whether a sample should be one pump at three points is
-  left open. With the three copies in one deck again, samples 1 and 2 read 18.07 and 9.54 ps and
-  21.979 and 14.748 mV as before, at 58.5 and 71.5 CPU-s (signoff sim, 2026-12-25). The figures before and after (pump bench, signoff sim, schematic, 2026-12-25; the same bench with
-  three copies a deck and the CI of f99491e before):
+  own deck, in the mismatch samples too. A copy alone draws the same mismatch as each other copy
+  alone, so a sample now reads one pump at its three points, as one die would, where it read three
+  pumps, one a point, before. The 16 samples at tt read 1.52 to 24.51 ps and 3.698 to 23.298 mV
+  (3.67 to 24.42 ps and 4.263 to 23.216 mV with three pumps a sample) at 43 to 47 CPU-s a sample
+  against 58.5 to 71.5, and each sample's three static offsets followed the nominal pattern (sample 5
+  read -3.93, -8.94 and -7.68 ps; signoff sim, 2026-12-25). The figures at the corners before and
+  after (pump bench, signoff sim, schematic, 2026-12-25; the same bench with three copies a deck and
+  the CI of f99491e before):
 
   ======  ============================  ============================  ===============  ==========
   Corner  static offsets (ps)           follower (mV)                 spur (dBc)       cpu_s
