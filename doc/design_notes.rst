@@ -519,10 +519,11 @@ Detector, pump and filter
   twice) and drop 0.08 to 0.09 V, leaving 134 to 141 mV, and the replica's steering copies keep their
   4/41 scale (3.9 um). The sink keeps 0.10 to 0.18 V at 0.4 V. The spur meets its row at -53.0, -53.6
   and -52.7 dBc at tt, ss and ff (pump bench, 2026-12-23, 10 uA pump unit).
-- Open: the ripple at VDD - 0.4 V is 3.08, 2.73 and 3.54 times that at V_mid at tt, ss and ff (6.6, 7.6
+- The ripple at VDD - 0.4 V was 3.08, 2.73 and 3.54 times that at V_mid at tt, ss and ff (6.6, 7.6
   and 6.0 mV), against twice (pump bench, 2026-12-23, 10 uA pump unit), because the 40 um PMOS halves
-  inject their channel charge alone at the top, where the NMOS halves are nearly off. Pump, attempt 4
-  has no transmission gates.
+  injected their channel charge alone at the top, where the NMOS halves are nearly off. Pump, attempt 5
+  has no transmission gates, and the ripple at the top is 0.95, 0.87 and 0.95 times that at V_mid
+  (888.8, 1,008.7 and 548.0 uV; pump bench, CI of e6b0951, 2026-12-25), so the item is closed.
 - Wire loads on the pump's long nets (design review, T5) come from a floorplan of two rows of 65 units
   at a 2 um pitch with the switches at the array end, at about 0.14 fF/um of metal 2. PS carries 40 fF,
   NS 35 fF, PB 35 fF, VD 30 fF and each leg-3 gate net 12 fF, with the reasons in cp.sch.
@@ -1681,6 +1682,43 @@ Behavioural model and loop bench
   the last printed digit. The model bench took 520.3 CPU-s at tt against 622.8 for the bench before
   the change, run by signoff sim on the same day beside other runs, with the twin and the kicked run at
   38.4 and 36.7 CPU-s against 73.5 and 74.8. It took 503.7 CPU-s at ss and 616.3 at ff.
+
+- CI cost on a second machine (clean-clone CIs of 361a291, e6b0951 and b5e2d4b, 2026-12-25,
+  schematic, each alone on an idle 8-core machine). This machine is not the one of the CI of
+  f99491e: main's benches of e529383 rerun here by signoff sim took 955, 623 and 519 CPU-s (loop,
+  model and vco at tt) against 3,170, 1,708 and 1,468 in that CI, so the same decks cost 2.7 to 3.3
+  times less here, and most of the fall from 660 CPU-minutes is the machine. All three ended SIGNOFF
+  OPEN with the same failures, all in signoff/pending, and with every row equal to the last digit
+  but the trains' corners and the mismatch samples (one pump a sample from e6b0951 on).
+
+  ======================  ======================  ======================  ======================
+  Bench (cpu_s)           CI of 361a291           CI of e6b0951           CI of b5e2d4b
+  ======================  ======================  ======================  ======================
+  vco                     473.6, 465.1, 495.7     374.8, 374.3, 405.7     445.8, 440.6, 474.1
+  crossing, 12 points     803.6                   782.9                   1,006.2
+  drift, ss and ff        306.5, 387.4            278.5, 341.9            367.0, 444.7
+  startup                 470.5, 504.1, 308.9     344.3, 374.0, 345.0     573.7, 590.0, 362.9
+  pump                    244.7, 246.5, 262.2     178.3, 181.2, 201.7     220.0, 224.3, 243.5
+  pump, 16 samples        1,170.0                 723.9                   822.5
+  follower                37.9, 37.6, 43.1        34.9, 35.0, 41.0        43.6, 40.8, 49.2
+  trains                  1,118.4, 1,173.0,       896.5 at tt             1,149.3, 1,205.5,
+                          1,179.2                                         1,398.2
+  buffer, 16 samples      about 11.5, 179.6       about 10.7, 170.3       about 11.7, 183.0
+  loop                    1,263.8, 1,228.7,       966.2, 923.1, 1,037.2   1,422.5, 1,438.0,
+                          1,326.3                                         1,529.3
+  model                   637.3, 603.5, 664.8     524.1, 498.0, 547.8     649.0, 614.5, 703.1
+  logic                   38.5                    37.1                    38.2
+  wall time               34.6 minutes            22.8 minutes            36.9 minutes
+  CPU (user and sys)      258.8 minutes           176.0 minutes           275.4 minutes
+  ======================  ======================  ======================  ======================
+
+  With the trains at every corner the two CIs ran up to about 17 processes on the 8 cores (three trains
+  benches of three decks each beside the loop and model benches of two each), and every bench then
+  took 20 to 50% more CPU than the same bench in the CI of e6b0951, so the trains' two corners cost
+  about 100 CPU-minutes of CI where their own cpu_s is about 43. CI therefore reads the trains at tt
+  only. The cuts themselves (one copy a deck and the warm-up in the pump benches, the working-point
+  starts of the crossing points and the jitter kicks, the early divider-chain start, the start-up
+  bench's counts) are each recorded above with their figures.
 
 Control logic
 -------------

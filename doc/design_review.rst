@@ -251,9 +251,9 @@ them (T11 to T17). Figures in the status column are schematic runs of the named 
      - PMOS steering halves of 40 um.
      - pump bench ripple at the three window points with the oscillator on VCTRL; row reference_spur
      - run: the source keeps 134 to 141 mV above saturation at code 15 and VDD - 0.4 V at every corner
-       (23 to 28 mV before); spur -53.0, -53.6 and -52.7 dBc (met). The ripple at the top is 2.7 to
-       3.5 times that at mid window against twice (open). With saturated steering devices on ideal rails
-       the ripple at VDD - 0.4 V was 0.28 mV at ff and the spur -74.6, -69.2 and -77.6 dBc (not adopted)
+       (23 to 28 mV before); spur -53.0, -53.6 and -52.7 dBc (met). The ripple at the top was 2.7 to
+       3.5 times that at mid window against twice. On the saturated steering pump (U3) it is 0.95,
+       0.87 and 0.95 times, with spurs of -68.7, -69.1 and -71.8 dBc (pump bench, CI of e6b0951), met
    * - T3
      - The logic picks codes 2 to 5 out of 0 to 15, so one step is 6 to 10% of the current.
      - moderate
@@ -459,7 +459,9 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
        ends, where each train moves VCTRL about 0.2 V past the window. At mid window 7.6 to 10.7% and
        up to 14.7%. The rest is the pump's own 175 fF on VCTRL, which takes back C times VCTRL's
        change in each cycle: counted in VCTRL it leaves 2.3 to 4.1% and 4.3 to 6.3% at mid window.
-       The rails still swing 28 to 33 mV in each cycle (about 0.6 pC a gate edge). CI reads the trains at tt only
+       The rails still swing 28 to 33 mV in each cycle (about 0.6 pC a gate edge). With the train
+       oscillators started at their working point CI reads 21.34, 27.77 and 17.12% and 33.09, 32.78
+       and 33.99% at tt, ss and ff (trains bench, CI of b5e2d4b). CI reads the trains at tt only
    * - U4
      - The follower's offset set the mismatch rows: 19.8 mV and 51.6 ps over 16 samples, at about 1.5
        ps a mV through the transmission gates.

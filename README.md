@@ -25,11 +25,10 @@ the tank's own common mode.
 ## Results
 
 Figures come from the schematics with junction areas and wire-load estimates. The table gives the CI
-of f99491e (`.ci/run` on a clean clone, 2026-12-25), which ran every row of the table at its corners.
-Cells marked "sim" come from `signoff sim signoff/pll.toml BENCH --corner C` on 2026-12-24 on the same
-cells, and cells marked "not run" have no figure on it. The model rows run the behavioural loop fitted
-to those schematics at the same corner. signoff/pending lists every open row with its best figure and
-the attempts made.
+of e6b0951 (`.ci/run` on a clean clone, 2026-12-25), which ran every row of the table at its corners
+but the trains at ss and ff, which come from the CI of b5e2d4b on the same cells.
+The model rows run the behavioural loop fitted to those schematics at the same corner. signoff/pending
+lists every open row with its best figure and the attempts made.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -37,19 +36,19 @@ the attempts made.
 | adjacent band overlap | >= 30% of a step | 274.2% | 162.5% | 370.9% | vco bench, CI |
 | tank swing, differential peak | 0.5 to 1.3 V | 0.807 to 0.830 V | 0.873 to 0.926 | 0.853 to 0.954 | vco bench, CI |
 | divider miscounts | 0 | 0 | 0 | 0 | vco bench, CI |
-| swing at -40 and 125 C, 1.71 and 1.89 V | 0.5 to 1.3 V | 0.773 to 1.063 V | 0.654 to 0.950 | 0.733 to 1.290 | crossing bench, CI |
+| swing at -40 and 125 C, 1.71 and 1.89 V | 0.5 to 1.3 V | 0.772 to 1.063 V | 0.656 to 0.956 | 0.731 to 1.291 | crossing bench, CI |
 | divider miscounts at those crossings | 0 | 0 | 0 | 0 | crossing bench, CI |
-| start-up from a stopped tank | <= 1000 ns | 212.2 ns | 254.1 | 173.1 | startup bench, CI |
-| restart after a 200 ns tail-off pulse | <= 1000 ns | 19.81 ns | 32.06 | 23.64 | startup bench, CI |
+| start-up from a stopped tank | <= 1000 ns | 212.5 ns | 253.8 | 173.3 | startup bench, CI |
+| restart after a 200 ns tail-off pulse | <= 1000 ns | 20.28 ns | 31.88 | 23.63 | startup bench, CI |
 | swing before the tail-off pulse | 0.5 to 1.3 V | 0.855 V | 0.891 | 0.770 | startup bench, CI |
 | VCTRL margin after 165 C of drift | >= 50 mV | not a row at tt | -214.4 mV (open) | -326.8 (open) | drift bench, CI |
-| reference spur | <= -42 dBc | -68.7 dBc | -69.1 | -72.3 | pump bench, CI |
-| static phase error | <= 40 ps | 7.82 ps | 18.83 | 10.79 | pump bench, CI |
-| static phase error, 16 mismatch samples | <= 40 ps | 3.67 to 24.42 ps | | | pump bench, CI |
-| pump charge, first against tenth train cycle | <= 5% | 16.02% (open) | 27.77 (sim, open) | 17.12 (sim, open) | trains bench, CI at tt |
-| pump charge against the held train | <= 5% | 32.67% (open) | 32.78 (sim, open) | 33.99 (sim, open) | trains bench, CI at tt |
-| dummy-node standing error | <= 3 mV | 1.005 mV | 2.075 | 1.555 | follower bench, CI |
-| dummy-node standing error, 16 samples | <= 3 mV | 4.26 to 23.22 mV (open) | | | pump bench, CI |
+| reference spur | <= -42 dBc | -68.7 dBc | -69.1 | -71.8 | pump bench, CI |
+| static phase error | <= 40 ps | 7.82 ps | 18.85 | 10.77 | pump bench, CI |
+| static phase error, 16 mismatch samples | <= 40 ps | 1.52 to 24.51 ps | | | pump bench, CI |
+| pump charge, first against tenth train cycle | <= 5% | 21.34% (open) | 27.77 (open) | 17.12 (open) | trains bench, CI (ss and ff: CI of b5e2d4b) |
+| pump charge against the held train | <= 5% | 33.09% (open) | 32.78 (open) | 33.99 (open) | trains bench, CI (ss and ff: CI of b5e2d4b) |
+| dummy-node standing error | <= 3 mV | 1.014 mV | 2.090 | 1.560 | follower bench, CI |
+| dummy-node standing error, 16 samples | <= 3 mV | 3.70 to 23.30 mV (open) | | | pump bench, CI |
 | output duty into 200 fF | 45 to 55% | 50.56 to 50.88% | 50.58 to 50.69 | 50.74 to 50.87 | buffer bench, CI |
 | output duty, 16 mismatch samples | 45 to 55% | 49.86 to 51.44% | | | buffer bench, CI |
 | lock ratio after 40 cycles | <= 500 ppm | 291.6 ppm | 286.4 | 485.8 | loop bench, CI |
@@ -61,16 +60,15 @@ the attempts made.
 | phase margin after trim | >= 55 deg | 57.77 deg | 56.90 | 56.06 | model bench, CI |
 | bandwidth spread before trim (stretch) | printed | 16.1% | 6.9 | 23.2 | model bench, CI |
 | settling from presets, 1 ns step | <= 10 us | 0.681 us | 0.622 | 0.514 | model bench, CI |
-| random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.2499 ps | 0.3257 | 0.1566 | model bench, model fitted to schematic .noise and kicks, CI |
+| random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.2501 ps | 0.3263 | 0.1551 | model bench, model fitted to schematic .noise and kicks, CI |
 | control logic cases | 0 failures | 0 of 47 | | | logic bench, RTL, CI |
 | outputs unknown after reset | 0 | 0 | | | reset bench, RTL, CI |
 
 The trim target is 2300, which puts 245 to 255 MHz on codes 6, 6 and 5 at tt, 9, 9 and 8 at ss and 6,
-5 and 5 at ff (model bench, sim), where a step is up to 8.6% of the current. The trains read at tt
-only in CI, where they took about 73 CPU-minutes a corner in the CI of f99491e; with one copy a deck
-they took 870 CPU-s at tt by signoff sim (2026-12-25), which no CI has run yet. Lock time
-from reset is not computed yet, and the vco_core layout, the logic's OpenROAD flow, a planted fault
-that moves a model row and the datasheet are not built yet.
+5 and 5 at ff (model bench, sim), where a step is up to 8.6% of the current. A mismatch sample of the pump bench is one pump read at
+0.4 V, V_mid and VDD - 0.4 V. CI reads the trains at tt only, since with them at every corner it took
+275.4 CPU-minutes against 250 (CI of b5e2d4b). Lock time from reset is not computed yet, and the vco_core layout, the
+logic's OpenROAD flow, a planted fault that moves a model row and the datasheet are not built yet.
 
 ## Use
 
