@@ -75,7 +75,7 @@ proc noise::kick_deck {setup times charge width stop name} {
     variable reference_ohm
     variable output_load
     variable logic_load
-    noise::require $setup {root folder band trim vctrl step_max reference edge}
+    noise::require $setup {root folder band trim vctrl step_max reference edge tank_start}
     noise::require_numbers "kick times" $times
     set text [noise::preamble $setup "oscillator kicks of [format %.3g $charge] C, [llength $times] cycles" klu]
     append text "[list .include [file join [dict get $setup root] spice pll_analog.spice]]\n"
@@ -101,12 +101,8 @@ proc noise::kick_deck {setup times charge width stop name} {
     set peak [expr {$charge / ($width * sqrt(2 * acos(-1)))}]
     set terms [lmap t $times {format "exp(-0.5 * ((time - %.6e) / %.4e) ** 2)" $t $width}]
     append text "bkick tn tp i = [format %.6e $peak] * ([join $terms { + }])\n"
-    # the tank's working point where the bench gives one, else an unequal start off the DC point
-    if {[dict exists $setup tank_start]} {
-        append text [dict get $setup tank_start]
-    } else {
-        append text ".ic v(tp)=1.2 v(tn)=1.0\n"
-    }
+    # the tank and the amplitude loop at a preset's working point (vco::start_ic)
+    append text [dict get $setup tank_start]
     # the divider chain's held start, where the bench gives one
     if {[dict exists $setup start]} {
         append text [dict get $setup start]

@@ -5,7 +5,7 @@ proc noise_close {value expected tolerance} {
 }
 
 set noise_setup [dict create corner tt header /h.spice netlist /n.spice root /r folder /f vdd 1.8 band 5 trim 3 \
-    vctrl 0.83 step_max 1.25e-12 reference 250e6 edge 50e-12 preset 1.23]
+    vctrl 0.83 step_max 1.25e-12 reference 250e6 edge 50e-12 preset 1.23 tank_start ".ic v(tp)=1.1 v(tn)=1.0\n"]
 
 # Tank voltage sin(2 pi f t + phase(t)), where each kick adds step(position) to the phase.
 proc noise_kicked_sine {frequency stop sample kicks amplitude offset} {
@@ -85,11 +85,14 @@ test noise-kick-6 {the twin and the kicked deck differ only in the charge} -body
     list $differ [llength [lsearch -all -glob $twin {*pulse*}]] [llength [lsearch -all -glob $twin {*pwl*}]]
 } -result {{oscillator bkick} 0 0}
 
-test noise-kick-8 {a tank start in the setup takes the place of the unequal start} -body {
-    set plain [noise::kick_deck $noise_setup {1e-9 2e-9} 1e-15 3e-12 3e-9 run]
-    set started [noise::kick_deck [dict merge $noise_setup {tank_start ".ic v(tp)=1.1 v(tn)=1.0\n"}] {1e-9 2e-9} 1e-15 3e-12 3e-9 run]
-    list [regexp -all {v\(tp\)=1.2 v\(tn\)=1.0} $plain] [regexp -all {v\(tp\)=} $started] [regexp {v\(tp\)=1.1 v\(tn\)=1.0} $started]
-} -result {1 1 1}
+test noise-kick-8 {the kick deck starts the tank at the setup's start, once} -body {
+    set text [noise::kick_deck $noise_setup {1e-9 2e-9} 1e-15 3e-12 3e-9 run]
+    list [regexp -all {v\(tp\)=} $text] [regexp {v\(tp\)=1.1 v\(tn\)=1.0} $text]
+} -result {1 1}
+
+test noise-kick-9 {a kick deck without a tank start fails} -body {
+    noise::kick_deck [dict remove $noise_setup tank_start] {1e-9 2e-9} 1e-15 3e-12 3e-9 run
+} -returnCodes error -match glob -result {*setup has no tank_start}
 
 test noise-kick-7 {a kick deck without a lock voltage fails} -body {
     noise::kick_deck [dict remove $noise_setup vctrl] {1e-9 2e-9} 1e-15 3e-12 3e-9 run
