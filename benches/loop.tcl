@@ -33,11 +33,7 @@ set control_ohm 1000
 # 50 steps a 4 GHz cycle for every frequency, count and charge; the oscillator fits and the
 # transistor loop share it, so the model carries the trapezoidal rule's frequency error as well
 set step_max 5e-12
-# runs at once: LOOP_PARALLEL if set, else the cores signoff handed this run, else 2
-if {[catch {vco::runs_at_once [array get ::env] LOOP_PARALLEL 2} parallel]} {
-    puts stderr "$mode: $parallel"
-    exit 1
-}
+set parallel 2
 # the reset code until calibration's code is known from the fits
 set reset_trim 7
 set trim $reset_trim
@@ -1095,7 +1091,7 @@ proc print_fit {} {
 # MODEL SETTLING
 if {$mode eq "model"} {
     set setup [dict create corner $::env(SIGNOFF_CORNER) header $header netlist $netlist root $root \
-        folder $folder runs [expr {min($parallel, 2)}] vdd $vdd band $band trim $trim vctrl $lock_vctrl step_max $kick_step \
+        folder $folder vdd $vdd band $band trim $trim vctrl $lock_vctrl step_max $kick_step \
         reference $reference edge $edge ratio $ratio kicks $kicks kick_first $kick_first \
         kick_charge $kick_charge kick_width $kick_width bias_points $bias_points node_load $node_load \
         temperature [noise::header_temperature $header] receivers 2 start $block_dividers \

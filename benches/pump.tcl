@@ -162,9 +162,10 @@ proc run_deck {name text} {
 # The long transients after the charge run do not depend on one another, so they are queued at
 # once and run at most 'parallel' at a time, one ngspice thread each; each figure waits for its
 # own deck.
-# runs at once: PUMP_PARALLEL if set, else the cores signoff handed this run, else 3
-if {[catch {vco::runs_at_once [array get ::env] PUMP_PARALLEL 3} parallel]} {
-    fail $parallel
+set parallel 3
+# runs at once on a shared machine
+if {[info exists ::env(PUMP_PARALLEL)]} {
+    set parallel $::env(PUMP_PARALLEL)
 }
 set queue {}
 set active 0

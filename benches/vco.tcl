@@ -25,10 +25,10 @@ if {$mode ni {rows curves crossing}} {
 
 # SETTINGS
 set bands 16
-# runs at once: VCO_PARALLEL if set, else the cores signoff handed this run, else 3
-if {[catch {vco::runs_at_once [array get ::env] VCO_PARALLEL 3} parallel]} {
-    puts stderr "$mode: $parallel"
-    exit 1
+set parallel 3
+# runs at once on a shared machine
+if {[info exists ::env(VCO_PARALLEL)]} {
+    set parallel $::env(VCO_PARALLEL)
 }
 set window_low 0.4
 set window_high [expr {$vdd - 0.4}]

@@ -530,19 +530,14 @@ proc noise::run {setup name text} {
     return $data
 }
 
-# The setup's runs (1 or 2) at once, each on its own thread; returns a dict from name to data.
-# The shell's times builtin ends each log with that run's own CPU time.
+# Two runs at once, each on its own thread; returns a dict from name to data. The shell's
+# times builtin ends each log with that run's own CPU time.
 proc noise::run_two {setup decks} {
-    noise::require $setup {folder runs}
     set folder [dict get $setup folder]
-    set at_once [dict get $setup runs]
-    if {$at_once ni {1 2}} {
-        error "noise: runs '$at_once' is not 1 or 2"
-    }
     set ::noise::running 0
     set ::noise::failures {}
     foreach {name text} $decks {
-        while {$::noise::running >= $at_once} {
+        while {$::noise::running >= 2} {
             vwait ::noise::running
         }
         set deck [noise::write_deck $folder $name $text]
@@ -623,7 +618,7 @@ proc noise::check_run {folder name} {
 # estimate.
 proc noise::jitter_inputs {setup fit} {
     variable boltzmann
-    noise::require $setup {corner folder runs vdd reference ratio kicks kick_first kick_charge kick_width bias_points node_load temperature receivers}
+    noise::require $setup {corner folder vdd reference ratio kicks kick_first kick_charge kick_width bias_points node_load temperature receivers}
     foreach key {kvco pump_up pump_down vctrl_cap slice_cap lag_direct lag_time divider_delay reset_delay} {
         if {![dict exists $fit $key]} {
             error "noise: fit has no $key"

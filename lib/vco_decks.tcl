@@ -194,24 +194,6 @@ proc vco::finished {channel name log} {
     incr ::vco::running -1
 }
 
-# How many ngspice runs a bench keeps going at once: the bench's own setting in the environment
-# variable override if it is set, else the cores that signoff handed this run (it sets
-# OMP_NUM_THREADS to them, one for each bench command), else the default. signoff already runs
-# one bench command on each core, so runs beyond those cores only share them and cost each run
-# CPU time. A value that is not a whole number of at least 1 fails.
-proc vco::runs_at_once {environment override default} {
-    foreach name [list $override OMP_NUM_THREADS] {
-        if {[dict exists $environment $name]} {
-            set value [dict get $environment $name]
-            if {![string is entier -strict $value] || $value < 1} {
-                error "vco: $name '$value' is not a whole number of runs of at least 1"
-            }
-            return $value
-        }
-    }
-    return $default
-}
-
 # Writes each deck (a list of name and text) into folder and runs them, at most parallel at once.
 # Returns a dict from name to its log; a failed run or an error in a log fails.
 proc vco::run_decks {folder parallel decks} {

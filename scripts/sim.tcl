@@ -6,13 +6,6 @@ if {$corner eq ""} {
     exit 2
 }
 cd [file normalize [file join [file dirname [info script]] ..]]
-# signoff hands the one bench command one core; on an otherwise idle machine its runs may use three
-# unless the caller says otherwise
-foreach name {VCO_PARALLEL PUMP_PARALLEL LOOP_PARALLEL} {
-    if {![info exists ::env($name)]} {
-        set ::env($name) 3
-    }
-}
 # The table of rows is the last thing shown; a missed row ends with signoff's own exit status.
 if {[catch {exec signoff sim $config $bench --corner $corner >@stdout 2>@stderr} message options]} {
     set code [lindex [dict get $options -errorcode] 0]

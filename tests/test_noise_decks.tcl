@@ -5,7 +5,7 @@ proc noise_close {value expected tolerance} {
 }
 
 set noise_setup [dict create corner tt header /h.spice netlist /n.spice root /r folder /f vdd 1.8 band 5 trim 3 \
-    vctrl 0.83 step_max 1.25e-12 reference 250e6 edge 50e-12 preset 1.23 runs 2 tank_start ".ic v(tp)=1.1 v(tn)=1.0\n"]
+    vctrl 0.83 step_max 1.25e-12 reference 250e6 edge 50e-12 preset 1.23 tank_start ".ic v(tp)=1.1 v(tn)=1.0\n"]
 
 # Tank voltage sin(2 pi f t + phase(t)), where each kick adds step(position) to the phase.
 proc noise_kicked_sine {frequency stop sample kicks amplitude offset} {
@@ -97,12 +97,6 @@ test noise-kick-9 {a kick deck without a tank start fails} -body {
 test noise-kick-7 {a kick deck without a lock voltage fails} -body {
     noise::kick_deck [dict remove $noise_setup vctrl] {1e-9 2e-9} 1e-15 3e-12 3e-9 run
 } -returnCodes error -match glob -result {*setup has no vctrl}
-
-test noise-runs-1 {paired runs without a count, or with one other than 1 or 2, fail before any run} -body {
-    list [catch {noise::run_two [dict remove $noise_setup runs] {}} one] $one \
-        [catch {noise::run_two [dict replace $noise_setup runs 3] {}} two] $two \
-        [catch {noise::run_two [dict replace $noise_setup runs x] {}} three] $three
-} -result {1 {noise: setup has no runs} 1 {noise: runs '3' is not 1 or 2} 1 {noise: runs 'x' is not 1 or 2}}
 
 # NOISE DECKS
 

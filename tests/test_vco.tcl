@@ -353,16 +353,3 @@ test vco-start-4 {a start with a missing, garbled or flat swing fails} -body {
         [catch {vco::start_ic [dict replace $start xvco.it 0.7V]} two] $two \
         [catch {vco::start_ic [dict replace $start swing 0]} three] $three
 } -result {1 {vco: start has no xvco.xswing.rs} 1 {vco: start xvco.it is '0.7V', not a number} 1 {vco: start swing 0 V is not positive}}
-
-test vco-runs-1 {the bench's own setting wins over signoff's cores, which win over the default} -body {
-    list [vco::runs_at_once {VCO_PARALLEL 5 OMP_NUM_THREADS 1} VCO_PARALLEL 3] \
-        [vco::runs_at_once {OMP_NUM_THREADS 1 HOME /x} VCO_PARALLEL 3] \
-        [vco::runs_at_once {OMP_NUM_THREADS 2} PUMP_PARALLEL 3] \
-        [vco::runs_at_once {HOME /x} VCO_PARALLEL 3]
-} -result {5 1 2 3}
-
-test vco-runs-2 {a garbled, empty or zero count fails} -body {
-    list [catch {vco::runs_at_once {OMP_NUM_THREADS two} VCO_PARALLEL 3} one] $one \
-        [catch {vco::runs_at_once {VCO_PARALLEL {} OMP_NUM_THREADS 1} VCO_PARALLEL 3} two] $two \
-        [catch {vco::runs_at_once {OMP_NUM_THREADS 0} VCO_PARALLEL 3} three] $three
-} -result {1 {vco: OMP_NUM_THREADS 'two' is not a whole number of runs of at least 1} 1 {vco: VCO_PARALLEL '' is not a whole number of runs of at least 1} 1 {vco: OMP_NUM_THREADS '0' is not a whole number of runs of at least 1}}
