@@ -72,6 +72,10 @@ set lag_ohm 10
 
 # V_L and V_H from vforce (SEL 2 and 3), read from its operating point
 set force_stop 1e-9
+# the model's cold start also reads V_mid, V_min and V_max (SEL 1, 4 and 5), and each tap's output
+# resistance from the shift that this current drawn from VCTRL makes
+set force_load 10e-6
+set force_taps {1 force_mid 2 force_low 3 force_high 4 force_min 5 force_max}
 
 # control capacitance: paired runs with +I and -I from step_at, read between two windows
 set cap_levels [list [expr {$window_low + 0.1}] $mid [expr {$window_high - 0.1}]]
@@ -108,6 +112,23 @@ set loop_cycles 40
 set ratio_cycles 10
 set first_cycles 4
 set reference_delay 1e-9
+
+# cold start: reset released at cold_release with VCTRL at 0 V, the calibration run at cold_step
+# (FB's 4 ns period in 80 steps: the logic only counts there, and the pump is off) until the logic
+# enables the pump, stopped by cold_stop at the latest (the longest sequence, with the range check,
+# takes 57.2 us at 245 MHz); then the acquisition run at the model's step for acquire_stop
+set cold_first 1e-9
+set cold_release 50e-9
+set cold_step 50e-12
+set cold_sample 1e-9
+set cold_stop 64e-6
+set acquire_stop 5e-6
+# points of the calibration run a row of the cold start's plot table (20 ns), a quarter as many in
+# the acquisition run's record (0.5 ns a point, so 2.5 ns a row)
+set cold_plot_every 20
+
+# a run whose log passes this fails (the logs of a sound run are below 1 MB)
+set log_bytes 50000000
 
 # model settling
 set model_error 1e-9
@@ -184,7 +205,8 @@ if {[catch {start_state::divider_ic $chain_files xdiv xpre $vdd} block_start]} {
 
 # RUNS
 # The kit's varactor model leaves its range (cosh, or a product) in its B source while
-# ngspice steps gmin or the sources for the operating point, and ngspice recovers. Those
+# ngspice steps gmin or the sources for the operating point, and ngspice recovers; so does the
+# body of its res_xhigh_po (a power in the field factor; the pump's VCF resistor at ss). Those
 # messages are not failures before the initial transient solution; any later one is.
 proc log_problem {name} {
     global folder
@@ -194,16 +216,17 @@ proc log_problem {name} {
     set start [string first "Initial Transient Solution" $output]
     if {$start > 0} {
         set operating [string range $output 0 [expr {$start - 1}]]
-        regsub -all -line {^Error: [^\n]* out of range for \S+\n\s*in line b\.\S+\.bcg$} $operating {} operating
+        regsub -all -line {^Error: [^\n]* out of range for \S+\n\s*in line b\.\S+\.(bcg|brbody)$} $operating {} operating
         # gmin and source stepping warn on their way to a solution that was then found
         regsub -all -line {^Warning: (singular matrix|[A-Za-z ]*stepping failed)[^\n]*$} $operating {} operating
         set output "$operating[string range $output $start end]"
     }
-    # the halt at the stop time, and the word on the step it cut off
-    if {[regexp {condition met: stop\s+when time >} $output]} {
+    # the halt at the stop time (or, in a cold start, about 7 ns after the pump's enable), and the word
+    # on the step it cut off
+    if {[regexp {condition met: stop\s+when (time|v\(cpl\)) >} $output]} {
         regsub {doAnalyses: [^\n]*\n\s*tran simulation interrupted} $output {} output
     }
-    if {[regexp -line {^.*(Error|ERROR|[Ii]nterrupted|[Tt]imestep too small|[Ss]ingular matrix|aborted).*$} $output line]} {
+    if {[regexp -line {^.*(Error|ERROR|[Ii]nterrupted|[Tt]imestep too small|[Ss]ingular matrix|aborted|event is in the past|impossible delay).*$} $output line]} {
         return "$name: $line (see [file join $folder $name.log])"
     }
     if {![regexp {Transient timepoints|No. of Data Rows} $output]} {
@@ -271,8 +294,10 @@ proc run_all {decks {limit 0} {tolerant 0}} {
         puts $f $text
         close $f
         set log [open [file join $folder $name.log] w]
-        # the shell's times builtin closes the log with ngspice's own CPU time
-        set channel [open |[list sh -c {ngspice -b "$1" 2>&1; status=$?; times; exit $status} sh $deck] r]
+        # the shell's times builtin closes the log with ngspice's own CPU time; a log past log_bytes
+        # (a run repeating one message without end) ends the run, which then fails
+        set channel [open |[list bash -c {set -o pipefail; ngspice -b "$1" 2>&1 | head -c "$2"; status=$?; times; exit $status} \
+            bash $deck $::log_bytes] r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list finished $channel $name $log]
         set timers($name) [expr {$limit > 0 ? [after [expr {int($limit * 1000)}] [list stalled $channel $name]] : ""}]
@@ -466,9 +491,14 @@ proc cap_deck {part band level current} {
 }
 
 # Bias, vforce and the pump (off) alone, with vforce driving VCTRL at select.
-proc force_deck {select name} {
+proc force_deck {select name {load 0}} {
     global trim control_ohm force_stop folder
-    set text [preamble "loop vforce at SEL $select"]
+    if {$load == 0} {
+        set text [preamble "loop vforce at SEL $select"]
+    } else {
+        set text [preamble "loop vforce at SEL $select, drawing $load A from VCTRL"]
+        append text "iload vctrl 0 dc $load\n"
+    }
     append text [bits t $trim 4] [bits sel $select 3]
     append text "rcpen 0 cp_en $control_ohm\nrup 0 up $control_ohm\nrupb hi upb $control_ohm\n"
     append text "rdn 0 dn $control_ohm\nrdnb hi dnb $control_ohm\n"
@@ -541,23 +571,19 @@ proc pump_deck {level capacitance} {
     return $text
 }
 
-# Behavioural loop: the fitted oscillator, XSPICE detector with the measured reset delay,
-# pump of the measured currents and the kit's filter.
-proc model_deck {title fit start error first stop sample file step_max} {
-    global header netlist period edge vdd ratio prescale reference model_edge_gain model_delay pump_ramp folder model_points
+# The fitted oscillator with its dividers, REF and the XSPICE detector with the measured reset
+# delay; offset is the node of the band offset in GHz (0 in a deck of one band).
+proc model_core {fit error first offset at} {
+    global edge vdd ratio prescale model_edge_gain model_delay
+    set period [expr {1.0 / $at}]
     set high [expr {$period / 2 - $edge}]
-    set text "$title\n[list .include $header]\n[list .include $netlist]\n"
-    append text ".option method=trap\n"
-    if {$sample > 0} {
-        append text ".option interp\n"
-    }
-    append text "vref ref 0 pulse(0 {vdd} $first $edge $edge $high $period)\n"
-    append text "nvco vctrl 0 fb pre perr oscillator\n"
+    set text "vref ref 0 pulse(0 {vdd} $first $edge $edge $high $period)\n"
+    append text "nvco vctrl 0 fb pre perr $offset oscillator\n"
     append text ".model oscillator vco_model"
     foreach name {f0 f1 f2 f3 vcenter vlow vhigh c0 c1 c2 s0 s1 s2 divider_delay prescaler_delay lag_direct lag_time} {
         append text " $name=[dict get $fit $name]"
     }
-    append text " ratio=$ratio prescale=$prescale reference_frequency=$reference"
+    append text " ratio=$ratio prescale=$prescale reference_frequency=$at"
     append text " reference_edge=[expr {$first + $edge / 2}] error_start=$error vdd=$vdd edge_gain=$model_edge_gain\n"
     set and_delay [expr {[dict get $fit reset_delay] - $model_delay}]
     if {$and_delay <= 0} {
@@ -574,7 +600,19 @@ proc model_deck {title fit start error first stop sample file step_max} {
     append text "adac \[up dn\] \[upa dna\] pump_switch\n"
     # The pump switches in 1 fs. Ramps of 20 and 50 ps each stalled ngspice's time step at
     # some detector edge, as their end breakpoints met other events.
-    append text ".model pump_switch dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=$pump_ramp t_fall=$pump_ramp)\n"
+    append text ".model pump_switch dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=$::pump_ramp t_fall=$::pump_ramp)\n"
+    return $text
+}
+
+# Behavioural loop: the model's core, the pump of the measured currents and the kit's filter.
+proc model_deck {title fit start error first stop sample file at step_max} {
+    global header netlist folder model_points
+    set text "$title\n[list .include $header]\n[list .include $netlist]\n"
+    append text ".option method=trap\n"
+    if {$sample > 0} {
+        append text ".option interp\n"
+    }
+    append text [model_core $fit $error $first 0 $at]
     append text "gup 0 vctrl upa 0 [dict get $fit pump_up]\ngdn vctrl 0 dna 0 [dict get $fit pump_down]\n"
     append text "xlpf vctrl 0 lpf\n"
     append text ".ic v(vctrl)=$start\n"
@@ -584,6 +622,129 @@ proc model_deck {title fit start error first stop sample file step_max} {
     append text "tran [expr {$sample > 0 ? $sample : $step_max}] $stop 0 $step_max\n"
     append text "wrdata [file join $folder $file.txt] v(perr) v(vctrl) v(fb) v(ref)\nrusage all\n.endc\n.end\n"
     return $text
+}
+
+# vforce as the cold start's model sees it: each tap's voltage and output conductance, read from its
+# runs with and without the load current, as lists over SEL 0 to 7 (0, 6 and 7 release VCTRL).
+proc vforce_taps {} {
+    global force_taps force_stop force_load
+    set volts [lrepeat 8 0]
+    set siemens [lrepeat 8 0]
+    foreach {select name} $force_taps {
+        foreach run [list $name ${name}_load] {
+            set data [read_run $run]
+            set level($run) [loop::mean [wave::column $data time] [wave::column $data v(vctrl)] 0 $force_stop]
+        }
+        set shift [expr {$level($name) - $level(${name}_load)}]
+        if {$shift <= 0} {
+            fail "vforce: SEL $select does not fall when VCTRL is loaded ([format %.4g $shift] V)"
+        }
+        lset volts $select $level($name)
+        lset siemens $select [expr {$force_load / $shift}]
+    }
+    return [list $volts $siemens]
+}
+
+# Cold start from reset release: the model's core at one reference, its band offsets from the
+# search's fit points against the curve of the band the rule finds, the pump scaled by the code on
+# TRIM and on while CP_EN is high, vforce from its taps, CLK at REF/4, and the RTL of pll_ctrl in
+# Icarus through d_cosim with its register port held at zero. The run stops about 7 ns after the pump is
+# enabled, so that the hand-over is sampled.
+proc cold_deck {title at vvp taps file} {
+    global header netlist folder edge vdd model_points model_delay trim fit mid found curves points mid_frequency
+    global cold_first cold_release cold_step cold_sample cold_stop
+    set period [expr {1.0 / $at}]
+    set tuning [dict get $curves($found($at)) tuning]
+    set used [dict merge $fit [dict create f0 [lindex $tuning 0] f1 [lindex $tuning 1] f2 [lindex $tuning 2] \
+        f3 [lindex $tuning 3] vlow [dict get $curves($found($at)) vlow] vhigh [dict get $curves($found($at)) vhigh]]]
+    set offsets {}
+    for {set band 0} {$band < 16} {incr band} {
+        if {[dict exists $mid_frequency $band]} {
+            set x [expr {[dict get $points($band,mid) vctrl] - $mid}]
+            lappend offsets [expr {([dict get $mid_frequency $band] - [loop::polyval $tuning $x]) / 1e9}]
+        } else {
+            # no fit: the run fails if the logic ever sets this band
+            lappend offsets 0
+        }
+    }
+    set scale [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        expr {[calibration::pump_current $code] / [calibration::pump_current $trim]}
+    }]
+    lassign $taps volts siemens
+    set band_bits {b3 b2 b1 b0}
+    set trim_bits {t3 t2 t1 t0}
+    set select_bits {s2 s1 s0}
+    set text "$title\n[list .include $header]\n[list .include $netlist]\n"
+    # Gear: with the trapezoidal rule the co-simulation stalled at one time point of the gain count
+    # (XSPICE time is behind vtime, without end), at steps of 20 and 50 ps and delays of 10 ps to 1 ns
+    append text ".option method=gear\n.option interp\n"
+    append text [model_core $used 0 $cold_first foff $at]
+    append text "boff foff 0 v = [calibration::code_expression $band_bits $offsets]\n"
+    set pump_scale [calibration::code_expression $trim_bits $scale]
+    append text "bup 0 vctrl i = [dict get $fit pump_up] * v(upa) * v(cpa) * $pump_scale\n"
+    append text "bdn vctrl 0 i = [dict get $fit pump_down] * v(dna) * v(cpa) * $pump_scale\n"
+    append text "bforce 0 vctrl i = ([calibration::code_expression $select_bits $volts] - v(vctrl))"
+    append text " * [calibration::code_expression $select_bits $siemens]\n"
+    append text "xlpf vctrl 0 lpf\n"
+    append text "vclk clk 0 pulse(0 {vdd} $cold_first $edge $edge [expr {2 * $period - $edge}] [expr {4 * $period}])\n"
+    append text "vrst rst 0 pwl(0 0 $cold_release 0 [expr {$cold_release + $edge}] {vdd})\n"
+    append text "alogic_in \[clk rst pre fb\] \[clkd rstd pred fbl\] logic_input\n"
+    append text ".model logic_input adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=$model_delay fall_delay=$model_delay)\n"
+    append text "azero zero logic_low\n.model logic_low d_pulldown(load=0)\n"
+    # pll_ctrl's inputs CLK, RST_N, PRE, FB, REG_ADDR[2:0], REG_WRITE and REG_WDATA[15:0], then its
+    # outputs REG_RDATA[15:0], BAND, TRIM, SEL, CP_EN, LOCK and ERROR, each bus most significant first
+    set outputs [concat [lmap k {15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0} {set x rd$k}] \
+        [lmap b [concat $band_bits $trim_bits $select_bits cp lock err] {set x ${b}d}]]
+    append text "actl \[clkd rstd pred fbl [lrepeat 20 zero]\] \[$outputs\] pll_ctrl\n"
+    append text ".model pll_ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=$model_delay\n"
+    set analog [concat $band_bits $trim_bits $select_bits cpa lock err]
+    append text "alogic_out \[[lrange $outputs 16 end]\] \[$analog\] logic_output\n"
+    append text ".model logic_output dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=1e-12 t_fall=1e-12)\n"
+    # CP_EN through a 10 ns RC crosses 0.5 V about 7 ns after CP_EN: the run stops there, past the hand-over
+    append text "rcpl cpa cpl 1k\nccpl cpl 0 10p\n"
+    append text ".ic v(vctrl)=0\n"
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    set vectors [concat v(perr) v(vctrl) [lmap n $analog {set x v($n)}]]
+    append text "save $vectors v(cpl)\n"
+    append text "stop after [expr {int(ceil($model_points * $cold_stop / $cold_step))}]\n"
+    append text "stop when v(cpl) > 0.5\n"
+    append text "tran $cold_sample $cold_stop 0 $cold_step\n"
+    append text "wrdata [file join $folder $file.txt] $vectors\nrusage all\n.endc\n.end\n"
+    return $text
+}
+
+# A cold start for the plot (make plots): band, trim code and VCTRL every cold_plot_every points of
+# the calibration run, then VCTRL and the phase error of the acquisition run (wrapped into one
+# reference period about zero, as the detector sees it), in us from reset release.
+proc cold_table {name data acquired handover period} {
+    global folder cold_release cold_plot_every
+    set f [open [file join $folder cold_$name.csv] w]
+    puts $f "time_us,band,trim,vctrl_v,error_ps"
+    set times [wave::column $data time]
+    set columns [lmap node {b3 b2 b1 b0 t3 t2 t1 t0 vctrl} {wave::column $data v($node)}]
+    for {set i 0} {$i < [llength $times]} {incr i $cold_plot_every} {
+        set t [lindex $times $i]
+        if {$t < $cold_release || $t >= $handover} {
+            continue
+        }
+        set band 0
+        set trim 0
+        foreach k {0 1 2 3} {
+            set band [expr {2 * $band + ([lindex $columns $k $i] > 0.5)}]
+            set trim [expr {2 * $trim + ([lindex $columns [expr {$k + 4}] $i] > 0.5)}]
+        }
+        puts $f [format "%.4f,%d,%d,%.4f," [expr {($t - $cold_release) * 1e6}] $band $trim [lindex $columns 8 $i]]
+    }
+    set band [lindex $::cold_choice 0]
+    set trim [lindex $::cold_choice 1]
+    set times [wave::column $acquired time]
+    set vctrl [wave::column $acquired v(vctrl)]
+    set error [wave::column $acquired v(perr)]
+    for {set i 0} {$i < [llength $times]} {incr i [expr {$cold_plot_every / 4}]} {
+        puts $f [format "%.4f,%d,%d,%.4f,%.2f" [expr {($handover + [lindex $times $i] - $cold_release) * 1e6}] \
+            $band $trim [lindex $vctrl $i] [expr {[lindex $error $i] * 1e3 - $period * 1e12 * round([lindex $error $i] * 1e-9 / $period)}]]
+    }
+    close $f
 }
 
 # AMPLITUDE PRESET
@@ -667,6 +828,14 @@ set table_bands [lsort -integer -unique [lmap at $table_references {set found($a
 
 # TUNING FITS
 set decks [list lag_step [lag_deck $band lag_step 1] lag_flat [lag_deck $band lag_flat 0] force_low [force_deck 2 force_low] force_high [force_deck 3 force_high]]
+if {$mode eq "model"} {
+    foreach {select name} $force_taps {
+        if {$select ni {2 3}} {
+            lappend decks $name [force_deck $select $name]
+        }
+        lappend decks ${name}_load [force_deck $select ${name}_load $force_load]
+    }
+}
 foreach used $table_bands {
     foreach {name level} $fit_levels {
         if {($used == $band || $name in $scaled_levels) && ![info exists points($used,$name)]} {
@@ -981,9 +1150,9 @@ proc margin_case {name used at code} {
     return [list $vctrl $gain $loop "{\"name\": \"$name\", \"loop\": $json}"]
 }
 
-proc margins {cases} {
+proc margins {cases {file margins.json}} {
     global folder root
-    set path [file join $folder margins.json]
+    set path [file join $folder $file]
     set f [open $path w]
     puts $f "{\"cases\": \[[join $cases ",\n"]\]}"
     close $f
@@ -1112,7 +1281,7 @@ if {$mode eq "model"} {
     }
     set table_margins [margins $cases]
     run_model settle [list "model settling from band $band, trim $trim, V_mid" $fit $mid $model_error \
-        $reference_delay $settle_stop $settle_sample settle]
+        $reference_delay $settle_stop $settle_sample settle $reference]
     set data [read_run settle]
     set times [wave::column $data time]
     set errors [lmap v [wave::column $data v(perr)] {expr {$v * 1e-9}}]
@@ -1123,6 +1292,95 @@ if {$mode eq "model"} {
     if {$settle > $settle_stop - $settle_final} {
         fail "settle: the phase error never stayed within [expr {$settle_tolerance * 1e12}] ps"
     }
+
+    # COLD STARTS
+    # Each reference of the table from reset release, with the RTL in the loop: the calibration run at
+    # cold_step until the logic enables the pump, then the acquisition run at the model's step from
+    # the state there (VCTRL, the phase error wrapped into one period, and REF's phase), with the band
+    # and code the logic chose held and the pump on. The lock time is the two together.
+    set vvp [file join $folder pll_ctrl.vvp]
+    if {[catch {exec iverilog -g2012 -s pll_ctrl -o $vvp {*}[lsort [glob [file join $root rtl *.sv]]] 2>@1} message]} {
+        fail "iverilog: $message"
+    }
+    set taps [vforce_taps]
+    set decks {}
+    foreach at $table_references {
+        set name cold_r[expr {round($at / 1e6)}]
+        lappend decks $name [cold_deck "model cold start at $at Hz, logic in the loop" $at $vvp $taps $name]
+    }
+    run_all $decks
+    set lock_times {}
+    foreach at $table_references {
+        set name r[expr {round($at / 1e6)}]
+        set data [read_run cold_$name]
+        set times [wave::column $data time]
+        if {[catch {
+            set handover [loop::cold_handover $times [wave::column $data v(cpa)] [wave::column $data v(vctrl)] \
+                [wave::column $data v(perr)] $cold_first [expr {1.0 / $at}]]
+            set rows {}
+            set bits {}
+            foreach t $times b3 [wave::column $data v(b3)] b2 [wave::column $data v(b2)] b1 [wave::column $data v(b1)] \
+                    b0 [wave::column $data v(b0)] t3 [wave::column $data v(t3)] t2 [wave::column $data v(t2)] \
+                    t1 [wave::column $data v(t1)] t0 [wave::column $data v(t0)] err [wave::column $data v(err)] {
+                if {$t > $cold_release && $t < [dict get $handover time]} {
+                    lappend rows [list $b3 $b2 $b1 $b0]
+                }
+                if {$t >= [dict get $handover time] && [llength $bits] == 0} {
+                    set bits [list [list $b3 $b2 $b1 $b0] [list $t3 $t2 $t1 $t0] [list $err]]
+                }
+            }
+            set visited [lsort -integer -unique [calibration::codes_of $rows]]
+            lassign [calibration::codes_of $bits] chosen code flagged
+        } message]} {
+            fail "cold start at $name: $message"
+        }
+        foreach used $visited {
+            if {![dict exists $mid_frequency $used]} {
+                fail "cold start at $name: the logic tried band $used, which the band search's fits did not run"
+            }
+        }
+        # Where the logic's count at the last step fell on the other side of the rule's expected count,
+        # the band it chose is fitted now, as the trim table's other bands are.
+        if {![info exists curves($chosen)]} {
+            set decks {}
+            foreach {level_name level} $fit_levels {
+                if {$level_name in $scaled_levels && ![info exists points($chosen,$level_name)]} {
+                    lappend decks fit_b${chosen}_$level_name [fit_deck $chosen $level_name $level]
+                }
+            }
+            run_all $decks
+            set curves($chosen) [tuning_fit $chosen [dict get $curves($band) tuning]]
+        }
+        set tuning [dict get $curves($chosen) tuning]
+        lassign [loop_pump $code] up down
+        set acquire_fit [dict merge $fit [dict create f0 [lindex $tuning 0] f1 [lindex $tuning 1] f2 [lindex $tuning 2] \
+            f3 [lindex $tuning 3] vlow [dict get $curves($chosen) vlow] vhigh [dict get $curves($chosen) vhigh] \
+            pump_up $up pump_down $down]]
+        run_model acquire_$name [list "model acquisition at $at Hz after the cold start's calibration" $acquire_fit \
+            [dict get $handover vctrl] [dict get $handover error] [dict get $handover first] $acquire_stop \
+            $settle_sample acquire_$name $at]
+        set acquired [read_run acquire_$name]
+        lassign [loop::settle_time [wave::column $acquired time] [lmap v [wave::column $acquired v(perr)] {expr {$v * 1e-9}}] \
+            $settle_tolerance $settle_final] acquire acquire_final
+        if {$acquire > $acquire_stop - $settle_final} {
+            fail "cold start at $name: the phase error never stayed within [expr {$settle_tolerance * 1e12}] ps"
+        }
+        set cold_choice [list $chosen $code]
+        cold_table $name $data $acquired [dict get $handover time] [expr {1.0 / $at}]
+        set calibrate [expr {[dict get $handover time] - $cold_release}]
+        set cold($at) [dict create band $chosen code $code error $flagged tried [join $visited ,] calibrate $calibrate \
+            acquire $acquire start_error [dict get $handover error] lock [expr {$calibrate + $acquire}]]
+        lappend lock_times [expr {$calibrate + $acquire}]
+    }
+
+    # The loop as the logic leaves it: f_c and phase margin at the band and code the RTL chose, which
+    # may differ from the rule's by one count of the search or the gain (printed, no row reads them)
+    set cases {}
+    foreach at $table_references {
+        lappend cases [lindex [margin_case cold_r[expr {round($at / 1e6)}] [dict get $cold($at) band] $at \
+            [dict get $cold($at) code]] 3]
+    }
+    set cold_margins [margins $cases cold_margins.json]
 
     # JITTER ESTIMATE
     if {[catch {noise::jitter_inputs $setup $table_loop($reference)} json]} {
@@ -1146,6 +1404,22 @@ if {$mode eq "model"} {
     print_table
     puts [format "settle_us = %.3f" [expr {$settle * 1e6}]]
     puts [format "settle_final_error_ps = %.2f" [expr {$final * 1e12}]]
+    puts [format "cold_calibration_step_ps = %.0f" [expr {$cold_step * 1e12}]]
+    puts [format "cold_acquisition_step_ps = %.0f" [expr {[lindex $model_steps 0] * 1e12}]]
+    foreach at $table_references {
+        set name r[expr {round($at / 1e6)}]
+        puts "cold_${name}_bands_tried = [dict get $cold($at) tried]"
+        puts "cold_${name}_band = [dict get $cold($at) band]"
+        puts "cold_${name}_trim_code = [dict get $cold($at) code]"
+        puts "cold_${name}_error = [dict get $cold($at) error]"
+        puts [format "cold_${name}_start_error_ps = %.1f" [expr {[dict get $cold($at) start_error] * 1e12}]]
+        puts [format "cold_${name}_calibration_us = %.3f" [expr {[dict get $cold($at) calibrate] * 1e6}]]
+        puts [format "cold_${name}_acquisition_us = %.3f" [expr {[dict get $cold($at) acquire] * 1e6}]]
+        puts [format "cold_${name}_lock_us = %.3f" [expr {[dict get $cold($at) lock] * 1e6}]]
+        puts [format "cold_${name}_fc_mhz = %.3f" [dict get $cold_margins cold_$name crossover_mhz]]
+        puts [format "cold_${name}_pm_deg = %.2f" [dict get $cold_margins cold_$name phase_margin_deg]]
+    }
+    puts [format "lock_us = %.3f" [expr {[tcl::mathfunc::max {*}$lock_times] * 1e6}]]
     puts [string trim $budget]
     puts "jitter_ps = $jitter"
     print_run_cpu
@@ -1231,7 +1505,7 @@ if {[catch {
 set first [expr {$period / 2}]
 set model_stop [expr {$first + $loop_cycles * $period}]
 run_model model_step [list "model step of $preset s from lock" $fit $lock_vctrl $start_error \
-    $first $model_stop 0 model_step]
+    $first $model_stop 0 model_step $reference]
 set data [read_run model_step]
 set times [wave::column $data time]
 if {[catch {loop::cycle_errors [edges_of $data $times v(ref) rise 0] [edges_of $data $times v(fb) rise 0] \

@@ -152,7 +152,11 @@ to LOCK, end band       3505       54.98           57.22
 Each window adds about five cycles for the done flag to cross (three edges of PRE or four of FB, then
 two of CLK). The range check runs only at band 0 or 15, where the target is near the edge of the bank.
 The model's lock time is counted from reset release until the phase error settles, which can be before
-LOCK rises at the end of the two acquisition windows.
+LOCK rises at the end of the two acquisition windows. The model bench runs this sequence with the RTL in
+the loop (d_cosim) at 245, 250 and 255 MHz: the pump is enabled 36.56 to 38.07 us after reset release
+and the phase error settles within 0.47 to 1.01 us more, 38.706, 38.874 and 38.709 us at worst at tt,
+ss and ff (model bench, signoff sim, 2026-12-25; doc/design_notes.rst, Cold start with the logic in
+the loop).
 
 Trim table
 ----------

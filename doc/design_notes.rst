@@ -1719,6 +1719,60 @@ Behavioural model and loop bench
   only. The cuts themselves (one copy a deck and the warm-up in the pump benches, the working-point
   starts of the crossing points and the jitter kicks, the early divider-chain start, the start-up
   bench's counts) are each recorded above with their figures.
+- One run a bench, not adopted. The explanation above, that 17 processes on 8 cores cost each bench 20
+  to 50%, did not hold. 83a42c0 had each bench run only as many ngspice runs at once as signoff handed
+  it cores (one under signoff run), so that CI never ran more simulations than cores. Its clean-clone
+  CI took 39.8 minutes wall and 267.3 CPU-minutes (user 263.3, sys 4.0; spec 2,284 s), with every row
+  as before. Each bench cost 1.3 to 1.7 times its cpu_s in the CI of e6b0951 (vco 546.6, 495.0, 497.4;
+  loop 1,722.6, 1,613.7, 1,678.5; model 750.0, 695.9, 803.4; startup 488.0, 494.7, 418.8; trains
+  1,315.1), as in the CI of e722577 (253.4 CPU-minutes, parallel runs) and in the partial CI of
+  2b06af0 two hours before. The same vco deck (band 5, tt) run alone took 13.8 to 18.2 s of user time
+  within a few minutes, and eight or sixteen copies at once gave means of 16.7 and 20.8 s in one
+  trial and 12.9 s with 24 in the next, so the machine's speed moves by a third from hour to hour and
+  the number of runs at once is not what moves it. The scheduling was reverted (24c0609), since it
+  saved no CPU time and lengthened the wall time by the serial loop and trains benches.
+- The fits shared through a run store, tried again (not adopted). A content-keyed store under build/
+  let the loop and model benches at one corner take each other's preset, band-search, vforce, lag,
+  tuning, capacitance and pump runs, about 950 CPU-s at tt on this machine (loop bench 2,766 CPU-s,
+  model bench 1,822, signoff sim, 2026-12-25). It was removed before any figure was read from it,
+  since benches share no results and write no cache, as the entry above recorded.
+
+Cold start with the logic in the loop
+-------------------------------------
+
+- The model bench runs each reference of the trim table from reset release with pll_ctrl's RTL in
+  Icarus through d_cosim, CLK at REF/4 and the register port held at zero. The model carries the found
+  band's fitted curve and, for every other band, the offset that puts it on its own fitted V_mid
+  frequency with the found band's shape; vforce as its five taps, each a voltage and an output
+  conductance read from its runs with and without 10 uA drawn from VCTRL (25 to 40 ohm); and the pump's
+  fitted currents scaled by the code on TRIM through the trim table and gated by CP_EN.
+- With the trapezoidal rule the co-simulation stalled at one time point of the gain count at tt
+  (30.54 us, "XSPICE time is behind vtime" without end), at maximum steps of 20 and 50 ps and bridge
+  delays of 10 ps to 1 ns alike. The calibration run integrates by Gear, which did not stall at any
+  corner. A run whose log passes 50 MB is ended and fails, so a stall that repeats its message ends.
+- The run is split at the pump's enable: calibration at a 50 ps maximum step (80 points an FB period;
+  only counts, codes and VCTRL are read from it) until CP_EN rises, and acquisition at the model's 5 ps
+  from the state there: VCTRL, the phase error wrapped into one reference period, REF's phase, and the
+  band and code the logic chose with that band's fitted curve. The detector starts the acquisition
+  with no pending UP or DN; the pump was off until then. The lock time is the two parts together. The
+  model's oscillator runs from reset release; the transistor start (173 to 254 ns, start-up bench, CI)
+  lies inside the logic's 1 us start-up wait, so it does not lengthen the count.
+- The RTL chose band 7 at 245 MHz and band 4 at 255 MHz at tt, where the bench's rule on the fits gives
+  6 and 3, and codes 10 and 9 at 245 and 255 MHz at ss, where the rule gives 9 and 8; the other five
+  cases agree. The logic counts the model oscillator over its own windows, so a count near the
+  threshold falls either way; this is the one-count spread of the search and the gain (design review
+  R2, T6). The bench fits the chosen band at three levels when it is not a band of the table, and
+  prints f_c and phase margin at the logic's choices beside the rule's: 3.938 to 4.413 MHz and at
+  least 56.05 deg over the nine cases, against 3.909 to 4.302 MHz and 56.06 deg at the rule's (model
+  bench, signoff sim, 2026-12-25), so the rows hold at either.
+- Lock time from reset release, worst of 245, 250 and 255 MHz (model bench, signoff sim, schematic
+  fits, 2026-12-25): 38.706 us at tt, 38.874 at ss and 38.709 at ff, against 50, of which calibration
+  takes 36.56 to 38.07 us and acquisition 0.47 to 1.01 us. Each cold start cost 51 to 70 CPU-s and each
+  acquisition 10 to 12 CPU-s, with up to four more fits a corner for the logic's bands.
+- Open: the model's pump is two ideal current sources, so in the first cycles of acquisition, with up
+  to half a period of phase error, VCTRL swings to -0.44 V at tt and 250 MHz, where the transistor pump
+  would leave saturation. The acquisition time is the model's; the settling row from presets carries
+  the same pump.
 
 Control logic
 -------------

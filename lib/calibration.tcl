@@ -296,3 +296,43 @@ proc calibration::lock_ok {count window} {
     calibration::require_count window $window
     return [expr {abs($count - $window) <= 1}]
 }
+
+# THE LOGIC'S OUTPUTS IN THE MODEL
+
+# A behavioural source's expression for a value chosen by a code on bit nodes, most significant
+# first, each at 0 or 1 V: nested conditions on each bit against 0.5 V, leaf k holding values(k).
+proc calibration::code_expression {nodes values} {
+    set count [expr {1 << [llength $nodes]}]
+    if {[llength $nodes] == 0 || [llength $values] != $count} {
+        error "calibration: [llength $values] values for [llength $nodes] bits, not $count"
+    }
+    calibration::require_numbers values $values
+    return [calibration::code_branch $nodes $values 0]
+}
+
+proc calibration::code_branch {nodes values code} {
+    if {[llength $nodes] == 0} {
+        return [lindex $values $code]
+    }
+    set bit [expr {[llength $nodes] - 1}]
+    set rest [lrange $nodes 1 end]
+    set high [calibration::code_branch $rest $values [expr {$code | (1 << $bit)}]]
+    set low [calibration::code_branch $rest $values $code]
+    return "(v([lindex $nodes 0]) > 0.5 ? $high : $low)"
+}
+
+# The code on bit columns (most significant first, each 0 or 1 V) of each row of a record.
+proc calibration::codes_of {rows} {
+    set codes {}
+    foreach row $rows {
+        set code 0
+        foreach volts $row {
+            if {![string is double -strict $volts] || ($volts > 0.1 && $volts < 0.9) || $volts < -0.1 || $volts > 1.1} {
+                error "calibration: bit level '$volts' is neither 0 nor 1 V"
+            }
+            set code [expr {2 * $code + ($volts > 0.5)}]
+        }
+        lappend codes $code
+    }
+    return $codes
+}

@@ -574,3 +574,28 @@ proc loop::cycle_errors {reference feedback period count} {
     }
     return $pairs
 }
+
+# COLD START
+# Where the calibration run hands over to the acquisition run: the first rise of the pump enable
+# through 0.5 V, VCTRL there, the phase error there (perr in ns, FB behind REF) wrapped into one
+# reference period about zero, and the delay from there to the next REF edge (REF's edges at
+# first + k period). Returns a dict of time, vctrl, error and first, all in V and s.
+proc loop::cold_handover {times enable vctrl perr first period} {
+    loop::require_numbers "hand-over inputs" [list $first $period]
+    if {$period <= 0} {
+        error "loop: period [format %.3g $period] s is not positive"
+    }
+    set rises [wave::crossings $times $enable 0.5 rise]
+    if {[llength $rises] == 0} {
+        error "loop: the pump is never enabled"
+    }
+    set at [lindex $rises 0]
+    set error [expr {[loop::value_at $times $perr $at] * 1e-9}]
+    set error [expr {$error - $period * floor($error / $period + 0.5)}]
+    set next [expr {$first + ceil(($at - $first) / $period) * $period - $at}]
+    # an edge on the hand-over itself (within rounding) is taken as the next period's
+    if {$next <= 1e-6 * $period} {
+        set next [expr {$next + $period}]
+    }
+    return [dict create time $at vctrl [loop::value_at $times $vctrl $at] error $error first $next]
+}

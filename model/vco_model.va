@@ -3,12 +3,13 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module vco_model(vctrl, vss, fb, pre, perr);
-    inout vctrl, vss, fb, pre, perr;
-    electrical vctrl, vss, fb, pre, perr;
+module vco_model(vctrl, vss, fb, pre, perr, offset);
+    inout vctrl, vss, fb, pre, perr, offset;
+    electrical vctrl, vss, fb, pre, perr, offset;
     electrical phase, tuned, slow;
 
-    // f(VCTRL) = f0 + f1 x + f2 x^2 + f3 x^3 with x = VCTRL - vcenter, straight beyond vlow and vhigh
+    // f(VCTRL) = f0 + f1 x + f2 x^2 + f3 x^3 with x = VCTRL - vcenter, straight beyond vlow and vhigh,
+    // plus V(offset) in GHz: the step to another band, whose curve takes this band's shape
     parameter real f0 = 4.0e9 from (0:inf);
     parameter real f1 = 160e6;
     parameter real f2 = 0;
@@ -65,7 +66,8 @@ module vco_model(vctrl, vss, fb, pre, perr);
         fnominal = ratio * reference_frequency;
         // TUNING LAG
         I(tuned, vss) <+ lag_time * ddt(V(tuned, vss)) + V(tuned, vss) - V(vctrl, vss);
-        f = frequency(lag_direct * V(vctrl, vss) + (1 - lag_direct) * V(tuned, vss), f0, f1, f2, f3, vcenter, vlow, vhigh);
+        f = frequency(lag_direct * V(vctrl, vss) + (1 - lag_direct) * V(tuned, vss), f0, f1, f2, f3, vcenter, vlow, vhigh)
+            + 1e9 * V(offset, vss);
 
         // INPUT CAPACITANCE
         x = V(vctrl, vss) - vcenter;

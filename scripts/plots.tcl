@@ -1,5 +1,5 @@
-# Tuning curves and the lock transient at tt, drawn from the newest bench runs under build/signoff
-# (or the runs folder given). Run `make curves` and `make lock` first.
+# Tuning curves, the lock transient and a cold start at tt, drawn from the newest bench runs under build/signoff
+# (or the runs folder given). Run `make curves`, `make lock` and the model bench at tt first.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set runs [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build signoff]}]]
@@ -22,15 +22,17 @@ proc gnuplot {script} {
     }
 }
 
+# gnuplot's first lines for a PNG of doc/plots from a CSV table
+proc png {file size} {
+    return "set terminal pngcairo size $size font \",10\"\nset output \"doc/plots/$file\"\nset datafile separator \",\"\n"
+}
+
 file mkdir doc/plots
 
 # TUNING CURVES
 set table [newest $runs/*/spec/curves/tt/vco_table.csv]
 set run [file dirname [file dirname [file dirname [file dirname $table]]]]
-gnuplot [string map [list @TABLE@ $table @RUN@ [file tail $run]] {
-set terminal pngcairo size 720,480 font ",10"
-set output "doc/plots/tuning_tt.png"
-set datafile separator ","
+gnuplot [png tuning_tt.png 720,480][string map [list @TABLE@ $table @RUN@ [file tail $run]] {
 set title "Tuning curves, 16 bands, tt (schematic, run @RUN@)"
 set xlabel "VCTRL (V)"
 set ylabel "frequency (GHz)"
@@ -45,10 +47,7 @@ puts "plots: doc/plots/tuning_tt.png from $table"
 # LOCK TRANSIENT
 set table [newest $runs/*/spec/loop/tt/step_errors.csv]
 set run [file dirname [file dirname [file dirname [file dirname $table]]]]
-gnuplot [string map [list @TABLE@ $table @RUN@ [file tail $run]] {
-set terminal pngcairo size 720,480 font ",10"
-set output "doc/plots/lock_tt.png"
-set datafile separator ","
+gnuplot [png lock_tt.png 720,480][string map [list @TABLE@ $table @RUN@ [file tail $run]] {
 set title "Phase error at the detector after a 250 ps step, tt (run @RUN@)"
 set xlabel "reference cycle"
 set ylabel "phase error (ps)"
@@ -57,3 +56,25 @@ plot "@TABLE@" using 1:2 skip 1 with linespoints pt 7 ps 0.5 title "transistors"
      "@TABLE@" using 1:3 skip 1 with lines lw 2 title "model"
 }]
 puts "plots: doc/plots/lock_tt.png from $table"
+
+# COLD START
+set table [newest $runs/*/spec/model/tt/cold_r250.csv]
+set run [file dirname [file dirname [file dirname [file dirname $table]]]]
+gnuplot [png cold_start_tt.png 720,720][string map [list @TABLE@ $table @RUN@ [file tail $run]] {
+set multiplot layout 3,1 title "Cold start at 250 MHz from reset release, tt (model with the RTL, run @RUN@)"
+set grid
+set key top left
+set ylabel "code"
+set yrange [-0.5:15.5]
+plot "@TABLE@" using 1:2 skip 1 with steps lw 2 title "BAND", \
+     "@TABLE@" using 1:3 skip 1 with steps lw 2 title "TRIM"
+set ylabel "VCTRL (V)"
+set yrange [*:*]
+plot "@TABLE@" using 1:4 skip 1 with lines lw 1.5 notitle
+set xlabel "time from reset release (us)"
+set ylabel "phase error, wrapped (ps)"
+set yrange [*:*]
+plot "@TABLE@" using 1:5 skip 1 with lines lw 1.5 notitle
+unset multiplot
+}]
+puts "plots: doc/plots/cold_start_tt.png from $table"

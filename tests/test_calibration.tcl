@@ -179,3 +179,43 @@ test calibration-lock-1 {within one count of the window is lock, two off is not,
     list [calibration::lock_ok 1023 1024] [calibration::lock_ok 1025 1024] [calibration::lock_ok 1026 1024] \
         [calibration::lock_ok 1022 1024]
 } -result {1 1 0 0}
+
+# The value an expression of code_expression takes with the given volts on its nodes.
+proc code_value {expression levels} {
+    foreach {node volts} $levels {
+        set expression [string map [list "v($node)" $volts] $expression]
+    }
+    expr $expression
+}
+
+test calibration-code-1 {the leaf of each code is its own value, the first node the most significant} -body {
+    set expression [calibration::code_expression {b1 b0} {10 11 12 13}]
+    list [code_value $expression {b1 0 b0 0}] [code_value $expression {b1 0 b0 1}] \
+        [code_value $expression {b1 1 b0 0}] [code_value $expression {b1 1 b0 1}]
+} -result {10 11 12 13}
+
+test calibration-code-2 {four bits reach all sixteen values} -body {
+    set values [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {100 + 2 * $k}}]
+    set expression [calibration::code_expression {t3 t2 t1 t0} $values]
+    set read {}
+    foreach code {0 1 6 9 14 15} {
+        lappend read [code_value $expression [list t3 [expr {$code >> 3 & 1}] t2 [expr {$code >> 2 & 1}] \
+            t1 [expr {$code >> 1 & 1}] t0 [expr {$code & 1}]]]
+    }
+    set read
+} -result {100 102 112 118 128 130}
+
+test calibration-code-3 {a table of the wrong length or with a word fails} -body {
+    list [catch {calibration::code_expression {a b} {1 2 3}} one] $one \
+        [catch {calibration::code_expression {a} {1 x}} two] $two \
+        [catch {calibration::code_expression {} {1}} three] $three
+} -result {1 {calibration: 3 values for 2 bits, not 4} 1 {calibration: values holds 'x', not a number} 1 {calibration: 1 values for 0 bits, not 1}}
+
+test calibration-codes-1 {bit columns read most significant first, in both orders of unequal bits} -body {
+    calibration::codes_of {{0 0 0 1} {1 0 0 0} {0.02 1.0 0.98 0} {0 1 1 0.01}}
+} -result {1 8 6 6}
+
+test calibration-codes-2 {a level between the rails, a word or an empty cell fails} -body {
+    list [catch {calibration::codes_of {{0 0.5}}} one] $one [catch {calibration::codes_of {{0 high}}} two] $two \
+        [catch {calibration::codes_of {{0 {}}}} three] $three
+} -result {1 {calibration: bit level '0.5' is neither 0 nor 1 V} 1 {calibration: bit level 'high' is neither 0 nor 1 V} 1 {calibration: bit level '' is neither 0 nor 1 V}}

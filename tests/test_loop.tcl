@@ -459,3 +459,28 @@ test loop-cycle-errors-1 {the first count cycles only, FB late positive} -body {
 test loop-cycle-errors-2 {fewer cycles than asked fails} -body {
     loop::cycle_errors {4e-9 8e-9} {0.1e-9 4e-9 8e-9} 4e-9 3
 } -returnCodes error -match glob -result {*2 detector cycles, not 3}
+
+test loop-handover-1 {the hand-over reads the enable's first rise, VCTRL there and the wrapped error} -body {
+    # enable rises through 0.5 V at 37.25 us, 3 ns before the REF edge at 37.253 us; the error
+    # drifts by 1 ns every microsecond
+    set times {0 37e-6 37.5e-6 38e-6}
+    set enable {0 0 1 1}
+    set vctrl {0.9 0.9 0.94 0.94}
+    set perr {0 9.6 10.1 10.6}
+    set h [loop::cold_handover $times $enable $vctrl $perr 1e-9 4e-9]
+    list [format %.4g [dict get $h time]] [format %.4f [dict get $h vctrl]] \
+        [format %.4g [dict get $h error]] [format %.4g [dict get $h first]]
+} -result {3.725e-05 0.9200 1.85e-09 3e-09}
+
+test loop-handover-2 {an error near a whole period wraps to a small lead, and one past half a period to a lag} -body {
+    set times {0 1e-6 2e-6}
+    set enable {0 1 1}
+    set a [loop::cold_handover $times $enable {0.9 0.9 0.9} {7.9 7.9 7.9} 0 4e-9]
+    set b [loop::cold_handover $times $enable {0.9 0.9 0.9} {-2.1 -2.1 -2.1} 0 4e-9]
+    list [format %.3g [dict get $a error]] [format %.3g [dict get $b error]] [format %.3g [dict get $a first]]
+} -result {-1e-10 1.9e-09 4e-09}
+
+test loop-handover-3 {a run where the pump never starts, or a garbled period, fails} -body {
+    list [catch {loop::cold_handover {0 1e-6} {0 0.2} {0.9 0.9} {0 0} 0 4e-9} one] $one \
+        [catch {loop::cold_handover {0 1e-6} {0 1} {0.9 0.9} {0 0} 0 x} two] $two
+} -result {1 {loop: the pump is never enabled} 1 {loop: hand-over inputs holds 'x', not a number}}

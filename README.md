@@ -17,8 +17,9 @@ window.
 
 The control logic (rtl/, SystemVerilog) runs start-up, the counting band search, the gain count and
 trim, and lock detection, and is checked in Icarus against a table model of the analog blocks
-(doc/control.rst). It is not yet joined to the transistor loop. The loop and model benches preset the
-band and trim that the logic's own rules (lib/calibration.tcl) pick from the corner's fits. The tail of
+(doc/control.rst). The model bench runs it in the behavioural loop through d_cosim for the lock time from
+reset; it is not yet joined to the transistor loop. The loop and model benches preset the band and trim
+that the logic's own rules (lib/calibration.tcl) pick from the corner's fits. The tail of
 the oscillator is regulated by an amplitude loop (swing_ctrl) that reads the differential swing against
 the tank's own common mode.
 
@@ -60,6 +61,7 @@ lists every open row with its best figure and the attempts made.
 | phase margin after trim | >= 55 deg | 57.77 deg | 56.90 | 56.06 | model bench, CI |
 | bandwidth spread before trim (stretch) | printed | 16.1% | 6.9 | 23.2 | model bench, CI |
 | settling from presets, 1 ns step | <= 10 us | 0.681 us | 0.622 | 0.514 | model bench, CI |
+| lock time from reset release, 245 to 255 MHz | <= 50 us | 38.706 us | 38.874 | 38.709 | model bench with the RTL through d_cosim, CI |
 | random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.2501 ps | 0.3263 | 0.1551 | model bench, model fitted to schematic .noise and kicks, CI |
 | control logic cases | 0 failures | 0 of 47 | | | logic bench, RTL, CI |
 | outputs unknown after reset | 0 | 0 | | | reset bench, RTL, CI |
@@ -67,8 +69,8 @@ lists every open row with its best figure and the attempts made.
 The trim target is 2300, which puts 245 to 255 MHz on codes 6, 6 and 5 at tt, 9, 9 and 8 at ss and 6,
 5 and 5 at ff (model bench, sim), where a step is up to 8.6% of the current. A mismatch sample of the pump bench is one pump read at
 0.4 V, V_mid and VDD - 0.4 V. CI reads the trains at tt only, since with them at every corner it took
-275.4 CPU-minutes against 250 (CI of b5e2d4b). Lock time from reset is not computed yet, and the vco_core layout, the
-logic's OpenROAD flow, a planted fault that moves a model row and the datasheet are not built yet.
+275.4 CPU-minutes against 250 (CI of b5e2d4b). The vco_core layout, the logic's OpenROAD flow, a planted fault
+that moves a model row and the datasheet are not built yet.
 
 ## Use
 
@@ -82,7 +84,7 @@ make pump-cold  # the pump bench at ff, 1.89 V, -40 C and ss, 1.71 V, -40 C with
 
 The vco bench that CI runs reads three points a band, as many as its rows need; `make curves` reads
 eleven, the slope spreads and the VCTRL capacitance, for the tuning plot and doc/design_notes.rst. `make plots` draws doc/plots/
-from the newest tt runs of `make curves` and of the loop bench.
+from the newest tt runs of `make curves`, of the loop bench and of the model bench (a cold start at 250 MHz).
 
 ## Tools
 
