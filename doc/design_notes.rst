@@ -1731,6 +1731,35 @@ Behavioural model and loop bench
   trial and 12.9 s with 24 in the next, so the machine's speed moves by a third from hour to hour and
   the number of runs at once is not what moves it. The scheduling was reverted (24c0609), since it
   saved no CPU time and lengthened the wall time by the serial loop and trains benches.
+- CI cost on a third machine (clean-clone CI of 51b998d, 2026-12-25, schematic, alone on an idle
+  8-core AMD EPYC machine at about 2 GHz). It ended SIGNOFF OPEN with spec 37 of 48 (lock_time now met),
+  tests 337 of 337 and both planted faults caught, every figure it shares with the CI of e6b0951 equal
+  to the last digit. It took 70.8 minutes wall (spec 4,102 s, faults 99 s) and 549.0 CPU-minutes
+  (user 542.4, sys 6.7), against 250 and 45. Each bench's cpu_s, at tt, ss and ff, and its ratio to the
+  CI of e6b0951:
+
+  ======================  ================================  =====================
+  Bench                   cpu_s                             Against e6b0951
+  ======================  ================================  =====================
+  vco                     1,076.3, 1,076.1, 1,192.9         2.87, 2.87, 2.94
+  crossing, 12 points     2,753.3                           3.52
+  drift, ss and ff        806.2, 1,119.1                    2.89, 3.27
+  startup                 1,246, 1,298, 1,151               3.62, 3.47, 3.34
+  pump                    478.6, 496.3, 530.3               2.68, 2.74, 2.63
+  pump, 16 samples        2,023.4                           2.80
+  follower                89.2, 91.9, 114.2                 2.56, 2.63, 2.79
+  trains, tt              2,636.6                           2.94
+  loop                    3,011.0, 2,911.6, 3,247.2         3.12, 3.15, 3.13
+  model                   1,952.6, 1,728.8, 1,846.9         3.73, 3.47, 3.37
+  logic                   103.5                             2.79
+  ======================  ================================  =====================
+
+  The model bench now also runs the three cold starts (51 to 70 CPU-s each, signoff sim), their
+  acquisitions (10 to 14 CPU-s each) and up to four fits of the logic's bands, about 330 CPU-s a corner
+  here. The load stood at 11 to 12 on the 8 cores for most of the run. Without the cold starts' share (about 16.5
+  CPU-minutes here) the CI took 3.0 times that of e6b0951, so the same commit would take about 182
+  CPU-minutes there. The budget is met or missed by the machine more than by the benches; on this one
+  the benches would have to be cut to less than half.
 - The fits shared through a run store, tried again (not adopted). A content-keyed store under build/
   let the loop and model benches at one corner take each other's preset, band-search, vforce, lag,
   tuning, capacitance and pump runs, about 950 CPU-s at tt on this machine (loop bench 2,766 CPU-s,

@@ -26,8 +26,9 @@ the tank's own common mode.
 ## Results
 
 Figures come from the schematics with junction areas and wire-load estimates. The table gives the CI
-of e6b0951 (`.ci/run` on a clean clone, 2026-12-25), which ran every row of the table at its corners
-but the trains at ss and ff, which come from the CI of b5e2d4b on the same cells.
+of 51b998d (`.ci/run` on a clean clone, 2026-12-25), which ran every row of the table at its corners
+but the trains at ss and ff, which come from the CI of b5e2d4b on the same cells. Every figure it shares
+with the CI of e6b0951 is equal to the last digit; lock time is new.
 The model rows run the behavioural loop fitted to those schematics at the same corner. signoff/pending
 lists every open row with its best figure and the attempts made.
 
@@ -69,7 +70,9 @@ lists every open row with its best figure and the attempts made.
 The trim target is 2300, which puts 245 to 255 MHz on codes 6, 6 and 5 at tt, 9, 9 and 8 at ss and 6,
 5 and 5 at ff (model bench, sim), where a step is up to 8.6% of the current. A mismatch sample of the pump bench is one pump read at
 0.4 V, V_mid and VDD - 0.4 V. CI reads the trains at tt only, since with them at every corner it took
-275.4 CPU-minutes against 250 (CI of b5e2d4b). The vco_core layout, the logic's OpenROAD flow, a planted fault
+275.4 CPU-minutes against 250 (CI of b5e2d4b). The CI of 51b998d took 70.8 minutes and 549.0 CPU-minutes
+on another machine, where each bench that it did not change took 2.6 to 3.6 times its CPU time in the
+CI of e6b0951 (176.0 CPU-minutes); doc/design_notes.rst gives each bench's cost. The vco_core layout, the logic's OpenROAD flow, a planted fault
 that moves a model row and the datasheet are not built yet.
 
 ## Use
