@@ -24,7 +24,10 @@ what it showed.
        (400 uA, about 6.5 kohm, 34 pF, 1.13 pF in all).
      - loop and model benches (VCTRL capacitance on the locked band at three voltages, in CI);
        make curves (band 8, outside CI); model carries it; rows phase_margin, model_agreement
-     - run in part: the vco bench reads 0.78 to 1.41 pF on VCTRL at tt, three times the plan; C2 drawn is now 0.25 pF and the loop and model benches carry the measured value; phase_margin is not computed yet
+     - run: the vco bench reads 0.78 to 1.41 pF on VCTRL at tt, three times the plan; C2 drawn is now
+       0.25 pF and the loop and model benches carry the measured value. The phase margin after trim is
+       at least 57.77, 56.90 and 56.06 deg at tt, ss and ff (model bench, CI of 51b998d, met), and
+       56.05 deg at worst at the band and code that the RTL chose in the cold starts (signoff sim)
    * - R2
      - A gain count synchronised to PRE is always even, so D had an error of 14 to 19% and the
        bandwidth error summed to 33 to 37% against 25.
@@ -32,7 +35,10 @@ what it showed.
      - The gain measurement counts FB in its own domain (D about 45, LSB 4.4%).
      - logic bench sweeping the FB start phase; rows bandwidth_low, bandwidth_high
      - run: the logic bench sweeps 16 FB start phases; with FB counted in half cycles D reads 63 or 64
-       at tt, a spread of one count (row logic_bench); the bandwidth rows are not computed yet
+       at tt, a spread of one count (row logic_bench). Bandwidth after trim 3.909 to 4.189, 4.126 to
+       4.289 and 3.983 to 4.302 MHz at tt, ss and ff (model bench, CI of 51b998d, met). In the cold
+       starts with the RTL the code differs from the bench's rule by one at ss at 245 and 255 MHz,
+       which gives 4.413 and 4.367 MHz (signoff sim)
    * - R3
      - A single accumulation varactor turns over within 0.5 V, so the local slope at lock is 0.39
        to 1.55 times the measured one and the trimmed bandwidth lands at 1.6 to 6.2 MHz.
@@ -52,7 +58,9 @@ what it showed.
      - I_u is a fraction of VDD forced across a res_high_po copy, so I_u R tracks VDD only; trim
        spans 0.5 to 1.625 times nominal in 7.5% steps.
      - bias block's own runs (I_u R over corners); model trim table at each corner
-     - run in part: scratch runs of the bias block give I_u R / VDD within 0.3% over tt, ss and ff; the trim table is not printed yet
+     - run in part: scratch runs of the bias block give I_u R / VDD within 0.3% over tt, ss and ff;
+       the model bench prints the trim table at every corner (codes 0 to 15, steps of 15.0 down to
+       6.0% of the current, CI of 51b998d)
    * - R5
      - At ss and VCTRL = 0.4 V the sink has 0.35 V of headroom; 12% mismatch of a 300 ps on-time
        gives 49 ps of static phase error against 40.
@@ -60,7 +68,8 @@ what it showed.
      - A replica amplifier holds up and down within 3% over the window; long-channel sources.
      - pump bench at 0.4 V, mid and VDD - 0.4 V, 16 mismatch samples; rows static_phase_error,
        static_phase_error_mismatch
-     - run: 15.5, 21.2 and 16.6 ps at tt, ss and ff; 7.9 to 41.2 ps over 16 mismatch samples at tt, one sample over 40 (open)
+     - run: 7.82, 18.85 and 10.77 ps at tt, ss and ff, and 1.52 to 24.51 ps over 16 mismatch samples
+       at tt (pump bench, CI of 51b998d), met. At the cold crossings see U9
    * - R6
      - A fixed ratio from the V_L..V_H span to the window misjudges the end bands by 65 to 99 MHz,
        so ERROR is missed or false.
@@ -74,8 +83,9 @@ what it showed.
        warming to 125 C needs about one step.
      - moderate
      - Drift held is measured and printed; auto-restart covers the rest. See S2.
-     - make target for drift after calibration
-     - not run yet
+     - drift bench at ss and ff in CI (row drift_after_calibration)
+     - run: -214.4 and -326.8 mV of VCTRL margin after 165 C at ss and ff against 50 (drift bench,
+       CI of 51b998d, open; signoff/pending has its attempts, and S2 and T6 its causes)
    * - R8
      - Started at the reset trim, the ff loop is still moving in cycles 31 to 40; a fit made at
        another time step starts the loop 3.4 MHz off.
@@ -83,9 +93,11 @@ what it showed.
      - The loop bench presets the band and trim that calibration picks; fits and loop share one
        maximum step of 2.5 ps.
      - loop bench at every corner; rows lock_ratio, lock_residual, model_agreement
-     - run at tt and ss with band and trim preset (5 and 3 at tt, 3 and 4 at ss): ratio 172 and 530 ppm
-       (ss open), residual 14.0% and 12.2%; ff is run by CI (L1); the preset is not yet the logic's own
-       choice (L4)
+     - run at every corner with the band and code of the logic's rule (lib/calibration.tcl, L4) and
+       fits and loop at one 5 ps step: ratio 291.6, 286.4 and 485.8 ppm, residual 8.0, 4.9 and 11.8%,
+       agreement 15.3, 20.1 (open) and 9.8% at tt, ss and ff (loop bench, CI of 51b998d). In the
+       model's cold starts the RTL itself chose the rule's band and code in five of nine cases and one
+       band or one code away in the other four (signoff sim, design notes, Cold start with the logic in the loop)
    * - R9
      - The plan's own rate put the benches at about 250 CPU-minutes, 45 to 60 minutes of CI.
      - moderate
@@ -95,7 +107,10 @@ what it showed.
        of fa759fb (2026-12-24) ended SIGNOFF OPEN after 121.6 minutes of wall time and 794 CPU-minutes
        (spec 109 minutes, planted faults 12). That of f99491e (2026-12-25) ended SIGNOFF OPEN after 86.3
        minutes and 660 CPU-minutes (spec 82 minutes, planted faults 3), against 250 CPU-minutes and 45
-       minutes. The loop and model benches alone took 246 CPU-minutes over three corners
+       minutes. The loop and model benches alone took 246 CPU-minutes over three corners. On another
+       machine the CI of e6b0951 took 22.8 minutes and 176.0 CPU-minutes; on a third, that of 51b998d
+       took 70.8 minutes and 549.0 CPU-minutes, each unchanged bench 2.6 to 3.6 times its CPU time in
+       the CI of e6b0951 (design notes, Behavioural model and loop bench)
    * - S1
      - No bench starts bias and oscillator from off; a slow start makes the first count read slow
        and the search ends four bands high with no ERROR.
