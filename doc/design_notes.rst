@@ -1798,10 +1798,14 @@ Cold start with the logic in the loop
   fits, 2026-12-25): 38.706 us at tt, 38.874 at ss and 38.709 at ff, against 50, of which calibration
   takes 36.56 to 38.07 us and acquisition 0.47 to 1.01 us. Each cold start cost 51 to 70 CPU-s and each
   acquisition 10 to 12 CPU-s, with up to four more fits a corner for the logic's bands.
-- Open: the model's pump is two ideal current sources, so in the first cycles of acquisition, with up
-  to half a period of phase error, VCTRL swings to -0.44 V at tt and 250 MHz, where the transistor pump
-  would leave saturation. The acquisition time is the model's; the settling row from presets carries
-  the same pump.
+- The model's pump is two ideal current sources, so in the first cycles of acquisition, with up to half
+  a period of phase error, VCTRL swings to -0.44 V at tt and 250 MHz, where the transistor pump would
+  leave saturation. Scratch copies of the tt decks whose pump currents fall linearly to zero within
+  0.25 V of ground and 0.23 V of VDD (the sink and source leave saturation about 0.15 to 0.17 V past the
+  window ends, U5) kept VCTRL above 0.10 V there and settled in 0.849 us against 0.841; the 245 and 255
+  MHz acquisitions, which stay inside the window, read 0.650 and 0.703 us against 0.649 and 0.703, and
+  the settling run 0.689 against 0.681 us from the B sources' other time steps alone (2026-12-25, not
+  adopted, since no row moves by more than 1%).
 
 Control logic
 -------------
