@@ -72,8 +72,8 @@ The trim target is 2300, which puts 245 to 255 MHz on codes 6, 6 and 5 at tt, 9,
 0.4 V, V_mid and VDD - 0.4 V. CI reads the trains at tt only, since with them at every corner it took
 275.4 CPU-minutes against 250 (CI of b5e2d4b). The CI of 51b998d took 70.8 minutes and 549.0 CPU-minutes
 on another machine, where each bench that it did not change took 2.6 to 3.6 times its CPU time in the
-CI of e6b0951 (176.0 CPU-minutes); doc/design_notes.rst gives each bench's cost. The vco_core layout, the logic's OpenROAD flow, a planted fault
-that moves a model row and the datasheet are not built yet.
+CI of e6b0951 (176.0 CPU-minutes); doc/design_notes.rst gives each bench's cost. The vco_core layout,
+the logic's OpenROAD flow, a planted fault that moves a model row and the datasheet are not built yet.
 
 ## Use
 
