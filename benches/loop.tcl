@@ -624,25 +624,36 @@ proc model_deck {title fit start error first stop sample file at step_max} {
     return $text
 }
 
+# VCTRL where a vforce run holds it, from its operating point on.
+proc forced_level {name} {
+    set data [read_run $name]
+    return [loop::mean [wave::column $data time] [wave::column $data v(vctrl)] 0 $::force_stop]
+}
+
 # vforce as the cold start's model sees it: each tap's voltage and output conductance, read from its
 # runs with and without the load current, as lists over SEL 0 to 7 (0, 6 and 7 release VCTRL).
 proc vforce_taps {} {
-    global force_taps force_stop force_load
+    global force_taps force_load
     set volts [lrepeat 8 0]
     set siemens [lrepeat 8 0]
     foreach {select name} $force_taps {
-        foreach run [list $name ${name}_load] {
-            set data [read_run $run]
-            set level($run) [loop::mean [wave::column $data time] [wave::column $data v(vctrl)] 0 $force_stop]
-        }
-        set shift [expr {$level($name) - $level(${name}_load)}]
+        set level [forced_level $name]
+        set shift [expr {$level - [forced_level ${name}_load]}]
         if {$shift <= 0} {
             fail "vforce: SEL $select does not fall when VCTRL is loaded ([format %.4g $shift] V)"
         }
-        lset volts $select $level($name)
+        lset volts $select $level
         lset siemens $select [expr {$force_load / $shift}]
     }
     return [list $volts $siemens]
+}
+
+# The model's fit with one band's fitted curve in place of the found band's.
+proc band_fit {used} {
+    global fit curves
+    set tuning [dict get $curves($used) tuning]
+    return [dict merge $fit [dict create f0 [lindex $tuning 0] f1 [lindex $tuning 1] f2 [lindex $tuning 2] \
+        f3 [lindex $tuning 3] vlow [dict get $curves($used) vlow] vhigh [dict get $curves($used) vhigh]]]
 }
 
 # Cold start from reset release: the model's core at one reference, its band offsets from the
@@ -651,25 +662,27 @@ proc vforce_taps {} {
 # Icarus through d_cosim with its register port held at zero. The run stops about 7 ns after the pump is
 # enabled, so that the hand-over is sampled.
 proc cold_deck {title at vvp taps file} {
-    global header netlist folder edge vdd model_points model_delay trim fit mid found curves points mid_frequency
+    global header netlist folder edge vdd model_points model_delay mid found curves points mid_frequency
     global cold_first cold_release cold_step cold_sample cold_stop
     set period [expr {1.0 / $at}]
     set tuning [dict get $curves($found($at)) tuning]
-    set used [dict merge $fit [dict create f0 [lindex $tuning 0] f1 [lindex $tuning 1] f2 [lindex $tuning 2] \
-        f3 [lindex $tuning 3] vlow [dict get $curves($found($at)) vlow] vhigh [dict get $curves($found($at)) vhigh]]]
     set offsets {}
     for {set band 0} {$band < 16} {incr band} {
         if {[dict exists $mid_frequency $band]} {
             set x [expr {[dict get $points($band,mid) vctrl] - $mid}]
             lappend offsets [expr {([dict get $mid_frequency $band] - [loop::polyval $tuning $x]) / 1e9}]
         } else {
-            # no fit: the run fails if the logic ever sets this band
+            # no fit: the bench fails after the run if the logic ever set this band
             lappend offsets 0
         }
     }
-    set scale [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-        expr {[calibration::pump_current $code] / [calibration::pump_current $trim]}
-    }]
+    set up {}
+    set down {}
+    for {set code 0} {$code < 16} {incr code} {
+        lassign [loop_pump $code] code_up code_down
+        lappend up $code_up
+        lappend down $code_down
+    }
     lassign $taps volts siemens
     set band_bits {b3 b2 b1 b0}
     set trim_bits {t3 t2 t1 t0}
@@ -678,11 +691,10 @@ proc cold_deck {title at vvp taps file} {
     # Gear: with the trapezoidal rule the co-simulation stalled at one time point of the gain count
     # (XSPICE time is behind vtime, without end), at steps of 20 and 50 ps and delays of 10 ps to 1 ns
     append text ".option method=gear\n.option interp\n"
-    append text [model_core $used 0 $cold_first foff $at]
+    append text [model_core [band_fit $found($at)] 0 $cold_first foff $at]
     append text "boff foff 0 v = [calibration::code_expression $band_bits $offsets]\n"
-    set pump_scale [calibration::code_expression $trim_bits $scale]
-    append text "bup 0 vctrl i = [dict get $fit pump_up] * v(upa) * v(cpa) * $pump_scale\n"
-    append text "bdn vctrl 0 i = [dict get $fit pump_down] * v(dna) * v(cpa) * $pump_scale\n"
+    append text "bup 0 vctrl i = v(upa) * v(cpa) * [calibration::code_expression $trim_bits $up]\n"
+    append text "bdn vctrl 0 i = v(dna) * v(cpa) * [calibration::code_expression $trim_bits $down]\n"
     append text "bforce 0 vctrl i = ([calibration::code_expression $select_bits $volts] - v(vctrl))"
     append text " * [calibration::code_expression $select_bits $siemens]\n"
     append text "xlpf vctrl 0 lpf\n"
@@ -713,6 +725,21 @@ proc cold_deck {title at vvp taps file} {
     return $text
 }
 
+# The codes on groups of bit nodes (each most significant first) at every every-th point of a record
+# from time from up to before time to: a list of the time and one code a group at each point.
+proc record_codes {data groups from to {every 1}} {
+    set times [wave::column $data time]
+    set columns [lmap group $groups {lmap node $group {wave::column $data v($node)}}]
+    set points {}
+    for {set i 0} {$i < [llength $times]} {incr i $every} {
+        set t [lindex $times $i]
+        if {$t >= $from && $t < $to} {
+            lappend points [list $t {*}[lmap group $columns {calibration::codes_of [list [lmap column $group {lindex $column $i}]]}]]
+        }
+    }
+    return $points
+}
+
 # A cold start for the plot (make plots): band, trim code and VCTRL every cold_plot_every points of
 # the calibration run, then VCTRL and the phase error of the acquisition run (wrapped into one
 # reference period about zero, as the detector sees it), in us from reset release.
@@ -721,19 +748,10 @@ proc cold_table {name data acquired handover period} {
     set f [open [file join $folder cold_$name.csv] w]
     puts $f "time_us,band,trim,vctrl_v,error_ps"
     set times [wave::column $data time]
-    set columns [lmap node {b3 b2 b1 b0 t3 t2 t1 t0 vctrl} {wave::column $data v($node)}]
-    for {set i 0} {$i < [llength $times]} {incr i $cold_plot_every} {
-        set t [lindex $times $i]
-        if {$t < $cold_release || $t >= $handover} {
-            continue
-        }
-        set band 0
-        set trim 0
-        foreach k {0 1 2 3} {
-            set band [expr {2 * $band + ([lindex $columns $k $i] > 0.5)}]
-            set trim [expr {2 * $trim + ([lindex $columns [expr {$k + 4}] $i] > 0.5)}]
-        }
-        puts $f [format "%.4f,%d,%d,%.4f," [expr {($t - $cold_release) * 1e6}] $band $trim [lindex $columns 8 $i]]
+    set volts [wave::column $data v(vctrl)]
+    foreach point [record_codes $data {{b3 b2 b1 b0} {t3 t2 t1 t0}} $cold_release $handover $cold_plot_every] {
+        lassign $point t band trim
+        puts $f [format "%.4f,%d,%d,%.4f," [expr {($t - $cold_release) * 1e6}] $band $trim [loop::value_at $times $volts $t]]
     }
     set band [lindex $::cold_choice 0]
     set trim [lindex $::cold_choice 1]
@@ -928,8 +946,7 @@ if {$lag_direct < 0 || $lag_direct > 1} {
 
 # TRIM AS CALIBRATION PICKS IT
 foreach name {force_low force_high} {
-    set data [read_run $name]
-    set forced($name) [loop::mean [wave::column $data time] [wave::column $data v(vctrl)] 0 $force_stop]
+    set forced($name) [forced_level $name]
 }
 set span_volts [expr {$forced(force_high) - $forced(force_low)}]
 if {$span_volts <= 0} {
@@ -1317,20 +1334,13 @@ if {$mode eq "model"} {
         if {[catch {
             set handover [loop::cold_handover $times [wave::column $data v(cpa)] [wave::column $data v(vctrl)] \
                 [wave::column $data v(perr)] $cold_first [expr {1.0 / $at}]]
-            set rows {}
-            set bits {}
-            foreach t $times b3 [wave::column $data v(b3)] b2 [wave::column $data v(b2)] b1 [wave::column $data v(b1)] \
-                    b0 [wave::column $data v(b0)] t3 [wave::column $data v(t3)] t2 [wave::column $data v(t2)] \
-                    t1 [wave::column $data v(t1)] t0 [wave::column $data v(t0)] err [wave::column $data v(err)] {
-                if {$t > $cold_release && $t < [dict get $handover time]} {
-                    lappend rows [list $b3 $b2 $b1 $b0]
-                }
-                if {$t >= [dict get $handover time] && [llength $bits] == 0} {
-                    set bits [list [list $b3 $b2 $b1 $b0] [list $t3 $t2 $t1 $t0] [list $err]]
-                }
+            set searched [record_codes $data {{b3 b2 b1 b0}} $cold_release [dict get $handover time]]
+            set visited [lsort -integer -unique [lmap point $searched {lindex $point 1}]]
+            lassign [lindex [record_codes $data {{b3 b2 b1 b0} {t3 t2 t1 t0} err} [dict get $handover time] Inf] 0] \
+                -> chosen code flagged
+            if {$chosen eq ""} {
+                error "no record after the hand-over"
             }
-            set visited [lsort -integer -unique [calibration::codes_of $rows]]
-            lassign [calibration::codes_of $bits] chosen code flagged
         } message]} {
             fail "cold start at $name: $message"
         }
@@ -1351,11 +1361,8 @@ if {$mode eq "model"} {
             run_all $decks
             set curves($chosen) [tuning_fit $chosen [dict get $curves($band) tuning]]
         }
-        set tuning [dict get $curves($chosen) tuning]
         lassign [loop_pump $code] up down
-        set acquire_fit [dict merge $fit [dict create f0 [lindex $tuning 0] f1 [lindex $tuning 1] f2 [lindex $tuning 2] \
-            f3 [lindex $tuning 3] vlow [dict get $curves($chosen) vlow] vhigh [dict get $curves($chosen) vhigh] \
-            pump_up $up pump_down $down]]
+        set acquire_fit [dict merge [band_fit $chosen] [dict create pump_up $up pump_down $down]]
         run_model acquire_$name [list "model acquisition at $at Hz after the cold start's calibration" $acquire_fit \
             [dict get $handover vctrl] [dict get $handover error] [dict get $handover first] $acquire_stop \
             $settle_sample acquire_$name $at]
