@@ -1759,7 +1759,9 @@ Behavioural model and loop bench
   here. The load stood at 11 to 12 on the 8 cores for most of the run. Without the cold starts' share (about 16.5
   CPU-minutes here) the CI took 3.0 times that of e6b0951, so the same commit would take about 182
   CPU-minutes there. The budget is met or missed by the machine more than by the benches; on this one
-  the benches would have to be cut to less than half.
+  the benches would have to be cut to less than half. The clean-clone CI of fdc396d on the same
+  machine (the cold start's code tidied, no deck changed) gave every figure again and took 70.6
+  minutes and 549.8 CPU-minutes (user 543.5, sys 6.4).
 - The fits shared through a run store, tried again (not adopted). A content-keyed store under build/
   let the loop and model benches at one corner take each other's preset, band-search, vforce, lag,
   tuning, capacitance and pump runs, about 950 CPU-s at tt on this machine (loop bench 2,766 CPU-s,

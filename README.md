@@ -28,7 +28,8 @@ the tank's own common mode.
 Figures come from the schematics with junction areas and wire-load estimates. The table gives the CI
 of 51b998d (`.ci/run` on a clean clone, 2026-12-25), which ran every row of the table at its corners
 but the trains at ss and ff, which come from the CI of b5e2d4b on the same cells. Every figure it shares
-with the CI of e6b0951 is equal to the last digit; lock time is new.
+with the CI of e6b0951 is equal to the last digit; lock time is new. The CI of fdc396d (same benches,
+the cold start's code tidied) gave every figure again to the last digit.
 The model rows run the behavioural loop fitted to those schematics at the same corner. signoff/pending
 lists every open row with its best figure and the attempts made.
 
