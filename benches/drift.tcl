@@ -59,7 +59,7 @@ proc fail {message} {
 }
 
 # BLOCKS PRESENT
-foreach cell {vco_core swing_ctrl bias div2_cml cml2cmos tspc_div2 outbuf lpf} {
+foreach cell {vco_core swing_ctrl bias div2_cml cml2cmos tspc_div2 fbdrv outbuf lpf} {
     if {![vco::has_cell $netlist $cell]} {
         fail "no $cell in $netlist"
     }

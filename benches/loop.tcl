@@ -181,7 +181,7 @@ proc has_cell {cell} {
 }
 
 # BLOCKS PRESENT
-foreach cell {bias vco_core swing_ctrl div2_cml cml2cmos tspc_div2 refbuf pfd cp lpf vforce outbuf} {
+foreach cell {bias vco_core swing_ctrl div2_cml cml2cmos tspc_div2 fbdrv refbuf pfd cp lpf vforce outbuf} {
     if {![has_cell $cell]} {
         fail "no $cell in $netlist"
     }

@@ -26,12 +26,19 @@ set period 4e-9
 set fref [expr {1.0 / $period}]
 set edge 50e-12
 set start 1e-9
-set source_ohm 1000
+# FB leaves the divider's last TSPC stage, whose clock from the stage before runs at twice the
+# reference; a high phase of an eighth of the reference period keeps that clock low at every part's end.
+# The wire is div16's estimate.
+set fb_clock_high [expr {$period / 8}]
+set fb_wire 10e-15
 # a zero beyond the last offset, about 50 ps at the pins, is printed as the range's end and misses
 # the static error row either way
 set offsets {-80e-12 -40e-12 0 40e-12}
 set warm_cycles 4
 set cycles_each 4
+# The follower's DC loop rings for tens of ns after an offset step, so offset 0, where its standing
+# error is read, is held longer than the others
+set zero_cycles 30
 set lock_cycles 10
 set ripple_periods 4
 set points [list low 0.4 mid [expr {$vdd / 2}] high [expr {$vdd - 0.4}]]
@@ -221,7 +228,7 @@ proc finish_transient {name} {
 }
 
 # REQUIRED CELLS
-foreach cell {refbuf bias tspc_div2 pfd cp vco_core swing_ctrl} {
+foreach cell {refbuf bias tspc_div2 fbdrv pfd cp vco_core swing_ctrl} {
     if {![has_cell $netlist $cell]} {
         fail "the netlist has no $cell"
     }
@@ -289,6 +296,24 @@ proc bias_block {k pump oscillator} {
     return $text
 }
 
+# FB from the divider's last TSPC stage and its line driver, with its wire and the prescaler's first
+# stage, through its own refbuf into the detector, as div16 and pll_analog connect it. The stage's
+# clock comes in on fbclk.
+proc fb_path {k} {
+    global fb_wire
+    set text "rfbclk$k fbclk fbclk$k 50\nxfbdiv$k vdd 0 fbclk$k fbq$k fbqb$k tspc_div2\n"
+    append text "xfbdrv$k vdd 0 fbq$k fbport$k fbdrv\n"
+    append text "cfbwire$k fbport$k 0 $fb_wire\nxfbpre$k vdd 0 fbport$k preq$k preqb$k tspc_div2\n"
+    append text "xfbbuf$k vdd 0 fbport$k fb$k refbuf\n"
+    return $text
+}
+
+# The stage starts with FB low and its first clock edge raising FB.
+proc fb_divider_ics {k} {
+    global vdd
+    return [list "v(xfbdiv$k.s3)=$vdd" "v(xfbdiv$k.s2)=0" "v(xfbdiv$k.s4)=$vdd"]
+}
+
 # The detector's dynamic nodes have no defined DC state, so the run starts them idle.
 proc idle_detector {k} {
     global vdd
@@ -303,6 +328,12 @@ proc pulse_wave {delay} {
     global vdd edge period
     set high [expr {$period / 2 - $edge}]
     return "PULSE(0 $vdd $delay $edge $edge $high $period)"
+}
+
+# The FB stage's clock from delay on, rising twice a reference period.
+proc clock_wave {delay} {
+    global vdd edge period fb_clock_high
+    return "PULSE(0 $vdd $delay $edge $edge [expr {$fb_clock_high - $edge}] [expr {$period / 2}])"
 }
 
 # FB's source for a schedule of offsets, one a cycle: each rise follows REF's at the source by the
@@ -322,6 +353,26 @@ proc fb_pwl {offsets part} {
     return "PWL($pwl)"
 }
 
+# The FB stage's clock for the same schedule: both rises of a cycle take its offset, and the first
+# raises FB.
+proc fb_clock_pwl {offsets part} {
+    global fb_clock_high
+    foreach key {start period delay edge vdd} {
+        set $key [dict get $part $key]
+    }
+    set pwl "0 0"
+    set n 0
+    foreach offset $offsets {
+        foreach half {0 1} {
+            set rise [expr {$start + ($n + $half / 2.0) * $period + $delay + $offset}]
+            set fall [expr {$rise + $fb_clock_high}]
+            append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
+        }
+        incr n
+    }
+    return "PWL($pwl)"
+}
+
 # Each point's follower error in V, and the worst, in mV.
 proc print_followers {followers} {
     set worst {}
@@ -336,13 +387,17 @@ proc print_followers {followers} {
 # A run cut into parts, each from the .ic card of the state at the end of the part before. Every
 # part ends a whole number of periods in, 1 ns before a REF edge with REF and FB low, so the next
 # part's sources start at the same phase. The part dict holds title, deck (supplies and sources),
-# ref (REF's source), copies, saved, the FB timing of fb_pwl, fine_step and settle_step.
+# ref (REF's source), copies, saved, the FB timing of fb_pwl, fine_step and settle_step; with
+# fb_clock set, FB comes from fb_path's stage, clocked by fb_clock_pwl.
 proc part_deck {name cycles start_card part} {
     set text "[dict get $part title], $name
 [dict get $part deck]"
-    append text "vref refsrc 0 [dict get $part ref]
-vfb fbsrc 0 [fb_pwl $cycles $part]
-"
+    append text "vref refsrc 0 [dict get $part ref]\n"
+    if {[dict exists $part fb_clock]} {
+        append text "vfb fbclk 0 [fb_clock_pwl $cycles $part]\n"
+    } else {
+        append text "vfb fbsrc 0 [fb_pwl $cycles $part]\n"
+    }
     append text "[dict get $part copies]$start_card"
     return $text
 }
@@ -375,17 +430,24 @@ proc schedule_part {name cycles start_card fine part} {
 # The trains run their own schedule, with REF and FB each through refbuf, so they need neither
 # the REF path delay nor the static offsets.
 if {$mode ne "trains"} {
-    # REFERENCE PATH DELAY
-    # FB is timed against REF at the detector pin, so the delay of the REF path is measured first.
+    # PATH DELAYS
+    # Offsets are set at the detector pins, so the delays of the REF path and of the FB path from its
+    # stage's clock are measured first.
     set cycles 10
-    set text "reference path delay\n[supplies]vref refsrc 0 [pulse_wave $start]\n[front 0]"
-    append text "xpfd0 vdd 0 ref0 0 up0 upb0 dn0 dnb0 pfd\n"
-    set data [run_transient delay $text "2p [expr {$start + $cycles * $period}] 0 10p" {v(refsrc) v(ref0)}]
+    set level [expr {$vdd / 2}]
+    set text "path delays\n[supplies]vref refsrc 0 [pulse_wave $start]\nvfb fbclk 0 [clock_wave $start]\n"
+    append text "[front 0][fb_path 0]xpfd0 vdd 0 ref0 fb0 up0 upb0 dn0 dnb0 pfd\n.ic [join [fb_divider_ics 0]]\n"
+    set data [run_transient delay $text "2p [expr {$start + $cycles * $period}] 0 10p" {v(refsrc) v(ref0) v(fbclk) v(fb0)}]
     set times [wave::column $data time]
     set from [expr {$start + ($cycles - 2) * $period - $period / 4}]
     set to [expr {$from + $period}]
-    set ref_delay [expr {[pump::edge $times [wave::column $data v(ref0)] [expr {$vdd / 2}] $from $to] \
-        - [pump::edge $times [wave::column $data v(refsrc)] [expr {$vdd / 2}] $from $to]}]
+    set ref_delay [expr {[pump::edge $times [wave::column $data v(ref0)] $level $from $to] \
+        - [pump::edge $times [wave::column $data v(refsrc)] $level $from $to]}]
+    # FB rises on every other clock edge, so its delay runs from the clock edge just before it
+    set fb_edge [pump::edge $times [wave::column $data v(fb0)] $level $from $to]
+    set fb_delay [expr {$fb_edge - [pump::edge $times [wave::column $data v(fbclk)] $level [expr {$fb_edge - $period / 2}] $fb_edge]}]
+    # the FB clock's lead on REF's source that puts both pins together
+    set fb_lead [expr {$ref_delay - $fb_delay}]
 
     # CHARGE AGAINST OFFSET
     # The warm-up runs at the first offset, so every step after it is one offset step, and the last
@@ -398,7 +460,7 @@ if {$mode ne "trains"} {
         lappend schedule [lindex $offsets 0]
     }
     foreach offset $offsets {
-        for {set n 0} {$n < $cycles_each} {incr n} {
+        for {set n 0} {$n < ($offset == 0 ? $zero_cycles : $cycles_each)} {incr n} {
             lappend schedule $offset
         }
         lappend reads [expr {[llength $schedule] - 1}]
@@ -420,7 +482,7 @@ if {$mode ne "trains"} {
     set k 0
     foreach {point level} $points {
         set copy [front $k]
-        append copy "rfbsrc$k fbsrc fb$k $source_ohm\n"
+        append copy [fb_path $k]
         append copy "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
         append copy "xcp$k vdd 0 up$k upb$k dn$k dnb$k en t3 t2 t1 t0 iu$k out$k cp\n"
         # a 0 V source between the pump pin and VCTRL reads the pump current alone
@@ -428,9 +490,9 @@ if {$mode ne "trains"} {
         append copy "xlpf$k vc$k 0 lpf\n"
         append copy "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
         set charge [dict create title "pump charge against REF-FB offset" deck [supplies] \
-            ref [pulse_wave $start] copies $copy saved [list i(vm$k) v(ref$k) v(fb$k) v(up$k) v(dn$k) v(vc$k) v(xcp$k.vd)] \
-            start $start period $period delay $ref_delay edge $edge vdd $vdd fine_step $load_step settle_step $settle_step]
-        set card ".ic [join [idle_detector $k]]\n"
+            ref [pulse_wave $start] copies $copy saved [list i(vm$k) v(refin$k) v(fbport$k) v(ref$k) v(fb$k) v(up$k) v(dn$k) v(vc$k) v(xcp$k.vd)] \
+            start $start period $period delay $fb_lead edge $edge vdd $vdd fine_step $load_step settle_step $settle_step fb_clock 1]
+        set card ".ic [join [concat [idle_detector $k] [fb_divider_ics $k]]]\n"
         set first 0
         set part 0
         set copy_reads {}
@@ -467,21 +529,28 @@ if {$mode ne "trains"} {
         exit 0
     }
 
+    # The static error is read between the REF and FB ports, both receivers included, and at the
+    # detector's inputs beside it.
     set level [expr {$vdd / 2}]
     set results {}
     set static_failures {}
     set k 0
     foreach {point vctrl} $points {
         set pin_offsets {}
+        set port_offsets {}
         set charges {}
         foreach offset $offsets data [lindex $read_data $k] {
             set times [wave::column $data time]
             set current [wave::column $data i(vm$k)]
             set from [expr {$start - $period / 4}]
             set to [expr {$from + $period}]
-            set ref_edge [pump::edge $times [wave::column $data v(ref$k)] $level $from $to]
-            set fb_edge [pump::edge $times [wave::column $data v(fb$k)] $level $from $to]
+            set edges {}
+            foreach node [list ref$k fb$k refin$k fbport$k] {
+                lappend edges [pump::edge $times [wave::column $data v($node)] $level $from $to]
+            }
+            lassign $edges ref_edge fb_edge ref_port fb_port
             lappend pin_offsets [expr {$fb_edge - $ref_edge}]
+            lappend port_offsets [expr {$fb_port - $ref_port}]
             # ngspice counts a source's current from its + node, the pump pin, into the source
             lappend charges [pump::integral $times $current $from $to]
             if {$point eq "mid" && $offset == 0} {
@@ -490,21 +559,22 @@ if {$mode ne "trains"} {
                 set reset_delay [expr {min($up_width, $dn_width)}]
             }
         }
-        if {[catch {pump::zero_offset $pin_offsets $charges} static]} {
+        if {[catch {pump::zero_offset $port_offsets $charges} static]} {
             # a charge of one sign over the whole range puts the error beyond it, which the row
             # reads as the range's end and so as a miss (design review, U4)
-            if {[catch {pump::beyond_range $pin_offsets $charges} bound]} {
+            if {[catch {pump::beyond_range $port_offsets $charges} bound]} {
                 lappend static_failures "$point: $static"
             } else {
                 set beyond_at($point) $bound
+                set beyond_pins($point) [pump::beyond_range $pin_offsets $charges]
                 lappend static_failures "$point: the net charge does not cross zero within [format %.0f [expr {abs($bound) * 1e12}]] ps"
             }
             incr k
             continue
         }
-        # FB source time that puts the pins at the static offset, from the last (most settled) group
-        set drive [expr {$static + $ref_delay + [lindex $offsets end] - [lindex $pin_offsets end]}]
-        dict set results $point [dict create static $static drive $drive]
+        # FB clock time that puts the ports at the static offset, from the last (most settled) group
+        set drive [expr {$static + $fb_lead + [lindex $offsets end] - [lindex $port_offsets end]}]
+        dict set results $point [dict create static $static pins [pump::zero_offset $pin_offsets $charges] drive $drive]
         incr k
     }
 
@@ -514,22 +584,28 @@ if {$mode ne "trains"} {
     # fail as unmeasured.
     if {[llength $static_failures] > 0} {
         set errors {}
+        set pin_errors {}
         foreach {point vctrl} $points {
             if {[info exists beyond_at($point)]} {
                 set static [expr {$beyond_at($point) * 1e12}]
+                set pins [expr {$beyond_pins($point) * 1e12}]
                 puts [format "static_beyond_range_%s = 1" $point]
             } elseif {[dict exists $results $point static]} {
                 set static [expr {[dict get $results $point static] * 1e12}]
+                set pins [expr {[dict get $results $point pins] * 1e12}]
             } else {
                 # a charge that changes sign without crossing upward gives no figure at all
                 set errors {}
                 break
             }
             puts [format "static_offset_%s_ps = %.2f" $point $static]
+            puts [format "static_pin_offset_%s_ps = %.2f" $point $pins]
             lappend errors $static
+            lappend pin_errors $pins
         }
         if {[llength $errors] > 0} {
             puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
+            puts [format "static_pin_error_ps = %.2f" [pump::worst $pin_errors 1]]
         }
         print_followers $followers
         puts stderr "pump: no later run is made: [join $static_failures "; "]"
@@ -539,12 +615,17 @@ if {$mode ne "trains"} {
 
     # STATIC PHASE ERROR
     set errors {}
+    set pin_errors {}
     foreach {point vctrl} $points {
         set static [expr {[dict get $results $point static] * 1e12}]
+        set pins [expr {[dict get $results $point pins] * 1e12}]
         puts [format "static_offset_%s_ps = %.2f" $point $static]
+        puts [format "static_pin_offset_%s_ps = %.2f" $point $pins]
         lappend errors $static
+        lappend pin_errors $pins
     }
     puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
+    puts [format "static_pin_error_ps = %.2f" [pump::worst $pin_errors 1]]
     print_followers $followers
     puts [format "reset_delay_ps = %.1f" [expr {$reset_delay * 1e12}]]
 
@@ -805,7 +886,7 @@ if {$mode eq "steps"} {
     set delay [expr {$start + [dict get $results mid drive]}]
     set up [expr {$step_at + $edge}]
     set text "pump enable and trim steps\n[supplies]"
-    append text "vref refsrc 0 [pulse_wave $start]\nvfb fbsrc 0 [pulse_wave $delay]\n"
+    append text "vref refsrc 0 [pulse_wave $start]\nvfb fbclk 0 [clock_wave $delay]\n"
     append text "venstep enstep 0 PWL(0 0 $step_at 0 $up $vdd)\n"
     append text [trim_sources $spur_code s]
     foreach {from to} [list $reset_code $spur_code $reset_code $top_code] suffix {a b} {
@@ -818,13 +899,12 @@ if {$mode eq "steps"} {
     set saved {}
     set ics {}
     foreach k {0 1 2} controls [list "enstep [trim_nets s]" "en [trim_nets a]" "en [trim_nets b]"] {
-        append text [front $k]
-        append text "rfbsrc$k fbsrc fb$k $source_ohm\n"
+        append text [front $k][fb_path $k]
         append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
         append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k $controls iu$k out$k cp\nvm$k out$k vc$k 0\n"
         append text "xlpf$k vc$k 0 lpf\nrhold$k vc$k hold$k 10\nvhold$k hold$k 0 $mid\n"
         lappend saved v(xcp$k.pb) v(iu$k) v(xcp$k.vcbp) v(xcp$k.vcbn) i(vm$k)
-        lappend ics {*}[idle_detector $k]
+        lappend ics {*}[idle_detector $k] {*}[fb_divider_ics $k]
     }
     append text ".ic [join $ics]\n"
     start_transient steps $text "1p $stop 0 $load_step" $saved
@@ -843,14 +923,14 @@ if {$mode in {rows crossing}} {
         set text "pump ripple in lock, $point\n[supplies][trim_sources $spur_code s][band_sources][list .include $vco_deck]\n"
         append text "vref refsrc 0 [pulse_wave $start]\n"
         set delay [expr {$start + [dict get $results $point drive]}]
-        append text [front $k]
-        append text "vfb$k fbsrc$k 0 [pulse_wave $delay]\nrfbsrc$k fbsrc$k fb$k $source_ohm\n"
+        append text [front $k][fb_path $k]
+        append text "vfb fbclk 0 [clock_wave $delay]\n"
         append text "xpfd$k vdd 0 ref$k fb$k up$k upb$k dn$k dnb$k pfd\n"
         append text "xcp$k vdd 0 up$k upb$k dn$k dnb$k en [trim_nets s] iu$k vc$k cp\n"
         append text "xlpf$k vc$k 0 lpf\n"
         append text [oscillator_load $k vc$k]
         append text [release_hold hold$k vc$k $vctrl $release]
-        set ics [list "v(vc$k)=$vctrl" "v(xlpf$k.zero)=$vctrl" {*}[idle_detector $k] {*}[oscillator_ics $k]]
+        set ics [list "v(vc$k)=$vctrl" "v(xlpf$k.zero)=$vctrl" {*}[idle_detector $k] {*}[fb_divider_ics $k] {*}[oscillator_ics $k]]
         append text ".ic [join $ics]\n"
         start_transient ripple_$k $text "1p $stop 0 $load_step" [list v(vc$k)]
         incr k

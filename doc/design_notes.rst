@@ -569,6 +569,43 @@ Detector, pump and filter
   oscillator at codes 3 and 4. The pump bench read a spur of -60.1, -61.6 and -59.6 dBc at tt, ss and ff
   and a first-cycle charge of 188 against 293 uA held (147 uA before), but a static error of 27.4, 29.8
   and 29.6 ps against 15.5, 21.2 and 16.6 ps, at 20 to 21 CPU-minutes a run. It was not run in the loop.
+- The static phase error read 38.87, 37.37 and 26.40 ps at tt, ss and ff between the REF and FB
+  ports, and 29.80 to 49.38 ps over 16 samples at tt, 5 of them over 40 ps (pump bench, signoff sim,
+  schematic, 2026-12-26), once FB reached the detector as pll_analog connects it: from the divider's
+  last TSPC stage, loaded by its wire and the prescaler, through its own refbuf. The bench had driven
+  FB from an ideal 50 ps source through 1 kohm straight into the detector, which read 7.82 ps at tt.
+  The TSPC stage gave FB a 106 ps edge (20 to 80%) against 30 ps for REF at its pad, so FB's refbuf
+  took 187.4 ps from port to pin against 166.3 ps for REF's, 19.5 ps of the error at tt and 32.6 ps at
+  ss. A line driver (fbdrv, inverters of 2/1 and 8/4 um) now follows the last TSPC stage in div16.
+  The error then reads -14.99, -19.63 and -18.52 ps at tt, -8.70, -11.94 and -10.96 ps at ss and
+  -10.11, -14.96 and -13.97 ps at ff over the three points, and 5.53 to 30.06 ps over 16 samples at
+  tt, with the spur at -68.4, -69.2 and -72.0 dBc (pump bench, signoff sim, schematic, 2026-12-26).
+  What is left, about 19 ps at tt at the detector's inputs, is the detector and pump's pulsed
+  imbalance, which the UP reset device (1.8 um against 4 um on the DN side) had centred under the old
+  bench's slow FB edge.
+- **Static error, attempt 1** (UP reset device of 4 um, as on the DN side, not adopted). With fbdrv it
+  centred the error at 1.83, -3.32 and -1.96 ps at tt, 18.85, 15.14 and 16.40 ps at ss and 6.04, 0.45
+  and 1.52 ps at ff, and 3.14 to 20.31 ps over 16 samples at tt (pump bench, signoff sim, 2026-12-26).
+  But the model's pump, which is fitted 200 ps from lock, fell from 302.2 and 335.9 uA (up and down)
+  to 254.5 and 321.3 uA, while the transistor loop's step response hardly moved (20.5% left after 13
+  cycles against 16.4%), so the model agreement at tt went from 15.7% to 30.6% and the bandwidth at tt
+  to 3.569 to 3.825 MHz (loop and model benches, signoff sim, 2026-12-26). The slow cold crossing read
+  50.20 ps nominal and 11.84 to 82.48 ps over 16 samples, 9 of them over 40 ps (make pump-cold's runs,
+  2026-12-26). It waits for a model pump fitted at lock.
+- **Static error, attempts 2 and 3** (stronger source turn-on drivers, with attempt 1, not adopted).
+  40/0.15 LVT drivers in place of 30/0.15 moved the ss error to 10.39, 5.18 and 7.37 ps and 60/0.15
+  to -1.18, -6.60 and -4.09 ps, with tt at -1.84 to -6.97 and -6.40 to -11.57 ps, but the slow cold
+  crossing moved 3.6 ps further out with 40 um, and the follower row read 3.79 and 4.26 mV at ss in
+  the bench's four-cycle read (scratch copies of the bench, 2026-12-26).
+- The follower row read 4.75 mV at ss, against 3, once FB came through its receiver (pump bench,
+  signoff sim, 2026-12-26). Its figure was read four cycles after the step from -40 ps to offset 0,
+  while the follower's DC loop still rang from that step. On the cells of attempt 1, with every group
+  of the charge run at 4, 12, 20 and 30 cycles, the read at ss gave -3.27, -0.79, -1.47 and -0.37 mV at
+  0.4 V and -2.75, 0.48, 1.56 and 1.47 mV at V_mid (scratch copies of the follower bench). Offset 0
+  is now held for 30 cycles before its read, and the other offsets keep four. The follower figures
+  read 1.509, 1.054 and 1.965 mV at tt, ss and ff (pump bench, signoff sim, 2026-12-26). On the cells
+  of attempt 1, holding offset 0 for 60 cycles in place of 30 moved the ss figures by up to 0.63 mV
+  and the ff figures by under 0.1 mV, so the read is still not fully settled at ss.
 
 Oscillator
 ----------

@@ -68,8 +68,9 @@ what it showed.
      - A replica amplifier holds up and down within 3% over the window; long-channel sources.
      - pump bench at 0.4 V, mid and VDD - 0.4 V, 16 mismatch samples; rows static_phase_error,
        static_phase_error_mismatch
-     - run: 7.82, 18.85 and 10.77 ps at tt, ss and ff, and 1.52 to 24.51 ps over 16 mismatch samples
-       at tt (pump bench, CI of 51b998d), met. At the cold crossings see U9
+     - run: 19.63, 11.94 and 14.96 ps at tt, ss and ff between the REF and FB ports, and 5.53 to
+       30.06 ps over 16 mismatch samples at tt (pump bench, signoff sim, 2026-12-26), met. At the cold
+       crossings see U9
    * - R6
      - A fixed ratio from the V_L..V_H span to the window misjudges the end bands by 65 to 99 MHz,
        so ERROR is missed or false.
@@ -160,13 +161,14 @@ they say otherwise.
      - The pre-run reads the free-running frequency and corrects the preset VCTRL; a twin runs beside
        the step and residual and agreement are read from the difference; FB passes through its own
        refbuf. The model's pump is fitted on the real filter and VCTRL load, where it gives about 0.75 of
-       its held charge (design notes). The pump bench's FB input still comes from a bench source.
+       its held charge (design notes). The pump bench's FB comes from the divider's last stage through
+       fbdrv and its refbuf (U11).
      - loop bench at every corner: free_running_error_ppm, twin_drift_ps, decay_13_pct against
        model_decay_13_pct; rows lock_residual, model_agreement
      - run at tt, ss and ff (clean-clone CI of 2026-12-22 at bdd1d01, with the fits on the
        oscillator's own blocks): residual 13.9, 14.3 and 13.7%; ratio 105.6, 775.9 (open) and 364.9
        ppm; agreement 20.5, 32.9 and 5.1% (tt and ss open). With the pump fitted on the filter the
-       model now decays more slowly than the transistor loop; the pump bench's FB input is not done (open)
+       model now decays more slowly than the transistor loop; the pump bench's FB input is done (U11)
    * - L3
      - One PRE count in a 256-cycle window is 15.6 MHz, so loss of lock at +-3 counts misses a loop
        45 MHz off at the window edge.
@@ -544,3 +546,10 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
      - startup bench at the corners; the slow crossing by hand
      - run: 297.0 ns start and 37.57 ns restart at the crossing (deck run by hand), 215.4 and 26.03 ns
        at tt and 258.5 and 40.49 ns at ss (startup bench, CI of 20103c3)
+   * - U11
+     - With FB through its receiver as in pll_analog, static error read 38.87 ps at tt, 49.38 ps
+       over 16 samples.
+     - serious
+     - FB line driver after the last TSPC stage.
+     - pump bench
+     - run: 19.63 ps; 5.53 to 30.06 ps

@@ -11,7 +11,7 @@ window.
  REF -> refbuf -+------------> pfd --UP/DN--> cp ---+-- VCTRL --> vco_core <-> coil (pi model)
                 |               ^          ^ T[3:0] +- lpf        ^ B[3:0]    |
                 +-> div4 -> CLK |          |        +- vforce     |           +-> outbuf -> CLKOUT
-                                +--- div16 (div2_cml, cml2cmos, three tspc_div2) <-+
+                                +- div16 (div2_cml, cml2cmos, 3 tspc_div2, fbdrv) <+
                                      FB --> div4 --> PRE
 ```
 
@@ -46,8 +46,8 @@ lists every open row with its best figure and the attempts made.
 | swing before the tail-off pulse | 0.5 to 1.3 V | 0.855 V | 0.891 | 0.770 | startup bench, CI |
 | VCTRL margin after 165 C of drift | >= 50 mV | not a row at tt | -214.4 mV (open) | -326.8 (open) | drift bench, CI |
 | reference spur | <= -42 dBc | -68.7 dBc | -69.1 | -71.8 | pump bench, CI |
-| static phase error | <= 40 ps | 7.82 ps | 18.85 | 10.77 | pump bench, CI |
-| static phase error, 16 mismatch samples | <= 40 ps | 1.52 to 24.51 ps | | | pump bench, CI |
+| static phase error, between the REF and FB ports, both receivers included | <= 40 ps | 19.63 ps | 11.94 | 14.96 | pump bench, signoff sim of 2026-12-26 |
+| static phase error, 16 mismatch samples, the same | <= 40 ps | 5.53 to 30.06 ps | | | pump bench, signoff sim of 2026-12-26 |
 | pump charge, first against tenth train cycle | <= 5% | 21.34% (open) | 27.77 (open) | 17.12 (open) | trains bench, CI (ss and ff: CI of b5e2d4b) |
 | pump charge against the held train | <= 5% | 33.09% (open) | 32.78 (open) | 33.99 (open) | trains bench, CI (ss and ff: CI of b5e2d4b) |
 | dummy-node standing error | <= 3 mV | 1.014 mV | 2.090 | 1.560 | follower bench, CI |
