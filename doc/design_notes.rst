@@ -279,7 +279,11 @@ Detector, pump and filter
   ==============================  ======================  ======================
 
   Against the transmission-gate pump (11 and 4 of 16 samples over 40 ps) the saturated steering mends
-  the fast cold crossing and leaves the slow one worse. At ss cold every sample's offset at 0.4 V and
+  the fast cold crossing and leaves the slow one worse. With FB through its receiver and fbdrv, read
+  between the ports, the static error is 21.03 ps nominal and 12.69 to 31.74 ps over 16 samples at ff
+  cold, and 72.34 ps and 29.72 to 88.30 ps (14 over 40) at ss cold, where the spur is -65.1 dBc (make
+  pump-cold's two runs side by side, schematic, 2026-12-26). The bench before read the slow crossing
+  about 25 ps low. At ss cold every sample's offset at 0.4 V and
   V_mid has the nominal's sign. signoff sim draws the samples at the first corner of a configuration
   only, so the target runs each crossing on its own.
 - The pump bench at the 5 ps step of the loop costs about 100 CPU-minutes a corner (two held and two

@@ -532,10 +532,10 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
      - The saturated steering of U3 and U5 removes the gates' injection; ``make pump-cold`` runs both
        crossings with 16 samples.
      - make pump-cold, recorded in the design notes
-     - open: make pump-cold (2026-12-25) gave 16.86 ps nominal and 10.05 to 33.11 ps over 16
-       samples at ff cold, so none exceeds 40 ps, but 46.87 ps nominal and 26.24 to 65.16 ps at ss
-       cold, 15 of 16 over 40 ps, since the source and sink paths switch on through logic of opposite
-       polarity
+     - open: with FB through its receiver (U11) make pump-cold (2026-12-26) gave 21.03 ps nominal and
+       12.69 to 31.74 ps over 16 samples at ff cold, so none exceeds 40 ps, but 72.34 ps nominal and
+       29.72 to 88.30 ps at ss cold, 14 of 16 over 40 ps, since the source and sink paths switch on
+       through logic of opposite polarity
    * - U10
      - The start-up bench could not read its figure at tt, 1.71 V, -40 C with resistors and capacitors
        high, since its parts ended at fixed times while vforce still moved VCTRL.
