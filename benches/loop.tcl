@@ -325,10 +325,10 @@ proc run_all {decks {limit 0} {tolerant 0}} {
 # The behavioural loop now and then stalls its time step at a detector event. ngspice then stops
 # the run after model_points time points per maximum step of the run's length, and the run is
 # repeated with a shorter maximum step, which moves the time points.
-proc run_model {name arguments} {
+proc run_model {name arguments {method trap}} {
     global model_steps
     foreach step $model_steps {
-        set problem [run_all [list $name [model_deck {*}$arguments $step]] 0 1]
+        set problem [run_all [list $name [model_deck {*}$arguments $step $method]] 0 1]
         if {$problem eq ""} {
             return
         }
@@ -605,10 +605,10 @@ proc model_core {fit error first offset at} {
 }
 
 # Behavioural loop: the model's core, the pump of the measured currents and the kit's filter.
-proc model_deck {title fit start error first stop sample file at step_max} {
+proc model_deck {title fit start error first stop sample file at step_max {method trap}} {
     global header netlist folder model_points
     set text "$title\n[list .include $header]\n[list .include $netlist]\n"
-    append text ".option method=trap\n"
+    append text ".option method=$method\n"
     if {$sample > 0} {
         append text ".option interp\n"
     }
@@ -1297,8 +1297,10 @@ if {$mode eq "model"} {
         lappend cases [lindex [margin_case ${name}_reset $found($at) $at $reset_trim] 3]
     }
     set table_margins [margins $cases]
+    # Gear: with the trapezoidal rule this run stalled at one time point at ss without end, for one set
+    # of fits that a change in the 13th digit of any parameter cleared
     run_model settle [list "model settling from band $band, trim $trim, V_mid" $fit $mid $model_error \
-        $reference_delay $settle_stop $settle_sample settle $reference]
+        $reference_delay $settle_stop $settle_sample settle $reference] gear
     set data [read_run settle]
     set times [wave::column $data time]
     set errors [lmap v [wave::column $data v(perr)] {expr {$v * 1e-9}}]
