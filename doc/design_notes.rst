@@ -280,10 +280,10 @@ Detector, pump and filter
 
   Against the transmission-gate pump (11 and 4 of 16 samples over 40 ps) the saturated steering mends
   the fast cold crossing and leaves the slow one worse. With FB through its receiver and fbdrv, read
-  between the ports, the static error is 21.03 ps nominal and 12.69 to 31.74 ps over 16 samples at ff
-  cold, and 72.34 ps and 29.72 to 88.30 ps (14 over 40) at ss cold, where the spur is -65.1 dBc (make
+  between the ports, the static error is 24.33 ps nominal and 16.10 to 35.41 ps over 16 samples at ff
+  cold, and 76.93 ps and 35.40 to 92.13 ps (15 over 40) at ss cold, where the spur is -64.9 dBc (make
   pump-cold's two runs side by side, schematic, 2026-12-26). The bench before read the slow crossing
-  about 25 ps low. At ss cold every sample's offset at 0.4 V and
+  about 30 ps low. At ss cold every sample's offset at 0.4 V and
   V_mid has the nominal's sign. signoff sim draws the samples at the first corner of a configuration
   only, so the target runs each crossing on its own.
 - The pump bench at the 5 ps step of the loop costs about 100 CPU-minutes a corner (two held and two
@@ -580,13 +580,29 @@ Detector, pump and filter
   FB from an ideal 50 ps source through 1 kohm straight into the detector, which read 7.82 ps at tt.
   The TSPC stage gave FB a 106 ps edge (20 to 80%) against 30 ps for REF at its pad, so FB's refbuf
   took 187.4 ps from port to pin against 166.3 ps for REF's, 19.5 ps of the error at tt and 32.6 ps at
-  ss. A line driver (fbdrv, inverters of 2/1 and 8/4 um) now follows the last TSPC stage in div16.
-  The error then reads -14.99, -19.63 and -18.52 ps at tt, -8.70, -11.94 and -10.96 ps at ss and
-  -10.11, -14.96 and -13.97 ps at ff over the three points, and 5.53 to 30.06 ps over 16 samples at
-  tt, with the spur at -68.4, -69.2 and -72.0 dBc (pump bench, signoff sim, schematic, 2026-12-26).
-  What is left, about 19 ps at tt at the detector's inputs, is the detector and pump's pulsed
+  ss. A line driver (fbdrv) now follows the last TSPC stage in div16, inverters of 1/0.5 and 8/4 um.
+  The error then reads -18.23, -22.84 and -21.74 ps at tt, -13.93, -17.05 and -16.12 ps at ss and
+  -13.58, -18.63 and -17.60 ps at ff over the three points, and 8.73 to 33.54 ps over 16 samples at
+  tt, with the spur at -68.3, -68.9 and -70.9 dBc (pump bench, CI of 9e42722, 2026-12-26). A 2/1
+  first stage gave a sharper FB and 19.63 ps at tt, but the lock ratio at ff then read 502.1 ppm
+  (below). What is left, about 19 ps at tt at the detector's inputs, is the detector and pump's pulsed
   imbalance, which the UP reset device (1.8 um against 4 um on the DN side) had centred under the old
-  bench's slow FB edge.
+  bench's slow FB edge, and at ss about 12 ps of receiver skew that the smaller first stage brings
+  back.
+- The lock ratio at ff read 502.1 ppm against 500 with fbdrv at 2/1 and 8/4 um (CI of 59014a4), where
+  it had read 485.8 ppm. The twin without the step drifts -45 ps over the 40 cycles at ff, and the
+  ratio moves by about 10 ppm with any change of the FB path, not with its delay alone: second stages
+  of 4/2, 6/3, 8/4, 10/5, 12/6 and 16/8 um after a 2/1 first stage read 501.1, 502.8, 502.1, 503.1,
+  501.2 and 495.6 ppm, and 8/4 after 1/0.5 read 490.8 ppm (loop bench at ff, signoff sim,
+  2026-12-26). fbdrv keeps 1/0.5, whose loop bench reads 296.3, 288.4 and 490.8 ppm and an agreement
+  of 15.5, 20.1 and 9.9% at tt, ss and ff.
+- The model bench's settling run stalled at ss at one time point without end (CI of 255875f, killed
+  after 34 CPU-minutes on that run), so ngspice's count of time points never stopped it. Its deck
+  differed from the one that ran in 21.6 CPU-s only in the fits' last digits (the divider delay 777.7
+  against 721.0 ps), and a change in the 13th digit of the detector's reset delay or of either pump
+  current cleared the stall. The run now takes Gear, as the cold start's calibration does. On the
+  CI's decks by hand the settling time moved from 0.681 to 0.694 us at tt, 0.622 to 0.602 us at ss and
+  0.512 to 0.505 us at ff.
 - **Static error, attempt 1** (UP reset device of 4 um, as on the DN side, not adopted). With fbdrv it
   centred the error at 1.83, -3.32 and -1.96 ps at tt, 18.85, 15.14 and 16.40 ps at ss and 6.04, 0.45
   and 1.52 ps at ff, and 3.14 to 20.31 ps over 16 samples at tt (pump bench, signoff sim, 2026-12-26).
@@ -606,8 +622,8 @@ Detector, pump and filter
   while the follower's DC loop still rang from that step. On the cells of attempt 1, with every group
   of the charge run at 4, 12, 20 and 30 cycles, the read at ss gave -3.27, -0.79, -1.47 and -0.37 mV at
   0.4 V and -2.75, 0.48, 1.56 and 1.47 mV at V_mid (scratch copies of the follower bench). Offset 0
-  is now held for 30 cycles before its read, and the other offsets keep four. The follower figures
-  read 1.509, 1.054 and 1.965 mV at tt, ss and ff (pump bench, signoff sim, 2026-12-26). On the cells
+  is now held for 30 cycles before its read, and the other offsets keep four. The follower bench reads
+  1.590, 0.964 and 1.975 mV at tt, ss and ff (CI of 9e42722, 2026-12-26). On the cells
   of attempt 1, holding offset 0 for 60 cycles in place of 30 moved the ss figures by up to 0.63 mV
   and the ff figures by under 0.1 mV, so the read is still not fully settled at ss.
 

@@ -68,9 +68,9 @@ what it showed.
      - A replica amplifier holds up and down within 3% over the window; long-channel sources.
      - pump bench at 0.4 V, mid and VDD - 0.4 V, 16 mismatch samples; rows static_phase_error,
        static_phase_error_mismatch
-     - run: 19.63, 11.94 and 14.96 ps at tt, ss and ff between the REF and FB ports, and 5.53 to
-       30.06 ps over 16 mismatch samples at tt (pump bench, signoff sim, 2026-12-26), met. At the cold
-       crossings see U9
+     - run: 22.84, 17.05 and 18.63 ps at tt, ss and ff between the REF and FB ports, and 8.73 to
+       33.54 ps over 16 mismatch samples at tt (pump bench, CI of 9e42722), met. At the cold crossings
+       see U9
    * - R6
      - A fixed ratio from the V_L..V_H span to the window misjudges the end bands by 65 to 99 MHz,
        so ERROR is missed or false.
@@ -532,9 +532,9 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
      - The saturated steering of U3 and U5 removes the gates' injection; ``make pump-cold`` runs both
        crossings with 16 samples.
      - make pump-cold, recorded in the design notes
-     - open: with FB through its receiver (U11) make pump-cold (2026-12-26) gave 21.03 ps nominal and
-       12.69 to 31.74 ps over 16 samples at ff cold, so none exceeds 40 ps, but 72.34 ps nominal and
-       29.72 to 88.30 ps at ss cold, 14 of 16 over 40 ps, since the source and sink paths switch on
+     - open: with FB through its receiver (U11) make pump-cold (2026-12-26) gave 24.33 ps nominal and
+       16.10 to 35.41 ps over 16 samples at ff cold, so none exceeds 40 ps, but 76.93 ps nominal and
+       35.40 to 92.13 ps at ss cold, 15 of 16 over 40 ps, since the source and sink paths switch on
        through logic of opposite polarity
    * - U10
      - The start-up bench could not read its figure at tt, 1.71 V, -40 C with resistors and capacitors
@@ -552,4 +552,4 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
      - serious
      - FB line driver after the last TSPC stage.
      - pump bench
-     - run: 19.63 ps; 5.53 to 30.06 ps
+     - run: 22.84 ps; 8.73 to 33.54 ps

@@ -26,12 +26,11 @@ the tank's own common mode.
 ## Results
 
 Figures come from the schematics with junction areas and wire-load estimates. The table gives the CI
-of 51b998d (`.ci/run` on a clean clone, 2026-12-25), which ran every row of the table at its corners
-but the trains at ss and ff, which come from the CI of b5e2d4b on the same cells. Every figure it shares
-with the CI of e6b0951 is equal to the last digit; lock time is new. The CI of fdc396d (same benches,
-the cold start's code tidied) gave every figure again to the last digit.
-The model rows run the behavioural loop fitted to those schematics at the same corner. signoff/pending
-lists every open row with its best figure and the attempts made.
+of 9e42722 (`.ci/run` on a clean clone, 2026-12-26), which ran every row of the table at its corners
+but the trains at ss and ff, which come from the CI of b5e2d4b on the same pump. The static phase
+error is read between the REF and FB ports, with FB from the divider's last stage and both receivers
+included. The model rows run the behavioural loop fitted to those schematics at the same corner.
+signoff/pending lists every open row with its best figure and the attempts made.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -45,35 +44,35 @@ lists every open row with its best figure and the attempts made.
 | restart after a 200 ns tail-off pulse | <= 1000 ns | 20.28 ns | 31.88 | 23.63 | startup bench, CI |
 | swing before the tail-off pulse | 0.5 to 1.3 V | 0.855 V | 0.891 | 0.770 | startup bench, CI |
 | VCTRL margin after 165 C of drift | >= 50 mV | not a row at tt | -214.4 mV (open) | -326.8 (open) | drift bench, CI |
-| reference spur | <= -42 dBc | -68.7 dBc | -69.1 | -71.8 | pump bench, CI |
-| static phase error, between the REF and FB ports, both receivers included | <= 40 ps | 19.63 ps | 11.94 | 14.96 | pump bench, signoff sim of 2026-12-26 |
-| static phase error, 16 mismatch samples, the same | <= 40 ps | 5.53 to 30.06 ps | | | pump bench, signoff sim of 2026-12-26 |
+| reference spur | <= -42 dBc | -68.3 dBc | -68.9 | -70.9 | pump bench, CI |
+| static phase error, between the REF and FB ports, both receivers included | <= 40 ps | 22.84 ps | 17.05 | 18.63 | pump bench, CI |
+| static phase error, 16 mismatch samples, the same | <= 40 ps | 8.73 to 33.54 ps | | | pump bench, CI |
 | pump charge, first against tenth train cycle | <= 5% | 21.34% (open) | 27.77 (open) | 17.12 (open) | trains bench, CI (ss and ff: CI of b5e2d4b) |
 | pump charge against the held train | <= 5% | 33.09% (open) | 32.78 (open) | 33.99 (open) | trains bench, CI (ss and ff: CI of b5e2d4b) |
-| dummy-node standing error | <= 3 mV | 1.014 mV | 2.090 | 1.560 | follower bench, CI |
-| dummy-node standing error, 16 samples | <= 3 mV | 3.70 to 23.30 mV (open) | | | pump bench, CI |
+| dummy-node standing error | <= 3 mV | 1.590 mV | 0.964 | 1.975 | follower bench, CI |
+| dummy-node standing error, 16 samples | <= 3 mV | 1.66 to 19.32 mV (open) | | | pump bench, CI |
 | output duty into 200 fF | 45 to 55% | 50.56 to 50.88% | 50.58 to 50.69 | 50.74 to 50.87 | buffer bench, CI |
 | output duty, 16 mismatch samples | 45 to 55% | 49.86 to 51.44% | | | buffer bench, CI |
-| lock ratio after 40 cycles | <= 500 ppm | 291.6 ppm | 286.4 | 485.8 | loop bench, CI |
-| residual after 40 cycles, against the run without the step | <= 40% | 8.0% | 4.9 | 11.8 | loop bench, CI |
+| lock ratio after 40 cycles | <= 500 ppm | 296.3 ppm | 288.4 | 490.8 | loop bench, CI |
+| residual after 40 cycles, against the run without the step | <= 40% | 8.1% | 4.8 | 13.0 | loop bench, CI |
 | correction sign | 1 | 1 | 1 | 1 | loop bench, CI |
-| model agreement | <= 20% | 15.3% | 20.1 (open) | 9.8 | loop bench against model, CI |
-| power in lock, 200 fF load | <= 36 mW | 22.29 mW | 20.75 | 24.03 | loop bench, CI |
+| model agreement | <= 20% | 15.5% | 20.1 (open) | 9.9 | loop bench against model, CI |
+| power in lock, 200 fF load | <= 36 mW | 22.31 mW | 20.78 | 24.06 | loop bench, CI |
 | bandwidth after trim, 245 to 255 MHz | 3.0 to 5.0 MHz | 3.909 to 4.189 MHz | 4.126 to 4.289 | 3.983 to 4.302 | model bench, CI |
-| phase margin after trim | >= 55 deg | 57.77 deg | 56.90 | 56.06 | model bench, CI |
+| phase margin after trim | >= 55 deg | 57.62 deg | 56.68 | 55.95 | model bench, CI |
 | bandwidth spread before trim (stretch) | printed | 16.1% | 6.9 | 23.2 | model bench, CI |
-| settling from presets, 1 ns step | <= 10 us | 0.681 us | 0.622 | 0.514 | model bench, CI |
-| lock time from reset release, 245 to 255 MHz | <= 50 us | 38.706 us | 38.874 | 38.709 | model bench with the RTL through d_cosim, CI |
-| random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.2501 ps | 0.3263 | 0.1551 | model bench, model fitted to schematic .noise and kicks, CI |
+| settling from presets, 1 ns step | <= 10 us | 0.694 us | 0.602 | 0.505 | model bench, CI |
+| lock time from reset release, 245 to 255 MHz | <= 50 us | 38.708 us | 38.871 | 38.709 | model bench with the RTL through d_cosim, CI |
+| random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.2504 ps | 0.3271 | 0.1552 | model bench, model fitted to schematic .noise and kicks, CI |
 | control logic cases | 0 failures | 0 of 47 | | | logic bench, RTL, CI |
 | outputs unknown after reset | 0 | 0 | | | reset bench, RTL, CI |
 
 The trim target is 2300, which puts 245 to 255 MHz on codes 6, 6 and 5 at tt, 9, 9 and 8 at ss and 6,
 5 and 5 at ff (model bench, sim), where a step is up to 8.6% of the current. A mismatch sample of the pump bench is one pump read at
 0.4 V, V_mid and VDD - 0.4 V. CI reads the trains at tt only, since with them at every corner it took
-275.4 CPU-minutes against 250 (CI of b5e2d4b). The CI of 51b998d took 70.8 minutes and 549.0 CPU-minutes
-on another machine, where each bench that it did not change took 2.6 to 3.6 times its CPU time in the
-CI of e6b0951 (176.0 CPU-minutes); doc/design_notes.rst gives each bench's cost. The vco_core layout,
+275.4 CPU-minutes against 250 (CI of b5e2d4b). The CI of 9e42722 took 32.2 minutes and 241.3
+CPU-minutes on 8 cores, with two runs of make pump-cold at low priority beside it;
+doc/design_notes.rst gives each bench's cost. The vco_core layout,
 the logic's OpenROAD flow, a planted fault that moves a model row and the datasheet are not built yet.
 
 ## Use
