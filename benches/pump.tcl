@@ -324,53 +324,62 @@ proc idle_detector {k} {
     return $ics
 }
 
-proc pulse_wave {delay} {
+# A square wave from delay on, high for high (half of repeat unless given) every repeat (a period
+# unless given).
+proc pulse_wave {delay {high {}} {repeat {}}} {
     global vdd edge period
-    set high [expr {$period / 2 - $edge}]
-    return "PULSE(0 $vdd $delay $edge $edge $high $period)"
+    if {$repeat eq ""} {
+        set repeat $period
+    }
+    if {$high eq ""} {
+        set high [expr {$repeat / 2}]
+    }
+    return "PULSE(0 $vdd $delay $edge $edge [expr {$high - $edge}] $repeat)"
 }
 
-# The FB stage's clock from delay on, rising twice a reference period.
-proc clock_wave {delay} {
-    global vdd edge period fb_clock_high
-    return "PULSE(0 $vdd $delay $edge $edge [expr {$fb_clock_high - $edge}] [expr {$period / 2}])"
-}
-
-# FB's source for a schedule of offsets, one a cycle: each rise follows REF's at the source by the
-# path delay and that cycle's offset.
+# The source on FB's node for a schedule of offsets, one a cycle. It rises at each fraction of a
+# period in rises, each rise following REF's at the source by the path delay and that cycle's
+# offset, and stays high for high. FB itself is driven with rises {0}; the FB stage's clock rises
+# twice a period, and its first rise raises FB.
 proc fb_pwl {offsets part} {
-    foreach key {start period delay edge vdd} {
+    foreach key {start period delay edge vdd rises high} {
         set $key [dict get $part $key]
     }
     set pwl "0 0"
     set n 0
     foreach offset $offsets {
-        set rise [expr {$start + $n * $period + $delay + $offset}]
-        set fall [expr {$rise + $period / 2}]
-        append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
-        incr n
-    }
-    return "PWL($pwl)"
-}
-
-# The FB stage's clock for the same schedule: both rises of a cycle take its offset, and the first
-# raises FB.
-proc fb_clock_pwl {offsets part} {
-    global fb_clock_high
-    foreach key {start period delay edge vdd} {
-        set $key [dict get $part $key]
-    }
-    set pwl "0 0"
-    set n 0
-    foreach offset $offsets {
-        foreach half {0 1} {
-            set rise [expr {$start + ($n + $half / 2.0) * $period + $delay + $offset}]
-            set fall [expr {$rise + $fb_clock_high}]
+        foreach fraction $rises {
+            set rise [expr {$start + ($n + $fraction) * $period + $delay + $offset}]
+            set fall [expr {$rise + $high}]
             append pwl " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
         }
         incr n
     }
     return "PWL($pwl)"
+}
+set fb_source [dict create fb_node fbsrc rises {0} high [expr {$period / 2}]]
+set fb_clock [dict create fb_node fbclk rises {0 0.5} high $fb_clock_high]
+
+# Each point's static error between the ports and at the detector's inputs, from a dict of the
+# point to both in s, and the worst of each, in ps.
+proc print_static {figures} {
+    set ports {}
+    set pins {}
+    dict for {point pair} $figures {
+        lassign $pair port pin
+        puts [format "static_offset_%s_ps = %.2f" $point [expr {$port * 1e12}]]
+        puts [format "static_pin_offset_%s_ps = %.2f" $point [expr {$pin * 1e12}]]
+        lappend ports [expr {$port * 1e12}]
+        lappend pins [expr {$pin * 1e12}]
+    }
+    puts [format "static_phase_error_ps = %.2f" [pump::worst $ports 1]]
+    puts [format "static_pin_error_ps = %.2f" [pump::worst $pins 1]]
+}
+
+# The FB stage's clock from delay on, rising twice a reference period.
+proc clock_wave {delay} {
+    global fb_clock_high period
+    return [pulse_wave $delay $fb_clock_high [expr {$period / 2}]]
 }
 
 # Each point's follower error in V, and the worst, in mV.
@@ -387,17 +396,11 @@ proc print_followers {followers} {
 # A run cut into parts, each from the .ic card of the state at the end of the part before. Every
 # part ends a whole number of periods in, 1 ns before a REF edge with REF and FB low, so the next
 # part's sources start at the same phase. The part dict holds title, deck (supplies and sources),
-# ref (REF's source), copies, saved, the FB timing of fb_pwl, fine_step and settle_step; with
-# fb_clock set, FB comes from fb_path's stage, clocked by fb_clock_pwl.
+# ref (REF's source), copies, saved, fb_node and the FB timing of fb_pwl, fine_step and settle_step.
 proc part_deck {name cycles start_card part} {
     set text "[dict get $part title], $name
 [dict get $part deck]"
-    append text "vref refsrc 0 [dict get $part ref]\n"
-    if {[dict exists $part fb_clock]} {
-        append text "vfb fbclk 0 [fb_clock_pwl $cycles $part]\n"
-    } else {
-        append text "vfb fbsrc 0 [fb_pwl $cycles $part]\n"
-    }
+    append text "vref refsrc 0 [dict get $part ref]\nvfb [dict get $part fb_node] 0 [fb_pwl $cycles $part]\n"
     append text "[dict get $part copies]$start_card"
     return $text
 }
@@ -491,7 +494,8 @@ if {$mode ne "trains"} {
         append copy "rhold$k vc$k hold$k 10\nvhold$k hold$k 0 $level\n"
         set charge [dict create title "pump charge against REF-FB offset" deck [supplies] \
             ref [pulse_wave $start] copies $copy saved [list i(vm$k) v(refin$k) v(fbport$k) v(ref$k) v(fb$k) v(up$k) v(dn$k) v(vc$k) v(xcp$k.vd)] \
-            start $start period $period delay $fb_lead edge $edge vdd $vdd fine_step $load_step settle_step $settle_step fb_clock 1]
+            start $start period $period delay $fb_lead edge $edge vdd $vdd fine_step $load_step settle_step $settle_step]
+        set charge [dict merge $charge $fb_clock]
         set card ".ic [join [concat [idle_detector $k] [fb_divider_ics $k]]]\n"
         set first 0
         set part 0
@@ -583,29 +587,21 @@ if {$mode ne "trains"} {
     # so that signoff judges those rows on their figures and finds none for the later rows, which then
     # fail as unmeasured.
     if {[llength $static_failures] > 0} {
-        set errors {}
-        set pin_errors {}
+        set figures {}
         foreach {point vctrl} $points {
             if {[info exists beyond_at($point)]} {
-                set static [expr {$beyond_at($point) * 1e12}]
-                set pins [expr {$beyond_pins($point) * 1e12}]
+                dict set figures $point [list $beyond_at($point) $beyond_pins($point)]
                 puts [format "static_beyond_range_%s = 1" $point]
             } elseif {[dict exists $results $point static]} {
-                set static [expr {[dict get $results $point static] * 1e12}]
-                set pins [expr {[dict get $results $point pins] * 1e12}]
+                dict set figures $point [list [dict get $results $point static] [dict get $results $point pins]]
             } else {
                 # a charge that changes sign without crossing upward gives no figure at all
-                set errors {}
+                set figures {}
                 break
             }
-            puts [format "static_offset_%s_ps = %.2f" $point $static]
-            puts [format "static_pin_offset_%s_ps = %.2f" $point $pins]
-            lappend errors $static
-            lappend pin_errors $pins
         }
-        if {[llength $errors] > 0} {
-            puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
-            puts [format "static_pin_error_ps = %.2f" [pump::worst $pin_errors 1]]
+        if {[dict size $figures] > 0} {
+            print_static $figures
         }
         print_followers $followers
         puts stderr "pump: no later run is made: [join $static_failures "; "]"
@@ -614,18 +610,11 @@ if {$mode ne "trains"} {
     }
 
     # STATIC PHASE ERROR
-    set errors {}
-    set pin_errors {}
+    set figures {}
     foreach {point vctrl} $points {
-        set static [expr {[dict get $results $point static] * 1e12}]
-        set pins [expr {[dict get $results $point pins] * 1e12}]
-        puts [format "static_offset_%s_ps = %.2f" $point $static]
-        puts [format "static_pin_offset_%s_ps = %.2f" $point $pins]
-        lappend errors $static
-        lappend pin_errors $pins
+        dict set figures $point [list [dict get $results $point static] [dict get $results $point pins]]
     }
-    puts [format "static_phase_error_ps = %.2f" [pump::worst $errors 1]]
-    puts [format "static_pin_error_ps = %.2f" [pump::worst $pin_errors 1]]
+    print_static $figures
     print_followers $followers
     puts [format "reset_delay_ps = %.1f" [expr {$reset_delay * 1e12}]]
 
@@ -843,6 +832,7 @@ if {$mode eq "trains"} {
             set held_run [dict create title "pump held run at code $code" deck "[supplies][trim_sources $code c]" \
                 ref [pulse_wave $start] copies $copy saved $held_saved start $start period $period delay 0.0 \
                 edge $edge vdd $vdd fine_step $fit_step settle_step $settle_step]
+            set held_run [dict merge $held_run $fb_source]
             set card ".ic [join [idle_detector $k]]\n"
             set warm [schedule_part warm_code${code}_$k [lrange $train_schedule 0 [expr {$train_warm - 1}]] $card 0 $held_run]
             set held_state [schedule_part start_code${code}_$k [lrange $train_schedule $train_warm [expr {$held_first - 1}]] \
