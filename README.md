@@ -70,8 +70,8 @@ signoff/pending lists every open row with its best figure and the attempts made.
 The trim target is 2300, which puts 245 to 255 MHz on codes 6, 6 and 5 at tt, 9, 9 and 8 at ss and 6,
 5 and 5 at ff (model bench, sim), where a step is up to 8.6% of the current. A mismatch sample of the pump bench is one pump read at
 0.4 V, V_mid and VDD - 0.4 V. CI reads the trains at tt only, since with them at every corner it took
-275.4 CPU-minutes against 250 (CI of b5e2d4b). The CI of 9e42722 took 32.2 minutes and 241.3
-CPU-minutes on 8 cores, with two runs of make pump-cold at low priority beside it;
+275.4 CPU-minutes against 250 (CI of b5e2d4b). The CI of b24aba4 (the same decks, on an idle
+8-core machine) gave every figure again in 31.9 minutes and 241.9 CPU-minutes;
 doc/design_notes.rst gives each bench's cost. The vco_core layout,
 the logic's OpenROAD flow, a planted fault that moves a model row and the datasheet are not built yet.
 
