@@ -89,10 +89,15 @@ set cap_last 27e-9
 set cap_window 1e-9
 set cap_stop [expr {$cap_last + $cap_window}]
 
-# pump: the pump drives the filter and the oscillator's fitted capacitance, as in the loop. REF sits
-# on FB for pump_settle cycles, leads FB by pump_offset for pump_cycles, sits on it again and then
+# pump: the pump drives the filter and the oscillator's fitted capacitance, as in the loop, at a code
+# that calibration picks and at that code's lock voltage. FB sits at a centre offset for pump_settle
+# cycles, REF leads that by pump_offset for pump_cycles, FB sits at the centre again and REF then
 # lags by as much. A bench source holds VCTRL until pump_release cycles, through the pump's start.
-set pump_offset 200e-12
+# Bandwidth and phase margin are the loop's at lock, where both pulses last about the reset delay and
+# an increment of error falls in their turn-on, so the model's pump is its gain in small offsets
+# about lock: a first run centred on FB at REF finds the error where the charge per cycle crosses
+# zero, and a second run centred there gives the fit.
+set pump_offset 20e-12
 set pump_cycles 5
 set pump_settle 10
 set pump_release 4
@@ -528,26 +533,26 @@ proc lag_deck {band name stepped} {
     return $text
 }
 
-# FB offsets of the pump run, one a cycle: settle, lead, settle again, lag
-proc pump_offsets {} {
+# FB offsets of a pump run, one a cycle: settle, lead, settle again, lag, about centre (s, FB later)
+proc pump_offsets {{centre 0.0}} {
     global pump_settle pump_cycles pump_offset
-    set offsets [lrepeat $pump_settle 0.0]
-    lappend offsets {*}[lrepeat $pump_cycles $pump_offset] {*}[lrepeat $pump_cycles 0.0] \
-        {*}[lrepeat $pump_cycles [expr {-$pump_offset}]]
+    set offsets [lrepeat $pump_settle $centre]
+    lappend offsets {*}[lrepeat $pump_cycles [expr {$centre + $pump_offset}]] {*}[lrepeat $pump_cycles $centre] \
+        {*}[lrepeat $pump_cycles [expr {$centre - $pump_offset}]]
     return $offsets
 }
 
-# Detector and pump into the filter and capacitance on VCTRL, through an ammeter.
-proc pump_deck {level capacitance} {
-    global trim period edge reference_ohm control_ohm pump_start pump_release pump_hold_ohm step_max folder vdd
-    set text [preamble "loop pump from $level V"]
-    append text [bits t $trim 4]
+# Detector and pump at a code into the filter and capacitance on VCTRL, through an ammeter.
+proc pump_deck {name level capacitance code centre} {
+    global period edge reference_ohm control_ohm pump_start pump_release pump_hold_ohm step_max folder vdd
+    set text [preamble "loop pump at code $code from $level V, offsets about [format %.4g $centre] s"]
+    append text [bits t $code 4]
     append text "rcpen hi cp_en $control_ohm\n"
     set high [expr {$period / 2 - $edge}]
     append text "vref refsrc 0 pulse(0 {vdd} $pump_start $edge $edge $high $period)\n"
     set points "0 0"
     set k 0
-    foreach shift [pump_offsets] {
+    foreach shift [pump_offsets $centre] {
         set rise [expr {$pump_start + $k * $period + $shift}]
         # a short FB pulse keeps the PWL rising where the offset turns over
         set fall [expr {$rise + $edge + $period / 4}]
@@ -567,7 +572,7 @@ proc pump_deck {level capacitance} {
     set stop [expr {$pump_start + [llength [pump_offsets]] * $period}]
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "save v(refd) v(fbd) v(up) v(dn) i(vpump)\n" [tran_line $step_max $stop]
-    append text "wrdata [file join $folder pump.txt] v(refd) v(fbd) v(up) v(dn) i(vpump)\nrusage all\n.endc\n.end\n"
+    append text "wrdata [file join $folder $name.txt] v(refd) v(fbd) v(up) v(dn) i(vpump)\nrusage all\n.endc\n.end\n"
     return $text
 }
 
@@ -1078,63 +1083,117 @@ if {$lock_capacitance <= 0} {
 }
 
 # PUMP AND DETECTOR
-# The transistor loop's pre-run needs no pump fit, so it runs beside the pump.
-set decks [list pump [pump_deck $lock_vctrl $lock_capacitance]]
+# One pump run's fit: up and down gains, lead and lag errors and the settled error and charge from
+# loop::pump_fit, and the reset delay as the late pulse's width in the last two cycles of the lead and
+# of the lag.
+proc pump_read {name} {
+    global pump_settle pump_cycles pump_start pump_release pump_offset period
+    set data [read_run $name]
+    set times [wave::column $data time]
+    set current [wave::column $data i(vpump)]
+    set last [expr {[llength [pump_offsets]] - 1}]
+    set lead_from $pump_settle
+    set lag_from [expr {$pump_settle + 2 * $pump_cycles}]
+    if {[catch {
+        set ref_edges [edges_of $data $times v(refd) rise 0]
+        set fb_edges [edges_of $data $times v(fbd) rise 0]
+        set widths {}
+        # the cycles while VCTRL is held are not read; refbuf drops the first edge at start-up
+        set cycles [loop::pump_cycles $times $current $ref_edges $fb_edges $pump_start $period $pump_release $last]
+        dict for {k cycle} $cycles {
+            set errors($k) [dict get $cycle error]
+            set charges($k) [dict get $cycle charge]
+            if {$k in [list [expr {$lag_from - $pump_cycles - 2}] [expr {$lag_from - $pump_cycles - 1}] \
+                    [expr {$last - 1}] $last]} {
+                set short [expr {$k < $lag_from ? "v(dn)" : "v(up)"}]
+                set rise [loop::earliest_from [edges_of $data $times $short rise 0] \
+                    [expr {min([dict get $cycle ref], [dict get $cycle fb])}]]
+                set fall [loop::earliest_from [edges_of $data $times $short fall 0] $rise]
+                lappend widths [expr {$fall - $rise}]
+            }
+        }
+        # Every cycle of a lead or lag counts, the first ones too, since the dummy node still moves
+        # there as it does after the loop's step.
+        set gain [loop::pump_fit [array get errors] [array get charges] $lead_from $lag_from $pump_cycles]
+    } message]} {
+        fail "$name: $message"
+    }
+    set lead_error [dict get $gain lead_error]
+    set lag_error [dict get $gain lag_error]
+    if {$lead_error < $pump_offset / 2 || $lag_error < $pump_offset / 2} {
+        fail "$name: the detector saw [format %.3g $lead_error] and [format %.3g $lag_error] s for offsets of $pump_offset s"
+    }
+    set reset_delay [expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}]
+    if {[llength $widths] != 4 || [dict get $gain up] <= 0 || [dict get $gain down] <= 0 || $reset_delay <= 0} {
+        fail "$name: up [format %.3g [dict get $gain up]] A, down [format %.3g [dict get $gain down]] A, reset delay [format %.3g $reset_delay] s"
+    }
+    return [dict merge $gain [dict create reset_delay $reset_delay]]
+}
+
+proc pump_lock {fit} {
+    return [loop::lock_error {*}[lmap key {settled_error settled_charge up down} {dict get $fit $key}]]
+}
+
+# The pump's gain at lock at each code of cases, a dict of the code to its lock voltage and the
+# capacitance there: the run centred on FB at REF, then the run centred where that one finds lock.
+# Returns a dict of the code to the second run's fit, with its centre and its own lock error. The
+# transistor loop's pre-run needs no pump fit, so it runs beside the first runs.
+proc pump_at_lock {cases {beside {}}} {
+    global pump_offset
+    set decks $beside
+    dict for {code case} $cases {
+        lappend decks pump_find_$code [pump_deck pump_find_$code {*}$case $code 0.0]
+    }
+    run_all $decks
+    set decks {}
+    dict for {code case} $cases {
+        set found [pump_read pump_find_$code]
+        set centre [expr {[pump_lock $found] - [dict get $found settled_error]}]
+        dict set centres $code $centre
+        lappend decks pump_lock_$code [pump_deck pump_lock_$code {*}$case $code $centre]
+    }
+    run_all $decks
+    set fits {}
+    dict for {code case} $cases {
+        set fit [pump_read pump_lock_$code]
+        set lock [pump_lock $fit]
+        if {abs($lock - [dict get $fit settled_error]) > $pump_offset / 2} {
+            fail "pump at code $code: the run centred at lock settled [format %.3g [dict get $fit settled_error]] s, lock is at [format %.3g $lock] s"
+        }
+        dict set fits $code [dict merge $fit [dict create centre [dict get $centres $code] lock_error $lock]]
+    }
+    return $fits
+}
+
+# The codes calibration picks: the loop's own, and in the model bench each reference's of the trim
+# table, each fitted at the lock voltage of the first reference that uses it (the loop's reference
+# first).
+set pump_cases [dict create $trim [list $lock_vctrl $lock_capacitance]]
+if {$mode eq "model"} {
+    foreach at [concat [list $reference] $table_references] {
+        lassign [trim_pick $curves($found($at)) $at] table_gain($at) table_code($at)
+        if {![dict exists $pump_cases $table_code($at)]} {
+            lassign [lock_point $found($at) $curves($found($at)) [expr {$ratio * $at}]] at_vctrl
+            set at_capacitance [loop::polyval $cap_fit [expr {$at_vctrl - $mid}]]
+            if {$at_capacitance <= 0} {
+                fail "control capacitance at [format %.4f $at_vctrl] V is [format %.3g $at_capacitance] F"
+            }
+            dict set pump_cases $table_code($at) [list $at_vctrl $at_capacitance]
+        }
+    }
+}
 set pre_stop [expr {$enable_after + 2 * $period}]
 set loop_vectors {v(xpll.tp) v(xpll.tn) v(xpll.vctrl) v(xpll.refi) v(xpll.fbi) v(ref) i(vdd)}
+set beside {}
 if {$mode eq "loop"} {
     set text [loop_deck "loop pre-run, pump off" $band 0 0 [reference_wave $reference_delay] "v(xpll.vctrl)=$lock_vctrl"]
     append text [control $pre_stop $loop_vectors prerun]
-    lappend decks prerun $text
+    lappend beside prerun $text
 }
-run_all $decks
-
-set data [read_run pump]
-set times [wave::column $data time]
-set current [wave::column $data i(vpump)]
-set offsets [pump_offsets]
-set lead_from $pump_settle
-set lag_from [expr {$pump_settle + 2 * $pump_cycles}]
-if {[catch {
-    set ref_edges [edges_of $data $times v(refd) rise 0]
-    set fb_edges [edges_of $data $times v(fbd) rise 0]
-    set widths {}
-    # the cycles while VCTRL is held are not read; refbuf drops the first edge at start-up
-    set cycles [loop::pump_cycles $times $current $ref_edges $fb_edges $pump_start $period $pump_release [expr {[llength $offsets] - 1}]]
-    dict for {k cycle} $cycles {
-        set pump_errors($k) [dict get $cycle error]
-        set pump_charges($k) [dict get $cycle charge]
-        set ref_edge [dict get $cycle ref]
-        set fb_edge [dict get $cycle fb]
-        # the late pulse lasts the reset delay
-        if {$k in [list [expr {$lag_from - $pump_cycles - 2}] [expr {$lag_from - $pump_cycles - 1}] \
-                [expr {[llength $offsets] - 2}] [expr {[llength $offsets] - 1}]]} {
-            set short [expr {$k < $lag_from ? "v(dn)" : "v(up)"}]
-            set rise [loop::earliest_from [edges_of $data $times $short rise 0] [expr {min($ref_edge, $fb_edge)}]]
-            set fall [loop::earliest_from [edges_of $data $times $short fall 0] $rise]
-            lappend widths [expr {$fall - $rise}]
-        }
-    }
-} message]} {
-    fail "pump: $message"
-}
-# Charge per cycle against the error at the detector pins, lead and lag each against the last two
-# cycles of the settle spans. Every cycle of a lead or lag counts, the first ones too, since the
-# dummy node still moves there as it does after the loop's step.
-if {[catch {loop::pump_fit [array get pump_errors] [array get pump_charges] $lead_from $lag_from $pump_cycles} pump_gain]} {
-    fail "pump: $pump_gain"
-}
-set lead_error [dict get $pump_gain lead_error]
-set lag_error [dict get $pump_gain lag_error]
-if {$lead_error < $pump_offset / 2 || $lag_error < $pump_offset / 2} {
-    fail "pump: the detector saw [format %.3g $lead_error] and [format %.3g $lag_error] s for offsets of $pump_offset s"
-}
-set pump_up [dict get $pump_gain up]
-set pump_down [dict get $pump_gain down]
-set reset_delay [expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}]
-if {[llength $widths] != 4 || $pump_up <= 0 || $pump_down <= 0 || $reset_delay <= 0} {
-    fail "pump: up [format %.3g $pump_up] A, down [format %.3g $pump_down] A, reset delay [format %.3g $reset_delay] s"
-}
+set pump_fits [pump_at_lock $pump_cases $beside]
+set pump_up [dict get $pump_fits $trim up]
+set pump_down [dict get $pump_fits $trim down]
+set reset_delay [dict get $pump_fits $trim reset_delay]
 
 set fit [dict create f0 [lindex $tuning 0] f1 [lindex $tuning 1] f2 [lindex $tuning 2] f3 [lindex $tuning 3] \
     vcenter $mid vlow $vlow vhigh $vhigh c0 [lindex $fast_fit 0] c1 [lindex $fast_fit 1] c2 [lindex $fast_fit 2] \
@@ -1142,12 +1201,18 @@ set fit [dict create f0 [lindex $tuning 0] f1 [lindex $tuning 1] f2 [lindex $tun
     divider_delay $divider_delay prescaler_delay $prescaler_delay lag_direct $lag_direct lag_time $lag_time reset_delay $reset_delay pump_up $pump_up pump_down $pump_down]
 
 # TRIM TABLE
-# Pump current per code as the loop sees it: the fitted currents scaled from the fitted code by
-# the nominal table, so the pump's delivered share of the held current stands for every code.
+# Pump gain at lock per code as the loop sees it: a fitted code's own, and any other code's scaled
+# from the nearest fitted code (the lower of two) by the nominal table.
 proc loop_pump {code} {
-    global fit trim
-    set scale [expr {[calibration::pump_current $code] / [calibration::pump_current $trim]}]
-    return [list [expr {$scale * [dict get $fit pump_up]}] [expr {$scale * [dict get $fit pump_down]}]]
+    global pump_fits
+    set nearest ""
+    foreach fitted [lsort -integer [dict keys $pump_fits]] {
+        if {$nearest eq "" || abs($fitted - $code) < abs($nearest - $code)} {
+            set nearest $fitted
+        }
+    }
+    set scale [expr {[calibration::pump_current $code] / [calibration::pump_current $nearest]}]
+    return [list [expr {$scale * [dict get $pump_fits $nearest up]}] [expr {$scale * [dict get $pump_fits $nearest down]}]]
 }
 
 # The loop of a band and code locked at a reference, as the margin script reads it.
@@ -1272,6 +1337,15 @@ proc print_fit {} {
     puts [format "fit_pump_up_ua = %.1f" [expr {[dict get $fit pump_up] * 1e6}]]
     puts [format "fit_pump_down_ua = %.1f" [expr {[dict get $fit pump_down] * 1e6}]]
     puts [format "fit_reset_delay_ps = %.1f" [expr {[dict get $fit reset_delay] * 1e12}]]
+    # each fitted code's gain about lock, the error at the detector's pins where its charge per cycle
+    # crosses zero, and the FB offset its second run was centred on
+    dict for {code pump} $::pump_fits {
+        set name [format "pump_code_%02d" $code]
+        puts [format "${name}_up_ua = %.1f" [expr {[dict get $pump up] * 1e6}]]
+        puts [format "${name}_down_ua = %.1f" [expr {[dict get $pump down] * 1e6}]]
+        puts [format "${name}_lock_error_ps = %.2f" [expr {[dict get $pump lock_error] * 1e12}]]
+        puts [format "${name}_centre_ps = %.2f" [expr {[dict get $pump centre] * 1e12}]]
+    }
 }
 
 # MODEL SETTLING
@@ -1291,7 +1365,6 @@ if {$mode eq "model"} {
     set cases {}
     foreach at $table_references {
         set name r[expr {round($at / 1e6)}]
-        lassign [trim_pick $curves($found($at)) $at] table_gain($at) table_code($at)
         lassign [margin_case $name $found($at) $at $table_code($at)] table_vctrl($at) table_kvco($at) table_loop($at) text
         lappend cases $text
         lappend cases [lindex [margin_case ${name}_reset $found($at) $at $reset_trim] 3]

@@ -340,8 +340,9 @@ proc loop::lag_fit {times values at first span} {
 # for as many. errors and charges are dicts of the cycle number to the detector's error (FB less
 # REF, s) and the charge into VCTRL over that cycle (C). The two cycles before lead_from and the
 # two before lag_from are the settled ones; each gain is its span's mean charge less the settled
-# charge, over its mean error less the settled error. Returns up and down in A and the lead and
-# lag errors the detector saw, each positive for a run that went as planned. With skip, each span
+# charge, over its mean error less the settled error. Returns up and down in A, the lead and lag
+# errors the detector saw, each positive for a run that went as planned, and the settled error and
+# charge (the means of the four settled cycles). With skip, each span
 # read starts skip cycles into its lead or lag (the pump bench reads the first and the tenth cycle
 # of a train alone), against the same settled cycles.
 proc loop::pump_fit {errors charges lead_from lag_from cycles {skip 0}} {
@@ -372,7 +373,20 @@ proc loop::pump_fit {errors charges lead_from lag_from cycles {skip 0}} {
     }
     return [dict create up [expr {([dict get $means charges,lead] - $lock_charge) / $lead_error}] \
         down [expr {($lock_charge - [dict get $means charges,lag]) / $lag_error}] \
-        lead_error $lead_error lag_error $lag_error]
+        lead_error $lead_error lag_error $lag_error settled_error $lock_error settled_charge $lock_charge]
+}
+
+# The detector error (FB less REF, s) where the pump's charge per cycle crosses zero, from a pump
+# fit's settled error and charge (C) and its gain on the side where the crossing lies: the charge
+# grows with the error, so a settled charge above zero puts lock at a smaller error, reached through
+# the down gain, and one below zero at a larger error through the up gain (both in A).
+proc loop::lock_error {settled_error settled_charge up down} {
+    loop::require_numbers "pump fit" [list $settled_error $settled_charge $up $down]
+    set gain [expr {$settled_charge > 0 ? $down : $up}]
+    if {$gain <= 0} {
+        error "loop: a pump gain of $gain A has no lock"
+    }
+    return [expr {$settled_error - $settled_charge / $gain}]
 }
 
 # Capacitance on VCTRL behind the slices' bias network, from the spread of two runs driven by

@@ -183,6 +183,12 @@ test loop-pump-fit-1 {unequal up and down currents come back each on its own sid
         [close_to [dict get $fit lead_error] 200e-12 1e-15] [close_to [dict get $fit lag_error] 200e-12 1e-15]
 } -result {1 1 1 1}
 
+test loop-pump-fit-9 {the settled error and charge come back} -body {
+    lassign [pump_run 300e-6 250e-6] errors charges
+    set fit [loop::pump_fit $errors $charges 10 20 5]
+    list [close_to [dict get $fit settled_error] 40e-12 1e-15] [close_to [dict get $fit settled_charge] 5e-15 1e-20]
+} -result {1 1}
+
 test loop-pump-fit-2 {the same currents in the other order} -body {
     lassign [pump_run 250e-6 300e-6] errors charges
     set fit [loop::pump_fit $errors $charges 10 20 5]
@@ -230,6 +236,31 @@ test loop-pump-fit-8 {a skip past the lead span fails} -body {
     lassign [pump_run 300e-6 250e-6] errors charges
     loop::pump_fit $errors $charges 10 20 1 8
 } -returnCodes error -match glob -result {*do not fit*}
+
+# LOCK ERROR
+
+test loop-lock-error-1 {a settled charge above zero puts lock at a smaller error, through the down gain} -body {
+    # 40 ps and +5 fC settled, 300 uA up and 250 uA down: 5 fC / 250 uA = 20 ps below
+    close_to [loop::lock_error 40e-12 5e-15 300e-6 250e-6] 20e-12 1e-16
+} -result 1
+
+test loop-lock-error-2 {a settled charge below zero puts lock at a larger error, through the up gain} -body {
+    # -6 fC with 300 uA up: 20 ps above
+    close_to [loop::lock_error 40e-12 -6e-15 300e-6 250e-6] 60e-12 1e-16
+} -result 1
+
+test loop-lock-error-3 {the gains in the other order change the step on each side} -body {
+    list [close_to [loop::lock_error 40e-12 5e-15 250e-6 300e-6] [expr {40e-12 - 5e-15 / 300e-6}] 1e-16] \
+        [close_to [loop::lock_error 40e-12 -6e-15 250e-6 300e-6] 64e-12 1e-16]
+} -result {1 1}
+
+test loop-lock-error-4 {a gain of zero on the side needed fails} -body {
+    loop::lock_error 40e-12 5e-15 300e-6 0
+} -returnCodes error -match glob -result {*has no lock}
+
+test loop-lock-error-5 {a garbled charge fails} -body {
+    loop::lock_error 40e-12 fC 300e-6 250e-6
+} -returnCodes error -match glob -result {*'fC', not a number}
 
 # SLICE CAPACITANCE
 
