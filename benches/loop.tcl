@@ -30,7 +30,7 @@ set target [expr {$ratio * $reference}]
 set edge 50e-12
 set reference_ohm 50
 set control_ohm 1000
-# 50 steps a 4 GHz cycle for every frequency, count and charge; the oscillator fits and the
+# 50 steps a 4 GHz cycle for every frequency and count; the oscillator fits and the
 # transistor loop share it, so the model carries the trapezoidal rule's frequency error as well
 set step_max 5e-12
 set parallel 2
@@ -91,13 +91,20 @@ set cap_stop [expr {$cap_last + $cap_window}]
 
 # pump: the pump drives the filter and the oscillator's fitted capacitance, as in the loop, at a code
 # that calibration picks and at that code's lock voltage. FB sits at a centre offset for pump_settle
-# cycles, REF leads that by pump_offset for pump_cycles, FB sits at the centre again and REF then
-# lags by as much. A bench source holds VCTRL until pump_release cycles, through the pump's start.
+# cycles; then for each span REF leads that by the span's offset for pump_cycles, FB sits at the
+# centre again, REF lags by as much, and FB sits at the centre once more before the next span. A
+# bench source holds VCTRL until pump_release cycles, through the pump's start.
 # Bandwidth and phase margin are the loop's at lock, where both pulses last about the reset delay and
-# an increment of error falls in their turn-on, so the model's pump is its gain in small offsets
-# about lock: a first run centred on FB at REF finds the error where the charge per cycle crosses
-# zero, and a second run centred there gives the fit.
+# an increment of error falls in their turn-on, so the gain there is larger than 200 ps away. A first
+# run centred on FB at REF finds the error where the charge per cycle crosses zero, and a second run
+# centred there reads the gain at lock in a span of pump_offset and the chords to pump_far_offsets,
+# from which the model's pump takes its far gain and the knee between the two (loop::pump_knee).
 set pump_offset 20e-12
+set pump_far_offsets {100e-12 250e-12}
+# The pump runs have no oscillator: at 10 ps their gains at tt moved by under 0.6% against 5 ps and
+# the lock run took half the CPU time, while at 20 ps the up gain at lock fell by a fifth (scratch copies
+# of the model bench's lock run at code 6, 2026-12-26).
+set pump_step 10e-12
 set pump_cycles 5
 set pump_settle 10
 set pump_release 4
@@ -533,26 +540,33 @@ proc lag_deck {band name stepped} {
     return $text
 }
 
-# FB offsets of a pump run, one a cycle: settle, lead, settle again, lag, about centre (s, FB later)
-proc pump_offsets {{centre 0.0}} {
-    global pump_settle pump_cycles pump_offset
+# FB offsets of a pump run, one a cycle, about centre (s, FB later): settle, then for each offset of
+# spans a lead, a settle, a lag and, before another span, a settle again
+proc pump_offsets {centre spans} {
+    global pump_settle pump_cycles
     set offsets [lrepeat $pump_settle $centre]
-    lappend offsets {*}[lrepeat $pump_cycles [expr {$centre + $pump_offset}]] {*}[lrepeat $pump_cycles $centre] \
-        {*}[lrepeat $pump_cycles [expr {$centre - $pump_offset}]]
+    foreach offset $spans {
+        if {[llength $offsets] > $pump_settle} {
+            lappend offsets {*}[lrepeat $pump_cycles $centre]
+        }
+        lappend offsets {*}[lrepeat $pump_cycles [expr {$centre + $offset}]] {*}[lrepeat $pump_cycles $centre] \
+            {*}[lrepeat $pump_cycles [expr {$centre - $offset}]]
+    }
     return $offsets
 }
 
 # Detector and pump at a code into the filter and capacitance on VCTRL, through an ammeter.
-proc pump_deck {name level capacitance code centre} {
-    global period edge reference_ohm control_ohm pump_start pump_release pump_hold_ohm step_max folder vdd
-    set text [preamble "loop pump at code $code from $level V, offsets about [format %.4g $centre] s"]
+proc pump_deck {name level capacitance code centre spans} {
+    global period edge reference_ohm control_ohm pump_start pump_release pump_hold_ohm pump_step folder vdd
+    set text [preamble "loop pump at code $code from $level V, offsets of $spans s about [format %.4g $centre] s"]
     append text [bits t $code 4]
     append text "rcpen hi cp_en $control_ohm\n"
     set high [expr {$period / 2 - $edge}]
     append text "vref refsrc 0 pulse(0 {vdd} $pump_start $edge $edge $high $period)\n"
     set points "0 0"
     set k 0
-    foreach shift [pump_offsets $centre] {
+    set offsets [pump_offsets $centre $spans]
+    foreach shift $offsets {
         set rise [expr {$pump_start + $k * $period + $shift}]
         # a short FB pulse keeps the PWL rising where the offset turns over
         set fall [expr {$rise + $edge + $period / 4}]
@@ -569,9 +583,9 @@ proc pump_deck {name level capacitance code centre} {
     set release [expr {$pump_start + $pump_release * $period}]
     append text "bhold vctrl 0 i = (v(vctrl) - $level) / $pump_hold_ohm * 0.5 * (1 - tanh((time - $release) / [expr {$edge / 2.2}]))\n"
     append text ".ic v(vctrl)=$level v(xlpf.zero)=$level\n"
-    set stop [expr {$pump_start + [llength [pump_offsets]] * $period}]
+    set stop [expr {$pump_start + [llength $offsets] * $period}]
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append text "save v(refd) v(fbd) v(up) v(dn) i(vpump)\n" [tran_line $step_max $stop]
+    append text "save v(refd) v(fbd) v(up) v(dn) i(vpump)\n" [tran_line $pump_step $stop]
     append text "wrdata [file join $folder $name.txt] v(refd) v(fbd) v(up) v(dn) i(vpump)\nrusage all\n.endc\n.end\n"
     return $text
 }
@@ -602,7 +616,26 @@ proc model_core {fit error first offset at} {
     append text " rise_delay=$model_delay fall_delay=$model_delay ic=0)\n"
     append text "areset \[up dn\] reset detector_and\n"
     append text ".model detector_and d_and(rise_delay=$and_delay fall_delay=$model_delay)\n"
-    append text "adac \[up dn\] \[upa dna\] pump_switch\n"
+    # The fitted gains about lock differ on the two sides while both pulses last the reset delay in
+    # lock, so the larger side's current starts later and the model locks with no error, as the
+    # transistor loop's response does once its twin is taken out.
+    if {[catch {loop::turn_on_delays [dict get $fit pump_up] [dict get $fit pump_down] [dict get $fit reset_delay]} late]} {
+        fail "model pump: $late"
+    }
+    # Each side's current is its far gain while its pulse is on, and the difference to its gain at
+    # lock while the pulse is also younger than the reset delay and its knee, a one-shot from the
+    # pulse's rise: near lock the charge grows at the gain at lock, past the knee at the far gain.
+    foreach side {up dn} key {up down} delay $late {
+        append text "a${side}on $side ${side}on ${side}_turn_on\n"
+        append text ".model ${side}_turn_on d_buffer(rise_delay=[expr {$model_delay + $delay}] fall_delay=$model_delay)\n"
+        set window [expr {[dict get $fit reset_delay] + [dict get $fit pump_${key}_knee] - $model_delay}]
+        append text "a${side}w one $side NULL ${side}wr ${side}w ${side}wb detector_flop\n"
+        append text "a${side}wd ${side}w ${side}wr ${side}_window\n"
+        append text ".model ${side}_window d_buffer(rise_delay=$window fall_delay=$model_delay)\n"
+        append text "a${side}x \[${side}on ${side}w\] ${side}x excess_and\n"
+    }
+    append text ".model excess_and d_and(rise_delay=$model_delay fall_delay=$model_delay)\n"
+    append text "adac \[upon dnon upx dnx\] \[upa dna upxa dnxa\] pump_switch\n"
     # The pump switches in 1 fs. Ramps of 20 and 50 ps each stalled ngspice's time step at
     # some detector edge, as their end breakpoints met other events.
     append text ".model pump_switch dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=$::pump_ramp t_fall=$::pump_ramp)\n"
@@ -618,7 +651,9 @@ proc model_deck {title fit start error first stop sample file at step_max {metho
         append text ".option interp\n"
     }
     append text [model_core $fit $error $first 0 $at]
-    append text "gup 0 vctrl upa 0 [dict get $fit pump_up]\ngdn vctrl 0 dna 0 [dict get $fit pump_down]\n"
+    append text "gup 0 vctrl upa 0 [dict get $fit pump_up_far]\ngdn vctrl 0 dna 0 [dict get $fit pump_down_far]\n"
+    append text "gupx 0 vctrl upxa 0 [expr {[dict get $fit pump_up] - [dict get $fit pump_up_far]}]\n"
+    append text "gdnx vctrl 0 dnxa 0 [expr {[dict get $fit pump_down] - [dict get $fit pump_down_far]}]\n"
     append text "xlpf vctrl 0 lpf\n"
     append text ".ic v(vctrl)=$start\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
@@ -683,10 +718,14 @@ proc cold_deck {title at vvp taps file} {
     }
     set up {}
     set down {}
+    set up_excess {}
+    set down_excess {}
     for {set code 0} {$code < 16} {incr code} {
-        lassign [loop_pump $code] code_up code_down
-        lappend up $code_up
-        lappend down $code_down
+        lassign [loop_pump $code] code_up code_down code_up_far code_down_far
+        lappend up $code_up_far
+        lappend down $code_down_far
+        lappend up_excess [expr {$code_up - $code_up_far}]
+        lappend down_excess [expr {$code_down - $code_down_far}]
     }
     lassign $taps volts siemens
     set band_bits {b3 b2 b1 b0}
@@ -698,8 +737,10 @@ proc cold_deck {title at vvp taps file} {
     append text ".option method=gear\n.option interp\n"
     append text [model_core [band_fit $found($at)] 0 $cold_first foff $at]
     append text "boff foff 0 v = [calibration::code_expression $band_bits $offsets]\n"
-    append text "bup 0 vctrl i = v(upa) * v(cpa) * [calibration::code_expression $trim_bits $up]\n"
-    append text "bdn vctrl 0 i = v(dna) * v(cpa) * [calibration::code_expression $trim_bits $down]\n"
+    append text "bup 0 vctrl i = v(cpa) * (v(upa) * [calibration::code_expression $trim_bits $up]"
+    append text " + v(upxa) * [calibration::code_expression $trim_bits $up_excess])\n"
+    append text "bdn vctrl 0 i = v(cpa) * (v(dna) * [calibration::code_expression $trim_bits $down]"
+    append text " + v(dnxa) * [calibration::code_expression $trim_bits $down_excess])\n"
     append text "bforce 0 vctrl i = ([calibration::code_expression $select_bits $volts] - v(vctrl))"
     append text " * [calibration::code_expression $select_bits $siemens]\n"
     append text "xlpf vctrl 0 lpf\n"
@@ -1083,17 +1124,19 @@ if {$lock_capacitance <= 0} {
 }
 
 # PUMP AND DETECTOR
-# One pump run's fit: up and down gains, lead and lag errors and the settled error and charge from
-# loop::pump_fit, and the reset delay as the late pulse's width in the last two cycles of the lead and
-# of the lag.
-proc pump_read {name} {
-    global pump_settle pump_cycles pump_start pump_release pump_offset period
+# One pump run's fits, one a span of spans: up and down gains, lead and lag errors and the settled
+# error and charge from loop::pump_fit. The reset delay is the late pulse's width in the last two
+# cycles of the first span's lead and lag.
+proc pump_read {name spans} {
+    global pump_settle pump_cycles pump_start pump_release period
     set data [read_run $name]
     set times [wave::column $data time]
     set current [wave::column $data i(vpump)]
-    set last [expr {[llength [pump_offsets]] - 1}]
+    set last [expr {[llength [pump_offsets 0.0 $spans]] - 1}]
     set lead_from $pump_settle
     set lag_from [expr {$pump_settle + 2 * $pump_cycles}]
+    set wide [list [expr {$lead_from + $pump_cycles - 2}] [expr {$lead_from + $pump_cycles - 1}] \
+        [expr {$lag_from + $pump_cycles - 2}] [expr {$lag_from + $pump_cycles - 1}]]
     if {[catch {
         set ref_edges [edges_of $data $times v(refd) rise 0]
         set fb_edges [edges_of $data $times v(fbd) rise 0]
@@ -1103,8 +1146,7 @@ proc pump_read {name} {
         dict for {k cycle} $cycles {
             set errors($k) [dict get $cycle error]
             set charges($k) [dict get $cycle charge]
-            if {$k in [list [expr {$lag_from - $pump_cycles - 2}] [expr {$lag_from - $pump_cycles - 1}] \
-                    [expr {$last - 1}] $last]} {
+            if {$k in $wide} {
                 set short [expr {$k < $lag_from ? "v(dn)" : "v(up)"}]
                 set rise [loop::earliest_from [edges_of $data $times $short rise 0] \
                     [expr {min([dict get $cycle ref], [dict get $cycle fb])}]]
@@ -1114,53 +1156,73 @@ proc pump_read {name} {
         }
         # Every cycle of a lead or lag counts, the first ones too, since the dummy node still moves
         # there as it does after the loop's step.
-        set gain [loop::pump_fit [array get errors] [array get charges] $lead_from $lag_from $pump_cycles]
+        set fits {}
+        foreach offset $spans {
+            lappend fits [loop::pump_fit [array get errors] [array get charges] $lead_from $lag_from $pump_cycles]
+            incr lead_from [expr {4 * $pump_cycles}]
+            incr lag_from [expr {4 * $pump_cycles}]
+        }
     } message]} {
         fail "$name: $message"
     }
-    set lead_error [dict get $gain lead_error]
-    set lag_error [dict get $gain lag_error]
-    if {$lead_error < $pump_offset / 2 || $lag_error < $pump_offset / 2} {
-        fail "$name: the detector saw [format %.3g $lead_error] and [format %.3g $lag_error] s for offsets of $pump_offset s"
+    foreach offset $spans gain $fits {
+        set lead_error [dict get $gain lead_error]
+        set lag_error [dict get $gain lag_error]
+        if {$lead_error < $offset / 2 || $lag_error < $offset / 2 || [dict get $gain up] <= 0 || [dict get $gain down] <= 0} {
+            fail "$name: up [format %.3g [dict get $gain up]] A and down [format %.3g [dict get $gain down]] A for errors of [format %.3g $lead_error] and [format %.3g $lag_error] s at offsets of $offset s"
+        }
     }
     set reset_delay [expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}]
-    if {[llength $widths] != 4 || [dict get $gain up] <= 0 || [dict get $gain down] <= 0 || $reset_delay <= 0} {
-        fail "$name: up [format %.3g [dict get $gain up]] A, down [format %.3g [dict get $gain down]] A, reset delay [format %.3g $reset_delay] s"
+    if {[llength $widths] != 4 || $reset_delay <= 0} {
+        fail "$name: reset delay [format %.3g $reset_delay] s from [llength $widths] pulses"
     }
-    return [dict merge $gain [dict create reset_delay $reset_delay]]
+    return [dict create spans $fits reset_delay $reset_delay]
 }
 
 proc pump_lock {fit} {
     return [loop::lock_error {*}[lmap key {settled_error settled_charge up down} {dict get $fit $key}]]
 }
 
-# The pump's gain at lock at each code of cases, a dict of the code to its lock voltage and the
-# capacitance there: the run centred on FB at REF, then the run centred where that one finds lock.
-# Returns a dict of the code to the second run's fit, with its centre and its own lock error. The
-# transistor loop's pre-run needs no pump fit, so it runs beside the first runs.
+# The pump at each code of cases, a dict of the code to its lock voltage and the capacitance there:
+# the run centred on FB at REF, then the run centred where that one finds lock. Returns a dict of the
+# code to the gains at lock (up, down), the far gains (up_far, down_far), the knees (up_knee,
+# down_knee), the reset delay, the second run's centre and its own lock error. The transistor
+# loop's pre-run needs no pump fit, so it runs beside the first runs.
 proc pump_at_lock {cases {beside {}}} {
-    global pump_offset
+    global pump_offset pump_far_offsets
     set decks $beside
     dict for {code case} $cases {
-        lappend decks pump_find_$code [pump_deck pump_find_$code {*}$case $code 0.0]
+        lappend decks pump_find_$code [pump_deck pump_find_$code {*}$case $code 0.0 [list $pump_offset]]
     }
     run_all $decks
     set decks {}
+    set spans [list $pump_offset {*}$pump_far_offsets]
     dict for {code case} $cases {
-        set found [pump_read pump_find_$code]
+        set found [lindex [dict get [pump_read pump_find_$code [list $pump_offset]] spans] 0]
         set centre [expr {[pump_lock $found] - [dict get $found settled_error]}]
         dict set centres $code $centre
-        lappend decks pump_lock_$code [pump_deck pump_lock_$code {*}$case $code $centre]
+        lappend decks pump_lock_$code [pump_deck pump_lock_$code {*}$case $code $centre $spans]
     }
     run_all $decks
     set fits {}
     dict for {code case} $cases {
-        set fit [pump_read pump_lock_$code]
-        set lock [pump_lock $fit]
-        if {abs($lock - [dict get $fit settled_error]) > $pump_offset / 2} {
-            fail "pump at code $code: the run centred at lock settled [format %.3g [dict get $fit settled_error]] s, lock is at [format %.3g $lock] s"
+        set read [pump_read pump_lock_$code $spans]
+        lassign [dict get $read spans] near first second
+        set lock [pump_lock $near]
+        if {abs($lock - [dict get $near settled_error]) > $pump_offset / 2} {
+            fail "pump at code $code: the run centred at lock settled [format %.3g [dict get $near settled_error]] s, lock is at [format %.3g $lock] s"
         }
-        dict set fits $code [dict merge $fit [dict create centre [dict get $centres $code] lock_error $lock]]
+        set fit [dict create up [dict get $near up] down [dict get $near down] reset_delay [dict get $read reset_delay] \
+            centre [dict get $centres $code] lock_error $lock]
+        foreach side {up down} error {lead_error lag_error} {
+            if {[catch {loop::pump_knee [dict get $near $side] [dict get $first $side] [dict get $first $error] \
+                    [dict get $second $side] [dict get $second $error]} knee]} {
+                fail "pump at code $code, $side: $knee"
+            }
+            dict set fit ${side}_far [lindex $knee 0]
+            dict set fit ${side}_knee [lindex $knee 1]
+        }
+        dict set fits $code $fit
     }
     return $fits
 }
@@ -1191,18 +1253,20 @@ if {$mode eq "loop"} {
     lappend beside prerun $text
 }
 set pump_fits [pump_at_lock $pump_cases $beside]
-set pump_up [dict get $pump_fits $trim up]
-set pump_down [dict get $pump_fits $trim down]
 set reset_delay [dict get $pump_fits $trim reset_delay]
 
 set fit [dict create f0 [lindex $tuning 0] f1 [lindex $tuning 1] f2 [lindex $tuning 2] f3 [lindex $tuning 3] \
     vcenter $mid vlow $vlow vhigh $vhigh c0 [lindex $fast_fit 0] c1 [lindex $fast_fit 1] c2 [lindex $fast_fit 2] \
     s0 [lindex $slow_fit 0] s1 [lindex $slow_fit 1] s2 [lindex $slow_fit 2] \
-    divider_delay $divider_delay prescaler_delay $prescaler_delay lag_direct $lag_direct lag_time $lag_time reset_delay $reset_delay pump_up $pump_up pump_down $pump_down]
+    divider_delay $divider_delay prescaler_delay $prescaler_delay lag_direct $lag_direct lag_time $lag_time reset_delay $reset_delay]
+foreach {key name} {pump_up up pump_down down pump_up_far up_far pump_down_far down_far pump_up_knee up_knee pump_down_knee down_knee} {
+    dict set fit $key [dict get $pump_fits $trim $name]
+}
 
 # TRIM TABLE
-# Pump gain at lock per code as the loop sees it: a fitted code's own, and any other code's scaled
-# from the nearest fitted code (the lower of two) by the nominal table.
+# Pump gains per code as the loop sees it, at lock and far from it (up, down, up far and down far): a
+# fitted code's own, and any other code's scaled from the nearest fitted code (the lower of two) by the
+# nominal table.
 proc loop_pump {code} {
     global pump_fits
     set nearest ""
@@ -1212,7 +1276,7 @@ proc loop_pump {code} {
         }
     }
     set scale [expr {[calibration::pump_current $code] / [calibration::pump_current $nearest]}]
-    return [list [expr {$scale * [dict get $pump_fits $nearest up]}] [expr {$scale * [dict get $pump_fits $nearest down]}]]
+    return [lmap name {up down up_far down_far} {expr {$scale * [dict get $pump_fits $nearest $name]}}]
 }
 
 # The loop of a band and code locked at a reference, as the margin script reads it.
@@ -1337,12 +1401,15 @@ proc print_fit {} {
     puts [format "fit_pump_up_ua = %.1f" [expr {[dict get $fit pump_up] * 1e6}]]
     puts [format "fit_pump_down_ua = %.1f" [expr {[dict get $fit pump_down] * 1e6}]]
     puts [format "fit_reset_delay_ps = %.1f" [expr {[dict get $fit reset_delay] * 1e12}]]
-    # each fitted code's gain about lock, the error at the detector's pins where its charge per cycle
-    # crosses zero, and the FB offset its second run was centred on
+    # each fitted code's gains at lock and far from it and their knee, the error at the detector's
+    # pins where its charge per cycle crosses zero, and the FB offset its second run was centred on
     dict for {code pump} $::pump_fits {
         set name [format "pump_code_%02d" $code]
-        puts [format "${name}_up_ua = %.1f" [expr {[dict get $pump up] * 1e6}]]
-        puts [format "${name}_down_ua = %.1f" [expr {[dict get $pump down] * 1e6}]]
+        foreach side {up down} {
+            puts [format "${name}_${side}_ua = %.1f" [expr {[dict get $pump $side] * 1e6}]]
+            puts [format "${name}_${side}_far_ua = %.1f" [expr {[dict get $pump ${side}_far] * 1e6}]]
+            puts [format "${name}_${side}_knee_ps = %.1f" [expr {[dict get $pump ${side}_knee] * 1e12}]]
+        }
         puts [format "${name}_lock_error_ps = %.2f" [expr {[dict get $pump lock_error] * 1e12}]]
         puts [format "${name}_centre_ps = %.2f" [expr {[dict get $pump centre] * 1e12}]]
     }
@@ -1436,8 +1503,9 @@ if {$mode eq "model"} {
             run_all $decks
             set curves($chosen) [tuning_fit $chosen [dict get $curves($band) tuning]]
         }
-        lassign [loop_pump $code] up down
-        set acquire_fit [dict merge [band_fit $chosen] [dict create pump_up $up pump_down $down]]
+        lassign [loop_pump $code] up down up_far down_far
+        set acquire_fit [dict merge [band_fit $chosen] [dict create pump_up $up pump_down $down \
+            pump_up_far $up_far pump_down_far $down_far]]
         run_model acquire_$name [list "model acquisition at $at Hz after the cold start's calibration" $acquire_fit \
             [dict get $handover vctrl] [dict get $handover error] [dict get $handover first] $acquire_stop \
             $settle_sample acquire_$name $at]

@@ -389,6 +389,40 @@ proc loop::lock_error {settled_error settled_charge up down} {
     return [expr {$settled_error - $settled_charge / $gain}]
 }
 
+# The pump's charge per cycle against the error from lock as two lines: the gain at lock up to a knee
+# and a far gain beyond it, from the chord gains first and second (A) read at errors of first_error
+# and second_error (s) from lock, both past the knee. Returns the far gain and the knee (s), the knee
+# held within 0 and first_error; with equal gains there is no knee and it is 0.
+proc loop::pump_knee {lock first first_error second second_error} {
+    loop::require_numbers "pump chords" [list $lock $first $first_error $second $second_error]
+    if {$first_error <= 0 || $second_error <= $first_error} {
+        error "loop: chords at $first_error and $second_error s are not two errors in rising order"
+    }
+    set far [expr {($second * $second_error - $first * $first_error) / ($second_error - $first_error)}]
+    if {$far <= 0 || $lock <= 0} {
+        error "loop: a gain of $lock A at lock and $far A beyond it"
+    }
+    if {abs($lock - $far) <= 1e-9 * $far} {
+        return [list $far 0.0]
+    }
+    set knee [expr {$first_error * ($first - $far) / ($lock - $far)}]
+    return [list $far [expr {min(max($knee, 0.0), $first_error)}]]
+}
+
+# Turn-on delays (s) of a behavioural pump's up and down currents (A) that make the charges of two
+# pulses of width (s) equal, so that the model locks with no error: the larger current starts later
+# by the share of the width that it exceeds the smaller by, and the other at once.
+proc loop::turn_on_delays {up down width} {
+    loop::require_numbers "pump" [list $up $down $width]
+    if {$up <= 0 || $down <= 0 || $width <= 0} {
+        error "loop: currents of $up and $down A in pulses of $width s"
+    }
+    if {$up > $down} {
+        return [list [expr {$width * (1 - $down / $up)}] 0.0]
+    }
+    return [list 0.0 [expr {$width * (1 - $up / $down)}]]
+}
+
 # Capacitance on VCTRL behind the slices' bias network, from the spread of two runs driven by
 # +current and -current from the same state. VCTRL sees high at once and slow more through the
 # network's lag, C(s) = high + slow / (1 + s lag), so the spread at age u after the step is

@@ -262,6 +262,67 @@ test loop-lock-error-5 {a garbled charge fails} -body {
     loop::lock_error 40e-12 fC 300e-6 250e-6
 } -returnCodes error -match glob -result {*'fC', not a number}
 
+# PUMP KNEE
+
+# Chords from lock of a pump with gain lock up to knee and far beyond, at an error x.
+proc chord {lock far knee x} {
+    expr {($lock * min($knee, $x) + $far * max($x - $knee, 0.0)) / $x}
+}
+
+test loop-pump-knee-1 {a gain at lock above the far gain comes back with its knee} -body {
+    # 450 uA to 40 ps and 300 uA beyond: chords 360 uA at 100 ps and 324 uA at 250 ps
+    lassign [loop::pump_knee 450e-6 [chord 450e-6 300e-6 40e-12 100e-12] 100e-12 [chord 450e-6 300e-6 40e-12 250e-12] 250e-12] far knee
+    list [close_to $far 300e-6 1e-12] [close_to $knee 40e-12 1e-18]
+} -result {1 1}
+
+test loop-pump-knee-2 {a gain at lock below the far gain, the other order} -body {
+    lassign [loop::pump_knee 250e-6 [chord 250e-6 300e-6 60e-12 100e-12] 100e-12 [chord 250e-6 300e-6 60e-12 250e-12] 250e-12] far knee
+    list [close_to $far 300e-6 1e-12] [close_to $knee 60e-12 1e-18]
+} -result {1 1}
+
+test loop-pump-knee-3 {a knee past the first chord is held there} -body {
+    # chords that put the knee at 150 ps, past the first chord at 100 ps
+    lassign [loop::pump_knee 450e-6 450e-6 100e-12 [chord 450e-6 300e-6 150e-12 250e-12] 250e-12] far knee
+    close_to $knee 100e-12 1e-18
+} -result 1
+
+test loop-pump-knee-4 {equal gains have no knee} -body {
+    loop::pump_knee 300e-6 300e-6 100e-12 300e-6 250e-12
+} -result {0.0003 0.0}
+
+test loop-pump-knee-5 {chords in the wrong order fail} -body {
+    loop::pump_knee 450e-6 360e-6 250e-12 324e-6 100e-12
+} -returnCodes error -match glob -result {*rising order}
+
+test loop-pump-knee-6 {a garbled chord fails} -body {
+    loop::pump_knee 450e-6 uA 100e-12 324e-6 250e-12
+} -returnCodes error -match glob -result {*'uA', not a number}
+
+# PUMP TURN-ON
+
+test loop-turn-on-1 {the larger up current starts later so that both pulses carry equal charge} -body {
+    # 400 uA up and 300 uA down in 200 ps: up starts 50 ps late, 400 * 150 = 300 * 200
+    lassign [loop::turn_on_delays 400e-6 300e-6 200e-12] up down
+    list [close_to $up 50e-12 1e-18] [close_to $down 0 0] [close_to [expr {400e-6 * (200e-12 - $up)}] [expr {300e-6 * 200e-12}] 1e-24]
+} -result {1 1 1}
+
+test loop-turn-on-2 {the same currents in the other order delay the down side} -body {
+    lassign [loop::turn_on_delays 300e-6 400e-6 200e-12] up down
+    list [close_to $up 0 0] [close_to $down 50e-12 1e-18]
+} -result {1 1}
+
+test loop-turn-on-3 {equal currents start at once} -body {
+    loop::turn_on_delays 300e-6 300e-6 200e-12
+} -result {0.0 0.0}
+
+test loop-turn-on-4 {a current of zero fails} -body {
+    loop::turn_on_delays 0 300e-6 200e-12
+} -returnCodes error -match glob -result {*currents of 0 and*}
+
+test loop-turn-on-5 {a garbled width fails} -body {
+    loop::turn_on_delays 300e-6 300e-6 ps
+} -returnCodes error -match glob -result {*'ps', not a number}
+
 # SLICE CAPACITANCE
 
 # Spread of +3 uA and -3 uA runs on a capacitance high at once and slow more behind a lag of 18 ns,
