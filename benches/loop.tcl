@@ -96,9 +96,10 @@ set cap_stop [expr {$cap_last + $cap_window}]
 # bench source holds VCTRL until pump_release cycles, through the pump's start.
 # Bandwidth and phase margin are the loop's at lock, where both pulses last about the reset delay and
 # an increment of error falls in their turn-on, so the gain there is larger than 200 ps away. A first
-# run centred on FB at REF finds the error where the charge per cycle crosses zero, and a second run
-# centred there reads the gain at lock in a span of pump_offset and the chords to pump_far_offsets,
-# from which the model's pump takes its far gain and the knee between the two (loop::pump_knee).
+# run centred on FB at REF finds the error where the charge per cycle crosses zero, and a lock run at
+# each code centred there reads the gain at lock in a span of pump_offset; at the loop's own code it
+# also reads the chords to pump_far_offsets, from which the model's pump takes its far gain and the
+# knee between the two (loop::pump_knee).
 set pump_offset 20e-12
 set pump_far_offsets {100e-12 250e-12}
 # The pump runs have no oscillator: at 10 ps their gains at tt moved by under 0.6% against 5 ps and
@@ -1183,44 +1184,51 @@ proc pump_lock {fit} {
     return [loop::lock_error {*}[lmap key {settled_error settled_charge up down} {dict get $fit $key}]]
 }
 
-# The pump at each code of cases, a dict of the code to its lock voltage and the capacitance there:
-# the run centred on FB at REF, then the run centred where that one finds lock. Returns a dict of the
-# code to the gains at lock (up, down), the far gains (up_far, down_far), the knees (up_knee,
-# down_knee), the reset delay, the second run's centre and its own lock error. The transistor
-# loop's pre-run needs no pump fit, so it runs beside the first runs.
+# The pump at each code of cases, a dict of the code to its lock voltage and the capacitance there,
+# the loop's own code first. That code's first run is centred on FB at REF and finds the error where
+# the charge per cycle crosses zero; every code's second run is centred there (the codes' lock errors
+# lay within 2 ps of each other at tt, ss and ff, model bench, 2026-12-26), and the first code's
+# reads the far spans too. Returns a dict of the code to the gains at lock (up, down), the far gains
+# (up_far, down_far), the knees (up_knee, down_knee), the reset delay, the centre and the code's own
+# lock error. The other codes take the first's knees and its far gains scaled by the nominal table.
+# The transistor loop's pre-run needs no pump fit, so it runs beside the first run.
 proc pump_at_lock {cases {beside {}}} {
     global pump_offset pump_far_offsets
-    set decks $beside
-    dict for {code case} $cases {
-        lappend decks pump_find_$code [pump_deck pump_find_$code {*}$case $code 0.0 [list $pump_offset]]
-    }
-    run_all $decks
+    set first [lindex [dict keys $cases] 0]
+    run_all [list {*}$beside pump_find_$first [pump_deck pump_find_$first {*}[dict get $cases $first] $first 0.0 [list $pump_offset]]]
+    set found [lindex [dict get [pump_read pump_find_$first [list $pump_offset]] spans] 0]
+    set centre [expr {[pump_lock $found] - [dict get $found settled_error]}]
     set decks {}
-    set spans [list $pump_offset {*}$pump_far_offsets]
     dict for {code case} $cases {
-        set found [lindex [dict get [pump_read pump_find_$code [list $pump_offset]] spans] 0]
-        set centre [expr {[pump_lock $found] - [dict get $found settled_error]}]
-        dict set centres $code $centre
-        lappend decks pump_lock_$code [pump_deck pump_lock_$code {*}$case $code $centre $spans]
+        set spans($code) [expr {$code == $first ? [list $pump_offset {*}$pump_far_offsets] : [list $pump_offset]}]
+        lappend decks pump_lock_$code [pump_deck pump_lock_$code {*}$case $code $centre $spans($code)]
     }
     run_all $decks
     set fits {}
     dict for {code case} $cases {
-        set read [pump_read pump_lock_$code $spans]
-        lassign [dict get $read spans] near first second
+        set read [pump_read pump_lock_$code $spans($code)]
+        lassign [dict get $read spans] near far_first far_second
         set lock [pump_lock $near]
         if {abs($lock - [dict get $near settled_error]) > $pump_offset / 2} {
             fail "pump at code $code: the run centred at lock settled [format %.3g [dict get $near settled_error]] s, lock is at [format %.3g $lock] s"
         }
         set fit [dict create up [dict get $near up] down [dict get $near down] reset_delay [dict get $read reset_delay] \
-            centre [dict get $centres $code] lock_error $lock]
-        foreach side {up down} error {lead_error lag_error} {
-            if {[catch {loop::pump_knee [dict get $near $side] [dict get $first $side] [dict get $first $error] \
-                    [dict get $second $side] [dict get $second $error]} knee]} {
-                fail "pump at code $code, $side: $knee"
+            centre $centre lock_error $lock]
+        if {$code == $first} {
+            foreach side {up down} error {lead_error lag_error} {
+                if {[catch {loop::pump_knee [dict get $near $side] [dict get $far_first $side] [dict get $far_first $error] \
+                        [dict get $far_second $side] [dict get $far_second $error]} knee]} {
+                    fail "pump at code $code, $side: $knee"
+                }
+                dict set fit ${side}_far [lindex $knee 0]
+                dict set fit ${side}_knee [lindex $knee 1]
             }
-            dict set fit ${side}_far [lindex $knee 0]
-            dict set fit ${side}_knee [lindex $knee 1]
+        } else {
+            set scale [expr {[calibration::pump_current $code] / [calibration::pump_current $first]}]
+            foreach side {up down} {
+                dict set fit ${side}_far [expr {$scale * [dict get $fits $first ${side}_far]}]
+                dict set fit ${side}_knee [dict get $fits $first ${side}_knee]
+            }
         }
         dict set fits $code $fit
     }
@@ -1401,8 +1409,9 @@ proc print_fit {} {
     puts [format "fit_pump_up_ua = %.1f" [expr {[dict get $fit pump_up] * 1e6}]]
     puts [format "fit_pump_down_ua = %.1f" [expr {[dict get $fit pump_down] * 1e6}]]
     puts [format "fit_reset_delay_ps = %.1f" [expr {[dict get $fit reset_delay] * 1e12}]]
-    # each fitted code's gains at lock and far from it and their knee, the error at the detector's
-    # pins where its charge per cycle crosses zero, and the FB offset its second run was centred on
+    # each fitted code's gains at lock and far from it (the far ones scaled from the loop's code at the
+    # others) and their knees, the error at the detector's pins where its charge per cycle crosses
+    # zero, and the FB offset its lock run was centred on
     dict for {code pump} $::pump_fits {
         set name [format "pump_code_%02d" $code]
         foreach side {up down} {
