@@ -611,7 +611,8 @@ Detector, pump and filter
   cycles against 16.4%), so the model agreement at tt went from 15.7% to 30.6% and the bandwidth at tt
   to 3.569 to 3.825 MHz (loop and model benches, signoff sim, 2026-12-26). The slow cold crossing read
   50.20 ps nominal and 11.84 to 82.48 ps over 16 samples, 9 of them over 40 ps (make pump-cold's runs,
-  2026-12-26). It waits for a model pump fitted at lock.
+  2026-12-26). The model's pump has since been fitted at lock (Loop gain at lock, below), and this
+  attempt has not been run again.
 - **Static error, attempts 2 and 3** (stronger source turn-on drivers, with attempt 1, not adopted).
   40/0.15 LVT drivers in place of 30/0.15 moved the ss error to 10.39, 5.18 and 7.37 ps and 60/0.15
   to -1.18, -6.60 and -4.09 ps, with tt at -1.84 to -6.97 and -6.40 to -11.57 ps, but the slow cold
@@ -1348,6 +1349,45 @@ Behavioural model and loop bench
   to -22.3 ps over the 40 cycles and drifted 26.5 ppm over the last ten, against -1123 ppm before, and the
   response drifted -302.7 ppm, so the pump's repair, not the trim, brought the ratio back: code 6 delivers
   319 uA, about what code 9 delivered on the old pump (300 uA).
+- **Loop gain at lock** (design review U12). The bandwidth and phase margin rows took the model's pump
+  from five cycles of 200 ps lead and lag, where the pump delivers about its held current. Near lock
+  both pulses last about the reset delay and an increment of error falls in their turn-on, where the
+  pump's charge per unit error is 1.38 times that 200 ps chord at tt and ss and 1.46 at ff (codes 6,
+  9 and 5). The loop's gain at lock was therefore about 1.4 times the one the rows and the trim used.
+  Fitted at lock, with a run centred on FB at REF that finds the error where the charge per cycle
+  crosses zero and a second run of 20 ps leads and lags centred there, at each code the trim table
+  picks, the model bench read f_c of 5.162 to 5.526, 5.410 to 5.610 and 5.504 to 5.942 MHz and
+  margins of 53.64, 51.66 and 52.34 deg at tt, ss and ff (signoff sim, 2026-12-26). Fix: the filter's
+  res_high_po at 1.41/18.0 um (4.42 kohm at tt) and C1 at 27 units of 30 x 30 um (49.1 pF), chosen
+  with the margin script on those fits; the trim target stays 2300 and the codes do not move. The
+  model bench then read 3.854 to 4.131, 4.071 to 4.247 and 4.147 to 4.478 MHz and 61.93, 61.53 and
+  59.44 deg (signoff sim, 2026-12-26, pump runs at 5 ps).
+- The model's pump with constant currents at the gains at lock failed the agreement row (loop bench
+  at ss on the old filter, signoff sim, 2026-12-26: 58.3%). At ss the gains at lock are 366 uA up and
+  551 uA down, and in equal pulses of the reset delay the model settled 115 ps off. With the larger
+  side's current starting later by the share that makes both pulses' charges equal
+  (loop::turn_on_delays), the agreement read 17.0, 2.8 and 25.4% at tt, ss and ff on the new filter,
+  the model at ff falling to 12.5% of the step by cycle 13 against the transistors' 37.8%, because
+  from 250 ps the pump gives about its chord, not its gain at lock. Fix: each side's current is a far
+  gain while its pulse is on, plus the difference to the gain at lock while the pulse is also younger
+  than the reset delay and a knee (an XSPICE one-shot). The lock run adds spans of 100 and 250 ps, from
+  whose chords loop::pump_knee takes the far gain and the knee (at tt, code 6, 453.5 and 437.8 uA at
+  lock, 270.9 and 292.2 uA far, knees of 43.3 and 58.5 ps). The agreement then read 1.5, 6.2 and 4.6%
+  (loop bench, signoff sim, 2026-12-26), and the ss row, open since the first loop, is met.
+- The lock run with three spans took 88 to 94 CPU-s at a 5 ps step. The pump runs have no oscillator,
+  and at 10 ps the gains of the tt lock run at code 6 moved by under 0.6% in half the time, while at
+  20 ps the up gain at lock fell by a fifth (scratch copies of that run, 2026-12-26). They run at 10 ps.
+  With a find and a lock run at each of the model bench's two codes, CI took 249.7 CPU-minutes (CI of
+  5580f3e). The codes' lock errors lay within 2 ps of each other, so only the loop's own code takes
+  the find run and the far spans, and the other code is read at lock alone, centred where the loop's
+  code finds lock, with the loop code's far gains scaled by the nominal table and its knees. The CI of
+  925e8a6 then read f_c of 3.872 to 4.149, 4.061 to 4.237 and 4.113 to 4.441 MHz, margins of 61.87,
+  61.56 and 59.47 deg, agreements of 1.7, 6.3 and 4.5%, lock ratios of 115.8, 60.7 and 128.7 ppm and
+  residuals of 13.2, 9.4 and 19.2% at tt, ss and ff, and the trains at tt 21.2 and 26.75% against
+  21.34 and 33.09% on the filter before. It took 250.0 CPU-minutes (user 243.8, sys 6.3) and 33.0
+  minutes: the model bench 940.8, 854.4 and 932.5 CPU-s and the loop bench 1299.7, 1215.1 and 1373.1
+  CPU-s at tt, ss and ff, against 859.1, 777.1, 834.4 and 1244.7, 1212.5, 1299.1 in the CI of b24aba4,
+  while benches the change did not touch moved by up to 19% between the CIs of 5580f3e and 925e8a6.
 - The loop and model benches start every oscillator deck from the vco bench's amplitude preset
   (vco::preset_deck, band 8 at V_mid for 40 ns, 1.2147 V at tt), because the regulated core takes about
   30 ns to settle from DC. A first form stored the preset in the step's variable, shifted REF by 3.35 ns

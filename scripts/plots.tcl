@@ -52,8 +52,8 @@ set title "Phase error at the detector after a 250 ps step, tt (run @RUN@)"
 set xlabel "reference cycle"
 set ylabel "phase error (ps)"
 set grid
-plot "@TABLE@" using 1:2 skip 1 with linespoints pt 7 ps 0.5 title "transistors", \
-     "@TABLE@" using 1:3 skip 1 with lines lw 2 title "model"
+plot "@TABLE@" using 1:4 skip 1 with linespoints pt 7 ps 0.5 title "transistors, step run less its twin", \
+     "@TABLE@" using 1:5 skip 1 with lines lw 2 title "model"
 }]
 puts "plots: doc/plots/lock_tt.png from $table"
 
