@@ -1188,9 +1188,9 @@ proc pump_lock {fit} {
 # the loop's own code first. That code's first run is centred on FB at REF and finds the error where
 # the charge per cycle crosses zero; every code's second run is centred there (the codes' lock errors
 # lay within 2 ps of each other at tt, ss and ff, model bench, 2026-12-26), and the first code's
-# reads the far spans too. Returns a dict of the code to the gains at lock (up, down), the far gains
-# (up_far, down_far), the knees (up_knee, down_knee), the reset delay, the centre and the code's own
-# lock error. The other codes take the first's knees and its far gains scaled by the nominal table.
+# reads the far spans too. Returns a dict of the code to the gains at lock (up, down), the reset
+# delay, the centre and the code's own lock error, and at the first code the far gains (up_far,
+# down_far) and the knees (up_knee, down_knee); loop_pump scales the far gains to other codes.
 # The transistor loop's pre-run needs no pump fit, so it runs beside the first run.
 proc pump_at_lock {cases {beside {}}} {
     global pump_offset pump_far_offsets
@@ -1223,24 +1223,17 @@ proc pump_at_lock {cases {beside {}}} {
                 dict set fit ${side}_far [lindex $knee 0]
                 dict set fit ${side}_knee [lindex $knee 1]
             }
-        } else {
-            set scale [expr {[calibration::pump_current $code] / [calibration::pump_current $first]}]
-            foreach side {up down} {
-                dict set fit ${side}_far [expr {$scale * [dict get $fits $first ${side}_far]}]
-                dict set fit ${side}_knee [dict get $fits $first ${side}_knee]
-            }
         }
         dict set fits $code $fit
     }
     return $fits
 }
 
-# The codes calibration picks: the loop's own, and in the model bench each reference's of the trim
-# table, each fitted at the lock voltage of the first reference that uses it (the loop's reference
-# first).
+# The codes calibration picks: the loop's own (its reference's) first, and in the model bench each
+# reference's of the trim table, each fitted at the lock voltage of the first reference that uses it.
 set pump_cases [dict create $trim [list $lock_vctrl $lock_capacitance]]
 if {$mode eq "model"} {
-    foreach at [concat [list $reference] $table_references] {
+    foreach at $table_references {
         lassign [trim_pick $curves($found($at)) $at] table_gain($at) table_code($at)
         if {![dict exists $pump_cases $table_code($at)]} {
             lassign [lock_point $found($at) $curves($found($at)) [expr {$ratio * $at}]] at_vctrl
@@ -1272,19 +1265,23 @@ foreach {key name} {pump_up up pump_down down pump_up_far up_far pump_down_far d
 }
 
 # TRIM TABLE
-# Pump gains per code as the loop sees it, at lock and far from it (up, down, up far and down far): a
-# fitted code's own, and any other code's scaled from the nearest fitted code (the lower of two) by the
-# nominal table.
+# Pump gains per code as the loop sees it (up, down, up far and down far), each scaled by the nominal
+# table from a fitted code: the gains at lock from the nearest code fitted at lock (the lower of two),
+# the far gains from the loop's own code, the one whose far spans were read.
 proc loop_pump {code} {
-    global pump_fits
+    global pump_fits trim
     set nearest ""
     foreach fitted [lsort -integer [dict keys $pump_fits]] {
         if {$nearest eq "" || abs($fitted - $code) < abs($nearest - $code)} {
             set nearest $fitted
         }
     }
-    set scale [expr {[calibration::pump_current $code] / [calibration::pump_current $nearest]}]
-    return [lmap name {up down up_far down_far} {expr {$scale * [dict get $pump_fits $nearest $name]}}]
+    set gains {}
+    foreach {name from} [list up $nearest down $nearest up_far $trim down_far $trim] {
+        lappend gains [expr {[calibration::pump_current $code] / [calibration::pump_current $from] \
+            * [dict get $pump_fits $from $name]}]
+    }
+    return $gains
 }
 
 # The loop of a band and code locked at a reference, as the margin script reads it.
@@ -1409,15 +1406,17 @@ proc print_fit {} {
     puts [format "fit_pump_up_ua = %.1f" [expr {[dict get $fit pump_up] * 1e6}]]
     puts [format "fit_pump_down_ua = %.1f" [expr {[dict get $fit pump_down] * 1e6}]]
     puts [format "fit_reset_delay_ps = %.1f" [expr {[dict get $fit reset_delay] * 1e12}]]
-    # each fitted code's gains at lock and far from it (the far ones scaled from the loop's code at the
-    # others) and their knees, the error at the detector's pins where its charge per cycle crosses
-    # zero, and the FB offset its lock run was centred on
+    # each fitted code's gains at lock, and at the loop's code its far gains and knees, the error at
+    # the detector's pins where its charge per cycle crosses zero, and the FB offset its lock run was
+    # centred on
     dict for {code pump} $::pump_fits {
         set name [format "pump_code_%02d" $code]
         foreach side {up down} {
             puts [format "${name}_${side}_ua = %.1f" [expr {[dict get $pump $side] * 1e6}]]
-            puts [format "${name}_${side}_far_ua = %.1f" [expr {[dict get $pump ${side}_far] * 1e6}]]
-            puts [format "${name}_${side}_knee_ps = %.1f" [expr {[dict get $pump ${side}_knee] * 1e12}]]
+            if {[dict exists $pump ${side}_far]} {
+                puts [format "${name}_${side}_far_ua = %.1f" [expr {[dict get $pump ${side}_far] * 1e6}]]
+                puts [format "${name}_${side}_knee_ps = %.1f" [expr {[dict get $pump ${side}_knee] * 1e12}]]
+            }
         }
         puts [format "${name}_lock_error_ps = %.2f" [expr {[dict get $pump lock_error] * 1e12}]]
         puts [format "${name}_centre_ps = %.2f" [expr {[dict get $pump centre] * 1e12}]]
