@@ -1388,6 +1388,9 @@ Behavioural model and loop bench
   minutes: the model bench 940.8, 854.4 and 932.5 CPU-s and the loop bench 1299.7, 1215.1 and 1373.1
   CPU-s at tt, ss and ff, against 859.1, 777.1, 834.4 and 1244.7, 1212.5, 1299.1 in the CI of b24aba4,
   while benches the change did not touch moved by up to 19% between the CIs of 5580f3e and 925e8a6.
+  The CI of 2be3dbe, whose decks are those of 925e8a6, gave every figure again in 241.7 CPU-minutes
+  (user 235.3, sys 6.4) and 31.9 minutes: model bench 915.1, 823.4 and 893.1 CPU-s, loop bench
+  1220.5, 1145.2 and 1281.6.
 - The loop and model benches start every oscillator deck from the vco bench's amplitude preset
   (vco::preset_deck, band 8 at V_mid for 40 ns, 1.2147 V at tt), because the regulated core takes about
   30 ns to settle from DC. A first form stored the preset in the step's variable, shifted REF by 3.35 ns

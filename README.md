@@ -73,10 +73,10 @@ with its best figure and the attempts made.
 The trim target is 2300, which puts 245 to 255 MHz on codes 6, 6 and 5 at tt, 9, 9 and 8 at ss and 6,
 5 and 5 at ff (model bench, sim), where a step is up to 8.6% of the current. A mismatch sample of the pump bench is one pump read at
 0.4 V, V_mid and VDD - 0.4 V. CI reads the trains at tt only, since with them at every corner it took
-275.4 CPU-minutes against 250 (CI of b5e2d4b). The CI of 925e8a6 on an idle 8-core machine took 33.0
-minutes and 250.0 CPU-minutes (user 243.8, sys 6.3), at the limit, and that of 5580f3e, with two
-full pump fits a corner in the model bench, 32.8 and 249.7; doc/design_notes.rst gives each bench's
-cost. The vco_core layout,
+275.4 CPU-minutes against 250 (CI of b5e2d4b). The CI of 2be3dbe (no deck changed) gave every figure
+of 925e8a6 again in 31.9 minutes and 241.7 CPU-minutes on an idle 8-core machine, where that of
+925e8a6 took 33.0 and 250.0, so the same decks vary by about 8 CPU-minutes between runs;
+doc/design_notes.rst gives each bench's cost. The vco_core layout,
 the logic's OpenROAD flow, a planted fault that moves a model row and the datasheet are not built yet.
 
 ## Use
