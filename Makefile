@@ -2,8 +2,9 @@
 
 CONFIG := signoff/pll.toml
 CORNER ?= tt
+JOBS ?= 2
 
-.PHONY: all netlists model test lock curves pump-steps pump-cold check plots clean
+.PHONY: all netlists model test lock curves pump-steps pump-cold static-low check plots clean
 
 all: netlists model
 
@@ -27,6 +28,9 @@ pump-steps: all
 
 pump-cold: all
 	tclsh scripts/pump_cold.tcl
+
+static-low: all
+	tclsh scripts/static_low.tcl $(JOBS)
 
 check: all
 	tclsh scripts/check.tcl

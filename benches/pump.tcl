@@ -16,8 +16,8 @@ set vdd $::env(SIGNOFF_VDD)
 # signoff sets a seed in a mismatch sample and leaves it empty at a corner
 set sample [expr {$::env(SIGNOFF_SEED) ne ""}]
 set mode [expr {$argc > 0 ? [lindex $argv 0] : "rows"}]
-if {$mode ni {rows trains crossing steps follower}} {
-    puts stderr "pump: unknown mode '$mode' (rows, trains, crossing, steps or follower)"
+if {$mode ni {rows trains crossing steps follower low}} {
+    puts stderr "pump: unknown mode '$mode' (rows, trains, crossing, steps, follower or low)"
     exit 1
 }
 
@@ -42,6 +42,11 @@ set zero_cycles 30
 set lock_cycles 10
 set ripple_periods 4
 set points [list low 0.4 mid [expr {$vdd / 2}] high [expr {$vdd - 0.4}]]
+# the low mode reads the static error at the window's low end alone, where the mismatch tail is
+# widest, so that many samples cost a third of the rows' charge runs
+if {$mode eq "low"} {
+    set points [lrange $points 0 1]
+}
 set gain_step 0.05
 set vco_band {1 0 0 0}
 # the oscillator gain is read after the tank has settled, at the 5 ps step of the loop and
@@ -616,11 +621,14 @@ if {$mode ne "trains"} {
     }
     print_static $figures
     print_followers $followers
-    puts [format "reset_delay_ps = %.1f" [expr {$reset_delay * 1e12}]]
+    # the reset delay is read at mid window, which the low mode does not run
+    if {$mode ne "low"} {
+        puts [format "reset_delay_ps = %.1f" [expr {$reset_delay * 1e12}]]
+    }
 
     # A mismatch sample is judged on its static phase error and its follower error alone, so it
-    # stops here; the spur is read at the corners.
-    if {$sample} {
+    # stops here; the spur is read at the corners. The low mode stops here too.
+    if {$sample || $mode eq "low"} {
         puts [format "cpu_s = %.1f" [cpu_seconds]]
         exit 0
     }

@@ -87,6 +87,7 @@ make check      # what CI runs: measurement tests, then signoff run on every con
 make curves     # eleven points a band and the VCTRL capacitance at tt (CORNER=ss or ff for the others)
 make pump-steps # the pump's steady currents and its enable and trim-code steps at tt (CORNER=ss or ff for the others)
 make pump-cold  # the pump bench at ff, 1.89 V, -40 C and ss, 1.71 V, -40 C with R and C high, 16 samples each
+make static-low # the static error at VCTRL 0.4 V and trim code 7 over 64 mismatch samples at tt (JOBS=8 for 8 runs at once)
 ```
 
 The vco bench that CI runs reads three points a band, as many as its rows need; `make curves` reads
