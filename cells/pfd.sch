@@ -39,7 +39,7 @@ C {lab_pin.sym} -380 -230 0 0 {name=l17 sig_type=std_logic lab=XU}
 C {lab_pin.sym} -420 -200 0 0 {name=l18 sig_type=std_logic lab=RST}
 C {lab_pin.sym} -380 -170 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 -200 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {W/L 1.8/0.15: reset discharge of X; its speed trims the UP to DN width} -350 -220 0 0 0.16 0.16 {}
+T {W/L 1.8/0.15: reset discharge of X, slower than the DN side, so UP lasts longer in lock: the pump source turns on later than the sink} -350 -220 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -360 0 0 {name=MP3U L=0.15 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -230,7 +230,7 @@ C {lab_pin.sym} -420 220 0 0 {name=l102 sig_type=std_logic lab=RST}
 C {lab_pin.sym} -380 190 0 0 {name=l103 sig_type=std_logic lab=AD}
 C {lab_pin.sym} -380 220 0 1 {name=l104 sig_type=std_logic lab=VDD}
 T {W/L 2/0.15: series reset cut-off} -350 200 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 300 0 0 {name=MN1D L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -400 300 0 0 {name=MN1D L=0.15 W=2.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -238,7 +238,7 @@ C {lab_pin.sym} -380 270 0 0 {name=l105 sig_type=std_logic lab=XD}
 C {lab_pin.sym} -420 300 0 0 {name=l106 sig_type=std_logic lab=RST}
 C {lab_pin.sym} -380 330 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 300 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {W/L 4/0.15: reset discharge of X; its speed trims the UP to DN width} -350 280 0 0 0.16 0.16 {}
+T {W/L 2.2/0.15: reset discharge of X; against the UP side it puts the static error between the ports within about 10 ps of zero at tt, ss and ff} -350 280 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 140 0 0 {name=MP3D L=0.15 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

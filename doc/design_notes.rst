@@ -282,8 +282,11 @@ Detector, pump and filter
   the fast cold crossing and leaves the slow one worse. With FB through its receiver and fbdrv, read
   between the ports, the static error is 24.33 ps nominal and 16.10 to 35.41 ps over 16 samples at ff
   cold, and 76.93 ps and 35.40 to 92.13 ps (15 over 40) at ss cold, where the spur is -64.9 dBc (make
-  pump-cold's two runs side by side, schematic, 2026-12-26). The bench before read the slow crossing
-  about 30 ps low. At ss cold every sample's offset at 0.4 V and
+  pump-cold's two runs side by side, schematic, 2026-12-26). With the DN reset device at 2.2 um (U13)
+  they read 12.82 ps nominal and 3.97 to 23.69 ps at ff cold, and 63.57 ps nominal, FB early, and
+  24.28 to 86.88 ps (13 over 40) at ss cold, where the spur is -64.2 dBc (make pump-cold's two signoff
+  sim runs, at 8 jobs, schematic, 2026-12-26). The bench before read the slow crossing about 30 ps
+  low. At ss cold every sample's offset at 0.4 V and
   V_mid has the nominal's sign. signoff sim draws the samples at the first corner of a configuration
   only, so the target runs each crossing on its own.
 - The pump bench at the 5 ps step of the loop costs about 100 CPU-minutes a corner (two held and two
@@ -611,13 +614,40 @@ Detector, pump and filter
   cycles against 16.4%), so the model agreement at tt went from 15.7% to 30.6% and the bandwidth at tt
   to 3.569 to 3.825 MHz (loop and model benches, signoff sim, 2026-12-26). The slow cold crossing read
   50.20 ps nominal and 11.84 to 82.48 ps over 16 samples, 9 of them over 40 ps (make pump-cold's runs,
-  2026-12-26). The model's pump has since been fitted at lock (Loop gain at lock, below), and this
-  attempt has not been run again.
+  2026-12-26). Attempt 4 runs it again with the model's pump fitted at lock (Loop gain at lock,
+  below).
 - **Static error, attempts 2 and 3** (stronger source turn-on drivers, with attempt 1, not adopted).
   40/0.15 LVT drivers in place of 30/0.15 moved the ss error to 10.39, 5.18 and 7.37 ps and 60/0.15
   to -1.18, -6.60 and -4.09 ps, with tt at -1.84 to -6.97 and -6.40 to -11.57 ps, but the slow cold
   crossing moved 3.6 ps further out with 40 um, and the follower row read 3.79 and 4.26 mV at ss in
   the bench's four-cycle read (scratch copies of the bench, 2026-12-26).
+- The static error at VCTRL 0.4 V, tt and trim code 7 read 44.89 ps in sample 53 of 64, FB early
+  (limit 40), the offsets at a mean of -18.40 ps and a sigma of 10.27 ps (make static-low, schematic,
+  2026-12-26); the locked row's 16 samples, on other seeds, read 8.73 to 33.54 ps. Cause: the DN
+  reset device at 4 um against 1.8 um on the UP side let UP's pulse outlast DN's by more than the
+  source's later turn-on needs once fbdrv gave FB a sharp edge, so the loop locked with FB about 20 ps
+  early at every corner, and mismatch (a sigma of 9.41 ps at the detector's inputs and 4.44 ps more
+  from the two receivers) had only 20 ps left. Charge sweeps at tt, code 6 (the model bench's pump run
+  at its lock voltage, FB held six cycles at each 5 ps step from 115 ps early; scratch decks,
+  2026-12-26) put the zero of the charge per cycle at -24.0, -14.3, -11.3, -8.5, -7.0 and -5.1 ps with
+  the DN device at 4, 2.5, 2.2, 2.0, 1.9 and 1.8 um; at 1.9 um and under, the charge swung by up to
+  8 fC between cycles with FB over 80 ps early, and at ss at 2.0 um by up to 9 fC over the first six
+  steps, where 2.2 and 4 um swing by about 5 fC in the first step only. Fix: the DN reset device at
+  2.2 um. The error reads -6.37, -11.05 and -9.77 ps at tt, 6.27, 2.34 and 3.56 ps at ss and -0.38,
+  -5.68 and -4.69 ps at ff over the three points, with the spur at -66.4, -67.2 and -66.9 dBc and the
+  follower row at 1.586, 1.039 and 1.977 mV (pump bench, signoff sim, 2026-12-26), and 0.21 to 33.16
+  ps over the 64 samples, a mean of -5.95 ps and a sigma of 11.19 ps (make static-low, 2026-12-26).
+  The model's pump at lock reads 421.3 and 447.2 uA (up and down) at tt, 299.7 and 539.6 uA at ss and
+  459.5 and 541.4 uA at ff; f_c 3.765 to 4.035, 3.702 to 3.867 and 3.964 to 4.280 MHz, margins of
+  62.05, 62.50 and 59.57 deg, agreements up to 10.3% and lock ratios up to 193 ppm (loop and model
+  benches, signoff sim, 2026-12-26).
+- **Static error, attempt 4** (attempt 1 again, both reset devices at 4 um, not adopted). With the
+  model's pump fitted at lock the pump bench read -1.93, -6.74 and -5.38 ps at tt, 13.45, 9.65 and
+  10.92 ps at ss and 2.24, -3.22 and -2.15 ps at ff, and 0.02 to 29.36 ps over the 64 samples (make
+  static-low), but the model's pump at tt fell to 244.3 and 342.4 uA at lock, f_c at tt to 2.635 to
+  2.950 MHz against 3.0, and the agreement at ss rose to 17.1% (pump, loop and model benches, signoff
+  sim, 2026-12-26). In the charge sweeps a detector with equal reset devices (4 and 4 um, or 1.8 and
+  1.8 um, alike) swings by up to 8 fC from cycle to cycle with FB over 80 ps early.
 - The follower row read 4.75 mV at ss, against 3, once FB came through its receiver (pump bench,
   signoff sim, 2026-12-26). Its figure was read four cycles after the step from -40 ps to offset 0,
   while the follower's DC loop still rang from that step. On the cells of attempt 1, with every group

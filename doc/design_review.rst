@@ -536,10 +536,10 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
      - The saturated steering of U3 and U5 removes the gates' injection; ``make pump-cold`` runs both
        crossings with 16 samples.
      - make pump-cold, recorded in the design notes
-     - open: with FB through its receiver (U11) make pump-cold (2026-12-26) gave 24.33 ps nominal and
-       16.10 to 35.41 ps over 16 samples at ff cold, so none exceeds 40 ps, but 76.93 ps nominal and
-       35.40 to 92.13 ps at ss cold, 15 of 16 over 40 ps, since the source and sink paths switch on
-       through logic of opposite polarity
+     - open: with FB through its receiver (U11) and the DN reset device of U13, make pump-cold
+       (2026-12-26) gave 12.82 ps nominal and 3.97 to 23.69 ps over 16 samples at ff cold, so none
+       exceeds 40 ps, but 63.57 ps nominal and 24.28 to 86.88 ps at ss cold, 13 of 16 over 40 ps,
+       since the source and sink paths switch on through logic of opposite polarity
    * - U10
      - The start-up bench could not read its figure at tt, 1.71 V, -40 C with resistors and capacitors
        high, since its parts ended at fixed times while vforce still moved VCTRL.
@@ -563,3 +563,9 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
      - Filter 4.42 kohm, 49.1 pF; two-gain model pump.
      - model and loop benches
      - run: 3.87 to 4.44 MHz, 59.47 deg (CI of 925e8a6)
+   * - U13
+     - At tt, VCTRL 0.4 V, trim code 7: 44.89 ps in one of 64 mismatch samples, FB early.
+     - serious
+     - DN reset device 2.2 um (was 4) centres the detector's pulses.
+     - make static-low
+     - run: 0.21 to 33.16 ps (make static-low)
