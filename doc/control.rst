@@ -119,8 +119,8 @@ period, four FB periods.
 The trim picks the code whose pump current times D lies nearest TRIM_TARGET. The pump gives (20 + 3 x
 code) x 8.25 uA, so code k wins over k - 1 once (37 + 6k) x D is at most twice the target. One adder
 steps through the fifteen products in 15 cycles. The target of 2300 puts tt on codes 6, 6 and 5, ss on 9,
-9 and 8 and ff on 6, 5 and 5 at 245, 250 and 255 MHz, with f_c of 3.87 to 4.44 MHz over the corners on
-the pump's gain at lock and the 4.42 kohm, 49.1 pF filter (model bench, CI of 925e8a6). This
+9 and 8 and ff on 6, 5 and 5 at 245, 250 and 255 MHz, with f_c of 3.70 to 4.28 MHz over the corners on
+the pump's gain at lock and the 4.42 kohm, 49.1 pF filter (model bench, CI of 5861f43). This
 rests on D of 59, 60 and 64 at tt, 48, 49 and 51 at ss and 62, 65 and 66 at ff in the model bench at a
 5 ps step (schematic fits with the saturated steering pump, 2026-12-24). The codes in use step by 6.4 to
 8.6% of their current, above the plan's 7.5% at tt and ff, because the pump now delivers its held charge

@@ -635,12 +635,13 @@ Detector, pump and filter
   steps, where 2.2 and 4 um swing by about 5 fC in the first step only. Fix: the DN reset device at
   2.2 um. The error reads -6.37, -11.05 and -9.77 ps at tt, 6.27, 2.34 and 3.56 ps at ss and -0.38,
   -5.68 and -4.69 ps at ff over the three points, with the spur at -66.4, -67.2 and -66.9 dBc and the
-  follower row at 1.586, 1.039 and 1.977 mV (pump bench, signoff sim, 2026-12-26), and 0.21 to 33.16
+  follower row at 1.586, 1.039 and 1.977 mV (pump bench, signoff sim and CI of 5861f43), and 0.21 to 33.16
   ps over the 64 samples, a mean of -5.95 ps and a sigma of 11.19 ps (make static-low, 2026-12-26).
   The model's pump at lock reads 421.3 and 447.2 uA (up and down) at tt, 299.7 and 539.6 uA at ss and
   459.5 and 541.4 uA at ff; f_c 3.765 to 4.035, 3.702 to 3.867 and 3.964 to 4.280 MHz, margins of
   62.05, 62.50 and 59.57 deg, agreements up to 10.3% and lock ratios up to 193 ppm (loop and model
-  benches, signoff sim, 2026-12-26).
+  benches, signoff sim and CI of 5861f43, 2026-12-26). The locked row's 16 samples read 3.30 to 21.68
+  ps (CI of 5861f43).
 - **Static error, attempt 4** (attempt 1 again, both reset devices at 4 um, not adopted). With the
   model's pump fitted at lock the pump bench read -1.93, -6.74 and -5.38 ps at tt, 13.45, 9.65 and
   10.92 ps at ss and 2.24, -3.22 and -2.15 ps at ff, and 0.02 to 29.36 ps over the 64 samples (make
@@ -1421,6 +1422,17 @@ Behavioural model and loop bench
   The CI of 2be3dbe, whose decks are those of 925e8a6, gave every figure again in 241.7 CPU-minutes
   (user 235.3, sys 6.4) and 31.9 minutes: model bench 915.1, 823.4 and 893.1 CPU-s, loop bench
   1220.5, 1145.2 and 1281.6.
+- Open: the CI of 5861f43 took 47.6 minutes and 363.4 CPU-minutes (user 355.6, sys 7.8) against the
+  45 and 250 that CI may use, on an idle 8-core machine (AMD EPYC) other than the one of 2be3dbe
+  (2026-12-26). Benches whose decks 5861f43 did not change cost more in the same proportion: vco 594.9,
+  586.6 and 645.0 CPU-s against 429.7, 432.8 and 468.6, the startup bench 641.5, 641.0 and 603.2
+  against 449.4, 411.2 and 356.6, and the crossing points 99.7 to 117.8 against 67.8 to 83.8 (one
+  point alone 89.0). The loop and model benches at tt with the detector of c29bb91 and of 5861f43,
+  run side by side on this machine, took 1316.3 and 1303.1, and 996.4 and 995.6 CPU-s (signoff sim,
+  2026-12-26), so the detector's change costs nothing and this machine is slower. In that CI the loop
+  bench took 2073.2, 1982.7 and 2247.4 CPU-s, the model bench 1356.0, 1228.4 and 1354.6, the trains
+  1679.6, the pump bench 416.2, 418.3 and 451.6 and its 16 samples 104.0 to 146.7 each. No bench was
+  cut for it.
 - The loop and model benches start every oscillator deck from the vco bench's amplitude preset
   (vco::preset_deck, band 8 at V_mid for 40 ns, 1.2147 V at tt), because the regulated core takes about
   30 ns to settle from DC. A first form stored the preset in the step's variable, shifted REF by 3.35 ns

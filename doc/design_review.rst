@@ -26,9 +26,9 @@ what it showed.
        make curves (band 8, outside CI); model carries it; rows phase_margin, model_agreement
      - run: the vco bench reads 0.78 to 1.41 pF on VCTRL at tt, three times the plan; C2 drawn is now
        0.25 pF and the loop and model benches carry the measured value. With the filter at 4.42 kohm
-       and 49.1 pF and the pump's gain at lock (U12), the phase margin after trim is at least 61.87,
-       61.56 and 59.47 deg at tt, ss and ff, and 59.47 deg at worst at the band and code that the RTL
-       chose in the cold starts (model bench, CI of 925e8a6, met)
+       and 49.1 pF and the pump's gain at lock (U12), the phase margin after trim is at least 62.05,
+       62.50 and 59.57 deg at tt, ss and ff, and 59.57 deg at worst at the band and code that the RTL
+       chose in the cold starts (model bench, CI of 5861f43, met)
    * - R2
      - A gain count synchronised to PRE is always even, so D had an error of 14 to 19% and the
        bandwidth error summed to 33 to 37% against 25.
@@ -69,8 +69,9 @@ what it showed.
      - A replica amplifier holds up and down within 3% over the window; long-channel sources.
      - pump bench at 0.4 V, mid and VDD - 0.4 V, 16 mismatch samples; rows static_phase_error,
        static_phase_error_mismatch
-     - run: 22.84, 17.05 and 18.63 ps at tt, ss and ff between the REF and FB ports, and 8.73 to
-       33.54 ps over 16 mismatch samples at tt (pump bench, CI of 9e42722), met. At the cold crossings
+     - run: 11.05, 6.27 and 5.68 ps at tt, ss and ff between the REF and FB ports, and 3.30 to
+       21.68 ps over 16 mismatch samples at tt (pump bench, CI of 5861f43), met; 0.21 to 33.16 ps over
+       64 samples at 0.4 V (U13). At the cold crossings
        see U9
    * - R6
      - A fixed ratio from the V_L..V_H span to the window misjudges the end bands by 65 to 99 MHz,
@@ -169,8 +170,8 @@ they say otherwise.
      - run at tt, ss and ff (clean-clone CI of 2026-12-22 at bdd1d01, with the fits on the
        oscillator's own blocks): residual 13.9, 14.3 and 13.7%; ratio 105.6, 775.9 (open) and 364.9
        ppm; agreement 20.5, 32.9 and 5.1% (tt and ss open). The pump bench's FB input is done (U11).
-       With the model's pump at its gain at lock, far gain and knee (U12) the agreement is 1.7, 6.3
-       and 4.5% (CI of 925e8a6), met
+       With the model's pump at its gain at lock, far gain and knee (U12) the agreement is 3.5, 10.3
+       and 5.5% (CI of 5861f43), met
    * - L3
      - One PRE count in a 256-cycle window is 15.6 MHz, so loss of lock at +-3 counts misses a loop
        45 MHz off at the window edge.
@@ -333,8 +334,8 @@ them (T11 to T17). Figures in the status column are schematic runs of the named 
        capacitance that reaches VCTRL through their bias network, fitted per corner.
      - tests/test_jitter_budget.py; model bench
      - run: at tt the lag and load cost 2.6 deg and the delays 0.85 deg (61.7 against 65.4 deg in the
-       static form, same fits); with the pump's gain at lock (U12) the worst margin is 61.87, 61.56 and
-       59.47 deg at tt, ss and ff (CI of 925e8a6, phase_margin met). The drift bench still uses the
+       static form, same fits); with the pump's gain at lock (U12) the worst margin is 62.05, 62.50 and
+       59.57 deg at tt, ss and ff (CI of 5861f43, phase_margin met). The drift bench still uses the
        static form, as it fits no lag
    * - T9
      - A standing follower error becomes static phase error at about 1.4 to 1.7 ps a mV.
@@ -510,9 +511,9 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
        the pump's own current, set by the same resistor, cancels once it delivers its held charge. The
        trim target moved from 2750 to 2300; T8's fixes were not needed.
      - model bench, bandwidth and phase margin rows at 245 and 255 MHz, every corner
-     - run: with the pump's gain at lock and the filter of U12, 3.872 to 4.149 MHz at tt, 4.061 to 4.237
-       at ss and 4.113 to 4.441 at ff, with margins of at least 61.87, 61.56 and 59.47 deg (model bench,
-       CI of 925e8a6), met
+     - run: with the pump's gain at lock and the filter of U12, 3.765 to 4.035 MHz at tt, 3.702 to 3.867
+       at ss and 3.964 to 4.280 at ff, with margins of at least 62.05, 62.50 and 59.57 deg (model bench,
+       CI of 5861f43), met
    * - U7
      - The sequencer changed TRIM, CP_EN and VCTRL's release on one CLK edge.
      - moderate
@@ -556,13 +557,13 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
      - serious
      - FB line driver after the last TSPC stage.
      - pump bench
-     - run: 22.84 ps; 8.73 to 33.54 ps
+     - run: 11.05 ps; 3.30 to 21.68 ps (with U13)
    * - U12
      - Fitted at lock, the model's pump gave f_c up to 5.94 MHz and 51.7 deg.
      - moderate
      - Filter 4.42 kohm, 49.1 pF; two-gain model pump.
      - model and loop benches
-     - run: 3.87 to 4.44 MHz, 59.47 deg (CI of 925e8a6)
+     - run: 3.70 to 4.28 MHz, 59.57 deg (CI of 5861f43)
    * - U13
      - At tt, VCTRL 0.4 V, trim code 7: 44.89 ps in one of 64 mismatch samples, FB early.
      - serious

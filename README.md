@@ -26,10 +26,11 @@ the tank's own common mode.
 ## Results
 
 Figures come from the schematics with junction areas and wire-load estimates. The table gives the CI
-of 925e8a6 (`.ci/run` on a clean clone, 2026-12-26), which ran every row of the table at its corners
+of 5861f43 (`.ci/run` on a clean clone, 2026-12-26), which ran every row of the table at its corners
 but the trains at ss and ff, which come from the CI of b5e2d4b on the same pump with the filter
-before (6.5 kohm and 34 pF). The static phase error is read between the REF and FB ports, with FB
-from the divider's last stage and both receivers included. The model rows run the behavioural loop
+(6.5 kohm and 34 pF) and the detector's DN reset device (4 um) before, and the 64-sample static error
+row, which make static-low gives. The static phase error is read between the REF and FB ports, with
+REF from 50 ohm with 50 ps edges, FB from the divider's last stage and both receivers included. The model rows run the behavioural loop
 fitted to those schematics at the same corner; its pump takes the gain at lock at every code the
 trim picks, read in 20 ps leads and lags about the error where the charge per cycle crosses zero,
 and beyond a knee the far gain that 100 and 250 ps chords give. signoff/pending lists every open row
@@ -47,36 +48,38 @@ with its best figure and the attempts made.
 | restart after a 200 ns tail-off pulse | <= 1000 ns | 20.58 ns | 31.88 | 23.92 | startup bench, CI |
 | swing before the tail-off pulse | 0.5 to 1.3 V | 0.855 V | 0.891 | 0.770 | startup bench, CI |
 | VCTRL margin after 165 C of drift | >= 50 mV | not a row at tt | -214.4 mV (open) | -326.8 (open) | drift bench, CI |
-| reference spur | <= -42 dBc | -68.4 dBc | -68.9 | -70.7 | pump bench, CI |
-| static phase error, between the REF and FB ports, both receivers included | <= 40 ps | 22.84 ps | 17.05 | 18.63 | pump bench, CI |
-| static phase error, 16 mismatch samples, the same | <= 40 ps | 8.73 to 33.54 ps | | | pump bench, CI |
-| pump charge, first against tenth train cycle | <= 5% | 21.2% (open) | 27.77 (open) | 17.12 (open) | trains bench, CI (ss and ff: CI of b5e2d4b, with the filter before) |
-| pump charge against the held train | <= 5% | 26.75% (open) | 32.78 (open) | 33.99 (open) | trains bench, CI (ss and ff: CI of b5e2d4b, with the filter before) |
-| dummy-node standing error | <= 3 mV | 1.590 mV | 0.964 | 1.975 | follower bench, CI |
-| dummy-node standing error, 16 samples | <= 3 mV | 1.66 to 19.32 mV (open) | | | pump bench, CI |
+| reference spur | <= -42 dBc | -66.4 dBc | -67.2 | -66.9 | pump bench, CI |
+| static phase error, between the REF and FB ports, both receivers included, REF from 50 ohm with 50 ps edges | <= 40 ps | 11.05 ps | 6.27 | 5.68 | pump bench, CI |
+| static phase error, 16 mismatch samples, the same | <= 40 ps | 3.30 to 21.68 ps | | | pump bench, CI |
+| static phase error at VCTRL 0.4 V, trim code 7, 64 mismatch samples, the same | <= 40 ps | 0.21 to 33.16 ps | | | pump bench, make static-low (not in CI) |
+| pump charge, first against tenth train cycle | <= 5% | 21.37% (open) | 27.77 (open) | 17.12 (open) | trains bench, CI (ss and ff: CI of b5e2d4b, with the filter and detector before) |
+| pump charge against the held train | <= 5% | 24.25% (open) | 32.78 (open) | 33.99 (open) | trains bench, CI (ss and ff: CI of b5e2d4b, with the filter and detector before) |
+| dummy-node standing error | <= 3 mV | 1.586 mV | 1.039 | 1.977 | follower bench, CI |
+| dummy-node standing error, 16 samples | <= 3 mV | 1.61 to 19.25 mV (open) | | | pump bench, CI |
 | output duty into 200 fF | 45 to 55% | 50.56 to 50.88% | 50.58 to 50.69 | 50.74 to 50.87 | buffer bench, CI |
 | output duty, 16 mismatch samples | 45 to 55% | 49.86 to 51.44% | | | buffer bench, CI |
-| lock ratio after 40 cycles | <= 500 ppm | 115.8 ppm | 60.7 | 128.7 | loop bench, CI |
-| residual after 40 cycles, against the run without the step | <= 40% | 13.2% | 9.4 | 19.2 | loop bench, CI |
+| lock ratio after 40 cycles | <= 500 ppm | 157.1 ppm | 193.0 | 164.4 | loop bench, CI |
+| residual after 40 cycles, against the run without the step | <= 40% | 12.5% | 10.4 | 18.1 | loop bench, CI |
 | correction sign | 1 | 1 | 1 | 1 | loop bench, CI |
-| model agreement | <= 20% | 1.7% | 6.3 | 4.5 | loop bench against model, CI |
-| power in lock, 200 fF load | <= 36 mW | 22.32 mW | 20.77 | 24.06 | loop bench, CI |
-| bandwidth after trim, 245 to 255 MHz, the pump's gain at lock | 3.0 to 5.0 MHz | 3.872 to 4.149 MHz | 4.061 to 4.237 | 4.113 to 4.441 | model bench, CI |
-| phase margin after trim, the same | >= 55 deg | 61.87 deg | 61.56 | 59.47 | model bench, CI |
-| bandwidth spread before trim (stretch) | printed | 15.7% | 8.4 | 28.4 | model bench, CI |
-| settling from presets, 1 ns step | <= 10 us | 0.627 us | 0.738 | 0.443 | model bench, CI |
-| lock time from reset release, 245 to 255 MHz | <= 50 us | 38.700 us | 39.168 | 38.288 | model bench with the RTL through d_cosim, CI |
-| random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.1928 ps | 0.2373 | 0.1239 | model bench, model fitted to schematic .noise and kicks, CI |
+| model agreement | <= 20% | 3.5% | 10.3 | 5.5 | loop bench against model, CI |
+| power in lock, 200 fF load | <= 36 mW | 22.31 mW | 20.76 | 24.05 | loop bench, CI |
+| bandwidth after trim, 245 to 255 MHz, the pump's gain at lock | 3.0 to 5.0 MHz | 3.765 to 4.035 MHz | 3.702 to 3.867 | 3.964 to 4.280 | model bench, CI |
+| phase margin after trim, the same | >= 55 deg | 62.05 deg | 62.50 | 59.57 | model bench, CI |
+| bandwidth spread before trim (stretch) | printed | 12.6% | 16.5 | 23.9 | model bench, CI |
+| settling from presets, 1 ns step | <= 10 us | 0.600 us | 0.921 | 0.484 | model bench, CI |
+| lock time from reset release, 245 to 255 MHz | <= 50 us | 38.719 us | 39.216 | 38.316 | model bench with the RTL through d_cosim, CI |
+| random jitter, 10 kHz to 100 MHz (estimate) | <= 1.5 ps | 0.1905 ps | 0.2409 | 0.1242 | model bench, model fitted to schematic .noise and kicks, CI |
 | control logic cases | 0 failures | 0 of 47 | | | logic bench, RTL, CI |
 | outputs unknown after reset | 0 | 0 | | | reset bench, RTL, CI |
 
 The trim target is 2300, which puts 245 to 255 MHz on codes 6, 6 and 5 at tt, 9, 9 and 8 at ss and 6,
 5 and 5 at ff (model bench, sim), where a step is up to 8.6% of the current. A mismatch sample of the pump bench is one pump read at
 0.4 V, V_mid and VDD - 0.4 V. CI reads the trains at tt only, since with them at every corner it took
-275.4 CPU-minutes against 250 (CI of b5e2d4b). The CI of 2be3dbe (no deck changed) gave every figure
-of 925e8a6 again in 31.9 minutes and 241.7 CPU-minutes on an idle 8-core machine, where that of
-925e8a6 took 33.0 and 250.0, so the same decks vary by about 8 CPU-minutes between runs;
-doc/design_notes.rst gives each bench's cost. The vco_core layout,
+275.4 CPU-minutes against 250 (CI of b5e2d4b). The CI of 5861f43 took 47.6 minutes and 363.4
+CPU-minutes on an idle 8-core machine, over the 45 and 250 that CI may use, where the CI of 2be3dbe
+took 31.9 and 241.7 on another. Benches that 5861f43 did not touch cost 1.3 to 1.7 times as much on
+this machine, and the loop and model benches at tt with the detector before and after it took the
+same CPU time side by side here (signoff sim); doc/design_notes.rst gives each bench's cost. The vco_core layout,
 the logic's OpenROAD flow, a planted fault that moves a model row and the datasheet are not built yet.
 
 ## Use
