@@ -238,7 +238,7 @@ C {lab_pin.sym} -380 270 0 0 {name=l105 sig_type=std_logic lab=XD}
 C {lab_pin.sym} -420 300 0 0 {name=l106 sig_type=std_logic lab=RST}
 C {lab_pin.sym} -380 330 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 300 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {W/L 2.2/0.15: reset discharge of X; against the UP side it puts the static error between the ports within about 10 ps of zero at tt, ss and ff} -350 280 0 0 0.16 0.16 {}
+T {W/L 2.2/0.15: reset discharge of X; against the UP side it puts the static error between the ports within 12 ps of zero at tt, ss and ff} -350 280 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 140 0 0 {name=MP3D L=0.15 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

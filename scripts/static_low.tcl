@@ -1,6 +1,7 @@
 # The pump bench in its low mode over 64 mismatch samples at typical: the static error between the
 # ports at VCTRL 0.4 V and the reset trim code. signoff sim prints the row, met or missed, and its
-# spread; a bench that fails to run fails the target. The job count is the first argument.
+# spread, and exits non-zero on a missed row or a bench that fails to run, which fails the target.
+# The job count is the first argument.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
