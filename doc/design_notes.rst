@@ -626,17 +626,17 @@ Detector, pump and filter
   2026-12-26); the locked row's 16 samples, on other seeds, read 8.73 to 33.54 ps. Cause: the DN
   reset device at 4 um against 1.8 um on the UP side let UP's pulse outlast DN's by more than the
   source's later turn-on needs once fbdrv gave FB a sharp edge, so the loop locked with FB about 20 ps
-  early at every corner, and mismatch (a sigma of 9.41 ps at the detector's inputs and 4.44 ps more
-  from the two receivers) had only 20 ps left. Charge sweeps at tt, code 6 (the model bench's pump run
+  early at every corner, and mismatch (a sigma of 9.41 ps at the detector's inputs, and of 4.44 ps in
+  the two receivers' share) had only 20 ps left. Charge sweeps at tt, code 6 (the model bench's pump run
   at its lock voltage, FB held six cycles at each 5 ps step from 115 ps early; scratch decks,
   2026-12-26) put the zero of the charge per cycle at -24.0, -14.3, -11.3, -8.5, -7.0 and -5.1 ps with
-  the DN device at 4, 2.5, 2.2, 2.0, 1.9 and 1.8 um; at 1.9 um and under, the charge swung by up to
-  8 fC between cycles with FB over 80 ps early, and at ss at 2.0 um by up to 9 fC over the first six
+  the DN device at 4, 2.5, 2.2, 2.0, 1.9 and 1.8 um and the UP device at 1.8 um; at 1.9 um and under,
+  the charge swung by up to 8 fC between cycles with FB over 85 ps early, and at ss at 2.0 um by up to 9 fC over the first six
   steps, where 2.2 and 4 um swing by about 5 fC in the first step only. Fix: the DN reset device at
   2.2 um. The error reads -6.37, -11.05 and -9.77 ps at tt, 6.27, 2.34 and 3.56 ps at ss and -0.38,
   -5.68 and -4.69 ps at ff over the three points, with the spur at -66.4, -67.2 and -66.9 dBc and the
-  follower row at 1.586, 1.039 and 1.977 mV (pump bench, signoff sim and CI of 5861f43), and 0.21 to 33.16
-  ps over the 64 samples, a mean of -5.95 ps and a sigma of 11.19 ps (make static-low, 2026-12-26).
+  follower row at 1.586, 1.039 and 1.977 mV (pump bench, signoff sim and CI of 5861f43), and 0.21
+  to 33.16 ps over the 64 samples, a mean of -5.95 ps and a sigma of 11.19 ps (make static-low, 2026-12-26).
   The model's pump at lock reads 421.3 and 447.2 uA (up and down) at tt, 299.7 and 539.6 uA at ss and
   459.5 and 541.4 uA at ff; f_c 3.765 to 4.035, 3.702 to 3.867 and 3.964 to 4.280 MHz, margins of
   62.05, 62.50 and 59.57 deg, agreements up to 10.3% and lock ratios up to 193 ppm (loop and model
@@ -648,7 +648,7 @@ Detector, pump and filter
   static-low), but the model's pump at tt fell to 244.3 and 342.4 uA at lock, f_c at tt to 2.635 to
   2.950 MHz against 3.0, and the agreement at ss rose to 17.1% (pump, loop and model benches, signoff
   sim, 2026-12-26). In the charge sweeps a detector with equal reset devices (4 and 4 um, or 1.8 and
-  1.8 um, alike) swings by up to 8 fC from cycle to cycle with FB over 80 ps early.
+  1.8 um, alike) swings by up to 8 fC from cycle to cycle with FB over 85 ps early.
 - The follower row read 4.75 mV at ss, against 3, once FB came through its receiver (pump bench,
   signoff sim, 2026-12-26). Its figure was read four cycles after the step from -40 ps to offset 0,
   while the follower's DC loop still rang from that step. On the cells of attempt 1, with every group

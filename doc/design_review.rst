@@ -71,8 +71,7 @@ what it showed.
        static_phase_error_mismatch
      - run: 11.05, 6.27 and 5.68 ps at tt, ss and ff between the REF and FB ports, and 3.30 to
        21.68 ps over 16 mismatch samples at tt (pump bench, CI of 5861f43), met; 0.21 to 33.16 ps over
-       64 samples at 0.4 V (U13). At the cold crossings
-       see U9
+       64 samples at 0.4 V (U13). At the cold crossings see U9
    * - R6
      - A fixed ratio from the V_L..V_H span to the window misjudges the end bands by 65 to 99 MHz,
        so ERROR is missed or false.
