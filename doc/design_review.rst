@@ -536,8 +536,8 @@ through by hand (U5 to U7). Figures in the status column are schematic runs of t
      - The saturated steering of U3 and U5 removes the gates' injection; ``make pump-cold`` runs both
        crossings with 16 samples.
      - make pump-cold, recorded in the design notes
-     - open: with FB through its receiver (U11) and the DN reset device of U13, make pump-cold
-       (2026-12-26) gave 12.82 ps nominal and 3.97 to 23.69 ps over 16 samples at ff cold, so none
+     - open: with FB through its receiver (U11) and the DN reset device of U13, make pump-cold's
+       runs (at 8 jobs, 2026-12-26) gave 12.82 ps nominal and 3.97 to 23.69 ps over 16 samples at ff cold, so none
        exceeds 40 ps, but 63.57 ps nominal and 24.28 to 86.88 ps at ss cold, 13 of 16 over 40 ps,
        since the source and sink paths switch on through logic of opposite polarity
    * - U10
