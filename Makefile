@@ -30,7 +30,7 @@ pump-cold: all
 	tclsh scripts/pump_cold.tcl
 
 static-low: all
-	tclsh scripts/static_low.tcl $(JOBS)
+	tclsh scripts/sim.tcl signoff/mismatch/static_low.toml pump tt --samples 64 -j $(JOBS)
 
 check: all
 	tclsh scripts/check.tcl
